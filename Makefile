@@ -1,0 +1,50 @@
+# wicket-sizer build. `make` builds the follower's views from the committed design point; `make test` runs
+# everything CI runs: pytest, then `signoff run signoff/follower.toml`.
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+CELL := wicket_follower
+DESIGN := designs/$(CELL).design.json
+SPEC := designs/follower.toml
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+NETLIST := build/netlist/$(CELL).spice
+BENCHES := build/benches/dc.sp build/benches/ac.sp
+TCL := build/layout/$(CELL).tcl
+GDS := build/gds/$(CELL).gds
+
+.PHONY: all venv netlist layout signoff test clean
+all: netlist layout
+
+venv: $(VENV)/.installed
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -c 'import sys; sys.exit(0 if sys.version_info >= (3, 11) else "wicket-sizer needs Python 3.11 or newer")'
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+netlist: $(NETLIST) $(BENCHES)
+$(NETLIST) $(BENCHES) &: $(DESIGN) $(SPEC) $(wildcard wicket_sizer/*.py wicket_sizer/templates/*.j2) $(VENV)/.installed
+	$(PY) -m wicket_sizer.cli netlist
+
+layout: $(GDS)
+$(TCL): $(DESIGN) $(wildcard wicket_sizer/layout/*.py) $(VENV)/.installed
+	$(PY) -m wicket_sizer.cli layout
+$(GDS): $(TCL)
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder that holds sky130A" >&2; exit 1; }
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $(TCL) </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log" >&2; exit 1; }
+
+signoff: netlist layout
+	signoff run signoff/follower.toml
+
+test: netlist layout
+	t=$$SECONDS; $(PY) -m pytest -q tests; echo "time: pytest $$((SECONDS - t)) s"
+	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+"""The dc and ac benches' own measurements, run on stand-in cells of known response in ngspice.
+
+signoff judges the rows; these tests check what the benches print before it judges: the incremental gain at
+21 points of the window, the largest supply current (-i(VDD), design review DR-11) and the -3 dB bandwidth.
+Each stand-in replaces wicket_follower with ideal sources whose figures are known by hand.
+"""
+
+import math
+import tomllib
+
+import pytest
+
+from conftest import ROOT, figures, run_ngspice
+from wicket_sizer.design import load_design, load_spec
+from wicket_sizer.netlist import render_benches
+
+SPEC = ROOT / "designs" / "follower.toml"
+HEADER = ".param vdd=3.0\n.param cl=1e-12\n.temp 27\n"
+
+
+def bench(name: str) -> str:
+    design = load_design()
+    return render_benches(design, load_spec(SPEC), SPEC)[name]
+
+
+def window():
+    w = tomllib.loads(SPEC.read_text())["window"]
+    return w["vin_lo_v"], w["vin_hi_v"]
+
+
+def dc_standin(a: float, b: float, c: float, i0_ua: float, di_ua_per_v: float) -> str:
+    """Vout = a Vin + b (Vin - c)^2, so the gain is a + 2 b (Vin - c); the cell draws i0 + di (Vin - lo) from VDD
+    besides the 20 uA bias sink, which it feeds from VDD through a 1 V source."""
+    lo, _ = window()
+    return f"""
+.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
+BOUT OUT VSS V = {a} * V(IN) + {b} * (V(IN) - {c}) * (V(IN) - {c})
+BIDD VDD VSS I = {i0_ua}e-6 + {di_ua_per_v}e-6 * (V(IN) - {lo})
+VB VDD IBIAS 1
+.ends
+"""
+
+
+def run_dc(tmp_path, standin):
+    deck = "* dc bench on a stand-in\n" + HEADER + standin + bench("dc").split("\n", 1)[1]
+    return figures(run_ngspice(deck, tmp_path))
+
+
+@pytest.mark.parametrize("b", [0.01, -0.01], ids=["least gain at the low end", "least gain at the high end"])
+def test_dc_gain_min_and_max_at_either_end(tmp_path, b):
+    # Case: gain = 1 + 2 b (Vin - c) with c the window's middle. Hand figures: the gain at the two ends,
+    # 1 -+ b * 1.0 V; a central difference of a quadratic is exact, and the DC solution's own tolerance
+    # (1 uV over a 10 mV difference) leaves 2e-4, a tenth of the 0.02 between the two figures.
+    lo, hi = window()
+    c = 0.5 * (lo + hi)
+    got = run_dc(tmp_path, dc_standin(1.0, b, c, 100.0, 0.0))
+    ends = sorted([1.0 + 2 * b * (lo - c), 1.0 + 2 * b * (hi - c)])
+    assert got["gain_min"] == [pytest.approx(ends[0], abs=2e-4)]
+    assert got["gain_max"] == [pytest.approx(ends[1], abs=2e-4)]
+
+
+@pytest.mark.parametrize("di", [81.0, -81.0], ids=["most current at the high end", "most current at the low end"])
+def test_dc_supply_current_is_the_largest_draw_printed_positive(tmp_path, di):
+    # Case (DR-11): the cell draws 500 uA -> 581 uA across the window plus the 20 uA bias sink fed from VDD,
+    # so 601 uA at one end, just past the 600 uA row. Hand figure: 601 uA whichever end; ngspice's i(VDD) is
+    # negative, and a bench that took the raw value's largest would print -520 or -601.
+    lo, hi = window()
+    i0 = 500.0 if di > 0 else 500.0 - di * (hi - lo)
+    got = run_dc(tmp_path, dc_standin(1.0, 0.0, 0.0, i0, di))
+    assert got["idd_ua"] == [pytest.approx(601.0, abs=0.01)]
+
+
+def test_dc_bench_fails_without_its_cell(tmp_path):
+    # Case: a garbled input, the bench with no cell to instantiate. ngspice must fail, never print figures.
+    deck = "* dc bench without a cell\n" + HEADER + bench("dc").split("\n", 1)[1]
+    (tmp_path / "deck.sp").write_text(deck)
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    out = done.stdout + done.stderr
+    assert "gain_min" not in figures(out) or done.returncode != 0
+    assert "unknown subckt" in out.lower() or "error" in out.lower()
+
+
+def ac_standin(f0_hz: float, q: float) -> str:
+    """A second-order lowpass of unity dc gain behind an ideal buffer, so CL does not load it: L, R, C = 1 pF."""
+    c = 1e-12
+    l_h = 1.0 / ((2 * math.pi * f0_hz) ** 2 * c)
+    r = math.sqrt(l_h / c) / q
+    return f"""
+.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
+E1 n1 VSS IN VSS 1
+L1 n1 n2 {l_h}
+R1 n2 n3 {r}
+C1 n3 VSS {c}
+E2 OUT VSS n3 VSS 1
+VB VDD IBIAS 1
+.ends
+"""
+
+
+@pytest.mark.parametrize("q", [0.5, 1.5], ids=["Q 0.5, no peaking", "Q 1.5, 3.5 dB of peaking"])
+def test_ac_bandwidth_of_a_known_second_order_lowpass(tmp_path, q):
+    # Case: f0 = 100 MHz. Hand figure: f3/f0 = sqrt(1 - 1/(2Q^2) + sqrt((1 - 1/(2Q^2))^2 + 1)),
+    # 0.6436 at Q = 0.5 and 1.4299 at Q = 1.5 (the peaked case crosses -3 dB on its falling side only).
+    # Tolerance 1 % (50 points a decade, linear interpolation between them).
+    a = 1 - 1 / (2 * q * q)
+    hand_mhz = 100.0 * math.sqrt(a + math.sqrt(a * a + 1))
+    deck = "* ac bench on a stand-in\n" + HEADER + ac_standin(100e6, q) + bench("ac").split("\n", 1)[1]
+    got = figures(run_ngspice(deck, tmp_path))
+    assert len(got["bw_mhz"]) == 3
+    for value in got["bw_mhz"]:
+        assert value == pytest.approx(hand_mhz, rel=0.01)

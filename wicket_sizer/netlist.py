@@ -1,0 +1,107 @@
+"""Schematic netlist and benches of the follower, written from the design point and the specification input.
+
+Every file is rendered from a Jinja2 template in wicket_sizer/templates; a file is written only once all of them
+rendered, so a garbled input leaves nothing behind.
+"""
+
+from __future__ import annotations
+
+from pathlib import Path
+
+import jinja2
+
+from .design import KIT_MODEL, ROOT, Design, load_design, load_spec
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+# Nets of each transistor, drain gate source body (Section 2.8.1 of the dissertation; architecture section 2).
+NETS = {
+    "MB0": "IBIAS IBIAS VDD VDD",
+    "MB1": "v4 IBIAS VDD VDD",
+    "MB2": "v3 IBIAS VDD VDD",
+    "MB3": "OUT IBIAS VDD VDD",
+    "M1": "v4 SNS v2 VSS",
+    "M2": "v3 IN v2 VSS",
+    "M4": "v2 v4 {s4} VSS",
+    "M3": "OUT v3 {s3} VSS",
+}
+DC_STEP_V = 0.005      # the dc bench's sweep step and the half-width of each central difference
+AC_REF_HZ = 1e3
+AC_STOP_HZ = 1e10
+AC_PER_DECADE = 50
+
+
+def _num(value: float) -> str:
+    """A number as SPICE reads it, exact to 6 significant digits, with no unit prefix."""
+    return f"{value:.6g}"
+
+
+def _env() -> jinja2.Environment:
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def _rel(path: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return Path(path).name
+
+
+def render_cell(design: Design) -> str:
+    has_rs = design.rs1_l_um is not None
+    fets = []
+    for name in NETS:
+        f = design.fets[name]
+        j = f.junctions()
+        fets.append({
+            "name": name, "model": KIT_MODEL[f.kind],
+            "nets": NETS[name].format(s4="s4" if has_rs else "VSS", s3="s3" if has_rs else "VSS"),
+            "w": _num(f.w_um), "l": _num(f.l_um), "nf": f.nf,
+            "ad": _num(j["ad"]), "as_": _num(j["as"]), "pd": _num(j["pd"]), "ps": _num(j["ps"]),
+        })
+    return _env().get_template("wicket_follower.spice.j2").render(
+        design_file=_rel(design.source), cell=design.cell, ibias_ua=design.ibias_ua, currents=design.currents_ua,
+        fets=fets, models={"mim": KIT_MODEL["mim"], "res": KIT_MODEL["res"]},
+        cc_w=_num(design.cc_w_um), cc_l=_num(design.cc_l_um), rz_l=_num(design.rz_l_um),
+        rs1_l=_num(design.rs1_l_um) if has_rs else None, rs2_l=_num(design.rs2_l_um) if has_rs else None,
+    )
+
+
+def bench_context(design: Design, spec: dict, spec_path: Path) -> dict:
+    window = spec["_window"]
+    h = DC_STEP_V
+    stride = round((window.vin_hi_v - window.vin_lo_v) / (window.points - 1) / h)
+    if abs(stride * h * (window.points - 1) - (window.vin_hi_v - window.vin_lo_v)) > 1e-9:
+        raise ValueError(f"the window's {window.points} points do not fall on the dc bench's {h} V grid")
+    return {
+        "cell": design.cell, "design_file": _rel(design.source), "spec_file": _rel(spec_path),
+        "ibias_a": _num(design.ibias_ua * 1e-6),
+        "vin_lo": _num(window.at("lo")), "vin_mid": _num(window.at("mid")), "vin_hi": _num(window.at("hi")),
+        "points": window.points, "h": _num(h), "h2": _num(2 * h), "h_mv": _num(h * 1e3), "stride": stride,
+        "sweep_start": _num(window.vin_lo_v - h), "sweep_stop": _num(window.vin_hi_v + h),
+        "f_ref": _num(AC_REF_HZ), "f_stop": _num(AC_STOP_HZ), "per_decade": AC_PER_DECADE,
+    }
+
+
+def render_benches(design: Design, spec: dict, spec_path: Path) -> dict[str, str]:
+    ctx = bench_context(design, spec, spec_path)
+    env = _env()
+    window = spec["_window"]
+    return {
+        "dc": env.get_template("bench_dc.sp.j2").render(**ctx),
+        "ac": env.get_template("bench_ac.sp.j2").render(
+            **ctx, ac_points=[_num(window.at(w)) for w in ("lo", "mid", "hi")]),
+    }
+
+
+def write_all(design_path: Path, spec_path: Path, out: Path) -> list[Path]:
+    """Render the cell netlist and every bench, then write them under out (build/); returns the files written."""
+    design = load_design(design_path)
+    spec = load_spec(spec_path)
+    files = {out / "netlist" / f"{design.cell}.spice": render_cell(design)}
+    for name, text in render_benches(design, spec, spec_path).items():
+        files[out / "benches" / f"{name}.sp"] = text
+    for path, text in files.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    return list(files)
