@@ -11,11 +11,11 @@ SPEC := designs/follower.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 NETLIST := build/netlist/$(CELL).spice
-BENCHES := build/benches/dc.sp build/benches/ac.sp
+BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv netlist layout signoff test clean
+.PHONY: all venv netlist layout signoff window test clean
 all: netlist layout
 
 venv: $(VENV)/.installed
@@ -38,6 +38,10 @@ $(GDS): $(TCL)
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(TCL) </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log" >&2; exit 1; }
+
+# The input window seen at the two limiting corners on the extracted netlist (design review DR-1).
+window: netlist layout
+	for corner in ss_m40_3v0 ff_125_3v0; do signoff sim signoff/follower.toml window --corner $$corner | grep '^window'; done
 
 signoff: netlist layout
 	signoff run signoff/follower.toml

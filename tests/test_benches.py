@@ -110,3 +110,55 @@ def test_ac_bandwidth_of_a_known_second_order_lowpass(tmp_path, q):
     assert len(got["bw_mhz"]) == 3
     for value in got["bw_mhz"]:
         assert value == pytest.approx(hand_mhz, rel=0.01)
+
+
+def window_standin(expr: str) -> str:
+    return f"""
+.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
+BOUT OUT VSS V = {expr}
+VB VDD IBIAS 1
+.ends
+"""
+
+
+def run_window(tmp_path, standin):
+    deck = "* window bench on a stand-in\n" + HEADER + standin + bench("window").split("\n", 1)[1]
+    return figures(run_ngspice(deck, tmp_path))
+
+
+@pytest.mark.parametrize("b", [0.04, -0.04], ids=["gain over 1.01 at both ends", "gain under 0.98 at both ends"])
+def test_window_edges_of_a_quadratic_gain(tmp_path, b):
+    # Case: gain = 1 + 2 b (Vin - c), c the window's middle. With b = 0.04 the gain passes 1.01 at
+    # c + 0.125 V and 0.98 at c - 0.25 V; with b = -0.04 the edges swap sides. The bench prints the last
+    # 10 mV grid points inside; tolerance one grid step.
+    lo, hi = window()
+    c = 0.5 * (lo + hi)
+    got = run_window(tmp_path, window_standin(f"V(IN) + {b} * (V(IN) - {c}) * (V(IN) - {c})"))
+    up, down = (0.01 / (2 * abs(b)), 0.02 / (2 * abs(b)))  # distance to the 1.01 and 0.98 crossings
+    edges = (c - down, c + up) if b > 0 else (c - up, c + down)
+    assert got["window_lo_v"] == [pytest.approx(edges[0], abs=0.011)]
+    assert got["window_hi_v"] == [pytest.approx(edges[1], abs=0.011)]
+    assert got["window_v"] == [pytest.approx(edges[1] - edges[0], abs=0.021)]
+
+
+@pytest.mark.parametrize("gain, inside", [(0.981, True), (0.979, False), (1.009, True), (1.011, False)])
+def test_window_bar_just_inside_and_just_past(tmp_path, gain, inside):
+    # Case: the gain is `gain` on a 0.2 V stretch above the middle, 1.0 elsewhere. Just inside a bar the window
+    # spans the whole sweep's central run; just past it the window stops under the stretch (c + 0.1 V).
+    lo, hi = window()
+    c = 0.5 * (lo + hi)
+    expr = f"V(IN) + {gain - 1} * min(max(V(IN) - {c + 0.1}, 0), 0.2)"
+    got = run_window(tmp_path, window_standin(expr))
+    if inside:
+        assert got["window_hi_v"][0] > c + 0.5
+    else:
+        assert got["window_hi_v"][0] == pytest.approx(c + 0.1, abs=0.011)
+
+
+def test_window_fails_without_its_cell(tmp_path):
+    # Case: no cell to instantiate; ngspice must not print window figures.
+    import subprocess
+    deck = "* window bench without a cell\n" + HEADER + bench("window").split("\n", 1)[1]
+    (tmp_path / "deck.sp").write_text(deck)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert "window_v" not in figures(done.stdout + done.stderr)

@@ -6,11 +6,14 @@ rendered, so a garbled input leaves nothing behind.
 
 from __future__ import annotations
 
+import tomllib
 from pathlib import Path
 
 import jinja2
 
-from .design import KIT_MODEL, ROOT, Design, load_design, load_spec
+from .design import KIT_MODEL, ROOT, Design, DesignError, load_design, load_spec
+
+LIMITS = ROOT / "signoff" / "follower.limits.toml"
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 # Nets of each transistor, drain gate source body (Section 2.8.1 of the dissertation; architecture section 2).
@@ -28,6 +31,7 @@ DC_STEP_V = 0.005      # the dc bench's sweep step and the half-width of each ce
 AC_REF_HZ = 1e3
 AC_STOP_HZ = 1e10
 AC_PER_DECADE = 50
+WINDOW_SWEEP_V = (0.4, 3.4, 0.01)  # the window bench's sweep: start, stop, step
 
 
 def _num(value: float) -> str:
@@ -83,11 +87,35 @@ def bench_context(design: Design, spec: dict, spec_path: Path) -> dict:
     }
 
 
+def limit(row: str, bound: str, path: Path = LIMITS) -> float:
+    """A bar of the locked specification, read from its limits file: the row's min or max."""
+    try:
+        rows = tomllib.loads(path.read_text()).get("spec", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as err:
+        raise DesignError(f"{path}: the specification's limits can't be read ({err})") from None
+    for entry in rows:
+        if entry.get("name") == row and isinstance(entry.get(bound), (int, float)):
+            return float(entry[bound])
+    raise DesignError(f"{path}: no row {row!r} with a {bound}")
+
+
+def window_context(spec: dict) -> dict:
+    """The window bench's sweep, with the index of the window's middle on its grid and the gain limits."""
+    start, stop, step = WINDOW_SWEEP_V
+    mid = spec["_window"].at("mid")
+    k_mid = round((mid - start) / step)
+    if abs(start + k_mid * step - mid) > 1e-9 or not 0 < k_mid < round((stop - start) / step):
+        raise ValueError(f"the window's middle {mid} V does not fall on the window bench's grid")
+    return {"w_lo": _num(start), "w_hi": _num(stop), "w_step": _num(step), "w_step_mv": _num(step * 1e3),
+            "k_mid": k_mid, "gain_min": _num(limit("gain_min", "min")), "gain_max": _num(limit("gain_max", "max"))}
+
+
 def render_benches(design: Design, spec: dict, spec_path: Path) -> dict[str, str]:
     ctx = bench_context(design, spec, spec_path)
     env = _env()
     window = spec["_window"]
     return {
+        "window": env.get_template("bench_window.sp.j2").render(**ctx, **window_context(spec)),
         "dc": env.get_template("bench_dc.sp.j2").render(**ctx),
         "ac": env.get_template("bench_ac.sp.j2").render(
             **ctx, ac_points=[_num(window.at(w)) for w in ("lo", "mid", "hi")]),
