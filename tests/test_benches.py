@@ -2,7 +2,7 @@
 
 signoff judges the rows; these tests check what the benches print before it judges: the incremental gain at
 21 points of the window, the largest supply current (-i(VDD), design review DR-11) and the -3 dB bandwidth.
-Each stand-in replaces wicket_follower with ideal sources whose figures are known by hand.
+Each stand-in replaces wicket_follower with ideal sources whose figures follow in closed form (the hand figures).
 """
 
 import math
