@@ -9,11 +9,15 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
+from ..design import SD_LENGTH_UM
+
 GRID_NM = 5
 
 # --- front end (nm) ---
 CONT_NM = 170            # licon.1: a contact is 0.17 um square
-SD_NM = 290              # source/drain stripe between two gates: licon.11 (0.055, drawn 0.06) + licon.1 + 0.06
+# source/drain stripe between two gates: licon.11 (0.055, drawn 0.06) + licon.1 + 0.06; the schematic's ad/as/pd/ps
+# take the same length from the design module
+SD_NM = round(SD_LENGTH_UM * 1000)
 CONT_TO_GATE_NM = 60     # licon.11: diffusion contact to gate >= 0.055 um
 DIFF_BREAK_NM = 340      # diff/tap.15a: 5 V diffusion to 5 V diffusion >= 0.30 um
 POLY_PAST_DIFF_NM = 150  # poly.8: poly extends past the diffusion by >= 0.13 um

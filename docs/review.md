@@ -5,7 +5,7 @@ covers it now, or the step that will build it. "Step" numbers are those of the a
 
 | finding | what it asks | covered now by | still to build |
 |---|---|---|---|
-| DR-1 the fixed 1 V window may not fit all 13 corners | both window edges at all 13 corners; range won in the circuit | the dc bench's `gain_min` and `gain_max` rows at every corner in `signoff run` (schematic probes and the extracted run are listed in the closing note of step 1); the v0 design point moved M1/M2 to low overdrive, MB0..MB3 to L = 4 um and M3/M4 to L = 1.5 um for the window | the sizing's window table at 13 corners (step 3) |
+| DR-1 the fixed 1 V window may not fit all 13 corners | both window edges at all 13 corners; range won in the circuit | the dc bench's `gain_min` and `gain_max` rows at every corner in `signoff run`; the window bench (`make window`: the input range of in-bar gain on the extracted netlist at ss_m40_3v0 and ff_125_3v0, or at every corner with `signoff sim signoff/follower.toml window`); the v0 design point moved M1/M2 to low overdrive, MB0..MB3 to L = 4 um and M3/M4 to L = 1.5 um for the window | the sizing's window table at 13 corners (step 3) |
 | DR-2 a window chosen by the sizing moves with every fault | the window is an input in designs/follower.toml; benches read it | tests/test_netlist.py: `test_benches_take_the_window_from_the_specification_input`, `test_window_moved_in_the_specification_input_moves_the_benches`, `test_bad_window_fails` | the m4_half fault (step 4a) |
 | DR-3 Miller compensation breaks Eqs. 2.99 and 2.100 | the follower's calculated column from the extension of Eq. 2.99 with CC-RZ; Eq. 2.100 kept for CC = 0; `nmos2_inductor` netlist without CC | the schematic carries CC and RZ (tests/test_netlist.py `test_sns_reaches_only_m1_gate_and_mim_top_plate_first`) | Tables 2-3 and 2-4 reproduced and the follower table with CC (step 3); `nmos2_inductor` (step 5b) |
 | DR-4 the qr_swap fault sits on the tolerance edge | five CG-CS cases with g_m1/g_m2 >= 2.5 and five <= 0.4; a count rule | not built | step 5a, with the qr_swap fault |
