@@ -10,13 +10,25 @@ DESIGN := designs/$(CELL).design.json
 SPEC := designs/follower.toml
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# The device tables: one Make target a file, so `make -j tables` shares the cores and a cut build resumes. They
+# depend on the grid and on their own code only, never on a design point (design review DR-7).
+TABLES := $(shell $(PYTHON) -m wicket_sizer.grid)
+TABLE_CODE := tables/grid.toml wicket_sizer/grid.py wicket_sizer/tables.py wicket_sizer/ngspice.py wicket_sizer/design.py
+
 NETLIST := build/netlist/$(CELL).spice
 BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv netlist layout signoff window test clean
-all: netlist layout
+.PHONY: all venv tables netlist layout signoff window test clean
+all: tables netlist layout
+
+tables: $(VENV)/.installed
+	@test -n "$(TABLES)" || { echo "tables/grid.toml names no table" >&2; exit 1; }
+	@t=$$SECONDS; $(MAKE) --no-print-directory $(TABLES); \
+	  echo "time: tables $$((SECONDS - t)) s for $(words $(TABLES)) files"
+build/tables/%.npz: $(TABLE_CODE) | $(VENV)/.installed
+	$(PY) -m wicket_sizer.cli tables $*
 
 venv: $(VENV)/.installed
 $(VENV)/.installed: pyproject.toml
@@ -46,7 +58,7 @@ window: netlist layout
 signoff: netlist layout
 	signoff run signoff/follower.toml
 
-test: netlist layout
+test: tables netlist layout
 	t=$$SECONDS; $(PY) -m pytest -q tests; echo "time: pytest $$((SECONDS - t)) s"
 	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
 
