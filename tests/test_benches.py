@@ -41,9 +41,14 @@ VB VDD IBIAS 1
 """
 
 
-def run_dc(tmp_path, standin):
-    deck = "* dc bench on a stand-in\n" + HEADER + standin + bench("dc").split("\n", 1)[1]
+def run_bench(tmp_path, name, standin):
+    """A bench's deck behind the header signoff would give it, with a stand-in in place of the cell."""
+    deck = f"* {name} bench on a stand-in\n" + HEADER + standin + bench(name).split("\n", 1)[1]
     return figures(run_ngspice(deck, tmp_path))
+
+
+def run_dc(tmp_path, standin):
+    return run_bench(tmp_path, "dc", standin)
 
 
 @pytest.mark.parametrize("b", [0.01, -0.01], ids=["least gain at the low end", "least gain at the high end"])
@@ -105,8 +110,7 @@ def test_ac_bandwidth_of_a_known_second_order_lowpass(tmp_path, q):
     # Tolerance 1 % (50 points a decade, linear interpolation between them).
     a = 1 - 1 / (2 * q * q)
     hand_mhz = 100.0 * math.sqrt(a + math.sqrt(a * a + 1))
-    deck = "* ac bench on a stand-in\n" + HEADER + ac_standin(100e6, q) + bench("ac").split("\n", 1)[1]
-    got = figures(run_ngspice(deck, tmp_path))
+    got = run_bench(tmp_path, "ac", ac_standin(100e6, q))
     assert len(got["bw_mhz"]) == 3
     for value in got["bw_mhz"]:
         assert value == pytest.approx(hand_mhz, rel=0.01)
@@ -122,8 +126,7 @@ VB VDD IBIAS 1
 
 
 def run_window(tmp_path, standin):
-    deck = "* window bench on a stand-in\n" + HEADER + standin + bench("window").split("\n", 1)[1]
-    return figures(run_ngspice(deck, tmp_path))
+    return run_bench(tmp_path, "window", standin)
 
 
 @pytest.mark.parametrize("b", [0.04, -0.04], ids=["gain over 1.01 at both ends", "gain under 0.98 at both ends"])
