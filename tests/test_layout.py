@@ -40,7 +40,7 @@ def variant(tmp_path, **devices) -> str:
 
 
 def test_tcl_written_for_the_design_point(tmp_path):
-    """Case: the committed design point. By hand: one file, build/layout/wicket_follower.tcl under the given
+    """Case: the committed design point. Hand figure: one file, build/layout/wicket_follower.tcl under the given
     folder, whose first line names what generated it, that writes build/gds/wicket_follower.gds (relative to
     the project's root) and ends Magic itself. Found: the file's text. Tolerance: exact."""
     written = write_tcl(DESIGN_POINT, tmp_path)
@@ -54,7 +54,7 @@ def test_tcl_written_for_the_design_point(tmp_path):
 
 
 def test_every_port_labelled_on_metal(tmp_path):
-    """Case: the six ports. By hand: IN SNS OUT IBIAS VDD VSS, each labelled once on a metal layer and made port
+    """Case: the six ports. Hand figure: IN SNS OUT IBIAS VDD VSS, each labelled once on a metal layer and made port
     1 to 6 in the .subckt order. Found: the label lines of the Tcl. Tolerance: exact."""
     text = write_tcl(DESIGN_POINT, tmp_path)[0].read_text()
     for number, port in enumerate(PORTS, 1):
@@ -65,7 +65,7 @@ def test_every_port_labelled_on_metal(tmp_path):
 
 
 def test_sns_wire_reaches_m1_gate(tmp_path):
-    """Case: the wire from the SNS pin to M1's gate bus (the one fb_open cuts). By hand: a met2 wire from the SNS
+    """Case: the wire from the SNS pin to M1's gate bus (the one fb_open cuts). Hand figure: a met2 wire from the SNS
     pad's right edge to the bus's left end, a via1 where it lies over the bus, and the bus on M1's gates only; the
     SNS pad is not OUT's. Found: those rectangles in the plan and their boxes in the Tcl. Tolerance: exact."""
     design = load_design()
@@ -84,7 +84,7 @@ def test_sns_wire_reaches_m1_gate(tmp_path):
 
 
 def test_input_pair_about_one_centre():
-    """Case: row A of the committed design point. By hand: M1 and M2 interleaved (ABBA... when their finger counts
+    """Case: row A of the committed design point. Hand figure: M1 and M2 interleaved (ABBA... when their finger counts
     match), their centroids the same when the count is even, one dummy at each end. Found: the finger order of
     the plan. Tolerance: exact (in finger pitches)."""
     design = load_design()
@@ -99,7 +99,7 @@ def test_input_pair_about_one_centre():
 
 def test_variant_with_source_resistors(tmp_path):
     """Case: RS1 (4 um) and RS2 (6.5 um) added, M1 and M2 at 4 fingers, MB1 and MB2 at 4, MB3 at 7, CC 8 x 12 um.
-    By hand: row A is M1 M2 M2 M1 M1 M2 M2 M1 between dummies; MB1/MB2 are MB1 MB1 MB2 MB2 MB2 MB2 MB1 MB1 (pairs,
+    Hand figure: row A is M1 M2 M2 M1 M1 M2 M2 M1 between dummies; MB1/MB2 are MB1 MB1 MB2 MB2 MB2 MB2 MB1 MB1 (pairs,
     so that the mirror's ends are VDD sources); RS1 and RS2 drawn by the kit's generator. Found: the plan's orders,
     the Tcl's generator calls. Tolerance: exact."""
     pfet = lambda w, nf: {"kind": "pfet", "w_um": w, "l_um": 2.0, "nf": nf}  # noqa: E731
@@ -120,7 +120,7 @@ def test_variant_with_source_resistors(tmp_path):
 
 
 def test_resistors_meet_their_tracks():
-    """Case: RZ of the committed design point. By hand: its upper end's met1 holds the via1 that sits on row A's
+    """Case: RZ of the committed design point. Hand figure: its upper end's met1 holds the via1 that sits on row A's
     v3 track (the generator's offsets in passives.py); its lower end is level with CC's top plate wire. Found: the
     rectangles. Tolerance: exact."""
     d, plan = draw(load_design())
@@ -131,7 +131,7 @@ def test_resistors_meet_their_tracks():
 
 
 def test_missing_design_point_writes_nothing(tmp_path):
-    """Case: a design point that is not there. By hand: DesignError naming the file, and no Tcl (not even the
+    """Case: a design point that is not there. Hand figure: DesignError naming the file, and no Tcl (not even the
     folder). Found: the error and the output folder. Tolerance: exact."""
     out = tmp_path / "out"
     with pytest.raises(DesignError, match="nowhere.json: design point not found"):
@@ -144,7 +144,7 @@ def test_missing_design_point_writes_nothing(tmp_path):
     (None, "devices.M1.nf must be a whole number"),
 ])
 def test_garbled_design_point_writes_nothing(tmp_path, text, message):
-    """Case: a design point cut short, and one whose M1 has "four" fingers. By hand: DesignError naming the file
+    """Case: a design point cut short, and one whose M1 has "four" fingers. Hand figure: DesignError naming the file
     and the fault; no Tcl. Found: the error's text and the output folder. Tolerance: exact."""
     if text is None:
         path = variant(tmp_path, M1={"kind": "nfet", "w_um": 20.0, "l_um": 1.0, "nf": "four"})
@@ -158,7 +158,7 @@ def test_garbled_design_point_writes_nothing(tmp_path, text, message):
 
 
 def test_undrawable_design_point_writes_nothing(tmp_path, capsys):
-    """Case: RZ 0.5 um long, which the kit's generator can't draw without breaking P+ poly.1a. By hand:
+    """Case: RZ 0.5 um long, which the kit's generator can't draw without breaking P+ poly.1a. Hand figure:
     DesignError saying so, the CLI exits 2 naming it, and no Tcl. Found: both. Tolerance: exact."""
     path = variant(tmp_path, RZ={"kind": "res", "l_um": 0.5})
     out = tmp_path / "out"
