@@ -110,12 +110,15 @@ def test_missing_and_garbled_tables_fail(tmp_path):
 
 
 def test_grid_of_the_project():
-    # Case: the grid the issue states: 8 lengths from 0.5 um, VGS 0 to 5.5 V in 20 mV (276 points), 13 VDS values
-    # with 8 at or below 0.5 V, 5 VSB values from 0 to 2 V, 5 corners, 3 temperatures, 2 devices: 30 tables.
+    # Case: the grid the plan states: 8 lengths from 0.5 um, VGS 0 to 5.5 V in 20 mV (276 points), 19 VDS values
+    # with 8 at or below 0.5 V, at most 0.5 V apart above 1 V and up to 5.5 V (VDD's top, where MB3 and M3 sit at
+    # 3 V and more), 5 VSB values from 0 to 2 V, 5 corners, 3 temperatures, 2 devices: 30 tables.
     g = load_grid()
     assert g.lengths_um == (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0)
     assert len(g.vgs_v) == 276 and g.vgs_v[0] == 0.0 and g.vgs_v[-1] == 5.5
-    assert len(g.vds_v) == 13 and sum(v <= 0.5 for v in g.vds_v) == 8
+    assert len(g.vds_v) == 19 and sum(v <= 0.5 for v in g.vds_v) == 8 and g.vds_v[-1] == 5.5
+    above = [v for v in g.vds_v if v >= 1.0]
+    assert max(b - a for a, b in zip(above, above[1:])) <= 0.5
     assert g.vsb_v == (0.0, 0.5, 1.0, 1.5, 2.0)
     assert len(g.names()) == 30
 

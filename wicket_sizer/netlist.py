@@ -51,7 +51,8 @@ def _rel(path: Path) -> str:
         return Path(path).name
 
 
-def render_cell(design: Design) -> str:
+def fet_entries(design: Design) -> list[dict]:
+    """Each transistor's instance fields (name, model, nets, sizes, junctions) as the schematic writes them."""
     has_rs = design.rs1_l_um is not None
     fets = []
     for name in NETS:
@@ -63,6 +64,12 @@ def render_cell(design: Design) -> str:
             "w": _num(f.w_um), "l": _num(f.l_um), "nf": f.nf,
             "ad": _num(j["ad"]), "as_": _num(j["as"]), "pd": _num(j["pd"]), "ps": _num(j["ps"]),
         })
+    return fets
+
+
+def render_cell(design: Design) -> str:
+    has_rs = design.rs1_l_um is not None
+    fets = fet_entries(design)
     return _env().get_template("wicket_follower.spice.j2").render(
         design_file=_rel(design.source), cell=design.cell, ibias_ua=design.ibias_ua, currents=design.currents_ua,
         fets=fets, models={"mim": KIT_MODEL["mim"], "res": KIT_MODEL["res"]},

@@ -1,11 +1,11 @@
 """Device tables of the SKY130 5 V transistors and their lookup by gm/ID.
 
 One ngspice run a device, process corner and temperature (tables/grid.toml) sweeps VGS at every VDS and VSB of the
-grid, with one transistor a length in the deck, and saves per point in float32: ID, gm, gds, gmbs, Vth, Cgg, Cgs,
-Cgd and Cdb, as build/tables/{device}_{corner}_{temp}.npz. For the pfet every voltage and ID is a magnitude.
+grid, with one transistor a length in the deck, and saves per point in float32: ID, gm, gds, gmbs, Vth, VDSsat, Cgg,
+Cgs, Cgd, Cdb and Cjd (the drain junction alone, which scales with the drain's diffusion, not with W), as build/tables/{device}_{corner}_{temp}.npz. For the pfet every voltage and ID is a magnitude.
 Capacitances are positive and whole: ngspice's BSIM4 [cgg], [cgs], [cgd] and [cdb] are the intrinsic (trans)
 capacitances alone, so the table adds the overlaps and the drain junction it prints beside them:
-Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso, Cgd = -cgd + cgdo, Cdb = -cdb + capbd.
+Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso, Cgd = -cgd + cgdo, Cdb = -cdb + capbd, Cjd = capbd.
 
 The lookup answers at a gm/ID, L, VDS and VSB: at each grid node around the point it finds the VGS of that gm/ID on
 the branch above the gm/ID peak (strong to weak inversion), takes the quantity there, and interpolates linearly
@@ -28,18 +28,19 @@ from .design import ROOT, Fet
 from .grid import GRID, Grid, TableError, load_grid, table_name
 
 OUT = ROOT / "build" / "tables"
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdb")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cjd")
 # What ngspice is asked for at each point: the quantities' parts (intrinsic capacitances, overlaps, junction).
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "cgg", "cgs", "cgd", "cdb", "cgso", "cgdo", "cgbo", "capbd")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cgso", "cgdo", "cgbo", "capbd")
 
 
 def compose(parts: dict[str, np.ndarray], device: str) -> dict[str, np.ndarray]:
     """The table's quantities from ngspice's parts: magnitudes of ID (and of the pfet's Vth), whole capacitances."""
     vth = np.abs(parts["vth"]) if device == "pfet" else parts["vth"]
     return {"id": np.abs(parts["id"]), "gm": parts["gm"], "gds": parts["gds"], "gmbs": parts["gmbs"], "vth": vth,
+            "vdsat": np.abs(parts["vdsat"]),
             "cgg": parts["cgg"] + parts["cgso"] + parts["cgdo"] + parts["cgbo"],
             "cgs": -parts["cgs"] + parts["cgso"], "cgd": -parts["cgd"] + parts["cgdo"],
-            "cdb": -parts["cdb"] + parts["capbd"]}
+            "cdb": -parts["cdb"] + parts["capbd"], "cjd": parts["capbd"]}
 
 
 # --- the table build ---------------------------------------------------------------------------------------

@@ -1,0 +1,131 @@
+Design review table
+===================
+
+One row for each finding of the design review of the architecture (2026-12-22), DR-1 to DR-11, and for each
+later finding, DR-12 on: the failing case, its severity, the fix or the reason for none, the test or run that
+covers it now, and what is still to build. "Step" numbers are those of the architecture's section 1; equation,
+table and section numbers are those of the dissertation "Design of Radio-Frequency Filters and Oscillators in
+Deep-Submicron CMOS Technology". Severity is high where a binding row or a fault could pass wrongly or the CI
+bound could be missed, medium where a figure or a budget could be wrong without a false pass, low otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 7 21 22 16
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by (test or run)
+     - Still to build
+   * - DR-1. The fixed 1 V input window may not fit all 13 corners.
+     - The bottom edge (M4 out of saturation) is worst at ss, -40 C and the top edge (M1/M2 out of saturation)
+       at ff, 125 C; the common window is estimated at 0.7 to 0.8 V, so ``gain_min`` and THD fail at one end.
+     - high
+     - Both edges computed at all 13 corners, failing below 1.0 V; range is won in the circuit (low Vov2, body
+       effect through RS1/RS2, lengths), never by a narrower or per-corner window.
+     - The dc bench's ``gain_min`` and ``gain_max`` rows at every corner in ``signoff run``; the window bench
+       (``make window``: the input range of in-bar gain on the extracted netlist at ss_m40_3v0 and ff_125_3v0,
+       or at every corner with ``signoff sim signoff/follower.toml window``); the v0 design point moved M1/M2
+       to low overdrive, MB0..MB3 to L = 4 um and M3/M4 to L = 1.5 um for the window.
+     - The sizing's window table at 13 corners (step 3).
+   * - DR-2. A window chosen by the sizing moves with every fault and hides ``m4_half``.
+     - ``m4_half`` halves W4; a window re-derived from the raised Vdsat4 shifts with it, the benches sweep the
+       shifted window and ``gain_min`` passes.
+     - high
+     - The window is an input written in designs/follower.toml; the sizing checks it and never writes it, and
+       the benches read it from there.
+     - tests/test_netlist.py: ``test_benches_take_the_window_from_the_specification_input``,
+       ``test_window_moved_in_the_specification_input_moves_the_benches``, ``test_bad_window_fails``.
+     - The ``m4_half`` fault (step 4a).
+   * - DR-3. Miller compensation breaks Eqs. 2.99 and 2.100 for the built circuit.
+     - With CC from OUT to v3, Eq. 2.100 predicts f_p near 300 MHz and Q_p near 25 for a cell at 60 to 100 MHz
+       with Q under 1; in inductor mode CC bridges the port and L_eq is 5 to 30 times Eq. 2.108.
+     - high
+     - The follower's calculated column extends Eq. 2.99 with the CC-RZ branch; Eq. 2.100 is kept for CC = 0;
+       the inductor cases use a separate ``nmos2_inductor`` netlist without CC (Section 2.8.6).
+     - The schematic carries CC: tests/test_netlist.py
+       ``test_sns_reaches_only_m1_gate_and_mim_top_plate_first`` (CC's top plate on RZ's node ncc, the other
+       on OUT); RZ is counted among the ten devices of ``test_device_count_and_kinds``, not checked by name.
+     - Step 3a: Table 2-3 reproduced from its component values (tests/test_equations_follower.py), the CC-RZ
+       extension against a second simulation, the follower table (``make table``); Table 2-4 reproduced from
+       its component values (step 3); ``nmos2_inductor`` (step 5b).
+   * - DR-4. The ``qr_swap`` fault sits on the tolerance edge.
+     - At g_m1/g_m2 = 1.4 the swap scales Q_R by 0.714, so a prediction already 10 % high lands 21 % off,
+       inside the 25 % tolerance; and a listed miss still exits 0.
+     - high
+     - At least five CG-CS cases with g_m1/g_m2 >= 2.5 and five <= 0.4, hand figures in the case file; Q_R
+       judged by a count rule (within 25 % on at least 80 %) that exits non-zero.
+     - Not built.
+     - Step 5a, with the ``qr_swap`` fault.
+   * - DR-5. Offset judged only at mid-window, where it is smallest.
+     - Near the window's top, M1/M2 close to triode pass the M3/M4 mismatch into Vout - Vin about 30 times more
+       than at mid-window: 12 mV in the middle can exceed 20 mV at an end.
+     - high
+     - Offset rows at the middle and both ends (``offset``, ``offset_low_end``, ``offset_high_end``) from the
+       same Monte Carlo runs.
+     - The three locked rows stand in signoff/pending.
+     - The Monte Carlo bench (step 4a).
+   * - DR-6. The device-table budget was 2.5 to 4.5 times too small.
+     - VGS in 20 mV, VDS in 0.1 V and 6 to 11 VSB values made 50 to 90 s a run, 12 to 22 minutes for the 30
+       runs on 2 cores, and CI past 60 minutes; float64 files of 1.6 to 2.9 GB went into every fault copy.
+     - medium
+     - A stated grid, float32, one Make target a file, and the build's time printed at every run.
+     - tables/grid.toml holds 19 VDS values (8 at or below 0.5 V, at most 0.5 V apart above 1 V, up to 5.5 V),
+       checked by tests/test_tables.py ``test_grid_of_the_project``; one Make target a file (Makefile), float32
+       in wicket_sizer/tables.py; ``make tables`` and .ci/run print the build's time.
+     - Nothing.
+   * - DR-7. A fault or a design edit could rebuild the tables.
+     - A patch to designs/follower.toml, upstream of the tables, re-runs all 30 table runs in each fault copy:
+       10 to 45 more minutes of CI.
+     - medium
+     - The tables depend only on tables/grid.toml and their own code; size faults patch the design point and
+       rebuild with ``make netlist layout``.
+     - tests/test_tables.py ``test_design_edits_rebuild_no_table`` (``make -n -W`` the design point and
+       designs/follower.toml, then ``netlist layout``: no table run).
+     - Nothing.
+   * - DR-8. The first step held four steps.
+     - A step 1 built from ``make size`` needs the tables, the sizing, six benches and the layout generator
+       before any signoff run: three to four times a step's three hours.
+     - low
+     - Step 1 is the follower v0 from a design point written directly, with the dc and ac benches only; step 4
+       is split into dc and ac closure, step 5 into one cell each.
+     - Step 1: design point written directly, netlist, layout, dc and ac benches, ``fb_open``.
+     - Nothing.
+   * - DR-9. Corner closure allowed only a handful of whole passes.
+     - One whole pass is about 600 runs, 13 to 14 minutes on 2 cores, so three hours hold 6 to 10 passes.
+     - low
+     - Iterate on the schematic at the limiting corners; run one whole extracted pass in the background as the
+       step's gate.
+     - ``signoff sim signoff/follower.toml BENCH --schematic`` was the design loop of step 1; one whole
+       ``signoff run`` per landing in CI.
+     - Nothing.
+   * - DR-10. Re-simulation after RC extraction.
+     - Requirement 4 asks for re-simulation after RC extraction, while signoff's default extracts capacitance
+       only (``parasitics = "c"``).
+     - high
+     - The cell is configured with ``parasitics = "rc"``.
+     - signoff/follower.toml, ``[[cell]] parasitics = "rc"``.
+     - Nothing.
+   * - DR-11. ngspice's i(VDD) is negative.
+     - A bench that prints i(VDD) raw and takes its largest value picks the smallest draw, so the supply-current
+       row could pass wrongly.
+     - high
+     - ``dc.idd_ua`` is printed as -i(VDD), the largest over the window.
+     - tests/test_benches.py ``test_dc_supply_current_is_the_largest_draw_printed_positive`` (601 uA at either
+       end of the window).
+     - Nothing.
+   * - DR-12. The device-table grid stopped at VDS 5.0 V with nothing between 2.5 and 5.0 V.
+     - At VDD = 5.5 V, MB3 and M3 sit at 3 V and more, so the lookup interpolated linearly across 2.5 V of VDS.
+     - medium
+     - The grid runs to 5.5 V with at most 0.5 V between points above 1 V (19 VDS values).
+     - tests/test_tables.py ``test_grid_of_the_project``.
+     - Nothing.
+   * - DR-13. Between grid lengths the lookup is linear in L.
+     - At L = 1.2 um (nfet, tt, 27 C, VGS 1.2 V, VDS 1.5 V, VSB 0.5 V) it gave gm 237.2 uS where ngspice gives
+       221.4 uS (+7.1 %).
+     - medium
+     - The engine keeps to grid lengths: the operating-point solver refuses a design point whose length is not
+       a grid length, naming the device and the grid's lengths.
+     - tests/test_operating_point.py ``test_off_grid_length_is_refused``.
+     - Nothing.

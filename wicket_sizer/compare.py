@@ -1,0 +1,137 @@
+"""The calculated-against-simulated table of the follower, in the style of Tables 2-1 and 2-3 of the dissertation.
+
+One row a figure: parameter, unit, then simulated, calculated and the difference in % at each corner, and the
+equation. A figure whose calculated value lies more than 15 % from the simulated one is a miss: it is printed with
+its figures under the table, never dropped, and the table ends with the count of misses. A figure that one column
+could not give is a miss too, with the reason.
+"""
+
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+TOLERANCE = 0.15
+EXT = "2.99 with CC-RZ and 2.91 (project's extension)"
+
+
+class CompareError(ValueError):
+    """A row that can't be built: a figure missing from a column, or one that is not a number."""
+
+
+@dataclass(frozen=True)
+class Row:
+    parameter: str
+    unit: str
+    scale: float          # unit per SI unit: 1e6 for uS from S
+    equation: str
+    get: object           # figures of one corner -> the SI value
+
+
+def _device(name: str, key: str):
+    return lambda fig: fig["devices"][name][key]
+
+
+def rows() -> list[Row]:
+    table = []
+    for n in ("M1", "M2", "M3", "M4"):
+        table += [Row(f"gm {n}", "uS", 1e6, "table at the operating point", _device(n, "gm")),
+                  Row(f"gds {n}", "uS", 1e6, "table at the operating point", _device(n, "gds")),
+                  Row(f"Cgs {n}", "fF", 1e15, "table at the operating point", _device(n, "cgs"))]
+    table += [
+        Row("g'm3", "uS", 1e6, "2.94", lambda f: f["gm3p_s"]),
+        Row("g1", "uS", 1e6, "2.98", lambda f: f["g1_s"]),
+        Row("g3", "nS", 1e9, "2.95", lambda f: f["g3_s"]),
+        Row("C1", "pF", 1e12, "2.98", lambda f: f["c1_f"]),
+        Row("C3", "fF", 1e15, "2.97", lambda f: f["c3_f"]),
+        Row("f_p1", "MHz", 1e-6, "2.92", lambda f: f["f_p1_hz"]),
+        Row("Q_p1", "", 1.0, "2.92", lambda f: f["q_p1"]),
+        Row("f_p (phase -90 deg)", "MHz", 1e-6, EXT, lambda f: f["f_p_hz"]),
+        Row("Q_p (|H(f_p)|/H_0)", "", 1.0, EXT, lambda f: f["q_p"]),
+        Row("H_0", "", 1.0, EXT, lambda f: f["h0"]),
+        Row("-3 dB bandwidth", "MHz", 1e-6, EXT, lambda f: f["bw_hz"]),
+        Row("dV3/dVin", "mV/V", 1e3, "2.84, 2.85 (-gds/gm, with MB3's share)", lambda f: f["dv3_dvin"]),
+        Row("dV4/dVin", "mV/V", 1e3, "2.84, 2.85 (-gds/gm)", lambda f: f["dv4_dvin"]),
+        Row("A_V - 1 at mid-window", "ppm", 1e6, "2.84 to 2.88", lambda f: f["gain_mid"] - 1.0),
+        Row("supply current, most over the window", "uA", 1e6, "tables: IBIAS + I1 + I2 + I3",
+            lambda f: f["idd_a"]),
+        Row("window low edge (gain in the bars)", "V", 1.0, "table solve; window bench", lambda f: f["window_lo_v"]),
+        Row("window high edge (gain in the bars)", "V", 1.0, "table solve; window bench", lambda f: f["window_hi_v"]),
+        Row("low edge: M4 at VDSsat", "V", 1.0, "table solve; dc sweep", lambda f: f["sat_lo_v"]),
+        Row("high edge: M1 or M2 at VDSsat", "V", 1.0, "table solve; dc sweep", lambda f: f["sat_hi_v"]),
+    ]
+    return table
+
+
+def value(row: Row, figures: dict, column: str) -> float:
+    try:
+        v = float(row.get(figures))
+    except (KeyError, TypeError) as err:
+        raise CompareError(f"{row.parameter}: the {column} column has no figure ({err!r})") from None
+    if not math.isfinite(v):
+        raise CompareError(f"{row.parameter}: the {column} column's figure {v} is not a number")
+    return v
+
+
+def difference(calc: float, sim: float) -> float:
+    """(calculated - simulated) / |simulated|, as a fraction; infinite when the simulated figure is 0 and they differ."""
+    if sim == 0:
+        return 0.0 if calc == 0 else math.inf
+    return (calc - sim) / abs(sim)
+
+
+def is_miss(calc: float, sim: float, tolerance: float = TOLERANCE) -> bool:
+    return not abs(difference(calc, sim)) <= tolerance
+
+
+def worst_corner(diffs: dict[str, float]) -> str:
+    """The corner of the largest |difference|; a tie keeps the first in the dictionary's order."""
+    if not diffs:
+        raise CompareError("no corners to pick a worst from")
+    best = next(iter(diffs))
+    for corner, d in diffs.items():
+        if abs(d) > abs(diffs[best]):
+            best = corner
+    return best
+
+
+def _fmt(v: float) -> str:
+    if v == 0:
+        return "0"
+    a = abs(v)
+    return f"{v:.4g}" if 1e-3 <= a < 1e5 else f"{v:.3e}"
+
+
+def table(calc: dict[str, dict], sim: dict[str, dict], corners: list[str], title: str) -> tuple[str, int]:
+    """The Markdown table and the count of misses."""
+    head = ["parameter", "unit"]
+    for c in corners:
+        head += [f"{c} sim", f"{c} calc", "diff %"]
+    head += ["worst corner", "equation"]
+    lines = [f"# {title}", "", "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    misses = []
+    total = 0
+    for row in rows():
+        cells = [row.parameter, row.unit]
+        diffs = {}
+        for c in corners:
+            if c not in calc or c not in sim:
+                raise CompareError(f"corner {c} is missing from the {'calculated' if c not in calc else 'simulated'} column")
+            s = value(row, sim[c], "simulated") * row.scale
+            k = value(row, calc[c], "calculated") * row.scale
+            d = difference(k, s)
+            diffs[c] = d
+            total += 1
+            miss = is_miss(k, s)
+            cells += [_fmt(s), _fmt(k), ("**" if miss else "") + (f"{100 * d:+.1f}" if math.isfinite(d) else "inf")
+                      + ("**" if miss else "")]
+            if miss:
+                misses.append(f"- miss: {row.parameter} at {c}: simulated {_fmt(s)} {row.unit}, calculated {_fmt(k)} "
+                              f"{row.unit} ({100 * d:+.1f} %; Eq. {row.equation})")
+        cells += [worst_corner(diffs), row.equation]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", f"A row is a miss when its calculated figure lies more than {100 * TOLERANCE:g} % from the simulated "
+                  "one (bold).", ""]
+    lines += misses or ["- no misses"]
+    lines += ["", f"misses: {len(misses)} of {total} figures"]
+    return "\n".join(lines) + "\n", len(misses)

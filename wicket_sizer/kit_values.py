@@ -1,0 +1,67 @@
+"""Values of the kit's passive devices at a corner, from one ngspice run of the kit's own models (never retyped).
+
+sky130_fd_pr__res_high_po_0p35 of length l_um: its small-signal resistance from an operating point with 10 mV across
+it (body at 0 V). sky130_fd_pr__cap_mim_m3_1 of w_um x l_um: its capacitance from the admittance of an AC run at
+1 MHz. One deck measures both, at the corner's process, resistor and capacitor corners and temperature.
+"""
+
+from __future__ import annotations
+
+import functools
+import math
+from pathlib import Path
+
+from . import ngspice
+from .corners import Corner, header
+from .design import KIT_MODEL, ROOT, DesignError
+
+RUNS = ROOT / "build" / "kit_values"
+V_TEST = 0.01
+F_TEST_HZ = 1e6
+
+
+def deck(c: Corner, res_l_um: float, cap_w_um: float, cap_l_um: float) -> str:
+    return "\n".join([
+        f"* kit values at {c.name}: {KIT_MODEL['res']} l={res_l_um:g}, {KIT_MODEL['mim']} {cap_w_um:g} x {cap_l_um:g} um",
+        header(c).rstrip(),
+        f"XR r 0 0 {KIT_MODEL['res']} l={res_l_um:.6g}",
+        f"VR r 0 {V_TEST:g}",
+        f"XC c 0 {KIT_MODEL['mim']} w={cap_w_um:.6g} l={cap_l_um:.6g}",
+        f"VC c 0 dc 0 ac 1",
+        ".control",
+        "op",
+        f"let r_ohm = {V_TEST:g} / abs(i(VR))",
+        "print r_ohm",
+        f"ac lin 1 {F_TEST_HZ:g} {F_TEST_HZ:g}",
+        f"let c_f = abs(imag(i(VC))) / (2 * 3.141592653589793 * {F_TEST_HZ:g})",
+        "print c_f",
+        ".endc", ".end", ""])
+
+
+def parse(text: str, names: tuple[str, ...]) -> dict[str, float]:
+    """The 'name = number' lines of a log for each of names; a missing or non-numeric one raises."""
+    found = {}
+    for line in text.splitlines():
+        key, sep, value = line.partition("=")
+        if sep and key.strip() in names:
+            try:
+                found[key.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise ngspice.NgspiceError(f"unparsed line: {line.strip()}") from None
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ngspice.NgspiceError(f"ngspice printed no {', '.join(missing)}")
+    for name, value in found.items():
+        if not math.isfinite(value) or value <= 0:
+            raise ngspice.NgspiceError(f"{name} = {value} is no usable value")
+    return found
+
+
+@functools.lru_cache(maxsize=64)
+def values(c: Corner, res_l_um: float, cap_w_um: float, cap_l_um: float, out: Path = RUNS) -> tuple[float, float]:
+    """(RZ in ohm, CC in F) of the kit's devices at corner c."""
+    if min(res_l_um, cap_w_um, cap_l_um) <= 0:
+        raise DesignError("resistor length and capacitor sides must be greater than 0")
+    text = ngspice.run(deck(c, res_l_um, cap_w_um, cap_l_um), Path(out) / c.name)
+    got = parse(text, ("r_ohm", "c_f"))
+    return got["r_ohm"], got["c_f"]

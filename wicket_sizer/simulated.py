@@ -1,0 +1,194 @@
+"""The simulated column of the follower's table: ngspice on the schematic netlist at one corner.
+
+Three decks a corner (the local deck after the op deck, whose v3 it holds), each in its own folder under build/reports/runs/CORNER/, one thread, the kit loaded at the
+corner's process, resistor and capacitor corners (wicket_sizer.corners):
+  op: the operating point at the window's middle (every device's gm, gds, gmbs, capacitances, Vth, VDSsat, ID,
+      composed as the tables compose them), a DC sweep of the input (node voltages, each device's VDSsat, the supply
+      current) and an AC run of Vout/Vin;
+  local: the local loop M1-M4 of Section 2.8.2 of the dissertation alone (Fig. 2-38), after the op deck: its
+      devices biased as in the follower, M2's drain held at the op's v3, M1's gate driven; V2/V(SNS);
+  window: the window bench itself (build/benches/window.sp as `wicket-sizer netlist` renders it).
+"""
+
+from __future__ import annotations
+
+import math
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, ngspice
+from .corners import Corner, header
+from .design import KIT_MODEL, PFETS, ROOT, TRANSISTORS, Design, Window
+from .calculated import components
+from .kit_values import parse, values as kit_values
+from .netlist import WINDOW_SWEEP_V, fet_entries
+from .tables import SAVED, compose
+
+RUNS = ROOT / "build" / "reports" / "runs"
+SWEEP_V = WINDOW_SWEEP_V          # 0.4 V to 3.4 V in 10 mV steps, as the window bench sweeps
+AC_HZ = (1e3, 1e10, 50)           # start, stop, points a decade
+LOCAL_HZ = (1e5, 1e11, 50)
+# The local loop's pole pair is read by a second-order fit over one decade either side of the least |V2/V(SNS)|,
+# which the form of Eq. 2.91 puts at its pole frequency; below that band the loop is flat, and the body effect of
+# M1 (gmbs, which Eq. 2.91 leaves out) sets its level at gm1/(gm1 + gmbs1) rather than 1.
+
+
+def _ref(name: str, part: str) -> str:
+    kind = "pfet" if name in PFETS else "nfet"
+    return f"@m.xdut.x{name.lower()}.m{KIT_MODEL[kind]}[{part}]"
+
+
+def _top(design: Design, c: Corner, netlist: Path, title: str) -> list[str]:
+    return [f"* {title} of {design.cell} at {c.name} (wicket-sizer table, simulated column)", header(c).rstrip(),
+            f".include {netlist}", f".param ibias={design.ibias_ua * 1e-6:.6g}"]
+
+
+def op_deck(design: Design, c: Corner, window: Window, netlist: Path) -> str:
+    mid = window.at("mid")
+    start, stop, step = SWEEP_V
+    lines = _top(design, c, netlist, "operating point, DC sweep and AC run")
+    lines += [f"XDUT IN OUT OUT IBIAS VDD 0 {design.cell}", "VDD VDD 0 {vdd}", f"VIN IN 0 dc {mid:.6g} ac 1",
+              "IBIAS IBIAS 0 {ibias}", "CL OUT 0 {cl}", ".control", "option numdgt=7", "op"]
+    for name in TRANSISTORS:
+        for part in SAVED:
+            lines.append(f"let {name.lower()}_{part} = {_ref(name, part)}")
+            lines.append(f"print {name.lower()}_{part}")
+    for node in ("v2", "v3", "v4"):
+        lines += [f"let n_{node} = v(xdut.{node})", f"print n_{node}"]
+    lines += ["let n_out = v(out)", "print n_out", "let n_ibias = v(ibias)", "print n_ibias",
+              "let idd_op = -i(vdd)", "print idd_op", "set wr_singlescale", "set wr_vecnames",
+              "save all " + " ".join(_ref(n, "vdsat") for n in ("M1", "M2", "M4")),
+              f"dc VIN {start:.6g} {stop:.6g} {step:.6g}",
+              "let vin = v(in)", "let vout = v(out)", "let v2 = v(xdut.v2)", "let v3 = v(xdut.v3)",
+              "let v4 = v(xdut.v4)", "let idd = -i(vdd)",
+              f"let sat1 = {_ref('M1', 'vdsat')}", f"let sat2 = {_ref('M2', 'vdsat')}", f"let sat4 = {_ref('M4', 'vdsat')}",
+              "wrdata sweep.txt vin vout v2 v3 v4 idd sat1 sat2 sat4", "save all",
+              f"ac dec {AC_HZ[2]} {AC_HZ[0]:g} {AC_HZ[1]:g}",
+              "let hr = real(v(out))", "let hi = imag(v(out))", "wrdata ac.txt hr hi", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def local_deck(design: Design, c: Corner, window: Window, v3_v: float, vout_v: float) -> str:
+    """The local loop alone, as Fig. 2-38 of the dissertation draws it: MB0, MB1, M1, M2 and M4 of the design point
+    (and RS1 when it has one), M1's gate driven at the operating point's OUT with an AC source, M2's gate held at
+    the window's middle and its drain held at the operating point's v3 (M2's gds then feeds nothing into v2, as
+    Section 2.8.3 assumes). V2/V(SNS)."""
+    lines = [f"* local loop M1-M4 of {design.cell} at {c.name}, V2/V(SNS) (wicket-sizer table, simulated column)",
+             header(c).rstrip(), f".param ibias={design.ibias_ua * 1e-6:.6g}"]
+    keep = ("MB0", "MB1", "M1", "M2", "M4")
+    for f in fet_entries(design):
+        if f["name"] in keep:
+            nets = ["v3q" if (f["name"] == "M2" and k == 0) else ("0" if n == "VSS" else n)
+                    for k, n in enumerate(f["nets"].split())]
+            lines.append(f"X{f['name']} {' '.join(nets)} {f['model']} w={f['w']} l={f['l']} nf={f['nf']} "
+                         f"ad={f['ad']} as={f['as_']} pd={f['pd']} ps={f['ps']}")
+    if design.rs1_l_um is not None:
+        lines.append(f"XRS1 s4 0 0 {KIT_MODEL['res']} l={design.rs1_l_um:.6g}")
+    lines += ["VDD VDD 0 {vdd}", f"VIN IN 0 dc {window.at('mid'):.6g}", f"VQ v3q 0 dc {v3_v:.7g}",
+              f"VSNS SNS 0 dc {vout_v:.7g} ac 1", "IBIAS IBIAS 0 {ibias}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+              f"ac dec {LOCAL_HZ[2]} {LOCAL_HZ[0]:g} {LOCAL_HZ[1]:g}",
+              "let t = v(v2) / v(sns)", "let tr = real(t)", "let ti = imag(t)", "wrdata local.txt tr ti",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_deck(design: Design, c: Corner, bench: Path, netlist: Path) -> str:
+    body = Path(bench).read_text().split("\n", 1)[1]
+    return "\n".join(_top(design, c, netlist, "window bench")) + "\n" + body
+
+
+def _complex(path: Path, re_name: str, im_name: str) -> tuple[np.ndarray, np.ndarray]:
+    cols = ngspice.read_columns(path, ["frequency", re_name, im_name])
+    return np.array(cols["frequency"]), np.array(cols[re_name]) + 1j * np.array(cols[im_name])
+
+
+def read_op(text: str) -> tuple[dict[str, dict[str, float]], dict[str, float]]:
+    """Each device's figures (composed as the tables compose them) and the node voltages from the op deck's log."""
+    names = tuple(f"{n.lower()}_{p}" for n in TRANSISTORS for p in SAVED)
+    nodes = ("n_v2", "n_v3", "n_v4", "n_out", "n_ibias", "idd_op")
+    found = {}
+    for line in text.splitlines():  # values may be zero or negative (gmbs, intrinsic capacitances): no sign check
+        key, sep, value = line.partition("=")
+        if sep and key.strip() in names + nodes:
+            try:
+                found[key.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                raise ngspice.NgspiceError(f"unparsed line: {line.strip()}") from None
+    missing = [n for n in names + nodes if n not in found]
+    if missing:
+        raise ngspice.NgspiceError(f"the op deck printed no {', '.join(missing[:4])}")
+    devices = {}
+    for n in TRANSISTORS:
+        parts = {p: np.array([found[f"{n.lower()}_{p}"]]) for p in SAVED}
+        devices[n] = {k: float(v[0]) for k, v in compose(parts, "pfet" if n in PFETS else "nfet").items()}
+    nodes_v = {"v2": found["n_v2"], "v3": found["n_v3"], "v4": found["n_v4"], "OUT": found["n_out"],
+               "IBIAS": found["n_ibias"], "idd": found["idd_op"]}
+    return devices, nodes_v
+
+
+def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: str) -> dict:
+    """Every simulated figure of one corner from its three runs' outputs."""
+    devices, nodes = read_op(op_text)
+    sw = ngspice.read_columns(folder / "op" / "sweep.txt", ["vin", "vout", "v2", "v3", "v4", "idd", "sat1", "sat2", "sat4"])
+    sw = {k: np.array(v) for k, v in sw.items()}
+    vin = sw["vin"]
+    k = int(np.argmin(np.abs(vin - window.at("mid"))))
+    if abs(vin[k] - window.at("mid")) > 1e-6 or not 0 < k < vin.size - 1:
+        raise measure.MeasureError(f"the sweep has no point at the window's middle {window.at('mid')} V")
+    d = vin[k + 1] - vin[k - 1]
+    slope = {key: (sw[key][k + 1] - sw[key][k - 1]) / d for key in ("vout", "v3", "v4")}
+    inside = (vin >= window.vin_lo_v - 1e-6) & (vin <= window.vin_hi_v + 1e-6)
+    f, h = _complex(folder / "op" / "ac.txt", "hr", "hi")
+    f_p, q_p = measure.pair_at_minus_90(f, h)
+    fl, tl = _complex(folder / "local" / "local.txt", "tr", "ti")
+    f_dip = measure.least_magnitude_hz(fl, tl)
+    band = (fl >= f_dip / 10) & (fl <= f_dip * 10)
+    f_p1, q_p1 = measure.biquad_fit(fl[band], tl[band])
+    lo_edge = measure.crossing(vin, (sw["v2"] - sw["sat4"]), 0.0, k, -1)
+    # The high edge is where the first of M1 and M2 reaches its VDSsat (M2 does, at ss_125_3v0 M1 never does).
+    hi_edge = measure.crossing(vin, np.minimum(sw["v4"] - sw["v2"] - sw["sat1"], sw["v3"] - sw["v2"] - sw["sat2"]),
+                               0.0, k, 1)
+    win = parse(window_text, ("window_lo_v", "window_hi_v"))
+    return {
+        "devices": devices, "nodes": nodes,
+        "gain_mid": slope["vout"], "dv3_dvin": slope["v3"], "dv4_dvin": slope["v4"],
+        "idd_a": float(np.max(sw["idd"][inside])),
+        "h0": float(abs(h[0])), "bw_hz": measure.bw_3db_hz(f, h), "f_p_hz": f_p, "q_p": q_p,
+        "f_p1_hz": f_p1, "q_p1": q_p1,
+        "sat_lo_v": lo_edge, "sat_hi_v": hi_edge,
+        "window_lo_v": win["window_lo_v"], "window_hi_v": win["window_hi_v"],
+    }
+
+
+def _run(args) -> str:
+    text, folder, outputs = args
+    return ngspice.run(text, folder, outputs)
+
+
+def simulate(design: Design, corners: list[Corner], window: Window, netlist: Path, window_bench: Path,
+             out: Path = RUNS, workers: int = 2) -> dict[str, dict]:
+    """The simulated figures at each corner: 3 ngspice runs a corner, shared over a pool of workers."""
+    first = []
+    for c in corners:
+        base = Path(out) / c.name
+        first += [(op_deck(design, c, window, netlist), base / "op", ("sweep.txt", "ac.txt")),
+                  (window_deck(design, c, window_bench, netlist), base / "window", ())]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        logs = list(pool.map(_run, first))
+        ops = {c.name: read_op(logs[2 * i])[1] for i, c in enumerate(corners)}
+        second = [(local_deck(design, c, window, ops[c.name]["v3"], ops[c.name]["OUT"]), Path(out) / c.name / "local",
+                   ("local.txt",)) for c in corners]
+        list(pool.map(_run, second))
+    result = {}
+    for i, c in enumerate(corners):
+        fig = figures_from_runs(Path(out) / c.name, window, logs[2 * i], logs[2 * i + 1])
+        rs2_ohm = 0.0
+        if design.rs2_l_um is not None:
+            rs2_ohm = kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0]
+        # The components of Fig. 2-39 from ngspice's device figures, composed as the calculated column composes them.
+        fig.update(components(fig["devices"], float(dict(c.params)["cl"]), rs2_ohm))
+        result[c.name] = fig
+    return result

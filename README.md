@@ -41,7 +41,7 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 
 `make -j tables` runs one ngspice deck a device (nfet_g5v0d10v5, pfet_g5v0d10v5), process corner (tt, ss, ff,
 sf, fs) and temperature (-40, 27, 125 C): 30 files build/tables/{device}_{corner}_{temp}.npz, each holding
-ID, gm, gds, gmbs, Vth, Cgg, Cgs, Cgd and Cdb of one 10 um finger at every length, VGS, VDS and VSB of
+ID, gm, gds, gmbs, Vth, VDSsat, Cgg, Cgs, Cgd, Cdb and Cjd (drain junction) of one 10 um finger at every length, VGS, VDS and VSB of
 tables/grid.toml, in float32. `wicket-sizer tables --plot` also draws gm/ID, gm/gds and fT curves under
 build/tables/plots/. The lookup (wicket_sizer/tables.py) answers any quantity, and VGS, at a gm/ID, L, VDS and
 VSB, and refuses a point outside the grid. Only the grid and the table code rebuild the tables; no design edit
