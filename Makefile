@@ -1,5 +1,6 @@
-# wicket-sizer build. `make` builds the follower's views from the committed design point; `make test` runs
-# everything CI runs: pytest, then `signoff run signoff/follower.toml`.
+# wicket-sizer build. `make` builds the device tables, the follower's views from the committed design point and its
+# calculated-against-simulated table; `make test` runs everything CI runs: the table, pytest, then
+# `signoff run signoff/follower.toml`.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -20,8 +21,8 @@ BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv tables netlist layout signoff window test clean
-all: tables netlist layout
+.PHONY: all venv tables netlist layout table signoff window test clean
+all: tables netlist layout table
 
 tables: $(VENV)/.installed
 	@test -n "$(TABLES)" || { echo "tables/grid.toml names no table" >&2; exit 1; }
@@ -55,10 +56,15 @@ $(GDS): $(TCL)
 window: netlist layout
 	for corner in ss_m40_3v0 ff_125_3v0; do signoff sim signoff/follower.toml window --corner $$corner | grep '^window'; done
 
+# The calculated-against-simulated table at tt_27_3v3, ss_125_3v0 and ff_125_3v0: the device tables and the
+# equations against ngspice on the schematic; build/reports/follower_table.md. Misses are printed, never dropped.
+table: tables netlist
+	@t=$$SECONDS; $(PY) -m wicket_sizer.cli table; echo "time: table $$((SECONDS - t)) s"
+
 signoff: netlist layout
 	signoff run signoff/follower.toml
 
-test: tables netlist layout
+test: tables netlist layout table
 	t=$$SECONDS; $(PY) -m pytest -q tests; echo "time: pytest $$((SECONDS - t)) s"
 	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
 

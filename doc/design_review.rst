@@ -27,8 +27,11 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - The dc bench's ``gain_min`` and ``gain_max`` rows at every corner in ``signoff run``; the window bench
        (``make window``: the input range of in-bar gain on the extracted netlist at ss_m40_3v0 and ff_125_3v0,
        or at every corner with ``signoff sim signoff/follower.toml window``); the v0 design point moved M1/M2
-       to low overdrive, MB0..MB3 to L = 4 um and M3/M4 to L = 1.5 um for the window.
-     - The sizing's window table at 13 corners (step 3).
+       to low overdrive, MB0..MB3 to L = 4 um and M3/M4 to L = 1.5 um for the window. ``make table`` predicts
+       both edges from the device tables (gain in the bars, and M4 or M1/M2 at VDSsat) at tt_27_3v3,
+       ss_125_3v0 and ff_125_3v0 beside the window bench; tests/test_operating_point.py
+       ``test_window_edges_against_the_window_bench`` holds them within 0.1 V at tt_27_3v3.
+     - The sizing's window table at 13 corners (step 3b).
    * - DR-2. A window chosen by the sizing moves with every fault and hides ``m4_half``.
      - ``m4_half`` halves W4; a window re-derived from the raised Vdsat4 shifts with it, the benches sweep the
        shifted window and ``gain_min`` passes.
@@ -47,9 +50,12 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - The schematic carries CC: tests/test_netlist.py
        ``test_sns_reaches_only_m1_gate_and_mim_top_plate_first`` (CC's top plate on RZ's node ncc, the other
        on OUT); RZ is counted among the ten devices of ``test_device_count_and_kinds``, not checked by name.
-     - Step 3a: Table 2-3 reproduced from its component values (tests/test_equations_follower.py), the CC-RZ
-       extension against a second simulation, the follower table (``make table``); Table 2-4 reproduced from
-       its component values (step 3); ``nmos2_inductor`` (step 5b).
+       Table 2-3's calculated column reproduced from its component values
+       (tests/test_equations_follower.py ``test_table_2_3_calculated_column_reproduced``); the CC-RZ extension
+       against its node equations and an ngspice run of the same linear circuit
+       (``test_extension_against_ngspice``); the follower table (``make table``) with the extension's
+       bandwidth, f_p, Q_p and H_0 beside the AC run.
+     - Table 2-4 reproduced from its component values (step 5b); ``nmos2_inductor`` (step 5b).
    * - DR-4. The ``qr_swap`` fault sits on the tolerance edge.
      - At g_m1/g_m2 = 1.4 the swap scales Q_R by 0.714, so a prediction already 10 % high lands 21 % off,
        inside the 25 % tolerance; and a listed miss still exits 0.
@@ -128,4 +134,54 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - The engine keeps to grid lengths: the operating-point solver refuses a design point whose length is not
        a grid length, naming the device and the grid's lengths.
      - tests/test_operating_point.py ``test_off_grid_length_is_refused``.
+     - Nothing.
+   * - DR-14. M4's finger is 2 um wide; the tables hold one 10 um finger.
+     - At tt_27_3v3 ngspice gives M4 a Vth 5 mV higher than the scaled table (narrow width), so the engine's v4
+       lies 17 mV under ngspice's and M4's gds 26 % under.
+     - medium
+     - None yet: a width axis would multiply the tables' time; the figures stand as listed misses.
+     - tests/test_operating_point.py ``test_operating_point_against_ngspice[v4]`` (a strict xfail, a listed
+       miss); the gds M4 row of ``make table``.
+     - The sizing (step 3b) keeps finger widths at the table's 10 um or the tables gain a width.
+   * - DR-15. The multi-finger devices' gds is not the single finger's.
+     - M1 and M2 (4 fingers of 10 um) show gds/ID 0.055 1/V in ngspice against 0.070 1/V of one 10 um finger at
+       the same bias; the table's gds of M1, M2 and M3 reads 18 to 38 % high, and the Eqs. 2.84 to 2.88 gain
+       deviation, a product of gds terms, about 2.7 times high.
+     - medium
+     - None yet; listed as misses in ``make table`` with their figures.
+     - The gds rows and the A_V - 1 row of ``make table``.
+     - A finger-count axis, or per-design tables, weighed against design review DR-7 (no design edit
+       rebuilds the tables).
+   * - DR-16. Between VSB grid points the lookup is linear.
+     - At nfet, tt, 27 C, L = 1 um, VGS 1.12 V, VDS 0.82 V, VSB 0.78 V the interpolated ID is 11 % under
+       ngspice's (about 4 mV of Vgs); a quadratic through the three nearest points came 7 % under and broke the
+       monotone residuals of the nested solve, so it was taken out again.
+     - medium
+     - None yet; M1 and M2 share the error, so it cancels in Vout - Vin.
+     - The gm M1 and gm M2 rows of ``make table`` (within 6 %).
+     - A denser VSB grid, weighed against the tables' time (design review DR-6).
+   * - DR-17. ngspice's Cdb is no drain-node capacitance.
+     - BSIM4's Cdb adds the intrinsic drain-body transcapacitance, about 0.38 pF for MB3; taken as MB3's
+       junction it put C1 0.4 pF high and the calculated bandwidth 30 % low at tt_27_3v3.
+     - medium
+     - The tables also store the drain junction alone (Cjd, BSIM4's capbd); C_jd of Eqs. 2.97 and 2.98 is
+       Cjd (+ Cgd where the gate is an AC ground).
+     - The C1 and C3 rows of ``make table`` (within 2 %).
+     - Nothing.
+   * - DR-18. Eq. 2.93 (V2 = Vout) leaves out the local loop's lag.
+     - The local loop's pole pair (360 to 480 MHz in ngspice) sits only 3 to 5 times above the follower's
+       bandwidth; with V2 = Vout the calculated bandwidth was 26 to 34 % under the AC run's.
+     - medium
+     - The project's extension takes V2/Vout from Eq. 2.91 besides the CC-RZ branch; the bandwidth is then 5 to
+       12 % over the AC run's at the three corners.
+     - tests/test_equations_follower.py ``test_extension_with_the_local_loop_equals_its_node_equations``;
+       tests/test_operating_point.py ``test_bandwidth_and_gm_against_ngspice``.
+     - The loop-gain probe of the local loop (step 4b).
+   * - DR-19. The -90 degree rule reads no pole pair of the compensated follower.
+     - The follower's response is third order (a real pole near the CC-RZ zero and a pair), so f_p read at
+       -90 degrees lies 39 to 53 % over ngspice's and Q_p 23 to 25 % under, although the bandwidth agrees.
+     - low
+     - None: the rule is kept because for CC = 0 it is Eq. 2.100's f_p and Q_p exactly; the rows stand as
+       listed misses.
+     - The f_p and Q_p rows of ``make table``.
      - Nothing.

@@ -192,6 +192,32 @@ def test_extension_equals_its_node_equations_solved_numerically():
         assert fo.response(num, den, f_hz) == pytest.approx(vout, rel=1e-9)
 
 
+def test_extension_with_the_local_loop_equals_its_node_equations():
+    # Case: the test-4 figures with the Miller branch and the local loop of Eq. 2.91 in place of V2 = Vout (the
+    # project's extension): gm1 = 300 uS, gm4 = 80 uS, Cgs1 = 70 fF, C4 = 30 fF (f_p1 = 535 MHz). Hand figure:
+    # the node equations with V2 = T(s) Vout, solved by numpy at each frequency:
+    #   v3:  (g3 + s C3 + gds2 + Yb) V3 - ((gm2 + gds2) T + Yb) Vout = -gm2 Vin
+    #   OUT: (g'm3 - Yb) V3 + (g1 + s C1 + Yb) Vout = 0
+    # Tolerance rel 1e-9. With T = 1 (Nt = Dt = 1) the polynomials are cc_rz_polys' (rel 1e-12 after normalising).
+    g, m = TEST4, TEST4_MILLER
+    nt, dt = fo.eq_2_91_polys(300e-6, 80e-6, 70e-15, 30e-15)
+    num, den = fo.cc_rz_local_polys(*g.values(), m["cc_f"], m["rz_ohm"], m["cbridge_f"], nt, dt)
+    for f_hz in (1e3, 1e6, 50e6, 300e6, 3e9):
+        s = 2j * math.pi * f_hz
+        t = fo.eq_2_91_t(s, 300e-6, 80e-6, 70e-15, 30e-15)
+        yb = s * m["cc_f"] / (1 + s * m["cc_f"] * m["rz_ohm"]) + s * m["cbridge_f"]
+        a = np.array([[g["g3_s"] + s * g["c3_f"] + g["gds2_s"] + yb, -((g["gm2_s"] + g["gds2_s"]) * t + yb)],
+                      [g["gm3p_s"] - yb, g["g1_s"] + s * g["c1_f"] + yb]])
+        v3, vout = np.linalg.solve(a, np.array([-g["gm2_s"], 0.0]))
+        assert fo.response(num, den, f_hz) == pytest.approx(vout, rel=1e-9)
+    n1, d1 = fo.cc_rz_local_polys(*g.values(), m["cc_f"], m["rz_ohm"], m["cbridge_f"], [1.0], [1.0])
+    n0, d0 = fo.cc_rz_polys(**g, **m)
+    assert np.allclose(n1 / d1[0], n0 / d0[0], rtol=1e-12, atol=0)
+    assert np.allclose(d1 / d1[0], d0 / d0[0], rtol=1e-12, atol=0)
+    # The local loop's lag raises the pole Q: the -3 dB bandwidth with T(s) is higher than with V2 = Vout.
+    assert fo.bw_3db_hz(num, den) > fo.bw_3db_hz(n0, d0)
+
+
 @pytest.mark.parametrize("gm3p_s", [4e-3, 40e-3], ids=["g'm3 = 4 mS", "g'm3 = 40 mS"])
 def test_large_cc_bandwidth_approaches_gm2_over_cc(gm3p_s):
     # Case: the test-4 figures, RZ = 0, no bridge, CC = 100 pF (77 x C1). Hand figure: one dominant pole,

@@ -1,0 +1,210 @@
+"""The engine's operating point, the corners' headers and the kit's passive values, each against a second figure.
+
+The operating point from the tables is held against ngspice's operating point of the same schematic at tt_27_3v3
+(a second simulation): node voltages within 10 mV, the supply current within 1 %, the window's edges within 0.1 V
+and on the right sides of the middle. The kit's resistor and MIM values are held against a second ngspice run that
+measures them another way (a current forced through the resistor; a current ramping the capacitor). These read
+build/tables, which `make tables` builds before the tests; a missing table fails them.
+"""
+
+import dataclasses
+import math
+import os
+
+import pytest
+
+from conftest import ROOT, figures, run_ngspice
+from wicket_sizer import kit_values
+from wicket_sizer.calculated import calculate
+from wicket_sizer.corners import corner, header, load_corners
+from wicket_sizer.design import DesignError, Fet, load_design, load_spec
+from wicket_sizer.grid import TableError
+from wicket_sizer.netlist import limit, write_all
+from wicket_sizer.operating_point import Device, Follower, load_tables
+from wicket_sizer.simulated import simulate
+from wicket_sizer.tables import DeviceTable
+
+TABLES = ROOT / "build" / "tables"
+
+
+def table(name):
+    path = TABLES / f"{name}.npz"
+    assert path.is_file(), f"{path} is missing: make tables builds it"
+    return DeviceTable(path)
+
+
+# --- lengths off the grid (design review DR-13) ---------------------------------------------------------------
+
+def test_off_grid_length_is_refused():
+    # Case: the review's point, nfet at L = 1.2 um (tt, 27 C; VGS 1.2 V, VDS 1.5 V, VSB 0.5 V), where the lookup,
+    # linear in L between 1 and 1.5 um, gave gm 237.2 uS against ngspice's 221.4 uS (+7.1 %). The engine keeps to
+    # grid lengths: a device at 1.2 um is refused, naming the device and the grid's lengths.
+    with pytest.raises(TableError, match=r"M3: L = 1.2 um is not a length of the table grid \(0.5, 0.6, 0.8, 1, 1.5"):
+        Device(Fet("M3", "nfet", 20.0, 1.2, 2), table("nfet_tt_27"))
+    # A design point with that length is refused by the solver before anything is computed.
+    design = load_design()
+    fets = dict(design.fets, M4=dataclasses.replace(design.fets["M4"], l_um=1.2))
+    with pytest.raises(TableError, match="M4: L = 1.2 um is not a length"):
+        Follower(dataclasses.replace(design, fets=fets), corner("tt_27_3v3"))
+
+
+def test_device_refuses_points_past_the_grid():
+    # Case: VSB just past the grid's 2 V, VDS just past its 5.5 V, VGS just past 5.5 V; each raises naming the bound.
+    d = Device(Fet("M1", "nfet", 40.0, 1.0, 4), table("nfet_tt_27"))
+    with pytest.raises(TableError, match="VSB = 2.01 V is outside"):
+        d.current_a(1.2, 1.0, 2.01)
+    with pytest.raises(TableError, match="VDS = 5.51 V is above"):
+        d.current_a(1.2, 5.51, 0.0)
+    with pytest.raises(TableError, match="VGS = 5.51 V is above"):
+        d.small_signal(5.51, 1.0, 0.0)
+    with pytest.raises(TableError, match="not all finite"):
+        d.current_a(math.nan, 1.0, 0.0)
+    # Just inside: VSB 2 V, VDS 5.5 V answer. At VDS = 0 the current is 0.
+    assert d.current_a(1.2, 5.5, 2.0) > 0 and d.current_a(1.2, 0.0, 0.0) == 0.0
+
+
+def test_missing_table_and_garbled_design_fail(tmp_path):
+    # Case: a corner whose tables are not in the folder; a design point that is not JSON.
+    with pytest.raises(TableError, match="table not found"):
+        load_tables(corner("tt_27_3v3"), tmp_path)
+    bad = tmp_path / "bad.design.json"
+    bad.write_text("{not json")
+    with pytest.raises(DesignError, match="not readable as JSON"):
+        load_design(bad)
+
+
+def test_cli_table_refuses_a_garbled_design_point_and_an_unknown_corner(tmp_path):
+    # Case: `wicket-sizer table` with a garbled design point, and with a corner the locked limits don't hold
+    # (nokit_27_3v3): each exits 2 naming the cause and writes no table.
+    import subprocess
+    import sys
+    bad = tmp_path / "bad.design.json"
+    bad.write_text("{not json")
+    run = [sys.executable, "-m", "wicket_sizer.cli", "table", "--out", str(tmp_path / "build")]
+    done = subprocess.run(run + ["--design", str(bad)], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and "not readable as JSON" in done.stderr
+    done = subprocess.run(run + ["--corners", "nokit_27_3v3"], cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 2 and "no corner nokit_27_3v3" in done.stderr
+    assert not (tmp_path / "build" / "reports" / "follower_table.md").exists()
+
+
+# --- corners ----------------------------------------------------------------------------------------------------
+
+def test_corner_headers_take_the_resistor_and_capacitor_corners():
+    # Case: ss_125_3v0 is res high, cap high; ff_125_3v0 low, low; tt_27_3v3 nominal. Each header includes the fet
+    # parameters of its process and the resistor and capacitor files of its corners, and sets .temp and vdd.
+    ss = header(corner("ss_125_3v0"))
+    assert "parameters_fet_ss.spice" in ss and "parameters_res_high.spice" in ss and "res_high__cap_high.spice" in ss
+    assert ".temp 125" in ss and ".param vdd=3" in ss and ".param cl=1e-12" in ss
+    ff = header(corner("ff_125_3v0"))
+    assert "parameters_res_low.spice" in ff and "res_low__cap_low__lin.spice" in ff
+    tt = header(corner("tt_27_3v3"))
+    assert "parameters_res_nom.spice" in tt and "res_typical__cap_typical.spice" in tt and ".param vdd=3.3" in tt
+    assert len(load_corners()) == 13
+
+
+def test_garbled_limits_and_unknown_corner_fail(tmp_path):
+    # Case: a limits file whose corner names the process nokit; one that is not TOML; a corner name not in it.
+    text = (ROOT / "signoff" / "follower.limits.toml").read_text()
+    bad = tmp_path / "limits.toml"
+    bad.write_text(text.replace('process = "ss"', 'process = "nokit"', 1))
+    with pytest.raises(DesignError, match="process 'nokit' is none of"):
+        load_corners(bad)
+    bad.write_text(text + "\n[[[")
+    with pytest.raises(DesignError, match="not readable as TOML"):
+        load_corners(bad)
+    with pytest.raises(DesignError, match="no corner 'nokit_27_3v3'"):
+        corner("nokit_27_3v3")
+
+
+# --- the kit's passive values against a second simulation --------------------------------------------------------
+
+def test_kit_values_against_a_second_simulation(tmp_path):
+    # Case: RZ (res_high_po_0p35, l = 3 um) and CC (cap_mim_m3_1, 17 x 17 um) at ss_125_3v0, as kit_values reads
+    # them (10 mV across the resistor; the capacitor's admittance at 1 MHz), against a second run: 1 uA forced
+    # through the resistor (R = V / 1 uA) and 1 uA ramping the capacitor for 1 us (C = 1 uA x 1 us / V). Tolerance
+    # 0.5 % (a factor of 2, or the nominal corner's values, 14 % and 12 % away, fail it).
+    c = corner("ss_125_3v0")
+    r_ohm, c_f = kit_values.values(c, 3.0, 17.0, 17.0, out=tmp_path / "kit")
+    deck = "\n".join(["* second simulation of the kit's resistor and MIM", header(c).rstrip(),
+                      "XR r 0 0 sky130_fd_pr__res_high_po_0p35 l=3", "IR 0 r 1u",
+                      "XC c 0 sky130_fd_pr__cap_mim_m3_1 w=17 l=17", "IC 0 c 1u",
+                      ".control", "op", "let r_forced = v(r) / 1e-6", "print r_forced",
+                      "tran 10n 1u", "let c_ramp = 1e-6 * 1e-6 / v(c)[length(v(c)) - 1]", "print c_ramp",
+                      ".endc", ".end", ""])
+    got = figures(run_ngspice(deck, tmp_path / "second"))
+    assert r_ohm == pytest.approx(got["r_forced"][0], rel=0.005)
+    assert c_f == pytest.approx(got["c_ramp"][0], rel=0.005)
+    nominal_r, nominal_c = kit_values.values(corner("tt_27_3v3"), 3.0, 17.0, 17.0, out=tmp_path / "kit")
+    assert abs(nominal_r / r_ohm - 1) > 0.1 and abs(nominal_c / c_f - 1) > 0.1
+
+
+def test_kit_values_parse_fails_on_a_missing_or_garbled_line():
+    from wicket_sizer.ngspice import NgspiceError
+    with pytest.raises(NgspiceError, match="printed no c_f"):
+        kit_values.parse("r_ohm = 3.9e3\n", ("r_ohm", "c_f"))
+    with pytest.raises(NgspiceError, match="unparsed line"):
+        kit_values.parse("r_ohm = nan?x\nc_f = 1e-12\n", ("r_ohm", "c_f"))
+    with pytest.raises(NgspiceError, match="no usable value"):
+        kit_values.parse("r_ohm = -3.9e3\nc_f = 1e-12\n", ("r_ohm", "c_f"))
+
+
+# --- the operating point against ngspice's (a second simulation) ---------------------------------------------------
+
+@pytest.fixture(scope="module")
+def both_columns(tmp_path_factory):
+    out = tmp_path_factory.mktemp("table")
+    written = write_all(ROOT / "designs" / "wicket_follower.design.json", ROOT / "designs" / "follower.toml", out)
+    design, spec = load_design(), load_spec()
+    c = corner("tt_27_3v3")
+    calc = calculate(design, c, spec["_window"], 1e-12, limit("gain_min", "min"), limit("gain_max", "max"))
+    netlist = next(p for p in written if p.suffix == ".spice").resolve()
+    bench = next(p for p in written if p.name == "window.sp")
+    sim = simulate(design, [c], spec["_window"], netlist, bench, out=out / "runs")[c.name]
+    return calc, sim, spec["_window"]
+
+
+V4_MISS = pytest.mark.xfail(strict=True, reason="listed miss: v4 is Vgs of M4, whose 2 um finger the table's 10 um "
+                            "finger does not hold: ngspice's Vth of M4 is 5 mV higher (narrow width) and v4 17 mV")
+
+
+@pytest.mark.parametrize("node", ["v2", "v3", pytest.param("v4", marks=V4_MISS), "OUT"])
+def test_operating_point_against_ngspice(both_columns, node):
+    # Case: the committed design point at tt_27_3v3, Vin at the window's middle. Hand figures: OUT = Vin less the
+    # M1-M2 mismatch (none in the schematic), so about 1.9 V; v3 = v4 = Vgs3 = Vgs4 by Eq. 2.78 (equal current
+    # densities, Eq. 2.76), about 1.6 V, and v2 = OUT - Vgs1, about 0.8 V. Tolerance 10 mV a node against ngspice.
+    calc, sim, window = both_columns
+    hand = {"v2": 0.8, "v3": 1.6, "v4": 1.6, "OUT": window.at("mid")}[node]
+    assert abs(calc["nodes"][node] - hand) < 0.05
+    assert calc["nodes"][node] == pytest.approx(sim["nodes"][node], abs=0.010)
+
+
+def test_supply_current_against_ngspice(both_columns):
+    # Case: IBIAS + I1 + I2 + I3, about 20 + 20 + 20 + 400 uA; within 1 % of ngspice's largest over the window (the
+    # mirror outputs' channel-length modulation moves it by about 2 uA).
+    calc, sim, _ = both_columns
+    assert calc["idd_a"] == pytest.approx(sim["idd_a"], rel=0.01)
+    assert 440e-6 < calc["idd_a"] < 480e-6
+
+
+def test_window_edges_against_the_window_bench(both_columns):
+    # Case: the gain-in-the-bars edges of the table solve against the window bench (schematic, tt_27_3v3), within
+    # 0.1 V, each on its own side of the middle (a swapped edge fails); the saturation edges against the DC sweep's
+    # VDSsat crossings within 30 mV; the gain edges lie outside the saturation edges (the gain leaves its bars only
+    # well into triode).
+    calc, sim, window = both_columns
+    mid = window.at("mid")
+    for edge in ("window_lo_v", "window_hi_v"):
+        assert calc[edge] == pytest.approx(sim[edge], abs=0.1), edge
+    for edge in ("sat_lo_v", "sat_hi_v"):
+        assert calc[edge] == pytest.approx(sim[edge], abs=0.03), edge
+    assert calc["window_lo_v"] < calc["sat_lo_v"] < mid < calc["sat_hi_v"]
+    assert calc["window_lo_v"] < mid < calc["window_hi_v"]
+
+
+def test_bandwidth_and_gm_against_ngspice(both_columns):
+    # Case: gm of M3 (the output device, strong inversion) within 2 %; the -3 dB bandwidth of the project's
+    # extension of Eq. 2.99 within the acceptance's 15 % of the AC run's (a factor of 2 fails it).
+    calc, sim, _ = both_columns
+    assert calc["devices"]["M3"]["gm"] == pytest.approx(sim["devices"]["M3"]["gm"], rel=0.02)
+    assert calc["bw_hz"] == pytest.approx(sim["bw_hz"], rel=0.15)
