@@ -55,7 +55,7 @@ def test_bw_3db_of_a_first_order_lowpass():
     # Interpolation error, linear in dB against log10 f: the curve y = -10 log10(1 + 10^(2v)), v = log10(f/f0),
     # has y'' = -20 ln10 x 2 z/(1 + z)^2 = -23.0 dB/decade^2 at z = (f/f0)^2 = 1 and slope -10 dB/decade there;
     # a step of h = 0.02 decade errs at most h^2/8 |y''| = 1.15e-3 dB, i.e. 1.15e-4 decade = 0.027 % in f.
-    # Read: 9.97575 MHz on the project's grid (-0.005 % from 9.97628), 9.97365 MHz on the half-step grid (-0.026 %).
+    # Read: 9.97575 MHz on the project's grid (-0.005 % from 9.97628), 9.97367 MHz on the half-step grid (-0.026 %).
     # Tolerance: 0.5 % of 10 MHz (the 0.237 % plus the 0.027 %); and 0.03 % of 9.97628 MHz (the 0.027 %).
     exact_hz = 10e6 * math.sqrt(10 ** 0.3 - 1)
     for f in (F_HZ, F_HALF_HZ):
@@ -96,7 +96,7 @@ def test_bw_3db_raises_when_the_response_never_falls_3_db():
 @pytest.mark.parametrize("q", [0.7, 2.0])
 def test_pair_at_minus_90_of_a_second_order_lowpass(q):
     # Case: w0^2/(s^2 + s w0/Q + w0^2), f0 = 100 MHz, Q = 0.7 and Q = 2, on the project's grid (100 MHz is a
-    # grid point) and the half-step grid (100 MHz midway between 99.77 and 102.33 MHz).
+    # grid point) and the half-step grid (100 MHz midway between 97.72 and 102.33 MHz).
     # Hand figures: the phase is -90 degrees at f0 exactly and |H(f0)| = Q; |H(1 kHz)| = 1 within 1e-9.
     # f_p: the phase is odd about f0 in log f (phase(f0 r) + phase(f0/r) = -180 degrees), so the chord through
     # the two points either side crosses -90 at f0 when f0 lies midway: read 100 MHz within 1e-9 on both grids.
@@ -112,7 +112,7 @@ def test_pair_at_minus_90_of_a_second_order_lowpass(q):
 
 def test_pair_at_minus_90_with_the_sweep_ending_either_side_of_f0():
     # Case: Q = 0.7, f0 = 100 MHz, on the half-step grid cut to end at 102.33 MHz (the first point past f0,
-    # phase -90.8 degrees) and at 97.72 MHz (the last point before it, phase -89.2 degrees).
+    # phase -91.8 degrees) and at 97.72 MHz (the last point before it, phase -88.2 degrees).
     # Hand figure: 100 MHz from the first; the second never reaches -90 degrees and raises.
     f = F_HALF_HZ[F_HALF_HZ < 103e6]
     assert me.pair_at_minus_90(f, lowpass2(f, 100e6, 0.7))[0] == pytest.approx(100e6, rel=0.005)
@@ -129,7 +129,7 @@ def test_pair_at_minus_90_raises_on_a_first_order_lowpass():
 
 
 def test_pair_at_minus_90_raises_when_the_first_point_is_already_past():
-    # Case: Q = 0.7, f0 = 100 MHz, the half-step grid from its first point past f0 (102.33 MHz, phase -90.8
+    # Case: Q = 0.7, f0 = 100 MHz, the half-step grid from its first point past f0 (102.33 MHz, phase -91.8
     # degrees): the crossing lies before the sweep. Figure: MeasureError, not the first point as f_p.
     f = F_HALF_HZ[F_HALF_HZ > 100e6]
     with pytest.raises(MeasureError, match="first point"):
@@ -141,7 +141,7 @@ def test_pair_at_minus_90_of_an_inverted_lowpass_raises(q):
     # Case: -H, the lowpass of the tests above with its sense swapped. Hand figure: at 1 kHz,
     # -H = (-(1 - x^2) + j x/Q)/D with x = 1e-5, so its angle is 180 - 5.7e-4/Q degrees, just under 180;
     # phase[0]/360 is just under 0.5 and round() gives 0, so the function subtracts nothing and the phase runs
-    # from 180 down towards 0 degrees (0.65 at 10 GHz for Q = 0.7): it never reaches -90. Figure: MeasureError,
+    # from 180 down towards 0 degrees (0.82 at 10 GHz for Q = 0.7): it never reaches -90. Figure: MeasureError,
     # never the 100 MHz of +H.
     h = -lowpass2(F_HZ, 100e6, q)
     assert 179.9 < math.degrees(np.angle(h[0])) < 180.0
@@ -338,6 +338,13 @@ def test_crossing_raises_on_bad_input():
         me.crossing(X, _set(y, 150, math.nan), 0.0, 0, 1)
 
 
+def test_crossing_raises_on_nan_in_x():
+    # Case: the line y = x - 1.234 with x[123] (1.23) replaced by NaN, in the interval where the walk up from
+    # index 0 meets the level. Figure: MeasureError (the module's rule: nothing that is not finite is read).
+    with pytest.raises(MeasureError):
+        me.crossing(_set(X, 123, math.nan), X - 1.234, 0.0, 0, 1)
+
+
 # ---------------------------------------------------------------------------------------------------------------
 # 7. gain_edges
 
@@ -414,3 +421,11 @@ def test_gain_edges_raise_on_a_garbled_sweep():
         me.gain_edges(VIN_V, _set(vout, 150, math.nan), GAIN_LO, GAIN_HI, 1.9)
     with pytest.raises(MeasureError):
         me.gain_edges(VIN_V[:4], vout[:4], GAIN_LO, GAIN_HI, 0.42)
+
+
+def test_gain_edges_raise_on_nan_in_vin():
+    # Case: the curve of the first gain test with vin at the middle point (1.9 V, index 150) replaced by NaN.
+    # Figure: MeasureError (the module's rule: nothing that is not finite is read); without the check np.argmin
+    # would take the NaN as the point nearest the middle and both edges would come back as nan.
+    with pytest.raises(MeasureError):
+        me.gain_edges(_set(VIN_V, 150, math.nan), curve(0.008, 1.902), GAIN_LO, GAIN_HI, 1.9)

@@ -3,7 +3,8 @@
 One row a figure: parameter, unit, then simulated, calculated and the difference in % at each corner, and the
 equation. A figure whose calculated value lies more than 15 % from the simulated one is a miss: it is printed with
 its figures under the table, never dropped, and the table ends with the count of misses. A figure that one column
-could not give is a miss too, with the reason.
+could not give (missing, or not a number) stops the table with CompareError naming the row: no table is written
+with a hole in it.
 """
 
 from __future__ import annotations
@@ -66,7 +67,7 @@ def rows() -> list[Row]:
 def value(row: Row, figures: dict, column: str) -> float:
     try:
         v = float(row.get(figures))
-    except (KeyError, TypeError) as err:
+    except (KeyError, TypeError, ValueError) as err:
         raise CompareError(f"{row.parameter}: the {column} column has no figure ({err!r})") from None
     if not math.isfinite(v):
         raise CompareError(f"{row.parameter}: the {column} column's figure {v} is not a number")

@@ -106,7 +106,7 @@ def crossing(x, y, level: float, start: int, step: int) -> float:
     y = np.asarray(y, dtype=float)
     if x.shape != y.shape or x.ndim != 1 or not 0 <= start < x.size or step not in (1, -1):
         raise MeasureError("crossing needs two equal 1-D arrays, a start inside them and a step of +1 or -1")
-    if not np.all(np.isfinite(y)):
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(x))):
         raise MeasureError("the data hold values that are not finite")
     above = y[start] > level
     k = start
@@ -123,6 +123,8 @@ def gain_edges(vin, vout, lo: float, hi: float, mid_v: float) -> tuple[float, fl
     within [lo, hi]: the last points inside on either side, as the window bench reads them."""
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise MeasureError("the sweep holds values that are not finite")
     if vin.shape != vout.shape or vin.size < 5 or np.any(np.diff(vin) <= 0):
         raise MeasureError("a sweep needs 5 or more rising input points and as many outputs")
     if not np.all(np.isfinite(vout)):
