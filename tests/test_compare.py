@@ -127,15 +127,18 @@ def test_table_reports_the_misses_set_in_the_columns():
     assert text.splitlines()[-1] == "misses: 2 of 93 figures"
     miss_lines = [l for l in text.splitlines() if l.startswith("- miss:")]
     assert miss_lines == [
-        "- miss: gm M2 at ff: simulated 200 uS, calculated 160 uS (-20.0 %; Eq. table at the operating point)",
+        "- miss: gm M2 at ff: simulated 200 uS, calculated 160 uS (-20.0 %; device table at the operating point)",
         "- miss: g1 at ss: simulated 0.245 uS, calculated 0.294 uS (+20.0 %; Eq. 2.98)",
     ]
     assert row_cells(text, "g1") == ["g1", "uS", "0.245", "0.245", "+0.0", "0.245", "0.294", "**+20.0**",
-                                     "0.245", "0.2695", "+10.0", "ss", "2.98"]
+                                     "0.245", "0.2695", "+10.0", "ss", "Eq. 2.98"]
     assert row_cells(text, "gm M2") == ["gm M2", "uS", "200", "200", "+0.0", "200", "180", "-10.0",
-                                        "200", "160", "**-20.0**", "ff", "table at the operating point"]
+                                        "200", "160", "**-20.0**", "ff", "device table at the operating point"]
     assert row_cells(text, "H_0")[-2] == "tt"
     assert text.count("**") == 4
+    # Every line of the Markdown table has the header's count of cells: no parameter or equation holds a '|'.
+    table_lines = [l for l in text.splitlines() if l.startswith("|")]
+    assert len({l.count("|") for l in table_lines}) == 1 and len(table_lines) == 2 + 31
 
 
 def test_table_with_no_misses():

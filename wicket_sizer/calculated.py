@@ -2,8 +2,9 @@
 
 At one corner: the operating point from the tables (wicket_sizer.operating_point) at the window's middle; the
 components of Fig. 2-39 of the dissertation (Section 2.8.3) from each device's figures; the response from the
-project's extension of Eq. 2.99 (the CC-RZ branch, and Eq. 2.91's local loop in place of Eq. 2.93); the local loop from Eq. 2.92; the Vgs shifts of Eq. 2.84 and 2.85; the gain
-deviation of Eqs. 2.84 to 2.88; the supply current; and the window's edges found by walking the table solve.
+project's extension of Eq. 2.99 (the CC-RZ branch, and Eq. 2.91's local loop in place of Eq. 2.93); the local loop
+from Eq. 2.92; the Vgs shifts of Eq. 2.84 and 2.85; the gain deviation of Eqs. 2.84 to 2.88; the supply current; and
+the window's edges found by walking the table solve.
 
 The components are composed the same way for both columns (`components`), from ngspice's figures for the simulated
 column, so a row such as C3 compares the tables against ngspice at the same definitions. The project's readings:

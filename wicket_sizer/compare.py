@@ -13,7 +13,9 @@ import math
 from dataclasses import dataclass
 
 TOLERANCE = 0.15
-EXT = "2.99 with CC-RZ and 2.91 (project's extension)"
+BENCH = "table solve against the window bench"
+SWEEP = "table solve against the DC sweep's VDSsat"
+EXT = "Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
 
 
 class CompareError(ValueError):
@@ -36,30 +38,30 @@ def _device(name: str, key: str):
 def rows() -> list[Row]:
     table = []
     for n in ("M1", "M2", "M3", "M4"):
-        table += [Row(f"gm {n}", "uS", 1e6, "table at the operating point", _device(n, "gm")),
-                  Row(f"gds {n}", "uS", 1e6, "table at the operating point", _device(n, "gds")),
-                  Row(f"Cgs {n}", "fF", 1e15, "table at the operating point", _device(n, "cgs"))]
+        table += [Row(f"gm {n}", "uS", 1e6, "device table at the operating point", _device(n, "gm")),
+                  Row(f"gds {n}", "uS", 1e6, "device table at the operating point", _device(n, "gds")),
+                  Row(f"Cgs {n}", "fF", 1e15, "device table at the operating point", _device(n, "cgs"))]
     table += [
-        Row("g'm3", "uS", 1e6, "2.94", lambda f: f["gm3p_s"]),
-        Row("g1", "uS", 1e6, "2.98", lambda f: f["g1_s"]),
-        Row("g3", "nS", 1e9, "2.95", lambda f: f["g3_s"]),
-        Row("C1", "pF", 1e12, "2.98", lambda f: f["c1_f"]),
-        Row("C3", "fF", 1e15, "2.97", lambda f: f["c3_f"]),
-        Row("f_p1", "MHz", 1e-6, "2.92", lambda f: f["f_p1_hz"]),
-        Row("Q_p1", "", 1.0, "2.92", lambda f: f["q_p1"]),
+        Row("g'm3", "uS", 1e6, "Eq. 2.94", lambda f: f["gm3p_s"]),
+        Row("g1", "uS", 1e6, "Eq. 2.98", lambda f: f["g1_s"]),
+        Row("g3", "nS", 1e9, "Eq. 2.95", lambda f: f["g3_s"]),
+        Row("C1", "pF", 1e12, "Eq. 2.98", lambda f: f["c1_f"]),
+        Row("C3", "fF", 1e15, "Eq. 2.97", lambda f: f["c3_f"]),
+        Row("f_p1", "MHz", 1e-6, "Eq. 2.92", lambda f: f["f_p1_hz"]),
+        Row("Q_p1", "", 1.0, "Eq. 2.92", lambda f: f["q_p1"]),
         Row("f_p (phase -90 deg)", "MHz", 1e-6, EXT, lambda f: f["f_p_hz"]),
-        Row("Q_p (|H(f_p)|/H_0)", "", 1.0, EXT, lambda f: f["q_p"]),
+        Row("Q_p (gain at f_p over H_0)", "", 1.0, EXT, lambda f: f["q_p"]),
         Row("H_0", "", 1.0, EXT, lambda f: f["h0"]),
         Row("-3 dB bandwidth", "MHz", 1e-6, EXT, lambda f: f["bw_hz"]),
-        Row("dV3/dVin", "mV/V", 1e3, "2.84, 2.85 (-gds/gm, with MB3's share)", lambda f: f["dv3_dvin"]),
-        Row("dV4/dVin", "mV/V", 1e3, "2.84, 2.85 (-gds/gm)", lambda f: f["dv4_dvin"]),
-        Row("A_V - 1 at mid-window", "ppm", 1e6, "2.84 to 2.88", lambda f: f["gain_mid"] - 1.0),
-        Row("supply current, most over the window", "uA", 1e6, "tables: IBIAS + I1 + I2 + I3",
+        Row("dV3/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm, with MB3's share)", lambda f: f["dv3_dvin"]),
+        Row("dV4/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm)", lambda f: f["dv4_dvin"]),
+        Row("A_V - 1 at mid-window", "ppm", 1e6, "Eqs. 2.84 to 2.88", lambda f: f["gain_mid"] - 1.0),
+        Row("supply current, most over the window", "uA", 1e6, "device tables: IBIAS + I1 + I2 + I3",
             lambda f: f["idd_a"]),
-        Row("window low edge (gain in the bars)", "V", 1.0, "table solve; window bench", lambda f: f["window_lo_v"]),
-        Row("window high edge (gain in the bars)", "V", 1.0, "table solve; window bench", lambda f: f["window_hi_v"]),
-        Row("low edge: M4 at VDSsat", "V", 1.0, "table solve; dc sweep", lambda f: f["sat_lo_v"]),
-        Row("high edge: M1 or M2 at VDSsat", "V", 1.0, "table solve; dc sweep", lambda f: f["sat_hi_v"]),
+        Row("window low edge (gain in the bars)", "V", 1.0, BENCH, lambda f: f["window_lo_v"]),
+        Row("window high edge (gain in the bars)", "V", 1.0, BENCH, lambda f: f["window_hi_v"]),
+        Row("low edge: M4 at VDSsat", "V", 1.0, SWEEP, lambda f: f["sat_lo_v"]),
+        Row("high edge: M1 or M2 at VDSsat", "V", 1.0, SWEEP, lambda f: f["sat_hi_v"]),
     ]
     return table
 
@@ -128,7 +130,7 @@ def table(calc: dict[str, dict], sim: dict[str, dict], corners: list[str], title
                       + ("**" if miss else "")]
             if miss:
                 misses.append(f"- miss: {row.parameter} at {c}: simulated {_fmt(s)} {row.unit}, calculated {_fmt(k)} "
-                              f"{row.unit} ({100 * d:+.1f} %; Eq. {row.equation})")
+                              f"{row.unit} ({100 * d:+.1f} %; {row.equation})")
         cells += [worst_corner(diffs), row.equation]
         lines.append("| " + " | ".join(cells) + " |")
     lines += ["", f"A row is a miss when its calculated figure lies more than {100 * TOLERANCE:g} % from the simulated "

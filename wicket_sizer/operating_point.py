@@ -4,16 +4,15 @@ For a design point at one corner (process and temperature pick the tables; VDD a
 solver finds the node voltages IBIAS, v2, v3, v4 and OUT (SNS tied to OUT, as every bench ties it) from the branch
 currents: MB0's diode sets its gate from IBIAS; MB1, MB2, MB3 mirror it at their own drain voltages; M1 and M2 share
 v2; M4 sinks I1 + I2; M3 sinks I3. The nesting follows the circuit's own loops, one bracketed root a level, each
-residual monotone in its unknown:
-  v4 from I(MB1) = I(M1) and v3 from I(MB2) = I(M2), at a given v2 and OUT (the high-impedance nodes);
-  v2 from I(M4) = I(M1) + I(M2) (the local loop, Section 2.8.2 of the dissertation);
-  OUT from I(M3) = I(MB3) (the main loop).
-Each device's figures are those of the table's unit finger at its VGS, VDS and VSB, scaled by W over the finger's
-width; its drain junction (Cjd) scales with its drain diffusion's area instead. The engine keeps to the grid's
-lengths: a device whose length is not one of them is refused (the lookup is linear in L between lengths, which was
-7 % off in gm at L = 1.2 um; design review finding DR-13). In VGS the current is interpolated in its logarithm, so
-weak inversion is followed; gm, gds and gmbs as ratios to ID (then times ID), the other quantities linearly. A point outside the grid in VDS (above its top) or VSB is
-refused; below the grid's first VDS the current falls linearly to 0 at VDS = 0.
+residual monotone in its unknown: v4 from I(MB1) = I(M1) and v3 from I(MB2) = I(M2), at a given v2 and OUT (the
+high-impedance nodes); v2 from I(M4) = I(M1) + I(M2) (the local loop, Section 2.8.2 of the dissertation); OUT from
+I(M3) = I(MB3) (the main loop). Each device's figures are those of the table's unit finger at its VGS, VDS and VSB,
+scaled by W over the finger's width; its drain junction (Cjd) scales with its drain diffusion's area instead. The
+engine keeps to the grid's lengths: a device whose length is not one of them is refused (the lookup is linear in L
+between lengths, which was 7 % off in gm at L = 1.2 um; design review finding DR-13). In VGS the current is
+interpolated in its logarithm, so weak inversion is followed; gm, gds and gmbs as ratios to ID (then times ID), the
+other quantities linearly. A point outside the grid in VDS (above its top) or VSB is refused; below the grid's first
+VDS the current falls linearly to 0 at VDS = 0.
 """
 
 from __future__ import annotations
