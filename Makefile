@@ -57,8 +57,9 @@ window: netlist layout
 	for corner in ss_m40_3v0 ff_125_3v0; do signoff sim signoff/follower.toml window --corner $$corner | grep '^window'; done
 
 # The calculated-against-simulated table at tt_27_3v3, ss_125_3v0 and ff_125_3v0: the device tables and the
-# equations against ngspice on the schematic; build/reports/follower_table.md. Misses are printed, never dropped.
-table: tables netlist
+# equations against ngspice on the schematic; build/reports/follower_table.md (its own schematic and window bench go
+# to build/reports/views). Misses are printed, never dropped.
+table: tables
 	@t=$$SECONDS; $(PY) -m wicket_sizer.cli table; echo "time: table $$((SECONDS - t)) s"
 
 signoff: netlist layout

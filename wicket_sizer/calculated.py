@@ -26,9 +26,8 @@ from .corners import Corner
 from .design import Design, Window
 from .equations import follower as eq
 from .kit_values import values as kit_values
+from .netlist import WINDOW_SWEEP_V as SWEEP_V  # the window bench's sweep grid: the walk keeps to its points
 from .operating_point import Follower, OperatingPoint, TableError
-
-SWEEP_V = (0.4, 3.4, 0.01)  # the window bench's sweep grid: the walk keeps to its points
 
 
 def components(dev: dict[str, dict[str, float]], cl_f: float, rs2_ohm: float = 0.0) -> dict[str, float]:

@@ -1,4 +1,5 @@
-"""wicket-sizer: tables | netlist | layout | table. Each subcommand says what it wrote; a bad input exits 2 and writes nothing."""
+"""wicket-sizer: tables | netlist | layout | table. Each subcommand says what it wrote; a bad input exits 2 and writes
+nothing, but for `table`, which may leave its own schematic and window bench under build/reports/views."""
 
 from __future__ import annotations
 
@@ -82,7 +83,9 @@ def table_command(args) -> int:
         if len(cls) != 1 or None in cls:
             raise TableError(f"the corners' load cl must be one value, not {cls}")
         cl_f = float(cls.pop())
-        written = write_all(args.design, args.spec, args.out)
+        # The table's own schematic and window bench, apart from build/netlist and build/benches (signoff's), so
+        # that a table of another design point never overwrites the views signoff judges.
+        written = write_all(args.design, args.spec, args.out / "reports" / "views")
         netlist = next(p for p in written if p.suffix == ".spice").resolve()
         bench = next(p for p in written if p.name == "window.sp")
         window = spec["_window"]

@@ -38,8 +38,9 @@ def deck(c: Corner, res_l_um: float, cap_w_um: float, cap_l_um: float) -> str:
         ".endc", ".end", ""])
 
 
-def parse(text: str, names: tuple[str, ...]) -> dict[str, float]:
-    """The 'name = number' lines of a log for each of names; a missing or non-numeric one raises."""
+def parse(text: str, names: tuple[str, ...], positive: bool = True) -> dict[str, float]:
+    """The 'name = number' lines of a log for each of names; a missing or non-numeric one raises, and so does one
+    that is not finite, or (with positive) not greater than 0."""
     found = {}
     for line in text.splitlines():
         key, sep, value = line.partition("=")
@@ -50,9 +51,9 @@ def parse(text: str, names: tuple[str, ...]) -> dict[str, float]:
                 raise ngspice.NgspiceError(f"unparsed line: {line.strip()}") from None
     missing = [n for n in names if n not in found]
     if missing:
-        raise ngspice.NgspiceError(f"ngspice printed no {', '.join(missing)}")
+        raise ngspice.NgspiceError(f"ngspice printed no {', '.join(missing[:4])}")
     for name, value in found.items():
-        if not math.isfinite(value) or value <= 0:
+        if not math.isfinite(value) or (positive and value <= 0):
             raise ngspice.NgspiceError(f"{name} = {value} is no usable value")
     return found
 

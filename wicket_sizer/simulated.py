@@ -1,7 +1,8 @@
 """The simulated column of the follower's table: ngspice on the schematic netlist at one corner.
 
-Three decks a corner (the local deck after the op deck, whose v3 it holds), each in its own folder under build/reports/runs/CORNER/, one thread, the kit loaded at the
-corner's process, resistor and capacitor corners (wicket_sizer.corners):
+Three decks a corner (the local deck after the op deck, whose v3 it holds), each in its own folder under
+build/reports/runs/CORNER/, one thread, the kit loaded at the corner's process, resistor and capacitor corners
+(wicket_sizer.corners):
   op: the operating point at the window's middle (every device's gm, gds, gmbs, capacitances, Vth, VDSsat, ID,
       composed as the tables compose them), a DC sweep of the input (node voltages, each device's VDSsat, the supply
       current) and an AC run of Vout/Vin;
@@ -12,7 +13,6 @@ corner's process, resistor and capacitor corners (wicket_sizer.corners):
 
 from __future__ import annotations
 
-import math
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -109,17 +109,8 @@ def read_op(text: str) -> tuple[dict[str, dict[str, float]], dict[str, float]]:
     """Each device's figures (composed as the tables compose them) and the node voltages from the op deck's log."""
     names = tuple(f"{n.lower()}_{p}" for n in TRANSISTORS for p in SAVED)
     nodes = ("n_v2", "n_v3", "n_v4", "n_out", "n_ibias", "idd_op")
-    found = {}
-    for line in text.splitlines():  # values may be zero or negative (gmbs, intrinsic capacitances): no sign check
-        key, sep, value = line.partition("=")
-        if sep and key.strip() in names + nodes:
-            try:
-                found[key.strip()] = float(value.split()[0])
-            except (ValueError, IndexError):
-                raise ngspice.NgspiceError(f"unparsed line: {line.strip()}") from None
-    missing = [n for n in names + nodes if n not in found]
-    if missing:
-        raise ngspice.NgspiceError(f"the op deck printed no {', '.join(missing[:4])}")
+    # Values may be zero or negative (gmbs, the intrinsic capacitances): no sign check.
+    found = parse(text, names + nodes, positive=False)
     devices = {}
     for n in TRANSISTORS:
         parts = {p: np.array([found[f"{n.lower()}_{p}"]]) for p in SAVED}

@@ -2,7 +2,8 @@
 
 One ngspice run a device, process corner and temperature (tables/grid.toml) sweeps VGS at every VDS and VSB of the
 grid, with one transistor a length in the deck, and saves per point in float32: ID, gm, gds, gmbs, Vth, VDSsat, Cgg,
-Cgs, Cgd, Cdb and Cjd (the drain junction alone, which scales with the drain's diffusion, not with W), as build/tables/{device}_{corner}_{temp}.npz. For the pfet every voltage and ID is a magnitude.
+Cgs, Cgd, Cdb and Cjd (the drain junction alone, which scales with the drain's diffusion, not with W), as
+build/tables/{device}_{corner}_{temp}.npz. For the pfet every voltage and ID is a magnitude.
 Capacitances are positive and whole: ngspice's BSIM4 [cgg], [cgs], [cgd] and [cdb] are the intrinsic (trans)
 capacitances alone, so the table adds the overlaps and the drain junction it prints beside them:
 Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso, Cgd = -cgd + cgdo, Cdb = -cdb + capbd, Cjd = capbd.
