@@ -154,8 +154,10 @@ def test_kit_values_parse_fails_on_a_missing_or_garbled_line():
 @pytest.fixture(scope="module")
 def both_columns(tmp_path_factory):
     out = tmp_path_factory.mktemp("table")
-    written = write_all(ROOT / "designs" / "wicket_follower.design.json", ROOT / "designs" / "follower.toml", out)
-    design, spec = load_design(), load_spec()
+    # The case is the v0 design point (written directly, kept beside the engine's), whose hand figures follow.
+    v0 = ROOT / "designs" / "wicket_follower_v0.design.json"
+    written = write_all(v0, ROOT / "designs" / "follower.toml", out)
+    design, spec = load_design(v0), load_spec()
     c = corner("tt_27_3v3")
     calc = calculate(design, c, spec["_window"], 1e-12, limit("gain_min", "min"), limit("gain_max", "max"))
     netlist = next(p for p in written if p.suffix == ".spice").resolve()
@@ -170,7 +172,7 @@ V4_MISS = pytest.mark.xfail(strict=True, reason="listed miss: v4 is Vgs of M4, w
 
 @pytest.mark.parametrize("node", ["v2", "v3", pytest.param("v4", marks=V4_MISS), "OUT"])
 def test_operating_point_against_ngspice(both_columns, node):
-    # Case: the committed design point at tt_27_3v3, Vin at the window's middle. Hand figures: OUT = Vin less the
+    # Case: the v0 design point at tt_27_3v3, Vin at the window's middle. Hand figures: OUT = Vin less the
     # M1-M2 mismatch (none in the schematic), so about 1.9 V; v3 = v4 = Vgs3 = Vgs4 by Eq. 2.78 (equal current
     # densities, Eq. 2.76), about 1.6 V, and v2 = OUT - Vgs1, about 0.8 V. Tolerance 10 mV a node against ngspice.
     calc, sim, window = both_columns

@@ -76,11 +76,14 @@ def _sat_margin(op: OperatingPoint, which: str) -> float:
     return min(d["M1"]["vds"] - d["M1"]["vdsat"], d["M2"]["vds"] - d["M2"]["vdsat"])
 
 
-def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float) -> dict[str, float]:
+def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride: int = 5) -> dict[str, float]:
     """Both window edges by walking the sweep grid outward from the middle: the gain edges (incremental gain by
     central differences, the last points inside [gain_lo, gain_hi], as the window bench reads them) and the
     saturation edges (M4's VDS reaching its VDSsat below the middle; M1's or M2's above it), each interpolated
-    between grid points. A solve that fails before an edge is reached raises: the edge is then not known."""
+    between grid points. The gain walk takes `stride` grid steps at a time and, past an edge, walks back to it one
+    step at a time; the saturation walk takes twice that on the points the gain walk solved, then bisects. Both
+    read the same edge as a one-step walk wherever the figure does not leave its bars (or saturation) and come
+    back within one of their strides. A solve that fails before an edge is reached raises: the edge is then not known."""
     start, stop, step = SWEEP_V
     k_mid = round((mid_v - start) / step)
     cache: dict[int, OperatingPoint] = {}
@@ -99,19 +102,34 @@ def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float) -> dic
     def gain(k: int) -> float:
         return (op(k + 1).nodes_v["OUT"] - op(k - 1).nodes_v["OUT"]) / (2 * step)
 
+    def last_inside(inside, direction: int) -> int:
+        """The last grid point, walking from the middle, where inside(k) holds."""
+        k = k_mid
+        while inside(k + direction * stride):
+            k += direction * stride
+        while inside(k + direction):
+            k += direction
+        return k
+
     edges = {}
     for name, direction in (("lo", -1), ("hi", 1)):
         if not gain_lo <= gain(k_mid) <= gain_hi:
             raise measure.MeasureError(f"{f.corner.name}: the gain at the middle, {gain(k_mid):.5g}, is outside the bars")
-        k = k_mid
-        while gain_lo <= gain(k + direction) <= gain_hi:
-            k += direction
+        k = last_inside(lambda j: gain_lo <= gain(j) <= gain_hi, direction)
         edges[f"window_{name}_v"] = round(start + k * step, 9)
-        k = k_mid
-        if _sat_margin(op(k), name) <= 0:
+        if _sat_margin(op(k_mid + 1), name) <= 0 or _sat_margin(op(k_mid - 1), name) <= 0:
             raise measure.MeasureError(f"{f.corner.name}: a device is out of saturation at the window's middle")
-        while _sat_margin(op(k + direction), name) > 0:
-            k += direction
+        # The saturation walk keeps to odd offsets from the middle, the points the gain walk solved already.
+        k = k_mid + direction
+        while _sat_margin(op(k + direction * stride * 2), name) > 0:
+            k += direction * stride * 2
+        out = k + direction * stride * 2            # past the edge: bisect between k (inside) and out
+        while abs(out - k) > 1:
+            m = k + direction * (abs(out - k) // 2)
+            if _sat_margin(op(m), name) > 0:
+                k = m
+            else:
+                out = m
         a, b = _sat_margin(op(k), name), _sat_margin(op(k + direction), name)
         edges[f"sat_{name}_v"] = start + (k + direction * a / (a - b)) * step
     return edges

@@ -1,4 +1,4 @@
-"""wicket-sizer: tables | netlist | layout | table. Each subcommand says what it wrote; a bad input exits 2 and writes
+"""wicket-sizer: tables | size | netlist | layout | table. Each subcommand says what it wrote; a bad input exits 2 and writes
 nothing, but for `table`, which may leave its own schematic and window bench under build/reports/views."""
 
 from __future__ import annotations
@@ -22,6 +22,16 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--plot", action="store_true",
                    help="also write gm/ID, gm/gds and fT plots of the tables as PNG under OUT/plots/")
     p.add_argument("--list", action="store_true", help="print the tables' names and build nothing")
+    p = sub.add_parser("size", help="size the follower: designs/follower.toml and the device tables -> the design point",
+                       description="Size the follower from the specification input's targets and sizing choices and "
+                                   "the device tables, and write the design point (and the design-space plot).")
+    p.add_argument("--spec", type=Path, default=SPEC_INPUT)
+    p.add_argument("--out", type=Path, default=DESIGN_POINT, help="the design point to write (default: %(default)s)")
+    p.add_argument("--plot", type=Path, default=ROOT / "build" / "reports" / "follower_design_space.png",
+                   help="the design-space plot to write (default: %(default)s)")
+    p.add_argument("--v0", type=Path, default=ROOT / "designs" / "wicket_follower_v0.design.json",
+                   help="a design point to mark on the plot and print beside the chosen one (default: %(default)s)")
+    p.add_argument("--tables", type=Path, default=None, help="the device tables' folder (default: build/tables)")
     p = sub.add_parser("netlist", help="write the schematic netlist and the benches under build/")
     p.add_argument("--design", type=Path, default=DESIGN_POINT)
     p.add_argument("--spec", type=Path, default=SPEC_INPUT)
@@ -43,6 +53,8 @@ def main(argv: list[str] | None = None) -> int:
             return tables_command(args)
         if args.command == "table":
             return table_command(args)
+        if args.command == "size":
+            return size_command(args)
         if args.command == "netlist":
             from .netlist import write_all
             written = write_all(args.design, args.spec, args.out)
@@ -103,6 +115,61 @@ def table_command(args) -> int:
     out.write_text(text)
     print(text, end="")
     print(f"wrote {out}")
+    return 0
+
+
+def size_command(args) -> int:
+    import os
+    import time
+    from .corners import load_corners
+    from .design import load_design, load_spec
+    from .grid import TableError
+    from .netlist import limit
+    from .ngspice import NgspiceError
+    from .sizing import follower as sizing
+    start = time.monotonic()
+    try:
+        if args.tables is not None:
+            from . import operating_point
+            operating_point.TABLES_FOLDER = args.tables
+        spec = load_spec(args.spec)
+        corners = list(load_corners().values())
+        cls = {dict(c.params).get("cl") for c in corners}
+        if len(cls) != 1 or None in cls:
+            raise TableError(f"the corners' load cl must be one value, not {cls}")
+        cl_f = float(cls.pop())
+        window = spec["_window"]
+        gain_lo, gain_hi = limit("gain_min", "min"), limit("gain_max", "max")
+        result = sizing.size(spec, window, corners, gain_lo, gain_hi, cl_f)
+        targets, choices = sizing.read_inputs(spec, [c.name for c in corners])
+        text = sizing.design_point(result, targets, choices, window,
+                                   f"by `wicket-sizer size` from {args.spec.name}, the corners of the locked limits "
+                                   f"and the device tables; do not edit: change {args.spec.name} or the engine")
+        v0 = None
+        if args.v0 and args.v0.exists():
+            v0 = sizing.predicted_worst(load_design(args.v0), corners, window, cl_f)
+    except (DesignError, TableError, NgspiceError, sizing.SizingError, ValueError) as err:
+        print(f"wicket-sizer size: {err}; nothing written", file=sys.stderr)
+        return 2
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = args.out.with_name(args.out.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, args.out)
+    print("\n".join(result.log))
+    c = result.candidate
+    print(f"chosen: I1 = I2 = {c.i1_ua:g} uA, I3 = {c.i3_ua:g} uA, CC {c.cc_side_um:g} x {c.cc_side_um:g} um, "
+          f"RZ {c.rz_l_um:g} um; {c.density.label}")
+    worst = sizing.predicted_worst(result.design, corners, window, cl_f)
+    for name, fig in (("chosen", worst), ("v0", v0)):
+        if fig:
+            print(f"{name}: predicted worst-corner bandwidth {fig['bw_mhz']:.1f} MHz, phase margin "
+                  f"{fig['pm_deg']:.1f} deg, supply current {fig['idd_ua']:.1f} uA")
+    if args.plot:
+        args.plot.parent.mkdir(parents=True, exist_ok=True)
+        sizing.plot(result, targets, args.plot, v0)
+        print(f"wrote {args.plot}")
+    print(f"wrote {args.out}")
+    print(f"time: size {time.monotonic() - start:.0f} s")
     return 0
 
 

@@ -9,6 +9,8 @@ from __future__ import annotations
 
 import functools
 import math
+
+import numpy as np
 from pathlib import Path
 
 from . import ngspice
@@ -66,3 +68,35 @@ def values(c: Corner, res_l_um: float, cap_w_um: float, cap_l_um: float, out: Pa
     text = ngspice.run(deck(c, res_l_um, cap_w_um, cap_l_um), Path(out) / c.name)
     got = parse(text, ("r_ohm", "c_f"))
     return got["r_ohm"], got["c_f"]
+
+
+# The two sizes each of the kit's resistor (lengths, um) and capacitor (square sides, um) that `rates` measures.
+RATE_RES_L_UM = (2.0, 10.0)
+RATE_CAP_SIDE_UM = (5.0, 20.0)
+
+
+@functools.lru_cache(maxsize=64)
+def rates(c: Corner, out: Path = RUNS) -> dict[str, float]:
+    """The kit's resistor and capacitor at corner c as the sizing engine uses them, from two ngspice runs of each
+    device's model (two sizes each, never retyped): R(l) = r_end_ohm + r_ohm_per_um * l for
+    sky130_fd_pr__res_high_po_0p35, and C(w, l) = c_f_per_um2 * w * l + c_f_per_um * 2 (w + l) for
+    sky130_fd_pr__cap_mim_m3_1."""
+    (l_a, l_b), (s_a, s_b) = RATE_RES_L_UM, RATE_CAP_SIDE_UM
+    r_a, c_a = values(c, l_a, s_a, s_a, out)
+    r_b, c_b = values(c, l_b, s_b, s_b, out)
+    r_per_um = (r_b - r_a) / (l_b - l_a)
+    # C = ca s^2 + 4 cp s at the two sides: two equations in ca and cp.
+    m = np.array([[s_a * s_a, 4 * s_a], [s_b * s_b, 4 * s_b]])
+    ca, cp = np.linalg.solve(m, np.array([c_a, c_b]))
+    got = {"r_end_ohm": r_a - r_per_um * l_a, "r_ohm_per_um": r_per_um, "c_f_per_um2": float(ca), "c_f_per_um": float(cp)}
+    if got["r_ohm_per_um"] <= 0 or got["c_f_per_um2"] <= 0:
+        raise ngspice.NgspiceError(f"{c.name}: the kit's resistor or capacitor does not grow with its size: {got}")
+    return got
+
+
+def resistance_ohm(rate: dict[str, float], l_um: float) -> float:
+    return rate["r_end_ohm"] + rate["r_ohm_per_um"] * l_um
+
+
+def capacitance_f(rate: dict[str, float], w_um: float, l_um: float) -> float:
+    return rate["c_f_per_um2"] * w_um * l_um + rate["c_f_per_um"] * 2 * (w_um + l_um)

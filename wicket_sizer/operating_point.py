@@ -53,6 +53,7 @@ class Device:
         i = int(hits[0])
         self.q = {key: table.q[key][i] for key in table.q}  # each (VSB, VDS, VGS)
         self.log_id = np.log(np.maximum(self.q["id"], 1e-30))
+        self._log_id = self.log_id.astype(float).tolist()  # nested lists of Python floats: the solver's hot path
         # gm, gds and gmbs follow the current nearly in proportion: interpolated as ratios to ID, then times ID.
         self.per_id = {key: self.q[key] / np.maximum(self.q["id"], 1e-30) for key in ("gm", "gds", "gmbs")}
         self.scale = fet.w_um / table.finger_w_um
@@ -64,13 +65,13 @@ class Device:
     def _weights(self, vgs: float, vds: float, vsb: float):
         if not (math.isfinite(vgs) and math.isfinite(vds) and math.isfinite(vsb)):
             raise TableError(f"{self.fet.name}: VGS {vgs}, VDS {vds}, VSB {vsb} are not all finite")
-        if vsb < self.vsb_v[0] - 1e-9 or vsb > self.vsb_v[-1] + 1e-9:
+        if vsb < self._vsb[0] - 1e-9 or vsb > self._vsb[-1] + 1e-9:
             raise TableError(f"{self.fet.name}: VSB = {vsb:.4g} V is outside the table's "
-                             f"{self.vsb_v[0]:g} to {self.vsb_v[-1]:g} V")
-        if vds > self.vds_v[-1] + 1e-9:
-            raise TableError(f"{self.fet.name}: VDS = {vds:.4g} V is above the table's {self.vds_v[-1]:g} V")
-        if vgs > self.vgs_v[-1] + 1e-9:
-            raise TableError(f"{self.fet.name}: VGS = {vgs:.4g} V is above the table's {self.vgs_v[-1]:g} V")
+                             f"{self._vsb[0]:g} to {self._vsb[-1]:g} V")
+        if vds > self._vds[-1] + 1e-9:
+            raise TableError(f"{self.fet.name}: VDS = {vds:.4g} V is above the table's {self._vds[-1]:g} V")
+        if vgs > self._vgs[-1] + 1e-9:
+            raise TableError(f"{self.fet.name}: VGS = {vgs:.4g} V is above the table's {self._vgs[-1]:g} V")
 
         return _bracket(self._vsb, vsb), _bracket(self._vds, max(vds, self._vds[0])), _bracket(self._vgs, max(vgs, 0.0))
 
@@ -81,7 +82,7 @@ class Device:
             for bi, wb in ((b, 1 - tb), (b + 1, tb)):
                 if wa * wb == 0:
                     continue
-                row = arr[ai, bi]
+                row = arr[ai][bi]
                 total += wa * wb * ((1 - tk) * row[k] + tk * row[k + 1])
         return total
 
@@ -90,11 +91,11 @@ class Device:
         if vds <= 0:
             return 0.0
         w = self._weights(vgs, vds, vsb)
-        i = math.exp(self._value(self.log_id, w))
+        i = math.exp(self._value(self._log_id, w))
         if vgs < 0:  # below the grid's first VGS: decay at 40 mV a neper (only bracketing searches come here)
             i *= math.exp(vgs / 0.04)
-        if vds < self.vds_v[0]:
-            i *= vds / self.vds_v[0]
+        if vds < self._vds[0]:
+            i *= vds / self._vds[0]
         return i * self.scale
 
     def small_signal(self, vgs: float, vds: float, vsb: float) -> dict[str, float]:
@@ -114,7 +115,11 @@ class Device:
         return got
 
 
-def load_tables(c: Corner, folder: Path = TABLES) -> dict[str, DeviceTable]:
+TABLES_FOLDER = TABLES  # where load_tables looks by default; `wicket-sizer size --tables` moves it
+
+
+def load_tables(c: Corner, folder: Path | None = None) -> dict[str, DeviceTable]:
+    folder = TABLES_FOLDER if folder is None else folder
     temp = int(round(c.temp_c))
     if abs(temp - c.temp_c) > 1e-9:
         raise TableError(f"corner {c.name}: temperature {c.temp_c} C has no table (tables are at whole degrees)")

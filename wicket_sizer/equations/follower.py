@@ -379,3 +379,76 @@ def cc_rz_local_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g
                       P.polymul(nb, P.polyadd(P.polyadd(y1, y3), np.array([gds2_s + gm3p_s]))))
     den = P.polyadd(P.polymul(inner, dt), (gm2_s + gds2_s) * P.polymul(nt, fwd))
     return _trim(num[::-1]), _trim(den[::-1])
+
+
+def _local_loop_parts(s, gm1_s, gm4_s, cgs1_f, c4_f):
+    a, b = gm1_s / cgs1_f, gm1_s * gm4_s / (cgs1_f * c4_f)
+    return s * s + a * s + b, s * s + 2.0 * a * s + b
+
+
+def main_loop_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g3_s: float, c1_f: float,
+                    c3_f: float, cc_f: float, rz_ohm: float, cbridge_f: float, local_num, local_den
+                    ) -> tuple[np.ndarray, np.ndarray]:
+    """The project's extension (not the dissertation's): the main loop's return ratio, broken at SNS (M1's gate)
+    with Vin at AC ground, as `cc_rz_local_polys` composes the circuit. Driving SNS alone, the v3 node equation is
+    (Y3 + gds2 + Yb) V3 - (gm2 + gds2) T Vsns - Yb Vout = 0 and OUT's is unchanged, so
+        L = -Vout/Vsns = (gm2 + gds2) Nt (g'm3 D - Nb) / ([Y1 (Y3 + gds2) D + Nb (Y1 + Y3 + gds2 + g'm3)] Dt),
+    the feedback term of `cc_rz_local_polys`'s denominator over the rest: closed loop = gm2/(gm2 + gds2) L/(1 + L).
+    L(0) is positive; the phase margin is 180 degrees plus its phase where |L| falls to 1."""
+    gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f = _fig_2_39(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f)
+    cc_f, rz_ohm, cbridge_f = _nonneg("cc_f", cc_f), _nonneg("rz_ohm", rz_ohm), _nonneg("cbridge_f", cbridge_f)
+    nt, dt = _poly("local_num", local_num)[::-1], _poly("local_den", local_den)[::-1]
+    P = np.polynomial.polynomial  # lowest power first inside this function
+    y1 = np.array([g1_s, c1_f])
+    y3 = np.array([g3_s, c3_f])
+    d = np.array([1.0, cc_f * rz_ohm])
+    nb = P.polyadd(np.array([0.0, cc_f]), P.polymul(np.array([0.0, cbridge_f]), d))
+    fwd = P.polysub(gm3p_s * d, nb)
+    inner = P.polyadd(P.polymul(P.polymul(y1, P.polyadd(y3, np.array([gds2_s]))), d),
+                      P.polymul(nb, P.polyadd(P.polyadd(y1, y3), np.array([gds2_s + gm3p_s]))))
+    return _trim(((gm2_s + gds2_s) * P.polymul(nt, fwd))[::-1]), _trim(P.polymul(inner, dt)[::-1])
+
+
+def unity_gain_hz(num, den) -> float:
+    """The first frequency where |L| = |num/den| falls to 1 (a dense log grid, then brentq). ValueError where
+    |L(0)| is not above 1 or |L| stays above 1 up to F_MAX_HZ."""
+    num, den = _poly("num", num), _poly("den", den)
+    if abs(dc_gain(num, den)) <= 1.0:
+        raise ValueError("|L(0)| is not above 1: the loop has no unity-gain frequency")
+    f = _grid_hz(num, den)
+    below = np.flatnonzero(np.abs(response(num, den, f)) <= 1.0)
+    if below.size == 0:
+        raise ValueError(f"|L| stays above 1 up to {F_MAX_HZ:g} Hz")
+    i = int(below[0])
+    if i == 0:
+        raise ValueError("|L| is already at or below 1 at the grid's first point")
+    return brentq(lambda x: abs(response(num, den, x)) - 1.0, f[i - 1], f[i], xtol=1e-300, rtol=1e-13)
+
+
+def phase_margin_deg(num, den) -> tuple[float, float]:
+    """(phase margin in degrees, unity-gain frequency in Hz) of a return ratio L = num/den with L(0) > 0: 180
+    degrees plus the phase of L at its first unity-gain frequency, the phase unwrapped from 0 at dc along the
+    grid. ValueError where L(0) is not positive (positive feedback at dc) or as `unity_gain_hz`."""
+    num, den = _poly("num", num), _poly("den", den)
+    if dc_gain(num, den) <= 0:
+        raise ValueError("L(0) is not positive: the loop is not a negative-feedback loop at dc")
+    f_u = unity_gain_hz(num, den)
+    f = _grid_hz(num, den)
+    f = np.append(f[f < f_u], f_u)
+    phase = np.unwrap(np.angle(response(num, den, f)))
+    return 180.0 + math.degrees(float(phase[-1])), float(f_u)
+
+
+def follower_at(s, gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f, cc_f, rz_ohm, cbridge_f, gm1_s, gm4_s, cgs1_f,
+                c4_f):
+    """(Vout/Vin, L) of `cc_rz_local_polys` and `main_loop_polys` evaluated at complex frequencies s, every
+    argument a number or a numpy array (broadcast together): the sizing engine's fast path over many candidates
+    and corners at once. The same node equations; no argument checks."""
+    nt, dt = _local_loop_parts(s, gm1_s, gm4_s, cgs1_f, c4_f)
+    y1, y3 = g1_s + s * c1_f, g3_s + s * c3_f
+    d = 1.0 + s * cc_f * rz_ohm
+    nb = s * cc_f + s * cbridge_f * d
+    fwd = gm3p_s * d - nb
+    inner = y1 * (y3 + gds2_s) * d + nb * (y1 + y3 + gds2_s + gm3p_s)
+    feedback = (gm2_s + gds2_s) * nt * fwd
+    return gm2_s * fwd * dt / (inner * dt + feedback), feedback / (inner * dt)

@@ -1,0 +1,821 @@
+"""The follower's sizing engine: designs/follower.toml and the device tables -> the design point.
+
+The method is gm/ID-based, in three stages (architecture, section 3, step 3b):
+
+1. Current densities. The devices come in three groups: the pfet mirrors MB0 to MB3, the input pair M1/M2 and the
+   sinks M3/M4. For each group and each (L, gm/ID) of the sizing choices, ID/W is read from the tables at the sizing
+   corner (its gm/ID set there); MB0 takes IBIAS, so its finger count follows, and with it the unit current of
+   one mirror finger. A reference design at the reference currents is solved from the tables at all 13 corners
+   of the specification, at seven inputs: both window ends pushed out by the window margin (each with one point a
+   sweep step either side, for the incremental gain), the window's low end, middle and high end. A set whose
+   gain at a pushed-out end leaves the gain rows' bars, or whose Eqs. 2.84 to 2.88 gain at an end or the middle
+   does, at any corner, is refused there: the window is judged, never chosen (design review DR-1, DR-2).
+2. Currents and compensation. At a fixed density every gm, gds and capacitance of a group scales with its branch
+   current and the node voltages do not, so each (I1 = I2, I3) of the grid is the reference's figures scaled
+   (I1 for M1, M2, M4, MB1, MB2; I3 for M3, MB3). For each CC side and RZ length of the choices, the project's
+   CC-RZ extension of Eq. 2.99 (with Eq. 2.91's local loop) gives the -3 dB bandwidth and the main loop's phase
+   margin at the 39 corner-points, with the kit's CC and RZ values at each corner; the supply current is
+   IBIAS + I1 + I2 + I3 from the solve. A candidate meets the targets when every figure does at every point.
+3. Verification. The candidates that met the targets, lowest predicted supply current first, are drawn with whole
+   fingers (W4/W3 by Eq. 2.76; mirror widths in whole unit fingers) and solved again from the tables at all 13
+   corners, exactly (polynomials, brentq). The first that still meets every target is the design point.
+
+Where nothing meets the targets the engine raises SizingError naming the target and the corner that failed,
+and writes nothing.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from .. import kit_values
+from ..calculated import components, shifts
+from ..corners import Corner
+from ..design import Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM
+from ..equations import follower as eq
+from ..netlist import DC_STEP_V
+from ..operating_point import Follower, OperatingPoint, TableError, load_tables
+
+# Window points of stage 1, by name: each end pushed out by the margin, with a point a step either side for the
+# incremental gain (the window bench's sweep step), then the low end, middle and high end.
+GAIN_STEP_V = 0.01
+# Candidates checked in stage 3 before the engine gives up.
+VERIFY_AT_MOST = 12
+# The frequency grid of stage 2: 1 Hz to 100 GHz, 40 points a decade.
+GRID_HZ = np.logspace(0.0, 11.0, 441)
+WORKERS = 2
+GROUP_A = ("M1", "M2", "M4", "MB1", "MB2")   # scale with I1
+GROUP_B = ("M3", "MB3")                      # scale with I3
+SCALED = ("gm", "gds", "gmbs", "cgs", "cgd", "cdb", "cjd", "id")
+AC_POINTS = ("lo", "mid", "hi")
+
+
+class SizingError(ValueError):
+    """Nothing meets the targets, or an input can't be used; the message names the target or field and corner."""
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Inputs
+
+
+@dataclass(frozen=True)
+class Targets:
+    bw_min_hz: float        # predicted schematic -3 dB bandwidth, every corner and window point
+    pm_min_deg: float       # predicted phase margin of the main loop
+    window_margin_v: float  # the gain inside the bars this far outside each end of the fixed window
+    idd_max_ua: float       # predicted supply current, every corner
+
+
+@dataclass(frozen=True)
+class Choices:
+    ibias_ua: float
+    finger_w_um: float
+    sizing_corner: str
+    l_pfet_um: tuple[float, ...]
+    l_pair_um: tuple[float, ...]
+    l_sink_um: tuple[float, ...]
+    gm_id_pfet: tuple[float, ...]
+    gm_id_pair: tuple[float, ...]
+    gm_id_sink: tuple[float, ...]
+    i1_ua: tuple[float, ...]
+    i3_ua: tuple[float, ...]
+    cc_side_um: tuple[float, ...]
+    rz_l_um: tuple[float, ...]
+    density_vds_v: float
+
+
+def _num(table: dict, key: str, where: str, positive: bool = True) -> float:
+    value = table.get(key)
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where}.{key} must be a number, not {value!r}")
+    if positive and value <= 0:
+        raise SizingError(f"{where}.{key} must be greater than 0, not {value!r}")
+    return float(value)
+
+
+def _list(table: dict, key: str, where: str, least: float = 0.0) -> tuple[float, ...]:
+    value = table.get(key)
+    if isinstance(value, dict):  # {start, stop, step}
+        start, stop, step = (_num(value, k, f"{where}.{key}") for k in ("start", "stop", "step"))
+        if stop < start:
+            raise SizingError(f"{where}.{key}: stop {stop} is below start {start}")
+        value = [round(start + k * step, 9) for k in range(int(math.floor((stop - start) / step + 1e-9)) + 1)]
+    if not isinstance(value, list) or not value:
+        raise SizingError(f"{where}.{key} must be a non-empty list of numbers or a {{start, stop, step}} table")
+    out = []
+    for k, v in enumerate(value):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= least:
+            raise SizingError(f"{where}.{key}[{k}] must be a number above {least:g}, not {v!r}")
+        out.append(float(v))
+    return tuple(out)
+
+
+def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | None = None
+                ) -> tuple[Targets, Choices]:
+    """The [targets] and [sizing] tables of designs/follower.toml; a missing or garbled field raises
+    SizingError naming it."""
+    t, s = spec.get("targets"), spec.get("sizing")
+    if not isinstance(t, dict):
+        raise SizingError("designs/follower.toml: missing table [targets]")
+    if not isinstance(s, dict):
+        raise SizingError("designs/follower.toml: missing table [sizing]")
+    targets = Targets(
+        bw_min_hz=_num(t, "bw_min_mhz", "targets") * 1e6,
+        pm_min_deg=_num(t, "pm_min_deg", "targets"),
+        window_margin_v=_num(t, "window_margin_v", "targets", positive=False),
+        idd_max_ua=_num(t, "idd_max_ua", "targets"),
+    )
+    if targets.window_margin_v < 0:
+        raise SizingError("targets.window_margin_v must not be negative")
+    corner = s.get("sizing_corner")
+    if corner not in corner_names:
+        raise SizingError(f"sizing.sizing_corner {corner!r} is no corner of the locked limits")
+    choices = Choices(
+        ibias_ua=_num(s, "ibias_ua", "sizing"), finger_w_um=_num(s, "finger_w_um", "sizing"),
+        sizing_corner=corner,
+        l_pfet_um=_list(s, "l_pfet_um", "sizing"), l_pair_um=_list(s, "l_pair_um", "sizing"),
+        l_sink_um=_list(s, "l_sink_um", "sizing"),
+        gm_id_pfet=_list(s, "gm_id_pfet", "sizing"), gm_id_pair=_list(s, "gm_id_pair", "sizing"),
+        gm_id_sink=_list(s, "gm_id_sink", "sizing"),
+        i1_ua=_list(s, "i1_ua", "sizing"), i3_ua=_list(s, "i3_ua", "sizing"),
+        cc_side_um=_list(s, "cc_side_um", "sizing"), rz_l_um=_list(s, "rz_l_um", "sizing"),
+        density_vds_v=_num(s, "density_vds_v", "sizing"),
+    )
+    for key in ("l_pfet_um", "l_pair_um", "l_sink_um"):
+        if min(getattr(choices, key)) < MIN_L_UM:
+            raise SizingError(f"sizing.{key}: lengths under the 5 V devices' {MIN_L_UM} um")
+    if table_finger_w_um is not None and abs(choices.finger_w_um - table_finger_w_um) > 1e-9:
+        raise SizingError(f"sizing.finger_w_um = {choices.finger_w_um:g} um is not the device tables' finger "
+                          f"width, {table_finger_w_um:g} um: the tables hold that finger only")
+    return targets, choices
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Stage 1: densities and the reference design
+
+
+@dataclass(frozen=True)
+class Density:
+    """One (L, gm/ID) for each group, with ID/W (A/um) at the sizing corner."""
+    l_pfet_um: float
+    l_pair_um: float
+    l_sink_um: float
+    gm_id_pfet: float
+    gm_id_pair: float
+    gm_id_sink: float
+    a_per_um_pfet: float
+    a_per_um_pair: float
+    a_per_um_sink: float
+
+    @property
+    def label(self) -> str:
+        return (f"pfets L {self.l_pfet_um:g} um gm/ID {self.gm_id_pfet:g}, pair L {self.l_pair_um:g} um gm/ID "
+                f"{self.gm_id_pair:g}, sinks L {self.l_sink_um:g} um gm/ID {self.gm_id_sink:g}")
+
+
+def densities(choices: Choices, tables: dict) -> list[Density]:
+    """Every combination of the choices, with ID/W at the sizing corner (VDS = density_vds_v, VSB = 0)."""
+    out = []
+    vds = choices.density_vds_v
+
+    def per_um(kind, gm_id, l):
+        t = tables[kind]
+        try:
+            return t.lookup("id", gm_id, l, vds, 0.0) / t.finger_w_um
+        except (TableError, ValueError) as err:
+            raise SizingError(f"sizing: {kind} gm/ID {gm_id:g} at L {l:g} um has no point in the tables ({err})") from None
+    for lp in choices.l_pfet_um:
+        for gp in choices.gm_id_pfet:
+            ap = per_um("pfet", gp, lp)
+            for l12 in choices.l_pair_um:
+                for g12 in choices.gm_id_pair:
+                    a12 = per_um("nfet", g12, l12)
+                    for l34 in choices.l_sink_um:
+                        for g34 in choices.gm_id_sink:
+                            out.append(Density(lp, l12, l34, gp, g12, g34, ap, a12, per_um("nfet", g34, l34)))
+    return out
+
+
+def _fet(name: str, kind: str, w_um: float, l_um: float, finger_w_um: float) -> Fet:
+    """W drawn as whole fingers no wider than finger_w_um, each on a 0.01 um grid."""
+    nf = max(1, math.ceil(w_um / finger_w_um - 1e-9))
+    wf = max(round(w_um / nf, 2), MIN_FINGER_W_UM)
+    return Fet(name, kind, round(wf * nf, 2), l_um, nf)
+
+
+def mirror_unit(d: Density, choices: Choices) -> tuple[int, float]:
+    """(MB0's finger count, the current of one mirror finger in uA)."""
+    n0 = max(1, round(choices.ibias_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)))
+    return n0, choices.ibias_ua / n0
+
+
+def draw(d: Density, choices: Choices, i1_ua: float, i3_ua: float, cc_side_um: float, rz_l_um: float,
+         cell: str = "wicket_follower") -> Design:
+    """The design point of a density and branch currents: mirrors in whole unit fingers (I1 and I3 rounded to
+    the unit current), M1/M2 from I1, M3 from I3 at the sinks' density, W4 = W3 (I1 + I2)/I3 (Eq. 2.76)."""
+    wf = choices.finger_w_um
+    n0, unit = mirror_unit(d, choices)
+    k1, k3 = max(1, round(i1_ua / unit)), max(1, round(i3_ua / unit))
+    i1, i3 = k1 * unit, k3 * unit
+    fets = {
+        "MB0": Fet("MB0", "pfet", n0 * wf, d.l_pfet_um, n0),
+        "MB1": Fet("MB1", "pfet", k1 * wf, d.l_pfet_um, k1),
+        "MB2": Fet("MB2", "pfet", k1 * wf, d.l_pfet_um, k1),
+        "MB3": Fet("MB3", "pfet", k3 * wf, d.l_pfet_um, k3),
+    }
+    w12 = i1 * 1e-6 / d.a_per_um_pair
+    fets["M1"] = _fet("M1", "nfet", w12, d.l_pair_um, wf)
+    fets["M2"] = _fet("M2", "nfet", w12, d.l_pair_um, wf)
+    # Design of Radio-Frequency Filters and Oscillators in Deep-Submicron CMOS Technology, Section 2.8.1,
+    # Eq. 2.76: W4/W3 = (I1 + I2)/I3 with L4 = L3. M4 carries I1 + I2 at the sinks' density; M3 is drawn of
+    # M4's own fingers, (I3/(I1 + I2)) times as many, so that both sit at one density whatever the narrow-width
+    # effects of the finger (I3 must be a whole multiple of I1 + I2 over M4's finger count).
+    m4 = _fet("M4", "nfet", 2 * i1 * 1e-6 / d.a_per_um_sink, d.l_sink_um, wf)
+    nf3 = m4.nf * i3 / (2 * i1)
+    if abs(nf3 - round(nf3)) > 1e-9:
+        raise SizingError(f"I3 = {i3:g} uA is no whole multiple of (I1 + I2) = {2 * i1:g} uA over M4's {m4.nf} "
+                          f"fingers: Eq. 2.76 can't be drawn with M4's fingers")
+    fets["M4"] = m4
+    fets["M3"] = Fet("M3", "nfet", round(m4.finger_w_um * round(nf3), 2), d.l_sink_um, round(nf3))
+    return Design(cell=cell, ibias_ua=choices.ibias_ua, fets=fets, cc_w_um=cc_side_um, cc_l_um=cc_side_um,
+                  rz_l_um=rz_l_um, rs1_l_um=None, rs2_l_um=None, source=None)
+
+
+def window_points(window: Window, margin_v: float, every_point: bool = False) -> dict[str, float]:
+    """The inputs a corner is solved at: each end of the window pushed out by the margin, with a point
+    GAIN_STEP_V either side for the incremental gain ("lo_out-", "lo_out+", ...), the window's low end, middle and
+    high end, and with every_point the dc bench's own points, each with a point DC_STEP_V either side ("p00-",
+    "p00+", ... as the dc bench takes its central differences)."""
+    lo, hi = window.vin_lo_v - margin_v, window.vin_hi_v + margin_v
+    points = {"lo_out-": lo - GAIN_STEP_V, "lo_out+": lo + GAIN_STEP_V, "lo": window.at("lo"),
+              "mid": window.at("mid"), "hi": window.at("hi"), "hi_out-": hi - GAIN_STEP_V, "hi_out+": hi + GAIN_STEP_V}
+    if every_point:
+        span = window.vin_hi_v - window.vin_lo_v
+        for k in range(window.points):
+            v = window.vin_lo_v + span * k / (window.points - 1)
+            points[f"p{k:02d}-"], points[f"p{k:02d}+"] = round(v - DC_STEP_V, 9), round(v + DC_STEP_V, 9)
+    return points
+
+
+@dataclass
+class CornerDC:
+    """A design's table solves at one corner: the operating points at the window points, or what failed."""
+    corner: str
+    ops: dict[str, OperatingPoint]
+    failed: str = ""
+
+    def gain(self, name: str) -> float:
+        """The incremental gain at a point solved with one point either side (name- and name+)."""
+        a, b = self.ops[f"{name}-"], self.ops[f"{name}+"]
+        return (b.nodes_v["OUT"] - a.nodes_v["OUT"]) / (b.vin_v - a.vin_v)
+
+    def gain_out(self, end: str) -> float:
+        return self.gain(f"{end}_out")
+
+    def bench_gains(self) -> dict[str, float]:
+        return {n[:-1]: self.gain(n[:-1]) for n in self.ops if n.startswith("p") and n.endswith("-")}
+
+
+def solve_corner(design: Design, c: Corner, points: dict[str, float]) -> CornerDC:
+    try:
+        f = Follower(design, c, _tables(c))
+    except (TableError, DesignError, ValueError) as err:
+        return CornerDC(c.name, {}, f"no bias: {err}")
+    ops = {}
+    for name, vin in points.items():
+        try:
+            ops[name] = f.solve(vin)
+        except (TableError, ValueError) as err:
+            return CornerDC(c.name, ops, f"no operating point at Vin = {vin:.3f} V ({err})")
+    return CornerDC(c.name, ops)
+
+
+_TABLES: dict = {}
+
+
+def _tables(c: Corner) -> dict:
+    key = (c.process, c.temp_c)
+    if key not in _TABLES:
+        _TABLES[key] = load_tables(c)
+    return _TABLES[key]
+
+
+def dc_misses(dc: CornerDC, targets: Targets, gain_lo: float, gain_hi: float) -> list[tuple[str, str, float]]:
+    """(target, corner, figure) of each DC target a corner's solves miss: the window (the incremental gain at each
+    end pushed out by the margin inside the bars) and the Eqs. 2.84 to 2.88 gain at the ends and the middle."""
+    if dc.failed:
+        return [("window", dc.corner, math.nan)]
+    misses = []
+    for end in ("lo", "hi"):
+        g = dc.gain_out(end)
+        if not gain_lo <= g <= gain_hi:
+            misses.append((f"window ({end} end)", dc.corner, g))
+    for p in AC_POINTS:
+        g = shifts(dc.ops[p].devices)["gain_mid"]
+        if not gain_lo <= g <= gain_hi:
+            misses.append((f"Eq. 2.84 gain ({p})", dc.corner, g))
+    for name, g in dc.bench_gains().items():
+        if not gain_lo <= g <= gain_hi:
+            misses.append((f"gain at the dc bench's point {name}", dc.corner, g))
+    return misses
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Stage 2: currents and compensation, scaled from the reference
+
+
+def scaled(dev: dict[str, dict[str, float]], a: float, b: float) -> dict[str, dict[str, float]]:
+    out = {}
+    for name, fig in dev.items():
+        k = a if name in GROUP_A else b if name in GROUP_B else 1.0
+        out[name] = {key: (v * k if key in SCALED else v) for key, v in fig.items()}
+    return out
+
+
+def _first_below(y: np.ndarray, level) -> tuple[np.ndarray, np.ndarray]:
+    """Index of the first grid point with y <= level along the last axis (and whether there is one)."""
+    below = y <= level
+    return np.argmax(below, axis=-1), below.any(axis=-1)
+
+
+def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f, for each corner-point (first axis) and
+    each CC (second axis) and RZ (third axis); cc_f and rz_ohm are (points, n_cc) and (points, n_rz). A bandwidth or
+    unity-gain frequency beyond the grid is inf; a loop without one (|L(0)| <= 1) gives phase margin -inf."""
+    keys = ("gm2_s", "gds2_s", "gm3p_s", "g1_s", "g3_s", "c1_f", "c3_f", "cbridge_f", "gm1_s", "gm4_s", "cgs1_f", "c4_f")
+    cols = {k: [] for k in keys}
+    for dev in devs:
+        comp = components(dev, cl_f)
+        got = dict(gm2_s=dev["M2"]["gm"], gds2_s=dev["M2"]["gds"], gm3p_s=comp["gm3p_s"], g1_s=comp["g1_s"],
+                   g3_s=comp["g3_s"], c1_f=comp["c1_f"], c3_f=comp["c3_f"], cbridge_f=comp["cbridge_f"],
+                   gm1_s=dev["M1"]["gm"], gm4_s=dev["M4"]["gm"], cgs1_f=dev["M1"]["cgs"], c4_f=comp["c4_f"])
+        for k in keys:
+            cols[k].append(got[k])
+    p = {k: np.array(v)[:, None, None, None] for k, v in cols.items()}
+    cc = cc_f[:, :, None, None]
+    rz = rz_ohm[:, None, :, None]
+    s = 2j * np.pi * GRID_HZ
+    args = dict(gm2_s=p["gm2_s"], gds2_s=p["gds2_s"], gm3p_s=p["gm3p_s"], g1_s=p["g1_s"], g3_s=p["g3_s"],
+                c1_f=p["c1_f"], c3_f=p["c3_f"], cc_f=cc, rz_ohm=rz, cbridge_f=p["cbridge_f"], gm1_s=p["gm1_s"],
+                gm4_s=p["gm4_s"], cgs1_f=p["cgs1_f"], c4_f=p["c4_f"])
+    h, loop = eq.follower_at(s, **args)
+    h0, _ = eq.follower_at(0.0, **args)
+    logf = np.log10(GRID_HZ)
+    # bandwidth
+    mag = np.abs(h) / np.abs(h0)
+    k, any_ = _first_below(mag, eq.MINUS_3DB)
+    k = np.maximum(k, 1)
+    y0, y1 = np.take_along_axis(mag, (k - 1)[..., None], -1)[..., 0], np.take_along_axis(mag, k[..., None], -1)[..., 0]
+    t = (np.log(y0) - math.log(eq.MINUS_3DB)) / (np.log(y0) - np.log(y1))
+    bw = np.where(any_, 10 ** (logf[k - 1] + t * (logf[k] - logf[k - 1])), np.inf)
+    # phase margin
+    lm = np.abs(loop)
+    k, any_ = _first_below(lm, 1.0)
+    k = np.maximum(k, 1)
+    phase = np.unwrap(np.angle(loop), axis=-1)
+    m0, m1 = np.take_along_axis(lm, (k - 1)[..., None], -1)[..., 0], np.take_along_axis(lm, k[..., None], -1)[..., 0]
+    t = np.log(m0) / (np.log(m0) - np.log(m1))
+    p0, p1 = np.take_along_axis(phase, (k - 1)[..., None], -1)[..., 0], np.take_along_axis(phase, k[..., None], -1)[..., 0]
+    pm = 180.0 + np.degrees(p0 + t * (p1 - p0))
+    pm = np.where(any_, pm, np.inf)
+    pm = np.where(np.abs(loop[..., 0]) <= 1.0, -np.inf, pm)
+    return bw, pm
+
+
+@dataclass
+class Candidate:
+    density: Density
+    i1_ua: float
+    i3_ua: float
+    cc_side_um: float
+    rz_l_um: float
+    idd_ua: float          # worst over the corner-points, predicted
+    bw_hz: float           # least
+    pm_deg: float          # least
+    bw_corner: str
+    pm_corner: str
+    idd_corner: str
+
+    def misses(self, targets: Targets) -> list[tuple[str, str, float]]:
+        out = []
+        if not self.bw_hz >= targets.bw_min_hz:
+            out.append(("bandwidth", self.bw_corner, self.bw_hz / 1e6))
+        if not self.pm_deg >= targets.pm_min_deg:
+            out.append(("phase margin", self.pm_corner, self.pm_deg))
+        if not self.idd_ua <= targets.idd_max_ua:
+            out.append(("supply current", self.idd_corner, self.idd_ua))
+        return out
+
+    @property
+    def key(self):
+        """The engine's order: lowest supply current, then the widest worst bandwidth, then the widest margin,
+        then the smallest CC and shortest RZ (a fixed order, so that equal figures pick one point every run)."""
+        return (round(self.idd_ua, 1), -round(self.bw_hz / 1e6, 2), -round(self.pm_deg, 2), self.cc_side_um,
+                self.rz_l_um, self.density.label)
+
+
+def currents_grid(d: Density, choices: Choices) -> list[tuple[float, float]]:
+    """(I1, I3) pairs of the choices, each rounded to whole mirror fingers, without repeats."""
+    _, unit = mirror_unit(d, choices)
+    seen = []
+    for i1 in choices.i1_ua:
+        for i3 in choices.i3_ua:
+            pair = (max(1, round(i1 / unit)) * unit, max(1, round(i3 / unit)) * unit)
+            nf4 = max(1, math.ceil(2 * pair[0] * 1e-6 / d.a_per_um_sink / choices.finger_w_um - 1e-9))
+            nf3 = nf4 * pair[1] / (2 * pair[0])
+            if abs(nf3 - round(nf3)) < 1e-9 and pair not in seen:
+                seen.append(pair)
+    return seen
+
+
+def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corner], choices: Choices,
+           cl_f: float) -> list[Candidate]:
+    rates = {c.name: _rate(c) for c in corners}
+    names = [c.name for c in corners for _ in AC_POINTS]
+    cc_f = np.array([[kit_values.capacitance_f(rates[c.name], s, s) for s in choices.cc_side_um]
+                     for c in corners for _ in AC_POINTS])
+    rz = np.array([[kit_values.resistance_ohm(rates[c.name], l) for l in choices.rz_l_um]
+                   for c in corners for _ in AC_POINTS])
+    i1_ref, i3_ref = ref.currents_ua["I1"], ref.currents_ua["I3"]
+    out = []
+    for i1, i3 in currents_grid(d, choices):
+        a, b = i1 / i1_ref, i3 / i3_ref
+        devs, idd = [], []
+        for c in corners:
+            for p in AC_POINTS:
+                op = dc[c.name].ops[p]
+                devs.append(scaled(op.devices, a, b))
+                cur = op.currents_a
+                idd.append((cur["IBIAS"] + a * (cur["I1"] + cur["I2"]) + b * cur["I3"]) * 1e6)
+        bw, pm = ac_on_grid(devs, cl_f, cc_f, rz)
+        k_idd = int(np.argmax(idd))
+        for j, side in enumerate(choices.cc_side_um):
+            for m, rl in enumerate(choices.rz_l_um):
+                kb, kp = int(np.argmin(bw[:, j, m])), int(np.argmin(pm[:, j, m]))
+                out.append(Candidate(d, i1, i3, side, rl, idd[k_idd], float(bw[kb, j, m]), float(pm[kp, j, m]),
+                                     names[kb], names[kp], names[k_idd]))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Stage 3: the drawn design, exactly
+
+
+def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner], cl_f: float) -> dict[str, dict]:
+    """Per corner: bandwidth and phase margin (exact, at the window's low end, middle and high end), supply current
+    and the Eqs. 2.84 to 2.88 gain at those points."""
+    out = {}
+    for c in corners:
+        rate = _rate(c)
+        rz_ohm = kit_values.resistance_ohm(rate, design.rz_l_um)
+        cc_f = kit_values.capacitance_f(rate, design.cc_w_um, design.cc_l_um)
+        fig = {"bw_hz": {}, "pm_deg": {}, "f_u_hz": {}, "gain_eq": {}, "idd_ua": {}}
+        for p in AC_POINTS:
+            dev = dc[c.name].ops[p].devices
+            comp = components(dev, cl_f)
+            local = eq.eq_2_91_polys(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+            args = (dev["M2"]["gm"], dev["M2"]["gds"], comp["gm3p_s"], comp["g1_s"], comp["g3_s"], comp["c1_f"],
+                    comp["c3_f"], cc_f, rz_ohm, comp["cbridge_f"], *local)
+            num, den = eq.cc_rz_local_polys(*args)
+            fig["bw_hz"][p] = eq.bw_3db_hz(num, den)
+            try:
+                fig["pm_deg"][p], fig["f_u_hz"][p] = eq.phase_margin_deg(*eq.main_loop_polys(*args))
+            except ValueError:
+                fig["pm_deg"][p], fig["f_u_hz"][p] = -math.inf, math.nan
+            fig["gain_eq"][p] = shifts(dev)["gain_mid"]
+            fig["idd_ua"][p] = dc[c.name].ops[p].idd_a * 1e6
+        out[c.name] = fig
+    return out
+
+
+def exact_misses(figs: dict[str, dict], targets: Targets) -> list[tuple[str, str, float]]:
+    out = []
+    for name, fig in figs.items():
+        for p in AC_POINTS:
+            if not fig["bw_hz"][p] >= targets.bw_min_hz:
+                out.append(("bandwidth", f"{name} ({p})", fig["bw_hz"][p] / 1e6))
+            if not fig["pm_deg"][p] >= targets.pm_min_deg:
+                out.append(("phase margin", f"{name} ({p})", fig["pm_deg"][p]))
+            if not fig["idd_ua"][p] <= targets.idd_max_ua:
+                out.append(("supply current", f"{name} ({p})", fig["idd_ua"][p]))
+    return out
+
+
+def edge_misses(edges: dict[str, dict], window: Window, targets: Targets) -> list[tuple[str, str, float]]:
+    """The window's gain edges at each corner against the fixed window pushed out by the margin."""
+    out = []
+    for name, e in edges.items():
+        if "failed" in e:
+            out.append(("window edges", name, math.nan))
+            continue
+        if e["window_lo_v"] > window.vin_lo_v - targets.window_margin_v + 1e-9:
+            out.append(("window (lo edge)", name, e["window_lo_v"]))
+        if e["window_hi_v"] < window.vin_hi_v + targets.window_margin_v - 1e-9:
+            out.append(("window (hi edge)", name, e["window_hi_v"]))
+    return out
+
+
+def _rates_task(c: Corner) -> dict[str, float]:
+    return kit_values.rates(c)
+
+
+def prefetch_rates(corners: list[Corner], workers: int = WORKERS) -> None:
+    """The kit's resistor and capacitor rates at every corner (ngspice, in a pool), cached for this process."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        got = list(pool.map(_rates_task, corners))
+    for c, rate in zip(corners, got):
+        _RATES[c] = rate
+
+
+_RATES: dict = {}
+
+
+def _rate(c: Corner) -> dict[str, float]:
+    if c not in _RATES:
+        _RATES[c] = kit_values.rates(c)
+    return _RATES[c]
+
+
+def _solve_task(args):
+    design, c, points = args
+    return solve_corner(design, c, points)
+
+
+def solve_all(designs: list[Design], corners: list[Corner], points: dict[str, float],
+              workers: int = WORKERS) -> list[dict[str, CornerDC]]:
+    """Table solves of each design at each corner, in a pool of `workers` processes."""
+    tasks = [(d, c, points) for d in designs for c in corners]
+    if workers > 1 and len(tasks) > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            got = list(pool.map(_solve_task, tasks, chunksize=1))
+    else:
+        got = [_solve_task(t) for t in tasks]
+    out = []
+    for k in range(len(designs)):
+        part = got[k * len(corners):(k + 1) * len(corners)]
+        out.append({g.corner: g for g in part})
+    return out
+
+
+@dataclass
+class Result:
+    design: Design
+    candidate: Candidate
+    dc: dict[str, CornerDC]
+    figures: dict[str, dict]
+    edges: dict[str, dict]
+    candidates: list[Candidate]
+    refused: list[tuple[Density, list]]
+    log: list[str]
+
+
+def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain_hi: float, cl_f: float,
+         workers: int = WORKERS, cell: str = "wicket_follower") -> Result:
+    names = [c.name for c in corners]
+    sizing_corner = next((c for c in corners if c.name == spec.get("sizing", {}).get("sizing_corner")), None)
+    tables = _tables(sizing_corner) if sizing_corner else None
+    targets, choices = read_inputs(spec, names, tables["nfet"].finger_w_um if tables else None)
+    log = []
+    prefetch_rates(corners, workers)
+    dens = densities(choices, tables)
+    refs = []
+    for d in dens:
+        grid = currents_grid(d, choices)
+        if not grid:
+            raise SizingError(f"sizing: no (I1, I3) of the choices draws Eq. 2.76 with whole fingers at {d.label}")
+        i1_ref, i3_ref = grid[len(grid) // 2]
+        refs.append(draw(d, choices, i1_ref, i3_ref, choices.cc_side_um[0], choices.rz_l_um[0], cell))
+    points = window_points(window, targets.window_margin_v)
+    dcs = solve_all(refs, corners, points, workers)
+    refused, survivors = [], []
+    for d, ref, dc in zip(dens, refs, dcs):
+        misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
+        if misses:
+            refused.append((d, misses))
+        else:
+            survivors.append((d, ref, dc))
+    log.append(f"stage 1: {len(dens)} density sets, {len(survivors)} keep the window "
+               f"({window.vin_lo_v:g} to {window.vin_hi_v:g} V, margin {targets.window_margin_v:g} V) at all "
+               f"{len(corners)} corners")
+    if not survivors:
+        raise SizingError(_nearest("window", refused, "no density set keeps the gain of "
+                                   f"{gain_lo:g} to {gain_hi:g} at both ends of the window pushed out by "
+                                   f"{targets.window_margin_v:g} V, at every corner"))
+    cands = []
+    for d, ref, dc in survivors:
+        cands.extend(stage2(d, ref, dc, corners, choices, cl_f))
+    passing = sorted((c for c in cands if not c.misses(targets)), key=lambda c: c.key)
+    log.append(f"stage 2: {len(cands)} candidates (currents x CC x RZ), {len(passing)} meet every target on "
+               f"the scaled figures")
+    if not passing:
+        raise SizingError(_nearest_candidate(cands, targets))
+    tried = []
+    every = window_points(window, targets.window_margin_v, every_point=True)
+    for cand in passing[:VERIFY_AT_MOST]:
+        design = draw(cand.density, choices, cand.i1_ua, cand.i3_ua, cand.cc_side_um, cand.rz_l_um, cell)
+        dc = solve_all([design], corners, every, workers)[0]
+        misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
+        figs = {} if misses else exact_figures(design, dc, corners, cl_f)
+        misses += exact_misses(figs, targets)
+        edges = {} if misses else edges_all(design, corners, window, gain_lo, gain_hi, workers)
+        misses += edge_misses(edges, window, targets)
+        tried.append((cand, misses))
+        log.append(f"stage 3: I1 {cand.i1_ua:g} uA, I3 {cand.i3_ua:g} uA, CC {cand.cc_side_um:g} um, RZ "
+                   f"{cand.rz_l_um:g} um, {cand.density.label}: "
+                   + ("meets every target at every corner" if not misses else
+                      "misses " + "; ".join(f"{t} at {c} ({v:.4g})" for t, c, v in misses[:3])))
+        if not misses:
+            return Result(design, cand, dc, figs, edges, cands, refused, log)
+    first = tried[0][1][0]
+    raise SizingError(f"none of the {len(tried)} best candidates meets every target once drawn with whole "
+                      f"fingers: the first misses {first[0]} at {first[1]} ({first[2]:.4g})")
+
+
+def _nearest(target: str, refused: list, text: str) -> str:
+    corners = {}
+    for _, misses in refused:
+        for t, c, _v in misses:
+            corners[c] = corners.get(c, 0) + 1
+    worst = sorted(corners.items(), key=lambda kv: (-kv[1], kv[0]))[:3]
+    return f"{target}: {text}; failed most at " + ", ".join(f"{c} ({n} sets)" for c, n in worst)
+
+
+def _nearest_candidate(cands: list[Candidate], targets: Targets) -> str:
+    parts = []
+    for name, attr, better, unit, limit in (("bandwidth", "bw_hz", max, "MHz", targets.bw_min_hz / 1e6),
+                                            ("phase margin", "pm_deg", max, "deg", targets.pm_min_deg),
+                                            ("supply current", "idd_ua", min, "uA", targets.idd_max_ua)):
+        best = better(cands, key=lambda c: getattr(c, attr))
+        v = getattr(best, attr) / (1e6 if attr == "bw_hz" else 1)
+        corner = {"bw_hz": best.bw_corner, "pm_deg": best.pm_corner, "idd_ua": best.idd_corner}[attr]
+        parts.append(f"{name}: best {v:.4g} {unit} at {corner} (target {limit:g} {unit})")
+    unmet = sorted({t for c in cands for t, _, _ in c.misses(targets)})
+    return ("no candidate meets every target at every corner; " + "; ".join(parts)
+            + f". Targets some candidate misses: {', '.join(unmet)}")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The window's edges at every corner, the design point's text and the design-space plot
+
+
+def _edges_task(args):
+    from ..calculated import walk_edges
+    design, c, mid_v, gain_lo, gain_hi = args
+    try:
+        return walk_edges(Follower(design, c, _tables(c)), mid_v, gain_lo, gain_hi)
+    except (ValueError, TableError, DesignError) as err:
+        return {"failed": str(err)}
+
+
+def edges_all(design: Design, corners: list[Corner], window: Window, gain_lo: float, gain_hi: float,
+              workers: int = WORKERS) -> dict[str, dict]:
+    """Both edges of the window at each corner from the table solve (wicket_sizer.calculated.walk_edges): the gain
+    edges (the gain rows' bars) and the saturation edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs)."""
+    tasks = [(design, c, window.at("mid"), gain_lo, gain_hi) for c in corners]
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            got = list(pool.map(_edges_task, tasks, chunksize=1))
+    else:
+        got = [_edges_task(t) for t in tasks]
+    return {c.name: g for c, g in zip(corners, got)}
+
+
+EQUATIONS = {
+    "bw_mhz": "-3 dB bandwidth of Vout/Vin into cl: the project's CC-RZ extension of Eq. 2.99 with Eq. 2.91's "
+              "local loop (wicket_sizer.equations.follower.cc_rz_local_polys)",
+    "pm_deg": "phase margin of the main loop broken at SNS: the same extension's return ratio "
+              "(wicket_sizer.equations.follower.main_loop_polys)",
+    "f_u_mhz": "unity-gain frequency of that return ratio",
+    "gain_eq": "incremental gain 1 + (A_V - 1) of Eqs. 2.84 to 2.88 at the operating point",
+    "idd_ua": "IBIAS + I1 + I2 + I3 from the table solve (the mirrors at their drain voltages)",
+    "gain_lo_out": "incremental gain from the table solve at the window's low end less the window margin",
+    "gain_hi_out": "incremental gain from the table solve at the window's high end plus the window margin",
+    "window_lo_v": "window edge: the last 10 mV sweep point below the middle with the gain in the gain rows' bars",
+    "window_hi_v": "window edge: the last 10 mV sweep point above the middle with the gain in the gain rows' bars",
+    "sat_lo_v": "saturation edge: M4's VDS at its VDSsat (table solve)",
+    "sat_hi_v": "saturation edge: M1's or M2's VDS at its VDSsat (table solve)",
+    "w4_over_w3": "Eq. 2.76: W4/W3 = (I1 + I2)/I3, as drawn and as the mirror ratios ask",
+}
+
+
+def _r(x: float, digits: int = 5) -> float:
+    """A figure rounded to `digits` significant digits, so that the file reads the same on every run."""
+    if not math.isfinite(x) or x == 0:
+        return x
+    return float(f"{x:.{digits}g}")
+
+
+def design_point(result: Result, targets: Targets, choices: Choices, window: Window, generator: str) -> str:
+    """The design point's text: its first line says what generated it; then the sizes, the sizing and, per corner,
+    each prediction the engine relied on, with its equation."""
+    d, cand = result.design, result.candidate
+    devices = {}
+    for name in ("MB0", "MB1", "MB2", "MB3", "M1", "M2", "M3", "M4"):
+        f = d.fets[name]
+        devices[name] = {"kind": f.kind, "w_um": f.w_um, "l_um": f.l_um, "nf": f.nf}
+    devices["CC"] = {"kind": "mim", "w_um": d.cc_w_um, "l_um": d.cc_l_um}
+    devices["RZ"] = {"kind": "res", "l_um": d.rz_l_um}
+    cur = d.currents_ua
+    w43, i43 = d.eq_2_76()
+    dens = cand.density
+    corners = {}
+    for name, fig in result.figures.items():
+        dc, e = result.dc[name], result.edges[name]
+        corners[name] = {
+            "bw_mhz": {p: _r(fig["bw_hz"][p] / 1e6) for p in AC_POINTS},
+            "pm_deg": {p: _r(fig["pm_deg"][p]) for p in AC_POINTS},
+            "f_u_mhz": {p: _r(fig["f_u_hz"][p] / 1e6) for p in AC_POINTS},
+            "gain_eq": {p: _r(fig["gain_eq"][p], 6) for p in AC_POINTS},
+            "idd_ua": _r(max(fig["idd_ua"].values())),
+            "gain_lo_out": _r(dc.gain_out("lo"), 6), "gain_hi_out": _r(dc.gain_out("hi"), 6),
+            **{k: (_r(e[k], 4) if k in e else None) for k in ("window_lo_v", "window_hi_v", "sat_lo_v", "sat_hi_v")},
+        }
+        if "failed" in e:
+            corners[name]["edges_failed"] = e["failed"]
+
+    def worst(key, pick):
+        vals = [(corners[n][key][p], f"{n} ({p})") for n in corners for p in AC_POINTS]
+        v, where = pick(vals, key=lambda t: t[0])
+        return {"value": v, "at": where}
+    data = {
+        "cell": d.cell,
+        "ibias_ua": d.ibias_ua,
+        "devices": devices,
+        "sizing": {
+            "currents_ua": {k: _r(v) for k, v in cur.items()},
+            "densities": {
+                "pfets": {"l_um": dens.l_pfet_um, "gm_id_per_v": dens.gm_id_pfet, "id_per_w_a_per_m": _r(dens.a_per_um_pfet * 1e6)},
+                "pair": {"l_um": dens.l_pair_um, "gm_id_per_v": dens.gm_id_pair, "id_per_w_a_per_m": _r(dens.a_per_um_pair * 1e6)},
+                "sinks": {"l_um": dens.l_sink_um, "gm_id_per_v": dens.gm_id_sink, "id_per_w_a_per_m": _r(dens.a_per_um_sink * 1e6)},
+                "read_at": f"{choices.sizing_corner}, VDS {choices.density_vds_v:g} V, VSB 0 V",
+            },
+            "w4_over_w3": {"drawn": _r(w43), "eq_2_76": _r(i43)},
+            "targets": {"bw_min_mhz": targets.bw_min_hz / 1e6, "pm_min_deg": targets.pm_min_deg,
+                        "window_margin_v": targets.window_margin_v, "idd_max_ua": targets.idd_max_ua},
+            "window": {"vin_lo_v": window.vin_lo_v, "vin_hi_v": window.vin_hi_v},
+            "log": result.log,
+        },
+        "predictions": {
+            "equations": EQUATIONS,
+            "worst": {"bw_mhz": worst("bw_mhz", min), "pm_deg": worst("pm_deg", min),
+                      "idd_ua": max(({"value": corners[n]["idd_ua"], "at": n} for n in corners), key=lambda t: t["value"])},
+            "corners": corners,
+        },
+    }
+    body = json.dumps(data, indent=2)
+    first = json.dumps({"generated": generator})[:-1]   # '{"generated": "..."'
+    return first + ",\n" + body[2:] + "\n"
+
+
+def plot(result: Result, targets: Targets, path, v0: dict | None = None) -> None:
+    """Predicted worst-corner bandwidth and phase margin against the predicted supply current over every candidate
+    of stage 2, the chosen point and v0 marked."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    c = result.candidates
+    x = np.array([k.idd_ua for k in c])
+    bw = np.array([k.bw_hz / 1e6 for k in c])
+    pm = np.array([k.pm_deg for k in c])
+    ok = np.array([not k.misses(targets) for k in c])
+    fig, axes = plt.subplots(2, 1, figsize=(7, 7), sharex=True)
+    for ax, y, name, target in ((axes[0], bw, "worst-corner bandwidth (MHz)", targets.bw_min_hz / 1e6),
+                                (axes[1], pm, "worst-corner phase margin (deg)", targets.pm_min_deg)):
+        y = np.clip(y, -90, 400)
+        ax.scatter(x[~ok], y[~ok], s=4, c="0.7", label="candidates missing a target")
+        ax.scatter(x[ok], y[ok], s=8, c="tab:blue", label="candidates meeting every target")
+        ax.axhline(target, color="tab:red", lw=1, ls="--", label="the project's target")
+        ax.set_ylabel(name)
+        ax.grid(True, alpha=0.3)
+    chosen = result.candidate
+    axes[0].scatter([chosen.idd_ua], [chosen.bw_hz / 1e6], marker="*", s=200, c="tab:green", label="chosen")
+    axes[1].scatter([chosen.idd_ua], [chosen.pm_deg], marker="*", s=200, c="tab:green", label="chosen")
+    if v0:
+        axes[0].scatter([v0["idd_ua"]], [v0["bw_mhz"]], marker="D", s=60, c="tab:orange", label="v0")
+        axes[1].scatter([v0["idd_ua"]], [v0["pm_deg"]], marker="D", s=60, c="tab:orange", label="v0")
+    axes[1].set_xlabel("predicted supply current, most over the corners (uA)")
+    axes[0].legend(fontsize=7, loc="lower right")
+    axes[0].set_title("wicket_follower design space (`wicket-sizer size`, predictions from the device tables)",
+                      fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+
+
+def predicted_worst(design: Design, corners: list[Corner], window: Window, cl_f: float,
+                    workers: int = WORKERS) -> dict[str, float]:
+    """Worst-corner bandwidth, phase margin and supply current of any design point, as the engine predicts them."""
+    points = {p: window.at(p) for p in AC_POINTS}
+    dc = solve_all([design], corners, points, workers)[0]
+    bad = [c for c, v in dc.items() if v.failed]
+    if bad:
+        raise SizingError(f"{bad[0]}: {dc[bad[0]].failed}")
+    figs = exact_figures(design, dc, corners, cl_f)
+    return {"bw_mhz": min(f["bw_hz"][p] for f in figs.values() for p in AC_POINTS) / 1e6,
+            "pm_deg": min(f["pm_deg"][p] for f in figs.values() for p in AC_POINTS),
+            "idd_ua": max(v for f in figs.values() for v in f["idd_ua"].values())}
