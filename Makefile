@@ -1,5 +1,5 @@
-# wicket-sizer build. `make` builds the device tables, the follower's views from the committed design point and its
-# calculated-against-simulated table; `make test` runs everything CI runs: the table, pytest, then
+# wicket-sizer build. `make` builds the device tables, sizes the follower (the committed design point, written again
+# by `wicket-sizer size`), writes its views and its calculated-against-simulated table; `make test` runs everything CI runs: the table, pytest, then
 # `signoff run signoff/follower.toml`.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -21,8 +21,8 @@ BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv tables netlist layout table signoff window test clean
-all: tables netlist layout table
+.PHONY: all venv tables size netlist layout table signoff window test clean
+all: tables size netlist layout table
 
 tables: $(VENV)/.installed
 	@test -n "$(TABLES)" || { echo "tables/grid.toml names no table" >&2; exit 1; }
@@ -38,6 +38,12 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# The sizing engine: designs/follower.toml (targets and sizing choices) and the device tables -> the design point,
+# committed; the design-space plot goes to build/reports/. A phony target, never a prerequisite of the views: a size
+# fault patches the committed design point and rebuilds with `make netlist layout`, which must not size it again.
+size: tables
+	@t=$$SECONDS; $(PY) -m wicket_sizer.cli size; echo "time: size $$((SECONDS - t)) s"
 
 netlist: $(NETLIST) $(BENCHES)
 $(NETLIST) $(BENCHES) &: $(DESIGN) $(SPEC) $(wildcard wicket_sizer/*.py wicket_sizer/templates/*.j2) $(VENV)/.installed

@@ -185,3 +185,42 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        listed misses.
      - The f_p and Q_p rows of ``make table``.
      - Nothing.
+   * - DR-20. M4 leaving saturation does not end the window.
+     - The textbook bottom edge (M4 at its VDSsat) lies at 1.45 to 1.70 V in the sized design's table solve,
+       inside the fixed window (from 1.4 V) at every corner, while the window bench on the schematic keeps the
+       gain in the gain rows' bars down to 1.09 to 1.20 V: with M4 in triode the local loop still holds v2, and the
+       gain leaves its bars only once M1 follows. A sizing that refused on the saturation edges would refuse
+       every design, v0 included.
+     - medium
+     - The engine refuses on the gain edges (the rows' own measure: the gain at the dc bench's 21 points and at
+       both ends pushed out by the window margin) and reports the saturation edges beside them.
+     - ``make table``'s window section (13 corners, predicted against the window bench); tests/test_sizing.py.
+     - Nothing.
+   * - DR-21. The sinks' narrow fingers lie off the tables' finger.
+     - The sized M4 is one 2.38 um finger and M3 five of them (one density for both, Eq. 2.76), where the tables
+       hold a 10 um finger: ngspice's gds of M3 is about twice the table's, its g1 30 to 37 % over it, and the
+       calculated bandwidth is 18 to 30 % over the AC run's at the three table corners (the engine's 90 MHz
+       worst-corner prediction left 59.8 MHz after extraction, at ff_125_3v0).
+     - medium
+     - None yet: the bandwidth row is met after extraction at every corner, and the table lists the misses.
+     - The gds M3, g1 and bandwidth rows of ``make table``; the bandwidth row of ``signoff run``.
+     - Tables at a second finger width, or the sinks drawn at the tables' finger (step 4b, with the bandwidth
+       margin).
+   * - DR-22. The window's high edge is predicted to within 90 mV, not 50.
+     - Against the window bench on the schematic, 5 of the 26 predicted edges lie more than the 50 mV window
+       margin away, all at the high end: four 70 to 90 mV under the bench's (on the safe side) and one, at
+       tt_m40_5v5, 90 mV over it, where the bench's margin is 270 mV.
+     - medium
+     - The margin stays 50 mV: a 100 mV margin made the engine choose 437 uA in place of 270 uA, and every bench
+       edge lies 80 mV or more outside the fixed window. The misses are listed.
+     - ``make table``'s window section; the gain rows of ``signoff run`` after extraction.
+     - The cause of the high-edge error (the pair's VDS near its VDSsat, M2's gds).
+   * - DR-23. A walk of 50 mV steps can step over a short excursion of the gain.
+     - At ff_125_3v0 the table solve's gain leaves its bars at 2.46 V and comes back (a 10 mV walk reads the high
+       edge at 2.45 V, the 50 mV walk at 2.50 V; the bench reads 2.58 V).
+     - low
+     - The reported edges come from the 50 mV walk (a 10 mV walk at 13 corners would double ``make size``); the
+       engine's refusal does not rest on them but on the gain at the dc bench's 21 points and the pushed-out
+       ends.
+     - ``make table``'s window section.
+     - Nothing.

@@ -138,3 +138,49 @@ def table(calc: dict[str, dict], sim: dict[str, dict], corners: list[str], title
     lines += misses or ["- no misses"]
     lines += ["", f"misses: {len(misses)} of {total} figures"]
     return "\n".join(lines) + "\n", len(misses)
+
+
+def window_table(predicted: dict[str, dict], simulated: dict[str, dict], corners: list[str], vin_lo_v: float,
+                 vin_hi_v: float, margin_v: float) -> tuple[str, int]:
+    """The window's edges at each corner: the engine's predictions (gain edges and saturation edges, from the table
+    solve) beside the window bench's gain edges (ngspice on the schematic), and each gain edge's margin outside the
+    fixed window. A prediction is a miss when it lies more than the window margin from the bench's edge (the
+    error the margin was meant to cover); a bench edge inside the fixed window is a window the design does not
+    hold, printed as such."""
+    head = ["corner", "low edge sim V", "low edge calc V", "diff mV", "high edge sim V", "high edge calc V", "diff mV",
+            "low margin sim mV", "high margin sim mV", "M4 at VDSsat calc V", "M1/M2 at VDSsat calc V"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    notes = []
+    misses = 0
+    for c in corners:
+        if c not in predicted or c not in simulated:
+            raise CompareError(f"corner {c} is missing from the {'predicted' if c not in predicted else 'simulated'} "
+                               "window edges")
+        p, s = predicted[c], simulated[c]
+        if p.get("window_lo_v") is None or p.get("window_hi_v") is None:
+            raise CompareError(f"corner {c}: the prediction holds no window edges ({p.get('edges_failed', 'none')})")
+        cells = [c]
+        for end in ("lo", "hi"):
+            sim_v, calc_v = float(s[f"window_{end}_v"]), float(p[f"window_{end}_v"])
+            d_mv = 1e3 * (calc_v - sim_v)
+            miss = abs(d_mv) > 1e3 * margin_v + 1e-6
+            misses += miss
+            cells += [f"{sim_v:.3f}", f"{calc_v:.3f}", ("**" if miss else "") + f"{d_mv:+.0f}" + ("**" if miss else "")]
+            if miss:
+                notes.append(f"- miss: window {end} edge at {c}: simulated {sim_v:.3f} V, predicted {calc_v:.3f} V "
+                             f"({d_mv:+.0f} mV, more than the {1e3 * margin_v:g} mV margin)")
+        lo_margin = 1e3 * (vin_lo_v - float(s["window_lo_v"]))
+        hi_margin = 1e3 * (float(s["window_hi_v"]) - vin_hi_v)
+        for name, m in (("low", lo_margin), ("high", hi_margin)):
+            if m < 0:
+                notes.append(f"- the window bench's {name} edge at {c} lies {-m:.0f} mV inside the fixed window")
+        cells += [f"{lo_margin:+.0f}", f"{hi_margin:+.0f}"]
+        cells += [f"{float(p['sat_lo_v']):.3f}" if p.get("sat_lo_v") is not None else "-",
+                  f"{float(p['sat_hi_v']):.3f}" if p.get("sat_hi_v") is not None else "-"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", f"Fixed window {vin_lo_v:g} to {vin_hi_v:g} V (designs/follower.toml); the engine asks for the gain "
+                  f"inside the gain rows' bars {1e3 * margin_v:g} mV beyond each end. A predicted edge more than that "
+                  "from the bench's is a miss (bold).", ""]
+    lines += notes or ["- no misses"]
+    lines += ["", f"window misses: {misses} of {2 * len(corners)} edges"]
+    return "\n".join(lines) + "\n", misses

@@ -183,3 +183,12 @@ def simulate(design: Design, corners: list[Corner], window: Window, netlist: Pat
         fig.update(components(fig["devices"], float(dict(c.params)["cl"]), rs2_ohm))
         result[c.name] = fig
     return result
+
+
+def window_edges(design: Design, corners: list[Corner], netlist: Path, window_bench: Path, out: Path = RUNS,
+                 workers: int = 2) -> dict[str, dict[str, float]]:
+    """The window bench's edges (window_lo_v, window_hi_v) at each corner on the schematic, one ngspice run each."""
+    runs = [(window_deck(design, c, window_bench, netlist), Path(out) / c.name / "window", ()) for c in corners]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        logs = list(pool.map(_run, runs))
+    return {c.name: parse(text, ("window_lo_v", "window_hi_v")) for c, text in zip(corners, logs)}

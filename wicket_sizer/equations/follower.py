@@ -393,7 +393,8 @@ def main_loop_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g3_
     with Vin at AC ground, as `cc_rz_local_polys` composes the circuit. Driving SNS alone, the v3 node equation is
     (Y3 + gds2 + Yb) V3 - (gm2 + gds2) T Vsns - Yb Vout = 0 and OUT's is unchanged, so
         L = -Vout/Vsns = (gm2 + gds2) Nt (g'm3 D - Nb) / ([Y1 (Y3 + gds2) D + Nb (Y1 + Y3 + gds2 + g'm3)] Dt),
-    the feedback term of `cc_rz_local_polys`'s denominator over the rest: closed loop = gm2/(gm2 + gds2) L/(1 + L).
+    the feedback term of `cc_rz_local_polys`'s denominator over the rest, so that its closed loop is
+    gm2/(gm2 + gds2) (Dt/Nt) L/(1 + L).
     L(0) is positive; the phase margin is 180 degrees plus its phase where |L| falls to 1."""
     gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f = _fig_2_39(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f)
     cc_f, rz_ohm, cbridge_f = _nonneg("cc_f", cc_f), _nonneg("rz_ohm", rz_ohm), _nonneg("cbridge_f", cbridge_f)

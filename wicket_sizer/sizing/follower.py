@@ -815,7 +815,11 @@ def predicted_worst(design: Design, corners: list[Corner], window: Window, cl_f:
     bad = [c for c, v in dc.items() if v.failed]
     if bad:
         raise SizingError(f"{bad[0]}: {dc[bad[0]].failed}")
-    figs = exact_figures(design, dc, corners, cl_f)
+    return worst_of(exact_figures(design, dc, corners, cl_f))
+
+
+def worst_of(figs: dict[str, dict]) -> dict[str, float]:
+    """The least bandwidth (MHz) and phase margin and the greatest supply current over corners and points."""
     return {"bw_mhz": min(f["bw_hz"][p] for f in figs.values() for p in AC_POINTS) / 1e6,
             "pm_deg": min(f["pm_deg"][p] for f in figs.values() for p in AC_POINTS),
             "idd_ua": max(v for f in figs.values() for v in f["idd_ua"].values())}

@@ -1,0 +1,507 @@
+"""The sizing engine (wicket_sizer/sizing/follower.py), the loop equations it relies on and `wicket-sizer size`, each
+against a hand figure or a second figure.
+
+The equations' cases are closed forms; the engine's pieces take stand-in candidates, corners and edges built here;
+the kit's rates are held against a direct ngspice run of the kit's devices; stage 2's scaled figures against the
+exact figures the committed design point stores; the command against bad input and against the committed design
+point. The cases past the equations read build/tables, which `make tables` builds before the tests.
+"""
+
+import copy
+import json
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from wicket_sizer import kit_values, operating_point
+from wicket_sizer.calculated import components, shifts
+from wicket_sizer.cli import main
+from wicket_sizer.corners import corner, load_corners
+from wicket_sizer.design import DESIGN_POINT, SPEC_INPUT, Window, load_design, load_spec
+from wicket_sizer.equations import follower as fo
+from wicket_sizer.netlist import limit
+from wicket_sizer.operating_point import Follower, OperatingPoint, load_tables
+from wicket_sizer.sizing import follower as sz
+from wicket_sizer.tables import DeviceTable
+
+TABLES = ROOT / "build" / "tables"
+NAMES = list(load_corners())
+
+# ---------------------------------------------------------------------------------------------------------------
+# 1. The loop equations
+
+# Component values near the follower's at tt_27_3v3 (S, F, ohm).
+FIG = dict(gm2_s=330e-6, gds2_s=1.2e-6, gm3p_s=500e-6, g1_s=5e-6, g3_s=1e-6, c1_f=1.3e-12, c3_f=0.15e-12)
+MILLER = dict(cc_f=0.8e-12, rz_ohm=7000.0, cbridge_f=5e-15)
+LOCAL = dict(gm1_s=330e-6, gm4_s=500e-6, cgs1_f=70e-15, c4_f=60e-15)
+F_HZ = (1e3, 1e6, 50e6, 300e6, 3e9)
+
+
+def two_pole_loop(a0, f1_hz, f2_hz):
+    """L(s) = a0 / ((1 + s/w1)(1 + s/w2)) as (num, den), highest power first."""
+    w1, w2 = 2 * math.pi * f1_hz, 2 * math.pi * f2_hz
+    return np.array([a0]), np.polymul([1 / w1, 1.0], [1 / w2, 1.0])
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    # Case: L = 1000 / ((1 + s/w1)(1 + s/w2)), f1 = 10 kHz, f2 = 20 MHz. Hand figure: |L| = 1 is a quadratic in
+    # x = w^2, x^2/(w1 w2)^2 + x (1/w1^2 + 1/w2^2) + 1 - A^2 = 0, so f_u = 9.1018 MHz; the margin is
+    # 180 - atan(wu/w1) - atan(wu/w2) = 65.593 deg. Tolerance 0.1 deg and 0.1 %.
+    a0, f1_hz, f2_hz = 1000.0, 10e3, 20e6
+    w1, w2 = 2 * math.pi * f1_hz, 2 * math.pi * f2_hz
+    qa, qb, qc = 1 / (w1 * w2) ** 2, 1 / w1 ** 2 + 1 / w2 ** 2, 1 - a0 * a0
+    wu = math.sqrt((-qb + math.sqrt(qb * qb - 4 * qa * qc)) / (2 * qa))
+    pm_hand_deg = 180.0 - math.degrees(math.atan(wu / w1) + math.atan(wu / w2))
+    pm_deg, f_u_hz = fo.phase_margin_deg(*two_pole_loop(a0, f1_hz, f2_hz))
+    assert pm_deg == pytest.approx(pm_hand_deg, abs=0.1)
+    assert f_u_hz == pytest.approx(wu / (2 * math.pi), rel=1e-3)
+    assert fo.unity_gain_hz(*two_pole_loop(a0, f1_hz, f2_hz)) == pytest.approx(wu / (2 * math.pi), rel=1e-3)
+    assert abs(pm_hand_deg - 65.593) < 0.01 and abs(wu / (2 * math.pi) / 9.1018e6 - 1) < 1e-4
+
+
+@pytest.mark.parametrize("a0, match", [(1.0, "not above 1"), (0.5, "not above 1"), (-1000.0, "not positive")],
+                         ids=["L(0) = 1", "L(0) = 0.5", "L(0) = -1000"])
+def test_phase_margin_refuses_a_loop_without_one(a0, match):
+    # Case: the same two poles with L(0) = 1 and 0.5 (|L| never crosses 1 from above) and -1000 (positive
+    # feedback at dc). Figure: ValueError naming the cause.
+    with pytest.raises(ValueError, match=match):
+        fo.phase_margin_deg(*two_pole_loop(a0, 10e3, 20e6))
+
+
+def test_main_loop_closes_to_the_follower_response():
+    # Case: the component values above. Hand figure: the closed loop of the return ratio broken at SNS,
+    #   H = gm2/(gm2 + gds2) (Dt/Nt) L/(1 + L), Nt/Dt = V2/Vout of Eq. 2.91 (Section 2.8.3),
+    # equals Vout/Vin of cc_rz_local_polys at 1 kHz to 3 GHz. Tolerance rel 1e-9.
+    nt, dt = fo.eq_2_91_polys(*LOCAL.values())
+    num, den = fo.cc_rz_local_polys(*FIG.values(), *MILLER.values(), nt, dt)
+    l_num, l_den = fo.main_loop_polys(*FIG.values(), *MILLER.values(), nt, dt)
+    assert fo.dc_gain(l_num, l_den) > 1
+    for f_hz in F_HZ:
+        loop, t = fo.response(l_num, l_den, f_hz), fo.response(nt, dt, f_hz)
+        closed = FIG["gm2_s"] / (FIG["gm2_s"] + FIG["gds2_s"]) / t * loop / (1 + loop)
+        assert fo.response(num, den, f_hz) == pytest.approx(closed, rel=1e-9), f_hz
+
+
+def test_follower_at_equals_the_polynomials():
+    # Case: the component values above, at 1 kHz to 3 GHz, with CC of 0.2, 0.8 and 2 pF broadcast against the
+    # frequencies (a 5 x 3 array). Hand figure: response() of cc_rz_local_polys and of main_loop_polys at each
+    # (f, CC). Tolerance rel 1e-9.
+    cc_f = np.array([0.2e-12, 0.8e-12, 2e-12])
+    s = 2j * math.pi * np.array(F_HZ)[:, None]
+    h, loop = fo.follower_at(s, **FIG, **dict(MILLER, cc_f=cc_f[None, :]), **LOCAL)
+    assert h.shape == loop.shape == (len(F_HZ), len(cc_f))
+    nt, dt = fo.eq_2_91_polys(*LOCAL.values())
+    for j, cc in enumerate(cc_f):
+        m = dict(MILLER, cc_f=float(cc))
+        num, den = fo.cc_rz_local_polys(*FIG.values(), *m.values(), nt, dt)
+        l_num, l_den = fo.main_loop_polys(*FIG.values(), *m.values(), nt, dt)
+        for i, f_hz in enumerate(F_HZ):
+            assert h[i, j] == pytest.approx(fo.response(num, den, f_hz), rel=1e-9), (f_hz, cc)
+            assert loop[i, j] == pytest.approx(fo.response(l_num, l_den, f_hz), rel=1e-9), (f_hz, cc)
+    # A scalar s gives a scalar pair, equal to the array's entry.
+    h1, l1 = fo.follower_at(s[1, 0], **FIG, **MILLER, **LOCAL)
+    assert h1 == pytest.approx(h[1, 1], rel=1e-12) and l1 == pytest.approx(loop[1, 1], rel=1e-12)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 2. The engine's pieces
+
+# The targets of designs/follower.toml: 90 MHz, 60 deg, 0.05 V, 500 uA.
+TARGETS = sz.Targets(bw_min_hz=90e6, pm_min_deg=60.0, window_margin_v=0.05, idd_max_ua=500.0)
+WINDOW = Window(1.4, 2.4, 21)
+# The committed design point's densities (pfets L 4 um gm/ID 5, pair L 1 um gm/ID 16.5, sinks L 1.5 um gm/ID 2.5),
+# ID/W in A/um at tt_27_3v3.
+DENSITY = sz.Density(4.0, 1.0, 1.5, 5.0, 16.5, 2.5, 0.65504e-6, 0.40835e-6, 16.784e-6)
+
+
+def candidate(idd_ua=270.0, bw_hz=95e6, pm_deg=65.0):
+    return sz.Candidate(DENSITY, 20.0, 200.0, 20.0, 6.0, idd_ua, bw_hz, pm_deg, "ff_125_3v0", "ss_m40_5v5",
+                        "ff_m40_5v5")
+
+
+@pytest.mark.parametrize("figures, miss", [
+    (dict(bw_hz=90e6 * 0.99), ("bandwidth", "ff_125_3v0", pytest.approx(89.1))),
+    (dict(bw_hz=90e6 * 1.01), None),
+    (dict(pm_deg=59.9), ("phase margin", "ss_m40_5v5", pytest.approx(59.9))),
+    (dict(pm_deg=60.0), None),
+    (dict(idd_ua=500.1), ("supply current", "ff_m40_5v5", pytest.approx(500.1))),
+    (dict(idd_ua=500.0), None),
+], ids=["bw 1 % under", "bw 1 % over", "pm 0.1 deg under", "pm at target", "idd 0.1 uA over", "idd at target"])
+def test_candidate_misses_just_past_each_target(figures, miss):
+    # Case: a candidate meeting every target (95 MHz, 65 deg, 270 uA) with one figure moved just past its target or
+    # onto it. Hand figure: one miss naming the target, the corner of the figure and the figure (MHz, deg, uA);
+    # none at or inside the target.
+    got = candidate(**figures).misses(TARGETS)
+    assert got == ([miss] if miss else [])
+
+
+def test_candidate_key_picks_the_lowest_supply_current():
+    # Case: two candidates, 270 uA and 300 uA (the 300 uA one wider and with more margin), sorted in both input
+    # orders; then equal currents, 95 and 92 MHz. Hand figure: 270 uA first; at equal current 95 MHz first.
+    low, high = candidate(idd_ua=270.0, bw_hz=92e6), candidate(idd_ua=300.0, bw_hz=150e6, pm_deg=80.0)
+    for pair in ([low, high], [high, low]):
+        assert sorted(pair, key=lambda c: c.key)[0] is low
+    wide, narrow = candidate(bw_hz=95e6), candidate(bw_hz=92e6)
+    for pair in ([wide, narrow], [narrow, wide]):
+        assert sorted(pair, key=lambda c: c.key)[0] is wide
+
+
+@pytest.mark.parametrize("edges, misses", [
+    ({"window_lo_v": 1.34, "window_hi_v": 2.46}, []),
+    ({"window_lo_v": 1.36, "window_hi_v": 2.46}, [("window (lo edge)", "tt_27_3v3", 1.36)]),
+    ({"window_lo_v": 1.34, "window_hi_v": 2.44}, [("window (hi edge)", "tt_27_3v3", 2.44)]),
+], ids=["both 10 mV outside", "lo edge 10 mV inside", "hi edge 10 mV inside"])
+def test_edge_misses_against_the_pushed_out_window(edges, misses):
+    # Case: the window 1.4 to 2.4 V with a 0.05 V margin, so the gain edges must reach 1.35 V and 2.45 V. Hand
+    # figure: an edge 10 mV beyond its mark passes; 10 mV short misses, naming the end and the corner.
+    assert sz.edge_misses({"tt_27_3v3": edges}, WINDOW, TARGETS) == misses
+
+
+def test_edge_misses_counts_a_failed_walk():
+    # Case: a corner whose edge walk failed. Hand figure: one "window edges" miss at that corner.
+    got = sz.edge_misses({"ss_125_3v0": {"failed": "the walk left the sweep"}}, WINDOW, TARGETS)
+    assert [m[:2] for m in got] == [("window edges", "ss_125_3v0")] and math.isnan(got[0][2])
+
+
+# Small-signal figures for the Eqs. 2.84 to 2.88 gain (S): k3 = -(gds3 + gds_MB3)/gm3 = -(10 + 2) uS / 2 mS and
+# k4 = -gds4/gm4 = -3 uS / 0.5 mS, both -0.006, so A_V = 1 by Eq. 2.87 (Section 2.8.1), inside the bars.
+BALANCED = {"M1": {"gm": 330e-6, "gds": 1e-6}, "M3": {"gm": 2e-3, "gds": 10e-6}, "M4": {"gm": 0.5e-3, "gds": 3e-6},
+            "MB1": {"gds": 0.2e-6}, "MB3": {"gds": 2e-6}}
+GAIN_LO, GAIN_HI = limit("gain_min", "min"), limit("gain_max", "max")
+
+
+def corner_dc(gain_lo_end, gain_hi_end, name="tt_27_3v3"):
+    """A stand-in CornerDC: OUT = gain x Vin about each pushed-out end, so its incremental gain there is that
+    gain; the window's low end, middle and high end carry BALANCED."""
+    ops = {}
+    for point, vin in sz.window_points(WINDOW, TARGETS.window_margin_v).items():
+        gain = gain_lo_end if point.startswith("lo_out") else gain_hi_end if point.startswith("hi_out") else 1.0
+        ops[point] = OperatingPoint(name, 3.3, vin, {"OUT": gain * vin}, {}, BALANCED)
+    return sz.CornerDC(name, ops)
+
+
+@pytest.mark.parametrize("lo, hi, missed", [
+    (1.0, 1.0, []), (1.009, 0.981, []),
+    (1.011, 1.0, ["window (lo end)"]), (0.979, 1.0, ["window (lo end)"]),
+    (1.0, 1.011, ["window (hi end)"]), (1.0, 0.979, ["window (hi end)"]),
+], ids=["both 1", "both just inside", "lo just above", "lo just below", "hi just above", "hi just below"])
+def test_dc_misses_at_the_pushed_out_ends(lo, hi, missed):
+    # Case: the gain rows' bars 0.98 to 1.01 (locked limits), the gain at each end pushed out by the margin set
+    # 0.001 inside or outside a bar; the Eqs. 2.84 to 2.88 gain at the low end, middle and high end is 1 (BALANCED).
+    # Hand figure: a miss named for the end and the corner, with its gain (within 1e-9), only where it is outside.
+    assert (GAIN_LO, GAIN_HI) == (0.98, 1.01)
+    assert shifts(BALANCED)["gain_mid"] == pytest.approx(1.0, abs=1e-12)
+    got = sz.dc_misses(corner_dc(lo, hi), TARGETS, GAIN_LO, GAIN_HI)
+    assert [m[0] for m in got] == missed and all(m[1] == "tt_27_3v3" for m in got)
+    for target, _, gain in got:
+        assert gain == pytest.approx(lo if "lo" in target else hi, abs=1e-9)
+
+
+def test_dc_misses_counts_a_failed_corner():
+    # Case: a corner whose solve failed (no operating point). Hand figure: one "window" miss at that corner.
+    got = sz.dc_misses(sz.CornerDC("ss_125_3v0", {}, "no operating point at Vin = 1.340 V"), TARGETS, GAIN_LO,
+                       GAIN_HI)
+    assert [m[:2] for m in got] == [("window", "ss_125_3v0")]
+
+
+def spec_with(changes):
+    """designs/follower.toml as load_spec reads it, with (table, key) -> value changed; value None drops the key,
+    a key None drops the table."""
+    spec = copy.deepcopy(load_spec())
+    for (table, key), value in changes.items():
+        if key is None:
+            del spec[table]
+        elif value is None:
+            del spec[table][key]
+        else:
+            spec[table][key] = value
+    return spec
+
+
+@pytest.mark.parametrize("change, field", [
+    ({("targets", None): 0}, r"missing table \[targets\]"),
+    ({("sizing", None): 0}, r"missing table \[sizing\]"),
+    ({("targets", "bw_min_mhz"): "fast"}, r"targets\.bw_min_mhz must be a number, not 'fast'"),
+    ({("targets", "pm_min_deg"): None}, r"targets\.pm_min_deg must be a number"),
+    ({("sizing", "i1_ua"): []}, r"sizing\.i1_ua must be a non-empty list"),
+    ({("sizing", "l_pair_um"): [1.0, 0.4]}, r"sizing\.l_pair_um: lengths under the 5 V devices' 0\.5 um"),
+    ({("sizing", "sizing_corner"): "nokit_27_3v3"}, r"sizing\.sizing_corner 'nokit_27_3v3' is no corner"),
+    ({("sizing", "finger_w_um"): 5.0}, r"sizing\.finger_w_um = 5 um is not the device tables' finger width, 10 um"),
+], ids=["no [targets]", "no [sizing]", "bw_min_mhz a string", "pm_min_deg missing", "i1_ua empty",
+        "l_pair_um 0.4 um", "sizing_corner unknown", "finger 5 um"])
+def test_read_inputs_names_the_garbled_field(change, field):
+    # Case: designs/follower.toml with one table or field removed or garbled; the tables' finger is that of
+    # build/tables/nfet_tt_27.npz (10 um). Figure: SizingError naming the table or field.
+    finger_w_um = DeviceTable(TABLES / "nfet_tt_27.npz").finger_w_um
+    sz.read_inputs(load_spec(), NAMES, finger_w_um)  # the committed input reads
+    with pytest.raises(sz.SizingError, match=field):
+        sz.read_inputs(spec_with(change), NAMES, finger_w_um)
+
+
+@pytest.fixture(scope="module")
+def choices():
+    return sz.read_inputs(load_spec(), NAMES)[1]
+
+
+def test_draw_keeps_eq_2_76_with_whole_fingers(choices):
+    # Case: the committed densities and every (I1, I3) pair of the sizing choices that the engine offers
+    # (currents_grid). Hand figures: MB0 takes 20 uA in round(20 uA / (0.65504 uA/um x 10 um)) = 3 fingers, so
+    # one mirror finger carries 6.667 uA and MB1..MB3 are whole 10 um fingers; W4/W3 = (I1 + I2)/I3 (Section
+    # 2.8.1, Eq. 2.76) within 1 %, with M3's fingers as wide as M4's. At I1 = 20 uA, I3 = 200 uA: M4 one finger
+    # of 40 uA / 16.784 uA/um = 2.38 um, M3 five of them, 11.9 um (the committed design point).
+    n0, unit_ua = sz.mirror_unit(DENSITY, choices)
+    assert n0 == 3 and unit_ua == pytest.approx(20.0 / 3)
+    pairs = sz.currents_grid(DENSITY, choices)
+    assert (20.0, 200.0) in [(round(a, 6), round(b, 6)) for a, b in pairs]
+    for i1_ua, i3_ua in pairs:
+        d = sz.draw(DENSITY, choices, i1_ua, i3_ua, 20.0, 6.0)
+        for name in ("MB0", "MB1", "MB2", "MB3"):
+            f = d.fets[name]
+            assert f.w_um == pytest.approx(f.nf * choices.finger_w_um, abs=1e-9), name
+        cur = d.currents_ua
+        assert cur["I1"] / unit_ua == pytest.approx(round(cur["I1"] / unit_ua), abs=1e-9)
+        assert cur["I3"] / unit_ua == pytest.approx(round(cur["I3"] / unit_ua), abs=1e-9)
+        drawn, asked = d.eq_2_76()
+        assert drawn == pytest.approx(asked, rel=0.01), (i1_ua, i3_ua)
+        assert d.fets["M3"].finger_w_um == pytest.approx(d.fets["M4"].finger_w_um, abs=1e-9)
+    d = sz.draw(DENSITY, choices, 20.0, 200.0, 20.0, 6.0)
+    assert (d.fets["M4"].w_um, d.fets["M4"].nf, d.fets["M3"].w_um, d.fets["M3"].nf) == (2.38, 1, 11.9, 5)
+
+
+def test_draw_refuses_a_pair_eq_2_76_cannot_draw(choices):
+    # Case: I1 = 20 uA, I3 = 220 uA (33 unit fingers of 6.667 uA): M4 is one finger, so M3 would be
+    # 220/40 = 5.5 of M4's fingers. Figure: SizingError naming I3 and Eq. 2.76.
+    with pytest.raises(sz.SizingError, match=r"I3 = 220 uA is no whole multiple .*Eq\. 2\.76"):
+        sz.draw(DENSITY, choices, 20.0, 220.0, 20.0, 6.0)
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: sizing/follower.py _nearest counts every miss at a corner as a set: one density set with two "
+    "misses at ff_125_3v0 reads 'ff_125_3v0 (2 sets)'; `size` with one density set prints '(5 sets)'"))
+def test_nearest_window_miss_counts_density_sets():
+    # Case: one density set refused with two misses at ff_125_3v0 (window at the low end and the Eq. 2.84 gain).
+    # Hand figure: the message counts the sets refused at a corner, so "ff_125_3v0 (1 sets)".
+    refused = [(DENSITY, [("window (lo end)", "ff_125_3v0", 1.02), ("Eq. 2.84 gain (lo)", "ff_125_3v0", 1.015)])]
+    text = sz._nearest("window", refused, "no density set keeps the gain")
+    assert "ff_125_3v0 (1 sets)" in text
+
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 3. The kit's rates against a second simulation
+
+
+def test_kit_rates_against_a_direct_run(tmp_path):
+    # Case: tt_27_3v3. kit_values.rates fits R(l) = r_end + rate x l from l = 2 and 10 um and C(w, l) from 5 x 5
+    # and 20 x 20 um squares; its R at l = 3 um and C at 17 x 17 um against a direct ngspice run of the kit's
+    # devices at that size (kit_values.values). Tolerance 0.1 %. Hand figures: end resistance about 1 kOhm, about
+    # 1 kOhm/um, so R(6 um)/R(3 um) about 7/4 = 1.75, inside 1.7 to 2.1 (a length mistaken for a width, or the
+    # end left out, falls outside).
+    c = corner("tt_27_3v3")
+    rate = kit_values.rates(c, out=tmp_path / "kit")
+    r3_ohm, c17_f = kit_values.values(c, 3.0, 17.0, 17.0, out=tmp_path / "kit")
+    assert kit_values.resistance_ohm(rate, 3.0) == pytest.approx(r3_ohm, rel=1e-3)
+    assert kit_values.capacitance_f(rate, 17.0, 17.0) == pytest.approx(c17_f, rel=1e-3)
+    r6_ohm, _ = kit_values.values(c, 6.0, 17.0, 17.0, out=tmp_path / "kit")
+    assert 1.7 < r6_ohm / r3_ohm < 2.1
+    assert 1.7 < kit_values.resistance_ohm(rate, 6.0) / kit_values.resistance_ohm(rate, 3.0) < 2.1
+    assert 0.7e3 < rate["r_end_ohm"] < 1.3e3 and 0.7e3 < rate["r_ohm_per_um"] < 1.3e3
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 4. Stage 2's scaled figures against stage 3's exact ones
+
+
+def test_stage2_scaled_figures_against_the_exact_worst():
+    # Case: the committed design point's density and choice (I1 = 20 uA, I3 = 200 uA, CC 20 x 20 um, RZ 6 um).
+    # Stage 1 solves the engine's reference for that density (the middle pair of the sizing choices' currents) at
+    # all 13 corners; stage 2 scales it to the chosen currents and reads bandwidth and phase margin off its grid.
+    # Second figure: the exact worst figures the design point stores (predictions.worst: 90.031 MHz at
+    # ff_125_3v0 (hi), 61.765 deg at ss_m40_5v5 (hi)). Tolerance 10 % and 3 deg; the worst corners must agree.
+    dp = json.loads(DESIGN_POINT.read_text())
+    worst, dens = dp["predictions"]["worst"], dp["sizing"]["densities"]
+    spec = load_spec()
+    spec["sizing"].update({f"l_{g}_um": [dens[k]["l_um"]] for g, k in
+                           (("pfet", "pfets"), ("pair", "pair"), ("sink", "sinks"))})
+    spec["sizing"].update({f"gm_id_{g}": [dens[k]["gm_id_per_v"]] for g, k in
+                           (("pfet", "pfets"), ("pair", "pair"), ("sink", "sinks"))})
+    corners = list(load_corners().values())
+    targets, ch = sz.read_inputs(spec, NAMES)
+    (d,) = sz.densities(ch, load_tables(corner(ch.sizing_corner)))
+    grid = sz.currents_grid(d, ch)
+    ref = sz.draw(d, ch, *grid[len(grid) // 2], ch.cc_side_um[0], ch.rz_l_um[0])
+    sz.prefetch_rates(corners)
+    dc = sz.solve_all([ref], corners, sz.window_points(spec["_window"], targets.window_margin_v))[0]
+    assert not [c.failed for c in dc.values() if c.failed]
+    cands = sz.stage2(d, ref, dc, corners, ch, float(dict(corners[0].params)["cl"]))
+    cur, dev = dp["sizing"]["currents_ua"], dp["devices"]
+    (chosen,) = [c for c in cands if abs(c.i1_ua - cur["I1"]) < 1e-6 and abs(c.i3_ua - cur["I3"]) < 1e-6
+                 and c.cc_side_um == dev["CC"]["w_um"] and c.rz_l_um == dev["RZ"]["l_um"]]
+    print(f"stage 2: {chosen.bw_hz / 1e6:.3f} MHz at {chosen.bw_corner}, {chosen.pm_deg:.3f} deg at "
+          f"{chosen.pm_corner}; exact: {worst['bw_mhz']}, {worst['pm_deg']}")
+    assert chosen.bw_hz / 1e6 == pytest.approx(worst["bw_mhz"]["value"], rel=0.10)
+    assert chosen.pm_deg == pytest.approx(worst["pm_deg"]["value"], abs=3.0)
+    assert worst["bw_mhz"]["at"].startswith(chosen.bw_corner + " ")
+    assert worst["pm_deg"]["at"].startswith(chosen.pm_corner + " ")
+
+
+def test_grid_figures_against_exact_at_one_operating_point(tmp_path):
+    # Case: the committed design point at tt_27_3v3, Vin = 1.9 V (the window's middle), its kit CC and RZ there.
+    # ac_on_grid (40 points a decade, interpolated in log f) against bw_3db_hz and phase_margin_deg of the same
+    # polynomials (brentq). Tolerance 1 % and 0.5 deg.
+    design, c = load_design(), corner("tt_27_3v3")
+    dev = Follower(design, c).solve(1.9).devices
+    rate = kit_values.rates(c, out=tmp_path / "kit")
+    cc_f = kit_values.capacitance_f(rate, design.cc_w_um, design.cc_l_um)
+    rz_ohm = kit_values.resistance_ohm(rate, design.rz_l_um)
+    bw, pm = sz.ac_on_grid([dev], 1e-12, np.array([[cc_f]]), np.array([[rz_ohm]]))
+    comp = components(dev, 1e-12)
+    local = fo.eq_2_91_polys(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+    args = (dev["M2"]["gm"], dev["M2"]["gds"], comp["gm3p_s"], comp["g1_s"], comp["g3_s"], comp["c1_f"],
+            comp["c3_f"], cc_f, rz_ohm, comp["cbridge_f"], *local)
+    assert bw[0, 0, 0] == pytest.approx(fo.bw_3db_hz(*fo.cc_rz_local_polys(*args)), rel=0.01)
+    assert pm[0, 0, 0] == pytest.approx(fo.phase_margin_deg(*fo.main_loop_polys(*args))[0], abs=0.5)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 5. The command line on bad input
+
+NARROW = {"gm_id_pair": "[16.5]", "gm_id_sink": "[2.5]", "i1_ua": "[20.0]", "i3_ua": "[200.0]",
+          "cc_side_um": "[20.0]", "rz_l_um": "[6.0]"}
+
+
+def spec_file(folder: Path, **lines) -> Path:
+    """A copy of designs/follower.toml with the sizing lists narrowed to the committed choice and each `key = ...`
+    line of `lines` set to its value (TOML text)."""
+    text = SPEC_INPUT.read_text()
+    for key, value in {**NARROW, **lines}.items():
+        text, n = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.M)
+        assert n == 1, key
+    path = folder / "follower.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.fixture
+def fresh_engine(monkeypatch):
+    # `size --tables` moves operating_point.TABLES_FOLDER for the rest of the process, and the engine keeps the
+    # tables it read by process and temperature only (both listed misses below): each command-line case starts
+    # from build/tables with no table kept, and leaves the process so.
+    monkeypatch.setattr(operating_point, "TABLES_FOLDER", operating_point.TABLES)
+    monkeypatch.setattr(sz, "_TABLES", {})
+
+
+def size_fails(tmp_path, capsys, *extra, spec=None):
+    """Run `wicket-sizer size` in the process; expect exit 2, the committed design point's bytes unchanged and
+    no --out file; return stderr."""
+    before = DESIGN_POINT.read_bytes()
+    out = tmp_path / "dp.json"
+    argv = ["size", "--out", str(out), "--plot", ""] + (["--spec", str(spec)] if spec else []) + list(extra)
+    assert main(argv) == 2
+    err = capsys.readouterr().err
+    assert DESIGN_POINT.read_bytes() == before
+    assert not out.exists() and not out.with_name(out.name + ".tmp").exists()
+    assert "nothing written" in err
+    return err
+
+
+def test_cli_missing_tables(tmp_path, capsys, fresh_engine):
+    # Case: --tables an empty folder. Figure: exit 2 naming the missing .npz table.
+    (tmp_path / "empty").mkdir()
+    err = size_fails(tmp_path, capsys, "--tables", str(tmp_path / "empty"), spec=spec_file(tmp_path))
+    assert re.search(r"empty/nfet_tt_27\.npz: table not found", err), err
+
+
+def test_cli_target_no_size_meets(tmp_path, capsys, fresh_engine):
+    # Case: bw_min_mhz = 2000 (the chosen point gives about 90 MHz at its worst corner). Figure: exit 2 naming the
+    # bandwidth, a corner of the locked limits and the target.
+    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, bw_min_mhz="2000.0"))
+    assert re.search(r"bandwidth: best [0-9.]+ MHz at (tt|ss|ff)_\w+ \(target 2000 MHz\)", err), err
+
+
+def test_cli_garbled_specification(tmp_path, capsys, fresh_engine):
+    # Case: targets.bw_min_mhz = "fast"; then a file that is not TOML. Figure: exit 2, naming the field, then
+    # the file's unreadable TOML.
+    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, bw_min_mhz='"fast"'))
+    assert "targets.bw_min_mhz must be a number, not 'fast'" in err, err
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[[ not toml\n")
+    err = size_fails(tmp_path, capsys, spec=bad)
+    assert "not readable as TOML" in err, err
+
+
+def test_cli_window_out_of_reach(tmp_path, capsys, fresh_engine):
+    # Case: the window 3.6 to 4.6 V, above the 3.0 V supply of the 3v0 corners and the follower's reach at every
+    # corner. Figure: exit 2, the message on the window.
+    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, vin_lo_v="3.6", vin_hi_v="4.6"))
+    assert re.search(r"wicket-sizer size: window: no density set keeps the gain", err), err
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: cli.py size_command sets operating_point.TABLES_FOLDER = args.tables and never restores it, so "
+    "a later solve in the same process still reads the --tables folder"))
+def test_cli_tables_option_ends_with_its_call(tmp_path, capsys, fresh_engine):
+    # Case: `size --tables EMPTY` (exit 2), then the tables of tt_27_3v3 read with the default folder. Hand figure:
+    # the default folder, build/tables, holds them.
+    (tmp_path / "empty").mkdir()
+    size_fails(tmp_path, capsys, "--tables", str(tmp_path / "empty"), spec=spec_file(tmp_path))
+    load_tables(corner("tt_27_3v3"))
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: sizing/follower.py _tables keeps tables by (process, temp) only, so after a solve at the sizing "
+    "corner `size --tables EMPTY` reads the kept tables and ends on a window miss, not 'table not found'"))
+def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fresh_engine):
+    # Case: the sizing corner's tables read once from build/tables in this process, then `size --tables EMPTY`.
+    # Hand figure: as with no table kept, exit 2 naming the missing .npz table.
+    sz._tables(corner("tt_27_3v3"))
+    (tmp_path / "empty").mkdir()
+    err = size_fails(tmp_path, capsys, "--tables", str(tmp_path / "empty"), spec=spec_file(tmp_path))
+    assert "table not found" in err, err
+
+
+@pytest.mark.xfail(strict=True, reason=(
+    "listed miss: stage 2's grid bandwidth runs 0.02 to 0.1 % under the exact figure, and the committed point "
+    "clears 90 MHz by 0.03 % (90.031 MHz at ff_125_3v0 (hi)); scaled from its own currents (the narrowed lists' "
+    "reference) it reads 89.998 MHz and stage 2 refuses it, though the full lists (reference I3 = 400 uA) choose it"))
+def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_engine):
+    # Case: designs/follower.toml with the sizing lists narrowed to the committed choice (its density, I1 = 20 uA,
+    # I3 = 200 uA, CC 20 um, RZ 6 um). Hand figure: the same devices as the committed design point.
+    out = tmp_path / "dp.json"
+    assert main(["size", "--spec", str(spec_file(tmp_path)), "--out", str(out), "--plot", ""]) == 0, \
+        capsys.readouterr().err
+    assert json.loads(out.read_text())["devices"] == json.loads(DESIGN_POINT.read_text())["devices"]
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 6. Reproducibility: the committed design point is the engine's output (about 90 s)
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    out = tmp_path_factory.mktemp("size") / "dp.json"
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(operating_point, "TABLES_FOLDER", operating_point.TABLES)
+        mp.setattr(sz, "_TABLES", {})
+        code = main(["size", "--out", str(out), "--plot", ""])
+    return code, out
+
+
+def test_size_writes_a_generated_design_point(sized):
+    # Case: `wicket-sizer size` with the committed inputs. Figure: exit 0 and a first line that says what
+    # generated the file.
+    code, out = sized
+    assert code == 0
+    assert out.read_text().splitlines()[0].startswith('{"generated": "by `wicket-sizer size`')
+
+
+def test_committed_design_point_is_the_engines_output(sized):
+    # Case: the same run. Figure: its bytes equal the committed design point's, byte for byte.
+    code, out = sized
+    assert code == 0
+    assert out.read_bytes() == DESIGN_POINT.read_bytes(), (
+        "the committed design point designs/wicket_follower.design.json is stale: run `make size` and commit it")
