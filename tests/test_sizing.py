@@ -279,15 +279,12 @@ def test_draw_refuses_a_pair_eq_2_76_cannot_draw(choices):
         sz.draw(DENSITY, choices, 20.0, 220.0, 20.0, 6.0)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: sizing/follower.py _nearest counts every miss at a corner as a set: one density set with two "
-    "misses at ff_125_3v0 reads 'ff_125_3v0 (2 sets)'; `size` with one density set prints '(5 sets)'"))
 def test_nearest_window_miss_counts_density_sets():
     # Case: one density set refused with two misses at ff_125_3v0 (window at the low end and the Eq. 2.84 gain).
-    # Hand figure: the message counts the sets refused at a corner, so "ff_125_3v0 (1 sets)".
+    # Hand figure: the message counts the sets refused at a corner, so "ff_125_3v0 (1 set)".
     refused = [(DENSITY, [("window (lo end)", "ff_125_3v0", 1.02), ("Eq. 2.84 gain (lo)", "ff_125_3v0", 1.015)])]
     text = sz._nearest("window", refused, "no density set keeps the gain")
-    assert "ff_125_3v0 (1 sets)" in text
+    assert "ff_125_3v0 (1 set)" in text
 
 
 
@@ -388,9 +385,9 @@ def spec_file(folder: Path, **lines) -> Path:
 
 @pytest.fixture
 def fresh_engine(monkeypatch):
-    # `size --tables` moves operating_point.TABLES_FOLDER for the rest of the process, and the engine keeps the
-    # tables it read by process and temperature only (both listed misses below): each command-line case starts
-    # from build/tables with no table kept, and leaves the process so.
+    # `size --tables` moves operating_point.TABLES_FOLDER for its own call, and the engine keeps the tables it
+    # read for the process: each command-line case starts from build/tables with no table kept, and leaves the
+    # process so.
     monkeypatch.setattr(operating_point, "TABLES_FOLDER", operating_point.TABLES)
     monkeypatch.setattr(sz, "_TABLES", {})
 
@@ -441,9 +438,6 @@ def test_cli_window_out_of_reach(tmp_path, capsys, fresh_engine):
     assert re.search(r"wicket-sizer size: window: no density set keeps the gain", err), err
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: cli.py size_command sets operating_point.TABLES_FOLDER = args.tables and never restores it, so "
-    "a later solve in the same process still reads the --tables folder"))
 def test_cli_tables_option_ends_with_its_call(tmp_path, capsys, fresh_engine):
     # Case: `size --tables EMPTY` (exit 2), then the tables of tt_27_3v3 read with the default folder. Hand figure:
     # the default folder, build/tables, holds them.
@@ -452,9 +446,6 @@ def test_cli_tables_option_ends_with_its_call(tmp_path, capsys, fresh_engine):
     load_tables(corner("tt_27_3v3"))
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: sizing/follower.py _tables keeps tables by (process, temp) only, so after a solve at the sizing "
-    "corner `size --tables EMPTY` reads the kept tables and ends on a window miss, not 'table not found'"))
 def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fresh_engine):
     # Case: the sizing corner's tables read once from build/tables in this process, then `size --tables EMPTY`.
     # Hand figure: as with no table kept, exit 2 naming the missing .npz table.
@@ -464,10 +455,6 @@ def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fres
     assert "table not found" in err, err
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "listed miss: stage 2's grid bandwidth runs 0.02 to 0.1 % under the exact figure, and the committed point "
-    "clears 90 MHz by 0.03 % (90.031 MHz at ff_125_3v0 (hi)); scaled from its own currents (the narrowed lists' "
-    "reference) it reads 89.998 MHz and stage 2 refuses it, though the full lists (reference I3 = 400 uA) choose it"))
 def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_engine):
     # Case: designs/follower.toml with the sizing lists narrowed to the committed choice (its density, I1 = 20 uA,
     # I3 = 200 uA, CC 20 um, RZ 6 um). Hand figure: the same devices as the committed design point.

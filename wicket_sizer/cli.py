@@ -167,10 +167,11 @@ def size_command(args) -> int:
     from .netlist import limit
     from .ngspice import NgspiceError
     from .sizing import follower as sizing
+    from . import operating_point
     start = time.monotonic()
+    kept = operating_point.TABLES_FOLDER
     try:
         if args.tables is not None:
-            from . import operating_point
             operating_point.TABLES_FOLDER = args.tables
         spec = load_spec(args.spec)
         corners = list(load_corners().values())
@@ -192,6 +193,8 @@ def size_command(args) -> int:
     except (DesignError, TableError, NgspiceError, sizing.SizingError, ValueError) as err:
         print(f"wicket-sizer size: {err}; nothing written", file=sys.stderr)
         return 2
+    finally:
+        operating_point.TABLES_FOLDER = kept
     args.out.parent.mkdir(parents=True, exist_ok=True)
     tmp = args.out.with_name(args.out.name + ".tmp")
     tmp.write_text(text)

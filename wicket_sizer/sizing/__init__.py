@@ -1,0 +1,1 @@
+"""The sizing engines: specification input and device tables -> design point."""

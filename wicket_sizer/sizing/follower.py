@@ -49,6 +49,10 @@ VERIFY_AT_MOST = 12
 # The frequency grid of stage 2: 1 Hz to 100 GHz, 40 points a decade.
 GRID_HZ = np.logspace(0.0, 11.0, 441)
 WORKERS = 2
+# The screen of stage 2 lets through candidates this close under the bandwidth and phase-margin targets: the scaled
+# figures on the grid were 0.02 to 0.1 % under the exact ones (tests/test_sizing.py); stage 3 judges exactly.
+SCREEN_BW_REL = 0.01
+SCREEN_PM_DEG = 0.5
 GROUP_A = ("M1", "M2", "M4", "MB1", "MB2")   # scale with I1
 GROUP_B = ("M3", "MB3")                      # scale with I3
 SCALED = ("gm", "gds", "gmbs", "cgs", "cgd", "cdb", "cjd", "id")
@@ -210,7 +214,7 @@ def _fet(name: str, kind: str, w_um: float, l_um: float, finger_w_um: float) -> 
 
 def mirror_unit(d: Density, choices: Choices) -> tuple[int, float]:
     """(MB0's finger count, the current of one mirror finger in uA)."""
-    n0 = max(1, round(choices.ibias_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)))
+    n0 = max(1, _whole(choices.ibias_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)))
     return n0, choices.ibias_ua / n0
 
 
@@ -220,7 +224,7 @@ def draw(d: Density, choices: Choices, i1_ua: float, i3_ua: float, cc_side_um: f
     the unit current), M1/M2 from I1, M3 from I3 at the sinks' density, W4 = W3 (I1 + I2)/I3 (Eq. 2.76)."""
     wf = choices.finger_w_um
     n0, unit = mirror_unit(d, choices)
-    k1, k3 = max(1, round(i1_ua / unit)), max(1, round(i3_ua / unit))
+    k1, k3 = max(1, _whole(i1_ua / unit)), max(1, _whole(i3_ua / unit))
     i1, i3 = k1 * unit, k3 * unit
     fets = {
         "MB0": Fet("MB0", "pfet", n0 * wf, d.l_pfet_um, n0),
@@ -299,10 +303,18 @@ _TABLES: dict = {}
 
 
 def _tables(c: Corner) -> dict:
-    key = (c.process, c.temp_c)
+    """The corner's tables from operating_point.TABLES_FOLDER, kept for this process by folder, process and
+    temperature."""
+    from .. import operating_point
+    key = (str(operating_point.TABLES_FOLDER), c.process, c.temp_c)
     if key not in _TABLES:
         _TABLES[key] = load_tables(c)
     return _TABLES[key]
+
+
+def _whole(x: float) -> int:
+    """x to the nearest whole number, halves up (Python's round takes halves to even)."""
+    return int(math.floor(x + 0.5))
 
 
 def dc_misses(dc: CornerDC, targets: Targets, gain_lo: float, gain_hi: float) -> list[tuple[str, str, float]]:
@@ -401,11 +413,16 @@ class Candidate:
     pm_corner: str
     idd_corner: str
 
-    def misses(self, targets: Targets) -> list[tuple[str, str, float]]:
+    def misses(self, targets: Targets, slack: bool = False) -> list[tuple[str, str, float]]:
+        """The targets the candidate's stage-2 figures miss. With slack (the screen before stage 3) the bandwidth and
+        the margin may fall short by SCREEN_BW_REL and SCREEN_PM_DEG, the error of the scaled figures on the grid:
+        stage 3 judges the drawn design exactly."""
         out = []
-        if not self.bw_hz >= targets.bw_min_hz:
+        bw_min = targets.bw_min_hz * (1 - SCREEN_BW_REL if slack else 1)
+        pm_min = targets.pm_min_deg - (SCREEN_PM_DEG if slack else 0)
+        if not self.bw_hz >= bw_min:
             out.append(("bandwidth", self.bw_corner, self.bw_hz / 1e6))
-        if not self.pm_deg >= targets.pm_min_deg:
+        if not self.pm_deg >= pm_min:
             out.append(("phase margin", self.pm_corner, self.pm_deg))
         if not self.idd_ua <= targets.idd_max_ua:
             out.append(("supply current", self.idd_corner, self.idd_ua))
@@ -425,7 +442,7 @@ def currents_grid(d: Density, choices: Choices) -> list[tuple[float, float]]:
     seen = []
     for i1 in choices.i1_ua:
         for i3 in choices.i3_ua:
-            pair = (max(1, round(i1 / unit)) * unit, max(1, round(i3 / unit)) * unit)
+            pair = (max(1, _whole(i1 / unit)) * unit, max(1, _whole(i3 / unit)) * unit)
             nf4 = max(1, math.ceil(2 * pair[0] * 1e-6 / d.a_per_um_sink / choices.finger_w_um - 1e-9))
             nf3 = nf4 * pair[1] / (2 * pair[0])
             if abs(nf3 - round(nf3)) < 1e-9 and pair not in seen:
@@ -609,9 +626,9 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
     cands = []
     for d, ref, dc in survivors:
         cands.extend(stage2(d, ref, dc, corners, choices, cl_f))
-    passing = sorted((c for c in cands if not c.misses(targets)), key=lambda c: c.key)
-    log.append(f"stage 2: {len(cands)} candidates (currents x CC x RZ), {len(passing)} meet every target on "
-               f"the scaled figures")
+    passing = sorted((c for c in cands if not c.misses(targets, slack=True)), key=lambda c: c.key)
+    log.append(f"stage 2: {len(cands)} candidates (currents x CC x RZ), {len(passing)} pass the screen (every target "
+               f"on the scaled figures, within {100 * SCREEN_BW_REL:g} % and {SCREEN_PM_DEG:g} deg)")
     if not passing:
         raise SizingError(_nearest_candidate(cands, targets))
     tried = []
@@ -637,12 +654,14 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
 
 
 def _nearest(target: str, refused: list, text: str) -> str:
-    corners = {}
+    """The message of a window no density set keeps: the corners that refused the most sets."""
+    sets_at: dict[str, int] = {}
     for _, misses in refused:
-        for t, c, _v in misses:
-            corners[c] = corners.get(c, 0) + 1
-    worst = sorted(corners.items(), key=lambda kv: (-kv[1], kv[0]))[:3]
-    return f"{target}: {text}; failed most at " + ", ".join(f"{c} ({n} sets)" for c, n in worst)
+        for c in sorted({c for _, c, _v in misses}):
+            sets_at[c] = sets_at.get(c, 0) + 1
+    worst = sorted(sets_at.items(), key=lambda kv: (-kv[1], kv[0]))[:3]
+    return f"{target}: {text}; failed most at " + ", ".join(
+        f"{c} ({n} set{'s' if n != 1 else ''})" for c, n in worst)
 
 
 def _nearest_candidate(cands: list[Candidate], targets: Targets) -> str:
