@@ -364,21 +364,29 @@ def cc_rz_local_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g
         num = gm2 (g'm3 D - Nb) Dt
         den = [Y1 (Y3 + gds2) D + Nb (Y1 + Y3 + gds2 + g'm3)] Dt + (gm2 + gds2) Nt (g'm3 D - Nb)
     With Nt = Dt = 1 this is `cc_rz_polys`."""
+    fwd, inner, nt, dt, gm2_s, gds2_s = _extension_parts(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f, cc_f, rz_ohm,
+                                                         cbridge_f, local_num, local_den)
+    P = np.polynomial.polynomial
+    num = gm2_s * P.polymul(fwd, dt)
+    den = P.polyadd(P.polymul(inner, dt), (gm2_s + gds2_s) * P.polymul(nt, fwd))
+    return _trim(num[::-1]), _trim(den[::-1])
+
+
+def _extension_parts(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f, cc_f, rz_ohm, cbridge_f, local_num, local_den):
+    """The pieces both forms of the extension are made of, lowest power first: g'm3 D - Nb, the rest of the
+    denominator Y1 (Y3 + gds2) D + Nb (Y1 + Y3 + gds2 + g'm3), Nt and Dt; with gm2 and gds2 as checked."""
     gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f = _fig_2_39(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f)
     cc_f, rz_ohm, cbridge_f = _nonneg("cc_f", cc_f), _nonneg("rz_ohm", rz_ohm), _nonneg("cbridge_f", cbridge_f)
     nt, dt = _poly("local_num", local_num)[::-1], _poly("local_den", local_den)[::-1]
-    P = np.polynomial.polynomial  # lowest power first inside this function
+    P = np.polynomial.polynomial
     y1 = np.array([g1_s, c1_f])
     y3 = np.array([g3_s, c3_f])
-    y3_gds2 = np.array([g3_s + gds2_s, c3_f])
     d = np.array([1.0, cc_f * rz_ohm])
     nb = P.polyadd(np.array([0.0, cc_f]), P.polymul(np.array([0.0, cbridge_f]), d))
     fwd = P.polysub(gm3p_s * d, nb)                      # g'm3 D - Nb
-    num = gm2_s * P.polymul(fwd, dt)
-    inner = P.polyadd(P.polymul(P.polymul(y1, y3_gds2), d),
+    inner = P.polyadd(P.polymul(P.polymul(y1, P.polyadd(y3, np.array([gds2_s]))), d),
                       P.polymul(nb, P.polyadd(P.polyadd(y1, y3), np.array([gds2_s + gm3p_s]))))
-    den = P.polyadd(P.polymul(inner, dt), (gm2_s + gds2_s) * P.polymul(nt, fwd))
-    return _trim(num[::-1]), _trim(den[::-1])
+    return fwd, inner, nt, dt, gm2_s, gds2_s
 
 
 def _local_loop_parts(s, gm1_s, gm4_s, cgs1_f, c4_f):
@@ -396,17 +404,9 @@ def main_loop_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g3_
     the feedback term of `cc_rz_local_polys`'s denominator over the rest, so that its closed loop is
     gm2/(gm2 + gds2) (Dt/Nt) L/(1 + L).
     L(0) is positive; the phase margin is 180 degrees plus its phase where |L| falls to 1."""
-    gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f = _fig_2_39(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f)
-    cc_f, rz_ohm, cbridge_f = _nonneg("cc_f", cc_f), _nonneg("rz_ohm", rz_ohm), _nonneg("cbridge_f", cbridge_f)
-    nt, dt = _poly("local_num", local_num)[::-1], _poly("local_den", local_den)[::-1]
-    P = np.polynomial.polynomial  # lowest power first inside this function
-    y1 = np.array([g1_s, c1_f])
-    y3 = np.array([g3_s, c3_f])
-    d = np.array([1.0, cc_f * rz_ohm])
-    nb = P.polyadd(np.array([0.0, cc_f]), P.polymul(np.array([0.0, cbridge_f]), d))
-    fwd = P.polysub(gm3p_s * d, nb)
-    inner = P.polyadd(P.polymul(P.polymul(y1, P.polyadd(y3, np.array([gds2_s]))), d),
-                      P.polymul(nb, P.polyadd(P.polyadd(y1, y3), np.array([gds2_s + gm3p_s]))))
+    fwd, inner, nt, dt, gm2_s, gds2_s = _extension_parts(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f, cc_f, rz_ohm,
+                                                         cbridge_f, local_num, local_den)
+    P = np.polynomial.polynomial
     return _trim(((gm2_s + gds2_s) * P.polymul(nt, fwd))[::-1]), _trim(P.polymul(inner, dt)[::-1])
 
 

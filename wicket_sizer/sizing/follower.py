@@ -36,7 +36,7 @@ import numpy as np
 from .. import kit_values
 from ..calculated import components, shifts
 from ..corners import Corner
-from ..design import Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM
+from ..design import Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
 from ..equations import follower as eq
 from ..netlist import DC_STEP_V
 from ..operating_point import Follower, OperatingPoint, TableError, load_tables
@@ -94,15 +94,17 @@ class Choices:
 
 
 def _num(table: dict, key: str, where: str, positive: bool = True) -> float:
-    value = table.get(key)
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise SizingError(f"{where}.{key} must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise SizingError(f"{where}.{key} must be greater than 0, not {value!r}")
-    return float(value)
+    return _checked(table.get(key), f"{where}.{key}", positive)
 
 
-def _list(table: dict, key: str, where: str, least: float = 0.0) -> tuple[float, ...]:
+def _checked(value, name: str, positive: bool = True) -> float:
+    try:
+        return _number(value, name, positive)
+    except DesignError as err:
+        raise SizingError(str(err)) from None
+
+
+def _list(table: dict, key: str, where: str) -> tuple[float, ...]:
     value = table.get(key)
     if isinstance(value, dict):  # {start, stop, step}
         start, stop, step = (_num(value, k, f"{where}.{key}") for k in ("start", "stop", "step"))
@@ -111,12 +113,7 @@ def _list(table: dict, key: str, where: str, least: float = 0.0) -> tuple[float,
         value = [round(start + k * step, 9) for k in range(int(math.floor((stop - start) / step + 1e-9)) + 1)]
     if not isinstance(value, list) or not value:
         raise SizingError(f"{where}.{key} must be a non-empty list of numbers or a {{start, stop, step}} table")
-    out = []
-    for k, v in enumerate(value):
-        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v <= least:
-            raise SizingError(f"{where}.{key}[{k}] must be a number above {least:g}, not {v!r}")
-        out.append(float(v))
-    return tuple(out)
+    return tuple(_checked(v, f"{where}.{key}[{k}]") for k, v in enumerate(value))
 
 
 def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | None = None
