@@ -492,3 +492,26 @@ def test_committed_design_point_is_the_engines_output(sized):
     assert code == 0
     assert out.read_bytes() == DESIGN_POINT.read_bytes(), (
         "the committed design point designs/wicket_follower.design.json is stale: run `make size` and commit it")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 7. The edge walk from points known inside
+
+
+def test_edge_walk_from_the_pushed_out_ends_reads_the_middles_edges():
+    # Case: the committed design point at tt_27_3v3. The walk from the window's ends pushed out by 50 mV (where the
+    # engine found the gain inside its bars) against the walk from the middle. Hand figure: the same four edges
+    # (gain edges on the 10 mV grid exactly, saturation edges within 1 mV), the low ones under 1.4 V - 50 mV and the
+    # high ones over 2.4 V + 50 mV. A start given as inside that is not (0.9 V, far below the low edge) fails.
+    from wicket_sizer.calculated import walk_edges
+    from wicket_sizer.measure import MeasureError
+    f = Follower(load_design(), corner("tt_27_3v3"))
+    gain_lo, gain_hi = limit("gain_min", "min"), limit("gain_max", "max")
+    from_mid = walk_edges(f, 1.9, gain_lo, gain_hi)
+    from_ends = walk_edges(f, 1.9, gain_lo, gain_hi, inside_v=(1.35, 2.45))
+    assert from_ends["window_lo_v"] == from_mid["window_lo_v"] <= 1.35
+    assert from_ends["window_hi_v"] == from_mid["window_hi_v"] >= 2.45
+    for key in ("sat_lo_v", "sat_hi_v"):
+        assert from_ends[key] == pytest.approx(from_mid[key], abs=1e-3)
+    with pytest.raises(MeasureError, match="given as inside"):
+        walk_edges(f, 1.9, gain_lo, gain_hi, inside_v=(0.9, 2.45))

@@ -76,14 +76,17 @@ def _sat_margin(op: OperatingPoint, which: str) -> float:
     return min(d["M1"]["vds"] - d["M1"]["vdsat"], d["M2"]["vds"] - d["M2"]["vdsat"])
 
 
-def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride: int = 5) -> dict[str, float]:
+def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride: int = 5,
+               inside_v: tuple[float, float] | None = None) -> dict[str, float]:
     """Both window edges by walking the sweep grid outward from the middle: the gain edges (incremental gain by
     central differences, the last points inside [gain_lo, gain_hi], as the window bench reads them) and the
     saturation edges (M4's VDS reaching its VDSsat below the middle; M1's or M2's above it), each interpolated
     between grid points. The gain walk takes `stride` grid steps at a time and, past an edge, walks back to it one
     step at a time; the saturation walk takes twice that on the points the gain walk solved, then bisects. Both
     read the same edge as a one-step walk wherever the figure does not leave its bars (or saturation) and come
-    back within one of their strides. A solve that fails before an edge is reached raises: the edge is then not known."""
+    back within one of their strides. With inside_v = (low, high), inputs at which the caller has found the gain
+    inside its bars at points no further apart than a stride, the gain walk starts from those two instead of the
+    middle. A solve that fails before an edge is reached raises: the edge is then not known."""
     start, stop, step = SWEEP_V
     k_mid = round((mid_v - start) / step)
     cache: dict[int, OperatingPoint] = {}
@@ -102,9 +105,8 @@ def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride
     def gain(k: int) -> float:
         return (op(k + 1).nodes_v["OUT"] - op(k - 1).nodes_v["OUT"]) / (2 * step)
 
-    def last_inside(inside, direction: int) -> int:
-        """The last grid point, walking from the middle, where inside(k) holds."""
-        k = k_mid
+    def last_inside(inside, direction: int, k: int = k_mid) -> int:
+        """The last grid point, walking outward from k, where inside(k) holds."""
         while inside(k + direction * stride):
             k += direction * stride
         while inside(k + direction):
@@ -115,7 +117,13 @@ def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride
     for name, direction in (("lo", -1), ("hi", 1)):
         if not gain_lo <= gain(k_mid) <= gain_hi:
             raise measure.MeasureError(f"{f.corner.name}: the gain at the middle, {gain(k_mid):.5g}, is outside the bars")
-        k = last_inside(lambda j: gain_lo <= gain(j) <= gain_hi, direction)
+        k0 = k_mid
+        if inside_v is not None:
+            k0 = round((inside_v[0 if direction < 0 else 1] - start) / step)
+            if (k0 - k_mid) * direction < 0 or not gain_lo <= gain(k0) <= gain_hi:
+                raise measure.MeasureError(f"{f.corner.name}: the gain at {start + k0 * step:.3f} V, given as inside "
+                                           "its bars, is not")
+        k = last_inside(lambda j: gain_lo <= gain(j) <= gain_hi, direction, k0)
         edges[f"window_{name}_v"] = round(start + k * step, 9)
         if _sat_margin(op(k_mid + 1), name) <= 0 or _sat_margin(op(k_mid - 1), name) <= 0:
             raise measure.MeasureError(f"{f.corner.name}: a device is out of saturation at the window's middle")

@@ -324,7 +324,7 @@ def dc_misses(dc: CornerDC, targets: Targets, gain_lo: float, gain_hi: float) ->
         g = dc.gain_out(end)
         if not gain_lo <= g <= gain_hi:
             misses.append((f"window ({end} end)", dc.corner, g))
-    for p in AC_POINTS:
+    for p in (p for p in AC_POINTS if p in dc.ops):   # the second pass of stage 1 adds them
         g = shifts(dc.ops[p].devices)["gain_mid"]
         if not gain_lo <= g <= gain_hi:
             misses.append((f"Eq. 2.84 gain ({p})", dc.corner, g))
@@ -563,6 +563,8 @@ def _solve_task(args):
 def solve_all(designs: list[Design], corners: list[Corner], points: dict[str, float],
               workers: int = WORKERS) -> list[dict[str, CornerDC]]:
     """Table solves of each design at each corner, in a pool of `workers` processes."""
+    if not designs:
+        return []
     tasks = [(d, c, points) for d in designs for c in corners]
     if workers > 1 and len(tasks) > 1:
         with ProcessPoolExecutor(max_workers=workers) as pool:
@@ -605,14 +607,20 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
         i1_ref, i3_ref = grid[len(grid) // 2]
         refs.append(draw(d, choices, i1_ref, i3_ref, choices.cc_side_um[0], choices.rz_l_um[0], cell))
     points = window_points(window, targets.window_margin_v)
-    dcs = solve_all(refs, corners, points, workers)
-    refused, survivors = [], []
-    for d, ref, dc in zip(dens, refs, dcs):
+    # Two passes: the pushed-out ends first (the window), then the window's own points of the sets that keep it.
+    ends = {k: v for k, v in points.items() if k not in AC_POINTS}
+    refused, kept = [], []
+    for d, ref, dc in zip(dens, refs, solve_all(refs, corners, ends, workers)):
         misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
-        if misses:
-            refused.append((d, misses))
-        else:
-            survivors.append((d, ref, dc))
+        (refused.append((d, misses)) if misses else kept.append((d, ref, dc)))
+    inner = {k: v for k, v in points.items() if k in AC_POINTS}
+    survivors = []
+    for (d, ref, dc), more in zip(kept, solve_all([r for _, r, _ in kept], corners, inner, workers)):
+        for c in names:
+            dc[c].ops.update(more[c].ops)
+            dc[c].failed = dc[c].failed or more[c].failed
+        misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
+        (refused.append((d, misses)) if misses else survivors.append((d, ref, dc)))
     log.append(f"stage 1: {len(dens)} density sets, {len(survivors)} keep the window "
                f"({window.vin_lo_v:g} to {window.vin_hi_v:g} V, margin {targets.window_margin_v:g} V) at all "
                f"{len(corners)} corners")
@@ -636,7 +644,8 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
         misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
         figs = {} if misses else exact_figures(design, dc, corners, cl_f)
         misses += exact_misses(figs, targets)
-        edges = {} if misses else edges_all(design, corners, window, gain_lo, gain_hi, workers)
+        pushed = (window.vin_lo_v - targets.window_margin_v, window.vin_hi_v + targets.window_margin_v)
+        edges = {} if misses else edges_all(design, corners, window, gain_lo, gain_hi, workers, inside_v=pushed)
         misses += edge_misses(edges, window, targets)
         tried.append((cand, misses))
         log.append(f"stage 3: I1 {cand.i1_ua:g} uA, I3 {cand.i3_ua:g} uA, CC {cand.cc_side_um:g} um, RZ "
@@ -681,18 +690,20 @@ def _nearest_candidate(cands: list[Candidate], targets: Targets) -> str:
 
 def _edges_task(args):
     from ..calculated import walk_edges
-    design, c, mid_v, gain_lo, gain_hi = args
+    design, c, mid_v, gain_lo, gain_hi, inside_v = args
     try:
-        return walk_edges(Follower(design, c, _tables(c)), mid_v, gain_lo, gain_hi)
+        return walk_edges(Follower(design, c, _tables(c)), mid_v, gain_lo, gain_hi, inside_v=inside_v)
     except (ValueError, TableError, DesignError) as err:
         return {"failed": str(err)}
 
 
 def edges_all(design: Design, corners: list[Corner], window: Window, gain_lo: float, gain_hi: float,
-              workers: int = WORKERS) -> dict[str, dict]:
+              workers: int = WORKERS, inside_v: tuple[float, float] | None = None) -> dict[str, dict]:
     """Both edges of the window at each corner from the table solve (wicket_sizer.calculated.walk_edges): the gain
-    edges (the gain rows' bars) and the saturation edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs)."""
-    tasks = [(design, c, window.at("mid"), gain_lo, gain_hi) for c in corners]
+    edges (the gain rows' bars) and the saturation edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs). The
+    engine passes inside_v, the window's ends pushed out by the margin, where stage 3 found the gain inside its bars
+    (as at the dc bench's points between them, 50 mV apart): the gain walk starts there."""
+    tasks = [(design, c, window.at("mid"), gain_lo, gain_hi, inside_v) for c in corners]
     if workers > 1:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             got = list(pool.map(_edges_task, tasks, chunksize=1))
