@@ -73,10 +73,13 @@ def main(argv: list[str] | None = None) -> int:
 TABLE_CORNERS = ("tt_27_3v3", "ss_125_3v0", "ff_125_3v0")
 
 
-def window_margin(spec: dict, corner_names: list[str]) -> tuple[object, float]:
-    from .sizing.follower import read_inputs
-    targets, choices = read_inputs(spec, corner_names)
-    return choices, targets.window_margin_v
+def load_cl_f(corners) -> float:
+    """The load cl of the corners' parameters, one value for all of them."""
+    from .grid import TableError
+    cls = {dict(c.params).get("cl") for c in corners}
+    if len(cls) != 1 or None in cls:
+        raise TableError(f"the corners' load cl must be one value, not {cls}")
+    return float(cls.pop())
 
 
 def stored_edges(design_path: Path) -> dict[str, dict] | None:
@@ -108,10 +111,7 @@ def table_command(args) -> int:
         if unknown or not names:
             raise TableError(f"no corner {', '.join(unknown) or '(none given)'} in the locked limits")
         corners = [known[n] for n in names]
-        cls = {dict(c.params).get("cl") for c in corners}
-        if len(cls) != 1 or None in cls:
-            raise TableError(f"the corners' load cl must be one value, not {cls}")
-        cl_f = float(cls.pop())
+        cl_f = load_cl_f(corners)
         # The table's own schematic and window bench, apart from build/netlist and build/benches (signoff's), so
         # that a table of another design point never overwrites the views signoff judges.
         written = write_all(args.design, args.spec, args.out / "reports" / "views")
@@ -126,7 +126,7 @@ def table_command(args) -> int:
                              f"on the schematic)")
         # The window's edges at every corner of the specification: the engine's predictions against the bench.
         every = list(known.values())
-        _, choices_margin = window_margin(spec, [c.name for c in every])
+        margin_v = read_inputs(spec, [c.name for c in every])[0].window_margin_v
         predicted = stored_edges(args.design)
         if predicted is None:
             from .sizing.follower import edges_all
@@ -136,7 +136,7 @@ def table_command(args) -> int:
             source = f"the predictions stored in {args.design.name} by `wicket-sizer size`"
         sim_edges = window_edges(design, every, netlist, bench, out=args.out / "reports" / "runs")
         wtext, wmisses = window_table(predicted, sim_edges, [c.name for c in every], window.vin_lo_v,
-                                      window.vin_hi_v, choices_margin)
+                                      window.vin_hi_v, margin_v)
         text += (f"\n## The window at the {len(every)} corners of the specification\n\nCalculated: {source}; "
                  f"simulated: the window bench on the schematic.\n\n" + wtext)
     except (DesignError, TableError, NgspiceError, MeasureError, CompareError, SizingError, ValueError) as err:
@@ -160,7 +160,6 @@ def _shown(path: Path) -> str:
 
 def size_command(args) -> int:
     import os
-    import time
     from .corners import load_corners
     from .design import load_design, load_spec
     from .grid import TableError
@@ -168,23 +167,18 @@ def size_command(args) -> int:
     from .ngspice import NgspiceError
     from .sizing import follower as sizing
     from . import operating_point
-    start = time.monotonic()
     kept = operating_point.TABLES_FOLDER
     try:
         if args.tables is not None:
             operating_point.TABLES_FOLDER = args.tables
         spec = load_spec(args.spec)
         corners = list(load_corners().values())
-        cls = {dict(c.params).get("cl") for c in corners}
-        if len(cls) != 1 or None in cls:
-            raise TableError(f"the corners' load cl must be one value, not {cls}")
-        cl_f = float(cls.pop())
+        cl_f = load_cl_f(corners)
         window = spec["_window"]
         gain_lo, gain_hi = limit("gain_min", "min"), limit("gain_max", "max")
         result = sizing.size(spec, window, corners, gain_lo, gain_hi, cl_f)
-        targets, choices = sizing.read_inputs(spec, [c.name for c in corners])
         spec_name = _shown(args.spec)
-        text = sizing.design_point(result, targets, choices, window,
+        text = sizing.design_point(result, window,
                                    f"by `wicket-sizer size` from {spec_name}, the corners of the locked limits "
                                    f"and the device tables; do not edit: change {spec_name} or the engine")
         v0 = None
@@ -211,7 +205,7 @@ def size_command(args) -> int:
     if args.plot:
         plot = Path(args.plot)
         plot.parent.mkdir(parents=True, exist_ok=True)
-        sizing.plot(result, targets, plot, v0)
+        sizing.plot(result, result.targets, plot, v0)
         print(f"wrote {args.plot}")
     print(f"wrote {args.out}")
     return 0

@@ -588,6 +588,8 @@ class Result:
     candidates: list[Candidate]
     refused: list[tuple[Density, list]]
     log: list[str]
+    targets: Targets
+    choices: Choices
 
 
 def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain_hi: float, cl_f: float,
@@ -612,7 +614,10 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
     refused, kept = [], []
     for d, ref, dc in zip(dens, refs, solve_all(refs, corners, ends, workers)):
         misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
-        (refused.append((d, misses)) if misses else kept.append((d, ref, dc)))
+        if misses:
+            refused.append((d, misses))
+        else:
+            kept.append((d, ref, dc))
     inner = {k: v for k, v in points.items() if k in AC_POINTS}
     survivors = []
     for (d, ref, dc), more in zip(kept, solve_all([r for _, r, _ in kept], corners, inner, workers)):
@@ -620,7 +625,10 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
             dc[c].ops.update(more[c].ops)
             dc[c].failed = dc[c].failed or more[c].failed
         misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
-        (refused.append((d, misses)) if misses else survivors.append((d, ref, dc)))
+        if misses:
+            refused.append((d, misses))
+        else:
+            survivors.append((d, ref, dc))
     log.append(f"stage 1: {len(dens)} density sets, {len(survivors)} keep the window "
                f"({window.vin_lo_v:g} to {window.vin_hi_v:g} V, margin {targets.window_margin_v:g} V) at all "
                f"{len(corners)} corners")
@@ -653,7 +661,7 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
                    + ("meets every target at every corner" if not misses else
                       "misses " + "; ".join(f"{t} at {c} ({v:.4g})" for t, c, v in misses[:3])))
         if not misses:
-            return Result(design, cand, dc, figs, edges, cands, refused, log)
+            return Result(design, cand, dc, figs, edges, cands, refused, log, targets, choices)
     first = tried[0][1][0]
     raise SizingError(f"none of the {len(tried)} best candidates meets every target once drawn with whole "
                       f"fingers: the first misses {first[0]} at {first[1]} ({first[2]:.4g})")
@@ -737,9 +745,10 @@ def _r(x: float, digits: int = 5) -> float:
     return float(f"{x:.{digits}g}")
 
 
-def design_point(result: Result, targets: Targets, choices: Choices, window: Window, generator: str) -> str:
+def design_point(result: Result, window: Window, generator: str) -> str:
     """The design point's text: its first line says what generated it; then the sizes, the sizing and, per corner,
     each prediction the engine relied on, with its equation."""
+    targets, choices = result.targets, result.choices
     d, cand = result.design, result.candidate
     devices = {}
     for name in ("MB0", "MB1", "MB2", "MB3", "M1", "M2", "M3", "M4"):
