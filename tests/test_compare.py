@@ -91,7 +91,8 @@ def figures() -> dict:
     return {"devices": devices, "gm3p_s": 16.88e-6, "g1_s": 0.245e-6, "g3_s": 80e-9, "c1_f": 1.3e-12,
             "c3_f": 120e-15, "f_p1_hz": 120e6, "q_p1": 0.8, "f_p_hz": 29.8e6, "q_p": 1.26, "h0": 0.98,
             "bw_hz": 45e6, "dv3_dvin": -0.012, "dv4_dvin": -0.008, "gain_mid": 0.9995, "idd_a": 150e-6,
-            "window_lo_v": 0.9, "window_hi_v": 2.4, "sat_lo_v": 0.85, "sat_hi_v": 2.5}
+            "window_lo_v": 0.9, "window_hi_v": 2.4, "sat_lo_v": 0.85, "sat_hi_v": 2.5,
+            "offset": {p: {"sigma_mv": 1.8, "bound_mv": 5.6} for p in ("mid", "lo", "hi")}}
 
 
 def columns() -> tuple[dict, dict]:
@@ -112,19 +113,19 @@ def row_cells(text: str, parameter: str) -> list[str]:
 
 
 def test_table_reports_the_misses_set_in_the_columns():
-    # Case: the columns of columns(), 31 rows (12 device rows, 19 more) at 3 corners = 93 figures.
+    # Case: the columns of columns(), 35 rows (12 device rows, 23 more) at 3 corners = 105 figures.
     # Hand figures:
     #   g1 at ss: 0.245 uS simulated, 0.245 x 1.2 = 0.294 uS calculated, +20.0 %: a miss, bold;
     #   g1 at ff: 0.2695 uS, +10.0 %: not a miss, not bold; g1's worst corner ss (the larger comes first);
     #   gm M2 at ff: 200 uS simulated, 160 uS calculated, -20.0 %: a miss, bold;
     #   gm M2 at ss: 180 uS, -10.0 %: not a miss; gm M2's worst corner ff (the larger comes last);
     #   every other figure +0.0 %, worst corner tt (a tie keeps the first).
-    # So: "misses: 2 of 93 figures", two "- miss:" lines, two bold cells.
+    # So: "misses: 2 of 105 figures", two "- miss:" lines, two bold cells.
     calc, sim = columns()
     text, misses = co.table(calc, sim, CORNERS, TITLE)
-    assert len(co.rows()) == 31
+    assert len(co.rows()) == 35
     assert misses == 2
-    assert text.splitlines()[-1] == "misses: 2 of 93 figures"
+    assert text.splitlines()[-1] == "misses: 2 of 105 figures"
     miss_lines = [l for l in text.splitlines() if l.startswith("- miss:")]
     assert miss_lines == [
         "- miss: gm M2 at ff: simulated 200 uS, calculated 160 uS (-20.0 %; device table at the operating point)",
@@ -138,16 +139,16 @@ def test_table_reports_the_misses_set_in_the_columns():
     assert text.count("**") == 4
     # Every line of the Markdown table has the header's count of cells: no parameter or equation holds a '|'.
     table_lines = [l for l in text.splitlines() if l.startswith("|")]
-    assert len({l.count("|") for l in table_lines}) == 1 and len(table_lines) == 2 + 31
+    assert len({l.count("|") for l in table_lines}) == 1 and len(table_lines) == 2 + 35
 
 
 def test_table_with_no_misses():
-    # Case: equal columns. Figure: 0 misses of 93, "- no misses", nothing bold.
+    # Case: equal columns. Figure: 0 misses of 105, "- no misses", nothing bold.
     sim = {c: figures() for c in CORNERS}
     text, misses = co.table(copy.deepcopy(sim), sim, CORNERS, TITLE)
     assert misses == 0
     assert "- no misses" in text.splitlines()
-    assert text.splitlines()[-1] == "misses: 0 of 93 figures"
+    assert text.splitlines()[-1] == "misses: 0 of 105 figures"
     assert "**" not in text
 
 

@@ -111,7 +111,8 @@ def test_follower_at_equals_the_polynomials():
 # 2. The engine's pieces
 
 # The targets of designs/follower.toml: 90 MHz, 60 deg, 0.05 V, 500 uA.
-TARGETS = sz.Targets(bw_min_hz=90e6, pm_min_deg=60.0, window_margin_v=0.05, idd_max_ua=500.0)
+TARGETS = sz.Targets(bw_min_hz=90e6, pm_min_deg=60.0, window_margin_v=0.05, idd_max_ua=500.0,
+                     offset_max_mv=10.0)
 WINDOW = Window(1.4, 2.4, 21)
 # The committed design point's densities (pfets L 4 um gm/ID 5, pair L 1 um gm/ID 16.5, sinks L 1.5 um gm/ID 2.5),
 # ID/W in A/um at tt_27_3v3.
@@ -148,6 +149,31 @@ def test_candidate_key_picks_the_lowest_supply_current():
     wide, narrow = candidate(bw_hz=95e6), candidate(bw_hz=92e6)
     for pair in ([wide, narrow], [narrow, wide]):
         assert sorted(pair, key=lambda c: c.key)[0] is wide
+
+
+def exact(vos_mv: dict[str, float]) -> dict:
+    """One corner's exact figures meeting every target but the offset, set point by point."""
+    pts = sz.AC_POINTS
+    return {"bw_hz": {p: 95e6 for p in pts}, "pm_deg": {p: 65.0 for p in pts}, "idd_ua": {p: 270.0 for p in pts},
+            "vos": {p: {"sigma_mv": (vos_mv[p] - 0.1) / 3, "sys_mv": -0.1, "bound_mv": vos_mv[p]} for p in pts}}
+
+
+@pytest.mark.parametrize("vos_mv, misses", [
+    ({"lo": 10.01, "mid": 5.0, "hi": 9.0}, [("offset", "ss_125_3v0 (lo)", 10.01)]),
+    ({"lo": 9.0, "mid": 5.0, "hi": 10.01}, [("offset", "ss_125_3v0 (hi)", 10.01)]),
+    ({"lo": 10.0, "mid": 5.0, "hi": 9.99}, []),
+], ids=["low end 10 uV over", "high end 10 uV over", "at and under the target"])
+def test_exact_misses_offset_just_past_its_target(vos_mv, misses):
+    # Case: the offset target 10 mV (|systematic| + 3 sigma); the ends' bounds unequal, the larger at either end.
+    # Hand figure: 10.01 mV misses at its own point, 10.00 mV does not.
+    assert sz.exact_misses({"ss_125_3v0": exact(vos_mv)}, TARGETS) == misses
+
+
+def test_worst_of_picks_the_largest_offset_bound_in_either_order():
+    # Case: two corners with bounds 6.05 and 5.4 mV, given in both orders. Hand figure: 6.05 mV.
+    a, b = exact({"lo": 5.4, "mid": 5.2, "hi": 5.3}), exact({"lo": 5.7, "mid": 5.3, "hi": 6.05})
+    for figs in ({"tt": a, "ff": b}, {"ff": b, "tt": a}):
+        assert sz.worst_of(figs)["vos_bound_mv"] == pytest.approx(6.05)
 
 
 @pytest.mark.parametrize("edges, misses", [
@@ -227,11 +253,13 @@ def spec_with(changes):
     ({("sizing", None): 0}, r"missing table \[sizing\]"),
     ({("targets", "bw_min_mhz"): "fast"}, r"targets\.bw_min_mhz must be a number, not 'fast'"),
     ({("targets", "pm_min_deg"): None}, r"targets\.pm_min_deg must be a number"),
+    ({("targets", "offset_max_mv"): None}, r"targets\.offset_max_mv must be a number"),
     ({("sizing", "i1_ua"): []}, r"sizing\.i1_ua must be a non-empty list"),
     ({("sizing", "l_pair_um"): [1.0, 0.4]}, r"sizing\.l_pair_um: lengths under the 5 V devices' 0\.5 um"),
     ({("sizing", "sizing_corner"): "nokit_27_3v3"}, r"sizing\.sizing_corner 'nokit_27_3v3' is no corner"),
     ({("sizing", "finger_w_um"): 5.0}, r"sizing\.finger_w_um = 5 um is not the device tables' finger width, 10 um"),
-], ids=["no [targets]", "no [sizing]", "bw_min_mhz a string", "pm_min_deg missing", "i1_ua empty",
+], ids=["no [targets]", "no [sizing]", "bw_min_mhz a string", "pm_min_deg missing", "offset_max_mv missing",
+        "i1_ua empty",
         "l_pair_um 0.4 um", "sizing_corner unknown", "finger 5 um"])
 def test_read_inputs_names_the_garbled_field(change, field):
     # Case: designs/follower.toml with one table or field removed or garbled; the tables' finger is that of

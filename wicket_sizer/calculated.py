@@ -3,8 +3,9 @@
 At one corner: the operating point from the tables (wicket_sizer.operating_point) at the window's middle; the
 components of Fig. 2-39 of the dissertation (Section 2.8.3) from each device's figures; the response from the
 project's extension of Eq. 2.99 (the CC-RZ branch, and Eq. 2.91's local loop in place of Eq. 2.93); the local loop
-from Eq. 2.92; the Vgs shifts of Eq. 2.84 and 2.85; the gain deviation of Eqs. 2.84 to 2.88; the supply current; and
-the window's edges found by walking the table solve.
+from Eq. 2.92; the Vgs shifts of Eq. 2.84 and 2.85; the gain deviation of Eqs. 2.84 to 2.88; the supply current; the
+offset at the window's middle and ends (wicket_sizer.mismatch: Pelgrom and Eq. 2.88's form); and the window's edges
+found by walking the table solve.
 
 The components are composed the same way for both columns (`components`), from ngspice's figures for the simulated
 column, so a row such as C3 compares the tables against ngspice at the same definitions. The project's readings:
@@ -21,7 +22,7 @@ from __future__ import annotations
 
 from concurrent.futures import ProcessPoolExecutor
 
-from . import measure
+from . import measure, mismatch
 from .corners import Corner
 from .design import Design, Window
 from .equations import follower as eq
@@ -152,12 +153,16 @@ def calculate(design: Design, c: Corner, window: Window, cl_f: float, gain_lo: f
               kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0])
     f = Follower(design, c, rs_ohm=rs)
     mid = f.solve(window.at("mid"))
+    ends = {"lo": f.solve(window.at("lo")), "hi": f.solve(window.at("hi"))}
     dev = mid.devices
+    coefficients = mismatch.kit_coefficients()
+    offset = {p: mismatch.predict(design, op.devices, op.nodes_v, coefficients)
+              for p, op in (("mid", mid), *ends.items())}
     comp = components(dev, cl_f, f.rs2_ohm)
     local = eq.eq_2_92_local_loop(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
     result = {"devices": dev, "nodes": dict(mid.nodes_v), "rz_ohm": rz_ohm, "cc_f": cc_f, **comp,
               **response(dev, comp, cc_f, rz_ohm), **shifts(dev), "f_p1_hz": local[0], "q_p1": local[1],
-              "idd_a": max(f.solve(window.at("lo")).idd_a, f.solve(window.at("hi")).idd_a)}
+              "idd_a": max(ends["lo"].idd_a, ends["hi"].idd_a), "offset": offset}
     result.update(walk_edges(f, window.at("mid"), gain_lo, gain_hi))
     return result
 

@@ -16,6 +16,8 @@ TOLERANCE = 0.15
 BENCH = "table solve against the window bench"
 SWEEP = "table solve against the DC sweep's VDSsat"
 EXT = "Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
+PELGROM = "Pelgrom, the kit's sw_mm_vth0 (wicket_sizer.mismatch), against a 40-copy Monte Carlo"
+BOUND = PELGROM + "; abs(systematic) + 3 sigma (Eq. 2.88's form) against abs(mean) + 3 sigma"
 
 
 class CompareError(ValueError):
@@ -62,6 +64,10 @@ def rows() -> list[Row]:
         Row("window high edge (gain in the bars)", "V", 1.0, BENCH, lambda f: f["window_hi_v"]),
         Row("low edge: M4 at VDSsat", "V", 1.0, SWEEP, lambda f: f["sat_lo_v"]),
         Row("high edge: M1 or M2 at VDSsat", "V", 1.0, SWEEP, lambda f: f["sat_hi_v"]),
+        Row("offset sigma at mid-window", "mV", 1.0, PELGROM, lambda f: f["offset"]["mid"]["sigma_mv"]),
+        Row("offset bound at mid-window", "mV", 1.0, BOUND, lambda f: f["offset"]["mid"]["bound_mv"]),
+        Row("offset bound at the window's low end", "mV", 1.0, BOUND, lambda f: f["offset"]["lo"]["bound_mv"]),
+        Row("offset bound at the window's high end", "mV", 1.0, BOUND, lambda f: f["offset"]["hi"]["bound_mv"]),
     ]
     return table
 

@@ -124,6 +124,7 @@ def render_benches(design: Design, spec: dict, spec_path: Path) -> dict[str, str
     return {
         "window": env.get_template("bench_window.sp.j2").render(**ctx, **window_context(spec)),
         "dc": env.get_template("bench_dc.sp.j2").render(**ctx),
+        "offset": env.get_template("bench_offset.sp.j2").render(**ctx),
         "ac": env.get_template("bench_ac.sp.j2").render(
             **ctx, ac_points=[_num(window.at(w)) for w in ("lo", "mid", "hi")]),
     }

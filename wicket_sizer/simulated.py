@@ -8,7 +8,10 @@ build/reports/runs/CORNER/, one thread, the kit loaded at the corner's process, 
       current) and an AC run of Vout/Vin;
   local: the local loop M1-M4 of Section 2.8.2 of the dissertation alone (Fig. 2-38), after the op deck: its
       devices biased as in the follower, M2's drain held at the op's v3, M1's gate driven; V2/V(SNS);
-  window: the window bench itself (build/benches/window.sp as `wicket-sizer netlist` renders it).
+  window: the window bench itself (build/benches/window.sp as `wicket-sizer netlist` renders it);
+  offset: a Monte Carlo of Vout - Vin in one run: MC_SAMPLES copies of the follower, each drawing its own mismatch
+      from the kit's models (MC_MM_SWITCH = 1, the fixed seed of wicket_sizer.ngspice), at the window's middle, low
+      end and high end, SNS tied to OUT as the offset bench ties it.
 """
 
 from __future__ import annotations
@@ -23,10 +26,13 @@ from .corners import Corner, header
 from .design import KIT_MODEL, PFETS, ROOT, TRANSISTORS, Design, Window
 from .calculated import components
 from .kit_values import parse, values as kit_values
+from .mismatch import statistics
 from .netlist import WINDOW_SWEEP_V, fet_entries
 from .tables import SAVED, compose
 
 RUNS = ROOT / "build" / "reports" / "runs"
+MC_SAMPLES = 40                   # as the offset rows' Monte Carlo
+OFFSET_POINTS = ("mid", "lo", "hi")
 SWEEP_V = WINDOW_SWEEP_V          # 0.4 V to 3.4 V in 10 mV steps, as the window bench sweeps
 AC_HZ = (1e3, 1e10, 50)           # start, stop, points a decade
 LOCAL_HZ = (1e5, 1e11, 50)
@@ -100,6 +106,33 @@ def window_deck(design: Design, c: Corner, bench: Path, netlist: Path) -> str:
     return "\n".join(_top(design, c, netlist, "window bench")) + "\n" + body
 
 
+def offset_deck(design: Design, c: Corner, window: Window, netlist: Path, samples: int = MC_SAMPLES) -> str:
+    """samples copies of the follower (X1 ...), each with its own IBIAS source and output, one input; the offset of
+    each at the three points, printed as vos_<point>_<k> in mV."""
+    if samples < 2:
+        raise ValueError(f"a Monte Carlo of {samples} sample(s) gives no sigma")
+    lines = [f"* offset Monte Carlo of {design.cell} at {c.name}, {samples} copies (wicket-sizer table, simulated column)",
+             header(c, mismatch=True).rstrip(), f".include {netlist}", f".param ibias={design.ibias_ua * 1e-6:.6g}",
+             "VDD VDD 0 {vdd}", f"VIN IN 0 dc {window.at('mid'):.6g}"]
+    for k in range(1, samples + 1):
+        lines += [f"X{k} IN OUT{k} OUT{k} IBIAS{k} VDD 0 {design.cell}", f"IB{k} IBIAS{k} 0 {{ibias}}"]
+    lines += [".control", "option numdgt=7"]
+    for point in OFFSET_POINTS:
+        lines += [f"alter VIN dc = {window.at(point):.6g}", "op"]
+        for k in range(1, samples + 1):
+            lines += [f"let vos_{point}_{k} = (v(out{k}) - v(in)) * 1e3", f"print vos_{point}_{k}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_offsets(text: str, samples: int = MC_SAMPLES) -> dict[str, dict[str, float]]:
+    """Mean, sigma and |mean| + 3 sigma of each point's offsets (wicket_sizer.mismatch.statistics) from the offset
+    deck's log; a sample missing at any point raises."""
+    names = tuple(f"vos_{p}_{k}" for p in OFFSET_POINTS for k in range(1, samples + 1))
+    found = parse(text, names, positive=False)
+    return {p: statistics([found[f"vos_{p}_{k}"] for k in range(1, samples + 1)]) for p in OFFSET_POINTS}
+
+
 def _complex(path: Path, re_name: str, im_name: str) -> tuple[np.ndarray, np.ndarray]:
     cols = ngspice.read_columns(path, ["frequency", re_name, im_name])
     return np.array(cols["frequency"]), np.array(cols[re_name]) + 1j * np.array(cols[im_name])
@@ -120,7 +153,7 @@ def read_op(text: str) -> tuple[dict[str, dict[str, float]], dict[str, float]]:
     return devices, nodes_v
 
 
-def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: str) -> dict:
+def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: str, offset_text: str) -> dict:
     """Every simulated figure of one corner from its three runs' outputs."""
     devices, nodes = read_op(op_text)
     sw = ngspice.read_columns(folder / "op" / "sweep.txt", ["vin", "vout", "v2", "v3", "v4", "idd", "sat1", "sat2", "sat4"])
@@ -151,6 +184,7 @@ def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: s
         "f_p1_hz": f_p1, "q_p1": q_p1,
         "sat_lo_v": lo_edge, "sat_hi_v": hi_edge,
         "window_lo_v": win["window_lo_v"], "window_hi_v": win["window_hi_v"],
+        "offset": read_offsets(offset_text),
     }
 
 
@@ -161,21 +195,22 @@ def _run(args) -> str:
 
 def simulate(design: Design, corners: list[Corner], window: Window, netlist: Path, window_bench: Path,
              out: Path = RUNS, workers: int = 2) -> dict[str, dict]:
-    """The simulated figures at each corner: 3 ngspice runs a corner, shared over a pool of workers."""
+    """The simulated figures at each corner: 4 ngspice runs a corner, shared over a pool of workers."""
     first = []
     for c in corners:
         base = Path(out) / c.name
         first += [(op_deck(design, c, window, netlist), base / "op", ("sweep.txt", "ac.txt")),
-                  (window_deck(design, c, window_bench, netlist), base / "window", ())]
+                  (window_deck(design, c, window_bench, netlist), base / "window", ()),
+                  (offset_deck(design, c, window, netlist), base / "offset", ())]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         logs = list(pool.map(_run, first))
-        ops = {c.name: read_op(logs[2 * i])[1] for i, c in enumerate(corners)}
+        ops = {c.name: read_op(logs[3 * i])[1] for i, c in enumerate(corners)}
         second = [(local_deck(design, c, window, ops[c.name]["v3"], ops[c.name]["OUT"]), Path(out) / c.name / "local",
                    ("local.txt",)) for c in corners]
         list(pool.map(_run, second))
     result = {}
     for i, c in enumerate(corners):
-        fig = figures_from_runs(Path(out) / c.name, window, logs[2 * i], logs[2 * i + 1])
+        fig = figures_from_runs(Path(out) / c.name, window, logs[3 * i], logs[3 * i + 1], logs[3 * i + 2])
         rs2_ohm = 0.0
         if design.rs2_l_um is not None:
             rs2_ohm = kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0]

@@ -33,7 +33,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from .. import kit_values
+from .. import kit_values, mismatch
 from ..calculated import components, shifts
 from ..corners import Corner
 from ..design import Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
@@ -73,6 +73,7 @@ class Targets:
     pm_min_deg: float       # predicted phase margin of the main loop
     window_margin_v: float  # the gain inside the bars this far outside each end of the fixed window
     idd_max_ua: float       # predicted supply current, every corner
+    offset_max_mv: float    # predicted |systematic| + 3 sigma of Vout - Vin, every corner and window point
 
 
 @dataclass(frozen=True)
@@ -130,6 +131,7 @@ def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | 
         pm_min_deg=_num(t, "pm_min_deg", "targets"),
         window_margin_v=_num(t, "window_margin_v", "targets", positive=False),
         idd_max_ua=_num(t, "idd_max_ua", "targets"),
+        offset_max_mv=_num(t, "offset_max_mv", "targets"),
     )
     if targets.window_margin_v < 0:
         raise SizingError("targets.window_margin_v must not be negative")
@@ -481,14 +483,16 @@ def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corne
 
 
 def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner], cl_f: float) -> dict[str, dict]:
-    """Per corner: bandwidth and phase margin (exact, at the window's low end, middle and high end), supply current
-    and the Eqs. 2.84 to 2.88 gain at those points."""
+    """Per corner: bandwidth and phase margin (exact, at the window's low end, middle and high end), supply current,
+    the Eqs. 2.84 to 2.88 gain and the offset (wicket_sizer.mismatch: Pelgrom with the kit's coefficients, and
+    the systematic part) at those points."""
+    coefficients = mismatch.kit_coefficients()
     out = {}
     for c in corners:
         rate = _rate(c)
         rz_ohm = kit_values.resistance_ohm(rate, design.rz_l_um)
         cc_f = kit_values.capacitance_f(rate, design.cc_w_um, design.cc_l_um)
-        fig = {"bw_hz": {}, "pm_deg": {}, "f_u_hz": {}, "gain_eq": {}, "idd_ua": {}}
+        fig = {"bw_hz": {}, "pm_deg": {}, "f_u_hz": {}, "gain_eq": {}, "idd_ua": {}, "vos": {}}
         for p in AC_POINTS:
             dev = dc[c.name].ops[p].devices
             comp = components(dev, cl_f)
@@ -503,6 +507,7 @@ def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner]
                 fig["pm_deg"][p], fig["f_u_hz"][p] = -math.inf, math.nan
             fig["gain_eq"][p] = shifts(dev)["gain_mid"]
             fig["idd_ua"][p] = dc[c.name].ops[p].idd_a * 1e6
+            fig["vos"][p] = mismatch.predict(design, dev, dc[c.name].ops[p].nodes_v, coefficients)
         out[c.name] = fig
     return out
 
@@ -517,6 +522,8 @@ def exact_misses(figs: dict[str, dict], targets: Targets) -> list[tuple[str, str
                 out.append(("phase margin", f"{name} ({p})", fig["pm_deg"][p]))
             if not fig["idd_ua"][p] <= targets.idd_max_ua:
                 out.append(("supply current", f"{name} ({p})", fig["idd_ua"][p]))
+            if not fig["vos"][p]["bound_mv"] <= targets.offset_max_mv:
+                out.append(("offset", f"{name} ({p})", fig["vos"][p]["bound_mv"]))
     return out
 
 
@@ -735,6 +742,10 @@ EQUATIONS = {
     "sat_lo_v": "saturation edge: M4's VDS at its VDSsat (table solve)",
     "sat_hi_v": "saturation edge: M1's or M2's VDS at its VDSsat (table solve)",
     "w4_over_w3": "Eq. 2.76: W4/W3 = (I1 + I2)/I3, as drawn and as the mirror ratios ask",
+    "vos_sigma_mv": "sigma of Vout - Vin: Pelgrom, the kit's sw_mm_vth0 coefficients over the root of each gate "
+                    "area, input-referred (wicket_sizer.mismatch.terms_v)",
+    "vos_sys_mv": "systematic Vout - Vin: Eq. 2.88's form, (V4 - V3)(k1 - gds_MB1/gm1), at the table solve",
+    "vos_bound_mv": "|systematic| + 3 sigma, against the offset rows' |mean| + 3 sigma",
 }
 
 
@@ -768,6 +779,9 @@ def design_point(result: Result, window: Window, generator: str) -> str:
             "f_u_mhz": {p: _r(fig["f_u_hz"][p] / 1e6) for p in AC_POINTS},
             "gain_eq": {p: _r(fig["gain_eq"][p], 6) for p in AC_POINTS},
             "idd_ua": _r(max(fig["idd_ua"].values())),
+            "vos_sigma_mv": {p: _r(fig["vos"][p]["sigma_mv"], 4) for p in AC_POINTS},
+            "vos_sys_mv": {p: _r(fig["vos"][p]["sys_mv"], 4) for p in AC_POINTS},
+            "vos_bound_mv": {p: _r(fig["vos"][p]["bound_mv"], 4) for p in AC_POINTS},
             "gain_lo_out": _r(dc.gain_out("lo"), 6), "gain_hi_out": _r(dc.gain_out("hi"), 6),
             **{k: (_r(e[k], 4) if k in e else None) for k in ("window_lo_v", "window_hi_v", "sat_lo_v", "sat_hi_v")},
         }
@@ -792,13 +806,16 @@ def design_point(result: Result, window: Window, generator: str) -> str:
             },
             "w4_over_w3": {"drawn": _r(w43), "eq_2_76": _r(i43)},
             "targets": {"bw_min_mhz": targets.bw_min_hz / 1e6, "pm_min_deg": targets.pm_min_deg,
-                        "window_margin_v": targets.window_margin_v, "idd_max_ua": targets.idd_max_ua},
+                        "window_margin_v": targets.window_margin_v, "idd_max_ua": targets.idd_max_ua,
+                        "offset_max_mv": targets.offset_max_mv},
+            "mismatch_v_um": {k: v for k, v in mismatch.kit_coefficients().items()},
             "window": {"vin_lo_v": window.vin_lo_v, "vin_hi_v": window.vin_hi_v},
             "log": result.log,
         },
         "predictions": {
             "equations": EQUATIONS,
             "worst": {"bw_mhz": worst("bw_mhz", min), "pm_deg": worst("pm_deg", min),
+                      "vos_bound_mv": worst("vos_bound_mv", max),
                       "idd_ua": max(({"value": corners[n]["idd_ua"], "at": n} for n in corners), key=lambda t: t["value"])},
             "corners": corners,
         },
@@ -855,7 +872,9 @@ def predicted_worst(design: Design, corners: list[Corner], window: Window, cl_f:
 
 
 def worst_of(figs: dict[str, dict]) -> dict[str, float]:
-    """The least bandwidth (MHz) and phase margin and the greatest supply current over corners and points."""
+    """The least bandwidth (MHz) and phase margin and the greatest supply current and offset bound over corners
+    and points."""
     return {"bw_mhz": min(f["bw_hz"][p] for f in figs.values() for p in AC_POINTS) / 1e6,
             "pm_deg": min(f["pm_deg"][p] for f in figs.values() for p in AC_POINTS),
-            "idd_ua": max(v for f in figs.values() for v in f["idd_ua"].values())}
+            "idd_ua": max(v for f in figs.values() for v in f["idd_ua"].values()),
+            "vos_bound_mv": max(f["vos"][p]["bound_mv"] for f in figs.values() for p in AC_POINTS)}

@@ -1,0 +1,220 @@
+"""The offset bench, the offset prediction (wicket_sizer.mismatch) and the table's Monte Carlo, as lab notes.
+
+The bench runs on stand-in cells whose Vout - Vin is known in closed form at the three points; the prediction is
+checked against hand figures, and once against a Monte Carlo of the design point in ngspice (a second simulation).
+"""
+
+import math
+import subprocess
+import tomllib
+
+import pytest
+
+from conftest import ROOT, figures, run_ngspice
+from wicket_sizer import mismatch as mm
+from wicket_sizer.corners import corner, pdk_root
+from wicket_sizer.design import load_design, load_spec
+from wicket_sizer.netlist import render_benches
+from wicket_sizer.operating_point import Follower
+from wicket_sizer.simulated import offset_deck, read_offsets
+
+SPEC = ROOT / "designs" / "follower.toml"
+HEADER = ".param vdd=3.0\n.param cl=1e-12\n.temp 27\n"
+
+
+def window():
+    w = tomllib.loads(SPEC.read_text())["window"]
+    return w["vin_lo_v"], 0.5 * (w["vin_lo_v"] + w["vin_hi_v"]), w["vin_hi_v"]
+
+
+def offset_standin(lo_mv: float, mid_mv: float, hi_mv: float) -> str:
+    """Vout = Vin + the quadratic through (lo, lo_mv), (mid, mid_mv), (hi, hi_mv): Lagrange's form."""
+    lo, mid, hi = window()
+    terms = []
+    for v, y, (a, b) in ((lo, lo_mv, (mid, hi)), (mid, mid_mv, (lo, hi)), (hi, hi_mv, (lo, mid))):
+        terms.append(f"{y}e-3 * (V(IN) - {a}) * (V(IN) - {b}) / (({v} - {a}) * ({v} - {b}))")
+    return f"""
+.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
+BOUT OUT VSS V = V(IN) + {' + '.join(terms)}
+VB VDD IBIAS 1
+.ends
+"""
+
+
+def run_offset(tmp_path, standin):
+    bench = render_benches(load_design(), load_spec(SPEC), SPEC)["offset"]
+    deck = "* offset bench on a stand-in\n" + HEADER + standin + bench.split("\n", 1)[1]
+    return figures(run_ngspice(deck, tmp_path))
+
+
+@pytest.mark.parametrize("lo_mv, mid_mv, hi_mv", [(3.0, -1.0, 7.0), (7.0, -1.0, 3.0), (-12.5, 0.4, -2.0)],
+                         ids=["larger at the high end", "larger at the low end", "negative ends"])
+def test_offset_bench_reads_each_point_with_its_sign(tmp_path, lo_mv, mid_mv, hi_mv):
+    # Case: a stand-in whose Vout - Vin is lo_mv, mid_mv and hi_mv at the window's low end, middle and high end.
+    # Hand figures: the same three, each under its own name (a swap of the ends reads 7 where 3 is due, in one of
+    # the first two cases). Tolerance 1 uV: a DC solution of a behavioural source.
+    got = run_offset(tmp_path, offset_standin(lo_mv, mid_mv, hi_mv))
+    assert got["vos_mv"] == [pytest.approx(mid_mv, abs=1e-3)]
+    assert got["vos_lo_mv"] == [pytest.approx(lo_mv, abs=1e-3)]
+    assert got["vos_hi_mv"] == [pytest.approx(hi_mv, abs=1e-3)]
+
+
+def test_offset_bench_fails_without_its_cell(tmp_path):
+    # Case: the bench with no cell to instantiate; ngspice must not print offsets.
+    bench = render_benches(load_design(), load_spec(SPEC), SPEC)["offset"]
+    (tmp_path / "deck.sp").write_text("* offset bench without a cell\n" + HEADER + bench.split("\n", 1)[1])
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    got = figures(done.stdout + done.stderr)
+    assert not {"vos_mv", "vos_lo_mv", "vos_hi_mv"} & set(got)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The kit's coefficients
+
+
+def fake_kit(tmp_path, global_text: str, fets_text: str | None = None):
+    lib = tmp_path / "sky130A" / "libs.tech" / "combined" / "continuous"
+    lib.mkdir(parents=True)
+    (lib / "models_global.spice").write_text(global_text)
+    if fets_text is None:
+        fets_text = "\n".join(f"+ delvto = {{sw_mm_vth0_sky130_fd_pr__{k}_g5v0d10v5*mismatch_factor*MC_MM_SWITCH*"
+                              "AGAUSS(0,1.0,1)/sqrt(l*w*mult)}" for k in ("nfet", "pfet"))
+    (lib / "models_fet.spice").write_text(fets_text)
+    return tmp_path
+
+
+GOOD = ("+ sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5 = 8.000e-03 ; made-up\n"
+        "+ sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5 = 1.500e-02 ; made-up\n")
+
+
+def test_coefficients_read_from_a_made_up_kit(tmp_path):
+    # Case: a kit folder holding the two coefficients. Figures: 8 and 15 mV um, as written.
+    got = mm.read_coefficients(fake_kit(tmp_path, GOOD))
+    assert got == {"nfet": pytest.approx(8e-3), "pfet": pytest.approx(15e-3)}
+
+
+@pytest.mark.parametrize("text, fets, match", [
+    (GOOD.replace("1.500e-02", "fast"), None, "not a number"),
+    (GOOD.splitlines()[0] + "\n", None, "0 definitions of sw_mm_vth0_sky130_fd_pr__pfet"),
+    (GOOD + GOOD.splitlines()[0] + "\n", None, "2 definitions of sw_mm_vth0_sky130_fd_pr__nfet"),
+    (GOOD.replace("8.000e-03", "-8.000e-03"), None, "no usable coefficient"),
+    (GOOD, "+ delvto = {0}\n", "no threshold term"),
+], ids=["garbled value", "missing pfet", "twice defined", "negative", "form changed"])
+def test_coefficients_refuse_a_garbled_kit(tmp_path, text, fets, match):
+    with pytest.raises(mm.MismatchError, match=match):
+        mm.read_coefficients(fake_kit(tmp_path, text, fets))
+
+
+def test_coefficients_refuse_a_missing_file(tmp_path):
+    with pytest.raises(mm.MismatchError, match="missing"):
+        mm.read_coefficients(tmp_path)
+
+
+def test_coefficients_of_the_kit_on_this_machine():
+    # Case: the kit under PDK_ROOT. Figure: two positive coefficients under 0.1 V um (a pair of 1 um2 would
+    # otherwise mismatch by more than 140 mV); the form check passes.
+    got = mm.read_coefficients(pdk_root())
+    assert set(got) == {"nfet", "pfet"} and all(0 < v < 0.1 for v in got.values())
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The prediction, by hand
+
+
+def devices(**changes) -> dict:
+    """Device figures of a made-up operating point: gm, gds in S."""
+    dev = {"M1": {"gm": 300e-6, "gds": 3e-6}, "M2": {"gm": 300e-6, "gds": 3e-6},
+           "M3": {"gm": 1e-3, "gds": 20e-6}, "M4": {"gm": 200e-6, "gds": 4e-6},
+           "MB0": {"gm": 100e-6, "gds": 0.1e-6}, "MB1": {"gm": 100e-6, "gds": 0.1e-6},
+           "MB2": {"gm": 100e-6, "gds": 0.1e-6}, "MB3": {"gm": 1e-3, "gds": 1e-6}}
+    for key, value in changes.items():
+        name, part = key.split("_")
+        dev[name][part] = value
+    return dev
+
+
+def test_sigma_by_hand_for_the_committed_areas():
+    # Case: the committed design point's areas (M1, M2 49 x 1 um; MB1, MB2 30 x 4 um; M4 2.38 x 1.5; M3 11.9 x 1.5;
+    # MB3 300 x 4) with the made-up figures above and coefficients 8.2 and 12 mV um.
+    # Hand figures: sigma(VT) M1 = 8.2/sqrt(49) = 1.1714 mV; MB1 = 12/sqrt(120) = 1.0954 mV, times gm_MB/gm1 = 1/3:
+    # 0.3651 mV; M4 = 8.2/sqrt(3.57) = 4.3399 mV times (3 + 0.1)/300: 0.04485 mV; M3 = 8.2/sqrt(17.85) = 1.9409 mV
+    # times 3.1/300: 0.02006 mV; MB3 = 12/sqrt(1200) = 0.34641 mV times 1 x 3.1/300: 0.00358 mV.
+    # sigma = sqrt(2 x 1.1714^2 + 2 x 0.3651^2 + 0.04485^2 + 0.02006^2 + 0.00358^2) = 1.7360 mV. Tolerance 1e-4 mV.
+    d = load_design()
+    got = mm.terms_v(d, devices(), {"nfet": 8.2e-3, "pfet": 12e-3})
+    assert 1e3 * got["M1"] == pytest.approx(1.17143, abs=1e-4)
+    assert 1e3 * got["MB1"] == pytest.approx(0.36515, abs=1e-4)
+    assert 1e3 * got["M4"] == pytest.approx(0.044847, abs=1e-5)
+    sigma = mm.predict(d, devices(), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})["sigma_mv"]
+    assert sigma == pytest.approx(1.7360, abs=1e-4)
+
+
+@pytest.mark.parametrize("v4, v3, sys_mv", [(1.010, 1.000, -0.1033), (1.000, 1.010, 0.1033)],
+                         ids=["v4 above v3", "v3 above v4"])
+def test_systematic_part_by_hand_in_both_senses(v4, v3, sys_mv):
+    # Case: V4 - V3 = +-10 mV at the made-up figures. Hand figure (Eq. 2.88's form): (V4 - V3)(-gds1/gm1 - gds_MB1/gm1)
+    # = +-10 mV x -(3 + 0.1)/300 = -+0.10333 mV: v4 above v3 pulls Vout below Vin. Bound = |sys| + 3 sigma.
+    d = load_design()
+    got = mm.predict(d, devices(), {"v4": v4, "v3": v3}, {"nfet": 8.2e-3, "pfet": 12e-3})
+    assert got["sys_mv"] == pytest.approx(sys_mv, abs=1e-4)
+    assert got["bound_mv"] == pytest.approx(abs(got["sys_mv"]) + 3 * got["sigma_mv"], abs=1e-9)
+
+
+def test_prediction_refuses_a_dead_device():
+    with pytest.raises(mm.MismatchError, match="M2: gm = 0"):
+        mm.predict(load_design(), devices(M2_gm=0.0), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The Monte Carlo's statistics
+
+
+@pytest.mark.parametrize("samples, mean, sigma", [([1.0, 2.0, 3.0, 4.0], 2.5, 1.290994),
+                                                  ([-4.0, -3.0, -2.0, -1.0], -2.5, 1.290994)],
+                         ids=["positive mean", "negative mean"])
+def test_statistics_by_hand(samples, mean, sigma):
+    # Hand figures: mean +-2.5, sigma (n - 1) sqrt(5/3) = 1.290994, bound |mean| + 3 sigma = 6.372983 either sign.
+    got = mm.statistics(samples)
+    assert got["mean_mv"] == pytest.approx(mean)
+    assert got["sigma_mv"] == pytest.approx(sigma, abs=1e-6)
+    assert got["bound_mv"] == pytest.approx(6.372983, abs=1e-6)
+
+
+@pytest.mark.parametrize("samples", [[1.0], [], [1.0, math.nan]], ids=["one sample", "none", "not a number"])
+def test_statistics_refuse_too_few_or_garbled_samples(samples):
+    with pytest.raises(mm.MismatchError):
+        mm.statistics(samples)
+
+
+def test_read_offsets_refuses_a_missing_sample():
+    # Case: a log of 2 samples where the high end's second sample is missing, then one with a garbled value.
+    text = "\n".join(f"vos_{p}_{k} = 1.0{k}" for p in ("mid", "lo", "hi") for k in (1, 2))
+    assert read_offsets(text, 2)["lo"]["mean_mv"] == pytest.approx(1.015)
+    with pytest.raises(Exception, match="vos_hi_2"):
+        read_offsets(text.replace("vos_hi_2 = 1.02", ""), 2)
+    with pytest.raises(Exception, match="unparsed"):
+        read_offsets(text.replace("vos_hi_2 = 1.02", "vos_hi_2 = nan-ish"), 2)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The prediction against a second simulation
+
+
+def test_predicted_sigma_against_a_monte_carlo_in_ngspice(tmp_path):
+    # Case: the committed design point at tt_27_3v3 on its schematic: the table's Monte Carlo deck, 40 copies with
+    # their own mismatch, fixed seed. Figures: the prediction from the table solve (1.72 mV at mid-window when this
+    # test was written) against the copies' sigma. Tolerance 25 %: a 40-sample sigma scatters by about 11 % (one
+    # sigma), and the errors this guards against (a pair's sqrt(2), or the area of one finger in place of the
+    # device's) are 41 % and more.
+    from wicket_sizer.netlist import write_all
+    d = load_design()
+    c = corner("tt_27_3v3")
+    written = write_all(ROOT / "designs" / "wicket_follower.design.json", SPEC, tmp_path / "views")
+    netlist = next(p for p in written if p.suffix == ".spice")
+    spec = load_spec(SPEC)
+    sim = read_offsets(run_ngspice(offset_deck(d, c, spec["_window"], netlist), tmp_path / "mc"))
+    f = Follower(d, c)
+    for point in ("lo", "mid", "hi"):
+        op = f.solve(spec["_window"].at(point))
+        calc = mm.predict(d, op.devices, op.nodes_v, mm.kit_coefficients())
+        assert calc["sigma_mv"] == pytest.approx(sim[point]["sigma_mv"], rel=0.25), point
