@@ -17,11 +17,11 @@ TABLES := $(shell $(PYTHON) -m wicket_sizer.grid)
 TABLE_CODE := tables/grid.toml wicket_sizer/grid.py wicket_sizer/tables.py wicket_sizer/ngspice.py wicket_sizer/design.py
 
 NETLIST := build/netlist/$(CELL).spice
-BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp
+BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp build/benches/offset.sp
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv tables size netlist layout table signoff window test clean
+.PHONY: all venv tables size netlist layout table signoff window crossings test clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -67,6 +67,13 @@ window: netlist layout
 # to build/reports/views). Misses are printed, never dropped.
 table: tables
 	@t=$$SECONDS; $(PY) -m wicket_sizer.cli table; echo "time: table $$((SECONDS - t)) s"
+
+# The dc bench once at each of the 16 crossings that the specification's ranges allow and its corners do not hold
+# (ss with res/cap low, ff with res/cap high, sf, fs; 3.0 and 5.5 V; -40 and 125 C), on the extracted netlist:
+# `signoff sim signoff/crossings.toml dc`, judged against the locked gain_min, gain_max and supply_current rows;
+# docs/crossings.md. Outside CI: no prerequisite of all or test. A missed row is listed, not a failure.
+crossings: netlist layout
+	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings; echo "time: crossings $$((SECONDS - t)) s"
 
 signoff: netlist layout
 	signoff run signoff/follower.toml

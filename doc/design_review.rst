@@ -224,3 +224,18 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        ends.
      - ``make table``'s window section.
      - Nothing.
+   * - DR-24. The kit's mismatch is a threshold term only, and 40 samples read its sigma to about 11 %.
+     - The kit's continuous models give nfet_g5v0d10v5 and pfet_g5v0d10v5 one mismatch term, a threshold shift of
+       sw_mm_vth0 over the root of the gate area (8.2 and 12 mV um in the kit on this machine); no current-factor
+       term. The offset rows judge a 40-run Monte Carlo, whose sigma scatters by about 11 % from one seed to
+       another: the table's first Monte Carlo, 40 copies at seed 1, read 1.50 mV at mid-window at tt_27_3v3, 13 %
+       under the prediction (1.72 mV), where signoff's 40 runs read 1.80 to 1.84 mV over the 13 corners.
+     - low
+     - The engine predicts |systematic| + 3 sigma from the kit's own coefficients (read from the kit, never
+       retyped) and holds it to 10 mV, half the 20 mV limit; the table's Monte Carlo holds 200 copies (sigma to
+       about 5 %: 1.815 mV at seed 1, 1.88 and 1.69 mV at seeds 2 and 3 of the same deck). The design's worst
+       |mean| + 3 sigma after extraction is 5.87 mV (offset_low_end, ss_125_3v0), 14 mV inside the limit; no
+       current-factor mismatch was simulated.
+     - The offset rows of ``make table`` (prediction against the 200-copy Monte Carlo at three corners);
+       tests/test_offset.py (prediction against the Monte Carlo within 15 %); the offset rows of ``signoff run``.
+     - A current-factor term, should the kit gain one.

@@ -201,11 +201,11 @@ def test_read_offsets_refuses_a_missing_sample():
 
 
 def test_predicted_sigma_against_a_monte_carlo_in_ngspice(tmp_path):
-    # Case: the committed design point at tt_27_3v3 on its schematic: the table's Monte Carlo deck, 40 copies with
-    # their own mismatch, fixed seed. Figures: the prediction from the table solve (1.72 mV at mid-window when this
-    # test was written) against the copies' sigma. Tolerance 25 %: a 40-sample sigma scatters by about 11 % (one
-    # sigma), and the errors this guards against (a pair's sqrt(2), or the area of one finger in place of the
-    # device's) are 41 % and more.
+    # Case: the committed design point at tt_27_3v3 on its schematic: the table's Monte Carlo deck, 200 copies with
+    # their own mismatch, fixed seed. Figures, when this test was written: predicted 1.72 mV at mid-window, the
+    # copies' sigma 1.815 mV (seeds 2 and 3 of the same deck read 1.88 and 1.69 mV). Tolerance 15 %: a 200-sample
+    # sigma scatters by about 5 % (one sigma), and the errors this guards against (a pair's sqrt(2), or the area
+    # of one finger in place of the device's) are 41 % and more.
     from wicket_sizer.netlist import write_all
     d = load_design()
     c = corner("tt_27_3v3")
@@ -217,4 +217,4 @@ def test_predicted_sigma_against_a_monte_carlo_in_ngspice(tmp_path):
     for point in ("lo", "mid", "hi"):
         op = f.solve(spec["_window"].at(point))
         calc = mm.predict(d, op.devices, op.nodes_v, mm.kit_coefficients())
-        assert calc["sigma_mv"] == pytest.approx(sim[point]["sigma_mv"], rel=0.25), point
+        assert calc["sigma_mv"] == pytest.approx(sim[point]["sigma_mv"], rel=0.15), point

@@ -201,7 +201,8 @@ def size_command(args) -> int:
     for name, fig in (("chosen", worst), ("v0", v0)):
         if fig:
             print(f"{name}: predicted worst-corner bandwidth {fig['bw_mhz']:.1f} MHz, phase margin "
-                  f"{fig['pm_deg']:.1f} deg, supply current {fig['idd_ua']:.1f} uA")
+                  f"{fig['pm_deg']:.1f} deg, supply current {fig['idd_ua']:.1f} uA, offset |systematic| + 3 sigma "
+                  f"{fig['vos_bound_mv']:.2f} mV")
     if args.plot:
         plot = Path(args.plot)
         plot.parent.mkdir(parents=True, exist_ok=True)

@@ -16,7 +16,7 @@ TOLERANCE = 0.15
 BENCH = "table solve against the window bench"
 SWEEP = "table solve against the DC sweep's VDSsat"
 EXT = "Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
-PELGROM = "Pelgrom, the kit's sw_mm_vth0 (wicket_sizer.mismatch), against a 40-copy Monte Carlo"
+PELGROM = "Pelgrom, the kit's sw_mm_vth0 (wicket_sizer.mismatch), against a 200-copy Monte Carlo"
 BOUND = PELGROM + "; abs(systematic) + 3 sigma (Eq. 2.88's form) against abs(mean) + 3 sigma"
 
 

@@ -31,7 +31,7 @@ from .netlist import WINDOW_SWEEP_V, fet_entries
 from .tables import SAVED, compose
 
 RUNS = ROOT / "build" / "reports" / "runs"
-MC_SAMPLES = 40                   # as the offset rows' Monte Carlo
+MC_SAMPLES = 200                  # copies: sigma within about 5 % (1/sqrt(2 x 199)); the rows judge 40 runs
 OFFSET_POINTS = ("mid", "lo", "hi")
 SWEEP_V = WINDOW_SWEEP_V          # 0.4 V to 3.4 V in 10 mV steps, as the window bench sweeps
 AC_HZ = (1e3, 1e10, 50)           # start, stop, points a decade

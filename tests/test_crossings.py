@@ -1,0 +1,177 @@
+"""wicket_sizer/crossings.py (`make crossings`): the reading of signoff sim's dc lines, the judgement against the
+locked rows, the worst pick and the report. The sim's output is the one captured in tests/cases/crossings_sim_dc.txt
+(the run that wrote docs/crossings.md); no test runs signoff or ngspice.
+"""
+
+import subprocess
+import tomllib
+
+import pytest
+
+from wicket_sizer import crossings as cr
+from wicket_sizer.corners import load_corners
+from wicket_sizer.crossings import CrossingsError
+from wicket_sizer.netlist import LIMITS
+
+from conftest import ROOT
+
+CAPTURED = (ROOT / "tests" / "cases" / "crossings_sim_dc.txt").read_text()
+CROSSINGS = [f"{p}_{t}_{v}" for p in ("ss_lrc", "ff_hrc", "sf", "fs") for v in ("3v0", "5v5") for t in ("m40", "125")]
+CORNERS = [cr.REFERENCE, *CROSSINGS]
+
+
+def _without(text, corner):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(f"dc {corner}:"))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 1. the configuration
+
+
+def test_the_configuration_holds_the_16_crossings_and_the_reference():
+    # Case: signoff/crossings.toml. Hand figures: 16 crossings, ss with res/cap low, ff with res/cap high, sf and
+    # fs nominal, each at 3.0 and 5.5 V and -40 and 125 C, none equal to a locked corner; the reference tt_27_3v3
+    # equal to the locked one; every corner's params equal to the locked corners' (cl = 1e-12, ...). Exact.
+    mine, locked = load_corners(cr.CONFIG), load_corners(LIMITS)
+    assert sorted(mine) == sorted(CORNERS)
+    assert mine[cr.REFERENCE] == locked[cr.REFERENCE]
+    held = {(c.process, c.res, c.cap, c.vdd_v, c.temp_c) for c in locked.values()}
+    rescap = {"ss": ("low", "low"), "ff": ("high", "high"), "sf": ("nom", "nom"), "fs": ("nom", "nom")}
+    for name in CROSSINGS:
+        c = mine[name]
+        assert (c.res, c.cap) == rescap[c.process], name
+        assert (c.vdd_v, c.temp_c) == ({"3v0": 3.0, "5v5": 5.5}[name[-3:]], -40 if "_m40_" in name else 125), name
+        assert (c.process, c.res, c.cap, c.vdd_v, c.temp_c) not in held, name
+    assert {c.params for c in mine.values()} == {c.params for c in locked.values()} and len(locked) == 13
+    assert cr.parasitics() == "rc"
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 2. the parser
+
+
+def test_the_captured_run_reads_17_lines():
+    # Case: the captured output, 16 crossings and the reference. Hand figures, read off the text: sf_125_3v0
+    # gain_min 0.97702, fs_m40_3v0 gain_max 1.0063, fs_m40_5v5 idd_ua 270.25, tt_27_3v3 gain_min 0.99915.
+    # Tolerance: exact (the parser keeps the printed digits).
+    figures = cr.parse(CAPTURED, CORNERS)
+    assert list(figures) == CORNERS
+    assert all(set(f) == {"gain_min", "gain_max", "idd_ua"} for f in figures.values())
+    assert figures["sf_125_3v0"]["gain_min"] == 0.97702
+    assert figures["fs_m40_3v0"]["gain_max"] == 1.0063
+    assert figures["fs_m40_5v5"]["idd_ua"] == 270.25
+    assert figures[cr.REFERENCE]["gain_min"] == 0.99915
+
+
+def test_a_missing_corner_fails():
+    # Case: the captured text less its line for fs_125_5v5. Hand figure: 1 of 17 corners without a line.
+    with pytest.raises(CrossingsError, match=r"no line for 1 of 17 corners: fs_125_5v5"):
+        cr.parse(_without(CAPTURED, "fs_125_5v5"), CORNERS)
+
+
+@pytest.mark.parametrize("bad, says", [
+    ("dc sf_m40_3v0: gain_min=0.99492, gain_max=1.0008, idd_ua=2x59.95", "unread figure 'idd_ua=2x59.95'"),
+    ("dc sf_m40_3v0: gain_min=none, gain_max=1.0008, idd_ua=259.95", "unread figure 'gain_min=none'"),
+    ("dc sf_m40_3v0: gain_max=1.0008, idd_ua=259.95", "no gain_min"),
+    ("dc sf_m40_3v0: ngspice error: singular matrix; see build/signoff/x/run.log", "unread figure"),
+    ("dc sf_m40_3v0 gain_min=0.99492, gain_max=1.0008, idd_ua=259.95", "unread line"),
+    ("dc sf_m40_3v0: gain_min=nan, gain_max=1.0008, idd_ua=259.95", "unread figure 'gain_min=nan'"),
+])
+def test_a_garbled_line_fails(bad, says):
+    # Case: the captured text with sf_m40_3v0's line garbled: a letter in a number, a figure printed as none, a
+    # figure left out, a failed run, a missing colon, a nan. Hand figure: each raises, naming what it could not read.
+    text = _without(CAPTURED, "sf_m40_3v0") + "\n" + bad + "\n"
+    with pytest.raises(CrossingsError, match=says):
+        cr.parse(text, CORNERS)
+
+
+def test_a_second_line_an_unknown_corner_or_a_schematic_run_fails():
+    # Case: the captured text with its sf_m40_3v0 line twice; with a line for a corner not asked for (nokit_27_3v3);
+    # with signoff's last line saying it ran a schematic. Hand figure: each raises.
+    line = next(l for l in CAPTURED.splitlines() if l.startswith("dc sf_m40_3v0:"))
+    with pytest.raises(CrossingsError, match="a second line for sf_m40_3v0"):
+        cr.parse(CAPTURED + line + "\n", CORNERS)
+    with pytest.raises(CrossingsError, match="nokit_27_3v3, which is no corner"):
+        cr.parse(CAPTURED + line.replace("sf_m40_3v0", "nokit_27_3v3") + "\n", CORNERS)
+    schematic = CAPTURED.replace("Extracted netlists", "Schematic of wicket_follower")
+    with pytest.raises(CrossingsError, match="did not say it ran the extracted netlists"):
+        cr.parse(schematic, CORNERS)
+
+
+def test_a_failing_signoff_fails(monkeypatch):
+    # Case: signoff sim exits 1 after printing every line (a run that faulted). Hand figure: run_sim raises naming
+    # the exit. signoff itself is not run: subprocess.run is replaced.
+    def fake_run(command, **kwargs):
+        return subprocess.CompletedProcess(command, 1, stdout=CAPTURED, stderr="")
+    monkeypatch.setattr(cr.subprocess, "run", fake_run)
+    with pytest.raises(CrossingsError, match=r"`signoff sim signoff/crossings.toml dc` exited 1"):
+        cr.run_sim()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 3. the judgement and the worst pick
+
+
+def test_the_locked_bars():
+    # Case: signoff/follower.limits.toml. Hand figures: gain_min min 0.98, gain_max max 1.01, supply_current max 600.
+    assert cr.limits() == {"gain_min": 0.98, "gain_max": 1.01, "idd_ua": 600.0}
+
+
+@pytest.mark.parametrize("figure, bar, past, inside", [
+    ("gain_min", 0.98, 0.9799, 0.9801),
+    ("gain_max", 1.01, 1.0101, 1.0099),
+    ("idd_ua", 600.0, 600.1, 599.9),
+])
+def test_just_past_a_bar_is_a_miss_just_inside_is_met(figure, bar, past, inside):
+    # Case: 1e-4 past and inside gain_min 0.98 (min) and gain_max 1.01 (max), 0.1 uA past and inside 600 uA.
+    # Hand figures: past missed, inside met; the bar itself met (at least / at most). Exact.
+    assert not cr.judge(figure, past, bar).met
+    assert cr.judge(figure, inside, bar).met
+    assert cr.judge(figure, bar, bar).met
+
+
+def test_a_negative_figure_under_a_lone_max_is_a_miss():
+    # Case: idd_ua -5 uA against max 600 (a sign error in the bench). Hand figure: a miss, as signoff's spec check
+    # fails a figure that meets a lone max only by being negative.
+    assert not cr.judge("idd_ua", -5.0, 600.0).met
+
+
+def test_the_worst_pick_in_both_orders():
+    # Case: two corners a and b with gain_min 0.990/0.985, gain_max 1.002/1.006, idd_ua 262/270, in both orders.
+    # Hand figures: worst gain_min 0.985 (lowest), gain_max 1.006 and idd_ua 270 (highest), all at b. Exact.
+    a = {"gain_min": 0.990, "gain_max": 1.002, "idd_ua": 262.0}
+    b = {"gain_min": 0.985, "gain_max": 1.006, "idd_ua": 270.0}
+    for figures in ({"a": a, "b": b}, {"b": b, "a": a}):
+        assert cr.worst(figures, "gain_min") == ("b", 0.985)
+        assert cr.worst(figures, "gain_max") == ("b", 1.006)
+        assert cr.worst(figures, "idd_ua") == ("b", 270.0)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 4. the report
+
+
+def test_the_report_of_the_captured_run_lists_its_miss():
+    # Case: the captured run. Hand figures: one miss, gain_min 0.97702 at sf_125_3v0 (0.98 - 0.97702 = 0.00298
+    # under the bar); worst gain_min 0.97702 at sf_125_3v0, gain_max 1.0063 at fs_m40_3v0, idd_ua 270.25 at
+    # fs_m40_5v5, over the 16 crossings. First line names `make crossings` and the module.
+    corners = load_corners(cr.CONFIG)
+    text = cr.report(corners, cr.parse(CAPTURED, list(corners)), cr.limits(), "Run: the captured one.")
+    first = text.splitlines()[0]
+    assert "generated by `make crossings`" in first and "wicket_sizer/crossings.py" in first and "do not edit" in first
+    assert "| sf_125_3v0 | sf | nominal | 3 | 125 | 0.97702 | 1.0021 | 260.58 | missed: gain_min |" in text
+    assert "Misses (1):" in text
+    assert "- miss: gain_min at sf_125_3v0: gain_min 0.97702 V/V, min 0.98" in text
+    assert "| gain_min | V/V | 0.97702 | sf_125_3v0 | gain_min | min 0.98 |" in text
+    assert "| gain_max | V/V | 1.0063 | fs_m40_3v0 | gain_max | max 1.01 |" in text
+    assert "| idd_ua | uA | 270.25 | fs_m40_5v5 | supply_current | max 600 |" in text
+    assert text.count("| met |") == 16
+
+
+def test_a_run_with_no_miss_says_so():
+    # Case: the captured run with sf_125_3v0's gain_min raised to 0.98 (the bar itself). Hand figure: no miss;
+    # the figure printed at its bar is named below the list.
+    corners = load_corners(cr.CONFIG)
+    figures = cr.parse(CAPTURED.replace("gain_min=0.97702", "gain_min=0.98"), list(corners))
+    text = cr.report(corners, figures, cr.limits(), "Run: the captured one, edited.")
+    assert "Misses (0):\n\n- no misses\n- at the bar as printed: gain_min at sf_125_3v0" in text

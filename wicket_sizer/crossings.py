@@ -1,0 +1,249 @@
+"""The follower at the specification's crossings: the dc bench on the extracted netlist at the 16 combinations of
+process, res/cap, supply and temperature that the locked specification's ranges allow and its 13 corners do not hold
+(ss with res/cap low, ff with res/cap high, sf and fs; 3.0 and 5.5 V; -40 and 125 C), signoff/crossings.toml.
+
+One `signoff sim signoff/crossings.toml dc` runs them all. Each printed line `dc CORNER: gain_min=..., gain_max=...,
+idd_ua=...` is read, and each figure judged against the locked rows gain_min (min), gain_max (max) and supply_current
+(max) of signoff/follower.limits.toml; the table goes to docs/crossings.md and to the terminal. A missing corner or
+figure, an unread line, a failed run or a non-zero exit of signoff fails the command (exit 2) and writes nothing; a
+missed row is a listed miss, not a failure: the report is not a gate (`make crossings`, outside CI).
+"""
+
+from __future__ import annotations
+
+import argparse
+import datetime
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from .corners import Corner, load_corners
+from .design import ROOT, DesignError
+from .netlist import LIMITS, limit
+
+CONFIG = ROOT / "signoff" / "crossings.toml"
+REPORT = ROOT / "docs" / "crossings.md"
+BENCH = "dc"
+# signoff refuses a configuration without a typical corner, so the specification's own tt_27_3v3 runs beside the
+# crossings as a reference: shown, judged and listed like them, but no crossing and no part of the worst figures.
+REFERENCE = "tt_27_3v3"
+SIM_TIMEOUT_S = 3600
+# figure the dc bench prints, its unit, the locked row that judges it and the row's bound.
+FIGURES = (("gain_min", "V/V", "gain_min", "min"),
+           ("gain_max", "V/V", "gain_max", "max"),
+           ("idd_ua", "uA", "supply_current", "max"))
+EXTRACTED_LINE = "Not a sign-off. Extracted netlists"
+_LINE = re.compile(r"dc (\S+): (.*)")
+_FIGURE = re.compile(r"(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+
+
+class CrossingsError(RuntimeError):
+    """The sim could not be run or read: the message says which corner, figure or line."""
+
+
+@dataclass(frozen=True)
+class Verdict:
+    figure: str
+    value: float
+    row: str
+    bound: str
+    limit: float
+    met: bool
+
+
+def sim_command(config: Path = CONFIG) -> list[str]:
+    return ["signoff", "sim", _rel(config), BENCH]
+
+
+def _rel(path: Path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def parse(text: str, corners: list[str]) -> dict[str, dict[str, float]]:
+    """The dc figures of every corner from signoff sim's output, {corner: {figure: value}}.
+
+    Every corner must have one line with every figure of FIGURES as a finite number; a line `dc ...` that does not
+    read as that (a failed run, `name=none`, a garbled figure), a second line for a corner, a corner not asked for
+    and output that does not say it ran the extracted netlists all raise CrossingsError.
+    """
+    found: dict[str, dict[str, float]] = {}
+    extracted = False
+    for line in text.splitlines():
+        line = line.strip()
+        if line.startswith(EXTRACTED_LINE):
+            extracted = True
+        if not line.startswith(f"{BENCH} "):
+            continue
+        m = _LINE.fullmatch(line)
+        if not m:
+            raise CrossingsError(f"unread line: {line!r}")
+        name, rest = m.groups()
+        if name not in corners:
+            raise CrossingsError(f"a line for {name}, which is no corner of the run: {line!r}")
+        if name in found:
+            raise CrossingsError(f"a second line for {name}: {line!r}")
+        figures = {}
+        for word in rest.split(", "):
+            f = _FIGURE.fullmatch(word.strip())
+            if not f:
+                raise CrossingsError(f"{name}: unread figure {word.strip()!r} in {line!r}")
+            value = float(f.group(2))
+            if not math.isfinite(value):
+                raise CrossingsError(f"{name}: figure {word.strip()!r} is not a finite number")
+            figures[f.group(1)] = value
+        if missing := [fig for fig, *_ in FIGURES if fig not in figures]:
+            raise CrossingsError(f"{name}: no {', '.join(missing)} in {line!r}")
+        found[name] = figures
+    if missing := [name for name in corners if name not in found]:
+        raise CrossingsError(f"no line for {len(missing)} of {len(corners)} corners: {', '.join(missing)}")
+    if not extracted:
+        raise CrossingsError(f"signoff sim did not say it ran the extracted netlists (no line {EXTRACTED_LINE!r})")
+    return found
+
+
+def limits(path: Path = LIMITS) -> dict[str, float]:
+    """{figure: the locked row's bar} of FIGURES."""
+    return {fig: limit(row, bound, path) for fig, _, row, bound in FIGURES}
+
+
+def judge(figure: str, value: float, bar: float) -> Verdict:
+    """A figure against its locked row: a min is met at or above the bar, a max at or below it. As in signoff's spec
+    check (`signoff help spec`), a figure that meets a lone max only by being negative is a miss."""
+    _, _, row, bound = next(entry for entry in FIGURES if entry[0] == figure)
+    met = value >= bar if bound == "min" else 0 <= value <= bar
+    return Verdict(figure, value, row, bound, bar, met)
+
+
+def worst(figures: dict[str, dict[str, float]], figure: str) -> tuple[str, float]:
+    """(corner, value) of the worst of a figure: the lowest for a min row, the highest for a max row; on a tie, the
+    first corner in the run's order."""
+    bound = next(entry[3] for entry in FIGURES if entry[0] == figure)
+    sign = 1 if bound == "min" else -1
+    name = min(figures, key=lambda c: sign * figures[c][figure])
+    return name, figures[name][figure]
+
+
+def git_state(root: Path = ROOT, report: Path = REPORT) -> tuple[str, bool]:
+    """(short commit, whether the working tree differs from it); the report itself is left out of the comparison."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=all"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as err:
+        raise CrossingsError(f"git can't name the run ({err})") from None
+    mine = _rel(report)
+    dirty = any(line[3:].strip() != mine for line in status.splitlines() if line.strip())
+    return head, dirty
+
+
+def run_sim(config: Path = CONFIG) -> str:
+    """signoff sim's output, one call for every corner of the configuration; a non-zero exit raises."""
+    command = sim_command(config)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env, timeout=SIM_TIMEOUT_S)
+    except FileNotFoundError:
+        raise CrossingsError("no signoff command on this machine") from None
+    except subprocess.TimeoutExpired:
+        raise CrossingsError(f"`{' '.join(command)}` took more than {SIM_TIMEOUT_S} s") from None
+    text = done.stdout + done.stderr
+    print(text, end="" if text.endswith("\n") else "\n")
+    if done.returncode != 0:
+        raise CrossingsError(f"`{' '.join(command)}` exited {done.returncode}")
+    return text
+
+
+def parasitics(config: Path = CONFIG) -> str:
+    """The extraction that the configuration's cell asks for ("rc" as in signoff/follower.toml)."""
+    try:
+        cells = tomllib.loads(Path(config).read_text()).get("cell", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as err:
+        raise CrossingsError(f"{_rel(config)} can't be read ({err})") from None
+    if len(cells) != 1 or not cells[0].get("layout") or not isinstance(cells[0].get("parasitics"), str):
+        raise CrossingsError(f"{_rel(config)} needs one [[cell]] with its layout and parasitics")
+    return cells[0]["parasitics"]
+
+
+def _rescap(c: Corner) -> str:
+    return "nominal" if c.res == c.cap == "nom" else f"{c.res}/{c.cap}"
+
+
+def report(corners: dict[str, Corner], figures: dict[str, dict[str, float]], bars: dict[str, float], run: str) -> str:
+    """docs/crossings.md: the run, the table of every corner, the worst of each figure over the crossings, misses."""
+    units = {fig: unit for fig, unit, _, _ in FIGURES}
+    rows = {fig: (row, bound) for fig, _, row, bound in FIGURES}
+    lines = ["# wicket_follower at the specification's crossings (generated by `make crossings`, module "
+             "wicket_sizer/crossings.py; do not edit)", "", run, "",
+             "Locked rows (signoff/follower.limits.toml): " + ", ".join(
+                 f"{rows[f][0]} {'>=' if rows[f][1] == 'min' else '<='} {bars[f]:g} {units[f]} ({f})" for f in bars)
+             + ". Figures as signoff sim prints them (5 significant digits).", "",
+             "| crossing | process | res/cap | vdd (V) | temp (C) | gain_min (V/V) | gain_max (V/V) | idd_ua (uA) "
+             "| status |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    misses, at_bar = [], []
+    for name, c in corners.items():
+        verdicts = [judge(fig, figures[name][fig], bars[fig]) for fig, *_ in FIGURES]
+        missed = [v for v in verdicts if not v.met]
+        label = f"{name} (reference: a corner of the specification)" if name == REFERENCE else name
+        status = "met" if not missed else "missed: " + ", ".join(v.row for v in missed)
+        lines.append(f"| {label} | {c.process} | {_rescap(c)} | {c.vdd_v:g} | {c.temp_c:g} | "
+                     + " | ".join(f"{v.value:.5g}" for v in verdicts) + f" | {status} |")
+        for v in verdicts:
+            word = "min" if v.bound == "min" else "max"
+            text = f"{v.row} at {label}: {v.figure} {v.value:.5g} {units[v.figure]}, {word} {v.limit:g}"
+            if not v.met:
+                misses.append(f"- miss: {text}" + (" (negative)" if v.value < 0 and v.bound == "max" else ""))
+            elif v.value == v.limit:
+                at_bar.append(f"- at the bar as printed: {text}")
+    crossings = {name: figs for name, figs in figures.items() if name != REFERENCE}
+    lines += ["", f"Worst of the {len(crossings)} crossings (the reference left out):", "",
+              "| figure | unit | worst | crossing | row | bar |", "|---|---|---|---|---|---|"]
+    for fig, unit, row, bound in FIGURES:
+        name, value = worst(crossings, fig)
+        lines.append(f"| {fig} | {unit} | {value:.5g} | {name} | {row} | {bound} {bars[fig]:g} |")
+    lines += ["", f"Misses ({len(misses)}):", "", *(misses or ["- no misses"]), *at_bar]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m wicket_sizer.crossings", description=__doc__,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    parser.add_argument("--out", type=Path, default=REPORT)
+    args = parser.parse_args(argv)
+    try:
+        corners = load_corners(args.config)
+        bars = limits()
+        if REFERENCE not in corners or len(corners) < 2:
+            raise CrossingsError(f"{_rel(args.config)} holds no crossing beside the reference {REFERENCE}")
+        extraction = parasitics(args.config)
+        head, dirty = git_state(report=args.out)
+        started = datetime.datetime.now(datetime.timezone.utc)
+        command = " ".join(sim_command(args.config))
+        print(f"running `{command}` ({len(corners) - 1} crossings and the reference {REFERENCE})", flush=True)
+        figures = parse(run_sim(args.config), list(corners))
+        run = (f"Run: {started:%Y-%m-%d %H:%M} UTC, commit {head} "
+               f"({'working tree dirty' if dirty else 'clean working tree'}), `{command}` "
+               f"on the extracted netlist (parasitics {extraction}), {len(corners)} corners.")
+        text = report(corners, figures, bars, run)
+    except (CrossingsError, DesignError) as err:
+        print(f"crossings: {err}", file=sys.stderr)
+        return 2
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(text, end="")
+    print(f"wrote {_rel(args.out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -42,6 +42,7 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 | wicket_sizer/corners.py, kit_values.py | the specification's corners as ngspice headers; the kit's resistor and MIM values at a corner from ngspice |
 | build/ | everything generated (device tables, netlist, benches, Tcl, GDS, signoff's runs); never committed |
 | signoff/follower.toml | the sign-off configuration: the cell, the benches and the faults; it includes the locked limits |
+| signoff/crossings.toml, docs/crossings.md | the dc bench at the crossings the specification's corners do not hold (`make crossings`, outside CI) and its report |
 | signoff/pending | the open items: every row not met yet and every part not built yet; CI prints it |
 | tests/ | pytest tests; tests/faults holds the deliberate test bugs that signoff plants; tests/fixtures holds files cut from elsewhere (Table 2-3 of the dissertation, with the command that cut it) |
 | doc/design_review.rst | the design review's findings: failing case, severity, fix, and the test or run that covers each |
@@ -95,6 +96,17 @@ The table is a report, not a gate: its misses do not fail the build. The engine 
 design point with another length is refused. A second table holds the window's edges at all 13 corners: the
 engine's predictions stored in the design point beside the window bench's edges on the schematic, with each
 edge's margin outside the fixed window; a prediction more than the window margin from the bench's is a miss.
+
+## The crossings, outside CI
+
+The specification binds 13 corners; its ranges also allow 16 combinations that none of them holds: ss with res/cap
+low, ff with res/cap high, sf and fs with res/cap nominal, each at 3.0 and 5.5 V and at -40 and 125 C.
+`make crossings` runs the dc bench once at each on the extracted netlist (`signoff sim signoff/crossings.toml dc`;
+the specification's tt_27_3v3 runs beside them as a reference, since signoff wants a typical corner), judges
+gain_min, gain_max and idd_ua against the locked rows gain_min, gain_max and supply_current, and writes
+docs/crossings.md: the run (date, commit, command), the table, the worst of each figure and the misses. A missing
+corner or figure, an unread line or a failed run fails the command; a missed row is listed, not a failure. It is no
+part of `make` or `make test`, and CI does not run it.
 
 ## Open items
 
