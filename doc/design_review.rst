@@ -239,3 +239,20 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - The offset rows of ``make table`` (prediction against the 200-copy Monte Carlo at three corners);
        tests/test_offset.py (prediction against the Monte Carlo within 15 %); the offset rows of ``signoff run``.
      - A current-factor term, should the kit gain one.
+   * - DR-25. The 13 corners leave out the sf and fs crossings, where the window's top end is thinnest.
+     - ``make crossings`` (the dc bench on the extracted netlist at the 16 crossings the specification's ranges
+       allow and its corners do not hold; docs/crossings.md) read gain_min 0.97702 at sf_125_3v0, under the gain
+       row's 0.98; every other crossing met every dc row. The table solve puts the gain's high edge there at
+       2.37 V, inside the window's 2.4 V.
+     - medium
+     - None: a listed miss. Three attempts to hold the crossings through the engine (``[sizing] crossings``):
+       (1) every target of designs/follower.toml at the 29 corners: one density set of 12 kept the window, and the
+       point drawn (I3 360 uA, pair gm/ID 18, sinks gm/ID 2; 437 uA predicted) met every row after extraction but
+       the bandwidth, 42.73 MHz at ss_125_3v0 (4 of 39 points under 50 MHz; ``signoff run`` at the working tree
+       of commit ebff9ad with that point); (2) the bandwidth target raised to 120 MHz, with the pfets' length 2 or
+       4 um: no candidate met every target; (3) 105 MHz, the same lengths: no candidate. The committed input
+       sizes at the 13 corners alone.
+     - ``make crossings`` (outside CI), docs/crossings.md.
+     - A bandwidth prediction that carries the layout's wiring (the schematic's 90 MHz became 59.8 MHz after
+       extraction, the 437 uA point's 90.6 MHz became 42.7 MHz), or RS1 and RS2 (Eq. 2.77), which the engine does
+       not draw yet, to hold the window's top end at sf_125_3v0.

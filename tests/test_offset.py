@@ -133,14 +133,24 @@ def devices(**changes) -> dict:
     return dev
 
 
-def test_sigma_by_hand_for_the_committed_areas():
-    # Case: the committed design point's areas (M1, M2 49 x 1 um; MB1, MB2 30 x 4 um; M4 2.38 x 1.5; M3 11.9 x 1.5;
-    # MB3 300 x 4) with the made-up figures above and coefficients 8.2 and 12 mV um.
+def made_up_design():
+    """The committed design point with the areas of the point sized at the 13 corners alone (commit 880f61b)."""
+    import dataclasses
+    d = load_design()
+    sizes = {"MB0": (30, 4, 3), "MB1": (30, 4, 3), "MB2": (30, 4, 3), "MB3": (300, 4, 30), "M1": (49, 1, 5),
+             "M2": (49, 1, 5), "M3": (11.9, 1.5, 5), "M4": (2.38, 1.5, 1)}
+    fets = {n: dataclasses.replace(f, w_um=sizes[n][0], l_um=sizes[n][1], nf=sizes[n][2]) for n, f in d.fets.items()}
+    return dataclasses.replace(d, fets=fets)
+
+
+def test_sigma_by_hand_for_made_up_areas():
+    # Case: areas M1, M2 49 x 1 um; MB1, MB2 30 x 4 um; M4 2.38 x 1.5; M3 11.9 x 1.5; MB3 300 x 4, with the made-up
+    # figures above and coefficients 8.2 and 12 mV um.
     # Hand figures: sigma(VT) M1 = 8.2/sqrt(49) = 1.1714 mV; MB1 = 12/sqrt(120) = 1.0954 mV, times gm_MB/gm1 = 1/3:
     # 0.3651 mV; M4 = 8.2/sqrt(3.57) = 4.3399 mV times (3 + 0.1)/300: 0.04485 mV; M3 = 8.2/sqrt(17.85) = 1.9409 mV
     # times 3.1/300: 0.02006 mV; MB3 = 12/sqrt(1200) = 0.34641 mV times 1 x 3.1/300: 0.00358 mV.
     # sigma = sqrt(2 x 1.1714^2 + 2 x 0.3651^2 + 0.04485^2 + 0.02006^2 + 0.00358^2) = 1.7360 mV. Tolerance 1e-4 mV.
-    d = load_design()
+    d = made_up_design()
     got = mm.terms_v(d, devices(), {"nfet": 8.2e-3, "pfet": 12e-3})
     assert 1e3 * got["M1"] == pytest.approx(1.17143, abs=1e-4)
     assert 1e3 * got["MB1"] == pytest.approx(0.36515, abs=1e-4)
@@ -154,7 +164,7 @@ def test_sigma_by_hand_for_the_committed_areas():
 def test_systematic_part_by_hand_in_both_senses(v4, v3, sys_mv):
     # Case: V4 - V3 = +-10 mV at the made-up figures. Hand figure (Eq. 2.88's form): (V4 - V3)(-gds1/gm1 - gds_MB1/gm1)
     # = +-10 mV x -(3 + 0.1)/300 = -+0.10333 mV: v4 above v3 pulls Vout below Vin. Bound = |sys| + 3 sigma.
-    d = load_design()
+    d = made_up_design()
     got = mm.predict(d, devices(), {"v4": v4, "v3": v3}, {"nfet": 8.2e-3, "pfet": 12e-3})
     assert got["sys_mv"] == pytest.approx(sys_mv, abs=1e-4)
     assert got["bound_mv"] == pytest.approx(abs(got["sys_mv"]) + 3 * got["sigma_mv"], abs=1e-9)

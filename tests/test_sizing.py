@@ -543,3 +543,28 @@ def test_edge_walk_from_the_pushed_out_ends_reads_the_middles_edges():
         assert from_ends[key] == pytest.approx(from_mid[key], abs=1e-3)
     with pytest.raises(MeasureError, match="given as inside"):
         walk_edges(f, 1.9, gain_lo, gain_hi, inside_v=(0.9, 2.45))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The corners the engine holds
+
+
+def test_engine_corners_add_a_crossings_file_once(tmp_path):
+    # Case: a corner file with the specification's tt_27_3v3 and one crossing, sf_125_3v0. Hand figure: the 13
+    # locked corners in their order, then sf_125_3v0 alone (tt_27_3v3 is not held twice); with no crossings key,
+    # the 13 alone.
+    (tmp_path / "x.toml").write_text(
+        '[[corner]]\nname = "tt_27_3v3"\nprocess = "tt"\nvdd = 3.3\ntemp = 27\nparams = {cl = 1e-12}\n'
+        '[[corner]]\nname = "sf_125_3v0"\nprocess = "sf"\nvdd = 3.0\ntemp = 125\nparams = {cl = 1e-12}\n')
+    locked = load_corners()
+    got = sz.engine_corners({"sizing": {"crossings": "x.toml"}}, locked, root=tmp_path)
+    assert [c.name for c in got] == list(locked) + ["sf_125_3v0"]
+    assert [c.name for c in sz.engine_corners({"sizing": {}}, locked)] == list(locked)
+
+
+@pytest.mark.parametrize("value, match", [("nokit.toml", "limits file not found"), (3, "must name a corner file"),
+                                          ("", "must name a corner file")],
+                         ids=["missing file", "a number", "empty"])
+def test_engine_corners_refuse_a_missing_or_garbled_crossings_file(tmp_path, value, match):
+    with pytest.raises(sz.SizingError, match=match):
+        sz.engine_corners({"sizing": {"crossings": value}}, load_corners(), root=tmp_path)

@@ -28,6 +28,7 @@ from __future__ import annotations
 
 import json
 import math
+from pathlib import Path
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
 
@@ -35,8 +36,8 @@ import numpy as np
 
 from .. import kit_values, mismatch
 from ..calculated import components, shifts
-from ..corners import Corner
-from ..design import Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
+from ..corners import Corner, load_corners
+from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
 from ..equations import follower as eq
 from ..netlist import DC_STEP_V
 from ..operating_point import Follower, OperatingPoint, TableError, load_tables
@@ -156,6 +157,22 @@ def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | 
         raise SizingError(f"sizing.finger_w_um = {choices.finger_w_um:g} um is not the device tables' finger "
                           f"width, {table_finger_w_um:g} um: the tables hold that finger only")
     return targets, choices
+
+
+def engine_corners(spec: dict, locked: dict[str, Corner], root: Path = ROOT) -> list[Corner]:
+    """The corners the engine holds every target at: the locked specification's, then those of the corner file that
+    [sizing] crossings names (the crossings its ranges allow and its corners do not hold), each name once."""
+    name = spec.get("sizing", {}).get("crossings") if isinstance(spec.get("sizing"), dict) else None
+    corners = list(locked.values())
+    if name is None:
+        return corners
+    if not isinstance(name, str) or not name:
+        raise SizingError(f"sizing.crossings must name a corner file, not {name!r}")
+    try:
+        more = load_corners(Path(root) / name)
+    except DesignError as err:
+        raise SizingError(f"sizing.crossings: {err}") from None
+    return corners + [c for n, c in more.items() if n not in locked]
 
 
 # ---------------------------------------------------------------------------------------------------------------

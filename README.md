@@ -76,9 +76,19 @@ never by editing the file. The method is gm/ID-based, in three stages:
 3. Verification: the candidates that meet every target, lowest predicted supply current first, are drawn with
    whole fingers (mirrors as whole unit fingers of MB0; W4/W3 by Eq. 2.76, M3 drawn of M4's own fingers) and
    solved again at all 13 corners: the gain at the dc bench's 21 points and the pushed-out ends, the exact
-   bandwidth and margin, and both window edges (gain edges and saturation edges). The first that meets every
-   target is written, with each prediction and its equation; where none does, the command exits 2 naming the
-   target and corner, and writes nothing.
+   bandwidth and margin, the offset, and both window edges (gain edges and saturation edges). The first that
+   meets every target is written, with each prediction and its equation; where none does, the command exits 2
+   naming the target and corner, and writes nothing.
+
+The offset prediction (wicket_sizer/mismatch.py) is Pelgrom's law with the kit's own mismatch coefficients
+(sw_mm_vth0 of each device, read from the kit's models_global.spice, never retyped: the kit's mismatch is a
+threshold term over the root of the gate area), each device's share referred to the input through the operating
+point (M1 and M2 directly, MB1 and MB2 through gm_MB/gm1, M3, M4 and MB3 through the shift of v3 or v4), plus the
+systematic part in Eq. 2.88's form; the engine holds |systematic| + 3 sigma to the offset target at every corner
+and window point. The engine holds every target at the 13 corners of the locked specification; `[sizing]
+crossings`, when given, names a corner file whose corners it holds too (signoff/crossings.toml: the crossings of a
+later section). The committed input gives none: held there, the targets drew 437 uA and the design missed the
+bandwidth row after extraction (design review DR-25).
 
 The design-space plot (build/reports/follower_design_space.png) shows the predicted worst-corner bandwidth and
 phase margin against supply current over the candidates, the chosen point and v0 marked. A test sizes the
@@ -90,10 +100,12 @@ follower again into a temporary file and fails when the committed design point d
 tt_27_3v3, ss_125_3v0 and ff_125_3v0, in the style of Tables 2-1 and 2-3 of the dissertation: the calculated
 column comes from the device tables (the operating point solved from the branch currents) and the equations; the
 simulated column from three ngspice runs a corner (operating point with a DC sweep and an AC run, the local loop
-M1-M4 alone, and the window bench). Each row gives both figures, the difference in % and the equation; a row more
+M1-M4 alone, the window bench, and a Monte Carlo of 200 copies of the follower in one deck, each with its own
+mismatch, at the window's middle and ends). Each row gives both figures, the difference in % and the equation; a row more
 than 15 % off is a miss, printed under the table with its figures, and the table ends with the count of misses.
 The table is a report, not a gate: its misses do not fail the build. The engine keeps to the grid's lengths; a
-design point with another length is refused. A second table holds the window's edges at all 13 corners: the
+design point with another length is refused. A second table holds the window's edges at the corners the engine
+holds (the specification's 13): the
 engine's predictions stored in the design point beside the window bench's edges on the schematic, with each
 edge's margin outside the fixed window; a prediction more than the window margin from the bench's is a miss.
 
@@ -107,6 +119,17 @@ gain_min, gain_max and idd_ua against the locked rows gain_min, gain_max and sup
 docs/crossings.md: the run (date, commit, command), the table, the worst of each figure and the misses. A missing
 corner or figure, an unread line or a failed run fails the command; a missed row is listed, not a failure. It is no
 part of `make` or `make test`, and CI does not run it.
+
+## The follower's benches and faults
+
+signoff/follower.toml names the benches (build/benches/, rendered by `wicket-sizer netlist` from
+wicket_sizer/templates): `dc` (the gain at 21 points of the window and the supply current), `ac` (the -3 dB
+bandwidth at the window's low end, middle and high end), `offset` (Vout - Vin at the window's middle, low end and
+high end, three operating points in one run; signoff runs it once a Monte Carlo sample, 40 samples at each of the
+13 corners) and `window` (characterisation, no row). The faults that signoff plants, each a patch under
+tests/faults whose first lines say it is a deliberate test bug: `fb_open` (the SNS wire left out of the layout;
+LVS), `mb2_weak` (MB2 drawn with two of its three fingers; the offset row) and `m4_half` (W4 halved, Eq. 2.76
+broken; the gain_max row). The last two patch the design point and rebuild with `make netlist layout`.
 
 ## Open items
 
