@@ -247,8 +247,8 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - medium
      - None: a listed miss. Three attempts to hold the crossings through the engine (``[sizing] crossings``):
        (1) every target of designs/follower.toml at the 29 corners: one density set of 12 kept the window, and the
-       point drawn (I3 360 uA, pair gm/ID 18, sinks gm/ID 2; 437 uA predicted) met every row after extraction but
-       the bandwidth, 42.73 MHz at ss_125_3v0 (4 of 39 points under 50 MHz; ``signoff run`` at the working tree
+       point drawn (I3 360 uA, pair gm/ID 18, sinks gm/ID 2; 437 uA predicted) met the gain, offset and supply
+       current rows after extraction and missed the bandwidth row, 42.73 MHz at ss_125_3v0 (4 of 39 points under 50 MHz; ``signoff run`` at the working tree
        of commit ebff9ad with that point); (2) the bandwidth target raised to 120 MHz, with the pfets' length 2 or
        4 um: no candidate met every target; (3) 105 MHz, the same lengths: no candidate. The committed input
        sizes at the 13 corners alone.
