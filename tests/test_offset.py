@@ -118,7 +118,7 @@ def test_coefficients_of_the_kit_on_this_machine():
 
 
 # ---------------------------------------------------------------------------------------------------------------
-# The prediction, by hand
+# The prediction against closed-form figures
 
 
 def devices(**changes) -> dict:
@@ -143,7 +143,7 @@ def made_up_design():
     return dataclasses.replace(d, fets=fets)
 
 
-def test_sigma_by_hand_for_made_up_areas():
+def test_sigma_in_closed_form_for_made_up_areas():
     # Case: areas M1, M2 49 x 1 um; MB1, MB2 30 x 4 um; M4 2.38 x 1.5; M3 11.9 x 1.5; MB3 300 x 4, with the made-up
     # figures above and coefficients 8.2 and 12 mV um.
     # Hand figures: sigma(VT) M1 = 8.2/sqrt(49) = 1.1714 mV; MB1 = 12/sqrt(120) = 1.0954 mV, times gm_MB/gm1 = 1/3:
@@ -161,7 +161,7 @@ def test_sigma_by_hand_for_made_up_areas():
 
 @pytest.mark.parametrize("v4, v3, sys_mv", [(1.010, 1.000, -0.1033), (1.000, 1.010, 0.1033)],
                          ids=["v4 above v3", "v3 above v4"])
-def test_systematic_part_by_hand_in_both_senses(v4, v3, sys_mv):
+def test_systematic_part_in_closed_form_in_both_senses(v4, v3, sys_mv):
     # Case: V4 - V3 = +-10 mV at the made-up figures. Hand figure (Eq. 2.88's form): (V4 - V3)(-gds1/gm1 - gds_MB1/gm1)
     # = +-10 mV x -(3 + 0.1)/300 = -+0.10333 mV: v4 above v3 pulls Vout below Vin. Bound = |sys| + 3 sigma.
     d = made_up_design()
@@ -182,7 +182,7 @@ def test_prediction_refuses_a_dead_device():
 @pytest.mark.parametrize("samples, mean, sigma", [([1.0, 2.0, 3.0, 4.0], 2.5, 1.290994),
                                                   ([-4.0, -3.0, -2.0, -1.0], -2.5, 1.290994)],
                          ids=["positive mean", "negative mean"])
-def test_statistics_by_hand(samples, mean, sigma):
+def test_statistics_in_closed_form(samples, mean, sigma):
     # Hand figures: mean +-2.5, sigma (n - 1) sqrt(5/3) = 1.290994, bound |mean| + 3 sigma = 6.372983 either sign.
     got = mm.statistics(samples)
     assert got["mean_mv"] == pytest.approx(mean)
