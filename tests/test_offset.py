@@ -134,7 +134,8 @@ def devices(**changes) -> dict:
 
 
 def made_up_design():
-    """The committed design point with the areas of the point sized at the 13 corners alone (commit 880f61b)."""
+    """The committed design point with fixed areas (those it holds at commit 880f61b), so that the closed-form
+    figures below hold whatever the engine draws next."""
     import dataclasses
     d = load_design()
     sizes = {"MB0": (30, 4, 3), "MB1": (30, 4, 3), "MB2": (30, 4, 3), "MB3": (300, 4, 30), "M1": (49, 1, 5),

@@ -28,9 +28,9 @@ from __future__ import annotations
 
 import json
 import math
-from pathlib import Path
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -162,7 +162,8 @@ def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | 
 def engine_corners(spec: dict, locked: dict[str, Corner], root: Path = ROOT) -> list[Corner]:
     """The corners the engine holds every target at: the locked specification's, then those of the corner file that
     [sizing] crossings names (the crossings its ranges allow and its corners do not hold), each name once."""
-    name = spec.get("sizing", {}).get("crossings") if isinstance(spec.get("sizing"), dict) else None
+    sizing = spec.get("sizing")
+    name = sizing.get("crossings") if isinstance(sizing, dict) else None
     corners = list(locked.values())
     if name is None:
         return corners
@@ -825,7 +826,7 @@ def design_point(result: Result, window: Window, generator: str) -> str:
             "targets": {"bw_min_mhz": targets.bw_min_hz / 1e6, "pm_min_deg": targets.pm_min_deg,
                         "window_margin_v": targets.window_margin_v, "idd_max_ua": targets.idd_max_ua,
                         "offset_max_mv": targets.offset_max_mv},
-            "mismatch_v_um": {k: v for k, v in mismatch.kit_coefficients().items()},
+            "mismatch_v_um": mismatch.kit_coefficients(),
             "window": {"vin_lo_v": window.vin_lo_v, "vin_hi_v": window.vin_hi_v},
             "log": result.log,
         },
