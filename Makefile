@@ -17,11 +17,12 @@ TABLES := $(shell $(PYTHON) -m wicket_sizer.grid)
 TABLE_CODE := tables/grid.toml wicket_sizer/grid.py wicket_sizer/tables.py wicket_sizer/ngspice.py wicket_sizer/design.py
 
 NETLIST := build/netlist/$(CELL).spice
-BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp build/benches/offset.sp
+BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp build/benches/offset.sp \
+           build/benches/loop.sp build/benches/tran.sp build/benches/noise.sp
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv tables size netlist layout table signoff window crossings test clean
+.PHONY: all venv tables size netlist layout table signoff window crossings wiring test clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -74,6 +75,13 @@ table: tables
 # docs/crossings.md. Outside CI: no prerequisite of all or test. A missed row is listed, not a failure.
 crossings: netlist layout
 	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings; echo "time: crossings $$((SECONDS - t)) s"
+
+# The sizing engine's wiring allowance (designs/wicket_follower.wiring.toml, committed): the drawn cell's
+# capacitances between each two nets, from signoff's RC extraction of the current layout. Outside CI: run it after a
+# design point changes, then `make size` again, until the design point and its allowance agree.
+wiring: netlist layout
+	signoff sim signoff/follower.toml ac --corner tt_27_3v3 | grep '^ac'
+	$(PY) -m wicket_sizer.cli wiring build/signoff/follower.sim.ac/spec/ac/tt_27_3v3/cells.spice
 
 signoff: netlist layout
 	signoff run signoff/follower.toml

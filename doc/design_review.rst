@@ -256,3 +256,63 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - A bandwidth prediction that carries the layout's wiring (the schematic's 90 MHz became 59.8 MHz after
        extraction, the 437 uA point's 90.6 MHz became 42.7 MHz), or RS1 and RS2 (Eq. 2.77), which the engine does
        not draw yet, to hold the window's top end at sf_125_3v0.
+   * - DR-26. The CC-RZ extension of Eq. 2.99 reads the phase margin 10 to 13 degrees high at the cold corners.
+     - The loop bench (Tian's probe at SNS) on the schematic of the committed design point of 78a01be read 49.0 deg
+       at ss_m40_5v5 (mid-window) where the extension, from the same tables, read 62 to 64 deg; the engine's 60 deg
+       target then passed a point that read 44.7 deg after extraction. With ngspice's own device figures the
+       extension still read 60.2 deg: the error is the model's, not the tables'. A nodal model of two-terminal
+       capacitors read 56.9 deg; the same with BSIM4's whole capacitance matrix (its transcapacitances are not
+       reciprocal) read 47.4 deg.
+     - high
+     - The engine's bandwidth and margin come from the project's small-signal model of the whole cell
+       (wicket_sizer/small_signal.py): every transistor's gm, gds, gmbs and capacitance matrix from the tables
+       (which now hold the drain's and source's rows and the source junction), IBIAS's node, CC, RZ, the load, and
+       the loop broken at SNS by Tian's method as the bench breaks it. The extension stays in the table as the
+       equations' figure.
+     - tests/test_small_signal.py (the model with ngspice's device figures against the loop bench and the closed
+       loop at ss_m40_5v5: 2.5 deg, 8 % crossover, 5 % in magnitude; two-terminal capacitors fail it);
+       tests/test_tables.py (the tables' Cdg and Csg against an AC run's drain and source currents); the
+       loop rows of ``make table``.
+     - Nothing in the model; the bench settings below (DR-27).
+   * - DR-27. signoff runs ngspice in the kit's compatibility mode (hsa); the project's own runs do not.
+     - signoff's decks run with ``ngbehavior=hsa`` from the kit's spinit; the device tables, ``make table``, the
+       engine's kit runs and the tests run without it. On the same schematic deck the ac bench read 140 MHz in
+       signoff and 134 MHz without (tt_27_3v3), THD 1.5 to 2 dB apart, noise about 2 %; and under hsa the DC sweep
+       needs gmin stepping at 18 of 41 points even on the schematic.
+     - medium
+     - None yet: the engine's figures sit on the project's side (lower bandwidth); tests that compare with a
+       signoff figure put the kit's spinit beside their deck (tests/test_thd.py).
+     - tests/test_thd.py; the figures above.
+     - One setting for every project run, and the dc bench's convergence under hsa (DR-29).
+   * - DR-28. The drawn cell's capacitances take 10 degrees of margin and a quarter of the bandwidth.
+     - The point sized for 75 MHz and 53 deg on the schematic (I3 360 uA, CC 17 um, RZ 3.5 um) read 89.5 MHz and
+       53.4 deg on the schematic and 66.8 MHz and 43.06 deg after extraction (ff_125_3v0, low end). The extraction
+       adds about 50 fF at v3, 40 fF at v4, 11 fF from OUT to v3 and from v3 to v4, 55 fF from IBIAS to OUT and
+       160 fF from IBIAS to ground. The small-signal model with those capacitances read 43.5, 46.6 and 52.7 deg at
+       the three window points where the extracted probe read 43.06, 46.12 and 49.81 deg.
+     - high
+     - The engine adds the drawn cell's capacitances between each two nets (designs/wicket_follower.wiring.toml,
+       written by ``wicket-sizer wiring`` from signoff's extraction, ``make wiring``), so its bandwidth and margin
+       targets are extracted figures; the allowance is one layout's, and is read again after each new point.
+     - tests/test_wiring.py; the bandwidth and phase_margin rows of ``signoff run``.
+     - The capacitances predicted from the generated layout (step 4c), in place of the last extraction's.
+   * - DR-29. A wide pfet block extracts into a dense VDD resistor mesh, and the dc bench then takes 20 minutes.
+     - The 395 uA point with MB3 in 48 fingers (four pfet rows, five n-tap rows joined by the n-well) extracted to
+       24,387 lines, 22,233 resistors on VDD from 0.17 ohm to 1e15 ohm after signoff's reduction; under hsa the
+       dc bench at ss_125_3v0 took 19 min 49 s (136 gmin steppings) where the 30-finger point took 66 s.
+     - medium
+     - The bench figures barely move with the mesh (within 1e-4 on gain, 0.03 uA on current). The point kept is
+       one whose extraction is light (its dc bench time is printed in the closing note); a tap between every
+       second pfet row cut the mesh eightfold in a trial, but its 15 um latch-up distance was not checked.
+     - The spec group's time in ``signoff run``.
+     - N-tap rows placed by the latch-up distance, checked by DRC; the dc bench's convergence under hsa.
+   * - DR-30. The bandwidth at the hot corners and the margin at the cold ones pull apart.
+     - With RZ above 1/gm3 the nulling zero sits under the crossover, which then follows gm2 (gm3 RZ - 1)/C1: the
+       resistor's corner (high at ss, low at ff) and temperature and both transconductances move it, 2.5 to 3
+       times from ff at 125 C to ss at -40 C. The margin is least where the crossover is highest (ss_m40_5v5) and
+       the bandwidth least where it is lowest (ss_125_3v0 and ff_125_3v0 at the window's low end).
+     - medium
+     - The engine trades them at every corner; the issue's 60 MHz after extraction at no more than 475.6 uA was
+       not reached with a margin the model's error allows (three attempts, docs and closing note).
+     - The engine's design-space plot; the bandwidth and phase_margin rows.
+     - A bias that tracks the crossover over temperature, or RZ from a device that tracks 1/gm3.

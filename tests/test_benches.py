@@ -15,7 +15,8 @@ from wicket_sizer.design import load_design, load_spec
 from wicket_sizer.netlist import render_benches
 
 SPEC = ROOT / "designs" / "follower.toml"
-HEADER = ".param vdd=3.0\n.param cl=1e-12\n.temp 27\n"
+# signoff writes f_psrr at every corner; the ac bench's psrr line reads it.
+HEADER = ".param vdd=3.0\n.param cl=1e-12\n.param f_psrr=1e6\n.temp 27\n"
 
 
 def bench(name: str) -> str:
@@ -87,7 +88,8 @@ def test_dc_bench_fails_without_its_cell(tmp_path):
 
 
 def ac_standin(f0_hz: float, q: float) -> str:
-    """A second-order lowpass of unity dc gain behind an ideal buffer, so CL does not load it: L, R, C = 1 pF."""
+    """A second-order lowpass of unity dc gain behind an ideal buffer, so CL does not load it: L, R, C = 1 pF; and a
+    -60 dB supply coupling in series with the buffer (E3), since the bench's psrr line has no dB figure for none."""
     c = 1e-12
     l_h = 1.0 / ((2 * math.pi * f0_hz) ** 2 * c)
     r = math.sqrt(l_h / c) / q
@@ -97,7 +99,8 @@ E1 n1 VSS IN VSS 1
 L1 n1 n2 {l_h}
 R1 n2 n3 {r}
 C1 n3 VSS {c}
-E2 OUT VSS n3 VSS 1
+E2 n4 VSS n3 VSS 1
+E3 OUT n4 VDD VSS 1e-3
 VB VDD IBIAS 1
 .ends
 """

@@ -92,6 +92,9 @@ def figures() -> dict:
             "c3_f": 120e-15, "f_p1_hz": 120e6, "q_p1": 0.8, "f_p_hz": 29.8e6, "q_p": 1.26, "h0": 0.98,
             "bw_hz": 45e6, "dv3_dvin": -0.012, "dv4_dvin": -0.008, "gain_mid": 0.9995, "idd_a": 150e-6,
             "window_lo_v": 0.9, "window_hi_v": 2.4, "sat_lo_v": 0.85, "sat_hi_v": 2.5,
+            # the loops: the calculated column's names and the simulated column's (the loop bench's)
+            "bw_ss_hz": 45e6, "f_u_ext_hz": 70e6, "pm_ext_deg": 60.0, "f_u_ss_hz": 70e6, "pm_ss_deg": 60.0,
+            "f_u_sim_hz": 70e6, "pm_sim_deg": 60.0, "pm_local_deg": 80.0, "f_u_local_hz": 150e6,
             "offset": {p: {"sigma_mv": 1.8, "bound_mv": 5.6} for p in ("mid", "lo", "hi")}}
 
 
@@ -113,19 +116,19 @@ def row_cells(text: str, parameter: str) -> list[str]:
 
 
 def test_table_reports_the_misses_set_in_the_columns():
-    # Case: the columns of columns(), 35 rows (12 device rows, 23 more) at 3 corners = 105 figures.
+    # Case: the columns of columns(), 42 rows (12 device rows, 30 more) at 3 corners = 126 figures.
     # Hand figures:
     #   g1 at ss: 0.245 uS simulated, 0.245 x 1.2 = 0.294 uS calculated, +20.0 %: a miss, bold;
     #   g1 at ff: 0.2695 uS, +10.0 %: not a miss, not bold; g1's worst corner ss (the larger comes first);
     #   gm M2 at ff: 200 uS simulated, 160 uS calculated, -20.0 %: a miss, bold;
     #   gm M2 at ss: 180 uS, -10.0 %: not a miss; gm M2's worst corner ff (the larger comes last);
     #   every other figure +0.0 %, worst corner tt (a tie keeps the first).
-    # So: "misses: 2 of 105 figures", two "- miss:" lines, two bold cells.
+    # So: "misses: 2 of 126 figures", two "- miss:" lines, two bold cells.
     calc, sim = columns()
     text, misses = co.table(calc, sim, CORNERS, TITLE)
-    assert len(co.rows()) == 35
+    assert len(co.rows()) == 42
     assert misses == 2
-    assert text.splitlines()[-1] == "misses: 2 of 105 figures"
+    assert text.splitlines()[-1] == "misses: 2 of 126 figures"
     miss_lines = [l for l in text.splitlines() if l.startswith("- miss:")]
     assert miss_lines == [
         "- miss: gm M2 at ff: simulated 200 uS, calculated 160 uS (-20.0 %; device table at the operating point)",
@@ -139,17 +142,32 @@ def test_table_reports_the_misses_set_in_the_columns():
     assert text.count("**") == 4
     # Every line of the Markdown table has the header's count of cells: no parameter or equation holds a '|'.
     table_lines = [l for l in text.splitlines() if l.startswith("|")]
-    assert len({l.count("|") for l in table_lines}) == 1 and len(table_lines) == 2 + 35
+    assert len({l.count("|") for l in table_lines}) == 1 and len(table_lines) == 2 + 42
 
 
 def test_table_with_no_misses():
-    # Case: equal columns. Figure: 0 misses of 105, "- no misses", nothing bold.
+    # Case: equal columns. Figure: 0 misses of 126, "- no misses", nothing bold.
     sim = {c: figures() for c in CORNERS}
     text, misses = co.table(copy.deepcopy(sim), sim, CORNERS, TITLE)
     assert misses == 0
     assert "- no misses" in text.splitlines()
-    assert text.splitlines()[-1] == "misses: 0 of 105 figures"
+    assert text.splitlines()[-1] == "misses: 0 of 126 figures"
     assert "**" not in text
+
+
+def test_loop_rows_read_each_column_under_its_own_name():
+    # Case: at ss, the small-signal model's margin (calculated, pm_ss_deg) 60 deg and the loop bench's (simulated,
+    # pm_sim_deg) 45 deg; the extension's (pm_ext_deg) left at 60 in both columns. Hand figures: the model's row
+    # reads 45 simulated, 60 calculated, +33.3 %, a miss; the extension's row reads 45 against 60 as well, since
+    # both hold the probe's figure; the local loop's row (one name in both columns) no miss. Swapping the columns'
+    # names would read -25.0 %.
+    calc, sim = columns()
+    sim["ss"]["pm_sim_deg"] = 45.0
+    text, misses = co.table(calc, sim, CORNERS, TITLE)
+    assert row_cells(text, "main loop phase margin, small-signal model")[5:8] == ["45", "60", "**+33.3**"]
+    assert row_cells(text, "main loop phase margin (probe at SNS)")[5:8] == ["45", "60", "**+33.3**"]
+    assert row_cells(text, "local loop phase margin (probe at M4's gate)")[5:8] == ["80", "80", "+0.0"]
+    assert misses == 4
 
 
 def test_table_marks_a_zero_simulated_figure_against_a_nonzero_one():

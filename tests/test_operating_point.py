@@ -162,7 +162,8 @@ def both_columns(tmp_path_factory):
     calc = calculate(design, c, spec["_window"], 1e-12, limit("gain_min", "min"), limit("gain_max", "max"))
     netlist = next(p for p in written if p.suffix == ".spice").resolve()
     bench = next(p for p in written if p.name == "window.sp")
-    sim = simulate(design, [c], spec["_window"], netlist, bench, out=out / "runs")[c.name]
+    loop_bench = next(p for p in written if p.name == "loop.sp")
+    sim = simulate(design, [c], spec["_window"], netlist, bench, loop_bench, out=out / "runs")[c.name]
     return calc, sim, spec["_window"]
 
 

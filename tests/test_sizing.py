@@ -17,7 +17,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from wicket_sizer import kit_values, operating_point
+from wicket_sizer import kit_values, operating_point, small_signal
 from wicket_sizer.calculated import components, shifts
 from wicket_sizer.cli import main
 from wicket_sizer.corners import corner, load_corners
@@ -110,7 +110,8 @@ def test_follower_at_equals_the_polynomials():
 # ---------------------------------------------------------------------------------------------------------------
 # 2. The engine's pieces
 
-# The targets of designs/follower.toml: 90 MHz, 60 deg, 0.05 V, 500 uA.
+# Made-up targets for the engine's pieces (those of designs/follower.toml at commit 78a01be): 90 MHz, 60 deg, 0.05 V,
+# 500 uA.
 TARGETS = sz.Targets(bw_min_hz=90e6, pm_min_deg=60.0, window_margin_v=0.05, idd_max_ua=500.0,
                      offset_max_mv=10.0)
 WINDOW = Window(1.4, 2.4, 21)
@@ -342,11 +343,11 @@ def test_kit_rates_against_a_direct_run(tmp_path):
 
 
 def test_stage2_scaled_figures_against_the_exact_worst():
-    # Case: the committed design point's density and choice (I1 = 20 uA, I3 = 200 uA, CC 20 x 20 um, RZ 6 um).
+    # Case: the committed design point's density and choice (its currents, CC and RZ, read from the file).
     # Stage 1 solves the engine's reference for that density (the middle pair of the sizing choices' currents) at
-    # all 13 corners; stage 2 scales it to the chosen currents and reads bandwidth and phase margin off its grid.
-    # Second figure: the exact worst figures the design point stores (predictions.worst: 90.031 MHz at
-    # ff_125_3v0 (hi), 61.765 deg at ss_m40_5v5 (hi)). Tolerance 10 % and 3 deg; the worst corners must agree.
+    # all 13 corners; stage 2 scales it to the chosen currents and reads bandwidth and phase margin off its grid,
+    # with the wiring allowance of designs/follower.toml. Second figure: the exact worst figures the design point
+    # stores (predictions.worst). Tolerance 10 % and 3 deg; the worst corners must agree.
     dp = json.loads(DESIGN_POINT.read_text())
     worst, dens = dp["predictions"]["worst"], dp["sizing"]["densities"]
     spec = load_spec()
@@ -376,27 +377,24 @@ def test_stage2_scaled_figures_against_the_exact_worst():
 
 def test_grid_figures_against_exact_at_one_operating_point(tmp_path):
     # Case: the committed design point at tt_27_3v3, Vin = 1.9 V (the window's middle), its kit CC and RZ there.
-    # ac_on_grid (40 points a decade, interpolated in log f) against bw_3db_hz and phase_margin_deg of the same
-    # polynomials (brentq). Tolerance 1 % and 0.5 deg.
+    # ac_on_grid (stage 2's grid, 25 points a decade, interpolated in log f) against the small-signal model's exact
+    # figures (brentq) at the same point. Tolerance 1 % and 0.5 deg.
     design, c = load_design(), corner("tt_27_3v3")
     dev = Follower(design, c).solve(1.9).devices
     rate = kit_values.rates(c, out=tmp_path / "kit")
     cc_f = kit_values.capacitance_f(rate, design.cc_w_um, design.cc_l_um)
     rz_ohm = kit_values.resistance_ohm(rate, design.rz_l_um)
     bw, pm = sz.ac_on_grid([dev], 1e-12, np.array([[cc_f]]), np.array([[rz_ohm]]))
-    comp = components(dev, 1e-12)
-    local = fo.eq_2_91_polys(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
-    args = (dev["M2"]["gm"], dev["M2"]["gds"], comp["gm3p_s"], comp["g1_s"], comp["g3_s"], comp["c1_f"],
-            comp["c3_f"], cc_f, rz_ohm, comp["cbridge_f"], *local)
-    assert bw[0, 0, 0] == pytest.approx(fo.bw_3db_hz(*fo.cc_rz_local_polys(*args)), rel=0.01)
-    assert pm[0, 0, 0] == pytest.approx(fo.phase_margin_deg(*fo.main_loop_polys(*args))[0], abs=0.5)
+    exact = small_signal.exact(dev, 1e-12, cc_f, rz_ohm)
+    assert bw[0, 0, 0] == pytest.approx(exact["bw_hz"], rel=0.01)
+    assert pm[0, 0, 0] == pytest.approx(exact["pm_deg"], abs=0.5)
 
 
 # ---------------------------------------------------------------------------------------------------------------
 # 5. The command line on bad input
 
-NARROW = {"gm_id_pair": "[16.5]", "gm_id_sink": "[2.5]", "i1_ua": "[20.0]", "i3_ua": "[200.0]",
-          "cc_side_um": "[20.0]", "rz_l_um": "[6.0]"}
+NARROW = {"gm_id_pair": "[16.5]", "gm_id_sink": "[2.5]", "i1_ua": "[20.0]", "i3_ua": "[240.0]",
+          "cc_side_um": "[20.0]", "rz_l_um": "[5.0]"}
 
 
 def spec_file(folder: Path, **lines) -> Path:
@@ -442,7 +440,7 @@ def test_cli_missing_tables(tmp_path, capsys, fresh_engine):
 
 
 def test_cli_target_no_size_meets(tmp_path, capsys, fresh_engine):
-    # Case: bw_min_mhz = 2000 (the chosen point gives about 90 MHz at its worst corner). Figure: exit 2 naming the
+    # Case: bw_min_mhz = 2000 (the chosen point gives under 100 MHz at its worst corner). Figure: exit 2 naming the
     # bandwidth, a corner of the locked limits and the target.
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, bw_min_mhz="2000.0"))
     assert re.search(r"bandwidth: best [0-9.]+ MHz at (tt|ss|ff)_\w+ \(target 2000 MHz\)", err), err
@@ -485,7 +483,7 @@ def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fres
 
 def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_engine):
     # Case: designs/follower.toml with the sizing lists narrowed to the committed choice (its density, I1 = 20 uA,
-    # I3 = 200 uA, CC 20 um, RZ 6 um). Hand figure: the same devices as the committed design point.
+    # I3 = 240 uA, CC 20 um, RZ 5 um). Hand figure: the same devices as the committed design point.
     out = tmp_path / "dp.json"
     assert main(["size", "--spec", str(spec_file(tmp_path)), "--out", str(out), "--plot", ""]) == 0, \
         capsys.readouterr().err

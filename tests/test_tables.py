@@ -183,17 +183,19 @@ POINT = dict(l_um=1.0, vds_v=1.5, vsb_v=0.5, vgs_v=1.2)
 
 def second_deck(device: str, model: str, pdk: str) -> str:
     """One transistor as the table deck draws it (L = 1 um, one 10 um finger), at |VGS| = 1.2 V, |VDS| = 1.5 V,
-    |VSB| = 0.5 V: an operating point, a +-10 mV VGS sweep, and a 1 MHz AC run on the gate."""
+    |VSB| = 0.5 V: an operating point, a +-10 mV VGS sweep, and a 1 MHz AC run on the gate, whose drain and source
+    currents give the transcapacitances dQd/dVg and dQs/dVg (the drain's and the source's rows of the matrix)."""
     s = -1.0 if device == "pfet" else 1.0
     j = Fet("unit", device, 10.0, POINT["l_um"], 1).junctions()
     name = f"@m.xm0.m{model}"
     return f"""* second simulation of the {device} table
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-XM0 d g 0 b {model} w=10 l=1 nf=1 ad={j['ad']:.6g} as={j['as']:.6g} pd={j['pd']:.6g} ps={j['ps']:.6g}
+XM0 d g s b {model} w=10 l=1 nf=1 ad={j['ad']:.6g} as={j['as']:.6g} pd={j['pd']:.6g} ps={j['ps']:.6g}
 VD d 0 {s * POINT['vds_v']}
 VG g 0 dc {s * POINT['vgs_v']} ac 1
 VB b 0 {-s * POINT['vsb_v']}
+VS s 0 0
 .control
 op
 let vth_v = abs({name}[vth])
@@ -205,6 +207,10 @@ print gm_fd_s
 ac lin 1 1e6 1e6
 let cgg_ac_f = abs(imag(i(VG))) / (2 * 3.141592653589793 * 1e6)
 print cgg_ac_f
+let cdg_ac_f = imag(-i(VD)) / (2 * 3.141592653589793 * 1e6)
+print cdg_ac_f
+let csg_ac_f = imag(-i(VS)) / (2 * 3.141592653589793 * 1e6)
+print csg_ac_f
 .endc
 .end
 """
@@ -226,6 +232,11 @@ def test_second_simulations_of_the_tt_27_table(tmp_path, device):
     assert table.at_vgs("gm", POINT["vgs_v"], **at) == pytest.approx(got["gm_fd_s"][0], rel=0.02, abs=0)
     # Cgg: the table's against the gate admittance at 1 MHz, within 5 %.
     assert table.at_vgs("cgg", POINT["vgs_v"], **at) == pytest.approx(got["cgg_ac_f"][0], rel=0.05, abs=0)
+    # The drain's and the source's charge against the gate (signed: both negative for a device in saturation, the
+    # source's the larger): the table's Cdg and Csg against the drain and source currents of the AC run, within 5 %.
+    assert table.at_vgs("cdg", POINT["vgs_v"], **at) == pytest.approx(got["cdg_ac_f"][0], rel=0.05, abs=0)
+    assert table.at_vgs("csg", POINT["vgs_v"], **at) == pytest.approx(got["csg_ac_f"][0], rel=0.05, abs=0)
+    assert got["csg_ac_f"][0] < got["cdg_ac_f"][0] < 0
     # Vth: the table's against the operating point's print, within 0.5 mV.
     assert table.at_vgs("vth", POINT["vgs_v"], **at) == pytest.approx(got["vth_v"][0], abs=5e-4)
     # And the same gm through the gm/ID lookup, which inverts the table at this VGS (within 1 %).

@@ -22,7 +22,7 @@ from __future__ import annotations
 
 from concurrent.futures import ProcessPoolExecutor
 
-from . import measure, mismatch
+from . import measure, mismatch, small_signal
 from .corners import Corner
 from .design import Design, Window
 from .equations import follower as eq
@@ -57,6 +57,26 @@ def response(dev: dict[str, dict[str, float]], comp: dict[str, float], cc_f: flo
                                     comp["c1_f"], comp["c3_f"], cc_f, rz_ohm, comp["cbridge_f"], *local)
     f_p, q_p = eq.pole_pair_at_minus_90(num, den)
     return {"h0": eq.dc_gain(num, den), "bw_hz": eq.bw_3db_hz(num, den), "f_p_hz": f_p, "q_p": q_p}
+
+
+def loops(dev: dict[str, dict[str, float]], comp: dict[str, float], cc_f: float, rz_ohm: float, cl_f: float,
+          rs_ohm: tuple[float, float] | None = None) -> dict[str, float]:
+    """The loops' crossovers and margins at one operating point, three ways:
+    - the main loop by the project's extension of Eq. 2.99 (its return ratio at SNS, `main_loop_polys`);
+    - the main loop and the closed loop's bandwidth by the project's small-signal model of the whole cell
+      (wicket_sizer.small_signal, Tian's return ratio as the loop bench takes it), the engine's figures;
+    - the local loop M1-M4 by Section 2.8.3, Eq. 2.92: its closed loop s^2 + 2 (gm1/Cgs1) s + gm1 gm4/(Cgs1 C4)
+      is that of the return ratio wp1^2/(s (s + wp1/Q_p1)), whose margin and crossover follow from Q_p1 alone
+      (wicket_sizer.measure.second_order_margin with zeta = 1/(2 Q_p1))."""
+    local = eq.eq_2_91_polys(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+    args = (dev["M2"]["gm"], dev["M2"]["gds"], comp["gm3p_s"], comp["g1_s"], comp["g3_s"], comp["c1_f"], comp["c3_f"],
+            cc_f, rz_ohm, comp["cbridge_f"], *local)
+    pm_ext, fu_ext = eq.phase_margin_deg(*eq.main_loop_polys(*args))
+    model = small_signal.exact(dev, cl_f, cc_f, rz_ohm, rs_ohm)
+    f_p1, q_p1, _ = eq.eq_2_92_local_loop(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+    pm_local, ratio = measure.second_order_margin(1.0 / (2.0 * q_p1))
+    return {"pm_ext_deg": pm_ext, "f_u_ext_hz": fu_ext, "pm_ss_deg": model["pm_deg"], "f_u_ss_hz": model["f_u_hz"],
+            "bw_ss_hz": model["bw_hz"], "pm_local_deg": pm_local, "f_u_local_hz": f_p1 * ratio}
 
 
 def shifts(dev: dict[str, dict[str, float]]) -> dict[str, float]:
@@ -162,7 +182,8 @@ def calculate(design: Design, c: Corner, window: Window, cl_f: float, gain_lo: f
     local = eq.eq_2_92_local_loop(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
     result = {"devices": dev, "nodes": dict(mid.nodes_v), "rz_ohm": rz_ohm, "cc_f": cc_f, **comp,
               **response(dev, comp, cc_f, rz_ohm), **shifts(dev), "f_p1_hz": local[0], "q_p1": local[1],
-              "idd_a": max(ends["lo"].idd_a, ends["hi"].idd_a), "offset": offset}
+              "idd_a": max(ends["lo"].idd_a, ends["hi"].idd_a), "offset": offset,
+              **loops(dev, comp, cc_f, rz_ohm, cl_f, None if rs is None else (rs[0], f.rs2_ohm))}
     result.update(walk_edges(f, window.at("mid"), gain_lo, gain_hi))
     return result
 

@@ -17,6 +17,9 @@ BENCH = "table solve against the window bench"
 SWEEP = "table solve against the DC sweep's VDSsat"
 EXT = "Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
 PELGROM = "Pelgrom, the kit's sw_mm_vth0 (wicket_sizer.mismatch), against a 200-copy Monte Carlo"
+EXT_LOOP = "return ratio at SNS of Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
+SS = "the project's small-signal model of the whole cell (wicket_sizer.small_signal)"
+LOCAL = "Eq. 2.92: Q_p1 read as a second-order loop's margin (simulated: probe at M4's gate, SNS held)"
 BOUND = PELGROM + "; abs(systematic) + 3 sigma (Eq. 2.88's form) against abs(mean) + 3 sigma"
 
 
@@ -31,6 +34,7 @@ class Row:
     scale: float          # unit per SI unit: 1e6 for uS from S
     equation: str
     get: object           # figures of one corner -> the SI value
+    get_sim: object = None  # the simulated column's, where it is read under another name
 
 
 def _device(name: str, key: str):
@@ -55,6 +59,17 @@ def rows() -> list[Row]:
         Row("Q_p (gain at f_p over H_0)", "", 1.0, EXT, lambda f: f["q_p"]),
         Row("H_0", "", 1.0, EXT, lambda f: f["h0"]),
         Row("-3 dB bandwidth", "MHz", 1e-6, EXT, lambda f: f["bw_hz"]),
+        Row("-3 dB bandwidth, small-signal model", "MHz", 1e-6, SS, lambda f: f["bw_ss_hz"], lambda f: f["bw_hz"]),
+        Row("main loop crossover (probe at SNS)", "MHz", 1e-6, EXT_LOOP, lambda f: f["f_u_ext_hz"],
+            lambda f: f["f_u_sim_hz"]),
+        Row("main loop phase margin (probe at SNS)", "deg", 1.0, EXT_LOOP, lambda f: f["pm_ext_deg"],
+            lambda f: f["pm_sim_deg"]),
+        Row("main loop crossover, small-signal model", "MHz", 1e-6, SS, lambda f: f["f_u_ss_hz"],
+            lambda f: f["f_u_sim_hz"]),
+        Row("main loop phase margin, small-signal model", "deg", 1.0, SS, lambda f: f["pm_ss_deg"],
+            lambda f: f["pm_sim_deg"]),
+        Row("local loop crossover (probe at M4's gate)", "MHz", 1e-6, LOCAL, lambda f: f["f_u_local_hz"]),
+        Row("local loop phase margin (probe at M4's gate)", "deg", 1.0, LOCAL, lambda f: f["pm_local_deg"]),
         Row("dV3/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm, with MB3's share)", lambda f: f["dv3_dvin"]),
         Row("dV4/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm)", lambda f: f["dv4_dvin"]),
         Row("A_V - 1 at mid-window", "ppm", 1e6, "Eqs. 2.84 to 2.88", lambda f: f["gain_mid"] - 1.0),
@@ -126,7 +141,8 @@ def table(calc: dict[str, dict], sim: dict[str, dict], corners: list[str], title
         for c in corners:
             if c not in calc or c not in sim:
                 raise CompareError(f"corner {c} is missing from the {'calculated' if c not in calc else 'simulated'} column")
-            s = value(row, sim[c], "simulated") * row.scale
+            s = value(row if row.get_sim is None else Row(row.parameter, row.unit, row.scale, row.equation,
+                                                           row.get_sim), sim[c], "simulated") * row.scale
             k = value(row, calc[c], "calculated") * row.scale
             d = difference(k, s)
             diffs[c] = d

@@ -100,6 +100,48 @@ def least_magnitude_hz(f_hz, h) -> float:
     return float(f[k])
 
 
+# A second-order loop T = wn^2/(s (s + 2 zeta wn)) closes to wn^2/(s^2 + 2 zeta wn s + wn^2): its closed loop peaks
+# only for zeta < 1/sqrt(2), that is a phase margin under this figure, in degrees.
+NO_PEAKING_PM_DEG = math.degrees(math.atan(2 / math.sqrt(2) / math.sqrt(math.sqrt(2.0) - 1.0)))
+
+
+def second_order_margin(zeta: float) -> tuple[float, float]:
+    """(phase margin deg, crossover over wn) of the loop T = wn^2/(s (s + 2 zeta wn)): the crossover is
+    wn sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2) and the margin atan(2 zeta / that ratio)."""
+    if not (math.isfinite(zeta) and zeta > 0):
+        raise MeasureError(f"a damping ratio must be positive and finite, not {zeta!r}")
+    ratio = math.sqrt(math.sqrt(1 + 4 * zeta ** 4) - 2 * zeta ** 2)
+    return math.degrees(math.atan(2 * zeta / ratio)), ratio
+
+
+def margin_from_peaking(f_hz, h) -> dict[str, float]:
+    """The phase margin and crossover implied by a closed loop's peaking, read as a second-order loop's: the peak
+    Mp = max |h|/|h(first point)| gives zeta (Mp = 1/(2 zeta sqrt(1 - zeta^2))), the peak's frequency
+    fr = fn sqrt(1 - 2 zeta^2) gives fn, and `second_order_margin` the margin and crossover. A response that does
+    not peak says only that the margin is at least NO_PEAKING_PM_DEG: it raises, as does a peak at the sweep's
+    last point (the peak is not in the sweep)."""
+    f, h = _check(f_hz, h)
+    mag = np.abs(h) / np.abs(h[0])
+    k = int(np.argmax(mag))
+    if k == 0 or mag[k] <= 1.0:
+        raise MeasureError(f"the closed loop does not peak: the margin is only known to exceed "
+                           f"{NO_PEAKING_PM_DEG:.1f} degrees")
+    if k == f.size - 1:
+        raise MeasureError(f"|h| is greatest at the sweep's end ({f[k]:.3g} Hz): the peak is not in the sweep")
+    # The peak between its neighbours: a parabola in log f through the three points.
+    x = np.log10(f[k - 1:k + 2])
+    y = mag[k - 1:k + 2]
+    a, b, c = np.polyfit(x - x[1], y, 2)
+    dx = -b / (2 * a) if a < 0 else 0.0
+    dx = min(max(dx, x[0] - x[1]), x[2] - x[1])
+    mp = float(a * dx * dx + b * dx + c)
+    fr = float(10 ** (x[1] + dx))
+    zeta = math.sqrt((1 - math.sqrt(1 - 1 / mp ** 2)) / 2)
+    pm, ratio = second_order_margin(zeta)
+    fn = fr / math.sqrt(1 - 2 * zeta ** 2)
+    return {"pm_deg": pm, "f_c_hz": fn * ratio, "peak": mp, "f_peak_hz": fr, "zeta": zeta}
+
+
 def crossing(x, y, level: float, start: int, step: int) -> float:
     """The x at which y first crosses level walking from index start by step (+1 or -1), linear between points."""
     x = np.asarray(x, dtype=float)
@@ -147,3 +189,77 @@ def gain_edges(vin, vout, lo: float, hi: float, mid_v: float) -> tuple[float, fl
     if k + 1 > vin.size - 2:
         raise MeasureError("the gain stays inside the bars to the sweep's high end: its edge is not in the sweep")
     return float(low_edge), float(vin[k])
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Harmonic distortion of a periodic record (the tran bench's thd_db row). Not from the dissertation: the usual
+# definition, THD = sqrt(|V2|^2 + ... + |Vn|^2) / |V1| of the output's harmonic amplitudes Vk.
+
+STEP_TOLERANCE = 1e-6     # largest spread of the time steps, relative to their mean: a uniform record
+PERIOD_TOLERANCE = 1e-5   # samples a period must be a whole number to this, relative (f0 read to 6 digits)
+
+
+def harmonic_amplitudes(t_s, v, f0_hz: float, periods: int, harmonics: int = 10,
+                        skip_periods: int = 0) -> np.ndarray:
+    """Complex peak amplitudes of harmonics 1 to `harmonics` of f0 in the `periods` whole periods of v that end
+    `skip_periods` periods before the record's last sample. One DFT of those samples, no window: with a uniform
+    step and a whole number S of samples a period, harmonic k falls exactly in bin k x periods. Raises MeasureError
+    on a record that is garbled (shapes, values not finite, time not rising), not uniform, whose step is not a
+    whole fraction of the period, too coarse for the highest harmonic, or too short."""
+    t = np.asarray(t_s, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError(f"a record needs 2 or more times and as many values, not {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("the record holds values that are not finite")
+    whole = (int, np.integer)
+    if not (isinstance(periods, whole) and periods >= 1 and isinstance(harmonics, whole) and harmonics >= 2
+            and isinstance(skip_periods, whole) and skip_periods >= 0):
+        raise MeasureError(f"periods {periods!r} >= 1, harmonics {harmonics!r} >= 2, skip_periods "
+                           f"{skip_periods!r} >= 0, whole numbers")
+    if not (math.isfinite(f0_hz) and f0_hz > 0):
+        raise MeasureError(f"the fundamental {f0_hz!r} Hz is not a positive frequency")
+    steps = np.diff(t)
+    if np.any(steps <= 0):
+        raise MeasureError("time must rise from sample to sample")
+    dt = (t[-1] - t[0]) / (t.size - 1)
+    spread = float(np.max(np.abs(steps - dt)) / dt)
+    if spread > STEP_TOLERANCE:
+        raise MeasureError(f"the record is not uniformly sampled: its steps spread by {spread:.3g} of their mean")
+    per_period = 1.0 / (f0_hz * dt)
+    s = round(per_period)
+    if s < 1 or abs(per_period - s) > PERIOD_TOLERANCE * s:
+        raise MeasureError(f"the step {dt:.6g} s is no whole fraction of the period {1 / f0_hz:.6g} s "
+                           f"({per_period:.8g} samples a period)")
+    if s <= 2 * harmonics:
+        raise MeasureError(f"{s} samples a period can't hold harmonic {harmonics} (it needs more than {2 * harmonics})")
+    n = periods * s
+    end = t.size - skip_periods * s
+    if end - n < 0:
+        raise MeasureError(f"the record holds {t.size} samples, {t.size / s:.3g} periods of {s}; "
+                           f"{periods + skip_periods} periods are needed")
+    spectrum = np.fft.rfft(v[end - n:end]) * (2.0 / n)
+    return spectrum[[k * periods for k in range(1, harmonics + 1)]]
+
+
+def thd_db(t_s, v, f0_hz: float, periods: int, harmonics: int = 10) -> float:
+    """Total harmonic distortion in dB, 20 log10(sqrt(sum of |Vk|^2, k = 2..harmonics) / |V1|), of the last
+    `periods` whole periods of a uniformly sampled record (harmonic_amplitudes). Raises MeasureError where those
+    can't be read, and where the fundamental or the harmonics are nil (no figure in dB)."""
+    a = np.abs(harmonic_amplitudes(t_s, v, f0_hz, periods, harmonics))
+    if not a[0] > 0:
+        raise MeasureError(f"the record holds no fundamental at {f0_hz:.6g} Hz")
+    ratio = float(np.sqrt(np.sum(a[1:] ** 2)) / a[0])
+    if not ratio > 0:
+        raise MeasureError("the record holds no harmonic at all: no THD in dB")
+    return 20.0 * math.log10(ratio)
+
+
+def harmonic_drift(t_s, v, f0_hz: float, periods: int, harmonics: int = 10) -> float:
+    """How far the record has yet to settle: the largest change of any harmonic 1 to `harmonics` (complex amplitude)
+    from the `periods` periods before the last `periods` to the last, relative to the last fundamental."""
+    last = harmonic_amplitudes(t_s, v, f0_hz, periods, harmonics)
+    before = harmonic_amplitudes(t_s, v, f0_hz, periods, harmonics, skip_periods=periods)
+    if not abs(last[0]) > 0:
+        raise MeasureError(f"the record holds no fundamental at {f0_hz:.6g} Hz")
+    return float(np.max(np.abs(last - before)) / abs(last[0]))

@@ -32,6 +32,7 @@ AC_REF_HZ = 1e3
 AC_STOP_HZ = 1e10
 AC_PER_DECADE = 50
 WINDOW_SWEEP_V = (0.4, 3.4, 0.01)  # the window bench's sweep: start, stop, step
+LOOP_START_HZ = 10.0   # the loop bench's sweep starts where the return ratio is still flat (its phase near 0)
 
 
 def _num(value: float) -> str:
@@ -127,6 +128,10 @@ def render_benches(design: Design, spec: dict, spec_path: Path) -> dict[str, str
         "offset": env.get_template("bench_offset.sp.j2").render(**ctx),
         "ac": env.get_template("bench_ac.sp.j2").render(
             **ctx, ac_points=[_num(window.at(w)) for w in ("lo", "mid", "hi")]),
+        "loop": env.get_template("bench_loop.sp.j2").render(
+            **ctx, ac_points=[_num(window.at(w)) for w in ("lo", "mid", "hi")], loop_start=_num(LOOP_START_HZ)),
+        "tran": env.get_template("bench_tran.sp.j2").render(**ctx),
+        "noise": env.get_template("bench_noise.sp.j2").render(**ctx),
     }
 
 

@@ -7,7 +7,7 @@ v2; M4 sinks I1 + I2; M3 sinks I3. The nesting follows the circuit's own loops, 
 residual monotone in its unknown: v4 from I(MB1) = I(M1) and v3 from I(MB2) = I(M2), at a given v2 and OUT (the
 high-impedance nodes); v2 from I(M4) = I(M1) + I(M2) (the local loop, Section 2.8.2 of the dissertation); OUT from
 I(M3) = I(MB3) (the main loop). Each device's figures are those of the table's unit finger at its VGS, VDS and VSB,
-scaled by W over the finger's width; its drain junction (Cjd) scales with its drain diffusion's area instead. The
+scaled by W over the finger's width; its junctions (Cjd, Cjs) scale with their diffusions' areas instead. The
 engine keeps to the grid's lengths: a device whose length is not one of them is refused (the lookup is linear in L
 between lengths, which was 7 % off in gm at L = 1.2 um; design review finding DR-13). In VGS the current is
 interpolated in its logarithm, so weak inversion is followed; gm, gds and gmbs as ratios to ID (then times ID), the
@@ -31,7 +31,10 @@ from .grid import TableError, table_name
 from .tables import OUT as TABLES, DeviceTable
 
 XTOL_V = 1e-10
-SMALL = ("gm", "gds", "gmbs", "cgs", "cgd", "cdb", "cjd", "vth", "vdsat")
+SMALL = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "cjd", "vth", "vdsat", "cdg", "cdd", "cds", "csg", "csd", "css",
+         "cjs")
+# The capacitances that scale with W (the intrinsic ones with their overlaps); the junctions scale with their diffusion.
+BY_WIDTH = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css")
 
 
 def _bracket(axis: tuple[float, ...], x: float) -> tuple[int, float]:
@@ -59,6 +62,7 @@ class Device:
         self.scale = fet.w_um / table.finger_w_um
         unit = Fet("unit", fet.kind, table.finger_w_um, fet.l_um, 1)
         self.junction_scale = fet.junctions()["ad"] / unit.junctions()["ad"]
+        self.source_junction_scale = fet.junctions()["as"] / unit.junctions()["as"]
         self.vgs_v, self.vds_v, self.vsb_v = table.vgs_v, table.vds_v, table.vsb_v
         self._vgs, self._vds, self._vsb = (tuple(float(v) for v in a) for a in (self.vgs_v, self.vds_v, self.vsb_v))
 
@@ -99,14 +103,16 @@ class Device:
         return i * self.scale
 
     def small_signal(self, vgs: float, vds: float, vsb: float) -> dict[str, float]:
-        """gm, gds, gmbs (S), Cgs, Cgd, Cdb, Cjd (F), Vth, VDSsat (V) and ID (A) of the whole device."""
+        """gm, gds, gmbs (S), Cgg, Cgs, Cgd, Cdb, Cjd, the drain's and source's rows of the capacitance matrix and
+        Cjs (F), Vth, VDSsat (V) and ID (A) of the whole device."""
         w = self._weights(vgs, vds, vsb)
         got = {key: self._value(self.q[key], w) for key in SMALL}
         id_unit = self.current_a(vgs, vds, vsb) / self.scale
         for key, ratio in self.per_id.items():
             got[key] = self._value(ratio, w) * id_unit
-        for key in ("gm", "gds", "gmbs", "cgs", "cgd"):
+        for key in BY_WIDTH:
             got[key] *= self.scale
+        got["cjs"] *= self.source_junction_scale
         cjd_unit = got["cjd"]
         got["cjd"] = cjd_unit * self.junction_scale
         got["cdb"] = (got["cdb"] - cjd_unit) * self.scale + got["cjd"]

@@ -101,9 +101,40 @@ def local_deck(design: Design, c: Corner, window: Window, v3_v: float, vout_v: f
     return "\n".join(lines)
 
 
-def window_deck(design: Design, c: Corner, bench: Path, netlist: Path) -> str:
+def window_deck(design: Design, c: Corner, bench: Path, netlist: Path, title: str = "window bench") -> str:
+    """A bench as `wicket-sizer netlist` renders it (the window or the loop bench), behind the corner's header."""
     body = Path(bench).read_text().split("\n", 1)[1]
-    return "\n".join(_top(design, c, netlist, "window bench")) + "\n" + body
+    return "\n".join(_top(design, c, netlist, title)) + "\n" + body
+
+
+def local_probe_deck(design: Design, c: Corner, window: Window, v3_v: float, vout_v: float) -> str:
+    """The local loop alone as `local_deck` draws it (SNS held at the operating point's OUT, M2's drain at its v3),
+    broken at M4's gate by the loop bench's probe (Tian's method): VP from v4 to M4's gate v4g, IP into v4. Prints
+    pm_local_deg and fu_local_mhz, with the loop bench's rules (T positive at the sweep's first point)."""
+    base = local_deck(design, c, window, v3_v, vout_v).split("\n")
+    lines = [f"* local loop M1-M4 of {design.cell} at {c.name}, probe at M4's gate (wicket-sizer table, simulated column)"]
+    for line in base[1:]:
+        if line.startswith("XM4 "):
+            nets = line.split()
+            nets[2] = "v4g"
+            line = " ".join(nets)
+        if line.startswith("VSNS "):
+            line = f"VSNS SNS 0 dc {vout_v:.7g}"
+        if line == ".control":
+            lines += ["VP v4g v4 dc 0 ac 1", "IP 0 v4 dc 0 ac 0"]
+        if line.startswith("ac dec"):
+            lines += [f"ac dec {LOCAL_HZ[2]} 10 {LOCAL_HZ[1]:g}", "let tv = -v(v4) / v(v4g)", "set vrun = $curplot",
+                      "alter @VP[acmag] = 0", "alter @IP[acmag] = 1", f"ac dec {LOCAL_HZ[2]} 10 {LOCAL_HZ[1]:g}",
+                      "let ti = -(1 + i(vp)) / i(vp)", "let t = ({$vrun}.tv * ti - 1) / ({$vrun}.tv + ti + 2)",
+                      "if real(t[0]) le 0", "  echo \"Error: the local loop's return ratio is not positive\"", "  quit 1",
+                      "end", "let tmag = mag(t)", "let tph = cph(t)", "meas ac fu when tmag=1 fall=1",
+                      "meas ac tph_u find tph when tmag=1 fall=1", "let pm_local_deg = 180 + tph_u * 180 / pi",
+                      "let fu_local_mhz = fu / 1e6", "print pm_local_deg", "print fu_local_mhz"]
+            continue
+        if line.startswith(("let t =", "let tr", "let ti", "wrdata")):
+            continue
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def offset_deck(design: Design, c: Corner, window: Window, netlist: Path, samples: int = MC_SAMPLES) -> str:
@@ -153,6 +184,21 @@ def read_op(text: str) -> tuple[dict[str, dict[str, float]], dict[str, float]]:
     return devices, nodes_v
 
 
+def read_loop(text: str) -> dict[str, float]:
+    """The loop bench's figures at the window's middle (the second of its three points)."""
+    got = {}
+    for name in ("pm_deg", "fu_mhz"):
+        values = [v for line in text.splitlines() for key, sep, v in [line.partition("=")]
+                  if sep and key.strip() == name]
+        if len(values) != 3:
+            raise measure.MeasureError(f"the loop bench printed {len(values)} values of {name}, not 3")
+        try:
+            got[name] = float(values[1].split()[0])
+        except (ValueError, IndexError):
+            raise measure.MeasureError(f"unparsed {name} line: {values[1].strip()}") from None
+    return {"pm_deg": got["pm_deg"], "f_u_hz": got["fu_mhz"] * 1e6}
+
+
 def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: str, offset_text: str) -> dict:
     """Every simulated figure of one corner from its three runs' outputs."""
     devices, nodes = read_op(op_text)
@@ -194,23 +240,31 @@ def _run(args) -> str:
 
 
 def simulate(design: Design, corners: list[Corner], window: Window, netlist: Path, window_bench: Path,
-             out: Path = RUNS, workers: int = 2) -> dict[str, dict]:
-    """The simulated figures at each corner: 4 ngspice runs a corner, shared over a pool of workers."""
+             loop_bench: Path, out: Path = RUNS, workers: int = 2) -> dict[str, dict]:
+    """The simulated figures at each corner: 6 ngspice runs a corner, shared over a pool of workers."""
     first = []
     for c in corners:
         base = Path(out) / c.name
         first += [(op_deck(design, c, window, netlist), base / "op", ("sweep.txt", "ac.txt")),
                   (window_deck(design, c, window_bench, netlist), base / "window", ()),
-                  (offset_deck(design, c, window, netlist), base / "offset", ())]
+                  (offset_deck(design, c, window, netlist), base / "offset", ()),
+                  (window_deck(design, c, loop_bench, netlist, "loop bench"), base / "loop", ())]
     with ProcessPoolExecutor(max_workers=workers) as pool:
         logs = list(pool.map(_run, first))
-        ops = {c.name: read_op(logs[3 * i])[1] for i, c in enumerate(corners)}
-        second = [(local_deck(design, c, window, ops[c.name]["v3"], ops[c.name]["OUT"]), Path(out) / c.name / "local",
-                   ("local.txt",)) for c in corners]
-        list(pool.map(_run, second))
+        ops = {c.name: read_op(logs[4 * i])[1] for i, c in enumerate(corners)}
+        second = []
+        for c in corners:
+            v3, vo = ops[c.name]["v3"], ops[c.name]["OUT"]
+            second += [(local_deck(design, c, window, v3, vo), Path(out) / c.name / "local", ("local.txt",)),
+                       (local_probe_deck(design, c, window, v3, vo), Path(out) / c.name / "local_probe", ())]
+        probes = list(pool.map(_run, second))[1::2]
     result = {}
     for i, c in enumerate(corners):
-        fig = figures_from_runs(Path(out) / c.name, window, logs[3 * i], logs[3 * i + 1], logs[3 * i + 2])
+        fig = figures_from_runs(Path(out) / c.name, window, logs[4 * i], logs[4 * i + 1], logs[4 * i + 2])
+        loop = read_loop(logs[4 * i + 3])
+        local = parse(probes[i], ("pm_local_deg", "fu_local_mhz"))
+        fig.update(pm_sim_deg=loop["pm_deg"], f_u_sim_hz=loop["f_u_hz"], pm_local_deg=local["pm_local_deg"],
+                   f_u_local_hz=local["fu_local_mhz"] * 1e6)
         rs2_ohm = 0.0
         if design.rs2_l_um is not None:
             rs2_ohm = kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0]

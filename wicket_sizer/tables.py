@@ -7,6 +7,11 @@ build/tables/{device}_{corner}_{temp}.npz. For the pfet every voltage and ID is 
 Capacitances are positive and whole: ngspice's BSIM4 [cgg], [cgs], [cgd] and [cdb] are the intrinsic (trans)
 capacitances alone, so the table adds the overlaps and the drain junction it prints beside them:
 Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso, Cgd = -cgd + cgdo, Cdb = -cdb + capbd, Cjd = capbd.
+For the small-signal model of the whole cell (wicket_sizer.small_signal) the table also keeps the drain's and the
+source's rows of the capacitance matrix, C_xy = dQx/dVy with sign, overlaps in and junctions out:
+cdg = cdg - cgdo, cdd = cdd + cgdo, cds = cds, csg = csg - cgso, csd = csd, css = css + cgso, and the source
+junction Cjs = capbs. BSIM4's transcapacitances are not reciprocal (cdg is not cgd): a model of two-terminal
+capacitors read 10 degrees more phase margin than ngspice's loop probe at ss_m40_5v5, the full matrix 1.6 less.
 
 The lookup answers at a gm/ID, L, VDS and VSB: at each grid node around the point it finds the VGS of that gm/ID on
 the branch above the gm/ID peak (strong to weak inversion), takes the quantity there, and interpolates linearly
@@ -29,9 +34,11 @@ from .design import ROOT, Fet
 from .grid import GRID, Grid, TableError, load_grid, table_name
 
 OUT = ROOT / "build" / "tables"
-QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cjd")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cjd", "cdg", "cdd", "cds", "csg",
+              "csd", "css", "cjs")
 # What ngspice is asked for at each point: the quantities' parts (intrinsic capacitances, overlaps, junction).
-SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cgso", "cgdo", "cgbo", "capbd")
+SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cgso", "cgdo", "cgbo", "capbd", "cdg", "cdd",
+         "cds", "csg", "csd", "css", "capbs")
 
 
 def compose(parts: dict[str, np.ndarray], device: str) -> dict[str, np.ndarray]:
@@ -41,7 +48,10 @@ def compose(parts: dict[str, np.ndarray], device: str) -> dict[str, np.ndarray]:
             "vdsat": np.abs(parts["vdsat"]),
             "cgg": parts["cgg"] + parts["cgso"] + parts["cgdo"] + parts["cgbo"],
             "cgs": -parts["cgs"] + parts["cgso"], "cgd": -parts["cgd"] + parts["cgdo"],
-            "cdb": -parts["cdb"] + parts["capbd"], "cjd": parts["capbd"]}
+            "cdb": -parts["cdb"] + parts["capbd"], "cjd": parts["capbd"],
+            "cdg": parts["cdg"] - parts["cgdo"], "cdd": parts["cdd"] + parts["cgdo"], "cds": parts["cds"],
+            "csg": parts["csg"] - parts["cgso"], "csd": parts["csd"], "css": parts["css"] + parts["cgso"],
+            "cjs": parts["capbs"]}
 
 
 # --- the table build ---------------------------------------------------------------------------------------

@@ -13,8 +13,9 @@ The method is gm/ID-based, in three stages (architecture, section 3, step 3b):
 2. Currents and compensation. At a fixed density every gm, gds and capacitance of a group scales with its branch
    current and the node voltages do not, so each (I1 = I2, I3) of the grid is the reference's figures scaled
    (I1 for M1, M2, M4, MB1, MB2; I3 for M3, MB3). For each CC side and RZ length of the choices, the project's
-   CC-RZ extension of Eq. 2.99 (with Eq. 2.91's local loop) gives the -3 dB bandwidth and the main loop's phase
-   margin at the 39 corner-points, with the kit's CC and RZ values at each corner; the supply current is
+   small-signal model of the whole cell (wicket_sizer.small_signal: every device's gm, gds, gmbs and capacitance
+   matrix from the tables) gives the -3 dB bandwidth and the main loop's phase margin (Tian's return ratio at SNS)
+   at the 39 corner-points, with the kit's CC and RZ values at each corner; the supply current is
    IBIAS + I1 + I2 + I3 from the solve. A candidate meets the targets when every figure does at every point.
 3. Verification. The candidates that met the targets, lowest predicted supply current first, are drawn with whole
    fingers (W4/W3 by Eq. 2.76; mirror widths in whole unit fingers) and solved again from the tables at all 13
@@ -34,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit_values, mismatch
+from .. import kit_values, mismatch, small_signal, wiring
 from ..calculated import components, shifts
 from ..corners import Corner, load_corners
 from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
@@ -47,8 +48,8 @@ from ..operating_point import Follower, OperatingPoint, TableError, load_tables
 GAIN_STEP_V = 0.01
 # Candidates checked in stage 3 before the engine gives up.
 VERIFY_AT_MOST = 12
-# The frequency grid of stage 2: 1 Hz to 100 GHz, 40 points a decade.
-GRID_HZ = np.logspace(0.0, 11.0, 441)
+# The frequency grid of stage 2: 10 Hz to 10 GHz, 25 points a decade (the crossings sit at 40 to 400 MHz).
+GRID_HZ = np.logspace(1.0, 10.0, 226)
 WORKERS = 2
 # The screen of stage 2 lets through candidates this close under the bandwidth and phase-margin targets: the scaled
 # figures on the grid were 0.02 to 0.1 % under the exact ones (tests/test_sizing.py); stage 3 judges exactly.
@@ -56,7 +57,7 @@ SCREEN_BW_REL = 0.01
 SCREEN_PM_DEG = 0.5
 GROUP_A = ("M1", "M2", "M4", "MB1", "MB2")   # scale with I1
 GROUP_B = ("M3", "MB3")                      # scale with I3
-SCALED = ("gm", "gds", "gmbs", "cgs", "cgd", "cdb", "cjd", "id")
+SCALED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "cjd", "cdg", "cdd", "cds", "csg", "csd", "css", "cjs", "id")
 AC_POINTS = ("lo", "mid", "hi")
 
 
@@ -93,6 +94,8 @@ class Choices:
     cc_side_um: tuple[float, ...]
     rz_l_um: tuple[float, ...]
     density_vds_v: float
+    wiring_f: tuple = ()     # ((net, net), F) pairs: the drawn cell's capacitances (wicket_sizer.wiring), or none
+    wiring_file: str = ""
 
 
 def _num(table: dict, key: str, where: str, positive: bool = True) -> float:
@@ -150,6 +153,15 @@ def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | 
         cc_side_um=_list(s, "cc_side_um", "sizing"), rz_l_um=_list(s, "rz_l_um", "sizing"),
         density_vds_v=_num(s, "density_vds_v", "sizing"),
     )
+    if "wiring" in s:
+        name = s["wiring"]
+        if not isinstance(name, str) or not name:
+            raise SizingError(f"sizing.wiring must name an allowance file, not {name!r}")
+        try:
+            pairs = wiring.load(ROOT / name)
+        except wiring.WiringError as err:
+            raise SizingError(f"sizing.wiring: {err}") from None
+        choices = replace(choices, wiring_f=tuple(sorted(pairs.items())), wiring_file=name)
     for key in ("l_pfet_um", "l_pair_um", "l_sink_um"):
         if min(getattr(choices, key)) < MIN_L_UM:
             raise SizingError(f"sizing.{key}: lengths under the 5 V devices' {MIN_L_UM} um")
@@ -372,47 +384,21 @@ def _first_below(y: np.ndarray, level) -> tuple[np.ndarray, np.ndarray]:
     return np.argmax(below, axis=-1), below.any(axis=-1)
 
 
-def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
-    """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f, for each corner-point (first axis) and
-    each CC (second axis) and RZ (third axis); cc_f and rz_ohm are (points, n_cc) and (points, n_rz). A bandwidth or
-    unity-gain frequency beyond the grid is inf; a loop without one (|L(0)| <= 1) gives phase margin -inf."""
-    keys = ("gm2_s", "gds2_s", "gm3p_s", "g1_s", "g3_s", "c1_f", "c3_f", "cbridge_f", "gm1_s", "gm4_s", "cgs1_f", "c4_f")
-    cols = {k: [] for k in keys}
-    for dev in devs:
-        comp = components(dev, cl_f)
-        got = dict(gm2_s=dev["M2"]["gm"], gds2_s=dev["M2"]["gds"], gm3p_s=comp["gm3p_s"], g1_s=comp["g1_s"],
-                   g3_s=comp["g3_s"], c1_f=comp["c1_f"], c3_f=comp["c3_f"], cbridge_f=comp["cbridge_f"],
-                   gm1_s=dev["M1"]["gm"], gm4_s=dev["M4"]["gm"], cgs1_f=dev["M1"]["cgs"], c4_f=comp["c4_f"])
-        for k in keys:
-            cols[k].append(got[k])
-    p = {k: np.array(v)[:, None, None, None] for k, v in cols.items()}
-    cc = cc_f[:, :, None, None]
-    rz = rz_ohm[:, None, :, None]
-    s = 2j * np.pi * GRID_HZ
-    args = dict(gm2_s=p["gm2_s"], gds2_s=p["gds2_s"], gm3p_s=p["gm3p_s"], g1_s=p["g1_s"], g3_s=p["g3_s"],
-                c1_f=p["c1_f"], c3_f=p["c3_f"], cc_f=cc, rz_ohm=rz, cbridge_f=p["cbridge_f"], gm1_s=p["gm1_s"],
-                gm4_s=p["gm4_s"], cgs1_f=p["cgs1_f"], c4_f=p["c4_f"])
-    h, loop = eq.follower_at(s, **args)
-    h0, _ = eq.follower_at(0.0, **args)
-    logf = np.log10(GRID_HZ)
-    # bandwidth
-    mag = np.abs(h) / np.abs(h0)
-    k, any_ = _first_below(mag, eq.MINUS_3DB)
-    k = np.maximum(k, 1)
-    y0, y1 = np.take_along_axis(mag, (k - 1)[..., None], -1)[..., 0], np.take_along_axis(mag, k[..., None], -1)[..., 0]
-    t = (np.log(y0) - math.log(eq.MINUS_3DB)) / (np.log(y0) - np.log(y1))
-    bw = np.where(any_, 10 ** (logf[k - 1] + t * (logf[k] - logf[k - 1])), np.inf)
-    # phase margin
-    lm = np.abs(loop)
-    k, any_ = _first_below(lm, 1.0)
-    k = np.maximum(k, 1)
-    phase = np.unwrap(np.angle(loop), axis=-1)
-    m0, m1 = np.take_along_axis(lm, (k - 1)[..., None], -1)[..., 0], np.take_along_axis(lm, k[..., None], -1)[..., 0]
-    t = np.log(m0) / (np.log(m0) - np.log(m1))
-    p0, p1 = np.take_along_axis(phase, (k - 1)[..., None], -1)[..., 0], np.take_along_axis(phase, k[..., None], -1)[..., 0]
-    pm = 180.0 + np.degrees(p0 + t * (p1 - p0))
-    pm = np.where(any_, pm, np.inf)
-    pm = np.where(np.abs(loop[..., 0]) <= 1.0, -np.inf, pm)
+def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray, wiring_f=None
+               ) -> tuple[np.ndarray, np.ndarray]:
+    """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f (wicket_sizer.small_signal.on_grid), for
+    each corner-point (first axis) and each CC (second axis) and RZ (third axis); cc_f and rz_ohm are (points, n_cc)
+    and (points, n_rz). A bandwidth or unity-gain frequency beyond the grid is inf; a loop without one (|T| at the
+    grid's first point not above 1, or T not positive there) gives phase margin -inf."""
+    stacked = {n: {k: np.array([d[n][k] for d in devs])[:, None, None] for k in devs[0][n] if k in SCALED}
+               for n in devs[0]}
+    n_cc, n_rz = cc_f.shape[1], rz_ohm.shape[1]
+    bw = np.empty((len(devs), n_cc, n_rz))
+    pm = np.empty((len(devs), n_cc, n_rz))
+    for j in range(n_cc):   # one CC at a time: the batch of matrices stays tens of MB
+        b, p, _ = small_signal.on_grid(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ,
+                                       wiring_f=wiring_f)
+        bw[:, j, :], pm[:, j, :] = b[:, 0, :], p[:, 0, :]
     return bw, pm
 
 
@@ -486,7 +472,7 @@ def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corne
                 devs.append(scaled(op.devices, a, b))
                 cur = op.currents_a
                 idd.append((cur["IBIAS"] + a * (cur["I1"] + cur["I2"]) + b * cur["I3"]) * 1e6)
-        bw, pm = ac_on_grid(devs, cl_f, cc_f, rz)
+        bw, pm = ac_on_grid(devs, cl_f, cc_f, rz, dict(choices.wiring_f))
         k_idd = int(np.argmax(idd))
         for j, side in enumerate(choices.cc_side_um):
             for m, rl in enumerate(choices.rz_l_um):
@@ -500,7 +486,8 @@ def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corne
 # Stage 3: the drawn design, exactly
 
 
-def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner], cl_f: float) -> dict[str, dict]:
+def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner], cl_f: float,
+                  wiring_f=None) -> dict[str, dict]:
     """Per corner: bandwidth and phase margin (exact, at the window's low end, middle and high end), supply current,
     the Eqs. 2.84 to 2.88 gain and the offset (wicket_sizer.mismatch: Pelgrom with the kit's coefficients, and
     the systematic part) at those points."""
@@ -513,16 +500,11 @@ def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner]
         fig = {"bw_hz": {}, "pm_deg": {}, "f_u_hz": {}, "gain_eq": {}, "idd_ua": {}, "vos": {}}
         for p in AC_POINTS:
             dev = dc[c.name].ops[p].devices
-            comp = components(dev, cl_f)
-            local = eq.eq_2_91_polys(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
-            args = (dev["M2"]["gm"], dev["M2"]["gds"], comp["gm3p_s"], comp["g1_s"], comp["g3_s"], comp["c1_f"],
-                    comp["c3_f"], cc_f, rz_ohm, comp["cbridge_f"], *local)
-            num, den = eq.cc_rz_local_polys(*args)
-            fig["bw_hz"][p] = eq.bw_3db_hz(num, den)
             try:
-                fig["pm_deg"][p], fig["f_u_hz"][p] = eq.phase_margin_deg(*eq.main_loop_polys(*args))
-            except ValueError:
-                fig["pm_deg"][p], fig["f_u_hz"][p] = -math.inf, math.nan
+                got = small_signal.exact(dev, cl_f, cc_f, rz_ohm, wiring_f=wiring_f)
+                fig["bw_hz"][p], fig["pm_deg"][p], fig["f_u_hz"][p] = got["bw_hz"], got["pm_deg"], got["f_u_hz"]
+            except small_signal.ModelError:
+                fig["bw_hz"][p], fig["pm_deg"][p], fig["f_u_hz"][p] = 0.0, -math.inf, math.nan
             fig["gain_eq"][p] = shifts(dev)["gain_mid"]
             fig["idd_ua"][p] = dc[c.name].ops[p].idd_a * 1e6
             fig["vos"][p] = mismatch.predict(design, dev, dc[c.name].ops[p].nodes_v, coefficients)
@@ -675,7 +657,7 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
         design = draw(cand.density, choices, cand.i1_ua, cand.i3_ua, cand.cc_side_um, cand.rz_l_um, cell)
         dc = solve_all([design], corners, every, workers)[0]
         misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
-        figs = {} if misses else exact_figures(design, dc, corners, cl_f)
+        figs = {} if misses else exact_figures(design, dc, corners, cl_f, dict(choices.wiring_f))
         misses += exact_misses(figs, targets)
         pushed = (window.vin_lo_v - targets.window_margin_v, window.vin_hi_v + targets.window_margin_v)
         edges = {} if misses else edges_all(design, corners, window, gain_lo, gain_hi, workers, inside_v=pushed)
@@ -746,10 +728,11 @@ def edges_all(design: Design, corners: list[Corner], window: Window, gain_lo: fl
 
 
 EQUATIONS = {
-    "bw_mhz": "-3 dB bandwidth of Vout/Vin into cl: the project's CC-RZ extension of Eq. 2.99 with Eq. 2.91's "
-              "local loop (wicket_sizer.equations.follower.cc_rz_local_polys)",
-    "pm_deg": "phase margin of the main loop broken at SNS: the same extension's return ratio "
-              "(wicket_sizer.equations.follower.main_loop_polys)",
+    "bw_mhz": "-3 dB bandwidth of Vout/Vin into cl, SNS tied to OUT: the project's small-signal model of the whole "
+              "cell, every device's gm, gds, gmbs and capacitance matrix from the tables (wicket_sizer.small_signal), "
+              "with the wiring's capacitances of sizing.wiring (an extraction's), so an extracted figure",
+    "pm_deg": "phase margin of the main loop broken at SNS (Tian's method, as the loop bench): the same model's "
+              "return ratio (wicket_sizer.small_signal.return_ratio)",
     "f_u_mhz": "unity-gain frequency of that return ratio",
     "gain_eq": "incremental gain 1 + (A_V - 1) of Eqs. 2.84 to 2.88 at the operating point",
     "idd_ua": "IBIAS + I1 + I2 + I3 from the table solve (the mirrors at their drain voltages)",
@@ -827,6 +810,8 @@ def design_point(result: Result, window: Window, generator: str) -> str:
                         "window_margin_v": targets.window_margin_v, "idd_max_ua": targets.idd_max_ua,
                         "offset_max_mv": targets.offset_max_mv},
             "mismatch_v_um": mismatch.kit_coefficients(),
+            "wiring": {"file": choices.wiring_file or None,
+                       "capacitance_ff": {f"{a}-{b}": _r(c * 1e15, 4) for (a, b), c in choices.wiring_f}},
             "window": {"vin_lo_v": window.vin_lo_v, "vin_hi_v": window.vin_hi_v},
             "log": result.log,
         },
@@ -879,14 +864,15 @@ def plot(result: Result, targets: Targets, path, v0: dict | None = None) -> None
 
 
 def predicted_worst(design: Design, corners: list[Corner], window: Window, cl_f: float,
-                    workers: int = WORKERS) -> dict[str, float]:
-    """Worst-corner bandwidth, phase margin and supply current of any design point, as the engine predicts them."""
+                    workers: int = WORKERS, wiring_f=None) -> dict[str, float]:
+    """Worst-corner bandwidth, phase margin and supply current of any design point, as the engine predicts them
+    (with the wiring allowance given, whichever layout it was read from)."""
     points = {p: window.at(p) for p in AC_POINTS}
     dc = solve_all([design], corners, points, workers)[0]
     bad = [c for c, v in dc.items() if v.failed]
     if bad:
         raise SizingError(f"{bad[0]}: {dc[bad[0]].failed}")
-    return worst_of(exact_figures(design, dc, corners, cl_f))
+    return worst_of(exact_figures(design, dc, corners, cl_f, wiring_f))
 
 
 def worst_of(figs: dict[str, dict]) -> dict[str, float]:
