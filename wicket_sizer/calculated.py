@@ -22,7 +22,7 @@ from __future__ import annotations
 
 from concurrent.futures import ProcessPoolExecutor
 
-from . import measure, mismatch, small_signal
+from . import measure, mismatch, ngspice, small_signal
 from .corners import Corner
 from .design import Design, Window
 from .equations import follower as eq
@@ -193,7 +193,7 @@ def _one(args):
 
 
 def calculate_all(design: Design, corners: list[Corner], window: Window, cl_f: float, gain_lo: float,
-                  gain_hi: float, workers: int = 2) -> dict[str, dict]:
+                  gain_hi: float, workers: int = ngspice.WORKERS) -> dict[str, dict]:
     with ProcessPoolExecutor(max_workers=workers) as pool:
         got = list(pool.map(_one, [(design, c, window, cl_f, gain_lo, gain_hi) for c in corners]))
     return {c.name: g for c, g in zip(corners, got)}

@@ -12,6 +12,9 @@ import subprocess
 from pathlib import Path
 
 SEED = 1
+# Processes of a pool that shares the cores (ngspice runs, one thread each, and the engine's table solves): the
+# machine's cores, at least 2 and at most 8. Results do not depend on it: each task is computed alone.
+WORKERS = max(2, min(8, os.cpu_count() or 2))
 # Lines of an ngspice log that void a run (a note or a warning does not).
 ERROR_LINE = re.compile(r"^\s*(error|.*\berror:|.*could not find|.*unknown (subckt|model|parameter)|.*no such vector"
                         r"|.*singular matrix|.*timestep too small|.*simulation\(s\) aborted|.*fatal)", re.I)

@@ -240,7 +240,7 @@ def _run(args) -> str:
 
 
 def simulate(design: Design, corners: list[Corner], window: Window, netlist: Path, window_bench: Path,
-             loop_bench: Path, out: Path = RUNS, workers: int = 2) -> dict[str, dict]:
+             loop_bench: Path, out: Path = RUNS, workers: int = ngspice.WORKERS) -> dict[str, dict]:
     """The simulated figures at each corner: 6 ngspice runs a corner, shared over a pool of workers."""
     first = []
     for c in corners:
@@ -275,7 +275,7 @@ def simulate(design: Design, corners: list[Corner], window: Window, netlist: Pat
 
 
 def window_edges(design: Design, corners: list[Corner], netlist: Path, window_bench: Path, out: Path = RUNS,
-                 workers: int = 2) -> dict[str, dict[str, float]]:
+                 workers: int = ngspice.WORKERS) -> dict[str, dict[str, float]]:
     """The window bench's edges (window_lo_v, window_hi_v) at each corner on the schematic, one ngspice run each."""
     runs = [(window_deck(design, c, window_bench, netlist), Path(out) / c.name / "window", ()) for c in corners]
     with ProcessPoolExecutor(max_workers=workers) as pool:

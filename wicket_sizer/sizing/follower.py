@@ -35,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit_values, mismatch, small_signal, wiring
+from .. import kit_values, mismatch, ngspice, small_signal, wiring
 from ..calculated import components, shifts
 from ..corners import Corner, load_corners
 from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
@@ -50,7 +50,7 @@ GAIN_STEP_V = 0.01
 VERIFY_AT_MOST = 12
 # The frequency grid of stage 2: 10 Hz to 10 GHz, 25 points a decade (the crossings sit at 40 to 400 MHz).
 GRID_HZ = np.logspace(1.0, 10.0, 226)
-WORKERS = 2
+WORKERS = ngspice.WORKERS
 # The screen of stage 2 lets through candidates this close under the bandwidth and phase-margin targets: the scaled
 # figures on the grid were 0.02 to 0.1 % under the exact ones (tests/test_sizing.py); stage 3 judges exactly.
 SCREEN_BW_REL = 0.01
@@ -562,6 +562,10 @@ def _rate(c: Corner) -> dict[str, float]:
     return _RATES[c]
 
 
+def _stage2_task(args):
+    return stage2(*args)
+
+
 def _solve_task(args):
     design, c, points = args
     return solve_corner(design, c, points)
@@ -644,8 +648,10 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
                                    f"{gain_lo:g} to {gain_hi:g} at both ends of the window pushed out by "
                                    f"{targets.window_margin_v:g} V, at every corner"))
     cands = []
-    for d, ref, dc in survivors:
-        cands.extend(stage2(d, ref, dc, corners, choices, cl_f))
+    tasks = [(d, ref, dc, corners, choices, cl_f) for d, ref, dc in survivors]
+    with ProcessPoolExecutor(max_workers=workers) as pool:   # the kit's rates are fetched: no ngspice run here
+        for got in pool.map(_stage2_task, tasks):
+            cands.extend(got)
     passing = sorted((c for c in cands if not c.misses(targets, slack=True)), key=lambda c: c.key)
     log.append(f"stage 2: {len(cands)} candidates (currents x CC x RZ), {len(passing)} pass the screen (every target "
                f"on the scaled figures, within {100 * SCREEN_BW_REL:g} % and {SCREEN_PM_DEG:g} deg)")
