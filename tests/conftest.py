@@ -1,5 +1,6 @@
-"""Shared helpers of the tests: the project's root and a batch ngspice run in its own folder."""
+"""Shared helpers of the tests: the project's root, a batch ngspice run in its own folder, and a stand-in cell."""
 
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -34,3 +35,24 @@ def figures(text: str) -> dict[str, list[float]]:
             except ValueError:
                 continue
     return found
+
+
+def lowpass_standin(f0_hz: float, q: float, coupling: float = 0.0, control: str = "VDD", extra: str = "") -> str:
+    """A stand-in for wicket_follower: a second-order lowpass of unity dc gain (L, R and C = 1 pF, f0_hz and q)
+    behind an ideal buffer, so CL does not load it, with coupling x V(control) added in series with the buffer's
+    output; extra holds lines that draw the control's node (a highpass from VDD, say)."""
+    c = 1e-12
+    l_h = 1.0 / ((2 * math.pi * f0_hz) ** 2 * c)
+    r = math.sqrt(l_h / c) / q
+    return f"""
+.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
+E1 n1 VSS IN VSS 1
+L1 n1 n2 {l_h}
+R1 n2 n3 {r}
+C1 n3 VSS {c}
+E2 n4 VSS n3 VSS 1
+{extra}
+E3 OUT n4 {control} VSS {coupling:.9g}
+VB VDD IBIAS 1
+.ends
+"""

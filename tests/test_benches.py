@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, figures, run_ngspice
+from conftest import ROOT, figures, lowpass_standin, run_ngspice
 from wicket_sizer.design import load_design, load_spec
 from wicket_sizer.netlist import render_benches
 
@@ -88,22 +88,9 @@ def test_dc_bench_fails_without_its_cell(tmp_path):
 
 
 def ac_standin(f0_hz: float, q: float) -> str:
-    """A second-order lowpass of unity dc gain behind an ideal buffer, so CL does not load it: L, R, C = 1 pF; and a
-    -60 dB supply coupling in series with the buffer (E3), since the bench's psrr line has no dB figure for none."""
-    c = 1e-12
-    l_h = 1.0 / ((2 * math.pi * f0_hz) ** 2 * c)
-    r = math.sqrt(l_h / c) / q
-    return f"""
-.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
-E1 n1 VSS IN VSS 1
-L1 n1 n2 {l_h}
-R1 n2 n3 {r}
-C1 n3 VSS {c}
-E2 n4 VSS n3 VSS 1
-E3 OUT n4 VDD VSS 1e-3
-VB VDD IBIAS 1
-.ends
-"""
+    """conftest's lowpass stand-in with a -60 dB supply coupling in series with the buffer, since the bench's psrr
+    line has no dB figure for none."""
+    return lowpass_standin(f0_hz, q, coupling=1e-3)
 
 
 @pytest.mark.parametrize("q", [0.5, 1.5], ids=["Q 0.5, no peaking", "Q 1.5, 3.5 dB of peaking"])

@@ -13,7 +13,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, figures, run_ngspice
+from conftest import ROOT, figures, lowpass_standin, run_ngspice
 from wicket_sizer import ngspice
 from wicket_sizer.corners import corner, header
 from wicket_sizer.design import load_design, load_spec
@@ -143,27 +143,13 @@ VB VDD IBIAS 1
 
 
 def psrr_standin(coupling: float, f_hp_hz: float | None) -> str:
-    """Vout = Vin through a second-order lowpass (f0 100 MHz, Q 0.5, so bw_mhz = 64.36 MHz) behind an ideal buffer,
-    plus coupling x V(VDD), flat or through a first-order highpass at f_hp_hz (C1, R2)."""
-    c = 1e-12
-    l_h = 1.0 / ((2 * math.pi * 100e6) ** 2 * c)
-    r = math.sqrt(l_h / c) / 0.5
+    """Vout = Vin through a second-order lowpass (f0 100 MHz, Q 0.5, so bw_mhz = 64.36 MHz) behind an ideal buffer
+    (conftest's stand-in), plus coupling x V(VDD), flat or through a first-order highpass at f_hp_hz (CH, RH)."""
     if f_hp_hz is None:
         path = "EC nc VSS VDD VSS 1"
     else:
         path = f"CH VDD nc 1n\nRH nc VSS {1.0 / (2 * math.pi * f_hp_hz * 1e-9):.9g}"
-    return f"""
-.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
-E1 n1 VSS IN VSS 1
-L1 n1 n2 {l_h}
-R1 n2 n3 {r}
-C1 n3 VSS {c}
-E2 n4 VSS n3 VSS 1
-{path}
-E3 OUT n4 nc VSS {coupling:.9g}
-VB VDD IBIAS 1
-.ends
-"""
+    return lowpass_standin(100e6, 0.5, coupling=coupling, control="nc", extra=path)
 
 
 @pytest.mark.parametrize("coupling, f_hp_hz, f_psrr_hz, hand_db", [

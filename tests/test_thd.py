@@ -15,7 +15,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import ROOT, lowpass_standin, run_ngspice
 from wicket_sizer import thd
 from wicket_sizer.corners import corner, header, pdk_root
 from wicket_sizer.design import load_design, load_spec
@@ -301,23 +301,6 @@ def test_bench_follows_the_corners_vin_pp_and_f_thd(tmp_path):
     got, _ = run_tran(tmp_path, poly_standin(0.02, 0.0), vin_pp=0.6, f_thd=2.5e6)
     assert got == pytest.approx(poly_hand_db(0.02, 0.0, 0.3), abs=0.01)
     assert thd.read_setup(tmp_path / thd.SETUP) == (2.5e6, 8)
-
-
-def lowpass_standin(f0_hz: float, q: float) -> str:
-    """A linear second-order lowpass of unity dc gain behind an ideal buffer (as tests/test_benches.py's)."""
-    c = 1e-12
-    l_h = 1.0 / ((2 * math.pi * f0_hz) ** 2 * c)
-    r = math.sqrt(l_h / c) / q
-    return f"""
-.subckt wicket_follower IN SNS OUT IBIAS VDD VSS
-E1 n1 VSS IN VSS 1
-L1 n1 n2 {l_h}
-R1 n2 n3 {r}
-C1 n3 VSS {c}
-E2 OUT VSS n3 VSS 1
-VB VDD IBIAS 1
-.ends
-"""
 
 
 @pytest.mark.parametrize("f0_hz, q", [(100e6, 0.5), (5e6, 2.0)], ids=["100 MHz, Q 0.5", "5 MHz, Q 2, ringing"])
