@@ -312,7 +312,13 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        times from ff at 125 C to ss at -40 C. The margin is least where the crossover is highest (ss_m40_5v5) and
        the bandwidth least where it is lowest (ss_125_3v0 and ff_125_3v0 at the window's low end).
      - medium
-     - The engine trades them at every corner; the issue's 60 MHz after extraction at no more than 475.6 uA was
-       not reached with a margin the model's error allows (three attempts, docs and closing note).
+     - The engine trades them at every corner. A worst bandwidth of 60 MHz after extraction at no more than
+       475.6 uA, with the margin row held, was not reached; each attempt went through ``signoff sim ac`` and
+       ``loop`` on the extracted netlist: (1) 437 uA (I3 360 uA, CC 17 um, RZ 3.5 um; 75 MHz and 53 deg on the
+       schematic): 66.8 MHz, and 43.06 deg, under the row; (2) 395 uA (I3 320 uA, CC 20 um, RZ 4 um, sinks at
+       L 2 um; 60 MHz and 48 deg after extraction): 58.06 MHz, 47.9 deg; (3) 395 uA (I3 320 uA, sinks at L 1.5 um;
+       57 MHz and 52 deg): 57.16 MHz and 55.6 deg, its larger layout's capacitance taking what the current bought
+       (and its 24,403-line extraction took 12 min 20 s for the dc bench at ss_125_3v0, DR-29). The committed
+       312 uA point (55 MHz and 52 deg after extraction) read 59.21 MHz and 49.9 deg.
      - The engine's design-space plot; the bandwidth and phase_margin rows.
      - A bias that tracks the crossover over temperature, or RZ from a device that tracks 1/gm3.
