@@ -18,7 +18,7 @@ import pytest
 
 from conftest import ROOT
 from wicket_sizer import kit_values, operating_point, small_signal
-from wicket_sizer.calculated import components, shifts
+from wicket_sizer.calculated import shifts
 from wicket_sizer.cli import main
 from wicket_sizer.corners import corner, load_corners
 from wicket_sizer.design import DESIGN_POINT, SPEC_INPUT, Window, load_design, load_spec
@@ -84,27 +84,6 @@ def test_main_loop_closes_to_the_follower_response():
         loop, t = fo.response(l_num, l_den, f_hz), fo.response(nt, dt, f_hz)
         closed = FIG["gm2_s"] / (FIG["gm2_s"] + FIG["gds2_s"]) / t * loop / (1 + loop)
         assert fo.response(num, den, f_hz) == pytest.approx(closed, rel=1e-9), f_hz
-
-
-def test_follower_at_equals_the_polynomials():
-    # Case: the component values above, at 1 kHz to 3 GHz, with CC of 0.2, 0.8 and 2 pF broadcast against the
-    # frequencies (a 5 x 3 array). Hand figure: response() of cc_rz_local_polys and of main_loop_polys at each
-    # (f, CC). Tolerance rel 1e-9.
-    cc_f = np.array([0.2e-12, 0.8e-12, 2e-12])
-    s = 2j * math.pi * np.array(F_HZ)[:, None]
-    h, loop = fo.follower_at(s, **FIG, **dict(MILLER, cc_f=cc_f[None, :]), **LOCAL)
-    assert h.shape == loop.shape == (len(F_HZ), len(cc_f))
-    nt, dt = fo.eq_2_91_polys(*LOCAL.values())
-    for j, cc in enumerate(cc_f):
-        m = dict(MILLER, cc_f=float(cc))
-        num, den = fo.cc_rz_local_polys(*FIG.values(), *m.values(), nt, dt)
-        l_num, l_den = fo.main_loop_polys(*FIG.values(), *m.values(), nt, dt)
-        for i, f_hz in enumerate(F_HZ):
-            assert h[i, j] == pytest.approx(fo.response(num, den, f_hz), rel=1e-9), (f_hz, cc)
-            assert loop[i, j] == pytest.approx(fo.response(l_num, l_den, f_hz), rel=1e-9), (f_hz, cc)
-    # A scalar s gives a scalar pair, equal to the array's entry.
-    h1, l1 = fo.follower_at(s[1, 0], **FIG, **MILLER, **LOCAL)
-    assert h1 == pytest.approx(h[1, 1], rel=1e-12) and l1 == pytest.approx(loop[1, 1], rel=1e-12)
 
 
 # ---------------------------------------------------------------------------------------------------------------

@@ -13,8 +13,10 @@ a numpy array; they broadcast together, and the frequency axis comes last):
 - `closed_loop`: Vout/Vin with SNS tied to OUT, as the ac bench measures it;
 - `return_ratio`: the main loop's return ratio at SNS by Tian's method, as the loop bench measures it: a 0 V
   source from OUT to SNS and a current injected into OUT, two solves, T = (Tv Ti - 1)/(Tv + Ti + 2).
-A model of two-terminal capacitors (Cgs, Cgd, Cgb) read 56.9 degrees at ss_m40_5v5 where the loop probe read
-49.0 on the schematic; this one, with ngspice's own device figures, read 47.4.
+`wiring_f` adds the drawn cell's capacitances between two nets (wicket_sizer.wiring), for extracted figures.
+At ss_m40_5v5, with ngspice's own device figures of the design point of commit 78a01be, a model of two-terminal
+capacitors (Cgs, Cgd, Cgb) read the margin 56.9 degrees where the loop probe read 49.0 on the schematic, and the
+whole capacitance matrix with IBIAS at AC ground 47.4; tests/test_small_signal.py holds this one to the probe.
 """
 
 from __future__ import annotations
@@ -28,7 +30,7 @@ from .netlist import NETS
 
 GROUND = ("VDD", "VSS", "0")
 MINUS_3DB = 1.0 / math.sqrt(2.0)
-# The frequency grid of `figures`: 10 Hz (the return ratio still flat, its phase near 0) to 100 GHz.
+# The frequency grid of `on_grid` and `exact`: 10 Hz (the return ratio still flat, its phase near 0) to 100 GHz.
 GRID_HZ = np.logspace(1.0, 11.0, 401)
 
 

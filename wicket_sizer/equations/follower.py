@@ -389,11 +389,6 @@ def _extension_parts(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f, cc_f, rz_ohm
     return fwd, inner, nt, dt, gm2_s, gds2_s
 
 
-def _local_loop_parts(s, gm1_s, gm4_s, cgs1_f, c4_f):
-    a, b = gm1_s / cgs1_f, gm1_s * gm4_s / (cgs1_f * c4_f)
-    return s * s + a * s + b, s * s + 2.0 * a * s + b
-
-
 def main_loop_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g3_s: float, c1_f: float,
                     c3_f: float, cc_f: float, rz_ohm: float, cbridge_f: float, local_num, local_den
                     ) -> tuple[np.ndarray, np.ndarray]:
@@ -438,18 +433,3 @@ def phase_margin_deg(num, den) -> tuple[float, float]:
     f = np.append(f[f < f_u], f_u)
     phase = np.unwrap(np.angle(response(num, den, f)))
     return 180.0 + math.degrees(float(phase[-1])), float(f_u)
-
-
-def follower_at(s, gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f, cc_f, rz_ohm, cbridge_f, gm1_s, gm4_s, cgs1_f,
-                c4_f):
-    """(Vout/Vin, L) of `cc_rz_local_polys` and `main_loop_polys` evaluated at complex frequencies s, every
-    argument a number or a numpy array (broadcast together): the sizing engine's fast path over many candidates
-    and corners at once. The same node equations; no argument checks."""
-    nt, dt = _local_loop_parts(s, gm1_s, gm4_s, cgs1_f, c4_f)
-    y1, y3 = g1_s + s * c1_f, g3_s + s * c3_f
-    d = 1.0 + s * cc_f * rz_ohm
-    nb = s * cc_f + s * cbridge_f * d
-    fwd = gm3p_s * d - nb
-    inner = y1 * (y3 + gds2_s) * d + nb * (y1 + y3 + gds2_s + gm3p_s)
-    feedback = (gm2_s + gds2_s) * nt * fwd
-    return gm2_s * fwd * dt / (inner * dt + feedback), feedback / (inner * dt)

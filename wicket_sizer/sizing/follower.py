@@ -36,10 +36,9 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit_values, mismatch, ngspice, small_signal, wiring
-from ..calculated import components, shifts
+from ..calculated import shifts
 from ..corners import Corner, load_corners
 from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
-from ..equations import follower as eq
 from ..netlist import DC_STEP_V
 from ..operating_point import Follower, OperatingPoint, TableError, load_tables
 
@@ -376,12 +375,6 @@ def scaled(dev: dict[str, dict[str, float]], a: float, b: float) -> dict[str, di
         k = a if name in GROUP_A else b if name in GROUP_B else 1.0
         out[name] = {key: (v * k if key in SCALED else v) for key, v in fig.items()}
     return out
-
-
-def _first_below(y: np.ndarray, level) -> tuple[np.ndarray, np.ndarray]:
-    """Index of the first grid point with y <= level along the last axis (and whether there is one)."""
-    below = y <= level
-    return np.argmax(below, axis=-1), below.any(axis=-1)
 
 
 def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray, wiring_f=None
