@@ -211,9 +211,12 @@ def test_follower_noise_at_tt_27_3v3_against_its_input_pair(tmp_path):
     # current at MB1's and the main loop M2's at MB2's, so the four noise currents each refer through gm1:
     # e_n^2 = 4kT gamma (2/gm1)(1 + gm_MB/gm1). Over the band, a closed loop of one pole at the design point's
     # predicted bandwidth f3 (tt_27_3v3, middle): B = f3 (atan(100 MHz/f3) - atan(10 Hz/f3)).
-    # Figures when written: gm1 = 356.98 uS, gm_MB1 = 99.82 uS, e_n = 8.90 nV/sqrt(Hz); f3 = 183.47 MHz,
+    # Figures at the design point of commit 78a01be: gm1 = 356.98 uS, gm_MB1 = 99.82 uS, e_n = 8.90 nV/sqrt(Hz);
+    # f3 = 183.47 MHz,
     # B = 91.56 MHz; estimate 85.2 uV rms. Simulated: 125.68 uV rms, 1.48 times the estimate (under signoff's
-    # .spiceinit, ngbehavior=hsa, the bench reads 123.15 uV).
+    # .spiceinit, ngbehavior=hsa, the bench reads 123.15 uV). At the design point sized with the small-signal model
+    # (I3 240 uA; f3 now the predicted extracted figure, 115.38 MHz, B = 82.39 MHz): estimate 80.79 uV, simulated
+    # 123.72 uV, 1.53 times.
     # Why the simulation reads above, from a run of the same deck under signoff's settings with .noise's summary
     # argument, device by device: the kit's nfet thermal noise (tnoimod = 1) is 1.8 times 4kT (2/3) gm at M1
     # (7.46 against 5.58 nV/sqrt(Hz) referred), so the pair and mirror give 102 uV; M3, MB3 and RZ, which the loop

@@ -379,11 +379,12 @@ def schematic_run(tmp_path, corner_name: str, edit=lambda body: body):
 def test_schematic_thd_against_ngspice_fourier(tmp_path):
     # Case: the committed design point's schematic at ss_125_3v0 (the corner of the largest THD on the schematic),
     # the tran bench as rendered, with ngspice's `fourier` over the last period of the same run (harmonics 0 to 10,
-    # 1024 grid points) beside the post's DFT of the last 4 periods. Figures, when this test was written: post
+    # 1024 grid points) beside the post's DFT of the last 4 periods. Figures at the design point of commit 78a01be: post
     # -59.7990 dB; fourier 0.102343 % = -59.7988 dB; V1 0.500055 V against 0.500057 V; HD2, HD3 and HD4 (-59.91,
     # -78.14 and -80.08 dB re V1) within 0.005 % of fourier's, 3e-9 V. Tolerances: 0.01 dB on THD (a factor 2 is
     # 6 dB; HD3 or HD4 dropped moves it by 0.065 or 0.04 dB); 1e-4 on V1; 0.1 % (or 2e-8 V, if larger) on each of
-    # HD2, HD3 and HD4.
+    # HD2, HD3 and HD4. At the design point of the commit that sized it with the small-signal model (I3 240 uA):
+    # post -59.9061 dB, fourier 0.101087 % = -59.9061 dB.
     four = "set nfreqs=11\nset fourgridsize=1024\nfourier $&fthd v(out)\nlinearize v(out)"
 
     def edit(body):

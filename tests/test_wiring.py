@@ -47,8 +47,9 @@ def test_missing_subcircuit_or_file_fails(tmp_path):
         wiring.read_extracted(tmp_path / "none.spice")
 
 
-@pytest.mark.parametrize("body, match", [('"OUT-vbogus" = 1.0', "names no two nets"), ('"OUT-v3" = -1.0', "no capacitance"),
-                                         ('"OUT-v3" = "big"', "no capacitance"), ("[other]", "no \\[capacitance_ff\\]")])
+@pytest.mark.parametrize("body, match", [('"OUT-vbogus" = 1.0', "names no two nets"),
+                                         ('"OUT-v3" = -1.0', "no capacitance"), ('"OUT-v3" = "big"', "no capacitance"),
+                                         ("[other]", "no \\[capacitance_ff\\]")])
 def test_garbled_allowance_fails(tmp_path, body, match):
     path = tmp_path / "w.toml"
     path.write_text(("[capacitance_ff]\n" if not body.startswith("[") else "") + body + "\n")

@@ -1,5 +1,5 @@
-"""wicket-sizer: tables | size | netlist | layout | table | wiring. Each subcommand says what it wrote; a bad input exits 2 and writes
-nothing, but for `table`, which may leave its own schematic and window bench under build/reports/views."""
+"""wicket-sizer: tables | size | netlist | layout | table | wiring. Each subcommand says what it wrote; a bad input
+exits 2 and writes nothing, but for `table`, which may leave its own schematic and window bench under build/reports/views."""
 
 from __future__ import annotations
 
@@ -39,11 +39,12 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("layout", help="write the Magic Tcl that draws the cell, under build/layout/")
     p.add_argument("--design", type=Path, default=DESIGN_POINT)
     p.add_argument("--out", type=Path, default=ROOT / "build")
-    p = sub.add_parser("wiring", help="the drawn cell's capacitances from an RC extraction -> designs/wicket_follower.wiring.toml",
+    p = sub.add_parser("wiring", help="the drawn cell's capacitances from an RC extraction -> the wiring allowance",
                        description="Sum the capacitors of an extracted netlist of the cell between each two nets and "
                                    "write the sizing engine's wiring allowance.")
     p.add_argument("extracted", type=Path, help="an extracted netlist of the cell, such as a signoff run's cells.spice")
-    p.add_argument("--out", type=Path, default=None, help="the allowance file (default: designs/wicket_follower.wiring.toml)")
+    p.add_argument("--out", type=Path, default=None,
+                   help="the allowance file (default: designs/wicket_follower.wiring.toml)")
     p = sub.add_parser("table", help="the follower's calculated-against-simulated table, build/reports/follower_table.md",
                        description="Calculate the follower's figures from the device tables and the equations, "
                                    "simulate them with ngspice on the schematic, and write the table of both.")
