@@ -69,8 +69,8 @@ def run_loop(tmp_path, cell):
 def test_loop_margin_at_each_window_point_in_order(tmp_path, k):
     # Case: gm = 10 mS (1 + k (Vin - mid)), so the three points' loops differ (gm 8, 10 and 12 mS with k = 0.4,
     # margins 77.9, 75.1 and 72.4 deg; reversed with k = -0.4): the margins print in the window's order, low end
-    # first. Hand figures from the
-    # closed form of T; tolerance 0.3 deg and 1 % in fu (50 points a decade, meas interpolates linearly).
+    # first. Hand figures from the closed form of T; tolerance 0.3 deg and 1 % in fu (50 points a decade, meas
+    # interpolates linearly).
     lo, mid, hi = window()
     got = run_loop(tmp_path, standin(10e-3, k))
     assert len(got["pm_deg"]) == 3 and len(got["fu_mhz"]) == 3
