@@ -40,7 +40,7 @@ def _num(value: float) -> str:
     return f"{value:.6g}"
 
 
-def _env() -> jinja2.Environment:
+def template_env() -> jinja2.Environment:
     return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                               keep_trailing_newline=True)
 
@@ -71,7 +71,7 @@ def fet_entries(design: Design) -> list[dict]:
 def render_cell(design: Design) -> str:
     has_rs = design.rs1_l_um is not None
     fets = fet_entries(design)
-    return _env().get_template("wicket_follower.spice.j2").render(
+    return template_env().get_template("wicket_follower.spice.j2").render(
         design_file=_rel(design.source), cell=design.cell, ibias_ua=design.ibias_ua, currents=design.currents_ua,
         fets=fets, models={"mim": KIT_MODEL["mim"], "res": KIT_MODEL["res"]},
         cc_w=_num(design.cc_w_um), cc_l=_num(design.cc_l_um), rz_l=_num(design.rz_l_um),
@@ -120,7 +120,7 @@ def window_context(spec: dict) -> dict:
 
 def render_benches(design: Design, spec: dict, spec_path: Path) -> dict[str, str]:
     ctx = bench_context(design, spec, spec_path)
-    env = _env()
+    env = template_env()
     window = spec["_window"]
     return {
         "window": env.get_template("bench_window.sp.j2").render(**ctx, **window_context(spec)),

@@ -27,7 +27,7 @@ from .design import KIT_MODEL, PFETS, ROOT, TRANSISTORS, Design, Window
 from .calculated import components
 from .kit_values import parse, values as kit_values
 from .mismatch import statistics
-from .netlist import WINDOW_SWEEP_V, fet_entries
+from .netlist import WINDOW_SWEEP_V, fet_entries, template_env
 from .tables import SAVED, compose
 
 RUNS = ROOT / "build" / "reports" / "runs"
@@ -76,24 +76,33 @@ def op_deck(design: Design, c: Corner, window: Window, netlist: Path) -> str:
     return "\n".join(lines)
 
 
-def local_deck(design: Design, c: Corner, window: Window, v3_v: float, vout_v: float) -> str:
-    """The local loop alone, as Fig. 2-38 of the dissertation draws it: MB0, MB1, M1, M2 and M4 of the design point
-    (and RS1 when it has one), M1's gate driven at the operating point's OUT with an AC source, M2's gate held at
-    the window's middle and its drain held at the operating point's v3 (M2's gds then feeds nothing into v2, as
-    Section 2.8.3 assumes). V2/V(SNS)."""
-    lines = [f"* local loop M1-M4 of {design.cell} at {c.name}, V2/V(SNS) (wicket-sizer table, simulated column)",
-             header(c).rstrip(), f".param ibias={design.ibias_ua * 1e-6:.6g}"]
+def _local_circuit(design: Design, c: Corner, window: Window, v3_v: float, m4_gate: str) -> list[str]:
+    """MB0, MB1, M1, M2 and M4 of the design point (and RS1 when it has one) as Fig. 2-38 of the dissertation draws
+    the local loop, M2's gate held at the window's middle and its drain at the operating point's v3 (M2's gds then
+    feeds nothing into v2, as Section 2.8.3 assumes); M4's gate on the net m4_gate."""
+    lines = [header(c).rstrip(), f".param ibias={design.ibias_ua * 1e-6:.6g}"]
     keep = ("MB0", "MB1", "M1", "M2", "M4")
     for f in fet_entries(design):
         if f["name"] in keep:
-            nets = ["v3q" if (f["name"] == "M2" and k == 0) else ("0" if n == "VSS" else n)
-                    for k, n in enumerate(f["nets"].split())]
+            nets = ["0" if n == "VSS" else n for n in f["nets"].split()]
+            if f["name"] == "M2":
+                nets[0] = "v3q"
+            if f["name"] == "M4":
+                nets[1] = m4_gate
             lines.append(f"X{f['name']} {' '.join(nets)} {f['model']} w={f['w']} l={f['l']} nf={f['nf']} "
                          f"ad={f['ad']} as={f['as_']} pd={f['pd']} ps={f['ps']}")
     if design.rs1_l_um is not None:
         lines.append(f"XRS1 s4 0 0 {KIT_MODEL['res']} l={design.rs1_l_um:.6g}")
-    lines += ["VDD VDD 0 {vdd}", f"VIN IN 0 dc {window.at('mid'):.6g}", f"VQ v3q 0 dc {v3_v:.7g}",
-              f"VSNS SNS 0 dc {vout_v:.7g} ac 1", "IBIAS IBIAS 0 {ibias}",
+    return lines + ["VDD VDD 0 {vdd}", f"VIN IN 0 dc {window.at('mid'):.6g}", f"VQ v3q 0 dc {v3_v:.7g}",
+                    "IBIAS IBIAS 0 {ibias}"]
+
+
+def local_deck(design: Design, c: Corner, window: Window, v3_v: float, vout_v: float) -> str:
+    """The local loop alone (`_local_circuit`), M1's gate driven at the operating point's OUT with an AC source:
+    V2/V(SNS)."""
+    lines = [f"* local loop M1-M4 of {design.cell} at {c.name}, V2/V(SNS) (wicket-sizer table, simulated column)"]
+    lines += _local_circuit(design, c, window, v3_v, "v4")
+    lines += [f"VSNS SNS 0 dc {vout_v:.7g} ac 1",
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
               f"ac dec {LOCAL_HZ[2]} {LOCAL_HZ[0]:g} {LOCAL_HZ[1]:g}",
               "let t = v(v2) / v(sns)", "let tr = real(t)", "let ti = imag(t)", "wrdata local.txt tr ti",
@@ -108,32 +117,16 @@ def window_deck(design: Design, c: Corner, bench: Path, netlist: Path, title: st
 
 
 def local_probe_deck(design: Design, c: Corner, window: Window, v3_v: float, vout_v: float) -> str:
-    """The local loop alone as `local_deck` draws it (SNS held at the operating point's OUT, M2's drain at its v3),
-    broken at M4's gate by the loop bench's probe (Tian's method): VP from v4 to M4's gate v4g, IP into v4. Prints
-    pm_local_deg and fu_local_mhz, with the loop bench's rules (T positive at the sweep's first point)."""
-    base = local_deck(design, c, window, v3_v, vout_v).split("\n")
+    """The local loop alone (`_local_circuit`, SNS held at the operating point's OUT), broken at M4's gate by the
+    loop bench's probe (wicket_sizer/templates/tian_probe.sp.j2, Tian's method): VP from v4 to M4's gate v4g, IP
+    into v4, two AC runs. Prints pm_local_deg and fu_local_mhz; a return ratio not positive at 10 Hz stops the run."""
     lines = [f"* local loop M1-M4 of {design.cell} at {c.name}, probe at M4's gate (wicket-sizer table, simulated column)"]
-    for line in base[1:]:
-        if line.startswith("XM4 "):
-            nets = line.split()
-            nets[2] = "v4g"
-            line = " ".join(nets)
-        if line.startswith("VSNS "):
-            line = f"VSNS SNS 0 dc {vout_v:.7g}"
-        if line == ".control":
-            lines += ["VP v4g v4 dc 0 ac 1", "IP 0 v4 dc 0 ac 0"]
-        if line.startswith("ac dec"):
-            lines += [f"ac dec {LOCAL_HZ[2]} 10 {LOCAL_HZ[1]:g}", "let tv = -v(v4) / v(v4g)", "set vrun = $curplot",
-                      "alter @VP[acmag] = 0", "alter @IP[acmag] = 1", f"ac dec {LOCAL_HZ[2]} 10 {LOCAL_HZ[1]:g}",
-                      "let ti = -(1 + i(vp)) / i(vp)", "let t = ({$vrun}.tv * ti - 1) / ({$vrun}.tv + ti + 2)",
-                      "if real(t[0]) le 0", "  echo \"Error: the local loop's return ratio is not positive\"", "  quit 1",
-                      "end", "let tmag = mag(t)", "let tph = cph(t)", "meas ac fu when tmag=1 fall=1",
-                      "meas ac tph_u find tph when tmag=1 fall=1", "let pm_local_deg = 180 + tph_u * 180 / pi",
-                      "let fu_local_mhz = fu / 1e6", "print pm_local_deg", "print fu_local_mhz"]
-            continue
-        if line.startswith(("let t =", "let tr", "let ti", "wrdata")):
-            continue
-        lines.append(line)
+    lines += _local_circuit(design, c, window, v3_v, "v4g")
+    lines += [f"VSNS SNS 0 dc {vout_v:.7g}", "VP v4g v4 dc 0 ac 1", "IP 0 v4 dc 0 ac 0", ".control"]
+    lines.append(template_env().get_template("tian_probe.sp.j2").render(
+        vp="VP", ip="IP", fwd="v4g", ret="v4", pm="pm_local_deg", fu="fu_local_mhz",
+        where="of the local loop at 10 Hz is not positive", sweep=f"ac dec {LOCAL_HZ[2]} 10 {LOCAL_HZ[1]:g}"))
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
