@@ -10,8 +10,9 @@ Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso, Cgd = -cgd + cgdo, Cdb = -cdb
 For the small-signal model of the whole cell (wicket_sizer.small_signal) the table also keeps the drain's and the
 source's rows of the capacitance matrix, C_xy = dQx/dVy with sign, overlaps in and junctions out:
 cdg = cdg - cgdo, cdd = cdd + cgdo, cds = cds, csg = csg - cgso, csd = csd, css = css + cgso, and the source
-junction Cjs = capbs. BSIM4's transcapacitances are not reciprocal (cdg is not cgd): a model of two-terminal
-capacitors read 10 degrees more phase margin than ngspice's loop probe at ss_m40_5v5, the full matrix 1.6 less.
+junction Cjs = capbs. BSIM4's transcapacitances are not reciprocal (cdg is not cgd): with ngspice's device figures
+of the design point of commit 78a01be at ss_m40_5v5, a nodal model of two-terminal capacitors read 7.9 degrees
+more phase margin than ngspice's loop probe, the full matrix 1.6 less (IBIAS at AC ground in both).
 
 The lookup answers at a gm/ID, L, VDS and VSB: at each grid node around the point it finds the VGS of that gm/ID on
 the branch above the gm/ID peak (strong to weak inversion), takes the quantity there, and interpolates linearly
