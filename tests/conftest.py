@@ -10,15 +10,21 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run_ngspice(deck: str, folder: Path) -> str:
-    """Run one deck in batch with one thread; return its output. Any ngspice error fails the test."""
+def run_ngspice_raw(deck: str, folder: Path) -> tuple[int, str]:
+    """Run one deck in batch with one thread; return its exit code and output, whatever they are (for the cases
+    that must fail)."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env,
                           timeout=300)
-    text = done.stdout + done.stderr
-    if done.returncode != 0 or "error" in text.lower():
+    return done.returncode, done.stdout + done.stderr
+
+
+def run_ngspice(deck: str, folder: Path) -> str:
+    """Run one deck in batch with one thread; return its output. Any ngspice error fails the test."""
+    code, text = run_ngspice_raw(deck, folder)
+    if code != 0 or "error" in text.lower():
         pytest.fail(f"ngspice failed in {folder}:\n{text[-3000:]}")
     return text
 

@@ -10,7 +10,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT, figures, lowpass_standin, run_ngspice
+from conftest import ROOT, figures, lowpass_standin, run_ngspice, run_ngspice_raw
 from wicket_sizer.design import load_design, load_spec
 from wicket_sizer.netlist import render_benches
 
@@ -79,11 +79,8 @@ def test_dc_supply_current_is_the_largest_draw_printed_positive(tmp_path, di):
 def test_dc_bench_fails_without_its_cell(tmp_path):
     # Case: a garbled input, the bench with no cell to instantiate. ngspice must fail, never print figures.
     deck = "* dc bench without a cell\n" + HEADER + bench("dc").split("\n", 1)[1]
-    (tmp_path / "deck.sp").write_text(deck)
-    import subprocess
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    out = done.stdout + done.stderr
-    assert "gain_min" not in figures(out) or done.returncode != 0
+    code, out = run_ngspice_raw(deck, tmp_path)
+    assert "gain_min" not in figures(out) or code != 0
     assert "unknown subckt" in out.lower() or "error" in out.lower()
 
 
@@ -150,8 +147,6 @@ def test_window_bar_just_inside_and_just_past(tmp_path, gain, inside):
 
 def test_window_fails_without_its_cell(tmp_path):
     # Case: no cell to instantiate; ngspice must not print window figures.
-    import subprocess
     deck = "* window bench without a cell\n" + HEADER + bench("window").split("\n", 1)[1]
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert "window_v" not in figures(done.stdout + done.stderr)
+    _, out = run_ngspice_raw(deck, tmp_path)
+    assert "window_v" not in figures(out)

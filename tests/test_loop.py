@@ -6,13 +6,12 @@ injected a voltage alone would read another margin.
 """
 
 import math
-import subprocess
 
 import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from conftest import ROOT, figures, run_ngspice
+from conftest import ROOT, figures, run_ngspice, run_ngspice_raw
 from wicket_sizer.design import load_design, load_spec
 from wicket_sizer.netlist import render_benches
 
@@ -108,20 +107,17 @@ def test_positive_feedback_loop_prints_no_margin(tmp_path):
     bench = render_benches(load_design(), load_spec(SPEC), SPEC)["loop"]
     deck = "* loop bench on a positive-feedback stand-in\n" + HEADER + standin(10e-3, 0.0, sign=-1.0) \
         + bench.split("\n", 1)[1]
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    out = done.stdout + done.stderr
+    code, out = run_ngspice_raw(deck, tmp_path)
     assert "pm_deg" not in figures(out)
-    assert done.returncode != 0 and "not positive" in out
+    assert code != 0 and "not positive" in out
 
 
 def test_loop_bench_fails_without_its_cell(tmp_path):
     # Case: no cell to instantiate; ngspice must fail and print no margin.
     bench = render_benches(load_design(), load_spec(SPEC), SPEC)["loop"]
     deck = "* loop bench without a cell\n" + HEADER + bench.split("\n", 1)[1]
-    (tmp_path / "deck.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    assert "pm_deg" not in figures(done.stdout + done.stderr)
+    code, out = run_ngspice_raw(deck, tmp_path)
+    assert "pm_deg" not in figures(out)
 
 
 # ---------------------------------------------------------------------------------------------------------------

@@ -8,12 +8,10 @@ estimate from its input pair.
 
 import json
 import math
-import os
-import subprocess
 
 import pytest
 
-from conftest import ROOT, figures, lowpass_standin, run_ngspice
+from conftest import ROOT, figures, lowpass_standin, run_ngspice, run_ngspice_raw
 from wicket_sizer import ngspice
 from wicket_sizer.corners import corner, header
 from wicket_sizer.design import load_design, load_spec
@@ -43,10 +41,7 @@ def run_with(tmp_path, name: str, standin: str, head: str | None = None) -> dict
 
 
 def run_failing(tmp_path, name: str, deck_body: str) -> tuple[int, str]:
-    (tmp_path / "deck.sp").write_text(f"* {name} bench that must fail\n" + deck_body)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    return done.returncode, done.stdout + done.stderr
+    return run_ngspice_raw(f"* {name} bench that must fail\n" + deck_body, tmp_path)
 
 
 # ---------------------------------------------------------------------------------------------------------------

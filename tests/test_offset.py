@@ -5,12 +5,11 @@ checked against hand figures, and once against a Monte Carlo of the design point
 """
 
 import math
-import subprocess
 import tomllib
 
 import pytest
 
-from conftest import ROOT, figures, run_ngspice
+from conftest import ROOT, figures, run_ngspice, run_ngspice_raw
 from wicket_sizer import mismatch as mm
 from wicket_sizer.corners import corner, pdk_root
 from wicket_sizer.design import load_design, load_spec
@@ -62,9 +61,8 @@ def test_offset_bench_reads_each_point_with_its_sign(tmp_path, lo_mv, mid_mv, hi
 def test_offset_bench_fails_without_its_cell(tmp_path):
     # Case: the bench with no cell to instantiate; ngspice must not print offsets.
     bench = render_benches(load_design(), load_spec(SPEC), SPEC)["offset"]
-    (tmp_path / "deck.sp").write_text("* offset bench without a cell\n" + HEADER + bench.split("\n", 1)[1])
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    got = figures(done.stdout + done.stderr)
+    _, out = run_ngspice_raw("* offset bench without a cell\n" + HEADER + bench.split("\n", 1)[1], tmp_path)
+    got = figures(out)
     assert not {"vos_mv", "vos_lo_mv", "vos_hi_mv"} & set(got)
 
 

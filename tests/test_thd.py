@@ -15,7 +15,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, lowpass_standin, run_ngspice
+from conftest import ROOT, lowpass_standin, run_ngspice, run_ngspice_raw
 from wicket_sizer import thd
 from wicket_sizer.corners import corner, header, pdk_root
 from wicket_sizer.design import load_design, load_spec
@@ -331,9 +331,7 @@ VB VDD IBIAS 1
 def test_bench_without_its_cell_gives_no_figure(tmp_path):
     # Case: the bench with no cell to instantiate: ngspice fails, writes no record, and the post exits 2.
     deck = "* tran bench without a cell\n" + header_params() + bench().split("\n", 1)[1]
-    (tmp_path / "deck.sp").write_text(deck)
-    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120,
-                   env=dict(os.environ, OMP_NUM_THREADS="1"))
+    run_ngspice_raw(deck, tmp_path)
     done = post(tmp_path)
     assert done.returncode == 2 and "thd_db" not in done.stdout
 
