@@ -74,7 +74,7 @@ table: tables
 # `signoff sim signoff/crossings.toml dc`, judged against the locked gain_min, gain_max and supply_current rows;
 # docs/crossings.md. Outside CI: no prerequisite of all or test. A missed row is listed, not a failure.
 crossings: netlist layout
-	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings; echo "time: crossings $$((SECONDS - t)) s"
+	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings.follower; echo "time: crossings $$((SECONDS - t)) s"
 
 # The sizing engine's wiring allowance (designs/wicket_follower.wiring.toml, committed): the drawn cell's
 # capacitances between each two nets, from signoff's RC extraction of the current layout. Outside CI: run it after a

@@ -265,7 +265,7 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        reciprocal) read 47.4 deg.
      - high
      - The engine's bandwidth and margin come from the project's small-signal model of the whole cell
-       (wicket_sizer/small_signal.py): every transistor's gm, gds, gmbs and capacitance matrix from the tables
+       (wicket_sizer/small_signal.py, since moved to wicket_sizer/model/follower.py, DR-34): every transistor's gm, gds, gmbs and capacitance matrix from the tables
        (which now hold the drain's and source's rows and the source junction), IBIAS's node, CC, RZ, the load, and
        the loop broken at SNS by Tian's method as the bench breaks it. The extension stays in the table as the
        equations' figure.
@@ -322,3 +322,60 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        312 uA point (55 MHz and 52 deg after extraction) read 59.21 MHz and 49.9 deg.
      - The engine's design-space plot; the bandwidth and phase_margin rows.
      - A bias that tracks the crossover over temperature, or RZ from a device that tracks 1/gm3.
+   * - DR-31. A design-space plot was written at the project's root as ``.png``.
+     - At commit b7dd314 the size command's ``--plot`` option was a path: the tests' ``--plot ""`` made it
+       ``Path(".")``, which is true, so the plot was drawn; matplotlib strips the trailing dot of a name without a
+       suffix and adds ``.png``, so the file landed in the working folder, the project's root, and was committed.
+     - low
+     - The option is a string, empty for none (since commit 460ed95); the stray file is removed.
+     - tests/test_sizing.py ``test_two_size_runs_at_once_agree_and_write_only_their_paths`` and
+       ``test_table_writes_only_its_out_folder`` (each run from an empty working folder: that folder stays empty
+       and no project file outside build/ is created or touched) and ``test_tree_state_sees_a_stray_file``.
+     -
+   * - DR-32. The templates rode as package data of a folder setuptools did not list as a package.
+     - The CI install warned that ``wicket_sizer.templates`` is importable but absent from the ``packages``
+       configuration, a form setuptools is retiring; a wheel built without it would carry no template and render
+       no netlist.
+     - medium
+     - pyproject.toml lists every folder of the package, templates included, with the templates as that
+       package's data.
+     - tests/test_packaging.py: the listed packages against the package's folders (with a case that leaves one
+       out), a non-editable install into a temporary venv with no warning about the templates, and a netlist
+       rendered from it.
+     - The installed tool's defaults (the limits, the design point) still point at its own root, which an installed
+       copy lacks: it renders from given paths only.
+   * - DR-33. Two runs of the sizing engine at once shared the kit's run folders.
+     - Each kit-value run of a corner used build/kit_values/CORNER, so two ``wicket-sizer size`` runs at once wrote
+       and read each other's decks and logs; one read a corrupt resistor rate (closing note of the DC closure).
+     - medium
+     - Each kit-value run takes a fresh folder under build/kit_values, removed when the run succeeds (kept for the
+       log its error names when it fails).
+     - tests/test_sizing.py ``test_two_size_runs_at_once_agree_and_write_only_their_paths`` (two runs at once: the
+       same bytes, the committed point's devices).
+     - The table's own runs still go to OUT/reports/runs/CORNER: two table runs told the same --out share them.
+   * - DR-34. The sizing engine imported from the table's calculated column.
+     - sizing/follower.py took ``shifts`` (and ``walk_edges``) from calculated.py, a report's column: a change to the
+       report's code could move the engine's choice. The follower's own modules (calculated, simulated,
+       operating_point, small_signal, mismatch's follower part, crossings) carried generic names.
+     - low
+     - One module a cell in each package: equations/follower.py, model/follower.py (the operating point, the
+       small-signal model, Fig. 2-39's components, the shifts, the window walk and the offset prediction, which
+       the engine and the table both read), sizing/follower.py, table/follower.py (both columns and the rows; the
+       shared table code in table/compare.py), crossings/follower.py. The generic parts stay at the top
+       (mismatch.py keeps the kit's coefficients and the statistics).
+     - ``make size`` after the move: the design point equal byte for byte but for three notes naming the moved
+       modules; tests/test_sizing.py ``test_committed_design_point_is_the_engines_output``.
+     - design.py and netlist.py still hold the follower's Design, nets and templates; the gyrator cells need
+       their own.
+   * - DR-35. A refusal of the engine named each target's best over different candidates.
+     - With a 2 pF load (a copy of the limits with cl = 2e-12) ``size`` printed bandwidth best 204.4 MHz, phase
+       margin best 64.3 deg and supply best 186.7 uA, each from another candidate and each on the right side of
+       its target, so the refusal read as reachable.
+     - medium
+     - The message names the candidate that came closest (at stage 2 the least sum of its shortfalls, each a
+       fraction of its target; at stage 3 the fewest misses), each target it misses, by how much and at which
+       corner, and its figures on the others.
+     - tests/test_sizing.py ``test_cli_refusal_names_the_one_target_missed`` (one target missed),
+       ``test_cli_target_no_size_meets``, ``test_closest_candidate_is_the_least_sum_of_shortfalls`` (both
+       orders) and ``test_shortfall_just_past_each_target``.
+     -

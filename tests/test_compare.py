@@ -8,8 +8,9 @@ import re
 
 import pytest
 
-from wicket_sizer import compare as co
-from wicket_sizer.compare import CompareError
+from wicket_sizer.table import compare as co
+from wicket_sizer.table import follower as tf
+from wicket_sizer.table.compare import CompareError
 
 # ---------------------------------------------------------------------------------------------------------------
 # 1. difference and is_miss
@@ -125,8 +126,8 @@ def test_table_reports_the_misses_set_in_the_columns():
     #   every other figure +0.0 %, worst corner tt (a tie keeps the first).
     # So: "misses: 2 of 126 figures", two "- miss:" lines, two bold cells.
     calc, sim = columns()
-    text, misses = co.table(calc, sim, CORNERS, TITLE)
-    assert len(co.rows()) == 42
+    text, misses = tf.table(calc, sim, CORNERS, TITLE)
+    assert len(tf.rows()) == 42
     assert misses == 2
     assert text.splitlines()[-1] == "misses: 2 of 126 figures"
     miss_lines = [l for l in text.splitlines() if l.startswith("- miss:")]
@@ -148,7 +149,7 @@ def test_table_reports_the_misses_set_in_the_columns():
 def test_table_with_no_misses():
     # Case: equal columns. Figure: 0 misses of 126, "- no misses", nothing bold.
     sim = {c: figures() for c in CORNERS}
-    text, misses = co.table(copy.deepcopy(sim), sim, CORNERS, TITLE)
+    text, misses = tf.table(copy.deepcopy(sim), sim, CORNERS, TITLE)
     assert misses == 0
     assert "- no misses" in text.splitlines()
     assert text.splitlines()[-1] == "misses: 0 of 126 figures"
@@ -163,7 +164,7 @@ def test_loop_rows_read_each_column_under_its_own_name():
     # names would read -25.0 %.
     calc, sim = columns()
     sim["ss"]["pm_sim_deg"] = 45.0
-    text, misses = co.table(calc, sim, CORNERS, TITLE)
+    text, misses = tf.table(calc, sim, CORNERS, TITLE)
     assert row_cells(text, "main loop phase margin, small-signal model")[5:8] == ["45", "60", "**+33.3**"]
     assert row_cells(text, "main loop phase margin (probe at SNS)")[5:8] == ["45", "60", "**+33.3**"]
     assert row_cells(text, "local loop phase margin (probe at M4's gate)")[5:8] == ["80", "80", "+0.0"]
@@ -176,7 +177,7 @@ def test_table_marks_a_zero_simulated_figure_against_a_nonzero_one():
     calc, sim = columns()
     sim["tt"]["gain_mid"] = 1.0
     calc["tt"]["gain_mid"] = 1.0001
-    text, misses = co.table(calc, sim, CORNERS, TITLE)
+    text, misses = tf.table(calc, sim, CORNERS, TITLE)
     assert misses == 3
     cells = row_cells(text, "A_V - 1 at mid-window")
     assert cells[2:5] == ["0", "100", "**inf**"]
@@ -186,7 +187,7 @@ def test_table_marks_a_zero_simulated_figure_against_a_nonzero_one():
 def test_table_first_line_is_the_title():
     # Case: the title passed by the caller says what generated the table. Figure: "# " + title, the first line.
     calc, sim = columns()
-    text, _ = co.table(calc, sim, CORNERS, TITLE)
+    text, _ = tf.table(calc, sim, CORNERS, TITLE)
     assert text.splitlines()[0] == f"# {TITLE}"
 
 
@@ -197,7 +198,7 @@ def test_table_raises_on_a_corner_missing_from_one_column(column):
     del (calc if column == "calc" else sim)["ss"]
     name = "calculated" if column == "calc" else "simulated"
     with pytest.raises(CompareError, match=f"corner ss is missing from the {name} column"):
-        co.table(calc, sim, CORNERS, TITLE)
+        tf.table(calc, sim, CORNERS, TITLE)
 
 
 @pytest.mark.parametrize("column, corner, path, parameter", [
@@ -215,7 +216,7 @@ def test_table_raises_on_a_figure_missing(column, corner, path, parameter):
     del fig[path[-1]]
     name = "calculated" if column == "calc" else "simulated"
     with pytest.raises(CompareError, match=re.escape(f"{parameter}: the {name} column has no figure")):
-        co.table(calc, sim, CORNERS, TITLE)
+        tf.table(calc, sim, CORNERS, TITLE)
 
 
 @pytest.mark.parametrize("bad", [math.nan, math.inf, -math.inf, None], ids=["nan", "inf", "-inf", "None"])
@@ -225,7 +226,7 @@ def test_table_raises_on_a_figure_that_is_not_a_number(bad):
     calc, sim = columns()
     calc["ss"]["bw_hz"] = bad
     with pytest.raises(CompareError, match="-3 dB bandwidth: the calculated column"):
-        co.table(calc, sim, CORNERS, TITLE)
+        tf.table(calc, sim, CORNERS, TITLE)
 
 
 def test_table_raises_naming_the_row_on_a_figure_given_as_text():
@@ -234,4 +235,4 @@ def test_table_raises_naming_the_row_on_a_figure_given_as_text():
     calc, sim = columns()
     sim["ff"]["bw_hz"] = "n/a"
     with pytest.raises(CompareError, match="-3 dB bandwidth: the simulated column"):
-        co.table(calc, sim, CORNERS, TITLE)
+        tf.table(calc, sim, CORNERS, TITLE)

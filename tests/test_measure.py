@@ -1,7 +1,7 @@
 """The measurements of wicket_sizer/measure.py on synthetic responses of known form, computed with numpy.
 
 Each case states the response, the hand figure (closed form), the figure the function reads from the samples,
-and the tolerance with where it comes from. The frequency grid is the project's ac sweep (simulated.AC_HZ): 50
+and the tolerance with where it comes from. The frequency grid is the project's ac sweep (wicket_sizer.table.follower.AC_HZ): 50
 points a decade from 1 kHz to 10 GHz; where a figure depends on where the grid falls, a grid shifted by half a
 step (0.01 decade) is measured too. No ngspice run here.
 """

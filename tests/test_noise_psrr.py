@@ -16,7 +16,7 @@ from wicket_sizer import ngspice
 from wicket_sizer.corners import corner, header
 from wicket_sizer.design import load_design, load_spec
 from wicket_sizer.netlist import render_benches, write_all
-from wicket_sizer.simulated import op_deck, read_op
+from wicket_sizer.table.follower import op_deck, read_op
 
 SPEC = ROOT / "designs" / "follower.toml"
 DESIGN = ROOT / "designs" / "wicket_follower.design.json"
@@ -200,7 +200,7 @@ def test_ac_bench_fails_without_its_cell(tmp_path):
 
 def test_follower_noise_at_tt_27_3v3_against_its_input_pair(tmp_path):
     # Case: the committed design point on its schematic at tt_27_3v3 (300.15 K), the noise bench as rendered, and
-    # the table's op deck (wicket_sizer.simulated.op_deck) for the devices' gm at the window's middle.
+    # the table's op deck (wicket_sizer.table.follower.op_deck) for the devices' gm at the window's middle.
     # Hand estimate (the saturated MOSFET's channel noise 4kT gamma gm, not an equation of the dissertation): the
     # pair M1/M2 and the mirror MB1/MB2 referred to the input, gamma = 2/3 (long channel). The local loop holds M1's
     # current at MB1's and the main loop M2's at MB2's, so the four noise currents each refer through gm1:

@@ -1,4 +1,5 @@
-"""The offset bench, the offset prediction (wicket_sizer.mismatch) and the table's Monte Carlo, as lab notes.
+"""The offset bench, the offset prediction (wicket_sizer.model.follower with wicket_sizer.mismatch) and the table's
+Monte Carlo, as lab notes.
 
 The bench runs on stand-in cells whose Vout - Vin is known in closed form at the three points; the prediction is
 checked against hand figures, and once against a Monte Carlo of the design point in ngspice (a second simulation).
@@ -14,8 +15,9 @@ from wicket_sizer import mismatch as mm
 from wicket_sizer.corners import corner, pdk_root
 from wicket_sizer.design import load_design, load_spec
 from wicket_sizer.netlist import render_benches
-from wicket_sizer.operating_point import Follower
-from wicket_sizer.simulated import offset_deck, read_offsets
+from wicket_sizer.model import follower as fm
+from wicket_sizer.model.follower import Follower
+from wicket_sizer.table.follower import offset_deck, read_offsets
 
 SPEC = ROOT / "designs" / "follower.toml"
 HEADER = ".param vdd=3.0\n.param cl=1e-12\n.temp 27\n"
@@ -150,11 +152,11 @@ def test_sigma_in_closed_form_for_made_up_areas():
     # times 3.1/300: 0.02006 mV; MB3 = 12/sqrt(1200) = 0.34641 mV times 1 x 3.1/300: 0.00358 mV.
     # sigma = sqrt(2 x 1.1714^2 + 2 x 0.3651^2 + 0.04485^2 + 0.02006^2 + 0.00358^2) = 1.7360 mV. Tolerance 1e-4 mV.
     d = made_up_design()
-    got = mm.terms_v(d, devices(), {"nfet": 8.2e-3, "pfet": 12e-3})
+    got = fm.offset_terms_v(d, devices(), {"nfet": 8.2e-3, "pfet": 12e-3})
     assert 1e3 * got["M1"] == pytest.approx(1.17143, abs=1e-4)
     assert 1e3 * got["MB1"] == pytest.approx(0.36515, abs=1e-4)
     assert 1e3 * got["M4"] == pytest.approx(0.044847, abs=1e-5)
-    sigma = mm.predict(d, devices(), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})["sigma_mv"]
+    sigma = fm.predict_offset(d, devices(), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})["sigma_mv"]
     assert sigma == pytest.approx(1.7360, abs=1e-4)
 
 
@@ -164,14 +166,14 @@ def test_systematic_part_in_closed_form_in_both_senses(v4, v3, sys_mv):
     # Case: V4 - V3 = +-10 mV at the made-up figures. Hand figure (Eq. 2.88's form): (V4 - V3)(-gds1/gm1 - gds_MB1/gm1)
     # = +-10 mV x -(3 + 0.1)/300 = -+0.10333 mV: v4 above v3 pulls Vout below Vin. Bound = |sys| + 3 sigma.
     d = made_up_design()
-    got = mm.predict(d, devices(), {"v4": v4, "v3": v3}, {"nfet": 8.2e-3, "pfet": 12e-3})
+    got = fm.predict_offset(d, devices(), {"v4": v4, "v3": v3}, {"nfet": 8.2e-3, "pfet": 12e-3})
     assert got["sys_mv"] == pytest.approx(sys_mv, abs=1e-4)
     assert got["bound_mv"] == pytest.approx(abs(got["sys_mv"]) + 3 * got["sigma_mv"], abs=1e-9)
 
 
 def test_prediction_refuses_a_dead_device():
     with pytest.raises(mm.MismatchError, match="M2: gm = 0"):
-        mm.predict(load_design(), devices(M2_gm=0.0), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})
+        fm.predict_offset(load_design(), devices(M2_gm=0.0), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -225,5 +227,5 @@ def test_predicted_sigma_against_a_monte_carlo_in_ngspice(tmp_path):
     f = Follower(d, c)
     for point in ("lo", "mid", "hi"):
         op = f.solve(spec["_window"].at(point))
-        calc = mm.predict(d, op.devices, op.nodes_v, mm.kit_coefficients())
+        calc = fm.predict_offset(d, op.devices, op.nodes_v, mm.kit_coefficients())
         assert calc["sigma_mv"] == pytest.approx(sim[point]["sigma_mv"], rel=0.15), point

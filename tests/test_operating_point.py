@@ -15,13 +15,13 @@ import pytest
 
 from conftest import ROOT, figures, run_ngspice
 from wicket_sizer import kit_values
-from wicket_sizer.calculated import calculate
+from wicket_sizer.table.follower import calculate
 from wicket_sizer.corners import corner, header, load_corners
 from wicket_sizer.design import DesignError, Fet, load_design, load_spec
 from wicket_sizer.grid import TableError
 from wicket_sizer.netlist import limit, write_all
-from wicket_sizer.operating_point import Device, Follower, load_tables
-from wicket_sizer.simulated import simulate
+from wicket_sizer.model.follower import Device, Follower, load_tables
+from wicket_sizer.table.follower import simulate
 from wicket_sizer.tables import DeviceTable
 
 TABLES = ROOT / "build" / "tables"

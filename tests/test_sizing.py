@@ -17,14 +17,15 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from wicket_sizer import kit_values, operating_point, small_signal
-from wicket_sizer.calculated import shifts
+from wicket_sizer import kit_values
+from wicket_sizer.model import follower as model
+from wicket_sizer.model.follower import shifts
 from wicket_sizer.cli import main
 from wicket_sizer.corners import corner, load_corners
 from wicket_sizer.design import DESIGN_POINT, SPEC_INPUT, Window, load_design, load_spec
 from wicket_sizer.equations import follower as fo
 from wicket_sizer.netlist import limit
-from wicket_sizer.operating_point import Follower, OperatingPoint, load_tables
+from wicket_sizer.model.follower import Follower, OperatingPoint, load_tables
 from wicket_sizer.sizing import follower as sz
 from wicket_sizer.tables import DeviceTable
 
@@ -364,7 +365,7 @@ def test_grid_figures_against_exact_at_one_operating_point(tmp_path):
     cc_f = kit_values.capacitance_f(rate, design.cc_w_um, design.cc_l_um)
     rz_ohm = kit_values.resistance_ohm(rate, design.rz_l_um)
     bw, pm = sz.ac_on_grid([dev], 1e-12, np.array([[cc_f]]), np.array([[rz_ohm]]))
-    exact = small_signal.exact(dev, 1e-12, cc_f, rz_ohm)
+    exact = model.exact(dev, 1e-12, cc_f, rz_ohm)
     assert bw[0, 0, 0] == pytest.approx(exact["bw_hz"], rel=0.01)
     assert pm[0, 0, 0] == pytest.approx(exact["pm_deg"], abs=0.5)
 
@@ -390,10 +391,10 @@ def spec_file(folder: Path, **lines) -> Path:
 
 @pytest.fixture
 def fresh_engine(monkeypatch):
-    # `size --tables` moves operating_point.TABLES_FOLDER for its own call, and the engine keeps the tables it
+    # `size --tables` moves model.TABLES_FOLDER for its own call, and the engine keeps the tables it
     # read for the process: each command-line case starts from build/tables with no table kept, and leaves the
     # process so.
-    monkeypatch.setattr(operating_point, "TABLES_FOLDER", operating_point.TABLES)
+    monkeypatch.setattr(model, "TABLES_FOLDER", model.TABLES)
     monkeypatch.setattr(sz, "_TABLES", {})
 
 
@@ -420,9 +421,136 @@ def test_cli_missing_tables(tmp_path, capsys, fresh_engine):
 
 def test_cli_target_no_size_meets(tmp_path, capsys, fresh_engine):
     # Case: bw_min_mhz = 2000 (the chosen point gives under 100 MHz at its worst corner). Figure: exit 2 naming the
-    # bandwidth, a corner of the locked limits and the target.
+    # candidate, the bandwidth, by how much, a corner of the locked limits and the target.
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, bw_min_mhz="2000.0"))
-    assert re.search(r"bandwidth: best [0-9.]+ MHz at (tt|ss|ff)_\w+ \(target 2000 MHz\)", err), err
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 240 uA, CC 20 x 20 um, RZ 5 um \([^)]*\), misses bandwidth by "
+                    r"([0-9.]+) MHz at ((tt|ss|ff)_\w+) \(([0-9.]+) MHz, target at least 2000 MHz\)", err)
+    assert got, err
+    assert float(got.group(1)) == pytest.approx(2000 - float(got.group(4)), rel=2e-3)
+
+
+def test_cli_refusal_names_the_one_target_missed(tmp_path, capsys, fresh_engine):
+    # Case: the committed choice (one candidate) with idd_max_ua = 250, under its predicted supply current
+    # (about 300 uA); its bandwidth and margin meet their targets. Figure: exit 2; the message names the candidate,
+    # the supply current as its only miss, by the figure less 250 uA at a corner, and the others as met.
+    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, idd_max_ua="250.0"))
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 240 uA, CC 20 x 20 um, RZ 5 um \([^)]*\), misses supply current "
+                    r"by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
+                    r"\(bandwidth [0-9.]+ MHz at \w+, phase margin [0-9.]+ deg at \w+\)", err)
+    assert got, err
+    assert float(got.group(1)) == pytest.approx(float(got.group(3)) - 250, rel=2e-3)
+    assert got.group(2) in NAMES
+    assert "misses bandwidth" not in err and "misses phase margin" not in err
+    assert re.search(r"Of the [0-9]+ candidates, .*[0-9]+ miss supply current", err), err
+
+
+def stand_in(i3_ua, bw_mhz, pm_deg, idd_ua):
+    d = sz.Density(2.0, 1.0, 1.5, 10.0, 16.5, 2.5, 1e-6, 1e-6, 1e-6)
+    return sz.Candidate(d, 20.0, i3_ua, 20.0, 5.0, idd_ua, bw_mhz * 1e6, pm_deg, "ss_125_3v0", "ff_m40_5v5",
+                        "ff_125_5v5")
+
+
+REFUSAL_TARGETS = sz.Targets(bw_min_hz=55e6, pm_min_deg=52.0, window_margin_v=0.05, idd_max_ua=475.0,
+                             offset_max_mv=10.0)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["closer first", "closer last"])
+def test_closest_candidate_is_the_least_sum_of_shortfalls(order):
+    # Case: the 2 pF refusal of the review in miniature: one candidate has the best bandwidth (60 MHz) but misses the
+    # supply current by 20 % (570 uA); one has the least current (200 uA) but misses the bandwidth by 20 %
+    # (44 MHz); one misses the margin by 1 deg (51 deg, 1.9 %), the closest. Hand figure: the third, in both
+    # orders of the list; its message names the margin, 1 deg, at its corner.
+    cands = [stand_in(400, 60.0, 60.0, 570.0), stand_in(160, 44.0, 60.0, 200.0), stand_in(240, 58.0, 51.0, 300.0)]
+    got = sz.closest_candidate(cands[::order], REFUSAL_TARGETS)
+    assert got.i3_ua == 240
+    text = sz._nearest_candidate(cands[::order], REFUSAL_TARGETS)
+    assert "I3 = 240 uA" in text.split("misses")[0]
+    assert "misses phase margin by 1 deg at ff_m40_5v5 (51 deg, target at least 52 deg)" in text
+    assert "1 miss bandwidth, 1 miss phase margin, 1 miss supply current" in text
+
+
+def test_shortfall_just_past_each_target():
+    # Case: each figure at its target and just past it. Hand figure: 0 at the target, a fraction of it past it.
+    assert sz.shortfall("bandwidth", 55.0, REFUSAL_TARGETS) == 0.0
+    assert sz.shortfall("bandwidth", 54.945, REFUSAL_TARGETS) == pytest.approx(0.001)
+    assert sz.shortfall("supply current", 475.0, REFUSAL_TARGETS) == 0.0
+    assert sz.shortfall("supply current", 475.475, REFUSAL_TARGETS) == pytest.approx(0.001)
+    assert sz.shortfall("phase margin", 51.948, REFUSAL_TARGETS) == pytest.approx(0.001)
+    assert sz.shortfall("window (lo edge)", 1.4, REFUSAL_TARGETS) == math.inf
+    assert sz.shortfall("bandwidth", math.nan, REFUSAL_TARGETS) == math.inf
+    with pytest.raises(sz.SizingError):
+        sz.closest_candidate([], REFUSAL_TARGETS)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# What a run writes: nothing outside build/ and its given paths; two runs at once
+
+
+def tree_state(root: Path) -> dict[str, tuple[int, int]]:
+    """Every file of the project outside build/ (and outside .git, .venv and caches): its size and mtime."""
+    skip = {"build", ".git", ".venv", "__pycache__", ".pytest_cache", "wicket_sizer.egg-info"}
+    out = {}
+    for dirpath, dirnames, filenames in __import__("os").walk(root):
+        dirnames[:] = [d for d in dirnames if d not in skip]
+        for name in filenames:
+            f = Path(dirpath) / name
+            st = f.stat()
+            out[str(f.relative_to(root))] = (st.st_size, st.st_mtime_ns)
+    return out
+
+
+def run_cli(args: list[str], cwd: Path) -> "subprocess.Popen":
+    import subprocess
+    import sys
+    return subprocess.Popen([sys.executable, "-m", "wicket_sizer.cli", *args], cwd=cwd, stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True)
+
+
+def test_two_size_runs_at_once_agree_and_write_only_their_paths(tmp_path):
+    # Case: two `wicket-sizer size` runs of the narrowed choice started at once, from an empty working folder, each
+    # told its own --out and --plot under given/. Before each kit-value run had a folder of its own, the two shared
+    # build/kit_values/CORNER and one read a corrupt rate. Hand figures: both exit 0 with the same bytes, the
+    # committed design point's devices; the working folder stays empty; no project file outside build/ is
+    # created or touched; the given folder holds just the four files asked for.
+    spec = spec_file(tmp_path)
+    (tmp_path / "cwd").mkdir()
+    given = tmp_path / "given"
+    given.mkdir()
+    before = tree_state(ROOT)
+    runs = [run_cli(["size", "--spec", str(spec), "--out", str(given / f"dp{k}.json"), "--plot",
+                     str(given / f"plot{k}.png")], tmp_path / "cwd") for k in (1, 2)]
+    done = [r.communicate(timeout=1200) for r in runs]
+    for r, (out, err) in zip(runs, done):
+        assert r.returncode == 0, err[-3000:]
+    assert (given / "dp1.json").read_bytes() == (given / "dp2.json").read_bytes()
+    assert json.loads((given / "dp1.json").read_text())["devices"] == json.loads(DESIGN_POINT.read_text())["devices"]
+    assert sorted(p.name for p in given.iterdir()) == ["dp1.json", "dp2.json", "plot1.png", "plot2.png"]
+    assert list((tmp_path / "cwd").iterdir()) == []
+    assert tree_state(ROOT) == before
+
+
+def test_table_writes_only_its_out_folder(tmp_path):
+    # Case: `wicket-sizer table` at tt_27_3v3 from an empty working folder with --out under given/. Hand figure:
+    # exit 0; the working folder stays empty; no project file outside build/ is created or touched.
+    (tmp_path / "cwd").mkdir()
+    before = tree_state(ROOT)
+    r = run_cli(["table", "--corners", "tt_27_3v3", "--out", str(tmp_path / "given")], tmp_path / "cwd")
+    out, err = r.communicate(timeout=1200)
+    assert r.returncode == 0, err[-3000:]
+    assert (tmp_path / "given" / "reports" / "follower_table.md").is_file()
+    assert list((tmp_path / "cwd").iterdir()) == []
+    assert tree_state(ROOT) == before
+
+
+def test_tree_state_sees_a_stray_file(tmp_path):
+    # Case: a file written at a stand-in project's root, as the stray design-space plot was (`.png`), and one under
+    # its build/. Figure: the first changes the state, the second does not.
+    (tmp_path / "build").mkdir()
+    before = tree_state(tmp_path)
+    (tmp_path / "build" / "x.txt").write_text("x")
+    assert tree_state(tmp_path) == before
+    (tmp_path / ".png").write_bytes(b"x")
+    assert tree_state(tmp_path) != before
 
 
 def test_cli_garbled_specification(tmp_path, capsys, fresh_engine):
@@ -477,7 +605,7 @@ def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_e
 def sized(tmp_path_factory):
     out = tmp_path_factory.mktemp("size") / "dp.json"
     with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(operating_point, "TABLES_FOLDER", operating_point.TABLES)
+        mp.setattr(model, "TABLES_FOLDER", model.TABLES)
         mp.setattr(sz, "_TABLES", {})
         code = main(["size", "--out", str(out), "--plot", ""])
     return code, out
@@ -508,7 +636,7 @@ def test_edge_walk_from_the_pushed_out_ends_reads_the_middles_edges():
     # engine found the gain inside its bars) against the walk from the middle. Hand figure: the same four edges
     # (gain edges on the 10 mV grid exactly, saturation edges within 1 mV), the low ones under 1.4 V - 50 mV and the
     # high ones over 2.4 V + 50 mV. A start given as inside that is not (0.9 V, far below the low edge) fails.
-    from wicket_sizer.calculated import walk_edges
+    from wicket_sizer.model.follower import walk_edges
     from wicket_sizer.measure import MeasureError
     f = Follower(load_design(), corner("tt_27_3v3"))
     gain_lo, gain_hi = limit("gain_min", "min"), limit("gain_max", "max")

@@ -1,4 +1,4 @@
-"""The project's small-signal model of the whole follower (wicket_sizer.small_signal), as lab notes.
+"""The project's small-signal model of the whole follower (wicket_sizer.model.follower), as lab notes.
 
 Its figures are checked once against a second simulation: ngspice's own device figures at one operating point,
 put into the model, against the loop bench and the closed loop run in ngspice on the same schematic. A model with
@@ -13,13 +13,13 @@ import numpy as np
 import pytest
 
 from conftest import ROOT, figures, run_ngspice
-from wicket_sizer import small_signal as ss
+from wicket_sizer.model import follower as ss
 from wicket_sizer.corners import corner, header
 from wicket_sizer.design import load_design, load_spec
 from wicket_sizer.kit_values import values as kit_values
 from wicket_sizer.ngspice import read_columns
 from wicket_sizer.netlist import render_benches
-from wicket_sizer.simulated import op_deck, read_op
+from wicket_sizer.table.follower import op_deck, read_op
 
 SPEC = ROOT / "designs" / "follower.toml"
 CORNER = "ss_m40_5v5"   # the least margin of the committed design point

@@ -356,7 +356,7 @@ def read_fourier(text: str) -> tuple[float, list[float]]:
 
 def schematic_run(tmp_path, corner_name: str, edit=lambda body: body):
     """The tran bench as rendered from the committed design point, on its schematic at a corner, the kit loaded as
-    wicket_sizer.simulated loads it; edit changes the bench's body. The run's folder holds the kit's own spinit as
+    wicket_sizer.table.follower loads it; edit changes the bench's body. The run's folder holds the kit's own spinit as
     .spiceinit (ngbehavior=hsa), so the kit's models read as in signoff's runs (without it, the same deck reads
     1.5 dB lower at ss_125_3v0, 2.0 dB at tt_27_3v3). Returns the run's folder and ngspice's output."""
     from wicket_sizer.netlist import write_all

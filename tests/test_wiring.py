@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from wicket_sizer import small_signal as ss
+from wicket_sizer.model import follower as ss
 from wicket_sizer import wiring
 
 CASE = ROOT / "tests" / "cases" / "extracted_wiring.spice"

@@ -106,15 +106,14 @@ def stored_edges(design_path: Path) -> dict[str, dict] | None:
 
 
 def table_command(args) -> int:
-    from .calculated import calculate_all
-    from .compare import CompareError, table, window_table
+    from .table.compare import CompareError
+    from .table.follower import calculate_all, simulate, table, window_edges, window_table
     from .corners import load_corners
     from .design import load_design, load_spec
     from .grid import TableError
     from .measure import MeasureError
     from .netlist import limit, write_all
     from .ngspice import NgspiceError
-    from .simulated import simulate, window_edges
     from .sizing.follower import SizingError, read_inputs
     try:
         design, spec = load_design(args.design), load_spec(args.spec)
@@ -182,11 +181,11 @@ def size_command(args) -> int:
     from .netlist import limit
     from .ngspice import NgspiceError
     from .sizing import follower as sizing
-    from . import operating_point
-    kept = operating_point.TABLES_FOLDER
+    from .model import follower as model
+    kept = model.TABLES_FOLDER
     try:
         if args.tables is not None:
-            operating_point.TABLES_FOLDER = args.tables
+            model.TABLES_FOLDER = args.tables
         spec = load_spec(args.spec)
         corners = sizing.engine_corners(spec, load_corners())
         cl_f = load_cl_f(corners)
@@ -205,7 +204,7 @@ def size_command(args) -> int:
         print(f"wicket-sizer size: {err}; nothing written", file=sys.stderr)
         return 2
     finally:
-        operating_point.TABLES_FOLDER = kept
+        model.TABLES_FOLDER = kept
     args.out.parent.mkdir(parents=True, exist_ok=True)
     tmp = args.out.with_name(args.out.name + ".tmp")
     tmp.write_text(text)

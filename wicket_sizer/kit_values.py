@@ -2,13 +2,17 @@
 
 sky130_fd_pr__res_high_po_0p35 of length l_um: its small-signal resistance from an operating point with 10 mV across
 it (body at 0 V). sky130_fd_pr__cap_mim_m3_1 of w_um x l_um: its capacitance from the admittance of an AC run at
-1 MHz. One deck measures both, at the corner's process, resistor and capacitor corners and temperature.
+1 MHz. One deck measures both, at the corner's process, resistor and capacitor corners and temperature. Each run has
+a folder of its own under build/kit_values (a fresh name, so that runs of several processes at once never share
+one); a run that succeeds removes it, a failed one keeps it for the log its error names.
 """
 
 from __future__ import annotations
 
 import functools
 import math
+import shutil
+import tempfile
 
 import numpy as np
 from pathlib import Path
@@ -65,8 +69,11 @@ def values(c: Corner, res_l_um: float, cap_w_um: float, cap_l_um: float, out: Pa
     """(RZ in ohm, CC in F) of the kit's devices at corner c."""
     if min(res_l_um, cap_w_um, cap_l_um) <= 0:
         raise DesignError("resistor length and capacitor sides must be greater than 0")
-    text = ngspice.run(deck(c, res_l_um, cap_w_um, cap_l_um), Path(out) / c.name)
+    Path(out).mkdir(parents=True, exist_ok=True)
+    folder = Path(tempfile.mkdtemp(prefix=f"{c.name}.", dir=out))
+    text = ngspice.run(deck(c, res_l_um, cap_w_um, cap_l_um), folder)
     got = parse(text, ("r_ohm", "c_f"))
+    shutil.rmtree(folder)
     return got["r_ohm"], got["c_f"]
 
 

@@ -1,5 +1,4 @@
-"""The follower's offset, predicted: Pelgrom's law with the kit's mismatch coefficients and the sized areas, plus the
-systematic part of Eqs. 2.84 to 2.88 (Section 2.8.1 of the dissertation).
+"""Mismatch by Pelgrom's law with the kit's coefficients, for any cell; and the statistics of a Monte Carlo's offsets.
 
 The kit's continuous models (the combined library under PDK_ROOT, which the project and signoff load) give each
 nfet_g5v0d10v5 and pfet_g5v0d10v5 a threshold shift whose mismatch part is
@@ -8,18 +7,8 @@ nfet_g5v0d10v5 and pfet_g5v0d10v5 a threshold shift whose mismatch part is
 
 with l and w in um and w the whole width over all fingers: one device's sigma(VT) is the coefficient over the square
 root of its gate area, and a pair's sigma(dVT) is sqrt(2) times that (Pelgrom). The coefficients are read from the
-kit's models_global.spice at run time, never retyped, and the form is checked in models_fet.spice.
-
-Each device's VT error, held at its current by the loops, reaches Vout - Vin (= Vgs1 - Vgs2, SNS tied to OUT) as:
-- M1, M2: directly (gain 1);
-- MB1, MB2: as a current error gm_MB dVT, which M1 (M2) turns into gm_MB/gm1 dVT;
-- M4 (M3): as a shift of v4 (v3), which moves M1's (M2's) drain and MB1's (MB2's) VSD, so
-  (gds1 + gds_MB1)/gm1 dVT (Eq. 2.84's -gds/gm for M1 and the mirror's channel-length modulation, as Eq. 2.88);
-- MB3: as a current error of M3, gm_MB3/gm3 dVT at v3, then as M3's own;
-- MB0: moves I1 and I2 together, which first order leaves Vgs1 - Vgs2 alone: left out.
-The sigmas add in power. The systematic part is Eq. 2.88's form at the operating point: Vout - Vin =
-(V4 - V3)(k1 - gds_MB1/gm1), k1 = -gds1/gm1, V4 - V3 from the table solve (zero where Eq. 2.76 holds and both
-sinks see one VDS). The specification judges |mean| + 3 sigma; the prediction is |systematic| + 3 sigma.
+kit's models_global.spice at run time, never retyped, and the form is checked in models_fet.spice. How each device's
+error reaches a cell's output is the cell's: the follower's is in wicket_sizer.model.follower.
 """
 
 from __future__ import annotations
@@ -29,8 +18,7 @@ import re
 from pathlib import Path
 
 from .corners import COMBINED, pdk_root
-from .design import KIT_MODEL, Design
-from .equations import follower as eq
+from .design import KIT_MODEL
 
 GLOBAL = "continuous/models_global.spice"
 FETS = "continuous/models_fet.spice"
@@ -77,44 +65,6 @@ def sigma_vt_v(coefficient_v_um: float, w_um: float, l_um: float) -> float:
         if not (math.isfinite(v) and v > 0):
             raise MismatchError(f"{name} = {v} can't give a sigma")
     return coefficient_v_um / math.sqrt(w_um * l_um)
-
-
-def terms_v(design: Design, devices: dict[str, dict[str, float]], coefficients: dict[str, float]) -> dict[str, float]:
-    """Each device's share of sigma(Vout - Vin) in V, input-referred as the module's docstring reads them."""
-    s = {n: sigma_vt_v(coefficients[f.kind], f.w_um, f.l_um) for n, f in design.fets.items()}
-    d = devices
-    for name in ("M1", "M2", "M3", "MB1", "MB2", "MB3"):
-        if not d[name]["gm"] > 0:
-            raise MismatchError(f"{name}: gm = {d[name]['gm']} at the operating point")
-    via_v4 = (d["M1"]["gds"] + d["MB1"]["gds"]) / d["M1"]["gm"]
-    via_v3 = (d["M2"]["gds"] + d["MB2"]["gds"]) / d["M2"]["gm"]
-    return {
-        "M1": s["M1"],
-        "M2": s["M2"],
-        "MB1": s["MB1"] * d["MB1"]["gm"] / d["M1"]["gm"],
-        "MB2": s["MB2"] * d["MB2"]["gm"] / d["M2"]["gm"],
-        "M4": s["M4"] * via_v4,
-        "M3": s["M3"] * via_v3,
-        "MB3": s["MB3"] * d["MB3"]["gm"] / d["M3"]["gm"] * via_v3,
-    }
-
-
-def systematic_v(devices: dict[str, dict[str, float]], v4_v: float, v3_v: float) -> float:
-    """Vout - Vin of the matched design: Eq. 2.88's form, (V4 - V3)(k1 - gds_MB1/gm1), k1 of Eq. 2.84."""
-    m1 = devices["M1"]
-    k1 = eq.dvgs_dvds_general(m1["gds"], m1["gm"])
-    return (v4_v - v3_v) * (k1 - devices["MB1"]["gds"] / m1["gm"])
-
-
-def predict(design: Design, devices: dict[str, dict[str, float]], nodes_v: dict[str, float],
-            coefficients: dict[str, float]) -> dict[str, float]:
-    """sigma, the systematic part and |systematic| + 3 sigma of Vout - Vin at one operating point, in mV."""
-    sigma = math.sqrt(sum(t * t for t in terms_v(design, devices, coefficients).values()))
-    sys_v = systematic_v(devices, nodes_v["v4"], nodes_v["v3"])
-    if not (math.isfinite(sigma) and math.isfinite(sys_v)):
-        raise MismatchError(f"the offset prediction is not a number (sigma {sigma}, systematic {sys_v})")
-    return {"sigma_mv": float(1e3 * sigma), "sys_mv": float(1e3 * sys_v),
-            "bound_mv": float(1e3 * (abs(sys_v) + 3 * sigma))}
 
 
 def statistics(samples_mv: list[float]) -> dict[str, float]:

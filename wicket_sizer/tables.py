@@ -7,7 +7,7 @@ build/tables/{device}_{corner}_{temp}.npz. For the pfet every voltage and ID is 
 Capacitances are positive and whole: ngspice's BSIM4 [cgg], [cgs], [cgd] and [cdb] are the intrinsic (trans)
 capacitances alone, so the table adds the overlaps and the drain junction it prints beside them:
 Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso, Cgd = -cgd + cgdo, Cdb = -cdb + capbd, Cjd = capbd.
-For the small-signal model of the whole cell (wicket_sizer.small_signal) the table also keeps the drain's and the
+For the small-signal model of the whole cell (wicket_sizer.model.follower) the table also keeps the drain's and the
 source's rows of the capacitance matrix, C_xy = dQx/dVy with sign, overlaps in and junctions out:
 cdg = cdg - cgdo, cdd = cdd + cgdo, cds = cds, csg = csg - cgso, csd = csd, css = css + cgso, and the source
 junction Cjs = capbs. BSIM4's transcapacitances are not reciprocal (cdg is not cgd): with ngspice's device figures

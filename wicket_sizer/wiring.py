@@ -7,7 +7,7 @@ and writes designs/wicket_follower.wiring.toml, which says in its first line wha
 resistors are left out: at the design point of this file's first extraction the model with its capacitances alone
 read the extracted loop probe's margin within 0.5 to 2.9 degrees at ff_125_3v0.
 
-The sizing engine adds these capacitances to its small-signal model (wicket_sizer.small_signal), so that its
+The sizing engine adds these capacitances to its small-signal model (wicket_sizer.model.follower), so that its
 bandwidth and phase-margin targets are extracted figures. The allowance is one layout's: a design point sized with
 it is drawn, extracted, and its own allowance written (`make wiring`), until the two agree.
 """

@@ -13,7 +13,7 @@ The method is gm/ID-based, in three stages (architecture, section 3, step 3b):
 2. Currents and compensation. At a fixed density every gm, gds and capacitance of a group scales with its branch
    current and the node voltages do not, so each (I1 = I2, I3) of the grid is the reference's figures scaled
    (I1 for M1, M2, M4, MB1, MB2; I3 for M3, MB3). For each CC side and RZ length of the choices, the project's
-   small-signal model of the whole cell (wicket_sizer.small_signal: every device's gm, gds, gmbs and capacitance
+   small-signal model of the whole cell (wicket_sizer.model.follower: every device's gm, gds, gmbs and capacitance
    matrix from the tables) gives the -3 dB bandwidth and the main loop's phase margin (Tian's return ratio at SNS)
    at the 39 corner-points, with the kit's CC and RZ values at each corner; the supply current is
    IBIAS + I1 + I2 + I3 from the solve. A candidate meets the targets when every figure does at every point.
@@ -35,12 +35,12 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import kit_values, mismatch, ngspice, small_signal, wiring
-from ..calculated import shifts
+from .. import kit_values, mismatch, ngspice, wiring
 from ..corners import Corner, load_corners
 from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
 from ..netlist import DC_STEP_V
-from ..operating_point import Follower, OperatingPoint, TableError, load_tables
+from ..model import follower as model
+from ..model.follower import Follower, OperatingPoint, TableError, load_tables, shifts, walk_edges
 
 # Window points of stage 1, by name: each end pushed out by the margin, with a point a step either side for the
 # incremental gain (the window bench's sweep step), then the low end, middle and high end.
@@ -331,10 +331,9 @@ _TABLES: dict = {}
 
 
 def _tables(c: Corner) -> dict:
-    """The corner's tables from operating_point.TABLES_FOLDER, kept for this process by folder, process and
+    """The corner's tables from model.TABLES_FOLDER, kept for this process by folder, process and
     temperature."""
-    from .. import operating_point
-    key = (str(operating_point.TABLES_FOLDER), c.process, c.temp_c)
+    key = (str(model.TABLES_FOLDER), c.process, c.temp_c)
     if key not in _TABLES:
         _TABLES[key] = load_tables(c)
     return _TABLES[key]
@@ -379,7 +378,7 @@ def scaled(dev: dict[str, dict[str, float]], a: float, b: float) -> dict[str, di
 
 def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray, wiring_f=None
                ) -> tuple[np.ndarray, np.ndarray]:
-    """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f (wicket_sizer.small_signal.on_grid), for
+    """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f (wicket_sizer.model.follower.on_grid), for
     each corner-point (first axis) and each CC (second axis) and RZ (third axis); cc_f and rz_ohm are (points, n_cc)
     and (points, n_rz). A bandwidth or unity-gain frequency beyond the grid is inf; a loop without one (|T| at the
     grid's first point not above 1, or T not positive there) gives phase margin -inf."""
@@ -389,7 +388,7 @@ def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarr
     bw = np.empty((len(devs), n_cc, n_rz))
     pm = np.empty((len(devs), n_cc, n_rz))
     for j in range(n_cc):   # one CC at a time: the batch of matrices stays tens of MB
-        b, p, _ = small_signal.on_grid(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ,
+        b, p, _ = model.on_grid(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ,
                                        wiring_f=wiring_f)
         bw[:, j, :], pm[:, j, :] = b[:, 0, :], p[:, 0, :]
     return bw, pm
@@ -482,7 +481,7 @@ def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corne
 def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner], cl_f: float,
                   wiring_f=None) -> dict[str, dict]:
     """Per corner: bandwidth and phase margin (exact, at the window's low end, middle and high end), supply current,
-    the Eqs. 2.84 to 2.88 gain and the offset (wicket_sizer.mismatch: Pelgrom with the kit's coefficients, and
+    the Eqs. 2.84 to 2.88 gain and the offset (wicket_sizer.model.follower.predict_offset: Pelgrom with the kit's coefficients, and
     the systematic part) at those points."""
     coefficients = mismatch.kit_coefficients()
     out = {}
@@ -494,13 +493,13 @@ def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner]
         for p in AC_POINTS:
             dev = dc[c.name].ops[p].devices
             try:
-                got = small_signal.exact(dev, cl_f, cc_f, rz_ohm, wiring_f=wiring_f)
+                got = model.exact(dev, cl_f, cc_f, rz_ohm, wiring_f=wiring_f)
                 fig["bw_hz"][p], fig["pm_deg"][p], fig["f_u_hz"][p] = got["bw_hz"], got["pm_deg"], got["f_u_hz"]
-            except small_signal.ModelError:
+            except model.ModelError:
                 fig["bw_hz"][p], fig["pm_deg"][p], fig["f_u_hz"][p] = 0.0, -math.inf, math.nan
             fig["gain_eq"][p] = shifts(dev)["gain_mid"]
             fig["idd_ua"][p] = dc[c.name].ops[p].idd_a * 1e6
-            fig["vos"][p] = mismatch.predict(design, dev, dc[c.name].ops[p].nodes_v, coefficients)
+            fig["vos"][p] = model.predict_offset(design, dev, dc[c.name].ops[p].nodes_v, coefficients)
         out[c.name] = fig
     return out
 
@@ -668,9 +667,7 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
                       "misses " + "; ".join(f"{t} at {c} ({v:.4g})" for t, c, v in misses[:3])))
         if not misses:
             return Result(design, cand, dc, figs, edges, cands, refused, log, targets, choices)
-    first = tried[0][1][0]
-    raise SizingError(f"none of the {len(tried)} best candidates meets every target once drawn with whole "
-                      f"fingers: the first misses {first[0]} at {first[1]} ({first[2]:.4g})")
+    raise SizingError(_none_verified(tried, targets))
 
 
 def _nearest(target: str, refused: list, text: str) -> str:
@@ -684,18 +681,83 @@ def _nearest(target: str, refused: list, text: str) -> str:
         f"{c} ({n} set{'s' if n != 1 else ''})" for c, n in worst)
 
 
+def describe(cand: Candidate) -> str:
+    return (f"I1 = I2 = {cand.i1_ua:g} uA, I3 = {cand.i3_ua:g} uA, CC {cand.cc_side_um:g} x {cand.cc_side_um:g} um, "
+            f"RZ {cand.rz_l_um:g} um ({cand.density.label})")
+
+
+def _bound(target: str, targets: Targets) -> tuple[str, float, str] | None:
+    """("at least" or "at most", the target's value, its unit) of a target the engine judges by a figure; None for
+    the window's, which the message names by its figure alone."""
+    key = target.split(" (")[0]
+    return {"bandwidth": ("at least", targets.bw_min_hz / 1e6, "MHz"),
+            "phase margin": ("at least", targets.pm_min_deg, "deg"),
+            "supply current": ("at most", targets.idd_max_ua, "uA"),
+            "offset": ("at most", targets.offset_max_mv, "mV")}.get(key)
+
+
+def shortfall(target: str, value: float, targets: Targets) -> float:
+    """How far a figure misses its target, as a fraction of the target (0 where it meets it; infinite where the
+    figure is not a number or the target is judged by no figure)."""
+    bound = _bound(target, targets)
+    if bound is None or not math.isfinite(value):
+        return math.inf
+    sense, limit, _ = bound
+    over = (limit - value) if sense == "at least" else (value - limit)
+    return max(over, 0.0) / abs(limit)
+
+
+def miss_text(target: str, corner: str, value: float, targets: Targets) -> str:
+    """One miss: the target, by how much, at which corner, with the figure and the target."""
+    bound = _bound(target, targets)
+    if bound is None or not math.isfinite(value):
+        return f"{target} at {corner} ({value:.4g})"
+    sense, limit, unit = bound
+    return (f"{target} by {abs(value - limit):.4g} {unit} at {corner} ({value:.4g} {unit}, target {sense} "
+            f"{limit:g} {unit})")
+
+
+def closest_candidate(cands: list[Candidate], targets: Targets) -> Candidate:
+    """The candidate whose stage-2 figures come closest to every target: the least sum of its shortfalls, each a
+    fraction of its target; equal sums keep the engine's order (Candidate.key)."""
+    if not cands:
+        raise SizingError("no candidate to name")
+
+    def distance(c: Candidate) -> float:
+        return sum(shortfall(t, v, targets) for t, _, v in c.misses(targets))
+    return min(cands, key=lambda c: (distance(c), c.key))
+
+
 def _nearest_candidate(cands: list[Candidate], targets: Targets) -> str:
-    parts = []
-    for name, attr, better, unit, limit in (("bandwidth", "bw_hz", max, "MHz", targets.bw_min_hz / 1e6),
-                                            ("phase margin", "pm_deg", max, "deg", targets.pm_min_deg),
-                                            ("supply current", "idd_ua", min, "uA", targets.idd_max_ua)):
-        best = better(cands, key=lambda c: getattr(c, attr))
-        v = getattr(best, attr) / (1e6 if attr == "bw_hz" else 1)
-        corner = {"bw_hz": best.bw_corner, "pm_deg": best.pm_corner, "idd_ua": best.idd_corner}[attr]
-        parts.append(f"{name}: best {v:.4g} {unit} at {corner} (target {limit:g} {unit})")
-    unmet = sorted({t for c in cands for t, _, _ in c.misses(targets)})
-    return ("no candidate meets every target at every corner; " + "; ".join(parts)
-            + f". Targets some candidate misses: {', '.join(unmet)}")
+    """The message of a stage 2 that refuses every candidate: the closest one, each target it misses (by how much,
+    at which corner), its figures on the others, and how many candidates miss each target."""
+    best = closest_candidate(cands, targets)
+    misses = best.misses(targets)
+    missed = {t for t, _, _ in misses}
+    met = [f"{name} {v:.4g} {unit} at {corner}" for name, v, unit, corner in
+           (("bandwidth", best.bw_hz / 1e6, "MHz", best.bw_corner), ("phase margin", best.pm_deg, "deg", best.pm_corner),
+            ("supply current", best.idd_ua, "uA", best.idd_corner)) if name not in missed]
+    counts = {}
+    for c in cands:
+        for t in {t for t, _, _ in c.misses(targets)}:
+            counts[t] = counts.get(t, 0) + 1
+    text = (f"no candidate meets every target at every corner; the closest, {describe(best)}, misses "
+            + "; ".join(miss_text(t, c, v, targets) for t, c, v in misses))
+    if met:
+        text += " and meets the rest (" + ", ".join(met) + ")"
+    return text + f". Of the {len(cands)} candidates, " + ", ".join(
+        f"{n} miss {t}" for t, n in sorted(counts.items())) + (" (the screen allows "
+        f"{100 * SCREEN_BW_REL:g} % of bandwidth and {SCREEN_PM_DEG:g} deg of margin below their targets)")
+
+
+def _none_verified(tried: list[tuple[Candidate, list]], targets: Targets) -> str:
+    """The message of a stage 3 that refuses every candidate it drew: the one with the fewest misses (the first
+    drawn of equal ones) and its misses."""
+    best, misses = min(tried, key=lambda cm: len(cm[1]))
+    shown = "; ".join(miss_text(t, c, v, targets) for t, c, v in misses[:4])
+    more = f"; and {len(misses) - 4} more" if len(misses) > 4 else ""
+    return (f"none of the {len(tried)} best candidates meets every target once drawn with whole fingers; the "
+            f"closest ({len(misses)} miss{'es' if len(misses) != 1 else ''}), {describe(best)}, misses {shown}{more}")
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -703,7 +765,6 @@ def _nearest_candidate(cands: list[Candidate], targets: Targets) -> str:
 
 
 def _edges_task(args):
-    from ..calculated import walk_edges
     design, c, mid_v, gain_lo, gain_hi, inside_v = args
     try:
         return walk_edges(Follower(design, c, _tables(c)), mid_v, gain_lo, gain_hi, inside_v=inside_v)
@@ -713,7 +774,7 @@ def _edges_task(args):
 
 def edges_all(design: Design, corners: list[Corner], window: Window, gain_lo: float, gain_hi: float,
               workers: int = WORKERS, inside_v: tuple[float, float] | None = None) -> dict[str, dict]:
-    """Both edges of the window at each corner from the table solve (wicket_sizer.calculated.walk_edges): the gain
+    """Both edges of the window at each corner from the table solve (wicket_sizer.model.follower.walk_edges): the gain
     edges (the gain rows' bars) and the saturation edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs). The
     engine passes inside_v, the window's ends pushed out by the margin, where stage 3 found the gain inside its bars
     (as at the dc bench's points between them, 50 mV apart): the gain walk starts there."""
@@ -728,10 +789,10 @@ def edges_all(design: Design, corners: list[Corner], window: Window, gain_lo: fl
 
 EQUATIONS = {
     "bw_mhz": "-3 dB bandwidth of Vout/Vin into cl, SNS tied to OUT: the project's small-signal model of the whole "
-              "cell, every device's gm, gds, gmbs and capacitance matrix from the tables (wicket_sizer.small_signal), "
+              "cell, every device's gm, gds, gmbs and capacitance matrix from the tables (wicket_sizer.model.follower), "
               "with the wiring's capacitances of sizing.wiring (an extraction's), so an extracted figure",
     "pm_deg": "phase margin of the main loop broken at SNS (Tian's method, as the loop bench): the same model's "
-              "return ratio (wicket_sizer.small_signal.return_ratio)",
+              "return ratio (wicket_sizer.model.follower.return_ratio)",
     "f_u_mhz": "unity-gain frequency of that return ratio",
     "gain_eq": "incremental gain 1 + (A_V - 1) of Eqs. 2.84 to 2.88 at the operating point",
     "idd_ua": "IBIAS + I1 + I2 + I3 from the table solve (the mirrors at their drain voltages)",
@@ -743,7 +804,7 @@ EQUATIONS = {
     "sat_hi_v": "saturation edge: M1's or M2's VDS at its VDSsat (table solve)",
     "w4_over_w3": "Eq. 2.76: W4/W3 = (I1 + I2)/I3, as drawn and as the mirror ratios ask",
     "vos_sigma_mv": "sigma of Vout - Vin: Pelgrom, the kit's sw_mm_vth0 coefficients over the root of each gate "
-                    "area, input-referred (wicket_sizer.mismatch.terms_v)",
+                    "area, input-referred (wicket_sizer.model.follower.offset_terms_v)",
     "vos_sys_mv": "systematic Vout - Vin: Eq. 2.88's form, (V4 - V3)(k1 - gds_MB1/gm1), at the table solve",
     "vos_bound_mv": "|systematic| + 3 sigma, against the offset rows' |mean| + 3 sigma",
 }

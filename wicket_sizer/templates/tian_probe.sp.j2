@@ -1,5 +1,5 @@
 {#- Tian's probe (Middlebrook's double injection) as ngspice control lines, included by bench_loop.sp.j2 and rendered by
-    wicket_sizer.simulated for the local loop. The netlist holds vp, a 0 V source from ret to fwd, and ip, a current
+    wicket_sizer.table.follower for the local loop. The netlist holds vp, a 0 V source from ret to fwd, and ip, a current
     source into ret. fwd: the loop's input side of the break; ret: the side that drives it; sweep: the ac line;
     pm, fu: the names printed; where: words for the error. -#}
 alter @{{ vp }}[acmag] = 1

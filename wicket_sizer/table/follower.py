@@ -1,17 +1,30 @@
-"""The simulated column of the follower's table: ngspice on the schematic netlist at one corner.
+"""The follower's calculated-against-simulated table (`wicket-sizer table`): its two columns and its rows.
 
-Three decks a corner (the local deck after the op deck, whose v3 it holds), each in its own folder under
-build/reports/runs/CORNER/, one thread, the kit loaded at the corner's process, resistor and capacitor corners
-(wicket_sizer.corners):
+The calculated column: the device tables and the equations, without ngspice. At one corner: the operating point from
+the tables (wicket_sizer.model.follower) at the window's middle; the components of Fig. 2-39 of the dissertation
+(Section 2.8.3) from each device's figures; the response from the project's extension of Eq. 2.99 (the CC-RZ branch,
+and Eq. 2.91's local loop in place of Eq. 2.93); the local loop from Eq. 2.92; the Vgs shifts of Eq. 2.84 and 2.85;
+the gain deviation of Eqs. 2.84 to 2.88; the supply current; the offset at the window's middle and ends (Pelgrom and
+Eq. 2.88's form); and the window's edges found by walking the table solve. The components are composed the same way
+for both columns (wicket_sizer.model.follower.components), from ngspice's figures for the simulated column, so a
+row such as C3 compares the tables against ngspice at the same definitions; the CC-RZ branch's resistance and
+capacitance are the kit's devices' values at the corner (wicket_sizer.kit_values).
+
+The simulated column: ngspice on the schematic netlist at one corner. Decks a corner (the local decks after the op
+deck, whose v3 they hold), each in its own folder under build/reports/runs/CORNER/, one thread, the kit loaded at
+the corner's process, resistor and capacitor corners (wicket_sizer.corners):
   op: the operating point at the window's middle (every device's gm, gds, gmbs, capacitances, Vth, VDSsat, ID,
       composed as the tables compose them), a DC sweep of the input (node voltages, each device's VDSsat, the supply
       current) and an AC run of Vout/Vin;
   local: the local loop M1-M4 of Section 2.8.2 of the dissertation alone (Fig. 2-38), after the op deck: its
       devices biased as in the follower, M2's drain held at the op's v3, M1's gate driven; V2/V(SNS);
   window: the window bench itself (build/benches/window.sp as `wicket-sizer netlist` renders it);
+  loop: the loop bench itself (Tian's probe at SNS);
   offset: a Monte Carlo of Vout - Vin in one run: MC_SAMPLES copies of the follower, each drawing its own mismatch
       from the kit's models (MC_MM_SWITCH = 1, the fixed seed of wicket_sizer.ngspice), at the window's middle, low
       end and high end, SNS tied to OUT as the offset bench ties it.
+
+The rows (wicket_sizer.table.compare draws the table): one a figure, each with the equation or method it checks.
 """
 
 from __future__ import annotations
@@ -21,14 +34,93 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, ngspice
-from .corners import Corner, header
-from .design import KIT_MODEL, PFETS, ROOT, TRANSISTORS, Design, Window
-from .calculated import components
-from .kit_values import parse, values as kit_values
-from .mismatch import statistics
-from .netlist import WINDOW_SWEEP_V, fet_entries, template_env
-from .tables import SAVED, compose
+from .. import measure, mismatch, ngspice
+from ..corners import Corner, header
+from ..design import KIT_MODEL, PFETS, ROOT, TRANSISTORS, Design, Window
+from ..equations import follower as eq
+from ..kit_values import parse, values as kit_values
+from ..model import follower as model
+from ..model.follower import Follower, components, shifts, walk_edges
+from ..netlist import WINDOW_SWEEP_V, fet_entries, template_env
+from ..tables import SAVED, compose
+from . import compare
+from .compare import CompareError, Row
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The calculated column
+
+
+def response(dev: dict[str, dict[str, float]], comp: dict[str, float], cc_f: float, rz_ohm: float) -> dict[str, float]:
+    """H_0, the -3 dB bandwidth and (f_p, Q_p) by the -90 degree rule, of the project's extension of Eq. 2.99: the
+    CC-RZ branch, and the local loop's V2/Vout of Eq. 2.91 in place of V2 = Vout (Eq. 2.93). The local loop's pole
+    pair sits only 3 to 5 times above the follower's bandwidth; its phase lag raised the calculated bandwidth at
+    tt_27_3v3 from 114 to 179 MHz (ngspice: 157 MHz), computed from ngspice's own device figures."""
+    local = eq.eq_2_91_polys(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+    num, den = eq.cc_rz_local_polys(dev["M2"]["gm"], dev["M2"]["gds"], comp["gm3p_s"], comp["g1_s"], comp["g3_s"],
+                                    comp["c1_f"], comp["c3_f"], cc_f, rz_ohm, comp["cbridge_f"], *local)
+    f_p, q_p = eq.pole_pair_at_minus_90(num, den)
+    return {"h0": eq.dc_gain(num, den), "bw_hz": eq.bw_3db_hz(num, den), "f_p_hz": f_p, "q_p": q_p}
+
+
+def loops(dev: dict[str, dict[str, float]], comp: dict[str, float], cc_f: float, rz_ohm: float, cl_f: float,
+          rs_ohm: tuple[float, float] | None = None) -> dict[str, float]:
+    """The loops' crossovers and margins at one operating point, three ways:
+    - the main loop by the project's extension of Eq. 2.99 (its return ratio at SNS, `main_loop_polys`);
+    - the main loop and the closed loop's bandwidth by the project's small-signal model of the whole cell
+      (wicket_sizer.model.follower, Tian's return ratio as the loop bench takes it), the engine's figures;
+    - the local loop M1-M4 by Section 2.8.3, Eq. 2.92: its closed loop s^2 + 2 (gm1/Cgs1) s + gm1 gm4/(Cgs1 C4)
+      is that of the return ratio wp1^2/(s (s + wp1/Q_p1)), whose margin and crossover follow from Q_p1 alone
+      (wicket_sizer.measure.second_order_margin with zeta = 1/(2 Q_p1))."""
+    local = eq.eq_2_91_polys(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+    args = (dev["M2"]["gm"], dev["M2"]["gds"], comp["gm3p_s"], comp["g1_s"], comp["g3_s"], comp["c1_f"], comp["c3_f"],
+            cc_f, rz_ohm, comp["cbridge_f"], *local)
+    pm_ext, fu_ext = eq.phase_margin_deg(*eq.main_loop_polys(*args))
+    whole = model.exact(dev, cl_f, cc_f, rz_ohm, rs_ohm)
+    f_p1, q_p1, _ = eq.eq_2_92_local_loop(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+    pm_local, ratio = measure.second_order_margin(1.0 / (2.0 * q_p1))
+    return {"pm_ext_deg": pm_ext, "f_u_ext_hz": fu_ext, "pm_ss_deg": whole["pm_deg"], "f_u_ss_hz": whole["f_u_hz"],
+            "bw_ss_hz": whole["bw_hz"], "pm_local_deg": pm_local, "f_u_local_hz": f_p1 * ratio}
+
+
+def calculate(design: Design, c: Corner, window: Window, cl_f: float, gain_lo: float, gain_hi: float) -> dict:
+    """Every calculated figure of one corner."""
+    rz_ohm, cc_f = kit_values(c, design.rz_l_um, design.cc_w_um, design.cc_l_um)
+    rs = None
+    if design.rs1_l_um is not None:
+        rs = (kit_values(c, design.rs1_l_um, design.cc_w_um, design.cc_l_um)[0],
+              kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0])
+    f = Follower(design, c, rs_ohm=rs)
+    mid = f.solve(window.at("mid"))
+    ends = {"lo": f.solve(window.at("lo")), "hi": f.solve(window.at("hi"))}
+    dev = mid.devices
+    coefficients = mismatch.kit_coefficients()
+    offset = {p: model.predict_offset(design, op.devices, op.nodes_v, coefficients)
+              for p, op in (("mid", mid), *ends.items())}
+    comp = components(dev, cl_f, f.rs2_ohm)
+    local = eq.eq_2_92_local_loop(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
+    result = {"devices": dev, "nodes": dict(mid.nodes_v), "rz_ohm": rz_ohm, "cc_f": cc_f, **comp,
+              **response(dev, comp, cc_f, rz_ohm), **shifts(dev), "f_p1_hz": local[0], "q_p1": local[1],
+              "idd_a": max(ends["lo"].idd_a, ends["hi"].idd_a), "offset": offset,
+              **loops(dev, comp, cc_f, rz_ohm, cl_f, None if rs is None else (rs[0], f.rs2_ohm))}
+    result.update(walk_edges(f, window.at("mid"), gain_lo, gain_hi))
+    return result
+
+
+def _one(args):
+    return calculate(*args)
+
+
+def calculate_all(design: Design, corners: list[Corner], window: Window, cl_f: float, gain_lo: float,
+                  gain_hi: float, workers: int = ngspice.WORKERS) -> dict[str, dict]:
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        got = list(pool.map(_one, [(design, c, window, cl_f, gain_lo, gain_hi) for c in corners]))
+    return {c.name: g for c, g in zip(corners, got)}
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The simulated column
+
 
 RUNS = ROOT / "build" / "reports" / "runs"
 MC_SAMPLES = 200                  # copies: sigma within about 5 % (1/sqrt(2 x 199)); the rows judge 40 runs
@@ -154,7 +246,7 @@ def read_offsets(text: str, samples: int = MC_SAMPLES) -> dict[str, dict[str, fl
     deck's log; a sample missing at any point raises."""
     names = tuple(f"vos_{p}_{k}" for p in OFFSET_POINTS for k in range(1, samples + 1))
     found = parse(text, names, positive=False)
-    return {p: statistics([found[f"vos_{p}_{k}"] for k in range(1, samples + 1)]) for p in OFFSET_POINTS}
+    return {p: mismatch.statistics([found[f"vos_{p}_{k}"] for k in range(1, samples + 1)]) for p in OFFSET_POINTS}
 
 
 def _complex(path: Path, re_name: str, im_name: str) -> tuple[np.ndarray, np.ndarray]:
@@ -274,3 +366,118 @@ def window_edges(design: Design, corners: list[Corner], netlist: Path, window_be
     with ProcessPoolExecutor(max_workers=workers) as pool:
         logs = list(pool.map(_run, runs))
     return {c.name: parse(text, ("window_lo_v", "window_hi_v")) for c, text in zip(corners, logs)}
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The rows and the tables
+
+
+BENCH = "table solve against the window bench"
+SWEEP = "table solve against the DC sweep's VDSsat"
+EXT = "Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
+PELGROM = "Pelgrom, the kit's sw_mm_vth0 (wicket_sizer.mismatch, wicket_sizer.model.follower), against a 200-copy Monte Carlo"
+EXT_LOOP = "return ratio at SNS of Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
+SS = "the project's small-signal model of the whole cell (wicket_sizer.model.follower)"
+LOCAL = "Eq. 2.92: Q_p1 read as a second-order loop's margin (simulated: probe at M4's gate, SNS held)"
+BOUND = PELGROM + "; abs(systematic) + 3 sigma (Eq. 2.88's form) against abs(mean) + 3 sigma"
+
+
+def _device(name: str, key: str):
+    return lambda fig: fig["devices"][name][key]
+
+
+def rows() -> list[Row]:
+    table = []
+    for n in ("M1", "M2", "M3", "M4"):
+        table += [Row(f"gm {n}", "uS", 1e6, "device table at the operating point", _device(n, "gm")),
+                  Row(f"gds {n}", "uS", 1e6, "device table at the operating point", _device(n, "gds")),
+                  Row(f"Cgs {n}", "fF", 1e15, "device table at the operating point", _device(n, "cgs"))]
+    table += [
+        Row("g'm3", "uS", 1e6, "Eq. 2.94", lambda f: f["gm3p_s"]),
+        Row("g1", "uS", 1e6, "Eq. 2.98", lambda f: f["g1_s"]),
+        Row("g3", "nS", 1e9, "Eq. 2.95", lambda f: f["g3_s"]),
+        Row("C1", "pF", 1e12, "Eq. 2.98", lambda f: f["c1_f"]),
+        Row("C3", "fF", 1e15, "Eq. 2.97", lambda f: f["c3_f"]),
+        Row("f_p1", "MHz", 1e-6, "Eq. 2.92", lambda f: f["f_p1_hz"]),
+        Row("Q_p1", "", 1.0, "Eq. 2.92", lambda f: f["q_p1"]),
+        Row("f_p (phase -90 deg)", "MHz", 1e-6, EXT, lambda f: f["f_p_hz"]),
+        Row("Q_p (gain at f_p over H_0)", "", 1.0, EXT, lambda f: f["q_p"]),
+        Row("H_0", "", 1.0, EXT, lambda f: f["h0"]),
+        Row("-3 dB bandwidth", "MHz", 1e-6, EXT, lambda f: f["bw_hz"]),
+        Row("-3 dB bandwidth, small-signal model", "MHz", 1e-6, SS, lambda f: f["bw_ss_hz"], lambda f: f["bw_hz"]),
+        Row("main loop crossover (probe at SNS)", "MHz", 1e-6, EXT_LOOP, lambda f: f["f_u_ext_hz"],
+            lambda f: f["f_u_sim_hz"]),
+        Row("main loop phase margin (probe at SNS)", "deg", 1.0, EXT_LOOP, lambda f: f["pm_ext_deg"],
+            lambda f: f["pm_sim_deg"]),
+        Row("main loop crossover, small-signal model", "MHz", 1e-6, SS, lambda f: f["f_u_ss_hz"],
+            lambda f: f["f_u_sim_hz"]),
+        Row("main loop phase margin, small-signal model", "deg", 1.0, SS, lambda f: f["pm_ss_deg"],
+            lambda f: f["pm_sim_deg"]),
+        Row("local loop crossover (probe at M4's gate)", "MHz", 1e-6, LOCAL, lambda f: f["f_u_local_hz"]),
+        Row("local loop phase margin (probe at M4's gate)", "deg", 1.0, LOCAL, lambda f: f["pm_local_deg"]),
+        Row("dV3/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm, with MB3's share)", lambda f: f["dv3_dvin"]),
+        Row("dV4/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm)", lambda f: f["dv4_dvin"]),
+        Row("A_V - 1 at mid-window", "ppm", 1e6, "Eqs. 2.84 to 2.88", lambda f: f["gain_mid"] - 1.0),
+        Row("supply current, most over the window", "uA", 1e6, "device tables: IBIAS + I1 + I2 + I3",
+            lambda f: f["idd_a"]),
+        Row("window low edge (gain in the bars)", "V", 1.0, BENCH, lambda f: f["window_lo_v"]),
+        Row("window high edge (gain in the bars)", "V", 1.0, BENCH, lambda f: f["window_hi_v"]),
+        Row("low edge: M4 at VDSsat", "V", 1.0, SWEEP, lambda f: f["sat_lo_v"]),
+        Row("high edge: M1 or M2 at VDSsat", "V", 1.0, SWEEP, lambda f: f["sat_hi_v"]),
+        Row("offset sigma at mid-window", "mV", 1.0, PELGROM, lambda f: f["offset"]["mid"]["sigma_mv"]),
+        Row("offset bound at mid-window", "mV", 1.0, BOUND, lambda f: f["offset"]["mid"]["bound_mv"]),
+        Row("offset bound at the window's low end", "mV", 1.0, BOUND, lambda f: f["offset"]["lo"]["bound_mv"]),
+        Row("offset bound at the window's high end", "mV", 1.0, BOUND, lambda f: f["offset"]["hi"]["bound_mv"]),
+    ]
+    return table
+
+
+def table(calc: dict[str, dict], sim: dict[str, dict], corners: list[str], title: str) -> tuple[str, int]:
+    """The follower's Markdown table of every row and the count of misses (wicket_sizer.table.compare.table)."""
+    return compare.table(calc, sim, corners, title, rows())
+
+
+def window_table(predicted: dict[str, dict], simulated: dict[str, dict], corners: list[str], vin_lo_v: float,
+                 vin_hi_v: float, margin_v: float) -> tuple[str, int]:
+    """The window's edges at each corner: the engine's predictions (gain edges and saturation edges, from the table
+    solve) beside the window bench's gain edges (ngspice on the schematic), and each gain edge's margin outside the
+    fixed window. A prediction is a miss when it lies more than the window margin from the bench's edge (the
+    error the margin was meant to cover); a bench edge inside the fixed window is a window the design does not
+    hold, printed as such."""
+    head = ["corner", "low edge sim V", "low edge calc V", "diff mV", "high edge sim V", "high edge calc V", "diff mV",
+            "low margin sim mV", "high margin sim mV", "M4 at VDSsat calc V", "M1/M2 at VDSsat calc V"]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    notes = []
+    misses = 0
+    for c in corners:
+        if c not in predicted or c not in simulated:
+            raise CompareError(f"corner {c} is missing from the {'predicted' if c not in predicted else 'simulated'} "
+                               "window edges")
+        p, s = predicted[c], simulated[c]
+        if p.get("window_lo_v") is None or p.get("window_hi_v") is None:
+            raise CompareError(f"corner {c}: the prediction holds no window edges ({p.get('edges_failed', 'none')})")
+        cells = [c]
+        for end in ("lo", "hi"):
+            sim_v, calc_v = float(s[f"window_{end}_v"]), float(p[f"window_{end}_v"])
+            d_mv = 1e3 * (calc_v - sim_v)
+            miss = abs(d_mv) > 1e3 * margin_v + 1e-6
+            misses += miss
+            cells += [f"{sim_v:.3f}", f"{calc_v:.3f}", ("**" if miss else "") + f"{d_mv:+.0f}" + ("**" if miss else "")]
+            if miss:
+                notes.append(f"- miss: window {end} edge at {c}: simulated {sim_v:.3f} V, predicted {calc_v:.3f} V "
+                             f"({d_mv:+.0f} mV, more than the {1e3 * margin_v:g} mV margin)")
+        lo_margin = 1e3 * (vin_lo_v - float(s["window_lo_v"]))
+        hi_margin = 1e3 * (float(s["window_hi_v"]) - vin_hi_v)
+        for name, m in (("low", lo_margin), ("high", hi_margin)):
+            if m < 0:
+                notes.append(f"- the window bench's {name} edge at {c} lies {-m:.0f} mV inside the fixed window")
+        cells += [f"{lo_margin:+.0f}", f"{hi_margin:+.0f}"]
+        cells += [f"{float(p['sat_lo_v']):.3f}" if p.get("sat_lo_v") is not None else "-",
+                  f"{float(p['sat_hi_v']):.3f}" if p.get("sat_hi_v") is not None else "-"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", f"Fixed window {vin_lo_v:g} to {vin_hi_v:g} V (designs/follower.toml); the engine asks for the gain "
+                  f"inside the gain rows' bars {1e3 * margin_v:g} mV beyond each end. A predicted edge more than that "
+                  "from the bench's is a miss (bold).", ""]
+    lines += notes or ["- no misses"]
+    lines += ["", f"window misses: {misses} of {2 * len(corners)} edges"]
+    return "\n".join(lines) + "\n", misses
