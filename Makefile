@@ -77,8 +77,9 @@ crossings: netlist layout
 	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings.follower; echo "time: crossings $$((SECONDS - t)) s"
 
 # The sizing engine's wiring allowance (designs/wicket_follower.wiring.toml, committed): the drawn cell's
-# capacitances between each two nets, from signoff's RC extraction of the current layout. Outside CI: run it after a
-# design point changes, then `make size` again, until the design point and its allowance agree.
+# capacitances between each two nets, from signoff's RC extraction of the current layout, with each net's drawn wire
+# area; the engine scales it to any other point by those areas. Outside CI: a refit to the committed layout, after
+# which `make size` may choose another point.
 wiring: netlist layout
 	signoff sim signoff/follower.toml ac --corner tt_27_3v3 | grep '^ac'
 	$(PY) -m wicket_sizer.cli wiring build/signoff/follower.sim.ac/spec/ac/tt_27_3v3/cells.spice

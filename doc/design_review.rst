@@ -379,3 +379,83 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        ``test_cli_target_no_size_meets``, ``test_closest_candidate_is_the_least_sum_of_shortfalls`` (both
        orders) and ``test_shortfall_just_past_each_target``.
      -
+   * - R2-1. The proof ran the schematic while the target is an extracted figure.
+     - At ss_125_3v0 the point of commit 78a01be read 78.3 MHz on the schematic and 59.8 MHz after extraction; an
+       engine that stops at the first candidate whose schematic figure meets an extracted target picks a point
+       that extracts well under it.
+     - high
+     - The proof's decks carry the wiring allowance, scaled to the candidate by the layout generator's geometry,
+       as capacitors inside the proof's own copy of the netlist (never the cell's); the bandwidth target is 59 MHz
+       after extraction (50 MHz over a 15 % prediction error), predicted and proven.
+     - tests/test_sizing.py ``test_proof_netlist_holds_the_wiring_inside_the_cell_only`` and
+       ``test_proof_misses_just_past_each_target``. ``signoff run`` of the 440.6 uA point committed with this row:
+       the engine's predicted worst bandwidth after extraction within 15 % of signoff's at all 13 corners (at most
+       +6.8 % at ss_125_5v5; ss_125_3v0 59.9 MHz predicted, 60.0 proven, 57.27 MHz signed off), the table of the
+       closing note of the issue "Follower predictions that hold".
+     - The hsa compatibility mode of signoff's runs is not the proof's (DR-27).
+   * - R2-2. The proof checked the bandwidth only.
+     - With the loop's unity-gain frequency at 50 MHz and the output pole at 35 MHz the closed loop reaches
+       56.8 MHz and passes at 44.8 deg. At review of this proof, the committed 312 uA point itself (predicted
+       52.8 deg) read 50.29 deg in the loop bench with its wiring at ss_m40_5v5.
+     - high
+     - The proof runs the loop bench beside the ac bench and refuses a candidate on either figure; the next is
+       tried.
+     - tests/test_sizing.py ``test_proof_misses_just_past_each_target`` (a margin 0.01 deg under its target); the
+       design point's proof record.
+     - Points with RS (step 4d) exercise it further.
+   * - R2-3. The budget was written for 2 cores, and the proof's runs would repeat inside CI's second sizing.
+     - A second sizing that proves every candidate again repeats up to twelve proofs of 26 runs each.
+     - medium
+     - The design point records each candidate the proof refused, with its wiring and its misses; `size` takes a
+       recorded refusal as it stands (``--proven``, the committed design point by default) while its misses still
+       miss the present targets and its wiring is the same, so CI's second sizing proves the chosen point only.
+     - tests/test_sizing.py ``test_recorded_refusal_stands_only_while_it_misses_the_present_targets`` and
+       ``test_committed_design_point_is_the_engines_output``; .ci/run's step times in each closing note.
+     -
+   * - DR-36. The offset prediction could not see a mirror or pair drawn unequal.
+     - The systematic part was Eq. 2.88's form, (V4 - V3)(k1 - gds_MB1/gm1), which holds for matched devices: for
+       the fault mb2_weak's point at ss_125_5v5 it read 0.99 mV at mid-window where the 200-copy Monte Carlo's mean
+       was 49.55 mV (and at the point before, 0.5 mV against a signed-off 35.96 mV).
+     - high
+     - The systematic part is Vout - Vin of the table solve of the devices as drawn (I1 from MB1 and I2 from MB2,
+       M1 and M2 at their sizes); Eq. 2.88's form is kept beside it. The two agree within 0.1 mV on matched
+       devices.
+     - tests/test_offset.py ``test_offset_of_a_drawn_asymmetry_against_a_monte_carlo`` (56.83 mV predicted against
+       54.52 mV, within 15 % at the three points) and ``test_systematic_part_is_the_drawn_operating_points_in_both_senses``.
+     -
+   * - DR-37. The window's edges of a drawn asymmetry are mispredicted.
+     - For the fault mb2_weak's point (I2 about half of I1) the table solve's incremental gain ripples by about
+       1 % from point to point on the 10 mV grid, and the edge walk stops where the ripple first crosses a bar:
+       25 of 26 predicted edges lie more than 50 mV inside the window bench's (up to 630 mV, tt_27_3v3 low edge
+       1.67 V predicted against 1.07 V). With matched devices the table's piecewise-linear VDS interpolation errs
+       alike in M1 and M2 and cancels in Vgs1 - Vgs2; at unequal currents it no longer does.
+     - medium
+     - None yet: a listed miss. The window bench, not the prediction, judges a drawn point.
+     - tests/test_offset.py ``test_window_edges_of_a_drawn_asymmetry`` (the comparison printed, not a gate).
+     - A smoother lookup in VDS (or a finer VDS grid near the pair's bias), weighed against the tables' time.
+   * - DR-38. The wiring allowance was one layout's, applied to every candidate.
+     - Fitted to the 312 uA point's extraction (IBIAS 120.7 fF to ground), it was applied unchanged to the
+       440.6 uA point, whose own extraction reads 91.8 fF there (its pfets are 3 um long, not 4, and its cell is
+       4102 um^2, not 5666).
+     - medium
+     - The allowance is scaled by the layout generator's geometry: each net's drawn wire area (tracks, gate buses,
+       trunk) over the extracted point's; 88.5 fF predicted for IBIAS. It scales stage 2's screen, stage 3 and the
+       proof alike.
+     - tests/test_wiring.py ``test_scaled_allowance_in_closed_form`` and
+       ``test_drawn_areas_grow_with_the_drawn_cell``; the new point's extraction against the scaled allowance in
+       the closing note of the issue "Follower predictions that hold".
+     - The MIM's own fringe (OUT-ncc, 36 fF) scales with OUT's wires here, though it follows CC's size.
+   * - DR-39. The model's bandwidth at the window's high end at 125 C and 3.0 V reads low.
+     - The issue's finding (13 to 52 % over the ac bench, most at the window's low end at ss_125_3v0) was the CC-RZ
+       extension's (DR-26); the small-signal model of the whole cell reads within 7 % at most corner points. Where
+       it misses, it reads low, at the high end (2.4 V) of the 3.0 V corners at 125 C: for the committed point
+       -32.4 % at ss_125_3v0 and -15.9 % at tt_125_3v0 (2 of 39 points, ``make table``); for the engine-sized
+       study point of 524.7 uA (I1 30, I3 420 uA, CC 26 um, RZ 3 um) -69.6, -53.7 and -16.9 % (3 of 39); for the
+       214.6 uA point (I1 13.3, I3 160 uA, CC 17 um, RZ 6 um) none of 39.
+     - low
+     - None yet: the error is on the safe side (the engine pays current for bandwidth it has). The table's
+       bandwidth section holds the 39 points of the committed point in every ``make table``.
+     - ``make table``'s bandwidth section (misses printed); tests/test_compare.py
+       ``test_bandwidth_table_counts_a_point_just_past_15_percent``.
+     - The cause at the high end (a device near the edge of saturation at 3.0 V, where the table's VDS grid is
+       coarse, is the first suspect).

@@ -236,3 +236,40 @@ def test_table_raises_naming_the_row_on_a_figure_given_as_text():
     sim["ff"]["bw_hz"] = "n/a"
     with pytest.raises(CompareError, match="-3 dB bandwidth: the simulated column"):
         tf.table(calc, sim, CORNERS, TITLE)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The bandwidth section: 13 corners x 3 points
+
+
+def bw(values):
+    return {"lo": values[0] * 1e6, "mid": values[1] * 1e6, "hi": values[2] * 1e6}
+
+
+@pytest.mark.parametrize("factor, misses", [(1.149, 0), (1.151, 1), (0.851, 0), (0.849, 1)],
+                         ids=["14.9 % over", "15.1 % over", "14.9 % under", "15.1 % under"])
+def test_bandwidth_table_counts_a_point_just_past_15_percent(factor, misses):
+    # Case: two corners at 100 MHz simulated everywhere; one prediction (tt, hi) at factor x 100 MHz, the rest equal.
+    sim = {"tt": bw((100, 100, 100)), "ss": bw((100, 100, 100))}
+    calc = {"tt": bw((100, 100, 100 * factor)), "ss": bw((100, 100, 100))}
+    text, got = tf.bandwidth_table(calc, sim, ["tt", "ss"])
+    assert got == misses
+    assert f"bandwidth misses: {misses} of 6 points" in text
+    assert f"largest difference is {100 * (factor - 1):+.1f} % at tt (hi)" in text
+
+
+@pytest.mark.parametrize("order", [["tt", "ss"], ["ss", "tt"]])
+def test_bandwidth_table_names_the_largest_difference_in_either_order(order):
+    # Case: tt 10 % over at mid, ss 12 % under at lo. Hand figure: the largest is ss (lo), -12.0 %, either order.
+    sim = {"tt": bw((100, 100, 100)), "ss": bw((100, 100, 100))}
+    calc = {"tt": bw((100, 110, 100)), "ss": bw((88, 100, 100))}
+    text, got = tf.bandwidth_table(calc, sim, order)
+    assert got == 0 and "largest difference is -12.0 % at ss (lo)" in text
+
+
+def test_bandwidth_table_refuses_a_missing_corner_or_point():
+    sim = {"tt": bw((100, 100, 100))}
+    with pytest.raises(CompareError, match="corner ss"):
+        tf.bandwidth_table({"tt": bw((100, 100, 100)), "ss": bw((1, 1, 1))}, sim, ["tt", "ss"])
+    with pytest.raises(CompareError, match="hi point"):
+        tf.bandwidth_table({"tt": {"lo": 1e8, "mid": 1e8}}, sim, ["tt"])

@@ -429,3 +429,19 @@ def test_gain_edges_raise_on_nan_in_vin():
     # would take the NaN as the point nearest the middle and both edges would come back as nan.
     with pytest.raises(MeasureError):
         me.gain_edges(_set(VIN_V, 150, math.nan), curve(0.008, 1.902), GAIN_LO, GAIN_HI, 1.9)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# A bench's printed figures
+
+
+def test_read_points_in_order_and_refusals():
+    # Case: three `bw_mhz = ...` lines between other lines; then two, a garbled one and an infinite one.
+    text = "note\nbw_mhz = 6.1e+01\npsrr_db = 60\nbw_mhz = 7.5e+01\nbw_mhz = 7.0e+01\n"
+    assert me.read_points(text, "bw_mhz") == [61.0, 75.0, 70.0]
+    with pytest.raises(MeasureError, match="2 values"):
+        me.read_points(text.replace("bw_mhz = 7.0e+01\n", ""), "bw_mhz")
+    with pytest.raises(MeasureError, match="unparsed"):
+        me.read_points(text.replace("7.0e+01", "seventy"), "bw_mhz")
+    with pytest.raises(MeasureError, match="no figure"):
+        me.read_points(text.replace("7.0e+01", "inf"), "bw_mhz")

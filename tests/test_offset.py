@@ -156,24 +156,39 @@ def test_sigma_in_closed_form_for_made_up_areas():
     assert 1e3 * got["M1"] == pytest.approx(1.17143, abs=1e-4)
     assert 1e3 * got["MB1"] == pytest.approx(0.36515, abs=1e-4)
     assert 1e3 * got["M4"] == pytest.approx(0.044847, abs=1e-5)
-    sigma = fm.predict_offset(d, devices(), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})["sigma_mv"]
+    sigma = fm.predict_offset(d, devices(), {"v4": 1.0, "v3": 1.0, "OUT": 1.9}, {"nfet": 8.2e-3, "pfet": 12e-3},
+                              1.9)["sigma_mv"]
     assert sigma == pytest.approx(1.7360, abs=1e-4)
 
 
 @pytest.mark.parametrize("v4, v3, sys_mv", [(1.010, 1.000, -0.1033), (1.000, 1.010, 0.1033)],
                          ids=["v4 above v3", "v3 above v4"])
-def test_systematic_part_in_closed_form_in_both_senses(v4, v3, sys_mv):
+def test_systematic_part_of_eq_2_88_in_closed_form_in_both_senses(v4, v3, sys_mv):
     # Case: V4 - V3 = +-10 mV at the made-up figures. Hand figure (Eq. 2.88's form): (V4 - V3)(-gds1/gm1 - gds_MB1/gm1)
-    # = +-10 mV x -(3 + 0.1)/300 = -+0.10333 mV: v4 above v3 pulls Vout below Vin. Bound = |sys| + 3 sigma.
-    d = made_up_design()
-    got = fm.predict_offset(d, devices(), {"v4": v4, "v3": v3}, {"nfet": 8.2e-3, "pfet": 12e-3})
-    assert got["sys_mv"] == pytest.approx(sys_mv, abs=1e-4)
-    assert got["bound_mv"] == pytest.approx(abs(got["sys_mv"]) + 3 * got["sigma_mv"], abs=1e-9)
+    # = +-10 mV x -(3 + 0.1)/300 = -+0.10333 mV: v4 above v3 pulls Vout below Vin.
+    assert 1e3 * fm.offset_systematic_v(devices(), v4, v3) == pytest.approx(sys_mv, abs=1e-4)
+    got = fm.predict_offset(made_up_design(), devices(), {"v4": v4, "v3": v3, "OUT": 1.9}, {"nfet": 8.2e-3,
+                            "pfet": 12e-3}, 1.9)
+    assert got["sys_eq_mv"] == pytest.approx(sys_mv, abs=1e-4)
+
+
+@pytest.mark.parametrize("out_v, sys_mv", [(1.9031, 3.1), (1.8969, -3.1)], ids=["OUT above IN", "OUT below IN"])
+def test_systematic_part_is_the_drawn_operating_points_in_both_senses(out_v, sys_mv):
+    # Case: an operating point with OUT 3.1 mV above, then below, Vin = 1.9 V (v4 = v3, so Eq. 2.88's form reads 0).
+    # Hand figure: sys = OUT - IN = +-3.1 mV; bound = |sys| + 3 sigma.
+    got = fm.predict_offset(made_up_design(), devices(), {"v4": 1.0, "v3": 1.0, "OUT": out_v},
+                            {"nfet": 8.2e-3, "pfet": 12e-3}, 1.9)
+    assert got["sys_mv"] == pytest.approx(sys_mv, abs=1e-6)
+    assert got["sys_eq_mv"] == 0.0
+    assert got["bound_mv"] == pytest.approx(abs(sys_mv) + 3 * got["sigma_mv"], abs=1e-9)
+    with pytest.raises(mm.MismatchError, match="no OUT"):
+        fm.predict_offset(made_up_design(), devices(), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3}, 1.9)
 
 
 def test_prediction_refuses_a_dead_device():
     with pytest.raises(mm.MismatchError, match="M2: gm = 0"):
-        fm.predict_offset(load_design(), devices(M2_gm=0.0), {"v4": 1.0, "v3": 1.0}, {"nfet": 8.2e-3, "pfet": 12e-3})
+        fm.predict_offset(load_design(), devices(M2_gm=0.0), {"v4": 1.0, "v3": 1.0, "OUT": 1.9},
+                          {"nfet": 8.2e-3, "pfet": 12e-3}, 1.9)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -227,5 +242,72 @@ def test_predicted_sigma_against_a_monte_carlo_in_ngspice(tmp_path):
     f = Follower(d, c)
     for point in ("lo", "mid", "hi"):
         op = f.solve(spec["_window"].at(point))
-        calc = fm.predict_offset(d, op.devices, op.nodes_v, mm.kit_coefficients())
+        calc = fm.predict_offset(d, op.devices, op.nodes_v, mm.kit_coefficients(), op.vin_v)
         assert calc["sigma_mv"] == pytest.approx(sim[point]["sigma_mv"], rel=0.15), point
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# A drawn asymmetry: the fault mb2_weak's design point
+
+
+@pytest.fixture(scope="module")
+def weak_point(tmp_path_factory):
+    """The committed design point with tests/faults/mb2_weak.patch applied to a copy (MB2 20 um in 2 fingers where
+    the engine drew 30 in 3), its views rendered from that copy."""
+    import shutil
+    import subprocess
+    from wicket_sizer.netlist import write_all
+    tmp = tmp_path_factory.mktemp("mb2_weak")
+    (tmp / "designs").mkdir()
+    shutil.copy2(ROOT / "designs" / "wicket_follower.design.json", tmp / "designs")
+    text = (ROOT / "tests" / "faults" / "mb2_weak.patch").read_text()
+    done = subprocess.run(["patch", "-p1", "-d", str(tmp)], input=text, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    path = tmp / "designs" / "wicket_follower.design.json"
+    return load_design(path), write_all(path, SPEC, tmp / "views"), tmp
+
+
+def test_offset_of_a_drawn_asymmetry_against_a_monte_carlo(weak_point):
+    # Case: the mb2_weak point (tests/faults/mb2_weak.patch on a copy of the committed design point) at ss_125_5v5;
+    # the table's Monte Carlo on its schematic, 200 copies, fixed seed. Figure: the prediction |systematic| + 3 sigma
+    # within 15 % of the copies' |mean| + 3 sigma, and the systematic part within 15 % of their mean, at the
+    # window's middle and both ends. When this test was written: predicted 56.83 mV at mid-window (systematic
+    # 51.37 mV), Monte Carlo 54.52 mV (mean 49.55 mV); Eq. 2.88's form of matched devices, which the prediction
+    # used before, read 0.99 mV of systematic offset there. At the design point before (MB2 30 um in 3 fingers
+    # drawn as 20 in 2), the same comparison read 35.83 against 34.52 mV, and `signoff run` measured 35.96 mV.
+    d, written, tmp = weak_point
+    c = corner("ss_125_5v5")
+    netlist = next(p for p in written if p.suffix == ".spice")
+    window = load_spec(SPEC)["_window"]
+    sim = read_offsets(run_ngspice(offset_deck(d, c, window, netlist), tmp / "mc"))
+    f = Follower(d, c)
+    for point in ("lo", "mid", "hi"):
+        op = f.solve(window.at(point))
+        calc = fm.predict_offset(d, op.devices, op.nodes_v, mm.kit_coefficients(), op.vin_v)
+        print(f"mb2_weak {point}: predicted {calc['bound_mv']:.2f} mV (systematic {calc['sys_mv']:.2f}, Eq. 2.88's "
+              f"form {calc['sys_eq_mv']:.2f}), Monte Carlo {sim[point]['bound_mv']:.2f} mV (mean "
+              f"{sim[point]['mean_mv']:.2f})")
+        assert calc["bound_mv"] == pytest.approx(sim[point]["bound_mv"], rel=0.15), point
+        assert calc["sys_mv"] == pytest.approx(sim[point]["mean_mv"], rel=0.15), point
+
+
+def test_window_edges_of_a_drawn_asymmetry(weak_point, capsys):
+    # Case: the mb2_weak point's window edges at the 13 corners: the engine's edge walk against the window bench on
+    # its schematic. A listed comparison, not a gate: the misses (edges more than the 50 mV window margin from the
+    # bench's) are printed, and stand in the design review; the case fails only when the comparison can't be made.
+    from wicket_sizer.corners import load_corners
+    from wicket_sizer.netlist import limit
+    from wicket_sizer.sizing.follower import edges_all
+    from wicket_sizer.table.follower import window_edges, window_table
+    d, written, tmp = weak_point
+    corners = list(load_corners().values())
+    window = load_spec(SPEC)["_window"]
+    netlist = next(p for p in written if p.suffix == ".spice").resolve()
+    bench = next(p for p in written if p.name == "window.sp")
+    predicted = edges_all(d, corners, window, limit("gain_min", "min"), limit("gain_max", "max"))
+    simulated = window_edges(d, corners, netlist, bench, out=tmp / "runs")
+    text, misses = window_table(predicted, simulated, [c.name for c in corners], window.vin_lo_v, window.vin_hi_v,
+                                0.05)
+    with capsys.disabled():
+        print("\nmb2_weak's window edges, predicted against the window bench on the schematic:\n" + text)
+    assert 0 <= misses <= 26

@@ -373,8 +373,8 @@ def test_grid_figures_against_exact_at_one_operating_point(tmp_path):
 # ---------------------------------------------------------------------------------------------------------------
 # 5. The command line on bad input
 
-NARROW = {"gm_id_pair": "[16.5]", "gm_id_sink": "[2.5]", "i1_ua": "[20.0]", "i3_ua": "[240.0]",
-          "cc_side_um": "[20.0]", "rz_l_um": "[5.0]"}
+NARROW = {"l_pfet_um": "[3.0]", "l_sink_um": "[2.0]", "gm_id_pair": "[16.5]", "gm_id_sink": "[2.5]",
+          "i1_ua": "[20.0]", "i3_ua": "[360.0]", "cc_side_um": "[20.0]", "rz_l_um": "[3.5]"}
 
 
 def spec_file(folder: Path, **lines) -> Path:
@@ -423,19 +423,19 @@ def test_cli_target_no_size_meets(tmp_path, capsys, fresh_engine):
     # Case: bw_min_mhz = 2000 (the chosen point gives under 100 MHz at its worst corner). Figure: exit 2 naming the
     # candidate, the bandwidth, by how much, a corner of the locked limits and the target.
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, bw_min_mhz="2000.0"))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 240 uA, CC 20 x 20 um, RZ 5 um \([^)]*\), misses bandwidth by "
-                    r"([0-9.]+) MHz at ((tt|ss|ff)_\w+) \(([0-9.]+) MHz, target at least 2000 MHz\)", err)
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.5 um \([^)]*\), misses "
+                    r"bandwidth by ([0-9.]+) MHz at ((tt|ss|ff)_\w+) \(([0-9.]+) MHz, target at least 2000 MHz\)", err)
     assert got, err
     assert float(got.group(1)) == pytest.approx(2000 - float(got.group(4)), rel=2e-3)
 
 
 def test_cli_refusal_names_the_one_target_missed(tmp_path, capsys, fresh_engine):
     # Case: the committed choice (one candidate) with idd_max_ua = 250, under its predicted supply current
-    # (about 300 uA); its bandwidth and margin meet their targets. Figure: exit 2; the message names the candidate,
+    # (about 440 uA); its bandwidth and margin meet their targets. Figure: exit 2; the message names the candidate,
     # the supply current as its only miss, by the figure less 250 uA at a corner, and the others as met.
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, idd_max_ua="250.0"))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 240 uA, CC 20 x 20 um, RZ 5 um \([^)]*\), misses supply current "
-                    r"by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.5 um \([^)]*\), misses "
+                    r"supply current by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
                     r"\(bandwidth [0-9.]+ MHz at \w+, phase margin [0-9.]+ deg at \w+\)", err)
     assert got, err
     assert float(got.group(1)) == pytest.approx(float(got.group(3)) - 250, rel=2e-3)
@@ -590,7 +590,7 @@ def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fres
 
 def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_engine):
     # Case: designs/follower.toml with the sizing lists narrowed to the committed choice (its density, I1 = 20 uA,
-    # I3 = 240 uA, CC 20 um, RZ 5 um). Hand figure: the same devices as the committed design point.
+    # I3 = 360 uA, CC 20 um, RZ 3.5 um). Hand figure: the same devices as the committed design point.
     out = tmp_path / "dp.json"
     assert main(["size", "--spec", str(spec_file(tmp_path)), "--out", str(out), "--plot", ""]) == 0, \
         capsys.readouterr().err
@@ -673,3 +673,40 @@ def test_engine_corners_add_a_crossings_file_once(tmp_path):
 def test_engine_corners_refuse_a_missing_or_garbled_crossings_file(tmp_path, value, match):
     with pytest.raises(sz.SizingError, match=match):
         sz.engine_corners({"sizing": {"crossings": value}}, load_corners(), root=tmp_path)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The proof by ngspice
+
+
+def test_proof_netlist_holds_the_wiring_inside_the_cell_only():
+    # Case: the committed design point with two wiring capacitances, 58 fF OUT-ground and 10 fF OUT-v3. Figure: the
+    # proof's copy has both as capacitors inside the subcircuit (before its .ends) and otherwise the cell's lines;
+    # the cell's own netlist (`wicket-sizer netlist`) has none.
+    from wicket_sizer.netlist import render_cell
+    d = load_design()
+    text = sz.proof_netlist(d, {("0", "OUT"): 58e-15, ("OUT", "v3"): 10e-15})
+    body = text.split(".subckt", 1)[1].split(".ends", 1)[0]
+    assert "CW0 0 OUT 5.8e-14" in body and "CW1 OUT v3 1e-14" in body
+    assert text.splitlines()[0].startswith("* wicket_follower as the sizing engine's proof simulates it")
+    cell = render_cell(d)
+    assert "CW0" not in cell
+    assert [l for l in text.splitlines()[1:] if not l.startswith("CW")] == cell.splitlines()[1:]
+
+
+@pytest.mark.parametrize("bw_mhz, pm_deg, misses", [(59.0, 52.0, []), (58.99, 52.0, [("bandwidth", "tt (mid)", 58.99)]),
+                                                    (59.0, 51.99, [("phase margin", "tt (mid)", 51.99)])],
+                         ids=["at both targets", "bandwidth just under", "margin just under"])
+def test_proof_misses_just_past_each_target(bw_mhz, pm_deg, misses):
+    targets = sz.Targets(bw_min_hz=59e6, pm_min_deg=52.0, window_margin_v=0.05, idd_max_ua=475.0, offset_max_mv=10.0)
+    proof = {"tt": {"bw_mhz": {"lo": 70.0, "mid": bw_mhz, "hi": 70.0}, "pm_deg": {"lo": 60.0, "mid": pm_deg, "hi": 60.0}}}
+    assert sz.proof_misses(proof, targets) == misses
+
+
+def test_recorded_refusal_stands_only_while_it_misses_the_present_targets():
+    # Case: a refusal recorded at 51.8 deg (target 52). Hand figure: it still misses at 52 deg; at a 51 deg target it
+    # misses nothing, so the candidate is proven again.
+    record = {"candidate": "x", "wiring_total_ff": 1.0, "misses": [["phase margin", "tt (lo)", 51.8]]}
+    at = lambda pm: sz.Targets(59e6, pm, 0.05, 475.0, 10.0)
+    assert sz._recorded_misses(record, at(52.0)) == [("phase margin", "tt (lo)", 51.8)]
+    assert sz._recorded_misses(record, at(51.0)) == []

@@ -32,6 +32,12 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--v0", type=Path, default=ROOT / "designs" / "wicket_follower_v0.design.json",
                    help="a design point to mark on the plot and print beside the chosen one (default: %(default)s)")
     p.add_argument("--tables", type=Path, default=None, help="the device tables' folder (default: build/tables)")
+    p.add_argument("--proven", type=Path, default=DESIGN_POINT,
+                   help="a design point whose recorded proof refusals stand, so that only new candidates are proven "
+                        "(default: %(default)s; none if missing)")
+    p.add_argument("--no-proof", action="store_true",
+                   help="write the first candidate that meets every predicted target without the proof by ngspice "
+                        "(for a study of the engine's predictions; the design point then records no proof)")
     p = sub.add_parser("netlist", help="write the schematic netlist and the benches under build/")
     p.add_argument("--design", type=Path, default=DESIGN_POINT)
     p.add_argument("--spec", type=Path, default=SPEC_INPUT)
@@ -45,6 +51,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("extracted", type=Path, help="an extracted netlist of the cell, such as a signoff run's cells.spice")
     p.add_argument("--out", type=Path, default=None,
                    help="the allowance file (default: designs/wicket_follower.wiring.toml)")
+    p.add_argument("--design", type=Path, default=DESIGN_POINT,
+                   help="the design point the extraction was drawn from, for its drawn wire areas (default: %(default)s)")
     p = sub.add_parser("table", help="the follower's calculated-against-simulated table, build/reports/follower_table.md",
                        description="Calculate the follower's figures from the device tables and the equations, "
                                    "simulate them with ngspice on the schematic, and write the table of both.")
@@ -64,7 +72,16 @@ def main(argv: list[str] | None = None) -> int:
         if args.command == "wiring":
             from . import wiring
             out = args.out or wiring.WIRING
-            body = wiring.text(wiring.read_extracted(args.extracted), _shown(args.extracted))
+            from .design import load_design
+            from .layout.magic import drawn_nets_um2
+            drawn_from = load_design(args.design)
+            f = drawn_from.fets
+            label = (f"with MB3 {f['MB3'].w_um:g}/{f['MB3'].l_um:g} um in {f['MB3'].nf}, M3 "
+                     f"{f['M3'].w_um:g}/{f['M3'].l_um:g} um in {f['M3'].nf}, M1 {f['M1'].w_um:g}/{f['M1'].l_um:g} um "
+                     f"in {f['M1'].nf}, CC {drawn_from.cc_w_um:g} x {drawn_from.cc_l_um:g} um, RZ "
+                     f"{drawn_from.rz_l_um:g} um")
+            body = wiring.text(wiring.read_extracted(args.extracted), _shown(args.extracted),
+                               drawn_nets_um2(drawn_from), wiring.read_resistance(args.extracted), label)
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(body)
             written = [out]
@@ -107,7 +124,8 @@ def stored_edges(design_path: Path) -> dict[str, dict] | None:
 
 def table_command(args) -> int:
     from .table.compare import CompareError
-    from .table.follower import calculate_all, simulate, table, window_edges, window_table
+    from .table.follower import (bandwidth_table, bench_bandwidths, calculate_all, predicted_bandwidths, simulate,
+                                 table, window_edges, window_table)
     from .corners import load_corners
     from .design import load_design, load_spec
     from .grid import TableError
@@ -154,6 +172,15 @@ def table_command(args) -> int:
                                       window.vin_hi_v, margin_v)
         text += (f"\n## The window at the {len(every)} corners the engine holds\n\nCalculated: {source}; "
                  f"simulated: the window bench on the schematic.\n\n" + wtext)
+        # The bandwidth at every corner the engine holds and the ac bench's three window points: the engine's
+        # small-signal model without the wiring allowance (a schematic figure) against the ac bench on the schematic.
+        ac_bench = next(p for p in written if p.name == "ac.sp")
+        bw_calc = predicted_bandwidths(design, every, window, cl_f)
+        bw_sim = bench_bandwidths(design, every, netlist, ac_bench, out=args.out / "reports" / "runs")
+        btext, bmisses = bandwidth_table(bw_calc, bw_sim, [c.name for c in every])
+        text += (f"\n## The bandwidth at the {len(every)} corners the engine holds, at the window's three points\n\n"
+                 "Calculated: the engine's small-signal model of the whole cell at the table solve, without the "
+                 "wiring allowance; simulated: the ac bench on the schematic.\n\n" + btext)
     except (DesignError, TableError, NgspiceError, MeasureError, CompareError, SizingError, ValueError) as err:
         print(f"wicket-sizer table: {err}", file=sys.stderr)
         return 2
@@ -191,7 +218,15 @@ def size_command(args) -> int:
         cl_f = load_cl_f(corners)
         window = spec["_window"]
         gain_lo, gain_hi = limit("gain_min", "min"), limit("gain_max", "max")
-        result = sizing.size(spec, window, corners, gain_lo, gain_hi, cl_f)
+        recorded = None
+        if args.proven and Path(args.proven).exists():
+            import json
+            try:
+                recorded = json.loads(Path(args.proven).read_text()).get("proof", {}).get("refused")
+            except (json.JSONDecodeError, AttributeError):
+                raise DesignError(f"{args.proven}: not a design point whose proof record can be read") from None
+        result = sizing.size(spec, window, corners, gain_lo, gain_hi, cl_f, spec_path=args.spec,
+                             proof=not args.no_proof, recorded=recorded)
         spec_name = _shown(args.spec)
         text = sizing.design_point(result, window,
                                    f"by `wicket-sizer size` from {spec_name}, the corners of the locked limits "
@@ -201,6 +236,8 @@ def size_command(args) -> int:
             v0 = sizing.predicted_worst(load_design(args.v0), corners, window, cl_f,
                                         wiring_f=dict(result.choices.wiring_f))
     except (DesignError, TableError, NgspiceError, sizing.SizingError, ValueError) as err:
+        for line in getattr(err, "log", []):
+            print(line, file=sys.stderr)
         print(f"wicket-sizer size: {err}; nothing written", file=sys.stderr)
         return 2
     finally:
@@ -219,6 +256,17 @@ def size_command(args) -> int:
             print(f"{name}: predicted worst-corner bandwidth {fig['bw_mhz']:.1f} MHz, phase margin "
                   f"{fig['pm_deg']:.1f} deg, supply current {fig['idd_ua']:.1f} uA, offset |systematic| + 3 sigma "
                   f"{fig['vos_bound_mv']:.2f} mV")
+    if result.schematic:
+        for what, figs in (("after extraction (the wiring allowance)", result.figures),
+                           ("on the schematic", result.schematic)):
+            at = min(((f["bw_hz"][p], f"{n} ({p})") for n, f in figs.items() for p in sizing.AC_POINTS))
+            print(f"chosen: predicted worst bandwidth {what}: {at[0] / 1e6:.1f} MHz at {at[1]}")
+    if result.proof:
+        at = min(((f["bw_mhz"][p], f"{n} ({p})") for n, f in result.proof.items() for p in sizing.AC_POINTS))
+        pm = min(((f["pm_deg"][p], f"{n} ({p})") for n, f in result.proof.items() for p in sizing.AC_POINTS))
+        print(f"chosen: proof by ngspice (schematic with the wiring's capacitors): worst bandwidth {at[0]:.1f} MHz at "
+              f"{at[1]}, worst phase margin {pm[0]:.1f} deg at {pm[1]}; {len(result.proof_refused)} candidate(s) "
+              "refused by the proof")
     if args.plot:
         plot = Path(args.plot)
         plot.parent.mkdir(parents=True, exist_ok=True)

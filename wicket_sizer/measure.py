@@ -263,3 +263,22 @@ def harmonic_drift(t_s, v, f0_hz: float, periods: int, harmonics: int = 10) -> f
     if not abs(last[0]) > 0:
         raise MeasureError(f"the record holds no fundamental at {f0_hz:.6g} Hz")
     return float(np.max(np.abs(last - before)) / abs(last[0]))
+
+
+def read_points(text: str, name: str, count: int = 3) -> list[float]:
+    """The values of the `name = value` lines a bench printed, in order; any other count than `count`, or a value
+    that does not parse or is not finite, raises MeasureError."""
+    values = []
+    for line in text.splitlines():
+        key, sep, rest = line.partition("=")
+        if sep and key.strip() == name:
+            try:
+                v = float(rest.split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"unparsed {name} line: {line.strip()}") from None
+            if not np.isfinite(v):
+                raise MeasureError(f"{name} = {v} is no figure")
+            values.append(v)
+    if len(values) != count:
+        raise MeasureError(f"the bench printed {len(values)} values of {name}, not {count}")
+    return values

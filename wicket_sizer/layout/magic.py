@@ -89,6 +89,21 @@ def draw(design: Design) -> tuple[Drawing, Plan]:
     return d, Plan(design, placed, {"p": ring_p, "n": ring_n}, resistors, cap, pads, trunks, bbox)
 
 
+def drawn_nets_um2(design: Design) -> dict[str, float]:
+    """Each signal net's drawn wire area in um^2, as the generator draws it: its met2 source/drain tracks and met1
+    gate buses in every row, and its met3 trunk. The part of a net's extracted capacitance that grows with the cell
+    grows with these (wicket_sizer.wiring scales the allowance by them)."""
+    _, plan = draw(design)
+    area: dict[str, float] = {}
+    for row in plan.rows.values():
+        for part in (row.tracks, row.buses):
+            for net, r in part.items():
+                area[net] = area.get(net, 0.0) + r.w * r.h
+    for net, r in plan.trunks.items():
+        area[net] = area.get(net, 0.0) + r.w * r.h
+    return {net: round(a / 1e6, 3) for net, a in sorted(area.items()) if net not in SUPPLIES}
+
+
 def draw_nfets(d: Drawing, rows_b: list[Row], row_a: Row, trunks: int) -> tuple[dict[str, PlacedRow], int, list]:
     """Rows B1.. and A from the bottom, CLEAR inside the p-tap ring (whose inside starts at x = 0, y = 0), with a
     tap across between each two (LU.2). Their tracks and buses run over one span, wide enough for the trunks.

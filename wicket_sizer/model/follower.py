@@ -36,7 +36,8 @@ whole capacitance matrix with IBIAS at AC ground 47.4; tests/test_small_signal.p
 (`components`, the same for the table's two columns, from ngspice's figures for the simulated one); the Vgs shifts
 of Eqs. 2.84 and 2.85 and the gain deviation of Eqs. 2.84 to 2.88 (`shifts`); the window's edges by walking the
 table solve (`walk_edges`); and the offset (`predict_offset`): Pelgrom's law with the kit's coefficients
-(wicket_sizer.mismatch) and the sized areas, plus the systematic part of Eqs. 2.84 to 2.88. Each device's VT
+(wicket_sizer.mismatch) and the sized areas, plus the systematic part: Vout - Vin of the table solve of the
+devices as drawn (Eq. 2.88's form of the matched design is kept beside it). Each device's VT
 error, held at its current by the loops, reaches Vout - Vin (= Vgs1 - Vgs2, SNS tied to OUT) as:
 - M1, M2: directly (gain 1);
 - MB1, MB2: as a current error gm_MB dVT, which M1 (M2) turns into gm_MB/gm1 dVT;
@@ -44,9 +45,11 @@ error, held at its current by the loops, reaches Vout - Vin (= Vgs1 - Vgs2, SNS 
   (gds1 + gds_MB1)/gm1 dVT (Eq. 2.84's -gds/gm for M1 and the mirror's channel-length modulation, as Eq. 2.88);
 - MB3: as a current error of M3, gm_MB3/gm3 dVT at v3, then as M3's own;
 - MB0: moves I1 and I2 together, which first order leaves Vgs1 - Vgs2 alone: left out.
-The sigmas add in power. The systematic part is Eq. 2.88's form at the operating point: Vout - Vin =
-(V4 - V3)(k1 - gds_MB1/gm1), k1 = -gds1/gm1, V4 - V3 from the table solve (zero where Eq. 2.76 holds and both
-sinks see one VDS). The specification judges |mean| + 3 sigma; the prediction is |systematic| + 3 sigma.
+The sigmas add in power. Eq. 2.88's form of the systematic part, Vout - Vin = (V4 - V3)(k1 - gds_MB1/gm1),
+k1 = -gds1/gm1, holds for matched devices only: a mirror drawn unequal (the fault mb2_weak's MB2 at two thirds
+of MB1) gave it 0.5 mV where the solve of the drawn devices gave 30.6 mV at ss_125_5v5 (`signoff run` measured
+35.96 mV for |mean| + 3 sigma there). The specification judges |mean| + 3 sigma; the prediction is
+|systematic| + 3 sigma.
 The project's readings of the components:
 - C_jd, a drain's junction capacitance, is the table's Cjd (BSIM4's capbd), not Cdb: ngspice's Cdb adds the
   intrinsic drain-body transcapacitance, which for MB3 (400 um x 4 um) is about 0.38 pF and is no capacitance the
@@ -634,11 +637,19 @@ def offset_systematic_v(devices: dict[str, dict[str, float]], v4_v: float, v3_v:
 
 
 def predict_offset(design: Design, devices: dict[str, dict[str, float]], nodes_v: dict[str, float],
-            coefficients: dict[str, float]) -> dict[str, float]:
-    """sigma, the systematic part and |systematic| + 3 sigma of Vout - Vin at one operating point, in mV."""
+                   coefficients: dict[str, float], vin_v: float) -> dict[str, float]:
+    """sigma, the systematic part and |systematic| + 3 sigma of Vout - Vin at one operating point, in mV.
+
+    The systematic part is Vout - Vin of the operating point itself (nodes_v["OUT"] - vin_v): the table solve of the
+    devices as drawn, so a mirror or a pair drawn unequal (I1 from MB1 and I2 from MB2, M1 and M2 at their own
+    sizes) moves it as it moves the cell. Eq. 2.88's form of the matched design (V4 - V3)(k1 - gds_MB1/gm1) is
+    returned beside it as sys_eq_mv; the two agree within 0.1 mV where the devices are drawn matched."""
     sigma = math.sqrt(sum(t * t for t in offset_terms_v(design, devices, coefficients).values()))
-    sys_v = offset_systematic_v(devices, nodes_v["v4"], nodes_v["v3"])
+    if "OUT" not in nodes_v:
+        raise mismatch.MismatchError("the operating point has no OUT: the systematic offset needs it")
+    sys_v = nodes_v["OUT"] - vin_v
+    sys_eq_v = offset_systematic_v(devices, nodes_v["v4"], nodes_v["v3"])
     if not (math.isfinite(sigma) and math.isfinite(sys_v)):
         raise mismatch.MismatchError(f"the offset prediction is not a number (sigma {sigma}, systematic {sys_v})")
-    return {"sigma_mv": float(1e3 * sigma), "sys_mv": float(1e3 * sys_v),
+    return {"sigma_mv": float(1e3 * sigma), "sys_mv": float(1e3 * sys_v), "sys_eq_mv": float(1e3 * sys_eq_v),
             "bound_mv": float(1e3 * (abs(sys_v) + 3 * sigma))}

@@ -1,6 +1,6 @@
 """The follower's sizing engine: designs/follower.toml and the device tables -> the design point.
 
-The method is gm/ID-based, in three stages (architecture, section 3, step 3b):
+The method is gm/ID-based, in three stages and a proof (architecture, section 3, steps 3b and 4c):
 
 1. Current densities. The devices come in three groups: the pfet mirrors MB0 to MB3, the input pair M1/M2 and the
    sinks M3/M4. For each group and each (L, gm/ID) of the sizing choices, ID/W is read from the tables at the sizing
@@ -16,29 +16,37 @@ The method is gm/ID-based, in three stages (architecture, section 3, step 3b):
    small-signal model of the whole cell (wicket_sizer.model.follower: every device's gm, gds, gmbs and capacitance
    matrix from the tables) gives the -3 dB bandwidth and the main loop's phase margin (Tian's return ratio at SNS)
    at the 39 corner-points, with the kit's CC and RZ values at each corner; the supply current is
-   IBIAS + I1 + I2 + I3 from the solve. A candidate meets the targets when every figure does at every point.
+   IBIAS + I1 + I2 + I3 from the solve. With a wiring allowance, the drawn cell's capacitances are added, scaled to
+   each (currents, CC) by the layout generator's geometry (wiring_at). A candidate meets the targets when every
+   figure does at every point.
 3. Verification. The candidates that met the targets, lowest predicted supply current first, are drawn with whole
    fingers (W4/W3 by Eq. 2.76; mirror widths in whole unit fingers) and solved again from the tables at all 13
-   corners, exactly (polynomials, brentq). The first that still meets every target is the design point.
+   corners, exactly (polynomials, brentq).
+4. The proof. The first drawn candidate that still meets every target runs the ac and the loop bench in ngspice
+   at every corner the engine holds, the wiring's capacitances as capacitors in the proof's own netlist (`prove`);
+   it is the design point unless a simulated bandwidth or margin misses its target, and then the next is tried.
 
-Where nothing meets the targets the engine raises SizingError naming the target and the corner that failed,
-and writes nothing.
+Where nothing meets the targets the engine raises SizingError naming the candidate that came closest, each target
+it misses, by how much and at which corner, and writes nothing.
 """
 
 from __future__ import annotations
 
 import json
 import math
+import shutil
+import tempfile
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit_values, mismatch, ngspice, wiring
+from .. import kit_values, measure, mismatch, ngspice, wiring
 from ..corners import Corner, load_corners
 from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
 from ..netlist import DC_STEP_V
+from ..layout.magic import drawn_nets_um2
 from ..model import follower as model
 from ..model.follower import Follower, OperatingPoint, TableError, load_tables, shifts, walk_edges
 
@@ -95,6 +103,7 @@ class Choices:
     density_vds_v: float
     wiring_f: tuple = ()     # ((net, net), F) pairs: the drawn cell's capacitances (wicket_sizer.wiring), or none
     wiring_file: str = ""
+    wiring_drawn: tuple = ()  # (net, um^2) pairs: each net's drawn wire area at the extracted point
 
 
 def _num(table: dict, key: str, where: str, positive: bool = True) -> float:
@@ -157,10 +166,11 @@ def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | 
         if not isinstance(name, str) or not name:
             raise SizingError(f"sizing.wiring must name an allowance file, not {name!r}")
         try:
-            pairs = wiring.load(ROOT / name)
+            pairs, drawn = wiring.load_all(ROOT / name)
         except wiring.WiringError as err:
             raise SizingError(f"sizing.wiring: {err}") from None
-        choices = replace(choices, wiring_f=tuple(sorted(pairs.items())), wiring_file=name)
+        choices = replace(choices, wiring_f=tuple(sorted(pairs.items())), wiring_file=name,
+                          wiring_drawn=tuple(sorted(drawn.items())))
     for key in ("l_pfet_um", "l_pair_um", "l_sink_um"):
         if min(getattr(choices, key)) < MIN_L_UM:
             raise SizingError(f"sizing.{key}: lengths under the 5 V devices' {MIN_L_UM} um")
@@ -380,16 +390,18 @@ def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarr
                ) -> tuple[np.ndarray, np.ndarray]:
     """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f (wicket_sizer.model.follower.on_grid), for
     each corner-point (first axis) and each CC (second axis) and RZ (third axis); cc_f and rz_ohm are (points, n_cc)
-    and (points, n_rz). A bandwidth or unity-gain frequency beyond the grid is inf; a loop without one (|T| at the
-    grid's first point not above 1, or T not positive there) gives phase margin -inf."""
+    and (points, n_rz). wiring_f is one allowance for every CC, or a list of one for each. A bandwidth or unity-gain
+    frequency beyond the grid is inf; a loop without one (|T| at the grid's first point not above 1, or T not
+    positive there) gives phase margin -inf."""
     stacked = {n: {k: np.array([d[n][k] for d in devs])[:, None, None] for k in devs[0][n] if k in SCALED}
                for n in devs[0]}
     n_cc, n_rz = cc_f.shape[1], rz_ohm.shape[1]
     bw = np.empty((len(devs), n_cc, n_rz))
     pm = np.empty((len(devs), n_cc, n_rz))
+    per_cc = wiring_f if isinstance(wiring_f, list) else [wiring_f] * n_cc
     for j in range(n_cc):   # one CC at a time: the batch of matrices stays tens of MB
         b, p, _ = model.on_grid(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ,
-                                       wiring_f=wiring_f)
+                                wiring_f=per_cc[j])
         bw[:, j, :], pm[:, j, :] = b[:, 0, :], p[:, 0, :]
     return bw, pm
 
@@ -464,7 +476,10 @@ def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corne
                 devs.append(scaled(op.devices, a, b))
                 cur = op.currents_a
                 idd.append((cur["IBIAS"] + a * (cur["I1"] + cur["I2"]) + b * cur["I3"]) * 1e6)
-        bw, pm = ac_on_grid(devs, cl_f, cc_f, rz, dict(choices.wiring_f))
+        # The wiring allowance scaled to each drawn (currents, CC) by the layout generator's geometry.
+        wirings = [wiring_at(draw(d, choices, i1, i3, side, choices.rz_l_um[0], ref.cell), choices)
+                   for side in choices.cc_side_um]
+        bw, pm = ac_on_grid(devs, cl_f, cc_f, rz, wirings)
         k_idd = int(np.argmax(idd))
         for j, side in enumerate(choices.cc_side_um):
             for m, rl in enumerate(choices.rz_l_um):
@@ -476,6 +491,17 @@ def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corne
 
 # ---------------------------------------------------------------------------------------------------------------
 # Stage 3: the drawn design, exactly
+
+
+def wiring_at(design: Design, choices: Choices) -> dict | None:
+    """The wiring allowance scaled to a drawn design point by the layout generator's geometry (wicket_sizer.wiring
+    .scaled); None without an allowance."""
+    if not choices.wiring_f:
+        return None
+    try:
+        return wiring.scaled(dict(choices.wiring_f), dict(choices.wiring_drawn), drawn_nets_um2(design))
+    except wiring.WiringError as err:
+        raise SizingError(f"sizing.wiring: {err}") from None
 
 
 def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner], cl_f: float,
@@ -499,7 +525,8 @@ def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner]
                 fig["bw_hz"][p], fig["pm_deg"][p], fig["f_u_hz"][p] = 0.0, -math.inf, math.nan
             fig["gain_eq"][p] = shifts(dev)["gain_mid"]
             fig["idd_ua"][p] = dc[c.name].ops[p].idd_a * 1e6
-            fig["vos"][p] = model.predict_offset(design, dev, dc[c.name].ops[p].nodes_v, coefficients)
+            fig["vos"][p] = model.predict_offset(design, dev, dc[c.name].ops[p].nodes_v, coefficients,
+                                                 dc[c.name].ops[p].vin_v)
         out[c.name] = fig
     return out
 
@@ -593,10 +620,23 @@ class Result:
     log: list[str]
     targets: Targets
     choices: Choices
+    proof: dict = field(default_factory=dict)         # {corner: {"bw_mhz": {point: MHz}, "pm_deg": {...}}}
+    proof_refused: list = field(default_factory=list)  # [{"candidate", "wiring_total_ff", "misses"}]
+    schematic: dict = field(default_factory=dict)      # exact figures without the wiring allowance, by corner
+
+
+def _wiring_total_ff(w: dict | None) -> float:
+    return round(sum((w or {}).values()) * 1e15, 2)
 
 
 def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain_hi: float, cl_f: float,
-         workers: int = WORKERS, cell: str = "wicket_follower") -> Result:
+         workers: int = WORKERS, cell: str = "wicket_follower", spec_path: Path | None = None,
+         proof: bool = True, recorded: list | None = None) -> Result:
+    """The design point of the inputs: stage 1 (densities), stage 2 (currents and compensation, scaled), stage 3
+    (the drawn candidate, exact) and the proof by ngspice (`prove`) of the first that meets every target. A
+    candidate the proof refuses is recorded, and the next is tried; `recorded` holds refusals recorded by an earlier
+    run (a design point's proof.refused), which are taken as they are where the candidate, its wiring and the
+    recorded figures' misses under the present targets agree, so that a second run proves only the chosen one."""
     names = [c.name for c in corners]
     sizing_corner = next((c for c in corners if c.name == spec.get("sizing", {}).get("sizing_corner")), None)
     tables = _tables(sizing_corner) if sizing_corner else None
@@ -649,25 +689,133 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
                f"on the scaled figures, within {100 * SCREEN_BW_REL:g} % and {SCREEN_PM_DEG:g} deg)")
     if not passing:
         raise SizingError(_nearest_candidate(cands, targets))
-    tried = []
+    tried, proof_refused = [], []
     every = window_points(window, targets.window_margin_v, every_point=True)
     for cand in passing[:VERIFY_AT_MOST]:
         design = draw(cand.density, choices, cand.i1_ua, cand.i3_ua, cand.cc_side_um, cand.rz_l_um, cell)
         dc = solve_all([design], corners, every, workers)[0]
         misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
-        figs = {} if misses else exact_figures(design, dc, corners, cl_f, dict(choices.wiring_f))
+        figs = {} if misses else exact_figures(design, dc, corners, cl_f, wiring_at(design, choices))
         misses += exact_misses(figs, targets)
         pushed = (window.vin_lo_v - targets.window_margin_v, window.vin_hi_v + targets.window_margin_v)
         edges = {} if misses else edges_all(design, corners, window, gain_lo, gain_hi, workers, inside_v=pushed)
         misses += edge_misses(edges, window, targets)
-        tried.append((cand, misses))
         log.append(f"stage 3: I1 {cand.i1_ua:g} uA, I3 {cand.i3_ua:g} uA, CC {cand.cc_side_um:g} um, RZ "
                    f"{cand.rz_l_um:g} um, {cand.density.label}: "
                    + ("meets every target at every corner" if not misses else
                       "misses " + "; ".join(f"{t} at {c} ({v:.4g})" for t, c, v in misses[:3])))
+        if not misses and proof:
+            wired = wiring_at(design, choices)
+            key, total = describe(cand), _wiring_total_ff(wired)
+            old = next((r for r in recorded or [] if r.get("candidate") == key
+                        and r.get("wiring_total_ff") == total), None)
+            if old is not None and _recorded_misses(old, targets):
+                misses = _recorded_misses(old, targets)
+                proof_refused.append(old)
+                log.append(f"proof: refused as recorded ({len(misses)} misses under the present targets)")
+            else:
+                simulated = prove(design, spec, spec_path or ROOT / "designs" / "follower.toml", corners, wired,
+                                  workers)
+                misses = proof_misses(simulated, targets)
+                log.append(f"proof: ngspice at {len(corners)} corners, ac and loop bench: "
+                           + ("meets the bandwidth and margin targets" if not misses else
+                              "misses " + "; ".join(f"{t} at {c} ({v:.4g})" for t, c, v in misses[:3])))
+                if misses:
+                    proof_refused.append({"candidate": key, "wiring_total_ff": total,
+                                          "misses": [[t, c, _r(v)] for t, c, v in misses]})
+                else:
+                    return Result(design, cand, dc, figs, edges, cands, refused, log, targets, choices, simulated,
+                                  proof_refused, exact_figures(design, dc, corners, cl_f, None))
+        tried.append((cand, misses))
         if not misses:
-            return Result(design, cand, dc, figs, edges, cands, refused, log, targets, choices)
-    raise SizingError(_none_verified(tried, targets))
+            return Result(design, cand, dc, figs, edges, cands, refused, log, targets, choices, {}, proof_refused,
+                          exact_figures(design, dc, corners, cl_f, None))
+    err = SizingError(_stage3_refusal(tried, targets))
+    err.log = log
+    raise err
+
+
+def _recorded_misses(record: dict, targets: Targets) -> list[tuple[str, str, float]]:
+    """The misses of a recorded proof refusal that still miss under the present targets."""
+    out = []
+    for target, corner, value in record.get("misses", []):
+        limit = {"bandwidth": targets.bw_min_hz / 1e6, "phase margin": targets.pm_min_deg}.get(target)
+        if limit is not None and not value >= limit:
+            out.append((target, corner, value))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The proof by ngspice: the ac and the loop bench on the chosen point's schematic at every corner the engine holds,
+# with the wiring's capacitances (scaled to the point) as explicit capacitors in the proof's own copy of the netlist
+
+
+PROOF_RUNS = ROOT / "build" / "proof"
+
+
+def proof_netlist(design: Design, wiring_f: dict | None) -> str:
+    """The cell's netlist as `wicket-sizer netlist` renders it, with each wiring capacitance as a capacitor inside
+    the subcircuit (net "0" is ground): the proof's own copy, never the cell's netlist."""
+    from ..netlist import render_cell
+    text = render_cell(replace(design, source=Path("candidate")))
+    body = text.split("\n", 1)[1]
+    lines = [f"* {design.cell} as the sizing engine's proof simulates it: the candidate's netlist with the wiring "
+             "allowance's capacitances inside (never the cell's own netlist)"]
+    caps = [f"CW{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted((wiring_f or {}).items()))]
+    cut = body.rindex(".ends")
+    return "\n".join(lines) + "\n" + body[:cut] + "".join(line + "\n" for line in caps) + body[cut:]
+
+
+def proof_decks(design: Design, benches: dict[str, str], c: Corner, netlist: Path) -> dict[str, str]:
+    """The ac and the loop bench (as `wicket-sizer netlist` renders them: netlist.render_benches) behind the corner's
+    header, on the proof's netlist."""
+    from ..corners import header
+    return {name: "\n".join([f"* the sizing engine's proof: {name} bench of {design.cell} at {c.name}",
+                              header(c).rstrip(), f".include {netlist}"]) + "\n" + benches[name].split("\n", 1)[1]
+            for name in ("ac", "loop")}
+
+
+def _proof_task(args) -> str:
+    text, folder = args
+    return ngspice.run(text, folder)
+
+
+def prove(design: Design, spec: dict, spec_path: Path, corners: list[Corner], wiring_f: dict | None,
+          workers: int = WORKERS) -> dict[str, dict]:
+    """The simulated bandwidth (MHz) and phase margin (deg) at the window's three points at each corner: two
+    ngspice runs a corner, one thread each, shared over the cores, in a run folder of this call's own under
+    build/proof (removed when every run succeeds; a failed run's folder stays for the log its error names)."""
+    from ..netlist import render_benches
+    PROOF_RUNS.mkdir(parents=True, exist_ok=True)
+    top = Path(tempfile.mkdtemp(prefix="size.", dir=PROOF_RUNS))
+    netlist = top / "candidate.spice"
+    netlist.write_text(proof_netlist(design, wiring_f))
+    benches = render_benches(replace(design, source=Path("candidate")), spec, spec_path)
+    runs = []
+    for c in corners:
+        decks = proof_decks(design, benches, c, netlist)
+        runs += [(decks["ac"], top / c.name / "ac"), (decks["loop"], top / c.name / "loop")]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        logs = list(pool.map(_proof_task, runs))
+    out = {}
+    for i, c in enumerate(corners):
+        bw = measure.read_points(logs[2 * i], "bw_mhz")
+        pm = measure.read_points(logs[2 * i + 1], "pm_deg")
+        out[c.name] = {"bw_mhz": dict(zip(AC_POINTS, bw)), "pm_deg": dict(zip(AC_POINTS, pm))}
+    shutil.rmtree(top)
+    return out
+
+
+def proof_misses(proof: dict[str, dict], targets: Targets) -> list[tuple[str, str, float]]:
+    """The bandwidth and phase-margin targets the proof's figures miss, as (target, corner (point), figure)."""
+    out = []
+    for name, fig in proof.items():
+        for p in AC_POINTS:
+            if not fig["bw_mhz"][p] >= targets.bw_min_hz / 1e6:
+                out.append(("bandwidth", f"{name} ({p})", fig["bw_mhz"][p]))
+            if not fig["pm_deg"][p] >= targets.pm_min_deg:
+                out.append(("phase margin", f"{name} ({p})", fig["pm_deg"][p]))
+    return out
 
 
 def _nearest(target: str, refused: list, text: str) -> str:
@@ -750,7 +898,7 @@ def _nearest_candidate(cands: list[Candidate], targets: Targets) -> str:
         f"{100 * SCREEN_BW_REL:g} % of bandwidth and {SCREEN_PM_DEG:g} deg of margin below their targets)")
 
 
-def _none_verified(tried: list[tuple[Candidate, list]], targets: Targets) -> str:
+def _stage3_refusal(tried: list[tuple[Candidate, list]], targets: Targets) -> str:
     """The message of a stage 3 that refuses every candidate it drew: the one with the fewest misses (the first
     drawn of equal ones) and its misses."""
     best, misses = min(tried, key=lambda cm: len(cm[1]))
@@ -805,7 +953,8 @@ EQUATIONS = {
     "w4_over_w3": "Eq. 2.76: W4/W3 = (I1 + I2)/I3, as drawn and as the mirror ratios ask",
     "vos_sigma_mv": "sigma of Vout - Vin: Pelgrom, the kit's sw_mm_vth0 coefficients over the root of each gate "
                     "area, input-referred (wicket_sizer.model.follower.offset_terms_v)",
-    "vos_sys_mv": "systematic Vout - Vin: Eq. 2.88's form, (V4 - V3)(k1 - gds_MB1/gm1), at the table solve",
+    "vos_sys_mv": "systematic Vout - Vin: the table solve of the devices as drawn, OUT - IN (Eq. 2.88's form for "
+                  "matched devices, (V4 - V3)(k1 - gds_MB1/gm1), agrees within 0.1 mV where they are)",
     "vos_bound_mv": "|systematic| + 3 sigma, against the offset rows' |mean| + 3 sigma",
 }
 
@@ -871,7 +1020,11 @@ def design_point(result: Result, window: Window, generator: str) -> str:
                         "offset_max_mv": targets.offset_max_mv},
             "mismatch_v_um": mismatch.kit_coefficients(),
             "wiring": {"file": choices.wiring_file or None,
-                       "capacitance_ff": {f"{a}-{b}": _r(c * 1e15, 4) for (a, b), c in choices.wiring_f}},
+                       "capacitance_ff": {f"{a}-{b}": _r(c * 1e15, 4) for (a, b), c in choices.wiring_f},
+                       "drawn_um2_extracted": dict(choices.wiring_drawn),
+                       "drawn_um2": drawn_nets_um2(result.design) if choices.wiring_f else {},
+                       "capacitance_ff_at_this_point": {f"{a}-{b}": _r(c * 1e15, 4) for (a, b), c in
+                                                        sorted((wiring_at(result.design, choices) or {}).items())}},
             "window": {"vin_lo_v": window.vin_lo_v, "vin_hi_v": window.vin_hi_v},
             "log": result.log,
         },
@@ -882,7 +1035,19 @@ def design_point(result: Result, window: Window, generator: str) -> str:
                       "idd_ua": max(({"value": corners[n]["idd_ua"], "at": n} for n in corners), key=lambda t: t["value"])},
             "corners": corners,
         },
+        "proof": {
+            "method": "ngspice on the candidate's schematic with the wiring allowance (scaled to the point) as "
+                      "capacitors inside the proof's own copy of the netlist: the ac bench's -3 dB bandwidth and the "
+                      "loop bench's phase margin at the window's three points, every corner the engine holds",
+            "corners": {n: {k: {p: _r(v[k][p]) for p in AC_POINTS} for k in ("bw_mhz", "pm_deg")}
+                        for n, v in result.proof.items()},
+            "refused": result.proof_refused,
+        },
     }
+    if result.schematic:
+        for name, fig in result.schematic.items():
+            corners[name]["bw_mhz_schematic"] = {p: _r(fig["bw_hz"][p] / 1e6) for p in AC_POINTS}
+            corners[name]["pm_deg_schematic"] = {p: _r(fig["pm_deg"][p]) for p in AC_POINTS}
     body = json.dumps(data, indent=2)
     first = json.dumps({"generated": generator})[:-1]   # '{"generated": "..."'
     return first + ",\n" + body[2:] + "\n"

@@ -83,19 +83,25 @@ def loops(dev: dict[str, dict[str, float]], comp: dict[str, float], cc_f: float,
             "bw_ss_hz": whole["bw_hz"], "pm_local_deg": pm_local, "f_u_local_hz": f_p1 * ratio}
 
 
-def calculate(design: Design, c: Corner, window: Window, cl_f: float, gain_lo: float, gain_hi: float) -> dict:
-    """Every calculated figure of one corner."""
+def passives(design: Design, c: Corner) -> tuple[float, float, tuple[float, float] | None]:
+    """RZ (ohm), CC (F) and, where the design point draws them, (RS1, RS2) in ohm: the kit's values at corner c."""
     rz_ohm, cc_f = kit_values(c, design.rz_l_um, design.cc_w_um, design.cc_l_um)
     rs = None
     if design.rs1_l_um is not None:
         rs = (kit_values(c, design.rs1_l_um, design.cc_w_um, design.cc_l_um)[0],
               kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0])
+    return rz_ohm, cc_f, rs
+
+
+def calculate(design: Design, c: Corner, window: Window, cl_f: float, gain_lo: float, gain_hi: float) -> dict:
+    """Every calculated figure of one corner."""
+    rz_ohm, cc_f, rs = passives(design, c)
     f = Follower(design, c, rs_ohm=rs)
     mid = f.solve(window.at("mid"))
     ends = {"lo": f.solve(window.at("lo")), "hi": f.solve(window.at("hi"))}
     dev = mid.devices
     coefficients = mismatch.kit_coefficients()
-    offset = {p: model.predict_offset(design, op.devices, op.nodes_v, coefficients)
+    offset = {p: model.predict_offset(design, op.devices, op.nodes_v, coefficients, op.vin_v)
               for p, op in (("mid", mid), *ends.items())}
     comp = components(dev, cl_f, f.rs2_ohm)
     local = eq.eq_2_92_local_loop(dev["M1"]["gm"], dev["M4"]["gm"], dev["M1"]["cgs"], comp["c4_f"])
@@ -480,4 +486,82 @@ def window_table(predicted: dict[str, dict], simulated: dict[str, dict], corners
                   "from the bench's is a miss (bold).", ""]
     lines += notes or ["- no misses"]
     lines += ["", f"window misses: {misses} of {2 * len(corners)} edges"]
+    return "\n".join(lines) + "\n", misses
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The bandwidth at every corner point: the engine's model against the ac bench
+
+
+BW_POINTS = ("lo", "mid", "hi")      # the ac bench's three window points, in the order it prints them
+
+
+def read_bandwidths(text: str) -> dict[str, float]:
+    """The ac bench's three `bw_mhz = ...` lines (the window's low end, middle, high end) as {point: Hz}; any other
+    count, or a line that does not parse, raises MeasureError."""
+    return {p: v * 1e6 for p, v in zip(BW_POINTS, measure.read_points(text, "bw_mhz", len(BW_POINTS)))}
+
+
+def bench_bandwidths(design: Design, corners: list[Corner], netlist: Path, ac_bench: Path, out: Path = RUNS,
+                     workers: int = ngspice.WORKERS) -> dict[str, dict[str, float]]:
+    """The ac bench's -3 dB bandwidth at the window's three points at each corner, on the given netlist (one
+    ngspice run a corner, in its own folder)."""
+    runs = [(window_deck(design, c, ac_bench, netlist, "ac bench"), Path(out) / c.name / "ac", ()) for c in corners]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        logs = list(pool.map(_run, runs))
+    return {c.name: read_bandwidths(text) for c, text in zip(corners, logs)}
+
+
+def _bw_task(args) -> dict[str, float]:
+    design, c, window, cl_f, wiring_f = args
+    rz_ohm, cc_f, rs = passives(design, c)
+    f = Follower(design, c, rs_ohm=rs)
+    out = {}
+    for point in BW_POINTS:
+        dev = f.solve(window.at(point)).devices
+        out[point] = model.exact(dev, cl_f, cc_f, rz_ohm, None if rs is None else (rs[0], f.rs2_ohm),
+                                 wiring_f=wiring_f)["bw_hz"]
+    return out
+
+
+def predicted_bandwidths(design: Design, corners: list[Corner], window: Window, cl_f: float, wiring_f=None,
+                         workers: int = ngspice.WORKERS) -> dict[str, dict[str, float]]:
+    """The engine's -3 dB bandwidth (the small-signal model of the whole cell at the table solve) at the window's
+    three points at each corner; with wiring_f, the drawn cell's capacitances added (an extracted figure)."""
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        got = list(pool.map(_bw_task, [(design, c, window, cl_f, wiring_f) for c in corners]))
+    return {c.name: g for c, g in zip(corners, got)}
+
+
+def bandwidth_table(predicted: dict[str, dict[str, float]], simulated: dict[str, dict[str, float]],
+                    corners: list[str], tolerance: float = compare.TOLERANCE) -> tuple[str, int]:
+    """Predicted against simulated bandwidth at each corner and window point; a point more than `tolerance` from the
+    simulated figure is a miss, printed under the table. A missing corner or point raises CompareError."""
+    head = ["corner"] + [f"{p} {k}" for p in BW_POINTS for k in ("sim MHz", "calc MHz", "diff %")]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    notes, misses, worst = [], 0, (0.0, "")
+    for c in corners:
+        if c not in predicted or c not in simulated:
+            raise CompareError(f"corner {c} is missing from the {'predicted' if c not in predicted else 'simulated'} "
+                               "bandwidths")
+        cells = [c]
+        for p in BW_POINTS:
+            try:
+                s, k = float(simulated[c][p]) / 1e6, float(predicted[c][p]) / 1e6
+            except (KeyError, TypeError, ValueError):
+                raise CompareError(f"corner {c}: no bandwidth at the window's {p} point") from None
+            d = compare.difference(k, s)
+            miss = compare.is_miss(k, s, tolerance)
+            misses += miss
+            if abs(d) > abs(worst[0]) or not worst[1]:
+                worst = (d, f"{c} ({p})")
+            cells += [compare.fmt(s), compare.fmt(k), ("**" if miss else "") + f"{100 * d:+.1f}" + ("**" if miss else "")]
+            if miss:
+                notes.append(f"- miss: bandwidth at {c} ({p}): simulated {s:.4g} MHz, predicted {k:.4g} MHz "
+                             f"({100 * d:+.1f} %)")
+        lines.append("| " + " | ".join(cells) + " |")
+    lines += ["", f"A point is a miss when the prediction lies more than {100 * tolerance:g} % from the bench (bold); "
+                  f"the largest difference is {100 * worst[0]:+.1f} % at {worst[1]}.", ""]
+    lines += notes or ["- no misses"]
+    lines += ["", f"bandwidth misses: {misses} of {len(BW_POINTS) * len(corners)} points"]
     return "\n".join(lines) + "\n", misses

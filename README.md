@@ -81,14 +81,24 @@ never by editing the file. The method is gm/ID-based, in three stages:
    transcapacitances and the capacitance at v2, which it leaves out, cost that much.
    With `[sizing] wiring`, the model carries the drawn cell's capacitances between each two nets
    (designs/wicket_follower.wiring.toml), so the bandwidth and margin targets are extracted figures. The allowance
-   is the extraction of one layout: after a new point, `make wiring` reads the new layout's and `make size` runs
-   again, until the point and its allowance agree (the allowance of a 354 uA point chose the committed 312 uA
-   point, and that point's own allowance chose it again).
+   is fitted once, to the extraction of one layout (the file names it), and scaled to each drawn candidate by the
+   layout generator's own geometry: a net's capacitance to ground grows with the net's drawn wire area (its
+   tracks, gate buses and trunk), one between two nets with the root of both nets' growth. The file also gives
+   each net's extracted resistance from its pin (at most a few hundred ohm, left out of the model).
 3. Verification: the candidates that meet every target, lowest predicted supply current first, are drawn with
    whole fingers (mirrors as whole unit fingers of MB0; W4/W3 by Eq. 2.76, M3 drawn of M4's own fingers) and
    solved again at all 13 corners: the gain at the dc bench's 21 points and the pushed-out ends, the exact
-   bandwidth and margin, the offset, and both window edges (gain edges and saturation edges). The first that
-   meets every target is written, with each prediction and its equation; where none does, the command exits 2
+   bandwidth and margin, the offset, and both window edges (gain edges and saturation edges).
+4. The proof by ngspice: the first candidate that meets every predicted target runs the ac and the loop bench on
+   its schematic at every corner the engine holds (two runs a corner, one thread each, shared over the cores),
+   with the scaled wiring allowance as capacitors inside the proof's own copy of the netlist (never the cell's),
+   so the proof checks the extracted figure the targets name. A simulated bandwidth or margin under its target
+   refuses the candidate and the next is tried. The design point records the prediction and the proof at every
+   corner and the candidates the proof refused; a later `size` takes those refusals as recorded (`--proven`,
+   the committed design point by default) where the candidate, its wiring and the recorded misses still agree, so
+   it proves only the chosen point again. `make size` prints the predicted worst bandwidth after extraction
+   beside the schematic one, and the proof's worst figures.
+   The first candidate proven is written, with each prediction and its equation; where none is, the command exits 2
    and writes nothing. Its message names the candidate that came closest (at stage 2, the least sum of its
    shortfalls, each a fraction of its target; at stage 3, the fewest misses), each target it misses, by how much
    and at which corner, and its figures on the targets it meets.
@@ -97,7 +107,9 @@ The offset prediction (wicket_sizer/model/follower.py, with wicket_sizer/mismatc
 (sw_mm_vth0 of each device, read from the kit's models_global.spice, never retyped: the kit's mismatch is a
 threshold term over the root of the gate area), each device's share referred to the input through the operating
 point (M1 and M2 directly, MB1 and MB2 through gm_MB/gm1, M3, M4 and MB3 through the shift of v3 or v4), plus the
-systematic part in Eq. 2.88's form; the engine holds |systematic| + 3 sigma to the offset target at every corner
+systematic part: Vout - Vin of the table solve of the devices as drawn, so that a mirror or a pair drawn unequal
+moves it as it moves the cell (Eq. 2.88's form, which holds for matched devices only, is kept beside it); the
+engine holds |systematic| + 3 sigma to the offset target at every corner
 and window point. The engine holds every target at the 13 corners of the locked specification; `[sizing]
 crossings`, when given, names a corner file whose corners it holds too (signoff/crossings.toml: the crossings of a
 later section). The committed input gives none: held there, the targets drew 437 uA and the design missed the
@@ -124,7 +136,10 @@ build. The engine keeps to the grid's lengths; a
 design point with another length is refused. A second table holds the window's edges at the corners the engine
 holds (the specification's 13): the
 engine's predictions stored in the design point beside the window bench's edges on the schematic, with each
-edge's margin outside the fixed window; a prediction more than the window margin from the bench's is a miss.
+edge's margin outside the fixed window; a prediction more than the window margin from the bench's is a miss. A
+third holds the -3 dB bandwidth at the same corners and the ac bench's three window points: the engine's
+small-signal model at the table solve, without the wiring allowance, beside the ac bench on the schematic; a point
+more than 15 % off is a miss.
 
 ## The crossings, outside CI
 
