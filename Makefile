@@ -69,10 +69,11 @@ window: netlist layout
 table: tables
 	@t=$$SECONDS; $(PY) -m wicket_sizer.cli table; echo "time: table $$((SECONDS - t)) s"
 
-# The dc bench once at each of the 16 crossings that the specification's ranges allow and its corners do not hold
-# (ss with res/cap low, ff with res/cap high, sf, fs; 3.0 and 5.5 V; -40 and 125 C), on the extracted netlist:
-# `signoff sim signoff/crossings.toml dc`, judged against the locked gain_min, gain_max and supply_current rows;
-# docs/crossings.md. Outside CI: no prerequisite of all or test. A missed row is listed, not a failure.
+# The dc and the ac bench once at each of the 16 crossings that the specification's ranges allow and its corners do
+# not hold (ss with res/cap low, ff with res/cap high, sf, fs; 3.0 and 5.5 V; -40 and 125 C), on the extracted netlist:
+# `signoff sim signoff/crossings.toml dc` and `... ac`, judged against the locked gain_min, gain_max, supply_current
+# and bandwidth rows; docs/crossings.md. Outside CI: no prerequisite of all or test. A missed row is listed, not a
+# failure.
 crossings: netlist layout
 	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings.follower; echo "time: crossings $$((SECONDS - t)) s"
 

@@ -710,3 +710,13 @@ def test_recorded_refusal_stands_only_while_it_misses_the_present_targets():
     at = lambda pm: sz.Targets(59e6, pm, 0.05, 475.0, 10.0)
     assert sz._recorded_misses(record, at(52.0)) == [("phase margin", "tt (lo)", 51.8)]
     assert sz._recorded_misses(record, at(51.0)) == []
+
+
+def test_cli_refuses_a_garbled_proof_record(tmp_path, capsys, fresh_engine):
+    # Case: --proven names a file that is not JSON, then one whose top level is a list. Figure: exit 2 naming the
+    # file, nothing written.
+    bad = tmp_path / "bad.json"
+    for body in ("{not json", "[1, 2]"):
+        bad.write_text(body)
+        err = size_fails(tmp_path, capsys, "--proven", str(bad), spec=spec_file(tmp_path))
+        assert "not a design point whose proof record can be read" in err, err

@@ -1,12 +1,15 @@
-"""The follower at the specification's crossings: the dc bench on the extracted netlist at the 16 combinations of
-process, res/cap, supply and temperature that the locked specification's ranges allow and its 13 corners do not hold
-(ss with res/cap low, ff with res/cap high, sf and fs; 3.0 and 5.5 V; -40 and 125 C), signoff/crossings.toml.
+"""The follower at the specification's crossings: the dc and the ac bench on the extracted netlist at the 16
+combinations of process, res/cap, supply and temperature that the locked specification's ranges allow and its 13
+corners do not hold (ss with res/cap low, ff with res/cap high, sf and fs; 3.0 and 5.5 V; -40 and 125 C),
+signoff/crossings.toml.
 
-One `signoff sim signoff/crossings.toml dc` runs them all. Each printed line `dc CORNER: gain_min=..., gain_max=...,
-idd_ua=...` is read, and each figure judged against the locked rows gain_min (min), gain_max (max) and supply_current
-(max) of signoff/follower.limits.toml; the table goes to docs/crossings.md and to the terminal. A missing corner or
-figure, an unread line, a failed run or a non-zero exit of signoff fails the command (exit 2) and writes nothing; a
-missed row is a listed miss, not a failure: the report is not a gate (`make crossings`, outside CI).
+One `signoff sim signoff/crossings.toml dc` and one `... ac` run them all. Each printed line `dc CORNER:
+gain_min=..., gain_max=..., idd_ua=...` and `ac CORNER: ..., bw_mhz=LOW..HIGH, ...` is read (a figure printed as a
+range LOW..HIGH is its values over the bench's points: a min row takes LOW, a max row HIGH), and each figure is
+judged against the locked rows gain_min (min), gain_max (max), supply_current (max) and bandwidth (min) of
+signoff/follower.limits.toml; the table goes to docs/crossings.md and to the terminal. A missing corner or figure,
+an unread line, a failed run or a non-zero exit of signoff fails the command (exit 2) and writes nothing; a missed
+row is a listed miss, not a failure: the report is not a gate (`make crossings`, outside CI).
 """
 
 from __future__ import annotations
@@ -28,18 +31,20 @@ from ..netlist import LIMITS, limit
 
 CONFIG = ROOT / "signoff" / "crossings.toml"
 REPORT = ROOT / "docs" / "crossings.md"
-BENCH = "dc"
+BENCHES = ("dc", "ac")
 # signoff refuses a configuration without a typical corner, so the specification's own tt_27_3v3 runs beside the
 # crossings as a reference: shown, judged and listed like them, but no crossing and no part of the worst figures.
 REFERENCE = "tt_27_3v3"
 SIM_TIMEOUT_S = 3600
-# figure the dc bench prints, its unit, the locked row that judges it and the row's bound.
-FIGURES = (("gain_min", "V/V", "gain_min", "min"),
-           ("gain_max", "V/V", "gain_max", "max"),
-           ("idd_ua", "uA", "supply_current", "max"))
+# figure a bench prints, its unit, the locked row that judges it, the row's bound, and the bench.
+FIGURES = (("gain_min", "V/V", "gain_min", "min", "dc"),
+           ("gain_max", "V/V", "gain_max", "max", "dc"),
+           ("idd_ua", "uA", "supply_current", "max", "dc"),
+           ("bw_mhz", "MHz", "bandwidth", "min", "ac"))
 EXTRACTED_LINE = "Not a sign-off. Extracted netlists"
-_LINE = re.compile(r"dc (\S+): (.*)")
-_FIGURE = re.compile(r"(\w+)=([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+_LINE = re.compile(r"(\w+) (\S+): (.*)")
+_NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+_FIGURE = re.compile(rf"(\w+)=({_NUMBER})(?:\.\.({_NUMBER}))?")
 
 
 class CrossingsError(RuntimeError):
@@ -56,8 +61,8 @@ class Verdict:
     met: bool
 
 
-def sim_command(config: Path = CONFIG) -> list[str]:
-    return ["signoff", "sim", _rel(config), BENCH]
+def sim_command(config: Path = CONFIG, bench: str = "dc") -> list[str]:
+    return ["signoff", "sim", _rel(config), bench]
 
 
 def _rel(path: Path) -> str:
@@ -67,25 +72,29 @@ def _rel(path: Path) -> str:
         return str(path)
 
 
-def parse(text: str, corners: list[str]) -> dict[str, dict[str, float]]:
-    """The dc figures of every corner from signoff sim's output, {corner: {figure: value}}.
+def parse(text: str, corners: list[str], bench: str = "dc") -> dict[str, dict[str, float]]:
+    """The bench's figures of every corner from signoff sim's output, {corner: {figure: value}}.
 
-    Every corner must have one line with every figure of FIGURES as a finite number; a line `dc ...` that does not
+    Every corner must have one line with every figure that FIGURES names for the bench, each a finite number or a
+    range LOW..HIGH of them (a min row's figure takes LOW, a max row's HIGH); a line of the bench that does not
     read as that (a failed run, `name=none`, a garbled figure), a second line for a corner, a corner not asked for
     and output that does not say it ran the extracted netlists all raise CrossingsError.
     """
+    wanted = {fig: bound for fig, _, _, bound, b in FIGURES if b == bench}
+    if not wanted:
+        raise CrossingsError(f"no figure of a bench {bench!r} is judged here")
     found: dict[str, dict[str, float]] = {}
     extracted = False
     for line in text.splitlines():
         line = line.strip()
         if line.startswith(EXTRACTED_LINE):
             extracted = True
-        if not line.startswith(f"{BENCH} "):
+        if not line.startswith(f"{bench} "):
             continue
         m = _LINE.fullmatch(line)
-        if not m:
+        if not m or m.group(1) != bench:
             raise CrossingsError(f"unread line: {line!r}")
-        name, rest = m.groups()
+        name, rest = m.group(2), m.group(3)
         if name not in corners:
             raise CrossingsError(f"a line for {name}, which is no corner of the run: {line!r}")
         if name in found:
@@ -95,29 +104,30 @@ def parse(text: str, corners: list[str]) -> dict[str, dict[str, float]]:
             f = _FIGURE.fullmatch(word.strip())
             if not f:
                 raise CrossingsError(f"{name}: unread figure {word.strip()!r} in {line!r}")
-            value = float(f.group(2))
-            if not math.isfinite(value):
-                raise CrossingsError(f"{name}: figure {word.strip()!r} is not a finite number")
-            figures[f.group(1)] = value
-        if missing := [fig for fig, *_ in FIGURES if fig not in figures]:
+            low = float(f.group(2))
+            high = float(f.group(3)) if f.group(3) is not None else low
+            if not (math.isfinite(low) and math.isfinite(high)) or high < low:
+                raise CrossingsError(f"{name}: figure {word.strip()!r} is not a finite number or range")
+            figures[f.group(1)] = high if wanted.get(f.group(1)) == "max" else low
+        if missing := [fig for fig in wanted if fig not in figures]:
             raise CrossingsError(f"{name}: no {', '.join(missing)} in {line!r}")
-        found[name] = figures
+        found[name] = {fig: figures[fig] for fig in wanted}
     if missing := [name for name in corners if name not in found]:
-        raise CrossingsError(f"no line for {len(missing)} of {len(corners)} corners: {', '.join(missing)}")
+        raise CrossingsError(f"no {bench} line for {len(missing)} of {len(corners)} corners: {', '.join(missing)}")
     if not extracted:
         raise CrossingsError(f"signoff sim did not say it ran the extracted netlists (no line {EXTRACTED_LINE!r})")
     return found
 
 
-def limits(path: Path = LIMITS) -> dict[str, float]:
-    """{figure: the locked row's bar} of FIGURES."""
-    return {fig: limit(row, bound, path) for fig, _, row, bound in FIGURES}
+def limits(path: Path = LIMITS, benches: tuple[str, ...] = BENCHES) -> dict[str, float]:
+    """{figure: the locked row's bar} of FIGURES, of the benches given."""
+    return {fig: limit(row, bound, path) for fig, _, row, bound, bench in FIGURES if bench in benches}
 
 
 def judge(figure: str, value: float, bar: float) -> Verdict:
     """A figure against its locked row: a min is met at or above the bar, a max at or below it. As in signoff's spec
     check (`signoff help spec`), a figure that meets a lone max only by being negative is a miss."""
-    _, _, row, bound = next(entry for entry in FIGURES if entry[0] == figure)
+    _, _, row, bound, _ = next(entry for entry in FIGURES if entry[0] == figure)
     met = value >= bar if bound == "min" else 0 <= value <= bar
     return Verdict(figure, value, row, bound, bar, met)
 
@@ -145,9 +155,9 @@ def git_state(root: Path = ROOT, report: Path = REPORT) -> tuple[str, bool]:
     return head, dirty
 
 
-def run_sim(config: Path = CONFIG) -> str:
-    """signoff sim's output, one call for every corner of the configuration; a non-zero exit raises."""
-    command = sim_command(config)
+def run_sim(config: Path = CONFIG, bench: str = "dc") -> str:
+    """signoff sim's output of one bench, one call for every corner of the configuration; a non-zero exit raises."""
+    command = sim_command(config, bench)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env, timeout=SIM_TIMEOUT_S)
@@ -179,19 +189,20 @@ def _rescap(c: Corner) -> str:
 
 def report(corners: dict[str, Corner], figures: dict[str, dict[str, float]], bars: dict[str, float], run: str) -> str:
     """docs/crossings.md: the run, the table of every corner, the worst of each figure over the crossings, misses."""
-    units = {fig: unit for fig, unit, _, _ in FIGURES}
-    rows = {fig: (row, bound) for fig, _, row, bound in FIGURES}
+    shown = [entry for entry in FIGURES if entry[0] in bars]
+    units = {fig: unit for fig, unit, *_ in shown}
+    rows = {fig: (row, bound) for fig, _, row, bound, _ in shown}
     lines = ["# wicket_follower at the specification's crossings (generated by `make crossings`, module "
              "wicket_sizer/crossings/follower.py; do not edit)", "", run, "",
              "Locked rows (signoff/follower.limits.toml): " + ", ".join(
                  f"{rows[f][0]} {'>=' if rows[f][1] == 'min' else '<='} {bars[f]:g} {units[f]} ({f})" for f in bars)
              + ". Figures as signoff sim prints them (5 significant digits).", "",
-             "| crossing | process | res/cap | vdd (V) | temp (C) | gain_min (V/V) | gain_max (V/V) | idd_ua (uA) "
-             "| status |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| crossing | process | res/cap | vdd (V) | temp (C) | "
+             + " | ".join(f"{fig} ({units[fig]})" for fig in units) + " | status |",
+             "|---|---|---|---|---|" + "---|" * len(units) + "---|"]
     misses, at_bar = [], []
     for name, c in corners.items():
-        verdicts = [judge(fig, figures[name][fig], bars[fig]) for fig, *_ in FIGURES]
+        verdicts = [judge(fig, figures[name][fig], bars[fig]) for fig in units]
         missed = [v for v in verdicts if not v.met]
         label = f"{name} (reference: a corner of the specification)" if name == REFERENCE else name
         status = "met" if not missed else "missed: " + ", ".join(v.row for v in missed)
@@ -207,7 +218,7 @@ def report(corners: dict[str, Corner], figures: dict[str, dict[str, float]], bar
     crossings = {name: figs for name, figs in figures.items() if name != REFERENCE}
     lines += ["", f"Worst of the {len(crossings)} crossings (the reference left out):", "",
               "| figure | unit | worst | crossing | row | bar |", "|---|---|---|---|---|---|"]
-    for fig, unit, row, bound in FIGURES:
+    for fig, unit, row, bound, _ in shown:
         name, value = worst(crossings, fig)
         lines.append(f"| {fig} | {unit} | {value:.5g} | {name} | {row} | {bound} {bars[fig]:g} |")
     lines += ["", f"Misses ({len(misses)}):", "", *(misses or ["- no misses"]), *at_bar]
@@ -228,12 +239,16 @@ def main(argv: list[str] | None = None) -> int:
         extraction = parasitics(args.config)
         head, dirty = git_state(report=args.out)
         started = datetime.datetime.now(datetime.timezone.utc)
-        command = " ".join(sim_command(args.config))
-        print(f"running `{command}` ({len(corners) - 1} crossings and the reference {REFERENCE})", flush=True)
-        figures = parse(run_sim(args.config), list(corners))
+        commands = [" ".join(sim_command(args.config, bench)) for bench in BENCHES]
+        figures: dict[str, dict[str, float]] = {name: {} for name in corners}
+        for bench, command in zip(BENCHES, commands):
+            print(f"running `{command}` ({len(corners) - 1} crossings and the reference {REFERENCE})", flush=True)
+            for name, got in parse(run_sim(args.config, bench), list(corners), bench).items():
+                figures[name].update(got)
         run = (f"Run: {started:%Y-%m-%d %H:%M} UTC, commit {head} "
-               f"({'working tree dirty' if dirty else 'clean working tree'}), `{command}` "
-               f"on the extracted netlist (parasitics {extraction}), {len(corners)} corners.")
+               f"({'working tree dirty' if dirty else 'clean working tree'}), "
+               + " and ".join(f"`{c}`" for c in commands)
+               + f" on the extracted netlist (parasitics {extraction}), {len(corners)} corners.")
         text = report(corners, figures, bars, run)
     except (CrossingsError, DesignError) as err:
         print(f"crossings: {err}", file=sys.stderr)

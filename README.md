@@ -43,7 +43,7 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 | wicket_sizer/crossings/follower.py | the follower at the specification's crossings (`make crossings`) |
 | build/ | everything generated (device tables, netlist, benches, Tcl, GDS, signoff's runs); never committed |
 | signoff/follower.toml | the sign-off configuration: the cell, the benches and the faults; it includes the locked limits |
-| signoff/crossings.toml, docs/crossings.md | the dc bench at the crossings the specification's corners do not hold (`make crossings`, outside CI) and its report |
+| signoff/crossings.toml, docs/crossings.md | the dc and the ac bench at the crossings the specification's corners do not hold (`make crossings`, outside CI) and its report |
 | signoff/pending | the open items: every row not met yet and every part not built yet; CI prints it |
 | tests/ | pytest tests; tests/faults holds the deliberate test bugs that signoff plants; tests/fixtures holds files cut from elsewhere (Table 2-3 of the dissertation, with the command that cut it) |
 | doc/design_review.rst | the design review's findings: failing case, severity, fix, and the test or run that covers each |
@@ -145,10 +145,11 @@ more than 15 % off is a miss.
 
 The specification binds 13 corners; its ranges also allow 16 combinations that none of them holds: ss with res/cap
 low, ff with res/cap high, sf and fs with res/cap nominal, each at 3.0 and 5.5 V and at -40 and 125 C.
-`make crossings` runs the dc bench once at each on the extracted netlist (`signoff sim signoff/crossings.toml dc`;
-the specification's tt_27_3v3 runs beside them as a reference, since signoff wants a typical corner), judges
-gain_min, gain_max and idd_ua against the locked rows gain_min, gain_max and supply_current, and writes
-docs/crossings.md: the run (date, commit, command), the table, the worst of each figure and the misses. A missing
+`make crossings` runs the dc and the ac bench once at each on the extracted netlist (`signoff sim
+signoff/crossings.toml dc` and `... ac`; the specification's tt_27_3v3 runs beside them as a reference, since
+signoff wants a typical corner), judges gain_min, gain_max, idd_ua and the least bw_mhz of the ac bench's three
+window points against the locked rows gain_min, gain_max, supply_current and bandwidth, and writes
+docs/crossings.md: the run (date, commit, commands), the table, the worst of each figure and the misses. A missing
 corner or figure, an unread line or a failed run fails the command; a missed row is listed, not a failure. It is no
 part of `make` or `make test`, and CI does not run it.
 
