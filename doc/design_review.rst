@@ -459,3 +459,16 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        ``test_bandwidth_table_counts_a_point_just_past_15_percent``.
      - The cause at the high end (a device near the edge of saturation at 3.0 V, where the table's VDS grid is
        coarse, is the first suspect).
+   * - DR-40. The crossing study judged the dc bench only; the bandwidth at a hot crossing fell under its row.
+     - At review, the ac bench on the extracted netlist at the 16 crossings (a copy of signoff/crossings.toml naming
+       the ac bench, commit 78a01be) read 48.53 MHz at sf_125_3v0, under the bandwidth row's 50 MHz, and 55.95 to
+       58.44 MHz at four other hot crossings.
+     - high
+     - ``make crossings`` runs the ac bench beside the dc bench and judges the least bandwidth of its three window
+       points against the bandwidth row. Its run on the 440.6 uA point (commit dc9fc77, docs/crossings.md) met
+       every row at the 16 crossings: the least bandwidth 50.979 MHz and the least gain 0.98366, both at sf_125_3v0,
+       each 2 % or less over its row; no target of the engine holds them there yet.
+     - tests/test_crossings.py (the ac lines, the captured run tests/cases/crossings_sim_ac.txt, a bandwidth just
+       under its row in the report); docs/crossings.md.
+     - The engine holding the crossings (``[sizing] crossings``) with RS1 and RS2 as a choice, and its proof
+       running them (R2-4).

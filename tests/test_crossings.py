@@ -227,3 +227,14 @@ def test_a_bandwidth_just_under_its_row_is_a_miss_in_the_report():
     assert "| bw_mhz | MHz | 49.99 | sf_125_3v0 | bandwidth | min 50 |" in text
     assert "missed: gain_min, bandwidth |" in text
     assert cr.judge("bw_mhz", 50.0, 50.0).met and not cr.judge("bw_mhz", 49.99, 50.0).met
+
+
+def test_the_captured_ac_run_reads_17_lines():
+    # Case: tests/cases/crossings_sim_ac.txt, the ac run that wrote docs/crossings.md (the design point of commit
+    # dc9fc77). Hand figures, read off the text: sf_125_3v0 bw_mhz=50.979..74.523, so 50.979 MHz (the least of
+    # its three window points); tt_27_3v3 99.431 MHz. Exact.
+    captured = (ROOT / "tests" / "cases" / "crossings_sim_ac.txt").read_text()
+    got = cr.parse(captured, CORNERS, "ac")
+    assert list(got) == CORNERS
+    assert got["sf_125_3v0"]["bw_mhz"] == 50.979 and got[cr.REFERENCE]["bw_mhz"] == 99.431
+    assert cr.worst({k: v for k, v in got.items() if k != cr.REFERENCE}, "bw_mhz") == ("sf_125_3v0", 50.979)
