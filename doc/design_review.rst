@@ -472,3 +472,24 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        under its row in the report); docs/crossings.md.
      - The engine holding the crossings (``[sizing] crossings``) with RS1 and RS2 as a choice, and its proof
        running them (R2-4).
+   * - DR-41. RS1 and RS2 were never drawn, and a resistor too short for the kit could not be.
+     - The engine had RS paths in its solver but no design point drew them; at a 50 mV drop on the committed
+       currents RS2 is about 139 ohm, under the 0.51 um segment's (about 2.8 kohm at tt_27_3v3).
+     - medium
+     - ``[sizing] rs2_drop_mv`` lists the drops (0: none); the engine draws RS2 = drop/I3 and RS1 = drop/(I1 + I2)
+       (Eq. 2.77) as the fewest equal segments in parallel, each at least 0.51 um on a 0.01 um grid, at the kit's
+       resistance at the sizing corner, and refuses a drawn point whose Eq. 2.77 error passes half a grid step of
+       each segment. The netlist and the layout draw each segment as its own instance. The engine-sized study
+       point at 50 mV (tests/cases/follower_rs_study.design.json: RS1 2 x 1.54 um, RS2 11 x 0.57 um, Eq. 2.77
+       error -0.35 % against a bound of 0.52 %) passed DRC, LVS and extraction (``signoff run --only drc,lvs,pex``
+       of a study configuration naming its views, not committed; 6517 um^2). Its table at tt_27_3v3 (``wicket-sizer
+       table --design`` of that point): g'm3 811.7 uS calculated against 806.9 uS from ngspice's devices, C3 132.9
+       against 132 fF; its predicted worst bandwidth after extraction 49.0 MHz and margin 48.2 deg, where the
+       point without RS read 59.9 MHz and 53.7 deg (R2-2).
+     - tests/test_sizing.py ``test_rs_segments_in_closed_form``, ``test_eq_2_77_holds_within_the_rounding_of_whole_segments``
+       (just inside and just past the bound, both senses), ``test_rs_drops_garbled_fail``,
+       ``test_engine_draws_rs_by_eq_2_77_at_a_drop``; tests/test_netlist.py ``test_rs_segments_in_parallel_in_the_netlist``;
+       tests/test_layout.py ``test_rs_segments_drawn_side_by_side``; tests/test_operating_point.py
+       ``test_rs_point_against_ngspice`` (node voltages, Eq. 2.94 and C3 against ngspice).
+     - The committed input lists no drop but 0; holding the crossings with RS as a choice, and a point with RS
+       through ``signoff run`` in CI.

@@ -167,3 +167,21 @@ def test_undrawable_design_point_writes_nothing(tmp_path, capsys):
     assert main(["layout", "--design", str(path), "--out", str(out)]) == 2
     assert "can't lay out this design point" in capsys.readouterr().err
     assert not out.exists()
+
+
+def test_rs_segments_drawn_side_by_side():
+    """Case: tests/cases/follower_rs_study.design.json (RS1 2 segments, RS2 11). Hand figure: 13 resistors of the
+    kit's generator besides RZ, each hung from its track (s4 or s3) with one via1 on its upper end, in columns that
+    do not overlap. Found: the plan and the Tcl. Tolerance: exact. (DRC and LVS of this point: `signoff run` of a
+    study configuration, design review DR-41.)"""
+    from conftest import ROOT
+    path = ROOT / "tests" / "cases" / "follower_rs_study.design.json"
+    d, plan = draw(load_design(path))
+    names = sorted(n for n in plan.resistors if n != "RZ")
+    assert names == sorted([f"RS1_{k}" for k in (1, 2)] + [f"RS2_{k}" for k in range(1, 12)])
+    boxes = sorted((plan.resistors[n].bbox for n in names), key=lambda r: r.x0)
+    assert all(a.x1 < b.x0 for a, b in zip(boxes, boxes[1:]))
+    for n in names:
+        r = plan.resistors[n]
+        vias = [v for v in d.paint["via1"] if inside(v, r.high.grow(40))]
+        assert len(vias) == 1, n

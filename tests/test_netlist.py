@@ -97,7 +97,7 @@ def test_window_moved_in_the_specification_input_moves_the_benches(tmp_path):
 
 
 @pytest.mark.parametrize("garble", ["missing", "not json", "no M4", "nf of 0", "width as text", "L under 0.5 um",
-                                    "RS1 without RS2"])
+                                    "RS1 without RS2", "RS segments 0", "RS segments as text"])
 def test_bad_design_point_fails_and_writes_nothing(tmp_path, garble):
     # Case: a missing or garbled design point. Hand figure: a DesignError naming the file, and no file under out.
     data = json.loads(DESIGN.read_text())
@@ -115,6 +115,9 @@ def test_bad_design_point_fails_and_writes_nothing(tmp_path, garble):
             data["devices"]["M3"]["l_um"] = 0.49
         elif garble == "RS1 without RS2":
             data["devices"]["RS1"] = {"kind": "res", "l_um": 2.0}
+        elif garble.startswith("RS segments"):
+            data["devices"]["RS1"] = {"kind": "res", "l_um": 2.0, "segments": 0 if garble.endswith("0") else "2"}
+            data["devices"]["RS2"] = {"kind": "res", "l_um": 2.0}
         path.write_text(json.dumps(data))
     out = tmp_path / "build"
     with pytest.raises(DesignError, match=str(path.name)):
@@ -167,3 +170,18 @@ print vos_mv
     from conftest import figures, run_ngspice
     got = figures(run_ngspice(deck, tmp_path))
     assert abs(got["vos_mv"][0]) < 20.0
+
+
+def test_rs_segments_in_parallel_in_the_netlist():
+    # Case: tests/cases/follower_rs_study.design.json (RS1 in 2 segments, RS2 in 11, Eq. 2.77 at a 50 mV drop).
+    # Hand figure: XRS1_1, XRS1_2 from s4 to VSS and XRS2_1 .. XRS2_11 from s3 to VSS, each at its segment's length;
+    # M4's source on s4 and M3's on s3.
+    from wicket_sizer.netlist import render_cell
+    d = load_design(ROOT / "tests" / "cases" / "follower_rs_study.design.json")
+    text = render_cell(d)
+    rs1 = re.findall(r"^XRS1_(\d+) s4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=(\S+)$", text, re.M)
+    rs2 = re.findall(r"^XRS2_(\d+) s3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=(\S+)$", text, re.M)
+    assert [int(k) for k, _ in rs1] == list(range(1, d.rs1_segments + 1)) and d.rs1_segments == 2
+    assert [int(k) for k, _ in rs2] == list(range(1, d.rs2_segments + 1)) and d.rs2_segments == 11
+    assert {float(l) for _, l in rs1} == {d.rs1_l_um} and {float(l) for _, l in rs2} == {d.rs2_l_um}
+    assert re.search(r"^XM4 v2 v4 s4 ", text, re.M) and re.search(r"^XM3 OUT v3 s3 ", text, re.M)

@@ -211,3 +211,35 @@ def test_bandwidth_and_gm_against_ngspice(both_columns):
     calc, sim, _ = both_columns
     assert calc["devices"]["M3"]["gm"] == pytest.approx(sim["devices"]["M3"]["gm"], rel=0.02)
     assert calc["bw_hz"] == pytest.approx(sim["bw_hz"], rel=0.15)
+
+
+# --- RS1 and RS2 drawn: the table solve and Eq. 2.94 against ngspice (a second simulation) ------------------------
+
+def test_rs_point_against_ngspice(tmp_path):
+    # Case: tests/cases/follower_rs_study.design.json at tt_27_3v3, Vin at the window's middle: RS1 and RS2 at a
+    # 50 mV drop (Eq. 2.77), each its segments in parallel at the kit's values from ngspice. Against the table's op
+    # deck on its schematic. Hand figures: RS2 I3 and RS1 (I1 + I2) each about 50 mV; v3 = Vgs3 + RS2 I3 and
+    # v4 = Vgs4 + RS1 (I1 + I2), so both about 50 mV above the committed point's 1.6 V or so; g'm3 =
+    # gm3/(1 + gm3 RS2) (Eq. 2.94, with RS2 about 139 ohm and gm3 near 0.9 mS, about 0.89 gm3). Tolerances: 10 mV a
+    # node (as the committed point's op test; v4 15 mV, its narrow M4 finger, DR-15); g'm3 and C3 within 15 % of
+    # the same composition of ngspice's device figures; g'm3 within 1e-9 of Eq. 2.94 evaluated in the test from
+    # the calculated gm3.
+    from wicket_sizer.model.follower import components
+    from wicket_sizer.table.follower import op_deck, passives, read_op
+    case = ROOT / "tests" / "cases" / "follower_rs_study.design.json"
+    d, c = load_design(case), corner("tt_27_3v3")
+    window = load_spec()["_window"]
+    written = write_all(case, ROOT / "designs" / "follower.toml", tmp_path / "views")
+    netlist = next(p for p in written if p.suffix == ".spice").resolve()
+    dev_sim, nodes_sim = read_op(run_ngspice(op_deck(d, c, window, netlist), tmp_path / "op"))
+    _, _, rs = passives(d, c)
+    assert rs[1] * d.currents_ua["I3"] * 1e-6 == pytest.approx(0.05, rel=0.05)
+    assert rs[0] * 2 * d.currents_ua["I1"] * 1e-6 == pytest.approx(0.05, rel=0.05)
+    op = Follower(d, c, rs_ohm=rs).solve(window.at("mid"))
+    for node, tol in (("v2", 0.010), ("v3", 0.010), ("v4", 0.015), ("OUT", 0.010)):
+        assert op.nodes_v[node] == pytest.approx(nodes_sim[node], abs=tol), node
+    calc, sim = components(op.devices, 1e-12, rs[1]), components(dev_sim, 1e-12, rs[1])
+    gm3 = op.devices["M3"]["gm"]
+    assert calc["gm3p_s"] == pytest.approx(gm3 / (1 + gm3 * rs[1]), rel=1e-9)
+    for key in ("gm3p_s", "c3_f"):
+        assert calc[key] == pytest.approx(sim[key], rel=0.15), key

@@ -720,3 +720,63 @@ def test_cli_refuses_a_garbled_proof_record(tmp_path, capsys, fresh_engine):
         bad.write_text(body)
         err = size_fails(tmp_path, capsys, "--proven", str(bad), spec=spec_file(tmp_path))
         assert "not a design point whose proof record can be read" in err, err
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# RS1 and RS2 by Eq. 2.77, in whole segments
+
+RATE = {"r_end_ohm": 200.0, "r_ohm_per_um": 5000.0, "c_f_per_um2": 2e-15, "c_f_per_um": 1e-16}   # a stand-in kit
+
+
+def test_rs_segments_in_closed_form():
+    # Case: the stand-in kit, R(l) = 200 + 5000 l ohm; the shortest segment (0.51 um) is 2750 ohm. Hand figures:
+    # 278 ohm takes ceil(2750/278) = 10 segments of (10 x 278 - 200)/5000 = 0.516 -> 0.52 um (280 ohm in parallel);
+    # 5 kohm takes one of 0.96 um; 2750 ohm exactly one of 0.51 um; 0 ohm can't be drawn.
+    assert sz.rs_segments(278.0, RATE) == (0.52, 10)
+    assert sz.rs_segments(5000.0, RATE) == (0.96, 1)
+    assert sz.rs_segments(2750.0, RATE) == (0.51, 1)
+    with pytest.raises(sz.SizingError, match="can't be drawn"):
+        sz.rs_segments(0.0, RATE)
+
+
+def rs_design(l1, n1, l2, n2):
+    import dataclasses
+    return dataclasses.replace(load_design(), rs1_l_um=l1, rs1_segments=n1, rs2_l_um=l2, rs2_segments=n2)
+
+
+def test_eq_2_77_holds_within_the_rounding_of_whole_segments():
+    # Case: the committed currents (I1 + I2 = 40 uA, I3 = 360 uA) with RS2 ten segments of 0.52 um (280 ohm) and
+    # RS1 one segment. Hand figures: Eq. 2.77 wants RS1 = 280 x 9 = 2520 ohm, l1 = 0.464 um at this kit; the bound
+    # is half a 0.01 um step of each, 25/2800 + 25/R1. RS1 lengths whose error lies just inside the bound are met
+    # and just past it (either side) missed.
+    base = rs_design(0.464, 1, 0.52, 10)
+    assert sz.eq_2_77_error(base, RATE) == pytest.approx(0.0, abs=1e-12)
+    bound = sz.eq_2_77_bound(base, RATE)
+    assert bound == pytest.approx(25 / 2800 + 25 / 2520, rel=1e-3)
+    for sign in (1, -1):
+        for frac, missed in ((0.98, False), (1.02, True)):
+            l1 = (2520 * (1 + sign * frac * bound) - 200) / 5000     # RS1 off by frac x bound in the sign's sense
+            d = rs_design(l1, 1, 0.52, 10)
+            assert (sz.eq_2_77_misses(d, RATE) != []) == missed, (sign, frac)
+    assert sz.eq_2_77_misses(load_design(), RATE) == []      # no RS1, RS2: nothing to check
+
+
+@pytest.mark.parametrize("value, match", [("[-10.0]", "0 \\(no RS1, RS2\\) or more"), ('["x"]', "must be a number"),
+                                          ("[]", "non-empty list")], ids=["negative", "garbled", "empty"])
+def test_rs_drops_garbled_fail(value, match):
+    import tomllib
+    spec = tomllib.loads(SPEC_INPUT.read_text())
+    spec["sizing"]["rs2_drop_mv"] = tomllib.loads(f"x = {value}")["x"]
+    with pytest.raises(sz.SizingError, match=match):
+        sz.read_inputs(spec, NAMES)
+
+
+def test_engine_draws_rs_by_eq_2_77_at_a_drop():
+    # Case: tests/cases/follower_rs_study.design.json, the engine's point at a 50 mV drop (I1 + I2 = 40 uA,
+    # I3 = 360 uA). Hand figures: RS2 about 50 mV/360 uA = 139 ohm and RS1 about 50 mV/40 uA = 1250 ohm at
+    # tt_27_3v3, whole segments in parallel, Eq. 2.77 within its rounding bound; the drawn drops within 5 %.
+    d = load_design(ROOT / "tests" / "cases" / "follower_rs_study.design.json")
+    rate = kit_values.rates(corner("tt_27_3v3"))
+    r1, r2 = sz.rs_ohm(d, rate)
+    assert r2 * 360e-6 == pytest.approx(0.050, rel=0.05) and r1 * 40e-6 == pytest.approx(0.050, rel=0.05)
+    assert d.rs2_segments > 1 and sz.eq_2_77_misses(d, rate) == []

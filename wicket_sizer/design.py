@@ -69,6 +69,8 @@ class Design:
     rs1_l_um: float | None
     rs2_l_um: float | None
     source: Path
+    rs1_segments: int = 1   # RS1 as this many equal segments in parallel, each rs1_l_um long
+    rs2_segments: int = 1
 
     def current_ua(self, name: str) -> float:
         """Drain current of a mirror output MB1..MB3: IBIAS times its width ratio to MB0 (one length for all)."""
@@ -146,6 +148,12 @@ def load_design(path: Path | str = DESIGN_POINT) -> Design:
     rs1, rs2 = part("RS1", "res", True), part("RS2", "res", True)
     if (rs1 is None) != (rs2 is None):
         raise DesignError(f"{where}: RS1 and RS2 come together (Eq. 2.77) or not at all")
+
+    def segments(entry, name):
+        n = 1 if entry is None else entry.get("segments", 1)
+        if isinstance(n, bool) or not isinstance(n, int) or n < 1:
+            raise DesignError(f"{where}: devices.{name}.segments must be a whole number, 1 or more, not {n!r}")
+        return n
     return Design(
         cell=str(data["cell"]),
         ibias_ua=_number(data["ibias_ua"], f"{where}: ibias_ua"),
@@ -156,6 +164,7 @@ def load_design(path: Path | str = DESIGN_POINT) -> Design:
         rs1_l_um=None if rs1 is None else _number(rs1.get("l_um"), f"{where}: devices.RS1.l_um"),
         rs2_l_um=None if rs2 is None else _number(rs2.get("l_um"), f"{where}: devices.RS2.l_um"),
         source=path,
+        rs1_segments=segments(rs1, "RS1"), rs2_segments=segments(rs2, "RS2"),
     )
 
 

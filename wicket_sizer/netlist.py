@@ -76,6 +76,9 @@ def render_cell(design: Design) -> str:
         fets=fets, models={"mim": KIT_MODEL["mim"], "res": KIT_MODEL["res"]},
         cc_w=_num(design.cc_w_um), cc_l=_num(design.cc_l_um), rz_l=_num(design.rz_l_um),
         rs1_l=_num(design.rs1_l_um) if has_rs else None, rs2_l=_num(design.rs2_l_um) if has_rs else None,
+        rs=[(name, net, _num(l), k) for name, net, l, n in (("RS1", "s4", design.rs1_l_um, design.rs1_segments),
+                                                           ("RS2", "s3", design.rs2_l_um, design.rs2_segments))
+            for k in (range(1, n + 1) if n > 1 else [""])] if has_rs else [],
     )
 
 

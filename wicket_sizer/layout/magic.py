@@ -126,7 +126,11 @@ def draw_resistors(d: Drawing, design: Design, placed: dict[str, PlacedRow],
                    divider: int) -> tuple[dict[str, Resistor], dict[str, Rect]]:
     """RS1, RS2 (when drawn) and RZ upright in the ring's right compartment, each hung from the met2 track of the
     net at its upper end: s4, s3 (rows B) and v3 (row A). Returns them and the tracks they hang from."""
-    ends = [("RS1", design.rs1_l_um, "s4"), ("RS2", design.rs2_l_um, "s3")] if design.rs1_l_um is not None else []
+    ends = []
+    if design.rs1_l_um is not None:
+        for name, l_um, net, n in (("RS1", design.rs1_l_um, "s4", design.rs1_segments),
+                                   ("RS2", design.rs2_l_um, "s3", design.rs2_segments)):
+            ends += [(f"{name}_{k}" if n > 1 else name, l_um, net) for k in range(1, n + 1)]
     ends.append(("RZ", design.rz_l_um, "v3"))
     resistors, hung = {}, {}
     for i, (name, l_um, net) in enumerate(ends):

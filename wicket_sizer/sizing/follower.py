@@ -47,6 +47,7 @@ from ..corners import Corner, load_corners
 from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
 from ..netlist import DC_STEP_V
 from ..layout.magic import drawn_nets_um2
+from ..layout.passives import RES_L_MIN_UM
 from ..model import follower as model
 from ..model.follower import Follower, OperatingPoint, TableError, load_tables, shifts, walk_edges
 
@@ -104,6 +105,7 @@ class Choices:
     wiring_f: tuple = ()     # ((net, net), F) pairs: the drawn cell's capacitances (wicket_sizer.wiring), or none
     wiring_file: str = ""
     wiring_drawn: tuple = ()  # (net, um^2) pairs: each net's drawn wire area at the extracted point
+    rs2_drop_v: tuple = (0.0,)  # RS2's drop I3 RS2 (Eq. 2.77: RS1's too); 0 draws neither
 
 
 def _num(table: dict, key: str, where: str, positive: bool = True) -> float:
@@ -161,6 +163,14 @@ def read_inputs(spec: dict, corner_names: list[str], table_finger_w_um: float | 
         cc_side_um=_list(s, "cc_side_um", "sizing"), rz_l_um=_list(s, "rz_l_um", "sizing"),
         density_vds_v=_num(s, "density_vds_v", "sizing"),
     )
+    if "rs2_drop_mv" in s:
+        drops = s["rs2_drop_mv"]
+        if not isinstance(drops, list) or not drops:
+            raise SizingError("sizing.rs2_drop_mv must be a non-empty list of drops in mV, 0 for no RS1 and RS2")
+        drops = [_checked(v, f"sizing.rs2_drop_mv[{k}]", positive=False) for k, v in enumerate(drops)]
+        if min(drops) < 0:
+            raise SizingError("sizing.rs2_drop_mv: a drop is 0 (no RS1, RS2) or more")
+        choices = replace(choices, rs2_drop_v=tuple(round(v * 1e-3, 6) for v in drops))
     if "wiring" in s:
         name = s["wiring"]
         if not isinstance(name, str) or not name:
@@ -213,11 +223,13 @@ class Density:
     a_per_um_pfet: float
     a_per_um_pair: float
     a_per_um_sink: float
+    rs2_drop_v: float = 0.0   # the drop across RS2 (and RS1, Eq. 2.77); 0: neither is drawn
 
     @property
     def label(self) -> str:
         return (f"pfets L {self.l_pfet_um:g} um gm/ID {self.gm_id_pfet:g}, pair L {self.l_pair_um:g} um gm/ID "
-                f"{self.gm_id_pair:g}, sinks L {self.l_sink_um:g} um gm/ID {self.gm_id_sink:g}")
+                f"{self.gm_id_pair:g}, sinks L {self.l_sink_um:g} um gm/ID {self.gm_id_sink:g}"
+                + (f", RS drop {1e3 * self.rs2_drop_v:g} mV" if self.rs2_drop_v else ""))
 
 
 def densities(choices: Choices, tables: dict) -> list[Density]:
@@ -239,7 +251,9 @@ def densities(choices: Choices, tables: dict) -> list[Density]:
                     a12 = per_um("nfet", g12, l12)
                     for l34 in choices.l_sink_um:
                         for g34 in choices.gm_id_sink:
-                            out.append(Density(lp, l12, l34, gp, g12, g34, ap, a12, per_um("nfet", g34, l34)))
+                            a34 = per_um("nfet", g34, l34)
+                            for drop in choices.rs2_drop_v:
+                                out.append(Density(lp, l12, l34, gp, g12, g34, ap, a12, a34, drop))
     return out
 
 
@@ -284,8 +298,65 @@ def draw(d: Density, choices: Choices, i1_ua: float, i3_ua: float, cc_side_um: f
                           f"fingers: Eq. 2.76 can't be drawn with M4's fingers")
     fets["M4"] = m4
     fets["M3"] = Fet("M3", "nfet", round(m4.finger_w_um * round(nf3), 2), d.l_sink_um, round(nf3))
+    rs = {}
+    if d.rs2_drop_v > 0:
+        # Eq. 2.77, RS1 (I1 + I2) = RS2 I3: both carry the one drop, each drawn in whole segments at the kit's
+        # resistance at the sizing corner.
+        rate = _rate_named(choices.sizing_corner)
+        (l1, n1), (l2, n2) = (rs_segments(d.rs2_drop_v / (2 * i1 * 1e-6), rate),
+                              rs_segments(d.rs2_drop_v / (i3 * 1e-6), rate))
+        rs = dict(rs1_l_um=l1, rs1_segments=n1, rs2_l_um=l2, rs2_segments=n2)
     return Design(cell=cell, ibias_ua=choices.ibias_ua, fets=fets, cc_w_um=cc_side_um, cc_l_um=cc_side_um,
-                  rz_l_um=rz_l_um, rs1_l_um=None, rs2_l_um=None, source=None)
+                  rz_l_um=rz_l_um, rs1_l_um=rs.get("rs1_l_um"), rs2_l_um=rs.get("rs2_l_um"), source=None,
+                  rs1_segments=rs.get("rs1_segments", 1), rs2_segments=rs.get("rs2_segments", 1))
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# RS1 and RS2 (Eq. 2.77) in whole segments of sky130_fd_pr__res_high_po_0p35
+
+RS_STEP_UM = 0.01
+
+
+def rs_segments(target_ohm: float, rate: dict[str, float]) -> tuple[float, int]:
+    """(length, count) of the fewest equal segments in parallel, each at least the kit generator's shortest
+    (RES_L_MIN_UM) and on a RS_STEP_UM grid, whose parallel value is target_ohm at the rate's corner."""
+    if not target_ohm > 0:
+        raise SizingError(f"RS: a resistance of {target_ohm} ohm can't be drawn")
+    shortest = kit_values.resistance_ohm(rate, RES_L_MIN_UM)
+    n = max(1, math.ceil(shortest / target_ohm - 1e-9))
+    l_um = (n * target_ohm - rate["r_end_ohm"]) / rate["r_ohm_per_um"]
+    return max(RES_L_MIN_UM, round(round(l_um / RS_STEP_UM) * RS_STEP_UM, 2)), n
+
+
+def rs_ohm(design: Design, rate: dict[str, float]) -> tuple[float, float] | None:
+    """(RS1, RS2) in ohm at the rate's corner, each its segments in parallel; None where the point draws neither."""
+    if design.rs1_l_um is None:
+        return None
+    return (kit_values.resistance_ohm(rate, design.rs1_l_um) / design.rs1_segments,
+            kit_values.resistance_ohm(rate, design.rs2_l_um) / design.rs2_segments)
+
+
+def eq_2_77_error(design: Design, rate: dict[str, float]) -> float:
+    """(RS1 (I1 + I2) - RS2 I3)/(RS2 I3) as drawn, at the rate's corner (Eq. 2.77 holds at 0)."""
+    r1, r2 = rs_ohm(design, rate)
+    i = design.currents_ua
+    return (r1 * (i["I1"] + i["I2"]) - r2 * i["I3"]) / (r2 * i["I3"])
+
+
+def eq_2_77_bound(design: Design, rate: dict[str, float]) -> float:
+    """The most that whole segments on the RS_STEP_UM grid can leave Eq. 2.77 broken: half a step of each
+    segment's length, as a fraction of its resistance, added."""
+    return sum(0.5 * RS_STEP_UM * rate["r_ohm_per_um"] / kit_values.resistance_ohm(rate, l)
+               for l in (design.rs1_l_um, design.rs2_l_um))
+
+
+def eq_2_77_misses(design: Design, rate: dict[str, float]) -> list[tuple[str, str, float]]:
+    """The engine's check of a drawn point's RS1 and RS2: a miss where Eq. 2.77 is broken beyond the rounding of
+    whole segments."""
+    if design.rs1_l_um is None:
+        return []
+    err = eq_2_77_error(design, rate)
+    return [] if abs(err) <= eq_2_77_bound(design, rate) + 1e-12 else [("Eq. 2.77 (RS1, RS2)", "sizing corner", err)]
 
 
 def window_points(window: Window, margin_v: float, every_point: bool = False) -> dict[str, float]:
@@ -325,7 +396,7 @@ class CornerDC:
 
 def solve_corner(design: Design, c: Corner, points: dict[str, float]) -> CornerDC:
     try:
-        f = Follower(design, c, _tables(c))
+        f = Follower(design, c, _tables(c), rs_ohm=rs_ohm(design, _rate(c)))
     except (TableError, DesignError, ValueError) as err:
         return CornerDC(c.name, {}, f"no bias: {err}")
     ops = {}
@@ -386,11 +457,12 @@ def scaled(dev: dict[str, dict[str, float]], a: float, b: float) -> dict[str, di
     return out
 
 
-def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray, wiring_f=None
+def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray, wiring_f=None, rs_ohm=None
                ) -> tuple[np.ndarray, np.ndarray]:
     """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f (wicket_sizer.model.follower.on_grid), for
     each corner-point (first axis) and each CC (second axis) and RZ (third axis); cc_f and rz_ohm are (points, n_cc)
-    and (points, n_rz). wiring_f is one allowance for every CC, or a list of one for each. A bandwidth or unity-gain
+    and (points, n_rz). wiring_f is one allowance for every CC, or a list of one for each; rs_ohm, where RS1 and
+    RS2 are drawn, their values (points, 1, 1). A bandwidth or unity-gain
     frequency beyond the grid is inf; a loop without one (|T| at the grid's first point not above 1, or T not
     positive there) gives phase margin -inf."""
     stacked = {n: {k: np.array([d[n][k] for d in devs])[:, None, None] for k in devs[0][n] if k in SCALED}
@@ -400,7 +472,7 @@ def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarr
     pm = np.empty((len(devs), n_cc, n_rz))
     per_cc = wiring_f if isinstance(wiring_f, list) else [wiring_f] * n_cc
     for j in range(n_cc):   # one CC at a time: the batch of matrices stays tens of MB
-        b, p, _ = model.on_grid(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ,
+        b, p, _ = model.on_grid(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ, rs_ohm=rs_ohm,
                                 wiring_f=per_cc[j])
         bw[:, j, :], pm[:, j, :] = b[:, 0, :], p[:, 0, :]
     return bw, pm
@@ -479,7 +551,12 @@ def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corne
         # The wiring allowance scaled to each drawn (currents, CC) by the layout generator's geometry.
         wirings = [wiring_at(draw(d, choices, i1, i3, side, choices.rz_l_um[0], ref.cell), choices)
                    for side in choices.cc_side_um]
-        bw, pm = ac_on_grid(devs, cl_f, cc_f, rz, wirings)
+        rs = None
+        if ref.rs1_l_um is not None:
+            # At one drop RS1 and RS2 scale as 1/I1 and 1/I3 (Eq. 2.77 holds, the node voltages stay).
+            ref_rs = [rs_ohm(ref, rates[c.name]) for c in corners for _ in AC_POINTS]
+            rs = (np.array([r[0] / a for r in ref_rs])[:, None, None], np.array([r[1] / b for r in ref_rs])[:, None, None])
+        bw, pm = ac_on_grid(devs, cl_f, cc_f, rz, wirings, rs)
         k_idd = int(np.argmax(idd))
         for j, side in enumerate(choices.cc_side_um):
             for m, rl in enumerate(choices.rz_l_um):
@@ -519,7 +596,7 @@ def exact_figures(design: Design, dc: dict[str, CornerDC], corners: list[Corner]
         for p in AC_POINTS:
             dev = dc[c.name].ops[p].devices
             try:
-                got = model.exact(dev, cl_f, cc_f, rz_ohm, wiring_f=wiring_f)
+                got = model.exact(dev, cl_f, cc_f, rz_ohm, rs_ohm(design, rate), wiring_f=wiring_f)
                 fig["bw_hz"][p], fig["pm_deg"][p], fig["f_u_hz"][p] = got["bw_hz"], got["pm_deg"], got["f_u_hz"]
             except model.ModelError:
                 fig["bw_hz"][p], fig["pm_deg"][p], fig["f_u_hz"][p] = 0.0, -math.inf, math.nan
@@ -579,6 +656,12 @@ def _rate(c: Corner) -> dict[str, float]:
     if c not in _RATES:
         _RATES[c] = kit_values.rates(c)
     return _RATES[c]
+
+
+def _rate_named(name: str) -> dict[str, float]:
+    """The kit's rates at the named corner of the locked limits."""
+    from ..corners import corner
+    return _rate(next((c for c in _RATES if c.name == name), None) or corner(name))
 
 
 def _stage2_task(args):
@@ -694,7 +777,8 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
     for cand in passing[:VERIFY_AT_MOST]:
         design = draw(cand.density, choices, cand.i1_ua, cand.i3_ua, cand.cc_side_um, cand.rz_l_um, cell)
         dc = solve_all([design], corners, every, workers)[0]
-        misses = [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
+        misses = eq_2_77_misses(design, _rate_named(choices.sizing_corner))
+        misses += [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
         figs = {} if misses else exact_figures(design, dc, corners, cl_f, wiring_at(design, choices))
         misses += exact_misses(figs, targets)
         pushed = (window.vin_lo_v - targets.window_margin_v, window.vin_hi_v + targets.window_margin_v)
@@ -915,7 +999,8 @@ def _stage3_refusal(tried: list[tuple[Candidate, list]], targets: Targets) -> st
 def _edges_task(args):
     design, c, mid_v, gain_lo, gain_hi, inside_v = args
     try:
-        return walk_edges(Follower(design, c, _tables(c)), mid_v, gain_lo, gain_hi, inside_v=inside_v)
+        return walk_edges(Follower(design, c, _tables(c), rs_ohm=rs_ohm(design, _rate(c))), mid_v, gain_lo, gain_hi,
+                          inside_v=inside_v)
     except (ValueError, TableError, DesignError) as err:
         return {"failed": str(err)}
 
@@ -977,6 +1062,9 @@ def design_point(result: Result, window: Window, generator: str) -> str:
         devices[name] = {"kind": f.kind, "w_um": f.w_um, "l_um": f.l_um, "nf": f.nf}
     devices["CC"] = {"kind": "mim", "w_um": d.cc_w_um, "l_um": d.cc_l_um}
     devices["RZ"] = {"kind": "res", "l_um": d.rz_l_um}
+    if d.rs1_l_um is not None:
+        devices["RS1"] = {"kind": "res", "l_um": d.rs1_l_um, "segments": d.rs1_segments}
+        devices["RS2"] = {"kind": "res", "l_um": d.rs2_l_um, "segments": d.rs2_segments}
     cur = d.currents_ua
     w43, i43 = d.eq_2_76()
     dens = cand.density
@@ -1015,6 +1103,10 @@ def design_point(result: Result, window: Window, generator: str) -> str:
                 "read_at": f"{choices.sizing_corner}, VDS {choices.density_vds_v:g} V, VSB 0 V",
             },
             "w4_over_w3": {"drawn": _r(w43), "eq_2_76": _r(i43)},
+            **({"rs": {"drop_mv": _r(1e3 * dens.rs2_drop_v),
+                       "eq_2_77_error": _r(eq_2_77_error(d, _rate_named(choices.sizing_corner)), 4),
+                       "eq_2_77_bound": _r(eq_2_77_bound(d, _rate_named(choices.sizing_corner)), 4),
+                       "read_at": choices.sizing_corner}} if d.rs1_l_um is not None else {}),
             "targets": {"bw_min_mhz": targets.bw_min_hz / 1e6, "pm_min_deg": targets.pm_min_deg,
                         "window_margin_v": targets.window_margin_v, "idd_max_ua": targets.idd_max_ua,
                         "offset_max_mv": targets.offset_max_mv},
@@ -1064,12 +1156,19 @@ def plot(result: Result, targets: Targets, path, v0: dict | None = None) -> None
     bw = np.array([k.bw_hz / 1e6 for k in c])
     pm = np.array([k.pm_deg for k in c])
     ok = np.array([not k.misses(targets) for k in c])
+    with_rs = np.array([k.density.rs2_drop_v > 0 for k in c], dtype=bool)
     fig, axes = plt.subplots(2, 1, figsize=(7, 7), sharex=True)
     for ax, y, name, target in ((axes[0], bw, "worst-corner bandwidth (MHz)", targets.bw_min_hz / 1e6),
                                 (axes[1], pm, "worst-corner phase margin (deg)", targets.pm_min_deg)):
         y = np.clip(y, -90, 400)
-        ax.scatter(x[~ok], y[~ok], s=4, c="0.7", label="candidates missing a target")
-        ax.scatter(x[ok], y[ok], s=8, c="tab:blue", label="candidates meeting every target")
+        for rs, marker, note in ((False, "o", "without RS"), (True, "^", "with RS1, RS2")):
+            sel = with_rs == rs
+            if not sel.any():
+                continue
+            ax.scatter(x[~ok & sel], y[~ok & sel], s=4 if not rs else 10, c="0.7", marker=marker,
+                       label=f"candidates missing a target, {note}")
+            ax.scatter(x[ok & sel], y[ok & sel], s=8 if not rs else 16, c="tab:blue" if not rs else "tab:purple",
+                       marker=marker, label=f"candidates meeting every target, {note}")
         ax.axhline(target, color="tab:red", lw=1, ls="--", label="the project's target")
         ax.set_ylabel(name)
         ax.grid(True, alpha=0.3)

@@ -84,12 +84,13 @@ def loops(dev: dict[str, dict[str, float]], comp: dict[str, float], cc_f: float,
 
 
 def passives(design: Design, c: Corner) -> tuple[float, float, tuple[float, float] | None]:
-    """RZ (ohm), CC (F) and, where the design point draws them, (RS1, RS2) in ohm: the kit's values at corner c."""
+    """RZ (ohm), CC (F) and, where the design point draws them, (RS1, RS2) in ohm, each its segments in parallel:
+    the kit's values at corner c."""
     rz_ohm, cc_f = kit_values(c, design.rz_l_um, design.cc_w_um, design.cc_l_um)
     rs = None
     if design.rs1_l_um is not None:
-        rs = (kit_values(c, design.rs1_l_um, design.cc_w_um, design.cc_l_um)[0],
-              kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0])
+        rs = (kit_values(c, design.rs1_l_um, design.cc_w_um, design.cc_l_um)[0] / design.rs1_segments,
+              kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0] / design.rs2_segments)
     return rz_ohm, cc_f, rs
 
 
@@ -190,7 +191,8 @@ def _local_circuit(design: Design, c: Corner, window: Window, v3_v: float, m4_ga
             lines.append(f"X{f['name']} {' '.join(nets)} {f['model']} w={f['w']} l={f['l']} nf={f['nf']} "
                          f"ad={f['ad']} as={f['as_']} pd={f['pd']} ps={f['ps']}")
     if design.rs1_l_um is not None:
-        lines.append(f"XRS1 s4 0 0 {KIT_MODEL['res']} l={design.rs1_l_um:.6g}")
+        for k in range(1, design.rs1_segments + 1):
+            lines.append(f"XRS1_{k} s4 0 0 {KIT_MODEL['res']} l={design.rs1_l_um:.6g}")
     return lines + ["VDD VDD 0 {vdd}", f"VIN IN 0 dc {window.at('mid'):.6g}", f"VQ v3q 0 dc {v3_v:.7g}",
                     "IBIAS IBIAS 0 {ibias}"]
 
@@ -356,9 +358,8 @@ def simulate(design: Design, corners: list[Corner], window: Window, netlist: Pat
         local = parse(probes[i], ("pm_local_deg", "fu_local_mhz"))
         fig.update(pm_sim_deg=loop["pm_deg"], f_u_sim_hz=loop["f_u_hz"], pm_local_deg=local["pm_local_deg"],
                    f_u_local_hz=local["fu_local_mhz"] * 1e6)
-        rs2_ohm = 0.0
-        if design.rs2_l_um is not None:
-            rs2_ohm = kit_values(c, design.rs2_l_um, design.cc_w_um, design.cc_l_um)[0]
+        rs = passives(design, c)[2]
+        rs2_ohm = 0.0 if rs is None else rs[1]
         # The components of Fig. 2-39 from ngspice's device figures, composed as the calculated column composes them.
         fig.update(components(fig["devices"], float(dict(c.params)["cl"]), rs2_ohm))
         result[c.name] = fig

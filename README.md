@@ -115,8 +115,15 @@ crossings`, when given, names a corner file whose corners it holds too (signoff/
 later section). The committed input gives none: held there, the targets drew 437 uA and the design missed the
 bandwidth row after extraction (design review DR-25).
 
+RS1 and RS2 (Eq. 2.77, RS1 (I1 + I2) = RS2 I3) are a sizing choice: `[sizing] rs2_drop_mv` lists the drop across
+each, 0 for none, and each drop is a set of stage 1 beside the densities. The engine draws each resistor as the
+fewest equal segments of sky130_fd_pr__res_high_po_0p35 in parallel (each at least the kit generator's 0.51 um, on
+a 0.01 um grid) at the kit's resistance at the sizing corner, scales them as 1/I at stage 2, and refuses a drawn
+point whose Eq. 2.77 error passes the rounding of its segments. The committed input lists 0 alone.
+
 The design-space plot (build/reports/follower_design_space.png) shows the predicted worst-corner bandwidth and
-phase margin against supply current over the candidates, the chosen point and v0 marked. A test sizes the
+phase margin against supply current over the candidates (with RS1 and RS2 as triangles), the chosen point and v0
+marked. A test sizes the
 follower again into a temporary file and fails when the committed design point differs.
 
 ## The follower's table
