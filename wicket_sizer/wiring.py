@@ -158,8 +158,8 @@ def text(pairs: dict[tuple[str, str], float], source: str, drawn: dict[str, floa
 def scaled(pairs: dict[tuple[str, str], float], ref_drawn: dict[str, float], drawn: dict[str, float]
            ) -> dict[tuple[str, str], float]:
     """The allowance at another design point: a capacitance to ground (net "0") times its net's drawn area over
-    the reference's; one between two nets times the root of the product of both ratios. A net drawn in neither
-    (or with no area at the reference) keeps ratio 1; a net drawn in one and not the other raises."""
+    the reference's; one between two nets times the root of the product of both ratios. A net drawn at neither
+    point keeps ratio 1; a net drawn at one and not the other, or with no area at the reference, raises."""
     def ratio(net: str) -> float:
         if net == "0":
             return 1.0
