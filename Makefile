@@ -22,7 +22,7 @@ BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp build
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv tables size netlist layout table signoff window crossings wiring test clean
+.PHONY: all venv tables size netlist layout table signoff window crossings crossing-attempts wiring test clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -76,6 +76,12 @@ table: tables
 # failure.
 crossings: netlist layout
 	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings.follower; echo "time: crossings $$((SECONDS - t)) s"
+
+# The sizing engine holding the crossings ([sizing] crossings) with the choices of each attempt of
+# wicket_sizer/crossings/follower.py (ATTEMPTS), from its predictions without the proof; docs/crossing_attempts.md.
+# Outside CI: a refusal is a recorded attempt, not a failure.
+crossing-attempts: tables
+	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings.follower --attempts; echo "time: crossing-attempts $$((SECONDS - t)) s"
 
 # The sizing engine's wiring allowance (designs/wicket_follower.wiring.toml, committed): the drawn cell's
 # capacitances between each two nets, from signoff's RC extraction of the current layout, with each net's drawn wire

@@ -238,3 +238,26 @@ def test_the_captured_ac_run_reads_17_lines():
     assert list(got) == CORNERS
     assert got["sf_125_3v0"]["bw_mhz"] == 50.979 and got[cr.REFERENCE]["bw_mhz"] == 99.431
     assert cr.worst({k: v for k, v in got.items() if k != cr.REFERENCE}, "bw_mhz") == ("sf_125_3v0", 50.979)
+
+
+def test_attempt_spec_sets_the_entries_and_leaves_the_input():
+    # Case: the committed input and attempt 2's entries. Figure: the copy holds the crossings and the drops; the
+    # loaded input is unchanged.
+    from wicket_sizer.design import load_spec
+    spec = load_spec(ROOT / "designs" / "follower.toml")
+    name, _, sizing, targets = cr.ATTEMPTS[1]
+    got = cr.attempt_spec(spec, sizing, targets)
+    assert got["sizing"]["crossings"] == "signoff/crossings.toml"
+    assert got["sizing"]["rs2_drop_mv"] == [50.0, 100.0]
+    assert "crossings" not in spec["sizing"] and spec["sizing"]["rs2_drop_mv"] == [0.0]
+    assert got["targets"] == spec["targets"]
+
+
+def test_attempt_spec_refuses_an_unknown_entry_or_a_missing_table():
+    # Case: a misspelt entry (l_sinks_um) and an input without [targets]. Figure: each fails by name.
+    from wicket_sizer.design import load_spec
+    spec = load_spec(ROOT / "designs" / "follower.toml")
+    with pytest.raises(CrossingsError, match="l_sinks_um"):
+        cr.attempt_spec(spec, {"l_sinks_um": [1.0]}, {})
+    with pytest.raises(CrossingsError, match=r"no \[targets\]"):
+        cr.attempt_spec({k: v for k, v in spec.items() if k != "targets"}, {}, {"idd_max_ua": 600.0})

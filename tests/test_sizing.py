@@ -780,3 +780,24 @@ def test_engine_draws_rs_by_eq_2_77_at_a_drop():
     r1, r2 = sz.rs_ohm(d, rate)
     assert r2 * 360e-6 == pytest.approx(0.050, rel=0.05) and r1 * 40e-6 == pytest.approx(0.050, rel=0.05)
     assert d.rs2_segments > 1 and sz.eq_2_77_misses(d, rate) == []
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["wider first", "wider last"])
+def test_trade_names_the_widest_margin_and_bandwidth_within_the_current(order):
+    # Case: four stand-ins against 55 MHz, 52 deg and 475 uA: A 60 MHz at 45 deg, B 58 MHz at 48 deg (both meet the
+    # bandwidth), C 50 MHz at 56 deg and D 53 MHz at 53 deg (both meet the margin), E 70 MHz at 70 deg but 480 uA,
+    # just over the current. Hand figures: the widest margin with the bandwidth met is B's 48 deg, the widest
+    # bandwidth with the margin met D's 53 MHz, in both orders of the list; E is left out (4 candidates within).
+    cands = [stand_in(200, 60.0, 45.0, 300.0), stand_in(220, 58.0, 48.0, 310.0), stand_in(240, 50.0, 56.0, 320.0),
+             stand_in(260, 53.0, 53.0, 330.0), stand_in(280, 70.0, 70.0, 480.0)]
+    text = sz.trade_text(cands[::order], REFUSAL_TARGETS)
+    assert "(4 candidates)" in text
+    assert "where the bandwidth is met is 48 deg at ff_m40_5v5 (I1 = I2 = 20 uA, I3 = 220 uA" in text
+    assert "where the margin is met is 53 MHz at ss_125_3v0 (I1 = I2 = 20 uA, I3 = 260 uA" in text
+
+
+def test_trade_says_none_where_no_candidate_meets_a_target():
+    # Case: one stand-in meeting neither the bandwidth (54.9 MHz, just under 55) nor the margin (51.9 deg, just
+    # under 52). Hand figure: "none" for both.
+    text = sz.trade_text([stand_in(200, 54.9, 51.9, 300.0)], REFUSAL_TARGETS)
+    assert text.endswith("where the bandwidth is met is none, and the widest bandwidth where the margin is met is none")

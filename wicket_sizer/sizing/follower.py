@@ -757,11 +757,14 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
             survivors.append((d, ref, dc))
     log.append(f"stage 1: {len(dens)} density sets, {len(survivors)} keep the window "
                f"({window.vin_lo_v:g} to {window.vin_hi_v:g} V, margin {targets.window_margin_v:g} V) at all "
-               f"{len(corners)} corners")
+               f"{len(corners)} corners" + (": " + "; ".join(d.label for d, _, _ in survivors)
+                                            if 0 < len(survivors) <= 8 else ""))
     if not survivors:
-        raise SizingError(_nearest("window", refused, "no density set keeps the gain of "
+        err = SizingError(_nearest("window", refused, "no density set keeps the gain of "
                                    f"{gain_lo:g} to {gain_hi:g} at both ends of the window pushed out by "
                                    f"{targets.window_margin_v:g} V, at every corner"))
+        err.log = log
+        raise err
     cands = []
     tasks = [(d, ref, dc, corners, choices, cl_f) for d, ref, dc in survivors]
     with ProcessPoolExecutor(max_workers=workers) as pool:   # the kit's rates are fetched: no ngspice run here
@@ -771,7 +774,9 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
     log.append(f"stage 2: {len(cands)} candidates (currents x CC x RZ), {len(passing)} pass the screen (every target "
                f"on the scaled figures, within {100 * SCREEN_BW_REL:g} % and {SCREEN_PM_DEG:g} deg)")
     if not passing:
-        raise SizingError(_nearest_candidate(cands, targets))
+        err = SizingError(_nearest_candidate(cands, targets))
+        err.log = log
+        raise err
     tried, proof_refused = [], []
     every = window_points(window, targets.window_margin_v, every_point=True)
     for cand in passing[:VERIFY_AT_MOST]:
@@ -979,7 +984,26 @@ def _nearest_candidate(cands: list[Candidate], targets: Targets) -> str:
         text += " and meets the rest (" + ", ".join(met) + ")"
     return text + f". Of the {len(cands)} candidates, " + ", ".join(
         f"{n} miss {t}" for t, n in sorted(counts.items())) + (" (the screen allows "
-        f"{100 * SCREEN_BW_REL:g} % of bandwidth and {SCREEN_PM_DEG:g} deg of margin below their targets)")
+        f"{100 * SCREEN_BW_REL:g} % of bandwidth and {SCREEN_PM_DEG:g} deg of margin below their targets). "
+        + trade_text(cands, targets))
+
+
+def trade_text(cands: list[Candidate], targets: Targets) -> str:
+    """The bandwidth against margin trade of the candidates within the supply-current target: the widest margin of
+    those that meet the bandwidth target and the widest bandwidth of those that meet the margin target (stage 2's
+    figures, no screen slack), each with its candidate and corner; "none" where no candidate meets the one target."""
+    within = [c for c in cands if c.idd_ua <= targets.idd_max_ua]
+    wide = [c for c in within if c.bw_hz >= targets.bw_min_hz]
+    safe = [c for c in within if c.pm_deg >= targets.pm_min_deg]
+    one = two = "none"
+    if wide:   # equal figures keep the engine's order (the lower current first)
+        c = min(wide, key=lambda c: (-c.pm_deg, c.key))
+        one = f"{c.pm_deg:.4g} deg at {c.pm_corner} ({describe(c)})"
+    if safe:
+        c = min(safe, key=lambda c: (-c.bw_hz, c.key))
+        two = f"{c.bw_hz / 1e6:.4g} MHz at {c.bw_corner} ({describe(c)})"
+    return (f"Within the supply-current target ({len(within)} candidates) the widest margin where the bandwidth "
+            f"is met is {one}, and the widest bandwidth where the margin is met is {two}")
 
 
 def _stage3_refusal(tried: list[tuple[Candidate, list]], targets: Targets) -> str:
