@@ -493,3 +493,36 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        ``test_rs_point_against_ngspice`` (node voltages, Eq. 2.94 and C3 against ngspice).
      - The committed input lists no drop but 0; holding the crossings with RS as a choice, and a point with RS
        through ``signoff run`` in CI.
+   * - R2-4. The proof did not run the crossings that the engine holds.
+     - The locked ss corners pair ss devices with high passives, which helps bandwidth: on the schematic
+       ss_125_3v0 read 78.3 MHz with high passives and 70.3 MHz with nominal ones, and after extraction the
+       crossings read 48.53 MHz at sf_125_3v0 and 55.95 MHz at ss with low passives (commit 78a01be). A proof at
+       the 13 corners alone passes a point that the crossings refuse.
+     - high
+     - ``size`` hands the proof the engine's own corner list (``engine_corners``: the 13 corners, then the
+       crossings that ``[sizing] crossings`` names), so every crossing held is proven at its process, passives,
+       supply and temperature; ``make crossings`` runs the ac bench at the 16 crossings after extraction (DR-40).
+     - tests/test_sizing.py ``test_proof_decks_at_a_held_crossing_load_its_passives`` (29 corners held; the decks
+       at ss_lrc_125_3v0 load res and cap low, those at ss_125_3v0 high); docs/crossings.md.
+     - No committed proof has run a crossing: the committed input holds none (DR-42).
+   * - DR-42. The engine can't hold its targets at the 16 crossings within the supply-current target.
+     - Held at the 13 corners and the 16 crossings (``[sizing] crossings``), three attempts and a study were refused
+       at stage 2 (docs/crossing_attempts.md, the run of commit 8828375). Attempt 1 (the committed choices): the
+       window keeps one density set (pair gm/ID 18, sinks L 1.5 um gm/ID 2); within 475 uA the widest margin where
+       the 59 MHz bandwidth is met is 33.59 deg (ff_hrc_m40_5v5), the widest bandwidth where the 52 deg margin is
+       met 39.45 MHz (fs_125_3v0). Attempt 2 (RS1 and RS2 at 50 and 100 mV, CC and RZ widened): 37.73 deg and
+       39.56 MHz. Attempt 3 (no RS, the sinks' and the pair's densities widened): 42.81 deg (ss_lrc_125_3v0) and
+       50.23 MHz (fs_125_3v0), the best of the three. The study at the specification's 600 uA: 48.4 deg and
+       51.09 MHz. The margin's worst corner is ss with res/cap low or ff with res/cap high: CC and RZ move with the
+       kit's passives corner, so no one CC and RZ holds the bandwidth at low passives and the margin at high ones.
+     - medium (no row fails: the committed point meets every row at the 16 crossings after extraction,
+       docs/crossings.md, least bandwidth 50.979 MHz)
+     - None within the targets: the committed input holds the 13 corners alone, and its point meets the crossing
+       rows without the targets' margins there. No target, window or limit was eased.
+     - ``make crossing-attempts`` (docs/crossing_attempts.md), ``make crossings`` (docs/crossings.md);
+       tests/test_sizing.py ``test_trade_names_the_widest_margin_and_bandwidth_within_the_current`` (both orders)
+       and ``test_trade_says_none_where_no_candidate_meets_a_target``; tests/test_crossings.py
+       ``test_attempt_spec_sets_the_entries_and_leaves_the_input`` and
+       ``test_attempt_spec_refuses_an_unknown_entry_or_a_missing_table``.
+     - A compensation whose margin holds over the passives' spread (a nulling resistor that tracks 1/gm rather
+       than the poly's corner is the first candidate), then the crossings held and proven (R2-4).

@@ -694,6 +694,27 @@ def test_proof_netlist_holds_the_wiring_inside_the_cell_only():
     assert [l for l in text.splitlines()[1:] if not l.startswith("CW")] == cell.splitlines()[1:]
 
 
+def test_proof_decks_at_a_held_crossing_load_its_passives():
+    # Case (design review R2-4): the engine holding signoff/crossings.toml; size() hands prove() the engine's corner
+    # list, so the proof runs every crossing held. Figure: that list is the 13 corners then the 16 crossings, and
+    # the proof's decks at ss_lrc_125_3v0 load the ss devices with res and cap low at 3.0 V and 125 C, where the
+    # locked ss_125_3v0's decks load them high.
+    from wicket_sizer.netlist import render_benches
+    spec = load_spec(SPEC_INPUT)
+    spec = {**spec, "sizing": {**spec["sizing"], "crossings": "signoff/crossings.toml"}}
+    corners = sz.engine_corners(spec, load_corners())
+    assert [c.name for c in corners[:13]] == NAMES and len(corners) == 29
+    held = {c.name: c for c in corners}
+    d = load_design()
+    benches = render_benches(d, spec, SPEC_INPUT)
+    low = sz.proof_decks(d, benches, held["ss_lrc_125_3v0"], Path("candidate.spice"))
+    high = sz.proof_decks(d, benches, held["ss_125_3v0"], Path("candidate.spice"))
+    for name in ("ac", "loop"):
+        assert "rescap/res_low__cap_low.spice" in low[name] and ".temp 125" in low[name]
+        assert ".param vdd=3" in low[name] and "corners/ss.spice" in low[name]
+        assert "rescap/res_high__cap_high.spice" in high[name]
+
+
 @pytest.mark.parametrize("bw_mhz, pm_deg, misses", [(59.0, 52.0, []), (58.99, 52.0, [("bandwidth", "tt (mid)", 58.99)]),
                                                     (59.0, 51.99, [("phase margin", "tt (mid)", 51.99)])],
                          ids=["at both targets", "bandwidth just under", "margin just under"])

@@ -43,7 +43,7 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 | wicket_sizer/crossings/follower.py | the follower at the specification's crossings (`make crossings`) |
 | build/ | everything generated (device tables, netlist, benches, Tcl, GDS, signoff's runs); never committed |
 | signoff/follower.toml | the sign-off configuration: the cell, the benches and the faults; it includes the locked limits |
-| signoff/crossings.toml, docs/crossings.md | the dc and the ac bench at the crossings the specification's corners do not hold (`make crossings`, outside CI) and its report |
+| signoff/crossings.toml, docs/crossings.md, docs/crossing_attempts.md | the dc and the ac bench at the crossings the specification's corners do not hold (`make crossings`, outside CI) and its report; the engine's attempts at holding them (`make crossing-attempts`, outside CI) |
 | signoff/pending | the open items: every row not met yet and every part not built yet; CI prints it |
 | tests/ | pytest tests; tests/faults holds the deliberate test bugs that signoff plants; tests/fixtures holds files cut from elsewhere (Table 2-3 of the dissertation, with the command that cut it) |
 | doc/design_review.rst | the design review's findings: failing case, severity, fix, and the test or run that covers each |
@@ -112,8 +112,9 @@ moves it as it moves the cell (Eq. 2.88's form, which holds for matched devices 
 engine holds |systematic| + 3 sigma to the offset target at every corner
 and window point. The engine holds every target at the 13 corners of the locked specification; `[sizing]
 crossings`, when given, names a corner file whose corners it holds too (signoff/crossings.toml: the crossings of a
-later section). The committed input gives none: held there, the targets drew 437 uA and the design missed the
-bandwidth row after extraction (design review DR-25).
+later section). The committed input gives none: no choice of three recorded attempts holds every target there within the
+supply-current target, nor a study at the specification's 600 uA (`make crossing-attempts`, below; design review
+DR-42). When the crossings are held, the proof runs them too (it runs every corner the engine holds).
 
 RS1 and RS2 (Eq. 2.77, RS1 (I1 + I2) = RS2 I3) are a sizing choice: `[sizing] rs2_drop_mv` lists the drop across
 each, 0 for none, and each drop is a set of stage 1 beside the densities. The engine draws each resistor as the
@@ -159,6 +160,12 @@ window points against the locked rows gain_min, gain_max, supply_current and ban
 docs/crossings.md: the run (date, commit, commands), the table, the worst of each figure and the misses. A missing
 corner or figure, an unread line or a failed run fails the command; a missed row is listed, not a failure. It is no
 part of `make` or `make test`, and CI does not run it.
+
+`make crossing-attempts` runs the sizing engine (its predictions, without the proof) on the committed input with
+`[sizing] crossings` set and the choices of each attempt that wicket_sizer/crossings/follower.py lists (ATTEMPTS),
+and writes docs/crossing_attempts.md: each attempt's choices, the engine's log and its refusal or its point. A
+refusal names the closest candidate and the bandwidth against margin trade within the supply-current target (the
+widest margin of the candidates that meet the bandwidth, and the widest bandwidth of those that meet the margin).
 
 ## The follower's benches and faults
 
