@@ -1,6 +1,6 @@
 # wicket-sizer build. `make` builds the device tables, sizes the follower (the committed design point, written again
-# by `wicket-sizer size`), writes its views and its calculated-against-simulated table; `make test` runs everything CI runs: the table, pytest, then
-# `signoff run signoff/follower.toml`.
+# by `wicket-sizer size`), writes its views and its calculated-against-simulated table; `make test` runs everything CI runs: the table, the
+# gyrator's prediction check, pytest, then `signoff run signoff/follower.toml`.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -22,7 +22,7 @@ BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp build
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv tables size netlist layout table signoff window crossings crossing-attempts wiring test clean
+.PHONY: all venv tables size netlist layout table gyrator signoff window crossings crossing-attempts wiring test clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -94,7 +94,14 @@ wiring: netlist layout
 signoff: netlist layout
 	signoff run signoff/follower.toml
 
-test: tables netlist layout table
+# The CG-CS active inductor's prediction check (wicket_sizer/table/gyrator.py): each case of
+# tests/cases/gyrator_cgcs.toml sized at its corner, its port impedance swept in ngspice (one thread a run) and
+# fitted to Fig. 2-11(c), and the acceptance judged; build/reports/gyrator_cgcs.md. Exits non-zero when the
+# acceptance fails. The tables are order-only: a fault copy (qr_swap) uses the built ones as they are.
+gyrator: | $(TABLES) $(VENV)/.installed
+	@t=$$SECONDS; $(PY) -m wicket_sizer.table.gyrator; echo "time: gyrator $$((SECONDS - t)) s"
+
+test: tables netlist layout table gyrator
 	t=$$SECONDS; $(PY) -m pytest -q tests; echo "time: pytest $$((SECONDS - t)) s"
 	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
 

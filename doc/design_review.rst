@@ -62,8 +62,13 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - high
      - At least five CG-CS cases with g_m1/g_m2 >= 2.5 and five <= 0.4, hand figures in the case file; Q_R
        judged by a count rule (within 25 % on at least 80 %) that exits non-zero.
-     - Not built.
-     - Step 5a, with the ``qr_swap`` fault.
+     - tests/cases/gyrator_cgcs.toml: 17 cases, five at gm1/gm2 of 3 to 3.36 and five at 0.333 to 0.343 at
+       tt_27_3v3 (their hand figure gm1_per_gm2 in the file, which its reader holds to the inputs within 1 %), 16
+       unequal-gm cases with their corners (14 sized, 2 refused, DR-44); ``make gyrator`` exits 1 unless Q_R is
+       within 25 % on 80 % of them (tests/test_gyrator.py ``test_q_r_is_judged_on_the_unequal_gm_cases_only``, ratios 2.5 and 0.4 at the
+       bounds and 2.49 and 0.41 past them, both orders; ``test_acceptance_count_just_past_the_share``, 8 and 7 of
+       10). The ``qr_swap`` [[fault]] (command ``make gyrator``): on a patched copy, 0 of the 16 within 25 %.
+     - The all-NMOS-II cases (step 5b) join the count.
    * - DR-5. Offset judged only at mid-window, where it is smallest.
      - Near the window's top, M1/M2 close to triode pass the M3/M4 mismatch into Vout - Vin about 30 times more
        than at mid-window: 12 mV in the middle can exceed 20 mV at an end.
@@ -526,3 +531,51 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        ``test_attempt_spec_refuses_an_unknown_entry_or_a_missing_table``.
      - A compensation whose margin holds over the passives' spread (a nulling resistor that tracks 1/gm rather
        than the poly's corner is the first candidate), then the crossings held and proven (R2-4).
+   * - R2-5. Q_R is not set by the gm ratio.
+     - With gate capacitance only, Q_R^2 = (gm1/gm2)(C_p/C_x) is f_T1/f_T2: two devices at the same L and gm/ID
+       give Q_R = 1 at any gm ratio, and a sizer that sets Q_R by the gm ratio misses its target and names the wrong
+       limit when it refuses.
+     - high
+     - The engine solves the node capacitances that f_R and Q_R need from Eq. 2.8 on the general form's elements
+       and draws what the devices do not give as CX at X or CP at the port; a node whose devices alone exceed the
+       need is refused, the message naming the devices' own f_R or the f_T ratio of M1 and M2 (R2-5).
+     - tests/test_gyrator.py ``test_same_ft_gives_q_r_of_one_at_any_gm_ratio`` (gm1 = 3 gm2, C_x = 3 C_p: Q_R = 1),
+       ``test_q_r_holds_gm1_over_gm2_and_c_p_over_c_x`` (both orders of unequal gm),
+       ``test_sizing_refuses_a_q_r_beyond_the_ft_ratio``; ``make gyrator``: Q_R within 8.6 % on every sized case
+       (the run of the commit that adds this row, build/reports/gyrator_cgcs.md; worst lo_80m at tt_27_3v3).
+     -
+   * - DR-43. Eqs. 2.21 and 2.22 print C_gs2 in L_eq; the node analysis gives node X's capacitance.
+     - Eq. 2.20's third term, gm1 gm2 / (s C_gs1 + g_1), gives L_eq = C_gs1/(gm1 gm2) with C_gs1 the capacitance of
+       node X; Eq. 2.21 prints C_gs2, the port's, and Eq. 2.22's Q_R = sqrt(gm1/gm2) follows from it. On the 11 sized
+       cases whose C_x and C_p lie 2 times or more apart (``make gyrator``, the run of the commit that adds this
+       row), the printed L_eq (C_gs2 taken as the port's whole capacitance) read 0.26 to 49.2 times the sweep's
+       (lo_2m at tt_27_3v3: 49.2), the node analysis's C_x/(gm1' gm2') 0.93 to 1.09 times it; the printed Q_R was
+       within 25 % on 7 of the 14 unequal-gm cases sized, the general form on all 14.
+     - high
+     - The project's equations follow the node analysis (wicket_sizer/equations/gyrator.py): L_eq = C_x/(gm1'
+       gm2'), Q_R from Eq. 2.8 with R_p = 1/(gm2 + gmb2 + gds2 + gds1 + g_pp); the printed forms are reported
+       beside each case.
+     - tests/test_gyrator.py ``test_node_analysis_holds_where_c_x_and_c_p_are_apart`` (lo_80m at tt_27_3v3 in
+       ngspice: the node analysis within 15 %, the printed form more than 5 times off) and
+       ``test_general_form_is_eq_2_20_without_the_losses``.
+     -
+   * - DR-44. Cases at gm/ID 15 can't be sized at 125 C.
+     - hi_10m and hi_500m at ss_125_3v0 put M1 at gm/ID 15, where the nfet reaches 14.2 1/V (L 1 um) and 14.0 1/V
+       (L 0.5 um) at 125 C: the sizing refuses both, and the check counts them as misses of every figure.
+     - low
+     - None: the refusal is right (weak inversion's gm/ID falls with temperature); the cases stay in as listed
+       misses. A case meant for 125 C would name a gm/ID the device reaches there.
+     - ``make gyrator`` (the misses under its table); tests/test_gyrator.py
+       ``test_sizing_refuses_a_gm_id_the_device_does_not_reach``.
+     -
+   * - DR-45. r_s is predicted and read loosely.
+     - r_s, the series loss of L_eq, is reported but not judged: on the run of the commit that adds this row it
+       read from -32 % (eq_1m at tt_27_3v3) to +52 % (hi_1m at tt_27_3v3) against the sweep's fit. r_s/L_eq sits
+       far below f_R, where the fit's band (0.1 to 2 f_R) hardly sees it, and g_x (MPX's and M2's output
+       conductance) is the figure the tables read least well at low current.
+     - low
+     - None yet: r_s is in the report with its error; the acceptance judges gm, L_eq, f_R and Q_R only, as the
+       specification does.
+     - ``make gyrator`` (build/reports/gyrator_cgcs.md, the r_s column).
+     - A low-frequency fit of r_s (Z at f well below r_s/L_eq) beside the band's, and the cascode M3 of Fig. 2-11(a)
+       (not drawn yet), which lowers g_x.

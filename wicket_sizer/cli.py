@@ -61,8 +61,19 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--corners", default=",".join(TABLE_CORNERS),
                    help="corners of the locked limits, comma-separated (default: %(default)s)")
     p.add_argument("--out", type=Path, default=ROOT / "build")
+    p = sub.add_parser("gyrator", help="size CG-CS active inductors: a case file's targets and the device tables -> "
+                                       "design points and netlists under build/gyrator/points/",
+                       description="Size each case of a case file (f_R, Q_R, and a bias current or L_eq, with the "
+                                   "device choices) at its corner by the gm/ID method, and write its design point with "
+                                   "every prediction and its equation, and its netlist; a target out of reach is "
+                                   "refused with its reason (exit 2).")
+    p.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases" / "gyrator_cgcs.toml")
+    p.add_argument("--case", default=None, help="one case's name (default: every case)")
+    p.add_argument("--out", type=Path, default=ROOT / "build" / "gyrator" / "points")
     args = parser.parse_args(argv)
     try:
+        if args.command == "gyrator":
+            return gyrator_command(args)
         if args.command == "tables":
             return tables_command(args)
         if args.command == "table":
@@ -97,6 +108,42 @@ def main(argv: list[str] | None = None) -> int:
     for path in written:
         print(f"wrote {path}")
     return 0
+
+
+def gyrator_command(args) -> int:
+    from . import kit_values
+    from .corners import load_corners
+    from .grid import TableError
+    from .model.follower import load_tables
+    from .ngspice import NgspiceError
+    from .sizing import gyrator
+    try:
+        cases = gyrator.load_cases(args.cases)
+        if args.case is not None:
+            cases = [c for c in cases if c.name == args.case]
+            if not cases:
+                raise gyrator.GyratorError(f"{args.cases}: no case {args.case}")
+        known = load_corners()
+        refused = 0
+        for case in cases:
+            c = known[case.corner]
+            try:
+                s = gyrator.size(case, c, load_tables(c), kit_values.rates(c))
+            except gyrator.GyratorError as err:
+                print(f"wicket-sizer gyrator: refused: {err}", file=sys.stderr)
+                refused += 1
+                continue
+            path = gyrator.write_point(s, args.out)
+            net = path.with_name(path.name.replace(".design.json", ".spice"))
+            net.write_text(gyrator.render_cell(s, _shown(path)))
+            p = s.predicted
+            print(f"{case.label}: I1 {case.i1_per_i2 * s.i2_ua:.4g} uA, I2 {s.i2_ua:.4g} uA, CX {s.cell.cx_side_um:g} um, "
+                  f"CP {s.cell.cp_side_um:g} um; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, "
+                  f"L_eq {p['l_eq_h'] * 1e6:.4g} uH; wrote {_shown(path)}")
+    except (gyrator.GyratorError, TableError, NgspiceError) as err:
+        print(f"wicket-sizer gyrator: {err}", file=sys.stderr)
+        return 2
+    return 2 if refused else 0
 
 
 # The corners that limit the window and the bandwidth, and the typical one.

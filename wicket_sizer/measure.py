@@ -282,3 +282,106 @@ def read_points(text: str, name: str, count: int = 3) -> list[float]:
     if len(values) != count:
         raise MeasureError(f"the bench printed {len(values)} values of {name}, not {count}")
     return values
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The active inductor's port impedance: the equivalent circuit of Fig. 2-11(c) of Design of Radio-Frequency
+# Filters and Oscillators in Deep-Submicron CMOS Technology (R_p, C_p and L_eq in series with r_s, in parallel)
+# read from a sampled Z(j w).
+
+# The band of the fit around the resonance, as factors of the f_R that a first pass reads.
+INDUCTOR_BAND = (0.1, 2.0)
+INDUCTOR_MIN_POINTS = 12
+
+
+def _inductor_levy(f: np.ndarray, z: np.ndarray, weight: np.ndarray) -> np.ndarray:
+    """(b1, b0, a1, a0) of Z = (b1 s + b0) / (s^2 + a1 s + a0) (Eq. 2.7's form) by linear least squares:
+    b1 s + b0 - a1 s Z - a0 Z = s^2 Z, each equation times weight."""
+    s = 2j * np.pi * f
+    rows = np.stack([s, np.ones_like(s), -s * z, -z], axis=1) * weight[:, None]
+    rhs = s ** 2 * z * weight
+    a_mat = np.concatenate([rows.real, rows.imag])
+    b_vec = np.concatenate([rhs.real, rhs.imag])
+    scale = np.abs(a_mat).max(axis=0)
+    sol, *_ = np.linalg.lstsq(a_mat / scale, b_vec, rcond=None)
+    return sol / scale
+
+
+def inductor_fit(f_hz, z_ohm, band: tuple[float, float] = INDUCTOR_BAND) -> dict[str, float]:
+    """L_eq (H), r_s (ohm), R_p (ohm), C_p (F), f_R (Hz) and Q_R of the equivalent circuit fitted to a sampled
+    port impedance. Z = (1/C_p)(s + r_s/L_eq) / (s^2 + s (r_s/L_eq + 1/(R_p C_p)) + (1 + r_s/R_p)/(L_eq C_p))
+    (Eq. 2.7) is fitted by Levy's linear least squares with Sanathanan-Koerner reweighting (three passes) over the
+    band band[0] f_R to band[1] f_R around the f_R of a first fit over the whole sweep; then C_p = 1/b1, r_s/L_eq =
+    b0/b1, 1/(R_p C_p) = a1 - b0/b1, L_eq = 1/(C_p a0 - b0/(b1 R_p)), omega_R = sqrt(a0) and Q_R = sqrt(a0)/a1
+    (Eq. 2.8). A sweep that does not hold the band, too few points in it, or elements that are not positive
+    raise MeasureError."""
+    f, z = _check(f_hz, z_ohm)
+    if f.size < INDUCTOR_MIN_POINTS:
+        raise MeasureError(f"an inductor fit needs {INDUCTOR_MIN_POINTS} or more points, not {f.size}")
+
+    def fit(ff, zz):
+        weight = 1.0 / np.abs(2j * np.pi * ff) ** 2 / np.abs(zz)
+        b1 = b0 = a1 = a0 = math.nan
+        for _ in range(3):
+            b1, b0, a1, a0 = _inductor_levy(ff, zz, weight)
+            s = 2j * np.pi * ff
+            den = np.abs(s ** 2 + a1 * s + a0)
+            if not np.all(np.isfinite(den)) or np.any(den == 0):
+                break
+            weight = 1.0 / den / np.abs(zz)
+        return b1, b0, a1, a0
+
+    b1, b0, a1, a0 = fit(f, z)
+    if not (a0 > 0):
+        raise MeasureError(f"the whole-sweep fit gives a0 = {a0:.3g}: no resonance")
+    f_r0 = math.sqrt(a0) / (2 * math.pi)
+    lo, hi = band[0] * f_r0, band[1] * f_r0
+    if f[0] > lo * (1 + 1e-9) or f[-1] < hi * (1 - 1e-9):
+        raise MeasureError(f"the sweep ({f[0]:.4g} to {f[-1]:.4g} Hz) does not hold the fit's band {lo:.4g} to "
+                           f"{hi:.4g} Hz around f_R {f_r0:.4g} Hz")
+    inside = (f >= lo * (1 - 1e-9)) & (f <= hi * (1 + 1e-9))
+    if int(inside.sum()) < INDUCTOR_MIN_POINTS:
+        raise MeasureError(f"{int(inside.sum())} points in the band {lo:.4g} to {hi:.4g} Hz, fewer than "
+                           f"{INDUCTOR_MIN_POINTS}")
+    b1, b0, a1, a0 = fit(f[inside], z[inside])
+    if not (b1 > 0 and b0 >= 0 and a0 > 0):
+        raise MeasureError(f"the fit gives b1 = {b1:.3g}, b0 = {b0:.3g}, a0 = {a0:.3g}: no inductor's form")
+    cp_f = 1.0 / b1
+    w_z = b0 / b1
+    g_p = cp_f * (a1 - w_z)
+    if not (g_p > 0 and a1 > 0):
+        raise MeasureError(f"the fit gives 1/(R_p C_p) = {a1 - w_z:.3g} 1/s: no positive R_p")
+    l_h = 1.0 / (cp_f * a0 - g_p * w_z)
+    if not (l_h > 0):
+        raise MeasureError(f"the fit gives L_eq = {l_h:.3g} H")
+    w_r = math.sqrt(a0)
+    return {"l_h": l_h, "rs_ohm": w_z * l_h, "rp_ohm": 1.0 / g_p, "cp_f": cp_f, "f_r_hz": w_r / (2 * math.pi),
+            "q_r": w_r / a1}
+
+
+def read_impedance(path) -> tuple[np.ndarray, np.ndarray]:
+    """(f in Hz, Z in ohm) from an ngspice wrdata file of the port's voltage under a 1 A ac current, written with
+    `set wr_singlescale` and `set wr_vecnames`: a line of names, then frequency, Re v, Im v on each line. A missing
+    file, a line that does not parse or has another count of columns, or too few points raise MeasureError."""
+    from pathlib import Path
+    p = Path(path)
+    try:
+        lines = [line for line in p.read_text().splitlines() if line.strip()]
+    except FileNotFoundError:
+        raise MeasureError(f"no impedance sweep at {p}") from None
+    rows = []
+    for line in lines:
+        parts = line.split()
+        if parts[0].lower().startswith(("freq", "frequency")):
+            continue   # the vector names of `set wr_vecnames`
+        try:
+            values = [float(x) for x in parts]
+        except ValueError:
+            raise MeasureError(f"{p}: unparsed line: {line.strip()[:80]}") from None
+        if len(values) != 3:
+            raise MeasureError(f"{p}: a line of {len(values)} columns, not 3: {line.strip()[:80]}")
+        rows.append(values)
+    if len(rows) < 3:
+        raise MeasureError(f"{p}: {len(rows)} points, too few for a sweep")
+    a = np.array(rows)
+    return a[:, 0], a[:, 1] + 1j * a[:, 2]

@@ -17,6 +17,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from . import finite as _finite, nonneg as _nonneg, positive as _positive
+
 # Highest frequency the response searches look at, in Hz.
 F_MAX_HZ = 1e12
 # Points a decade of the search grids.
@@ -26,29 +28,6 @@ POINTS_PER_DECADE = 400
 COMPLEX_ROOT_REL = 1e-6
 # 3 dB below the dc value: a factor 1/sqrt(2) in |T|.
 MINUS_3DB = 1.0 / math.sqrt(2.0)
-
-
-def _finite(name: str, value) -> float:
-    if isinstance(value, bool) or not isinstance(value, (int, float, np.floating, np.integer)):
-        raise ValueError(f"{name} must be a real number, not {value!r}")
-    value = float(value)
-    if not math.isfinite(value):
-        raise ValueError(f"{name} must be finite, not {value!r}")
-    return value
-
-
-def _nonneg(name: str, value) -> float:
-    value = _finite(name, value)
-    if value < 0:
-        raise ValueError(f"{name} must not be negative, not {value!r}")
-    return value
-
-
-def _positive(name: str, value) -> float:
-    value = _finite(name, value)
-    if value <= 0:
-        raise ValueError(f"{name} must be greater than 0, not {value!r}")
-    return value
 
 
 def _poly(name: str, coeffs) -> np.ndarray:
