@@ -162,8 +162,19 @@ def test_sized_point_meets_its_targets_within_the_capacitors_grid():
 def test_sizing_refuses_a_q_r_beyond_the_ft_ratio():
     # Case: M1 at gm/ID 5 and M2 at 15 (gm1/gm2 = 0.33) and Q_R 1.0 at 700 MHz: node X's devices alone exceed the
     # C_x it needs. Figure: refused, the message naming C_x, the f_T ratio and R2-5.
-    with pytest.raises(sz.GyratorError, match=r"C_x = .* f_T ratio .*R2-5"):
+    with pytest.raises(sz.GyratorError, match=r"C_x = .* Q_R above what M1's and M2's f_T ratio allows.*R2-5"):
         sz.size(case(f_r_hz=700e6, q_r=1.0, i2_ua=60.0, i1_per_i2=1.0, l1_um=0.5, gm_id1=5.0, l2_um=0.5, gm_id2=15.0))
+
+
+def test_sizing_refuses_a_q_r_under_the_ft_ratio_and_one_past_the_losses():
+    # Case: M1 at gm/ID 15 and M2 at 5 (gm1/gm2 = 3), L 0.5 um, I2 = 60 uA. Q_R 0.3 at 900 MHz: the port's devices
+    # alone exceed the C_p it needs (Q_R below the f_T ratio's reach). Q_R 3 at 600 MHz: no C_x and C_p give it
+    # with these losses (r_s/L_eq = g_x/C_x grows as C_x falls). Figure: each refused by its own reason.
+    hi = dict(i2_ua=60.0, i1_per_i2=1.0, l1_um=0.5, gm_id1=15.0, l2_um=0.5, gm_id2=5.0)
+    with pytest.raises(sz.GyratorError, match=r"C_p = .* Q_R below what M1's and M2's f_T ratio allows"):
+        sz.size(case(f_r_hz=900e6, q_r=0.3, **hi))
+    with pytest.raises(sz.GyratorError, match="no C_x and C_p give f_R 600 MHz and Q_R 3 with these devices' losses"):
+        sz.size(case(f_r_hz=600e6, q_r=3.0, **hi))
 
 
 def test_sizing_refuses_a_gm_id_the_device_does_not_reach():

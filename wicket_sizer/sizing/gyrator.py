@@ -364,9 +364,12 @@ def capacitor(rate: dict[str, float], own_f: float, need_f: float, node: str, wh
     devices exceed the need by more than CAP_SHARE is a refusal that names it."""
     add = need_f - own_f
     if add < -CAP_SHARE * need_f:
-        limit = ("f_R above the devices' own limit, or Q_R below what M1's and M2's f_T ratio allows"
-                 if node == "C_x" else "Q_R above what M1's and M2's f_T ratio allows (raise M1's f_T against "
-                 "M2's: a shorter M1, a lower gm/ID of M1 or a longer M2), or f_R above the devices' own limit")
+        # Q_R^2 goes as (gm1/gm2)(C_p/C_x) and f_R^2 as 1/(C_x C_p): a C_x the devices can't go under caps Q_R from
+        # above, a C_p they can't go under caps it from below, and either caps f_R.
+        limit = ("f_R above the devices' own limit, or Q_R above what M1's and M2's f_T ratio allows (raise M1's "
+                 "f_T against M2's: a shorter M1, a lower gm/ID of M1 or a longer M2)" if node == "C_x" else
+                 "f_R above the devices' own limit, or Q_R below what M1's and M2's f_T ratio allows (raise M2's "
+                 "f_T against M1's, or lower gm1/gm2)")
         raise GyratorError(f"{what}: the target needs {node} = {need_f * 1e15:.4g} fF, but the devices alone give "
                            f"{own_f * 1e15:.4g} fF: {limit} (design review R2-5)")
     if add <= CAP_SHARE * need_f:
