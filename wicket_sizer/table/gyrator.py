@@ -203,7 +203,7 @@ def report(results: list[Result], title: str) -> tuple[str, bool]:
              "Calculated (the sizing's prediction from the general form of Eqs. 2.20 to 2.22 and Eq. 2.8) against "
              "simulated (ngspice: the operating point's gm; the port impedance's fit to Fig. 2-11(c)) for each case, "
              "and the printed Eqs. 2.21 and 2.22 (L_eq with C_gs2, Q_R = sqrt(gm1/gm2)) beside.", "",
-             "| case | corner | gm1/gm2 | C_x/C_p | " + " | ".join(f"{UNITS[k][0]} ({UNITS[k][1]}) calc / sim"
+             "| case | corner | gm1/gm2 | C_x/C_p | " + " | ".join(f"{UNITS[k][0]}{f' ({UNITS[k][1]})' if UNITS[k][1] else ''} calc / sim"
                                                         for k in FIGURES) + " | L_eq printed (uH) | Q_R printed |",
              "|---|---|---|---|" + "---|" * len(FIGURES) + "---|---|"]
     misses = []
