@@ -5,15 +5,12 @@ check's count rule. Lab notes: the case, the hand figure, the simulated figure, 
 from __future__ import annotations
 
 import math
-from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from conftest import ROOT
 from wicket_sizer import measure, ngspice
-from wicket_sizer.corners import header, load_corners
 from wicket_sizer.equations import gyrator as eq
 from wicket_sizer.sizing import gyrator as sz
 from wicket_sizer.table import gyrator as chk

@@ -111,39 +111,29 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def gyrator_command(args) -> int:
-    from . import kit_values
-    from .corners import load_corners
-    from .grid import TableError
-    from .model.follower import load_tables
-    from .ngspice import NgspiceError
     from .sizing import gyrator
+    from .table.gyrator import CheckError, size_all
     try:
         cases = gyrator.load_cases(args.cases)
         if args.case is not None:
             cases = [c for c in cases if c.name == args.case]
             if not cases:
                 raise gyrator.GyratorError(f"{args.cases}: no case {args.case}")
-        known = load_corners()
-        refused = 0
-        for case in cases:
-            c = known[case.corner]
-            try:
-                s = gyrator.size(case, c, load_tables(c), kit_values.rates(c))
-            except gyrator.GyratorError as err:
-                print(f"wicket-sizer gyrator: refused: {err}", file=sys.stderr)
-                refused += 1
-                continue
-            path = gyrator.write_point(s, args.out)
-            net = path.with_name(path.name.replace(".design.json", ".spice"))
-            net.write_text(gyrator.render_cell(s, _shown(path)))
-            p = s.predicted
-            print(f"{case.label}: I1 {case.i1_per_i2 * s.i2_ua:.4g} uA, I2 {s.i2_ua:.4g} uA, CX {s.cell.cx_side_um:g} um, "
-                  f"CP {s.cell.cp_side_um:g} um; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, "
-                  f"L_eq {p['l_eq_h'] * 1e6:.4g} uH; wrote {_shown(path)}")
-    except (gyrator.GyratorError, TableError, NgspiceError) as err:
+        results = size_all(cases)   # the prediction check's own sizing: one set of tables and kit values a corner
+    except (gyrator.GyratorError, CheckError) as err:
         print(f"wicket-sizer gyrator: {err}", file=sys.stderr)
         return 2
-    return 2 if refused else 0
+    for r in results:
+        if r.sized is None:
+            print(f"wicket-sizer gyrator: refused: {r.refusal}", file=sys.stderr)
+            continue
+        s, p = r.sized, r.sized.predicted
+        path = gyrator.write_point(s, args.out)
+        path.with_name(path.name.replace(".design.json", ".spice")).write_text(gyrator.render_cell(s, _shown(path)))
+        print(f"{r.case.label}: I1 {r.case.i1_per_i2 * s.i2_ua:.4g} uA, I2 {s.i2_ua:.4g} uA, CX {s.cell.cx_side_um:g} "
+              f"um, CP {s.cell.cp_side_um:g} um; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, "
+              f"L_eq {p['l_eq_h'] * 1e6:.4g} uH; wrote {_shown(path)}")
+    return 2 if any(r.sized is None for r in results) else 0
 
 
 # The corners that limit the window and the bandwidth, and the typical one.

@@ -13,7 +13,7 @@ row is a listed miss, not a failure: the report is not a gate (`make crossings`,
 
 With --attempts it runs the sizing engine instead (no ngspice proof: the engine's predictions alone) on the committed
 input with [sizing] crossings set and the choices of each entry of ATTEMPTS, and writes what the engine says to
-docs/crossing_attempts.md: the design point it would write, or its refusal (`make crossing-attempts`, outside CI).
+docs/crossing_attempts.md: the candidate it would write, or its refusal (`make crossing-attempts`, outside CI).
 A refusal is a recorded attempt, not a failure; a crash or any other error fails the command (exit 2).
 """
 
