@@ -191,7 +191,7 @@ one process pool), fits the equivalent circuit of Fig. 2-11(c) to Z(jw) around f
 `inductor_fit`), writes build/reports/gyrator_cgcs.md (calculated against simulated for every case, misses under
 it) and exits 1 unless gm (gm1 and gm2), L_eq and f_R are each within 15 % on at least 80 % of the cases and Q_R
 within 25 % on at least 80 % of the cases with gm1/gm2 at least 2.5 or at most 0.4. A case the sizing refuses
-counts as a miss of every figure. The fault `qr_swap` (gm1 and gm2 swapped in the Q_R formula) must fail it.
+counts as a miss of every figure. The fault `qr_swap` (below) must fail it.
 
 ## The follower's benches and faults
 
