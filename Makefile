@@ -69,11 +69,11 @@ window: netlist layout
 table: tables
 	@t=$$SECONDS; $(PY) -m wicket_sizer.cli table; echo "time: table $$((SECONDS - t)) s"
 
-# The dc and the ac bench once at each of the 16 crossings that the specification's ranges allow and its corners do
-# not hold (ss with res/cap low, ff with res/cap high, sf, fs; 3.0 and 5.5 V; -40 and 125 C), on the extracted netlist:
-# `signoff sim signoff/crossings.toml dc` and `... ac`, judged against the locked gain_min, gain_max, supply_current
-# and bandwidth rows; docs/crossings.md. Outside CI: no prerequisite of all or test. A missed row is listed, not a
-# failure.
+# The dc, ac, loop and tran benches once at each of the 16 crossings that the specification's ranges allow and its
+# corners do not hold (ss with res/cap low, ff with res/cap high, sf, fs; 3.0 and 5.5 V; -40 and 125 C), on the
+# extracted netlist: `signoff sim signoff/crossings.toml BENCH` a bench, judged against the locked gain_min, gain_max,
+# supply_current, bandwidth, phase_margin and thd rows, with the engine's predicted margin beside the loop bench's;
+# docs/crossings.md. Outside CI: no prerequisite of all or test. A missed row is listed, not a failure.
 crossings: netlist layout
 	@t=$$SECONDS; $(PY) -m wicket_sizer.crossings.follower; echo "time: crossings $$((SECONDS - t)) s"
 
@@ -101,8 +101,22 @@ signoff: netlist layout
 gyrator: | $(TABLES) $(VENV)/.installed
 	@t=$$SECONDS; $(PY) -m wicket_sizer.table.gyrator; echo "time: gyrator $$((SECONDS - t)) s"
 
+# pytest in four groups run at once (the engine's second sizing, the sizing tests, the Monte Carlo tests, the rest),
+# each printing its ten slowest tests: one process would leave the cores idle during the single-thread ngspice runs
+# (design review DR-51). A group is a comma-separated list of pytest arguments.
+PYTEST_GROUPS := tests/test_reproducible.py tests/test_sizing.py tests/test_offset.py \
+                 tests,--ignore=tests/test_reproducible.py,--ignore=tests/test_sizing.py,--ignore=tests/test_offset.py
+
 test: tables netlist layout table gyrator
-	t=$$SECONDS; $(PY) -m pytest -q tests; echo "time: pytest $$((SECONDS - t)) s"
+	@t=$$SECONDS; rm -rf build/pytest; mkdir -p build/pytest; pids=(); n=0; \
+	for g in $(PYTEST_GROUPS); do \
+	  n=$$((n + 1)); \
+	  $(PY) -m pytest -q -p no:cacheprovider --durations=10 $$(tr , ' ' <<< $$g) > build/pytest/group$$n.log 2>&1 & \
+	  pids+=($$!); \
+	done; \
+	fail=0; for p in $${pids[@]}; do wait $$p || fail=1; done; \
+	n=0; for g in $(PYTEST_GROUPS); do n=$$((n + 1)); echo "== pytest $$(tr , ' ' <<< $$g)"; cat build/pytest/group$$n.log; done; \
+	echo "time: pytest $$((SECONDS - t)) s ($(words $(PYTEST_GROUPS)) groups at once)"; exit $$fail
 	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
 
 clean:

@@ -579,3 +579,101 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - ``make gyrator`` (build/reports/gyrator_cgcs.md, the r_s column).
      - A low-frequency fit of r_s (Z at f well below r_s/L_eq) beside the band's, and the cascode M3 of Fig. 2-11(a)
        (not drawn yet), which lowers g_x.
+   * - DR-46. A doubled reference current refused the design the committed one sizes.
+     - Third review, item 2: with ``ibias_ua = 40`` the engine refused (stage 2 passed 2 of 2,592 candidates, both
+       refused at stage 3 on the gain at the dc bench's point p20 at ff_125_3v0, 0.9774). Cause: MB0's finger count
+       was rounded from the pfets' density (a 10 um finger carries 8.714 uA at L 3 um, gm/ID 5), so IBIAS set the
+       mirror's unit: 20 uA gave 2 fingers of 10 uA, 40 uA gave 5 fingers of 8 uA, I1 = 20 uA could no longer be
+       drawn and the committed candidate left the grid; the two left were other densities (pfets L 4 um, pair gm/ID
+       15), whose p20 gain misses at ff_125_3v0 at either current. The IBIAS node itself moved no DC figure.
+     - medium
+     - The unit finger is set by I1 (its nearest whole count of the tables' finger at the density; I1 is drawn as
+       asked) and MB0 is IBIAS over the unit; an I1 whose unit IBIAS is no whole number of is not drawn, and where
+       none is, the refusal names IBIAS, the unit and I1. ``[sizing] i1_ua`` lists 10, 20, 30 uA, the currents the
+       old rounding drew at L 3 um. ``make size`` chose the same point (its log lines changed). With 40 uA the engine
+       sized the same point with MB0 40 um in 4 fingers and proved it by ngspice at the 13 corners (a run of this
+       issue's working tree: worst bandwidth 60.0 MHz at ss_125_3v0, margin 52.0 deg at ss_m40_5v5; predicted
+       supply current 460.6 uA against 440.6, margin 52.9 deg against 53.7, the IBIAS node's share).
+     - tests/test_sizing.py ``test_a_doubled_reference_current_doubles_mb0_alone`` (the narrowed input at 40 uA, no
+       proof: every device as committed but MB0), ``test_a_reference_current_off_the_mirrors_unit_is_refused_by_name``
+       (25 uA), ``test_draw_keeps_eq_2_76_with_whole_fingers`` (the unit of each I1, and 30 uA not drawn at L 4 um).
+     -
+   * - DR-47. Entries of the specification input that nothing read.
+     - Third review, item 1: ``[load] cl_f`` and ``[supply]`` of designs/follower.toml were read by nothing (the engine
+       took the load and the corners from the locked limits); cl_f = 2e-12 changed nothing, silently. ``cell`` and
+       ``ports`` were not read either.
+     - medium
+     - Every entry is read or refused: design.load_spec refuses an entry outside SPEC_ENTRIES by name, ``[supply]``
+       with the words that the supplies and temperatures are the locked limits' corners (the table is gone from the
+       input); ``cell`` and ``ports`` must be the drawn cell's; ``[load] cl_f`` is the load the engine sizes for and
+       its proof simulates (``engine_load`` sets every corner's cl to it), and the engine's first log line says
+       where it differs from the specification corners' 1 pF. signoff's benches keep the corners' cl.
+     - tests/test_netlist.py ``test_an_unread_or_wrong_entry_of_the_specification_input_is_refused`` (supply, a
+       misspelt sizing entry, an unread target and load entry, another cell, pins swapped, a zero and a text load),
+       ``test_the_load_is_read``; tests/test_sizing.py
+       ``test_engine_load_sets_every_corners_cl_and_the_proof_decks_carry_it`` and
+       ``test_a_doubled_load_lowers_the_predicted_bandwidth_and_the_narrowed_input_is_refused`` (2 pF: the worst
+       predicted bandwidth 59.88 to 54.38 MHz, the narrowed input refused on it).
+     -
+   * - DR-48. ``wicket-sizer table --out`` named a build folder.
+     - Third review, item 5: ``--out FILE`` wrote FILE/reports/follower_table.md.
+     - low
+     - ``--out FILE`` is the table (default build/reports/follower_table.md); ``--build DIR`` the folder whose
+       reports/views and reports/runs take the table's own schematic, benches and runs.
+     - tests/test_sizing.py ``test_table_writes_where_its_options_say``; tests/test_operating_point.py
+       ``test_cli_table_refuses_a_garbled_design_point_and_an_unknown_corner``.
+     -
+   * - DR-49. A drawn asymmetry's gain and window were predicted for matched devices.
+     - Third review, item 4: every width of the committed point times a draw in 0.8 to 1.2 (tests/cases/
+       follower_drawn_asymmetry.design.json). ``wicket-sizer table --design`` at tt_27_3v3 read A_V - 1 at
+       mid-window +108.8 ppm calculated (Eqs. 2.84 to 2.88, which hold for matched devices) against -280 ppm
+       simulated, and the window's low edge 1.66 V calculated against 1.15 V. The edges came from the table solve of
+       the drawn devices, but each gain was the central difference of the solve's OUT, which carries the lookup's
+       interpolation error in Vgs1 - Vgs2: it cancels where M1 and M2 are drawn equal, and rippled about 1 % a
+       50 mV step on the draw (mb2_weak's point too: 26 of 26 edges past the margin in
+       tests/test_offset.py ``test_window_edges_of_a_drawn_asymmetry``). The window table of a ``--design`` copy
+       also showed the committed point's stored predictions.
+     - high
+     - The calculated gain and every gain edge walk (the table's, and the engine's ``edges_all``, which ``size``
+       stores) read each point's incremental gain from the whole-cell model at DC at the drawn devices' solve
+       (``model.follower.dc_gain``); Eqs. 2.84 to 2.88 keep a row of their own. The window table runs the engine's
+       walk on the design it is given. ``make size`` chose the same point; its stored edges moved by up to 70 mV
+       (ss_m40_5v5, high edge). The engine's dc checks (the dc bench's points and the pushed-out ends) still take
+       the solve's central differences on matched candidates.
+     - The draw's table (the run of the commit that adds this row; its misses are listed in tests/cases/
+       follower_drawn_asymmetry.misses.txt): low and high edge 1.18 and 2.56 V against 1.15 and 2.57 V at
+       tt_27_3v3; A_V - 1 -498 ppm against -275 ppm (the sign right, 81 % off: a listed miss, with -156 against
+       -200 ppm at ss_125_3v0 and +252 against -30 ppm at ff_125_3v0); 27 of 129 figures, 1 of 26 window edges
+       (before the engine's walk took the model's gain: 8) and 1 of 39 bandwidths past their bands. tests/test_operating_point.py
+       ``test_a_drawn_asymmetrys_window_edges_from_its_own_solve``, ``..._gain_deviation_has_the_benchs_sign``, the
+       strict xfail ``..._gain_deviation_within_the_tables_band`` (listed miss),
+       ``test_dc_gain_against_the_solves_difference_on_the_committed_point``,
+       ``test_dc_gain_of_a_garbled_operating_point_fails``.
+     - A_V - 1 of a drawn asymmetry within 15 % (the tables' gds of M1, M2 and M4 read 23 to 35 % off ngspice's
+       at these points); the engine's dc checks by the model's DC gain.
+   * - DR-50. The crossings were judged on dc and ac alone.
+     - Third review, item 3: the loop and tran benches at the 16 crossings gave every row met with thin margins
+       (phase margin 46.84 deg at ff_hrc_m40_5v5, THD -56.74 dB at sf_125_3v0), and the engine's predicted margin
+       there (near 40 deg for nearby candidates) had never been held against the bench.
+     - medium
+     - ``make crossings`` runs dc, ac, loop and tran; docs/crossings.md gains the margin and THD columns and the
+       loop bench's margin beside the engine's prediction at each crossing. A THD figure meets its negative bar by
+       being under it (the guard against a positive lone max met only by sign does not apply).
+     - docs/crossings.md (the run of 2026-12-23 12:59 UTC on this issue's working tree over cd6b6d2, the design
+       point's devices unchanged since): every row met; least margin 46.838 deg at ff_hrc_m40_5v5, worst THD
+       -56.739 dB at sf_125_3v0; the prediction reads -1.58 to +5.06 deg off the bench (+5.06 at ff_hrc_m40_3v0,
+       +4.61 at ff_hrc_m40_5v5: the cold ff crossings, where the 52 deg target's 7 deg over the limit holds).
+       tests/test_crossings.py: the captured loop and tran runs, garbled lines, the bars just past, the THD miss
+       note, the margin table in both orders and a missing prediction.
+     - The engine holding the crossings (DR-42).
+   * - DR-51. pytest took 483 s in CI, over its 6-minute line.
+     - Third review, item 6: 557 tests in one process; the engine's second sizing alone takes about three minutes on
+       8 cores, and the single-thread ngspice runs (two 200-copy Monte Carlo decks, about a minute each) left the
+       other cores idle.
+     - medium (the CI bound held)
+     - ``make test`` runs pytest as four groups at once (the second sizing, the sizing tests, the Monte Carlo
+       tests, the rest), each printing its ten slowest tests; the narrowed-input test that checks the chosen
+       devices runs without the proof (the proof of that point runs in the second sizing and in the two-runs test).
+       No case or corner was dropped.
+     - .ci/run's step times (the closing note of the issue).
+     -

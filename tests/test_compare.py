@@ -91,7 +91,8 @@ def figures() -> dict:
     devices = {f"M{n}": {"gm": 100e-6 * n, "gds": 1e-6 * n, "cgs": 20e-15 * n} for n in (1, 2, 3, 4)}
     return {"devices": devices, "gm3p_s": 16.88e-6, "g1_s": 0.245e-6, "g3_s": 80e-9, "c1_f": 1.3e-12,
             "c3_f": 120e-15, "f_p1_hz": 120e6, "q_p1": 0.8, "f_p_hz": 29.8e6, "q_p": 1.26, "h0": 0.98,
-            "bw_hz": 45e6, "dv3_dvin": -0.012, "dv4_dvin": -0.008, "gain_mid": 0.9995, "idd_a": 150e-6,
+            "bw_hz": 45e6, "dv3_dvin": -0.012, "dv4_dvin": -0.008, "gain_mid": 0.9995, "gain_solve_mid": 0.9995,
+            "idd_a": 150e-6,
             "window_lo_v": 0.9, "window_hi_v": 2.4, "sat_lo_v": 0.85, "sat_hi_v": 2.5,
             # the loops: the calculated column's names and the simulated column's (the loop bench's)
             "bw_ss_hz": 45e6, "f_u_ext_hz": 70e6, "pm_ext_deg": 60.0, "f_u_ss_hz": 70e6, "pm_ss_deg": 60.0,
@@ -117,19 +118,19 @@ def row_cells(text: str, parameter: str) -> list[str]:
 
 
 def test_table_reports_the_misses_set_in_the_columns():
-    # Case: the columns of columns(), 42 rows (12 device rows, 30 more) at 3 corners = 126 figures.
+    # Case: the columns of columns(), 43 rows (12 device rows, 31 more) at 3 corners = 129 figures.
     # Hand figures:
     #   g1 at ss: 0.245 uS simulated, 0.245 x 1.2 = 0.294 uS calculated, +20.0 %: a miss, bold;
     #   g1 at ff: 0.2695 uS, +10.0 %: not a miss, not bold; g1's worst corner ss (the larger comes first);
     #   gm M2 at ff: 200 uS simulated, 160 uS calculated, -20.0 %: a miss, bold;
     #   gm M2 at ss: 180 uS, -10.0 %: not a miss; gm M2's worst corner ff (the larger comes last);
     #   every other figure +0.0 %, worst corner tt (a tie keeps the first).
-    # So: "misses: 2 of 126 figures", two "- miss:" lines, two bold cells.
+    # So: "misses: 2 of 129 figures", two "- miss:" lines, two bold cells.
     calc, sim = columns()
     text, misses = tf.table(calc, sim, CORNERS, TITLE)
-    assert len(tf.rows()) == 42
+    assert len(tf.rows()) == 43
     assert misses == 2
-    assert text.splitlines()[-1] == "misses: 2 of 126 figures"
+    assert text.splitlines()[-1] == "misses: 2 of 129 figures"
     miss_lines = [l for l in text.splitlines() if l.startswith("- miss:")]
     assert miss_lines == [
         "- miss: gm M2 at ff: simulated 200 uS, calculated 160 uS (-20.0 %; device table at the operating point)",
@@ -143,16 +144,16 @@ def test_table_reports_the_misses_set_in_the_columns():
     assert text.count("**") == 4
     # Every line of the Markdown table has the header's count of cells: no parameter or equation holds a '|'.
     table_lines = [l for l in text.splitlines() if l.startswith("|")]
-    assert len({l.count("|") for l in table_lines}) == 1 and len(table_lines) == 2 + 42
+    assert len({l.count("|") for l in table_lines}) == 1 and len(table_lines) == 2 + 43
 
 
 def test_table_with_no_misses():
-    # Case: equal columns. Figure: 0 misses of 126, "- no misses", nothing bold.
+    # Case: equal columns. Figure: 0 misses of 129, "- no misses", nothing bold.
     sim = {c: figures() for c in CORNERS}
     text, misses = tf.table(copy.deepcopy(sim), sim, CORNERS, TITLE)
     assert misses == 0
     assert "- no misses" in text.splitlines()
-    assert text.splitlines()[-1] == "misses: 0 of 126 figures"
+    assert text.splitlines()[-1] == "misses: 0 of 129 figures"
     assert "**" not in text
 
 
@@ -172,16 +173,18 @@ def test_loop_rows_read_each_column_under_its_own_name():
 
 
 def test_table_marks_a_zero_simulated_figure_against_a_nonzero_one():
-    # Case: gain_mid 1.0 simulated (A_V - 1 = 0 ppm) and 1.0001 calculated (+100 ppm) at tt. Hand figure: an
-    # infinite difference, a miss, printed "inf" in bold.
+    # Case: gain_mid 1.0 simulated (A_V - 1 = 0 ppm) and 1.0001 calculated (+100 ppm) at tt, in both gain rows
+    # (the whole-cell model's and Eqs. 2.84 to 2.88's). Hand figure: an infinite difference in each, two misses
+    # beside the columns' two, printed "inf" in bold.
     calc, sim = columns()
     sim["tt"]["gain_mid"] = 1.0
-    calc["tt"]["gain_mid"] = 1.0001
+    calc["tt"]["gain_mid"] = calc["tt"]["gain_solve_mid"] = 1.0001
     text, misses = tf.table(calc, sim, CORNERS, TITLE)
-    assert misses == 3
-    cells = row_cells(text, "A_V - 1 at mid-window")
-    assert cells[2:5] == ["0", "100", "**inf**"]
-    assert cells[-2] == "tt"
+    assert misses == 4
+    for row in ("A_V - 1 at mid-window", "A_V - 1 at mid-window, matched devices"):
+        cells = row_cells(text, row)
+        assert cells[2:5] == ["0", "100", "**inf**"]
+        assert cells[-2] == "tt"
 
 
 def test_table_first_line_is_the_title():

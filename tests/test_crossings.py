@@ -1,5 +1,7 @@
-"""wicket_sizer/crossings/follower.py (`make crossings`): the reading of signoff sim's dc and ac lines, the judgement
-against the locked rows, the worst pick and the report. The dc output is the one captured in
+"""wicket_sizer/crossings/follower.py (`make crossings`): the reading of signoff sim's dc, ac, loop and tran lines,
+the judgement against the locked rows, the worst pick, the engine's predicted margin beside the loop bench's and the
+report. The loop and tran outputs are those captured in tests/cases/crossings_sim_loop.txt and _tran.txt (the run
+that wrote docs/crossings.md). The dc output is the one captured in
 tests/cases/crossings_sim_dc.txt (a dc-only run of an earlier design point, commit 78a01be's docs/crossings.md);
 the ac lines are written here in the form signoff sim prints (a figure over the bench's three points as LOW..HIGH);
 no test runs signoff or ngspice.
@@ -116,8 +118,9 @@ def test_a_failing_signoff_fails(monkeypatch):
 
 def test_the_locked_bars():
     # Case: signoff/follower.limits.toml. Hand figures: gain_min min 0.98, gain_max max 1.01, supply_current max 600,
-    # bandwidth min 50 MHz; the dc bench's alone without the bandwidth.
-    assert cr.limits() == {"gain_min": 0.98, "gain_max": 1.01, "idd_ua": 600.0, "bw_mhz": 50.0}
+    # bandwidth min 50 MHz, phase_margin min 45 deg, thd max -50 dB; the dc bench's alone without the others.
+    assert cr.limits() == {"gain_min": 0.98, "gain_max": 1.01, "idd_ua": 600.0, "bw_mhz": 50.0, "pm_deg": 45.0,
+                           "thd_db": -50.0}
     assert cr.limits(benches=("dc",)) == {"gain_min": 0.98, "gain_max": 1.01, "idd_ua": 600.0}
 
 
@@ -222,7 +225,7 @@ def test_a_bandwidth_just_under_its_row_is_a_miss_in_the_report():
     for name in figures:
         figures[name].update(ac[name])
     figures["sf_125_3v0"]["bw_mhz"] = 49.99
-    text = cr.report(corners, figures, cr.limits(), "Run: the captured one with made-up ac lines.")
+    text = cr.report(corners, figures, cr.limits(benches=("dc", "ac")), "Run: the captured one with made-up ac lines.")
     assert "- miss: bandwidth at sf_125_3v0: bw_mhz 49.99 MHz, min 50" in text
     assert "| bw_mhz | MHz | 49.99 | sf_125_3v0 | bandwidth | min 50 |" in text
     assert "missed: gain_min, bandwidth |" in text
@@ -261,3 +264,106 @@ def test_attempt_spec_refuses_an_unknown_entry_or_a_missing_table():
         cr.attempt_spec(spec, {"l_sinks_um": [1.0]}, {})
     with pytest.raises(CrossingsError, match=r"no \[targets\]"):
         cr.attempt_spec({k: v for k, v in spec.items() if k != "targets"}, {}, {"idd_max_ua": 600.0})
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 6. the loop and tran benches' lines, and the engine's predicted margin beside the loop bench's
+
+
+LOOP = (ROOT / "tests" / "cases" / "crossings_sim_loop.txt").read_text()
+TRAN = (ROOT / "tests" / "cases" / "crossings_sim_tran.txt").read_text()
+
+
+def test_the_captured_loop_and_tran_runs_read_17_lines():
+    # Case: the captured loop and tran runs. Hand figures, read off the text: ff_hrc_m40_5v5
+    # pm_deg=46.838..51.187, so 46.838 deg (the margin row is a min: the least of the three window points);
+    # sf_125_3v0 thd_db=-56.739. Worst over the crossings: the least margin 46.838 deg at ff_hrc_m40_5v5, the
+    # greatest THD -56.739 dB at sf_125_3v0. Exact.
+    loop, tran = cr.parse(LOOP, CORNERS, "loop"), cr.parse(TRAN, CORNERS, "tran")
+    assert list(loop) == CORNERS and list(tran) == CORNERS
+    assert loop["ff_hrc_m40_5v5"] == {"pm_deg": 46.838} and tran["sf_125_3v0"] == {"thd_db": -56.739}
+    crossings = [c for c in CORNERS if c != cr.REFERENCE]
+    assert cr.worst({c: loop[c] for c in crossings}, "pm_deg") == ("ff_hrc_m40_5v5", 46.838)
+    assert cr.worst({c: tran[c] for c in crossings}, "thd_db") == ("sf_125_3v0", -56.739)
+
+
+@pytest.mark.parametrize("bench, line, says", [
+    ("loop", "loop sf_125_3v0: fu_mhz=50..60, pm_deg=none", "unread figure 'pm_deg=none'"),
+    ("loop", "loop sf_125_3v0: fu_mhz=50..60", "no pm_deg"),
+    ("tran", "tran sf_125_3v0: thd_db=-5O", "unread figure"),
+    ("tran", "tran sf_125_3v0: the record has not settled", "unread figure"),
+])
+def test_a_garbled_loop_or_tran_line_fails(bench, line, says):
+    # Case: sf_125_3v0's line of the captured run garbled: a margin printed as none, a margin left out, a letter in
+    # the THD, the post's refusal in place of a figure. Hand figure: each raises, naming what it could not read.
+    text = LOOP if bench == "loop" else TRAN
+    old = next(l for l in text.splitlines() if l.startswith(f"{bench} sf_125_3v0:"))
+    with pytest.raises(CrossingsError, match=says):
+        cr.parse(text.replace(old, line), CORNERS, bench)
+
+
+@pytest.mark.parametrize("figure, bar, past, inside", [
+    ("pm_deg", 45.0, 44.99, 45.01),
+    ("thd_db", -50.0, -49.99, -50.01),
+])
+def test_just_past_the_margin_and_thd_bars(figure, bar, past, inside):
+    # Case: 0.01 past and inside phase_margin >= 45 deg and thd <= -50 dB. Hand figures: past missed, inside and the
+    # bar itself met. THD's bar is negative: a figure meets it by being more negative (signoff's guard against a lone
+    # max met only by sign applies to a positive bar alone), so -56.7 dB is met and -49.99 dB missed.
+    assert not cr.judge(figure, past, bar).met
+    assert cr.judge(figure, inside, bar).met and cr.judge(figure, bar, bar).met
+    assert cr.judge("thd_db", -56.739, -50.0).met
+
+
+def test_a_thd_miss_is_listed_without_the_negative_note():
+    # Case: the captured runs with sf_125_3v0's THD raised to -48 dB. Hand figure: one miss, "thd at sf_125_3v0:
+    # thd_db -48 dB, max -50", with no "(negative)" note, which belongs to a positive lone max met only by sign.
+    corners = load_corners(cr.CONFIG)
+    figures = _all_figures(corners)
+    figures["sf_125_3v0"]["thd_db"] = -48.0
+    text = cr.report(corners, figures, cr.limits(), "Run: the captured ones, edited.")
+    assert "- miss: thd at sf_125_3v0: thd_db -48 dB, max -50\n" in text
+    assert "(negative)" not in text
+
+
+def _all_figures(corners):
+    figures = {name: {} for name in corners}
+    for bench, text in (("dc", CAPTURED), ("ac", (ROOT / "tests" / "cases" / "crossings_sim_ac.txt").read_text()),
+                        ("loop", LOOP), ("tran", TRAN)):
+        for name, got in cr.parse(text, list(corners), bench).items():
+            figures[name].update(got)
+    return figures
+
+
+def test_the_margin_table_names_the_largest_error_each_way_in_both_orders():
+    # Case: two corners a (bench 50.0 deg, predicted 55.0) and b (bench 60.0, predicted 58.5), in both orders.
+    # Hand figures: predicted - bench +5.00 at a and -1.50 at b; the sentence names -1.50 (b) to +5.00 (a).
+    a, b = {"pm_deg": 50.0}, {"pm_deg": 60.0}
+    predicted = {"a": 55.0, "b": 58.5}
+    for sim in ({"a": a, "b": b}, {"b": b, "a": a}):
+        lines = cr.margin_table(sim, predicted)
+        assert "| a | 50 | 55 | +5.00 |" in lines and "| b | 60 | 58.5 | -1.50 |" in lines
+        assert lines[-1].startswith("The prediction reads from -1.50 deg (b) to +5.00 deg (a) off")
+
+
+def test_a_corner_without_a_prediction_fails():
+    # Case: the bench has b, the prediction only a. Hand figure: CrossingsError naming b.
+    with pytest.raises(CrossingsError, match="no predicted margin at b"):
+        cr.margin_table({"a": {"pm_deg": 50.0}, "b": {"pm_deg": 60.0}}, {"a": 55.0})
+
+
+def test_the_report_of_the_captured_runs_with_the_prediction():
+    # Case: the four captured runs (the dc one of an earlier design point, with its gain_min miss at sf_125_3v0)
+    # and the predicted margins of docs/crossings.md's run at two corners (the others set to the bench's figure).
+    # Hand figures: the dc miss alone; the worst margin 46.838 deg at ff_hrc_m40_5v5 and THD
+    # -56.739 dB at sf_125_3v0; ff_hrc_m40_5v5 predicted 51.44 deg, +4.60 over the bench (51.44 - 46.838).
+    corners = load_corners(cr.CONFIG)
+    figures = _all_figures(corners)
+    predicted = {name: f["pm_deg"] for name, f in figures.items()}
+    predicted.update({"ff_hrc_m40_5v5": 51.44, "ss_lrc_125_5v5": 49.83})
+    text = cr.report(corners, figures, cr.limits(), "Run: the captured ones.", predicted)
+    assert "Misses (1):\n\n- miss: gain_min at sf_125_3v0" in text
+    assert "| pm_deg | deg | 46.838 | ff_hrc_m40_5v5 | phase_margin | min 45 |" in text
+    assert "| thd_db | dB | -56.739 | sf_125_3v0 | thd | max -50 |" in text
+    assert "| ff_hrc_m40_5v5 | 46.838 | 51.44 | +4.60 |" in text
+    assert "| ss_lrc_125_5v5 | 51.211 | 49.83 | -1.38 |" in text

@@ -134,6 +134,40 @@ def test_bad_window_fails(tmp_path):
     assert not (tmp_path / "build").exists()
 
 
+# The specification input's entries (design review DR-47): each is read and takes effect, or is refused by name.
+
+
+def _spec_text(old, new):
+    text = SPEC.read_text()
+    assert text.count(old) == 1, old
+    return text.replace(old, new)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("[load]", "[supply]\nvdd_min_v = 3.0\n\n[load]",
+     r"no part of the project reads supply; the supplies and temperatures are the locked limits' corners"),
+    ("ibias_ua = 20.0", "ibias_uA = 20.0", r"no part of the project reads sizing.ibias_uA\b"),
+    ("idd_max_ua = 475.0", "idd_max_ua = 475.0\nidd_typ_ua = 400.0", r"reads targets.idd_typ_ua"),
+    ("cl_f = 1e-12", "cl_f = 1e-12\ncl_max_f = 2e-12", r"reads load.cl_max_f"),
+    ('cell = "wicket_follower"', 'cell = "nokit_follower"', r"cell must be 'wicket_follower'"),
+    ('["IN", "SNS", "OUT",', '["IN", "OUT", "SNS",', r"ports must be \['IN', 'SNS', 'OUT'"),
+    ("cl_f = 1e-12", "cl_f = 0", r"load.cl_f must be greater than 0"),
+    ("cl_f = 1e-12", "cl_f = \"1p\"", r"load.cl_f must be a number"),
+], ids=["supply", "misspelt sizing entry", "unread target", "unread load entry", "other cell", "pins swapped",
+        "zero load", "load as text"])
+def test_an_unread_or_wrong_entry_of_the_specification_input_is_refused(tmp_path, old, new, says):
+    # Case: designs/follower.toml with one entry added, misspelt or changed. Hand figure: DesignError naming it.
+    spec = tmp_path / "follower.toml"
+    spec.write_text(_spec_text(old, new))
+    with pytest.raises(DesignError, match=says):
+        load_spec(spec)
+
+
+def test_the_load_is_read():
+    # Case: designs/follower.toml. Hand figure: its [load] cl_f, 1 pF, kept as _cl_f.
+    assert load_spec(SPEC)["_cl_f"] == 1e-12
+
+
 def test_cli_exits_2_on_a_garbled_design_point(tmp_path):
     # Case: the command line on a garbled design point prints the reason and exits 2.
     path = tmp_path / "design.json"

@@ -80,12 +80,13 @@ def test_cli_table_refuses_a_garbled_design_point_and_an_unknown_corner(tmp_path
     import sys
     bad = tmp_path / "bad.design.json"
     bad.write_text("{not json")
-    run = [sys.executable, "-m", "wicket_sizer.cli", "table", "--out", str(tmp_path / "build")]
+    run = [sys.executable, "-m", "wicket_sizer.cli", "table", "--build", str(tmp_path / "build"), "--out",
+           str(tmp_path / "table.md")]
     done = subprocess.run(run + ["--design", str(bad)], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2 and "not readable as JSON" in done.stderr
     done = subprocess.run(run + ["--corners", "nokit_27_3v3"], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 2 and "no corner nokit_27_3v3" in done.stderr
-    assert not (tmp_path / "build" / "reports" / "follower_table.md").exists()
+    assert not (tmp_path / "table.md").exists() and not (tmp_path / "build" / "reports" / "follower_table.md").exists()
 
 
 # --- corners ----------------------------------------------------------------------------------------------------
@@ -243,3 +244,75 @@ def test_rs_point_against_ngspice(tmp_path):
     assert calc["gm3p_s"] == pytest.approx(gm3 / (1 + gm3 * rs[1]), rel=1e-9)
     for key in ("gm3p_s", "c3_f"):
         assert calc[key] == pytest.approx(sim[key], rel=0.15), key
+
+
+# --- a drawn asymmetry (design review DR-49) ---------------------------------------------------------------------
+
+ASYMMETRY = ROOT / "tests" / "cases" / "follower_drawn_asymmetry.design.json"
+# The bench's figures of the case at tt_27_3v3, from `wicket-sizer table --design` on it (the run of the commit that
+# adds DR-49): the window bench's gain edges and the DC sweep's slope at the window's middle.
+ASYMMETRY_BENCH = {"window_lo_v": 1.15, "window_hi_v": 2.57, "gain_mid_minus_1_ppm": -275.0}
+
+
+@pytest.fixture(scope="module")
+def asymmetry_calc():
+    from wicket_sizer.design import load_design, load_spec
+    from wicket_sizer.netlist import limit
+    from wicket_sizer.table.follower import calculate
+    return calculate(load_design(ASYMMETRY), corner("tt_27_3v3"), load_spec()["_window"], 1e-12,
+                     limit("gain_min", "min"), limit("gain_max", "max"))
+
+
+def test_a_drawn_asymmetrys_window_edges_from_its_own_solve(asymmetry_calc):
+    # Case: tests/cases/follower_drawn_asymmetry.design.json at tt_27_3v3. Bench: gain edges 1.15 V and 2.57 V.
+    # Before DR-49 the edges were walked by the central difference of the solve's OUT, which ripples by about 1 % a
+    # 50 mV step where M1 and M2 are drawn unequal: 1.66 V and 2.18 V. Tolerance: 15 %, the table's band.
+    for key in ("window_lo_v", "window_hi_v"):
+        assert asymmetry_calc[key] == pytest.approx(ASYMMETRY_BENCH[key], rel=0.15), key
+
+
+def test_a_drawn_asymmetrys_gain_deviation_has_the_benchs_sign(asymmetry_calc):
+    # Case: the same. Bench: A_V - 1 = -275 ppm at mid-window. The whole-cell model at DC at the drawn devices' solve
+    # read -498 ppm; Eqs. 2.84 to 2.88, which hold for matched devices, +109 ppm (the wrong sign). Figure: the
+    # model's sign is the bench's.
+    assert asymmetry_calc["gain_solve_mid"] - 1.0 < 0
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (DR-49): A_V - 1 of the drawn asymmetry at tt_27_3v3 reads "
+                                       "-498 ppm against the bench's -275 ppm, 81 % off")
+def test_a_drawn_asymmetrys_gain_deviation_within_the_tables_band(asymmetry_calc):
+    # Case: the same; tolerance 15 %.
+    assert 1e6 * (asymmetry_calc["gain_solve_mid"] - 1.0) == pytest.approx(ASYMMETRY_BENCH["gain_mid_minus_1_ppm"],
+                                                                          rel=0.15)
+
+
+def test_dc_gain_against_the_solves_difference_on_the_committed_point():
+    # Case: the committed design point at tt_27_3v3, Vin 1.2 V and 1.9 V (M1 and M2 drawn equal, where the solve's
+    # central difference does not ripple). Figure: the whole-cell model's DC gain and the difference of OUT over
+    # +-10 mV agree within 0.1 % (the committed point read 1.0093 against 1.0098 at 1.2 V).
+    import numpy as np
+    from wicket_sizer.design import load_design
+    from wicket_sizer.model.follower import dc_gain
+    from wicket_sizer.table.follower import passives
+    d, c = load_design(ROOT / "designs" / "wicket_follower.design.json"), corner("tt_27_3v3")
+    rz_ohm, cc_f, _ = passives(d, c)
+    f = Follower(d, c)
+    for vin in (1.2, 1.9):
+        diff = (f.solve(vin + 0.01).nodes_v["OUT"] - f.solve(vin - 0.01).nodes_v["OUT"]) / 0.02
+        assert dc_gain(f.solve(vin).devices, 1e-12, cc_f, rz_ohm) == pytest.approx(diff, rel=1e-3), vin
+    assert np.isfinite(dc_gain(f.solve(1.9).devices, 1e-12, cc_f, rz_ohm))
+
+
+def test_dc_gain_of_a_garbled_operating_point_fails():
+    # Case: the committed point's operating point at tt_27_3v3 with M2's gm taken out, then set to nan. Figure:
+    # ModelError naming M2 each time, never a number.
+    from wicket_sizer.design import load_design
+    from wicket_sizer.model.follower import ModelError, dc_gain
+    f = Follower(load_design(ROOT / "designs" / "wicket_follower.design.json"), corner("tt_27_3v3"))
+    dev = f.solve(1.9).devices
+    dev["M2"] = {k: v for k, v in dev["M2"].items() if k != "gm"}
+    with pytest.raises(ModelError, match="M2 has no gm"):
+        dc_gain(dev, 1e-12, 4e-13, 5e3)
+    dev["M2"]["gm"] = float("nan")
+    with pytest.raises(ModelError, match="M2's gm is not finite"):
+        dc_gain(dev, 1e-12, 4e-13, 5e3)

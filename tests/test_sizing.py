@@ -257,16 +257,24 @@ def choices():
 
 
 def test_draw_keeps_eq_2_76_with_whole_fingers(choices):
-    # Case: the committed densities and every (I1, I3) pair of the sizing choices that the engine offers
-    # (currents_grid). Hand figures: MB0 takes 20 uA in round(20 uA / (0.65504 uA/um x 10 um)) = 3 fingers, so
-    # one mirror finger carries 6.667 uA and MB1..MB3 are whole 10 um fingers; W4/W3 = (I1 + I2)/I3 (Section
-    # 2.8.1, Eq. 2.76) within 1 %, with M3's fingers as wide as M4's. At I1 = 20 uA, I3 = 200 uA: M4 one finger
-    # of 40 uA / 16.784 uA/um = 2.38 um, M3 five of them, 11.9 um (the committed design point).
-    n0, unit_ua = sz.mirror_unit(DENSITY, choices)
+    # Case: the density below and every (I1, I3) pair of the sizing choices that the engine offers
+    # (currents_grid). Hand figures: a 10 um pfet finger carries 0.65504 uA/um x 10 um = 6.5504 uA, so I1 = 20 uA
+    # takes round(20 / 6.5504) = 3 fingers, one mirror finger carries 6.667 uA and MB0 is 20 / 6.667 = 3 fingers;
+    # I1 = 10 uA takes round(1.53) = 2 fingers of 5 uA (MB0 4 fingers); I1 = 30 uA takes round(4.58) = 5 fingers of
+    # 6 uA, and 20 uA is no whole number of 6 uA fingers, so I1 = 30 uA draws no pair. MB1..MB3 are whole 10 um
+    # fingers; W4/W3 = (I1 + I2)/I3 (Section 2.8.1, Eq. 2.76) within 1 %, with M3's fingers as wide as M4's. At
+    # I1 = 20 uA, I3 = 200 uA: M4 one finger of 40 uA / 16.784 uA/um = 2.38 um, M3 five of them, 11.9 um.
+    assert choices.i1_ua == (10.0, 20.0, 30.0)
+    n0, unit_ua = sz.mirror_unit(DENSITY, choices, 20.0)
     assert n0 == 3 and unit_ua == pytest.approx(20.0 / 3)
+    assert sz.mirror_unit(DENSITY, choices, 10.0) == (4, 5.0)
+    with pytest.raises(sz.SizingError, match=r"IBIAS = 20 uA is no whole number of the mirror's unit finger \(6 uA"):
+        sz.mirror_unit(DENSITY, choices, 30.0)
     pairs = sz.currents_grid(DENSITY, choices)
     assert (20.0, 200.0) in [(round(a, 6), round(b, 6)) for a, b in pairs]
+    assert {a for a, _ in pairs} == {10.0, 20.0}
     for i1_ua, i3_ua in pairs:
+        unit_ua = sz.mirror_unit(DENSITY, choices, i1_ua)[1]
         d = sz.draw(DENSITY, choices, i1_ua, i3_ua, 20.0, 6.0)
         for name in ("MB0", "MB1", "MB2", "MB3"):
             f = d.fets[name]
@@ -529,15 +537,21 @@ def test_two_size_runs_at_once_agree_and_write_only_their_paths(tmp_path):
     assert tree_state(ROOT) == before
 
 
-def test_table_writes_only_its_out_folder(tmp_path):
-    # Case: `wicket-sizer table` at tt_27_3v3 from an empty working folder with --out under given/. Hand figure:
-    # exit 0; the working folder stays empty; no project file outside build/ is created or touched.
+def test_table_writes_where_its_options_say(tmp_path):
+    # Case: `wicket-sizer table` at tt_27_3v3 from an empty working folder with --build given/ and --out
+    # given/table.md (design review DR-48: --out once named a build folder). Hand figure: exit 0; the table is
+    # given/table.md and nothing else under given/ but its reports/views and reports/runs; the working folder stays
+    # empty; no project file outside build/ is created or touched.
     (tmp_path / "cwd").mkdir()
     before = tree_state(ROOT)
-    r = run_cli(["table", "--corners", "tt_27_3v3", "--out", str(tmp_path / "given")], tmp_path / "cwd")
+    given = tmp_path / "given"
+    r = run_cli(["table", "--corners", "tt_27_3v3", "--build", str(given), "--out", str(given / "table.md")],
+                tmp_path / "cwd")
     out, err = r.communicate(timeout=1200)
     assert r.returncode == 0, err[-3000:]
-    assert (tmp_path / "given" / "reports" / "follower_table.md").is_file()
+    assert (given / "table.md").read_text().startswith("# wicket_follower")
+    assert sorted(p.name for p in given.iterdir()) == ["reports", "table.md"]
+    assert sorted(p.name for p in (given / "reports").iterdir()) == ["runs", "views"]
     assert list((tmp_path / "cwd").iterdir()) == []
     assert tree_state(ROOT) == before
 
@@ -591,40 +605,38 @@ def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fres
 def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_engine):
     # Case: designs/follower.toml with the sizing lists narrowed to the committed choice (its density, I1 = 20 uA,
     # I3 = 360 uA, CC 20 um, RZ 3.5 um). Hand figure: the same devices as the committed design point.
+    # The engine's predictions alone (--no-proof): the proof of the same point runs in test_reproducible.py and in
+    # test_two_size_runs_at_once_agree_and_write_only_their_paths.
     out = tmp_path / "dp.json"
-    assert main(["size", "--spec", str(spec_file(tmp_path)), "--out", str(out), "--plot", ""]) == 0, \
+    assert main(["size", "--spec", str(spec_file(tmp_path)), "--out", str(out), "--plot", "", "--no-proof"]) == 0, \
         capsys.readouterr().err
     assert json.loads(out.read_text())["devices"] == json.loads(DESIGN_POINT.read_text())["devices"]
 
 
-# ---------------------------------------------------------------------------------------------------------------
-# 6. Reproducibility: the committed design point is the engine's output (about 90 s)
+def test_a_doubled_reference_current_doubles_mb0_alone(tmp_path, capsys, fresh_engine):
+    # Case: the narrowed input with ibias_ua = 40 (design review DR-46): before, MB0 was rounded from the density
+    # (40 uA / 8.714 uA a 10 um finger at pfets L 3 um gm/ID 5 = 4.59, so 5 fingers of 8 uA), the mirror's unit
+    # fell from 10 to 8 uA and I1 = 20 uA could not be drawn. Now I1 sets the unit (20 uA in 2 fingers of 10 uA)
+    # and MB0 is 40 / 10 = 4 fingers. Hand figure: every device as committed but MB0, 40 um in 4 fingers; the
+    # predicted supply current 20 uA more. The engine's predictions alone (--no-proof); the proof of this case was
+    # run once (DR-46).
+    out = tmp_path / "dp.json"
+    assert main(["size", "--spec", str(spec_file(tmp_path, ibias_ua="40.0")), "--out", str(out), "--plot", "",
+                 "--no-proof"]) == 0, capsys.readouterr().err
+    got, committed = json.loads(out.read_text()), json.loads(DESIGN_POINT.read_text())
+    assert got["ibias_ua"] == 40.0
+    assert got["devices"]["MB0"] == {**committed["devices"]["MB0"], "w_um": 40.0, "nf": 4}
+    assert {k: v for k, v in got["devices"].items() if k != "MB0"} == \
+        {k: v for k, v in committed["devices"].items() if k != "MB0"}
+    idd = (got["predictions"]["worst"]["idd_ua"]["value"], committed["predictions"]["worst"]["idd_ua"]["value"])
+    assert idd[0] - idd[1] == pytest.approx(20.0, abs=0.5)
 
 
-@pytest.fixture(scope="module")
-def sized(tmp_path_factory):
-    out = tmp_path_factory.mktemp("size") / "dp.json"
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setattr(model, "TABLES_FOLDER", model.TABLES)
-        mp.setattr(sz, "_TABLES", {})
-        code = main(["size", "--out", str(out), "--plot", ""])
-    return code, out
-
-
-def test_size_writes_a_generated_design_point(sized):
-    # Case: `wicket-sizer size` with the committed inputs. Figure: exit 0 and a first line that says what
-    # generated the file.
-    code, out = sized
-    assert code == 0
-    assert out.read_text().splitlines()[0].startswith('{"generated": "by `wicket-sizer size`')
-
-
-def test_committed_design_point_is_the_engines_output(sized):
-    # Case: the same run. Figure: its bytes equal the committed design point's, byte for byte.
-    code, out = sized
-    assert code == 0
-    assert out.read_bytes() == DESIGN_POINT.read_bytes(), (
-        "the committed design point designs/wicket_follower.design.json is stale: run `make size` and commit it")
+def test_a_reference_current_off_the_mirrors_unit_is_refused_by_name(tmp_path, capsys, fresh_engine):
+    # Case: the narrowed input with ibias_ua = 25: I1 = 20 uA in 2 fingers of 10 uA, and 25 uA is 2.5 of them.
+    # Hand figure: exit 2, the message naming IBIAS, the 10 uA unit and I1.
+    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, ibias_ua="25.0"))
+    assert "IBIAS = 25 uA is no whole number of the mirror's unit finger (10 uA, I1 = 20 uA in 2 finger(s)" in err
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -822,3 +834,48 @@ def test_trade_says_none_where_no_candidate_meets_a_target():
     # under 52). Hand figure: "none" for both.
     text = sz.trade_text([stand_in(200, 54.9, 51.9, 300.0)], REFUSAL_TARGETS)
     assert text.endswith("where the bandwidth is met is none, and the widest bandwidth where the margin is met is none")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The input's load (design review DR-47): the engine sizes and proves for [load] cl_f
+
+
+def test_engine_load_sets_every_corners_cl_and_the_proof_decks_carry_it():
+    # Case: the committed input with cl_f = 2 pF, at the 13 corners. Hand figures: every corner's cl 2e-12, its
+    # other parameters as locked; the proof's ac and loop decks at ss_125_3v0 say ".param cl=2e-12"; the engine's
+    # log line names 2 pF against the corners' 1 pF, and with cl_f = 1 pF says the two agree.
+    spec = load_spec()
+    spec["_cl_f"] = 2e-12
+    locked = list(load_corners().values())
+    corners = sz.engine_load(spec, locked)
+    assert [dict(c.params)["cl"] for c in corners] == [2e-12] * 13
+    assert all({k: v for k, v in c.params if k != "cl"} == {k: v for k, v in l.params if k != "cl"}
+               for c, l in zip(corners, locked))
+    ss = next(c for c in corners if c.name == "ss_125_3v0")
+    decks = sz.proof_decks(load_design(DESIGN_POINT), {"ac": "* ac\n", "loop": "* loop\n"}, ss, Path("cand.spice"))
+    assert all(".param cl=2e-12" in text for text in decks.values())
+    note = sz.load_note(2e-12, locked, 2e-12)
+    assert "sizes for 2 pF" in note and "corners' cl 1 pF" in note
+    assert sz.load_note(1e-12, locked, 1e-12) == "load: 1 pF, the input's [load] cl_f and the specification corners' cl"
+    with pytest.raises(sz.SizingError, match=r"no load"):
+        sz.engine_load({}, locked)
+
+
+def test_a_doubled_load_lowers_the_predicted_bandwidth_and_the_narrowed_input_is_refused(tmp_path, capsys,
+                                                                                       fresh_engine):
+    # Case: the narrowed input (the committed choice) with cl_f = 2e-12. Figure: the engine's worst predicted
+    # bandwidth falls with the heavier load (the model read 59.88 MHz at 1 pF and 54.38 MHz at 2 pF when this test
+    # was written: CC sets the dominant pole, so the fall is far less than half), under the 59 MHz target, so the
+    # narrowed input is refused: exit 2, the message naming bandwidth and the load.
+    spec = load_spec()
+    window = spec["_window"]
+    design = load_design(DESIGN_POINT)
+    wiring_f = sz.wiring_at(design, sz.read_inputs(spec, NAMES)[1])
+    at = {}
+    for cl_f in (1e-12, 2e-12):
+        spec["_cl_f"] = cl_f
+        corners = sz.engine_load(spec, list(load_corners().values()))
+        at[cl_f] = sz.predicted_worst(design, corners, window, cl_f, wiring_f=wiring_f)["bw_mhz"]
+    assert at[1e-12] >= 59.0 > at[2e-12] and at[1e-12] - at[2e-12] > 2.0
+    err = size_fails(tmp_path, capsys, "--no-proof", spec=spec_file(tmp_path, cl_f="2e-12"))
+    assert "bandwidth" in err and "load: the engine sizes for 2 pF" in err

@@ -179,8 +179,27 @@ class Window:
         return {"lo": self.vin_lo_v, "mid": 0.5 * (self.vin_lo_v + self.vin_hi_v), "hi": self.vin_hi_v}[where]
 
 
+# Every entry the specification input may hold, by table (None: a top-level entry). Each is read: the window by the
+# benches and the engine, [load] cl_f by the engine (`wicket-sizer size` sizes and proves for it), [targets] and
+# [sizing] by the engine, cell and ports checked against the one cell and pin order the project draws. An entry not
+# listed is refused by name, so that nothing written there is silently unread (design review DR-47). The supplies and
+# temperatures are the locked limits' corners, which no entry here restates.
+SPEC_ENTRIES = {
+    None: {"cell", "ports", "load", "window", "targets", "sizing"},
+    "load": {"cl_f"},
+    "window": {"vin_lo_v", "vin_hi_v", "points"},
+    "targets": {"bw_min_mhz", "pm_min_deg", "window_margin_v", "idd_max_ua", "offset_max_mv"},
+    "sizing": {"ibias_ua", "finger_w_um", "sizing_corner", "crossings", "density_vds_v", "rs2_drop_mv", "wiring",
+               "l_pfet_um", "l_pair_um", "l_sink_um", "gm_id_pfet", "gm_id_pair", "gm_id_sink", "i1_ua", "i3_ua",
+               "cc_side_um", "rz_l_um"},
+}
+CELL = "wicket_follower"
+
+
 def load_spec(path: Path | str = SPEC_INPUT) -> dict:
-    """Read the specification input; the window must be 1.0 V wide (design review DR-1, DR-2)."""
+    """Read the specification input; the window must be 1.0 V wide (design review DR-1, DR-2). An entry the project
+    does not read, a cell or pin order other than the one drawn, or a load that is not a positive number raises
+    DesignError naming it; the load is kept as "_cl_f"."""
     path = Path(path)
     try:
         data = tomllib.loads(path.read_text())
@@ -188,6 +207,23 @@ def load_spec(path: Path | str = SPEC_INPUT) -> dict:
         raise DesignError(f"{path}: specification input not found") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise DesignError(f"{path}: not readable as TOML ({err})") from None
+    unknown = sorted(set(data) - SPEC_ENTRIES[None])
+    for table, keys in SPEC_ENTRIES.items():
+        if table is not None and isinstance(data.get(table), dict):
+            unknown += [f"{table}.{k}" for k in sorted(set(data[table]) - keys)]
+    if unknown:
+        raise DesignError(f"{path}: no part of the project reads {', '.join(unknown)}; the supplies and temperatures "
+                          "are the locked limits' corners" if "supply" in unknown else
+                          f"{path}: no part of the project reads {', '.join(unknown)}")
+    if data.get("cell") != CELL:
+        raise DesignError(f"{path}: cell must be {CELL!r}, the cell this input sizes, not {data.get('cell')!r}")
+    if data.get("ports") != list(PORTS):
+        raise DesignError(f"{path}: ports must be {list(PORTS)}, the drawn cell's pins in order, not "
+                          f"{data.get('ports')!r}")
+    load = data.get("load")
+    if not isinstance(load, dict):
+        raise DesignError(f"{path}: missing table [load]")
+    data["_cl_f"] = _number(load.get("cl_f"), f"{path}: load.cl_f")
     window = data.get("window")
     if not isinstance(window, dict):
         raise DesignError(f"{path}: missing table [window]")

@@ -10,12 +10,6 @@
 cell = "wicket_follower"
 ports = ["IN", "SNS", "OUT", "IBIAS", "VDD", "VSS"]
 
-[supply]
-vdd_min_v = 3.0
-vdd_max_v = 5.5
-temp_min_c = -40.0
-temp_max_c = 125.0
-
 [load]
 cl_f = 1e-12          # the specification's cl corner parameter; the benches use {cl}
 

@@ -1,15 +1,19 @@
-"""The follower at the specification's crossings: the dc and the ac bench on the extracted netlist at the 16
-combinations of process, res/cap, supply and temperature that the locked specification's ranges allow and its 13
+"""The follower at the specification's crossings: the dc, ac, loop and tran benches on the extracted netlist at the
+16 combinations of process, res/cap, supply and temperature that the locked specification's ranges allow and its 13
 corners do not hold (ss with res/cap low, ff with res/cap high, sf and fs; 3.0 and 5.5 V; -40 and 125 C),
 signoff/crossings.toml.
 
-One `signoff sim signoff/crossings.toml dc` and one `... ac` run them all. Each printed line `dc CORNER:
-gain_min=..., gain_max=..., idd_ua=...` and `ac CORNER: ..., bw_mhz=LOW..HIGH, ...` is read (a figure printed as a
-range LOW..HIGH is its values over the bench's points: a min row takes LOW, a max row HIGH), and each figure is
-judged against the locked rows gain_min (min), gain_max (max), supply_current (max) and bandwidth (min) of
-signoff/follower.limits.toml; the table goes to docs/crossings.md and to the terminal. A missing corner or figure,
-an unread line, a failed run or a non-zero exit of signoff fails the command (exit 2) and writes nothing; a missed
-row is a listed miss, not a failure: the report is not a gate (`make crossings`, outside CI).
+One `signoff sim signoff/crossings.toml BENCH` a bench runs them all. Each printed line `dc CORNER: gain_min=...,
+gain_max=..., idd_ua=...`, `ac CORNER: ..., bw_mhz=LOW..HIGH, ...`, `loop CORNER: pm_deg=LOW..HIGH, ...` and `tran
+CORNER: thd_db=...` is read (a figure printed as a range LOW..HIGH is its values over the bench's points: a min row
+takes LOW, a max row HIGH), and each figure is judged against the locked rows gain_min (min), gain_max (max),
+supply_current (max), bandwidth (min), phase_margin (min) and thd (max) of signoff/follower.limits.toml; the table
+goes to docs/crossings.md and to the terminal. Beside the loop bench's margin stands the sizing engine's predicted
+margin at the same crossing (the small-signal model of wicket_sizer/model/follower.py at the table solve of the
+committed design point, with the wiring allowance scaled to it, the least of the window's three points), so that
+the engine's prediction is measured where it never sized. A missing corner or figure, an unread line, a failed run
+or a non-zero exit of signoff fails the command (exit 2) and writes nothing; a missed row is a listed miss, not a
+failure: the report is not a gate (`make crossings`, outside CI).
 
 With --attempts it runs the sizing engine instead (no ngspice proof: the engine's predictions alone) on the committed
 input with [sizing] crossings set and the choices of each entry of ATTEMPTS, and writes what the engine says to
@@ -38,6 +42,7 @@ CONFIG = ROOT / "signoff" / "crossings.toml"
 REPORT = ROOT / "docs" / "crossings.md"
 ATTEMPTS_REPORT = ROOT / "docs" / "crossing_attempts.md"
 SPEC = ROOT / "designs" / "follower.toml"
+DESIGN = ROOT / "designs" / "wicket_follower.design.json"
 _WIDE_CC = [14.0, 17.0, 20.0, 23.0, 26.0, 30.0]
 _WIDE_RZ = [2.0, 2.5, 3.0, 3.5, 4.0, 4.5, 5.0, 6.0, 7.0, 8.0]
 _WIDE_DENSITIES = {"l_sink_um": [1.0, 1.5, 2.0], "gm_id_sink": [1.5, 2.0, 2.5], "gm_id_pair": [16.5, 17.5, 18.5]}
@@ -57,7 +62,7 @@ ATTEMPTS = (
      {"crossings": "signoff/crossings.toml", "cc_side_um": _WIDE_CC, "rz_l_um": _WIDE_RZ, **_WIDE_DENSITIES,
       "i3_ua": {"start": 160.0, "stop": 560.0, "step": 20.0}}, {"idd_max_ua": 600.0}),
 )
-BENCHES = ("dc", "ac")
+BENCHES = ("dc", "ac", "loop", "tran")
 # signoff refuses a configuration without a typical corner, so the specification's own tt_27_3v3 runs beside the
 # crossings as a reference: shown, judged and listed like them, but no crossing and no part of the worst figures.
 REFERENCE = "tt_27_3v3"
@@ -66,7 +71,9 @@ SIM_TIMEOUT_S = 3600
 FIGURES = (("gain_min", "V/V", "gain_min", "min", "dc"),
            ("gain_max", "V/V", "gain_max", "max", "dc"),
            ("idd_ua", "uA", "supply_current", "max", "dc"),
-           ("bw_mhz", "MHz", "bandwidth", "min", "ac"))
+           ("bw_mhz", "MHz", "bandwidth", "min", "ac"),
+           ("pm_deg", "deg", "phase_margin", "min", "loop"),
+           ("thd_db", "dB", "thd", "max", "tran"))
 EXTRACTED_LINE = "Not a sign-off. Extracted netlists"
 _LINE = re.compile(r"(\w+) (\S+): (.*)")
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -152,9 +159,10 @@ def limits(path: Path = LIMITS, benches: tuple[str, ...] = BENCHES) -> dict[str,
 
 def judge(figure: str, value: float, bar: float) -> Verdict:
     """A figure against its locked row: a min is met at or above the bar, a max at or below it. As in signoff's spec
-    check (`signoff help spec`), a figure that meets a lone max only by being negative is a miss."""
+    check (`signoff help spec`), a figure that meets a positive lone max only by being negative is a miss; a max at
+    or under zero (thd, -50 dB) is met by any figure at or under it."""
     _, _, row, bound, _ = next(entry for entry in FIGURES if entry[0] == figure)
-    met = value >= bar if bound == "min" else 0 <= value <= bar
+    met = value >= bar if bound == "min" else value <= bar and (bar <= 0 or value >= 0)
     return Verdict(figure, value, row, bound, bar, met)
 
 
@@ -213,8 +221,50 @@ def _rescap(c: Corner) -> str:
     return "nominal" if c.res == c.cap == "nom" else f"{c.res}/{c.cap}"
 
 
-def report(corners: dict[str, Corner], figures: dict[str, dict[str, float]], bars: dict[str, float], run: str) -> str:
-    """docs/crossings.md: the run, the table of every corner, the worst of each figure over the crossings, misses."""
+def predicted_margins(corners: list[Corner], design_path: Path = DESIGN, spec_path: Path = SPEC) -> dict[str, float]:
+    """{corner: the sizing engine's predicted phase margin (deg)}, the least of the window's three points: the
+    small-signal model at the table solve of the design point at each corner, with the wiring allowance of the
+    input's [sizing] wiring scaled to the point (the figure the engine holds to its phase-margin target) and the
+    load of the corners' cl. A corner whose solve fails raises CrossingsError."""
+    from ..design import load_design, load_spec
+    from ..sizing import follower as sizing
+    from ..cli import load_cl_f
+    design, spec = load_design(design_path), load_spec(spec_path)
+    try:
+        _, choices = sizing.read_inputs(spec, [c.name for c in load_corners().values()])
+        sizing.prefetch_rates(corners)
+        points = {p: spec["_window"].at(p) for p in sizing.AC_POINTS}
+        dc = sizing.solve_all([design], corners, points)[0]
+        bad = [name for name, v in dc.items() if v.failed]
+        if bad:
+            raise CrossingsError(f"the engine can't solve the design point at {bad[0]}: {dc[bad[0]].failed}")
+        figs = sizing.exact_figures(design, dc, corners, load_cl_f(corners), sizing.wiring_at(design, choices))
+    except sizing.SizingError as err:
+        raise CrossingsError(f"the engine's prediction: {err}") from None
+    return {name: min(f["pm_deg"][p] for p in sizing.AC_POINTS) for name, f in figs.items()}
+
+
+def margin_table(simulated: dict[str, dict[str, float]], predicted: dict[str, float]) -> list[str]:
+    """The loop bench's phase margin beside the engine's prediction at each corner, with their difference, and the
+    largest difference each way."""
+    lines = ["| corner | loop bench (deg) | engine predicted (deg) | predicted - bench (deg) |", "|---|---|---|---|"]
+    diffs = {}
+    for name, figs in simulated.items():
+        if name not in predicted:
+            raise CrossingsError(f"no predicted margin at {name}")
+        diffs[name] = predicted[name] - figs["pm_deg"]
+        lines.append(f"| {name} | {figs['pm_deg']:.5g} | {predicted[name]:.4g} | {diffs[name]:+.2f} |")
+    high = max(diffs, key=lambda n: diffs[n])
+    low = min(diffs, key=lambda n: diffs[n])
+    lines += ["", f"The prediction reads from {diffs[low]:+.2f} deg ({low}) to {diffs[high]:+.2f} deg ({high}) off "
+              "the bench after extraction."]
+    return lines
+
+
+def report(corners: dict[str, Corner], figures: dict[str, dict[str, float]], bars: dict[str, float], run: str,
+           predicted: dict[str, float] | None = None) -> str:
+    """docs/crossings.md: the run, the table of every corner, the worst of each figure over the crossings, misses,
+    and, given the engine's predicted margins, the loop bench's margin beside them."""
     shown = [entry for entry in FIGURES if entry[0] in bars]
     units = {fig: unit for fig, unit, *_ in shown}
     rows = {fig: (row, bound) for fig, _, row, bound, _ in shown}
@@ -238,7 +288,7 @@ def report(corners: dict[str, Corner], figures: dict[str, dict[str, float]], bar
             word = "min" if v.bound == "min" else "max"
             text = f"{v.row} at {label}: {v.figure} {v.value:.5g} {units[v.figure]}, {word} {v.limit:g}"
             if not v.met:
-                misses.append(f"- miss: {text}" + (" (negative)" if v.value < 0 and v.bound == "max" else ""))
+                misses.append(f"- miss: {text}" + (" (negative)" if v.value < 0 < v.limit and v.bound == "max" else ""))
             elif v.value == v.limit:
                 at_bar.append(f"- at the bar as printed: {text}")
     crossings = {name: figs for name, figs in figures.items() if name != REFERENCE}
@@ -248,6 +298,12 @@ def report(corners: dict[str, Corner], figures: dict[str, dict[str, float]], bar
         name, value = worst(crossings, fig)
         lines.append(f"| {fig} | {unit} | {value:.5g} | {name} | {row} | {bound} {bars[fig]:g} |")
     lines += ["", f"Misses ({len(misses)}):", "", *(misses or ["- no misses"]), *at_bar]
+    if predicted is not None:
+        lines += ["", "## The phase margin: the loop bench against the sizing engine's prediction", "",
+                  "Predicted: the engine's small-signal model of the whole cell at the table solve of the committed "
+                  "design point, with the wiring allowance scaled to it (the figure the engine holds to its target "
+                  "at the 13 corners; it holds none of the crossings), the least of the window's three points. "
+                  "Bench: pm_deg above, after extraction.", "", *margin_table(figures, predicted)]
     return "\n".join(lines) + "\n"
 
 
@@ -268,7 +324,7 @@ def run_attempt(spec: dict) -> tuple[bool, list[str], str]:
     """(whether the engine found a point, its log, its design point's choice or its refusal) of one attempt."""
     from ..cli import load_cl_f
     from ..sizing import follower as sizing
-    corners = sizing.engine_corners(spec, load_corners())
+    corners = sizing.engine_load(spec, sizing.engine_corners(spec, load_corners()))
     try:
         result = sizing.size(spec, spec["_window"], corners, limit("gain_min", "min"), limit("gain_max", "max"),
                              load_cl_f(corners), spec_path=SPEC, proof=False)
@@ -345,7 +401,9 @@ def main(argv: list[str] | None = None) -> int:
                f"({'working tree dirty' if dirty else 'clean working tree'}), "
                + " and ".join(f"`{c}`" for c in commands)
                + f" on the extracted netlist (parasitics {extraction}), {len(corners)} corners.")
-        text = report(corners, figures, bars, run)
+        print("the engine's predicted phase margin at each corner", flush=True)
+        predicted = predicted_margins(list(corners.values()))
+        text = report(corners, figures, bars, run, predicted)
     except (CrossingsError, DesignError) as err:
         print(f"crossings: {err}", file=sys.stderr)
         return 2

@@ -507,6 +507,22 @@ def exact(dev: dict, cl_f: float, cc_f: float, rz_ohm: float, rs_ohm=None,
 # Figures of one operating point: Fig. 2-39's components, the Vgs shifts, the offset; the window's edges
 
 
+DC_HZ = 1.0   # the frequency `dc_gain` reads the closed loop at: far below every pole (the least is above 10 kHz)
+
+
+def dc_gain(dev: dict, cl_f: float, cc_f: float, rz_ohm: float, rs_ohm=None) -> float:
+    """The incremental gain dVout/dVin at one operating point: the whole-cell model's closed loop (SNS tied to OUT)
+    at DC_HZ, its real part. It takes every device as solved, so two devices drawn unequal (M1 against M2, MB1
+    against MB2) enter with their own gm, gds and gmbs, and it is smooth in the input: the central difference of
+    the table solve's OUT carries the lookup's interpolation error in Vgs1 - Vgs2, which cancels only where M1 and
+    M2 are drawn equal (a drawn asymmetry read ripples of about 1 % a 50 mV step; design review DR-49)."""
+    h = closed_loop(dev, cl_f, cc_f, rz_ohm, np.array([DC_HZ]), rs_ohm)
+    g = float(np.real(np.asarray(h).reshape(-1)[0]))
+    if not math.isfinite(g):
+        raise ModelError(f"the model's DC gain is not a number ({g})")
+    return g
+
+
 def components(dev: dict[str, dict[str, float]], cl_f: float, rs2_ohm: float = 0.0) -> dict[str, float]:
     """g'm3, g3, C3, C1, g1, C4 and cbridge from each device's gm, gds, Cgs, Cgd, Cdb (Section 2.8.3, Eqs. 2.94 to
     2.98; C4 of Eq. 2.92 and cbridge as part 3 of the module's docstring reads them)."""
@@ -542,7 +558,7 @@ def _sat_margin(op: OperatingPoint, which: str) -> float:
 
 
 def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride: int = 5,
-               inside_v: tuple[float, float] | None = None) -> dict[str, float]:
+               inside_v: tuple[float, float] | None = None, gain_of=None) -> dict[str, float]:
     """Both window edges by walking the sweep grid outward from the middle: the gain edges (incremental gain by
     central differences, the last points inside [gain_lo, gain_hi], as the window bench reads them) and the
     saturation edges (M4's VDS reaching its VDSsat below the middle; M1's or M2's above it), each interpolated
@@ -551,7 +567,9 @@ def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride
     read the same edge as a one-step walk wherever the figure does not leave its bars (or saturation) and come
     back within one of their strides. With inside_v = (low, high), inputs at which the caller has found the gain
     inside its bars at points no further apart than a stride, the gain walk starts from those two instead of the
-    middle. A solve that fails before an edge is reached raises: the edge is then not known."""
+    middle. With gain_of, a function of one operating point, the incremental gain at a grid point is gain_of of its
+    solve (`dc_gain`: the whole-cell model at DC) in place of the central difference of the neighbours' OUT. A
+    solve that fails before an edge is reached raises: the edge is then not known."""
     start, stop, step = SWEEP_V
     k_mid = round((mid_v - start) / step)
     cache: dict[int, OperatingPoint] = {}
@@ -568,6 +586,8 @@ def walk_edges(f: Follower, mid_v: float, gain_lo: float, gain_hi: float, stride
         return cache[k]
 
     def gain(k: int) -> float:
+        if gain_of is not None:
+            return gain_of(op(k))
         return (op(k + 1).nodes_v["OUT"] - op(k - 1).nodes_v["OUT"]) / (2 * step)
 
     def last_inside(inside, direction: int, k: int = k_mid) -> int:

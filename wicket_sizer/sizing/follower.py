@@ -207,6 +207,26 @@ def engine_corners(spec: dict, locked: dict[str, Corner], root: Path = ROOT) -> 
     return corners + [c for n, c in more.items() if n not in locked]
 
 
+def engine_load(spec: dict, corners: list[Corner]) -> list[Corner]:
+    """The corners the engine holds, each with the load cl of the input's [load] cl_f (spec["_cl_f"], from
+    design.load_spec): the engine sizes, and its proof by ngspice simulates, the input's load, which may be heavier
+    than the specification's (the benches signoff runs take the corners' own cl)."""
+    cl_f = spec.get("_cl_f")
+    if cl_f is None:
+        raise SizingError("the specification input gives no load ([load] cl_f)")
+    return [replace(c, params=tuple((k, cl_f if k == "cl" else v) for k, v in c.params)) for c in corners]
+
+
+def load_note(spec_cl_f: float, given: list[Corner], cl_f: float) -> str:
+    """The engine's log line on its load: the input's, and the specification corners' where they differ."""
+    theirs = sorted({float(dict(c.params).get("cl", math.nan)) for c in given})
+    if theirs == [cl_f] and spec_cl_f == cl_f:
+        return f"load: {cl_f * 1e12:g} pF, the input's [load] cl_f and the specification corners' cl"
+    return (f"load: the engine sizes for {cl_f * 1e12:g} pF; the input's [load] cl_f is {spec_cl_f * 1e12:g} pF, the "
+            f"specification corners' cl {', '.join(f'{x * 1e12:g}' for x in theirs)} pF, at which signoff's benches "
+            "run")
+
+
 # ---------------------------------------------------------------------------------------------------------------
 # Stage 1: densities and the reference design
 
@@ -264,18 +284,29 @@ def _fet(name: str, kind: str, w_um: float, l_um: float, finger_w_um: float) -> 
     return Fet(name, kind, round(wf * nf, 2), l_um, nf)
 
 
-def mirror_unit(d: Density, choices: Choices) -> tuple[int, float]:
-    """(MB0's finger count, the current of one mirror finger in uA)."""
-    n0 = max(1, _whole(choices.ibias_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)))
-    return n0, choices.ibias_ua / n0
+def mirror_unit(d: Density, choices: Choices, i1_ua: float) -> tuple[int, float]:
+    """(MB0's finger count, the current of one mirror finger in uA) of a branch current I1: I1 in whole fingers of
+    the tables' finger width at the pfets' density (the nearest whole count, at least one), so I1 is drawn as asked
+    and the unit is I1 over that count. MB0 is IBIAS over the unit: the reference current draws MB0 and nothing
+    else. Where IBIAS is no whole number of units, MB0 can't be drawn of the mirror's own fingers: SizingError names
+    the unit and IBIAS."""
+    k1 = max(1, _whole(i1_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)))
+    unit = i1_ua / k1
+    n0 = choices.ibias_ua / unit
+    if abs(n0 - round(n0)) > 1e-6 or round(n0) < 1:
+        raise SizingError(f"IBIAS = {choices.ibias_ua:g} uA is no whole number of the mirror's unit finger "
+                          f"({unit:.4g} uA, I1 = {i1_ua:g} uA in {k1} finger(s) at {d.label}): MB0 can't be drawn "
+                          "of the mirror's fingers")
+    return int(round(n0)), unit
 
 
 def draw(d: Density, choices: Choices, i1_ua: float, i3_ua: float, cc_side_um: float, rz_l_um: float,
          cell: str = "wicket_follower") -> Design:
-    """The design point of a density and branch currents: mirrors in whole unit fingers (I1 and I3 rounded to
-    the unit current), M1/M2 from I1, M3 from I3 at the sinks' density, W4 = W3 (I1 + I2)/I3 (Eq. 2.76)."""
+    """The design point of a density and branch currents: mirrors in whole unit fingers (the unit set by I1,
+    mirror_unit; I3 rounded to it), M1/M2 from I1, M3 from I3 at the sinks' density, W4 = W3 (I1 + I2)/I3
+    (Eq. 2.76)."""
     wf = choices.finger_w_um
-    n0, unit = mirror_unit(d, choices)
+    n0, unit = mirror_unit(d, choices, i1_ua)
     k1, k3 = max(1, _whole(i1_ua / unit)), max(1, _whole(i3_ua / unit))
     i1, i3 = k1 * unit, k3 * unit
     fets = {
@@ -515,13 +546,19 @@ class Candidate:
                 self.rz_l_um, self.density.label)
 
 
-def currents_grid(d: Density, choices: Choices) -> list[tuple[float, float]]:
-    """(I1, I3) pairs of the choices, each rounded to whole mirror fingers, without repeats."""
-    _, unit = mirror_unit(d, choices)
+def currents_grid(d: Density, choices: Choices, refused: list | None = None) -> list[tuple[float, float]]:
+    """(I1, I3) pairs of the choices, I3 rounded to whole mirror fingers of I1's unit (mirror_unit), without repeats.
+    An I1 whose unit IBIAS is no whole number of draws no pair; its reason goes to refused, where given."""
     seen = []
     for i1 in choices.i1_ua:
+        try:
+            _, unit = mirror_unit(d, choices, i1)
+        except SizingError as err:
+            if refused is not None:
+                refused.append(str(err))
+            continue
         for i3 in choices.i3_ua:
-            pair = (max(1, _whole(i1 / unit)) * unit, max(1, _whole(i3 / unit)) * unit)
+            pair = (i1, max(1, _whole(i3 / unit)) * unit)
             nf4 = max(1, math.ceil(2 * pair[0] * 1e-6 / d.a_per_um_sink / choices.finger_w_um - 1e-9))
             nf3 = nf4 * pair[1] / (2 * pair[0])
             if abs(nf3 - round(nf3)) < 1e-9 and pair not in seen:
@@ -724,14 +761,16 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
     sizing_corner = next((c for c in corners if c.name == spec.get("sizing", {}).get("sizing_corner")), None)
     tables = _tables(sizing_corner) if sizing_corner else None
     targets, choices = read_inputs(spec, names, tables["nfet"].finger_w_um if tables else None)
-    log = []
+    log = [load_note(spec.get("_cl_f", math.nan), load_corners().values(), cl_f)]
     prefetch_rates(corners, workers)
     dens = densities(choices, tables)
     refs = []
     for d in dens:
-        grid = currents_grid(d, choices)
+        why = []
+        grid = currents_grid(d, choices, why)
         if not grid:
-            raise SizingError(f"sizing: no (I1, I3) of the choices draws Eq. 2.76 with whole fingers at {d.label}")
+            raise SizingError(f"sizing: no (I1, I3) of the choices draws Eq. 2.76 with whole fingers at {d.label}"
+                              + (": " + "; ".join(why) if why else ""))
         i1_ref, i3_ref = grid[len(grid) // 2]
         refs.append(draw(d, choices, i1_ref, i3_ref, choices.cc_side_um[0], choices.rz_l_um[0], cell))
     points = window_points(window, targets.window_margin_v)
@@ -1023,16 +1062,27 @@ def _stage3_refusal(tried: list[tuple[Candidate, list]], targets: Targets) -> st
 def _edges_task(args):
     design, c, mid_v, gain_lo, gain_hi, inside_v = args
     try:
-        return walk_edges(Follower(design, c, _tables(c), rs_ohm=rs_ohm(design, _rate(c))), mid_v, gain_lo, gain_hi,
-                          inside_v=inside_v)
-    except (ValueError, TableError, DesignError) as err:
+        rate = _rate(c)
+        rs = rs_ohm(design, rate)
+        f = Follower(design, c, _tables(c), rs_ohm=rs)
+        rz = kit_values.resistance_ohm(rate, design.rz_l_um)
+        cc = kit_values.capacitance_f(rate, design.cc_w_um, design.cc_l_um)
+        cl = float(dict(c.params)["cl"])
+        rs_pair = None if rs is None else (rs[0], f.rs2_ohm)
+
+        def gain_of(op):
+            # The whole-cell model at DC at the drawn devices' solve (design review DR-49): smooth where M1 and M2
+            # are drawn unequal, where the solve's central difference ripples.
+            return model.dc_gain(op.devices, cl, cc, rz, rs_pair)
+        return walk_edges(f, mid_v, gain_lo, gain_hi, inside_v=inside_v, gain_of=gain_of)
+    except (ValueError, TableError, DesignError, KeyError) as err:
         return {"failed": str(err)}
 
 
 def edges_all(design: Design, corners: list[Corner], window: Window, gain_lo: float, gain_hi: float,
               workers: int = WORKERS, inside_v: tuple[float, float] | None = None) -> dict[str, dict]:
     """Both edges of the window at each corner from the table solve (wicket_sizer.model.follower.walk_edges): the gain
-    edges (the gain rows' bars) and the saturation edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs). The
+    edges (the gain rows' bars, each point's gain by the whole-cell model at DC, model.dc_gain) and the saturation edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs). The
     engine passes inside_v, the window's ends pushed out by the margin, where stage 3 found the gain inside its bars
     (as at the dc bench's points between them, 50 mV apart): the gain walk starts there."""
     tasks = [(design, c, window.at("mid"), gain_lo, gain_hi, inside_v) for c in corners]

@@ -110,7 +110,15 @@ def calculate(design: Design, c: Corner, window: Window, cl_f: float, gain_lo: f
               **response(dev, comp, cc_f, rz_ohm), **shifts(dev), "f_p1_hz": local[0], "q_p1": local[1],
               "idd_a": max(ends["lo"].idd_a, ends["hi"].idd_a), "offset": offset,
               **loops(dev, comp, cc_f, rz_ohm, cl_f, None if rs is None else (rs[0], f.rs2_ohm))}
-    result.update(walk_edges(f, window.at("mid"), gain_lo, gain_hi))
+    rs_pair = None if rs is None else (rs[0], f.rs2_ohm)
+
+    def gain_of(op):
+        return model.dc_gain(op.devices, cl_f, cc_f, rz_ohm, rs_pair)
+    # The gain and the gain edges of the drawn devices' solve, read by the whole-cell model at DC (design review
+    # DR-49): Eqs. 2.84 to 2.88 hold for matched devices only, and the solve's central difference ripples where M1
+    # and M2 are drawn unequal.
+    result["gain_solve_mid"] = gain_of(mid)
+    result.update(walk_edges(f, window.at("mid"), gain_lo, gain_hi, gain_of=gain_of))
     return result
 
 
@@ -379,7 +387,8 @@ def window_edges(design: Design, corners: list[Corner], netlist: Path, window_be
 # The rows and the tables
 
 
-BENCH = "table solve against the window bench"
+BENCH = "table solve of the drawn devices, gain by the whole-cell model at DC, against the window bench"
+SS_DC = "the whole-cell model at DC at the table solve of the drawn devices, against the DC sweep's slope"
 SWEEP = "table solve against the DC sweep's VDSsat"
 EXT = "Eq. 2.99 with CC-RZ and Eq. 2.91 (project's extension)"
 PELGROM = "Pelgrom, the kit's sw_mm_vth0 (wicket_sizer.mismatch, wicket_sizer.model.follower), against a 200-copy Monte Carlo"
@@ -424,7 +433,9 @@ def rows() -> list[Row]:
         Row("local loop phase margin (probe at M4's gate)", "deg", 1.0, LOCAL, lambda f: f["pm_local_deg"]),
         Row("dV3/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm, with MB3's share)", lambda f: f["dv3_dvin"]),
         Row("dV4/dVin", "mV/V", 1e3, "Eqs. 2.84, 2.85 (-gds/gm)", lambda f: f["dv4_dvin"]),
-        Row("A_V - 1 at mid-window", "ppm", 1e6, "Eqs. 2.84 to 2.88", lambda f: f["gain_mid"] - 1.0),
+        Row("A_V - 1 at mid-window", "ppm", 1e6, SS_DC, lambda f: f["gain_solve_mid"] - 1.0,
+            lambda f: f["gain_mid"] - 1.0),
+        Row("A_V - 1 at mid-window, matched devices", "ppm", 1e6, "Eqs. 2.84 to 2.88", lambda f: f["gain_mid"] - 1.0),
         Row("supply current, most over the window", "uA", 1e6, "device tables: IBIAS + I1 + I2 + I3",
             lambda f: f["idd_a"]),
         Row("window low edge (gain in the bars)", "V", 1.0, BENCH, lambda f: f["window_lo_v"]),
@@ -461,8 +472,16 @@ def window_table(predicted: dict[str, dict], simulated: dict[str, dict], corners
             raise CompareError(f"corner {c} is missing from the {'predicted' if c not in predicted else 'simulated'} "
                                "window edges")
         p, s = predicted[c], simulated[c]
+        if "failed" in p:
+            # The engine's walk found no edge here (a solve failed before it): both edges are misses, listed.
+            misses += 2
+            notes.append(f"- miss: both window edges at {c}: the engine's edge walk failed ({p['failed']})")
+            lines.append(f"| {c} | {float(s['window_lo_v']):.3f} | - | **-** | {float(s['window_hi_v']):.3f} | - | "
+                         f"**-** | {1e3 * (vin_lo_v - float(s['window_lo_v'])):+.0f} | "
+                         f"{1e3 * (float(s['window_hi_v']) - vin_hi_v):+.0f} | - | - |")
+            continue
         if p.get("window_lo_v") is None or p.get("window_hi_v") is None:
-            raise CompareError(f"corner {c}: the prediction holds no window edges ({p.get('edges_failed', 'none')})")
+            raise CompareError(f"corner {c}: the prediction holds no window edges")
         cells = [c]
         for end in ("lo", "hi"):
             sim_v, calc_v = float(s[f"window_{end}_v"]), float(p[f"window_{end}_v"])
