@@ -276,3 +276,16 @@ def test_bandwidth_table_refuses_a_missing_corner_or_point():
         tf.bandwidth_table({"tt": bw((100, 100, 100)), "ss": bw((1, 1, 1))}, sim, ["tt", "ss"])
     with pytest.raises(CompareError, match="hi point"):
         tf.bandwidth_table({"tt": {"lo": 1e8, "mid": 1e8}}, sim, ["tt"])
+
+
+def test_window_table_lists_a_failed_walk_as_two_misses():
+    # Case: two corners; the engine's walk failed at b (a solve failed before an edge), and a's edges lie 10 mV from
+    # the bench's. Hand figures: b's two edges are misses, named with the walk's reason, a's none; 2 of 4 edges.
+    sim = {"a": {"window_lo_v": 1.15, "window_hi_v": 2.57}, "b": {"window_lo_v": 1.13, "window_hi_v": 2.54}}
+    predicted = {"a": {"window_lo_v": 1.16, "window_hi_v": 2.56, "sat_lo_v": 1.5, "sat_hi_v": 2.7},
+                 "b": {"failed": "no operating point at Vin = 2.450 V"}}
+    text, misses = tf.window_table(predicted, sim, ["a", "b"], 1.4, 2.4, 0.05)
+    assert misses == 2
+    assert "- miss: both window edges at b: the engine's edge walk failed (no operating point at Vin = 2.450 V)" in text
+    assert "window misses: 2 of 4 edges" in text
+    assert row_cells(text, "b")[1:4] == ["1.130", "-", "**-**"]

@@ -1068,12 +1068,11 @@ def _edges_task(args):
         rz = kit_values.resistance_ohm(rate, design.rz_l_um)
         cc = kit_values.capacitance_f(rate, design.cc_w_um, design.cc_l_um)
         cl = float(dict(c.params)["cl"])
-        rs_pair = None if rs is None else (rs[0], f.rs2_ohm)
 
         def gain_of(op):
             # The whole-cell model at DC at the drawn devices' solve (design review DR-49): smooth where M1 and M2
             # are drawn unequal, where the solve's central difference ripples.
-            return model.dc_gain(op.devices, cl, cc, rz, rs_pair)
+            return model.dc_gain(op.devices, cl, cc, rz, rs)
         return walk_edges(f, mid_v, gain_lo, gain_hi, inside_v=inside_v, gain_of=gain_of)
     except (ValueError, TableError, DesignError, KeyError) as err:
         return {"failed": str(err)}
@@ -1082,9 +1081,10 @@ def _edges_task(args):
 def edges_all(design: Design, corners: list[Corner], window: Window, gain_lo: float, gain_hi: float,
               workers: int = WORKERS, inside_v: tuple[float, float] | None = None) -> dict[str, dict]:
     """Both edges of the window at each corner from the table solve (wicket_sizer.model.follower.walk_edges): the gain
-    edges (the gain rows' bars, each point's gain by the whole-cell model at DC, model.dc_gain) and the saturation edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs). The
-    engine passes inside_v, the window's ends pushed out by the margin, where stage 3 found the gain inside its bars
-    (as at the dc bench's points between them, 50 mV apart): the gain walk starts there."""
+    edges (the gain rows' bars, each point's gain by the whole-cell model at DC, model.dc_gain) and the saturation
+    edges (bottom: M4 at its VDSsat; top: M1 or M2 at theirs). The engine passes inside_v, the window's ends pushed
+    out by the margin, where stage 3 found the gain inside its bars (as at the dc bench's points between them, 50 mV
+    apart): the gain walk starts there."""
     tasks = [(design, c, window.at("mid"), gain_lo, gain_hi, inside_v) for c in corners]
     if workers > 1:
         with ProcessPoolExecutor(max_workers=workers) as pool:

@@ -109,11 +109,10 @@ def calculate(design: Design, c: Corner, window: Window, cl_f: float, gain_lo: f
     result = {"devices": dev, "nodes": dict(mid.nodes_v), "rz_ohm": rz_ohm, "cc_f": cc_f, **comp,
               **response(dev, comp, cc_f, rz_ohm), **shifts(dev), "f_p1_hz": local[0], "q_p1": local[1],
               "idd_a": max(ends["lo"].idd_a, ends["hi"].idd_a), "offset": offset,
-              **loops(dev, comp, cc_f, rz_ohm, cl_f, None if rs is None else (rs[0], f.rs2_ohm))}
-    rs_pair = None if rs is None else (rs[0], f.rs2_ohm)
+              **loops(dev, comp, cc_f, rz_ohm, cl_f, rs)}
 
     def gain_of(op):
-        return model.dc_gain(op.devices, cl_f, cc_f, rz_ohm, rs_pair)
+        return model.dc_gain(op.devices, cl_f, cc_f, rz_ohm, rs)
     # The gain and the gain edges of the drawn devices' solve, read by the whole-cell model at DC (design review
     # DR-49): Eqs. 2.84 to 2.88 hold for matched devices only, and the solve's central difference ripples where M1
     # and M2 are drawn unequal.
