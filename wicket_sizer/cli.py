@@ -65,12 +65,14 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--build", type=Path, default=ROOT / "build",
                    help="the build folder whose reports/views and reports/runs take the table's own schematic, "
                         "benches and ngspice runs (default: %(default)s)")
-    p = sub.add_parser("gyrator", help="size CG-CS active inductors: a case file's targets and the device tables -> "
-                                       "design points and netlists under build/gyrator/points/",
+    p = sub.add_parser("gyrator", help="size active inductors (CG-CS or all-NMOS-II, by the case file's cell): a case "
+                                       "file's targets and the device tables -> design points and netlists under "
+                                       "build/gyrator/points/",
                        description="Size each case of a case file (f_R, Q_R, and a bias current or L_eq, with the "
-                                   "device choices) at its corner by the gm/ID method, and write its design point with "
-                                   "every prediction and its equation, and its netlist; a target out of reach is "
-                                   "refused with its reason (exit 2).")
+                                   "device choices; for the all-NMOS-II cell also a drawn C_1 and C_3) at its corner by "
+                                   "the gm/ID method, and write its design point with every prediction and its "
+                                   "equation, and its netlist; a target out of reach is refused with its reason "
+                                   "(exit 2). The file's cell entry names the cell: cgcs_inductor or nmos2_inductor.")
     p.add_argument("--cases", type=Path, default=ROOT / "tests" / "cases" / "gyrator_cgcs.toml")
     p.add_argument("--case", default=None, help="one case's name (default: every case)")
     p.add_argument("--out", type=Path, default=ROOT / "build" / "gyrator" / "points")
@@ -114,7 +116,29 @@ def main(argv: list[str] | None = None) -> int:
     return 0
 
 
+def case_file_cell(path: Path) -> str:
+    """The cell a gyrator case file names (its top-level cell entry); a missing file, a garbled one or another
+    cell raises ValueError."""
+    import tomllib
+    try:
+        cell = tomllib.loads(Path(path).read_text()).get("cell")
+    except FileNotFoundError:
+        raise ValueError(f"{path}: no case file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise ValueError(f"{path}: not TOML ({err})") from None
+    if cell not in ("cgcs_inductor", "nmos2_inductor"):
+        raise ValueError(f"{path}: cell must be 'cgcs_inductor' or 'nmos2_inductor', not {cell!r}")
+    return cell
+
+
 def gyrator_command(args) -> int:
+    try:
+        cell = case_file_cell(args.cases)
+    except ValueError as err:
+        print(f"wicket-sizer gyrator: {err}", file=sys.stderr)
+        return 2
+    if cell == "nmos2_inductor":
+        return nmos2_command(args)
     from .sizing import gyrator
     from .table.gyrator import CheckError, size_all
     try:
@@ -137,6 +161,35 @@ def gyrator_command(args) -> int:
         print(f"{r.case.label}: I1 {r.case.i1_per_i2 * s.i2_ua:.4g} uA, I2 {s.i2_ua:.4g} uA, CX {s.cell.cx_side_um:g} "
               f"um, CP {s.cell.cp_side_um:g} um; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, "
               f"L_eq {p['l_eq_h'] * 1e6:.4g} uH; wrote {_shown(path)}")
+    return 2 if any(r.sized is None for r in results) else 0
+
+
+def nmos2_command(args) -> int:
+    from .sizing import nmos2_inductor as nm
+    from .table.nmos2_inductor import CheckError, size_all
+    try:
+        cases = nm.load_cases(args.cases)
+        if args.case is not None:
+            cases = [c for c in cases if c.name == args.case]
+            if not cases:
+                raise nm.Nmos2Error(f"{args.cases}: no case {args.case}")
+        results = size_all(cases)   # the prediction check's own sizing: one set of tables and kit values a corner
+    except (nm.Nmos2Error, CheckError) as err:
+        print(f"wicket-sizer gyrator: {err}", file=sys.stderr)
+        return 2
+    for r in results:
+        if r.sized is None:
+            print(f"wicket-sizer gyrator: refused: {r.refusal}", file=sys.stderr)
+            continue
+        s, p = r.sized, r.sized.predicted
+        path = nm.write_point(s, args.out)
+        path.with_name(path.name.replace(".design.json", ".spice")).write_text(nm.render_cell(s, _shown(path)))
+        i = s.design.currents_ua
+        print(f"{r.case.label}: I1 = I2 {i['I1']:.4g} uA, I3 {i['I3']:.4g} uA, C1 {s.c1_side_um:g} um, C3 "
+              f"{s.c3_side_um:g} um; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, L_eq "
+              f"{p['l_eq_h'] * 1e6:.4g} uH, b/a {s.rule['b_per_a']:.3g}; wrote {_shown(path)}")
+        for note in s.notes:
+            print(f"  note: {note}")
     return 2 if any(r.sized is None for r in results) else 0
 
 

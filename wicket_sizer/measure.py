@@ -307,14 +307,16 @@ def _inductor_levy(f: np.ndarray, z: np.ndarray, weight: np.ndarray) -> np.ndarr
     return sol / scale
 
 
-def inductor_fit(f_hz, z_ohm, band: tuple[float, float] = INDUCTOR_BAND) -> dict[str, float]:
+def inductor_fit(f_hz, z_ohm, band: tuple[float, float] = INDUCTOR_BAND, negative_rp: bool = False
+                 ) -> dict[str, float]:
     """L_eq (H), r_s (ohm), R_p (ohm), C_p (F), f_R (Hz) and Q_R of the equivalent circuit fitted to a sampled
     port impedance. Z = (1/C_p)(s + r_s/L_eq) / (s^2 + s (r_s/L_eq + 1/(R_p C_p)) + (1 + r_s/R_p)/(L_eq C_p))
     (Eq. 2.7) is fitted by Levy's linear least squares with Sanathanan-Koerner reweighting (three passes) over the
     band band[0] f_R to band[1] f_R around the f_R of a first fit over the whole sweep; then C_p = 1/b1, r_s/L_eq =
     b0/b1, 1/(R_p C_p) = a1 - b0/b1, L_eq = 1/(C_p a0 - b0/(b1 R_p)), omega_R = sqrt(a0) and Q_R = sqrt(a0)/a1
     (Eq. 2.8). A sweep that does not hold the band, too few points in it, or elements that are not positive
-    raise MeasureError."""
+    raise MeasureError. negative_rp=True takes a negative R_p (a loop lag that cancels more than the port's own
+    conductance, Eq. 2.35 of Section 2.5.3, with Q_R still positive) as a figure; a non-positive Q_R still raises."""
     f, z = _check(f_hz, z_ohm)
     if f.size < INDUCTOR_MIN_POINTS:
         raise MeasureError(f"an inductor fit needs {INDUCTOR_MIN_POINTS} or more points, not {f.size}")
@@ -349,7 +351,9 @@ def inductor_fit(f_hz, z_ohm, band: tuple[float, float] = INDUCTOR_BAND) -> dict
     cp_f = 1.0 / b1
     w_z = b0 / b1
     g_p = cp_f * (a1 - w_z)
-    if not (g_p > 0 and a1 > 0):
+    if not (a1 > 0):
+        raise MeasureError(f"the fit gives a1 = {a1:.3g} 1/s: Q_R is not positive")
+    if not (g_p > 0 or (negative_rp and g_p < 0)):
         raise MeasureError(f"the fit gives 1/(R_p C_p) = {a1 - w_z:.3g} 1/s: no positive R_p")
     l_h = 1.0 / (cp_f * a0 - g_p * w_z)
     if not (l_h > 0):

@@ -14,6 +14,8 @@
 # settled once the sizing drew every one of them; the figures they give were not tuned on (the closing note of
 # the issue names the first run's misses).
 
+cell = "cgcs_inductor"
+
 [[case]]
 name = "eq_1m"
 corners = ["tt_27_3v3", "ss_125_3v0"]

@@ -251,12 +251,13 @@ class Follower:
         def residual(vout):
             try:
                 v2 = self._v2(vin_v, vout)
+                v4, v3, i1, i2 = self._inner(vin_v, v2, vout)
+                return self._sink("M3", v3, vout, self.rs2_ohm)[0] - self._mirror("MB3", vout)
             except TableError:
-                # No v2 inside the table: far above Vin, M3's side wins (the sign of a too-high OUT); far below,
-                # MB3's. Only the bracket's ends come here; the root found is checked below.
+                # No v2 inside the table, or (with RS2) M3's source past the table's VSB: far above Vin, M3's side
+                # wins (the sign of a too-high OUT); far below, MB3's. Only the bracket's ends come here; the root
+                # found is checked below.
                 return 1.0 if vout > vin_v else -1.0
-            v4, v3, i1, i2 = self._inner(vin_v, v2, vout)
-            return self._sink("M3", v3, vout, self.rs2_ohm)[0] - self._mirror("MB3", vout)
         lo, hi = 1e-3, self.vdd - 1e-3
         try:
             vout = brentq(residual, lo, hi, xtol=XTOL_V)
@@ -324,12 +325,17 @@ def _matrix(dev: dict, cl_f, cc_f, rz_ohm, s: np.ndarray, nodes: list[str], merg
             rs_ohm=None, wiring_f=None) -> np.ndarray:
     """The nodal admittance matrix, shape batch + (frequencies, nodes, nodes). merge maps a net onto another
     (SNS onto OUT for the closed loop); a net neither in nodes nor merged is an AC ground. wiring_f holds the
-    drawn cell's capacitances between two nets, {(net, net): F} (wicket_sizer.wiring; "0" is ground)."""
+    drawn cell's capacitances between two nets, {(net, net): F} (wicket_sizer.wiring; "0" is ground). cl_f None
+    stamps no load, and cc_f and rz_ohm both None stamp neither CC nor RZ (the all-NMOS-II inductor's core,
+    wicket_sizer.model.nmos2_inductor); a value given must be finite and greater than 0."""
     idx = {n: k for k, n in enumerate(nodes)}
     for a, b in merge.items():
         idx[a] = idx[b]
-    shape = np.broadcast_shapes(*(np.shape(v) for d in dev.values() for v in d.values()), np.shape(cl_f),
-                                np.shape(cc_f), np.shape(rz_ohm), *(np.shape(r) for r in (rs_ohm or ())))
+    if (cc_f is None) != (rz_ohm is None):
+        raise ModelError("CC and RZ come together or not at all")
+    given = [x for x in (cl_f, cc_f, rz_ohm) if x is not None]
+    shape = np.broadcast_shapes(*(np.shape(v) for d in dev.values() for v in d.values()),
+                                *(np.shape(x) for x in given), *(np.shape(r) for r in (rs_ohm or ())))
     y = np.zeros(shape + (s.size, len(nodes), len(nodes)), dtype=complex)
 
     def val(x):
@@ -375,11 +381,15 @@ def _matrix(dev: dict, cl_f, cc_f, rz_ohm, s: np.ndarray, nodes: list[str], merg
         admit(d, b, s * val(q["cjd"]))
         admit(src, b, s * val(q["cjs"]))
     for name, x in (("cl_f", cl_f), ("cc_f", cc_f), ("rz_ohm", rz_ohm), *(("rs_ohm", r) for r in (rs_ohm or ()))):
+        if x is None:
+            continue
         if not (np.all(np.isfinite(np.asarray(x, dtype=float))) and np.all(np.asarray(x, dtype=float) > 0)):
             raise ModelError(f"{name} must be finite and greater than 0")
-    admit("OUT", "0", s * val(cl_f))
-    admit("ncc", "OUT", s * val(cc_f))          # CC: top plate at ncc, bottom plate at OUT
-    admit("ncc", "v3", 1.0 / val(rz_ohm))       # RZ
+    if cl_f is not None:
+        admit("OUT", "0", s * val(cl_f))
+    if cc_f is not None:
+        admit("ncc", "OUT", s * val(cc_f))      # CC: top plate at ncc, bottom plate at OUT
+        admit("ncc", "v3", 1.0 / val(rz_ohm))   # RZ
     if rs_ohm is not None:
         admit("s4", "VSS", 1.0 / val(rs_ohm[0]))
         admit("s3", "VSS", 1.0 / val(rs_ohm[1]))

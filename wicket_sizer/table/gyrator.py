@@ -1,15 +1,19 @@
-"""The CG-CS active inductor's prediction check (`make gyrator`): every case of tests/cases/gyrator_cgcs.toml sized
-by wicket_sizer.sizing.gyrator at its corner, simulated in ngspice (the port's impedance under an ac current, and
-the operating point's device figures), reduced to the equivalent circuit of Fig. 2-11(c) of "Design of
-Radio-Frequency Filters and Oscillators in Deep-Submicron CMOS Technology" (wicket_sizer.measure.inductor_fit), and
-held against the prediction.
+"""The prediction check of both active inductors (`make gyrator`), and the CG-CS cell's part of it: every case of
+tests/cases/gyrator_cgcs.toml sized by wicket_sizer.sizing.gyrator at its corner, simulated in ngspice (the port's
+impedance under an ac current, and the operating point's device figures), reduced to the equivalent circuit of
+Fig. 2-11(c) of "Design of Radio-Frequency Filters and Oscillators in Deep-Submicron CMOS Technology"
+(wicket_sizer.measure.inductor_fit), and held against the prediction. The all-NMOS-II cell's part is
+wicket_sizer.table.nmos2_inductor, on tests/cases/gyrator_nmos2.toml.
 
-Acceptance (the specification's third requirement): gm (gm1 and gm2 both), L_eq and f_R each within 15 % on at
-least 80 % of the cases, and Q_R within 25 % on at least 80 % of the cases with unequal gm (gm1/gm2 at least 2.5
-or at most 0.4, as predicted). A case the sizing refuses counts as a miss of every figure. The report,
-build/reports/gyrator_cgcs.md, holds one row a case with the calculated and simulated figures, the misses under
-it and the acceptance figures; the command exits 1 when the acceptance fails and 2 when the check can't run
-(a missing or garbled case file or table, an ngspice run that fails, a sweep that can't be read or fitted).
+Acceptance (the specification's third requirement), for each cell on its own and over both together (design
+review R3-3): gm, L_eq and f_R each within 15 % on at least 80 % of the runs, with at least ten runs a cell (gm:
+gm1 and gm2 of the CG-CS cell, gm2 and gm3 of the all-NMOS-II cell); and Q_R of the CG-CS cell within 25 % on at
+least 80 % of its runs with unequal gm (gm1/gm2 at least 2.5 or at most 0.4, as predicted). A case the sizing
+refuses counts as a miss of every figure. The reports, build/reports/gyrator_cgcs.md and gyrator_nmos2.md, hold
+one row a run with the calculated and simulated figures, the misses under it and the acceptance figures; the
+command prints both and the pooled acceptance, and exits 1 when any acceptance fails and 2 when the check can't
+run (a missing or garbled case file or table, an ngspice run that fails, a CG-CS sweep that can't be read or
+fitted).
 """
 
 from __future__ import annotations
@@ -36,6 +40,7 @@ RUNS = ROOT / "build" / "gyrator"
 GM_TOL = LEQ_TOL = FR_TOL = 0.15
 QR_TOL = 0.25
 SHARE = 0.80
+MIN_RUNS = 10              # each cell's acceptance needs at least this many runs (design review R3-3)
 UNEQUAL_HIGH, UNEQUAL_LOW = 2.5, 0.4
 SWEEP_DECADES = 1.5        # the sweep runs from f_R / 10^1.5 to f_R x 10^1.5 of the prediction
 PER_DECADE = 40
@@ -126,13 +131,24 @@ def verdicts(r: Result) -> dict[str, bool]:
 
 def acceptance(results: list[Result]) -> dict[str, tuple[int, int, bool]]:
     """(cases within, cases judged, met) for gm, L_eq, f_R over every case and Q_R over the unequal-gm ones; a
-    figure with no case to judge is not met."""
+    figure with no case to judge is not met, nor are gm, L_eq and f_R on fewer than MIN_RUNS runs."""
     out = {}
     all_v = [verdicts(r) for r in results]
     for key in ("gm", "l_eq", "f_r", "q_r"):
         judged = [v[key] for v in all_v if v[key] is not None]
         n_ok = sum(1 for v in judged if v)
-        out[key] = (n_ok, len(judged), bool(judged) and n_ok >= SHARE * len(judged) - 1e-9)
+        enough = bool(judged) if key == "q_r" else len(judged) >= MIN_RUNS
+        out[key] = (n_ok, len(judged), enough and n_ok >= SHARE * len(judged) - 1e-9)
+    return out
+
+
+def pooled(*accs: dict) -> dict[str, tuple[int, int, bool]]:
+    """gm, L_eq and f_R over both cells' runs together: (runs within, runs judged, met at SHARE)."""
+    out = {}
+    for key in ("gm", "l_eq", "f_r"):
+        n_ok = sum(a[key][0] for a in accs)
+        n = sum(a[key][1] for a in accs)
+        out[key] = (n_ok, n, n > 0 and n_ok >= SHARE * n - 1e-9)
     return out
 
 
@@ -234,35 +250,81 @@ def report(results: list[Result], title: str) -> tuple[str, bool]:
     for key, (n_ok, n, met) in acc.items():
         label, tol = names[key]
         share = f"{100 * n_ok / n:.1f} %" if n else "none judged"
-        lines.append(f"| {label} | {100 * tol:g} % | {n_ok} | {n} | {share} | {100 * SHARE:g} % | "
-                     f"{'yes' if met else 'no'} |")
+        least = f"{100 * SHARE:g} %" + ("" if key == "q_r" else f" of {MIN_RUNS} or more")
+        lines.append(f"| {label} | {100 * tol:g} % | {n_ok} | {n} | {share} | {least} | {'yes' if met else 'no'} |")
     ok = all(met for _, _, met in acc.values())
     lines += ["", "Acceptance " + ("met." if ok else "not met: " + ", ".join(
         names[k][0] for k, (_, _, met) in acc.items() if not met) + ".")]
     return "\n".join(lines) + "\n", ok
 
 
+def pooled_text(cgcs: dict, nmos2: dict) -> tuple[str, bool]:
+    """The acceptance over both cells: each cell's gm, L_eq and f_R, and the pool of both."""
+    both = pooled(cgcs, nmos2)
+    names = {"gm": "gm", "l_eq": "L_eq", "f_r": "f_R"}
+    lines = ["# Acceptance over both cells (generated by `make gyrator`, module wicket_sizer/table/gyrator.py)", "",
+             f"Each figure within 15 % on at least {100 * SHARE:g} % of the runs, for each cell with at least {MIN_RUNS} "
+             "runs, and over both together (design review R3-3).", "",
+             "| figure | cgcs_inductor | nmos2_inductor | both | met |", "|---|---|---|---|---|"]
+    for key in ("gm", "l_eq", "f_r"):
+        cells = []
+        for a in (cgcs, nmos2, both):
+            n_ok, n, met = a[key]
+            cells.append(f"{n_ok}/{n} ({100 * n_ok / n:.1f} %, {'met' if met else 'not met'})" if n else "none judged")
+        met = cgcs[key][2] and nmos2[key][2] and both[key][2]
+        lines.append(f"| {names[key]} | " + " | ".join(cells) + f" | {'yes' if met else 'no'} |")
+    ok = all(cgcs[k][2] and nmos2[k][2] and both[k][2] for k in ("gm", "l_eq", "f_r"))
+    lines += ["", "Acceptance over both cells " + ("met." if ok else "not met.")]
+    return "\n".join(lines) + "\n", ok
+
+
 def main(argv: list[str] | None = None) -> int:
+    from ..sizing import nmos2_inductor as nsz
+    from . import nmos2_inductor as nm
+    from ..cli import case_file_cell
     parser = argparse.ArgumentParser(prog="python -m wicket_sizer.table.gyrator", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--cases", type=Path, default=sz.CASES)
+    parser.add_argument("--cases", type=Path, default=sz.CASES, help="the CG-CS cases (default: %(default)s)")
+    parser.add_argument("--nmos2-cases", type=Path, default=nsz.CASES,
+                        help="the all-NMOS-II cases (default: %(default)s)")
     parser.add_argument("--out", type=Path, default=REPORT)
+    parser.add_argument("--nmos2-out", type=Path, default=nm.REPORT)
     parser.add_argument("--keep", action="store_true", help="keep the ngspice run folders under build/gyrator")
     args = parser.parse_args(argv)
     try:
+        for path, cell in ((args.cases, sz.CELL), (args.nmos2_cases, nsz.CELL)):
+            try:
+                got = case_file_cell(path)
+            except ValueError as err:
+                raise CheckError(str(err)) from None
+            if got != cell:
+                raise CheckError(f"{path}: a case file of {got}, where the check reads {cell}'s")
         cases = sz.load_cases(args.cases)
+        ncases = nsz.load_cases(args.nmos2_cases)
         results = size_all(cases)
+        nresults = nm.size_all(ncases)
         simulate_all(results, keep=args.keep)
+        nm.simulate_all(nresults, keep=args.keep)
         text, ok = report(results, f"{sz.CELL}: calculated against simulated (generated by `make gyrator`, module "
                                    f"wicket_sizer/table/gyrator.py, from {args.cases.name})")
-    except (sz.GyratorError, CheckError) as err:
+        ntext, nacc = nm.report(nresults, f"{nsz.CELL}: calculated against simulated (generated by `make gyrator`, "
+                                          f"module wicket_sizer/table/nmos2_inductor.py, from {args.nmos2_cases.name})")
+        ptext, pok = pooled_text(acceptance(results), nacc)
+    except (sz.GyratorError, nsz.Nmos2Error, CheckError, nm.CheckError) as err:
         print(f"gyrator: {err}", file=sys.stderr)
         return 2
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
+    nok = all(met for _, _, met in nacc.values())
+    ntext += "\nAcceptance " + ("met." if nok else "not met: " + ", ".join(
+        nm.NAMES[k][0] for k, (_, _, met) in nacc.items() if not met) + ".") + "\n"
+    for out, body in ((args.out, text), (args.nmos2_out, ntext)):
+        out.parent.mkdir(parents=True, exist_ok=True)
+        out.write_text(body)
     print(text, end="")
-    print(f"wrote {args.out}")
-    return 0 if ok else 1
+    print(f"wrote {args.out}\n")
+    print(ntext, end="")
+    print(f"wrote {args.nmos2_out}\n")
+    print(ptext, end="")
+    return 0 if ok and nok and pok else 1
 
 
 if __name__ == "__main__":
