@@ -65,6 +65,9 @@ PHASE_SHARE_MAX = 0.5
 # The node capacitances the devices exceed by more than this share of the need are a refusal; a MIM smaller than it
 # is left out.
 CAP_SHARE = 0.02
+# A target's f_R and Q_R of the model with the MIMs as drawn (sides on the grid, 2 um at least) must lie this close to
+# the target, else that split is not taken.
+DRAWN_TOL = 0.02
 # The split scan of a refusal: C_1/C_3 from 10^-3 to 10^3.
 SCAN_RATIOS = np.logspace(-3.0, 3.0, 61)
 # The bias current's range where L_eq is the target, in uA.
@@ -211,6 +214,7 @@ class Point:
     nodes_v: dict[str, float]
     dev: dict[str, dict[str, float]]
     own: eq.Elements           # Fig. 2-47's elements with no MIM
+    rate: dict = field(default_factory=dict)   # the kit's MIM and resistor rates at the corner
 
 
 def _choices(case: Case, i1_ua: float, finger_w_um: float) -> fs.Choices:
@@ -240,7 +244,7 @@ def draw_point(case: Case, i1_ua: float, c: Corner, tables: dict, rate: dict) ->
                          "towards the middle of the supply or lower the pair's gm/ID") from None
     rs2 = rs[1] if rs else 0.0
     own = model.elements(op.devices, 0.0, 0.0, rs2)
-    return Point(design, i1_ua, rs, op.nodes_v, op.devices, own)
+    return Point(design, i1_ua, rs, op.nodes_v, op.devices, own, rate)
 
 
 # ---------------------------------------------------------------------------------------------------------------
@@ -265,9 +269,18 @@ def loss_and_phase(p: Point, c1_mim_f: float, c3_mim_f: float) -> dict[str, floa
     return {"omega_r": w, "q_r": q, "a": a, "b": b, "b_per_a": b / a}
 
 
+def as_drawn(p: Point, c1_mim_f: float, c3_mim_f: float) -> tuple[float, float, float, float]:
+    """(C1's side, C3's side, C1's MIM, C3's MIM) as the cell draws them: square sides on the grid, at least
+    MIM_MIN_SIDE_UM, none where the need is under CAP_SHARE of the smallest; a side over the largest raises."""
+    s1, s3 = (mim_side(p.rate, m, node, "the split") for m, node in ((c1_mim_f, "C_1"), (c3_mim_f, "C_3")))
+    return (s1, s3, kit_values.capacitance_f(p.rate, s1, s1) if s1 else 0.0,
+            kit_values.capacitance_f(p.rate, s3, s3) if s3 else 0.0)
+
+
 def scan(p: Point, f_r_hz: float) -> list[dict]:
     """At f_R, for each C_1/C_3 of SCAN_RATIOS that the devices allow (both MIMs at least 0), the model's Q_R and
-    b/a: C_1 C_3 solved for the model's f_R (brentq in log of the product)."""
+    b/a with the MIMs as drawn: C_1 C_3 solved for the model's f_R (brentq in log of the product); a split whose
+    drawn MIMs move f_R by more than DRAWN_TOL, or can't be drawn, is left out."""
     w_t = 2 * math.pi * f_r_hz
     out = []
     for r in SCAN_RATIOS:
@@ -291,8 +304,10 @@ def scan(p: Point, f_r_hz: float) -> list[dict]:
                     raise ValueError
             x = brentq(miss, lo, hi, xtol=1e-6)
             c1, c3 = caps(x)
-            got = loss_and_phase(p, *_mims(p, c1, c3))
-        except (ValueError, ModelError):
+            got = loss_and_phase(p, *as_drawn(p, *_mims(p, c1, c3))[2:])
+        except (ValueError, ModelError, Nmos2Error):
+            continue
+        if abs(got["omega_r"] / w_t - 1) > DRAWN_TOL:
             continue
         out.append({"ratio": float(r), "c1_f": c1, "c3_f": c3, **got})
     return out
@@ -314,14 +329,19 @@ def _reach_text(p: Point, case: Case, f_r_hz: float) -> str:
             "the devices' own more current")
 
 
-def needed_caps(p: Point, case: Case, f_r_hz: float, q_r: float) -> tuple[float, float]:
+def needed_caps(p: Point, case: Case, f_r_hz: float, q_r: float, guess: tuple[float, float] | None = None
+                ) -> tuple[float, float]:
     """Step 3: the MIM capacitances (C1 at the port, C3 at V3) that give the model f_R and Q_R, from Eqs. 2.107 and
-    2.109's split; a target the devices can't reach is a refusal naming the reachable range."""
+    2.109's split (or the node capacitances of guess); a target the devices can't reach is a refusal naming the
+    reachable range."""
     w_t = 2 * math.pi * f_r_hz
     e = p.own
     gm_product = (e.gm2_s + e.gds2_s) * e.gm3_eff_s
     try:
-        c1, c3 = eq.split_for(w_t, q_r, gm_product, e.g1_s, e.g_l_s, port_side=case.split != "v3")
+        if guess is not None:
+            c1, c3 = guess
+        else:
+            c1, c3 = eq.split_for(w_t, q_r, gm_product, e.g1_s, e.g_l_s, port_side=case.split != "v3")
     except ValueError:
         # Past the largest Q_R of the losses alone (Eq. 2.109), the loop's lag may still reach it (Eq. 2.37): the
         # split scan's point of the nearest Q_R within the phase rule starts the solve.
@@ -424,16 +444,43 @@ def predict(p: Point, c1_mim_f: float, c3_mim_f: float, centre_hz: float) -> tup
 
 def target_caps(p: Point, case: Case, rate: dict) -> tuple[float, float]:
     """The MIM sides of a target: at the split the case names, else the larger C_1 and, where that can't be drawn
-    (a MIM over the cell's largest), the smaller."""
-    splits = [case.split] if case.split else ["port", "v3"]
-    first = None
-    for split in splits:
+    (a MIM over the cell's largest) or breaks the phase rule, the smaller; where neither root of Eqs. 2.107 and
+    2.109 holds, the solve starts from the split scan's point of the nearest Q_R within the rule. A target none of
+    them draws is refused with the first reason."""
+    def drawn(m1: float, m3: float) -> tuple[float, float]:
+        s1, s3 = mim_side(rate, m1, "C_1", case.label), mim_side(rate, m3, "C_3", case.label)
+        c1 = kit_values.capacitance_f(rate, s1, s1) if s1 else 0.0
+        c3 = kit_values.capacitance_f(rate, s3, s3) if s3 else 0.0
+        rule = loss_and_phase(p, c1, c3)
+        if rule["b_per_a"] > PHASE_SHARE_MAX:
+            raise Nmos2Error(f"{case.label}: {phase_text(rule)}: {_reach_text(p, case, case.f_r_hz)}")
+        f_got = rule["omega_r"] / (2 * math.pi)
+        if abs(f_got / case.f_r_hz - 1) > DRAWN_TOL or abs(rule["q_r"] / case.q_r - 1) > DRAWN_TOL:
+            raise Nmos2Error(f"{case.label}: the MIMs as drawn (sides {s1:g} and {s3:g} um, {MIM_MIN_SIDE_UM:g} um "
+                             f"at least) give f_R {f_got / 1e6:.4g} MHz and Q_R {rule['q_r']:.3g}, over "
+                             f"{100 * DRAWN_TOL:g} % from the target: {_reach_text(p, case, case.f_r_hz)}")
+        return s1, s3
+
+    errors = []
+    for split in [case.split] if case.split else ["port", "v3"]:
         try:
-            m1, m3 = needed_caps(p, replace(case, split=split), case.f_r_hz, case.q_r)
-            return mim_side(rate, m1, "C_1", case.label), mim_side(rate, m3, "C_3", case.label)
+            return drawn(*needed_caps(p, replace(case, split=split), case.f_r_hz, case.q_r))
         except Nmos2Error as err:
-            first = first or err
-    raise first
+            errors.append(err)
+    if not case.split:
+        got = [g for g in scan(p, case.f_r_hz) if g["q_r"] > 0 and g["b_per_a"] <= PHASE_SHARE_MAX]
+        if got:
+            near = min(got, key=lambda g: abs(math.log(g["q_r"] / case.q_r)))
+            try:
+                return drawn(*needed_caps(p, case, case.f_r_hz, case.q_r, (near["c1_f"], near["c3_f"])))
+            except Nmos2Error as err:
+                errors.append(err)
+    raise errors[0]
+
+
+def phase_text(rule: dict) -> str:
+    return (f"the phase term b = {rule['b']:.4g} 1/s is {rule['b_per_a']:.3g} of the loss term a = {rule['a']:.4g} "
+            f"1/s, over the {PHASE_SHARE_MAX:g} Eq. 2.40b allows (model Q_R {rule['q_r']:.3g})")
 
 
 def size_at(case: Case, i1_ua: float, c: Corner, tables: dict, rate: dict) -> Sized:
@@ -456,8 +503,7 @@ def size_at(case: Case, i1_ua: float, c: Corner, tables: dict, rate: dict) -> Si
     predicted, notes = predict(p, c1_mim, c3_mim, centre)
     rule = loss_and_phase(p, c1_mim, c3_mim)
     if rule["b_per_a"] > PHASE_SHARE_MAX:
-        text = (f"the phase term b = {rule['b']:.4g} 1/s is {rule['b_per_a']:.3g} of the loss term a = "
-                f"{rule['a']:.4g} 1/s, over the {PHASE_SHARE_MAX:g} Eq. 2.40b allows (model Q_R {rule['q_r']:.3g})")
+        text = phase_text(rule)
         if not case.drawn:
             raise Nmos2Error(f"{case.label}: {text}: {_reach_text(p, case, case.f_r_hz)}")
         notes.append(f"as a target it would be refused: {text}")
