@@ -94,10 +94,11 @@ wiring: netlist layout
 signoff: netlist layout
 	signoff run signoff/follower.toml
 
-# The CG-CS active inductor's prediction check (wicket_sizer/table/gyrator.py): each case of
-# tests/cases/gyrator_cgcs.toml sized at its corner, its port impedance swept in ngspice (one thread a run) and
-# fitted to Fig. 2-11(c), and the acceptance judged; build/reports/gyrator_cgcs.md. Exits non-zero when the
-# acceptance fails. The tables are order-only: a fault copy (qr_swap) uses the built ones as they are.
+# Both active inductors' prediction check (wicket_sizer/table/gyrator.py and table/nmos2_inductor.py): each case of
+# tests/cases/gyrator_cgcs.toml and tests/cases/gyrator_nmos2.toml sized at its corner, its port impedance swept in
+# ngspice (one thread a run) and fitted to the equivalent circuit, and the acceptance judged for each cell and over
+# both; build/reports/gyrator_cgcs.md and gyrator_nmos2.md. Exits non-zero when an acceptance fails. The tables are
+# order-only: a fault copy (qr_swap) uses the built ones as they are.
 gyrator: | $(TABLES) $(VENV)/.installed
 	@t=$$SECONDS; $(PY) -m wicket_sizer.table.gyrator; echo "time: gyrator $$((SECONDS - t)) s"
 

@@ -677,3 +677,81 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        No case or corner was dropped.
      - .ci/run's step times (the closing note of the issue).
      -
+   * - DR-52. The all-NMOS-II inductor leaves Eq. 2.109, and oscillates, far below the local pole pair (design review
+       R3-1).
+     - The committed follower's devices wired as the inductor (M2's gate at 1.9 V, 2 pF MIMs at the port and at V3):
+       Eqs. 2.107 and 2.109 give 40.7 MHz and Q_R 42.1 with this project's Fig. 2-47 elements; V2/V1 lags 3.7 deg
+       at 20 MHz (the local loop's lag grows from DC, about omega C4/gm4), and the whole cell's pole pair sits at
+       38.7 MHz in the right half-plane. Fig. 2-49's redraw (C_1 = C_3 = 2 pF, RS2 40 kohm, gm2 68 and gm3 52 uS)
+       has b/a 1.02 at tt_27_3v3.
+     - high
+     - The engine predicts f_R and Q_R from the whole cell's pole pair (wicket_sizer.model.nmos2_inductor: the
+       follower's nodal model with IN at AC ground, SNS on OUT, no CC or RZ; det(G + sC) = 0), so the loop's lag,
+       M3's Cgd and the IBIAS node move Q_R as in the cell; Eq. 2.37's phase term b = a - omega_R/Q_R against Fig.
+       2-47's loss term a is printed, and a target with b above a/2 is refused with the reachable Q_R range of the
+       split scan and the way out. A run whose simulated Re Z at the |Z| peak is zero or less is recorded unstable,
+       a miss of every figure, and never stops ``make gyrator``.
+     - tests/test_gyrator_nmos2.py ``test_r3_1_lag_and_instability_of_the_follower_devices`` (lag 3.7 deg within
+       0.5; pole pair within 10 % of the review's 39.8 MHz, Q_R negative), ``test_unstable_sweep_is_recorded_not_
+       fitted``, ``test_zero_re_z_at_the_peak_is_unstable``; ``make gyrator``: fig_2_49 unstable in ngspice at
+       tt_27_3v3 (Re Z -185 kohm at 2.406 MHz, the model's pair at 2.406 MHz) and ss_125_3v0, stable at
+       ff_m40_5v5 (Q_R 54.8 against the model's pair just past the axis).
+     -
+   * - DR-53. The pooled acceptance can't fail the all-NMOS-II equations (design review R3-3).
+     - 27 CG-CS runs within 15 % and six all-NMOS-II runs that all miss pool to 27/33 = 81.8 %.
+     - high
+     - The 80 % rule holds for each cell on its own with at least ten runs a cell, and over both together;
+       ``make gyrator`` prints each cell's table and the pool, and exits 1 where any fails.
+     - tests/test_gyrator_nmos2.py ``test_nmos2_count_rule`` (8 of 10 met, 7 of 10 not, 9 of 9 not: under ten
+       runs), ``test_cgcs_count_rule`` (the same for the CG-CS cell), ``test_pool_cannot_hide_a_failing_cell``
+       (R3-3's figures, and 7 of 10 beside 27 of 27).
+     -
+   * - DR-54. A phase lag makes R_p negative while Q_R stays positive, and the fit refused it.
+     - First run of the all-NMOS-II cases: lo_1m_q10 at tt_27_3v3 (b/a 0.05) fitted with 1/(R_p C_p) = -1.47e4 1/s,
+       and ``inductor_fit`` raised "no positive R_p" on the model's and on ngspice's sweep alike: Eq. 2.35 moves
+       the lag into the denominator's s term, which Fig. 2-27(b) reads as a negative R_p.
+     - medium
+     - ``inductor_fit(..., negative_rp=True)`` takes an R_p of either sign where Q_R is positive; the CG-CS check
+       keeps the strict reading.
+     - tests/test_gyrator_nmos2.py ``test_fit_reads_r_p_of_either_sign`` (R_p +-150 kohm, exact to 1e-6; the strict
+       reading still raises on the negative one).
+     -
+   * - DR-55. A refusal contradicted its own reachable range.
+     - First run: mid_50m_q18 (f_R 50 MHz, Q_R 18, I1 20 uA) was refused as "out of reach" while the same message
+       gave 0.58 to 25.8 as reachable: the first guess of Eqs. 2.107 and 2.109 has no root past the losses' own
+       largest Q_R, which the loop's lag lifts. A sized point at b/a 0.65 was also refused where the other split
+       held the rule, and a split scan point of a 15 fF MIM could not be drawn.
+     - medium
+     - A target tries the larger C_1, then the smaller, then the split scan's point nearest its Q_R; each is held
+       to the phase rule and to its f_R and Q_R within 2 % with the MIMs as drawn (2 um sides at least, 0.01 um
+       grid); the scan reports only drawable splits.
+     - ``make gyrator``: mid_50m_q18 sized and proven (Q_R 18 against ngspice's 19.63); tests/test_gyrator_nmos2.py
+       ``test_refusal_reports_a_reachable_range_that_holds`` (0.9 of the reported largest sizes),
+       ``test_refusal_names_case_corner_reach_and_way_out``.
+     -
+   * - DR-56. The table solve found no operating point with RS2 drawn at a large drop.
+     - Fig. 2-49's redraw (RS2 40 kohm, 400 mV): M3's source passed the table's VSB at the solve's upper bracket
+       end, the lookup raised, and the solve reported no output voltage though one lies inside.
+     - medium
+     - The follower's solve treats a VSB past the table at a bracket end like a v2 past it (the sign of a too-high
+       or too-low OUT) and checks the root it finds, as before.
+     - ``make gyrator``: fig_2_49 and the RS2 cases solve at all three corners; the committed follower's point is
+       unchanged (tests/test_reproducible.py).
+     -
+   * - DR-57. L_eq reads 16 % off at ff_m40_5v5 on the short devices.
+     - mid_20m_q1 and hi_50m_q5 at ff_m40_5v5: L_eq 2.17 against 1.865 uH and 3.876 against 3.328 uH; gm2 and gm3
+       read 8 % under ngspice's [gm] there. ngspice's [id] of M2 (28.6 uA) exceeds MB2's (21.3 uA) that feeds it
+       alone in that run, so its [gm] is not the gm at the mirror's current; the cause was not found.
+     - low (listed misses; the acceptance holds)
+     - None yet: the misses stay listed in the report.
+     - ``make gyrator`` (build/reports/gyrator_nmos2.md).
+     - The cause of the [id] gap at ff_m40_5v5.
+   * - DR-58. CG-CS refusals did not say what to change.
+     - Review of unseen targets: f_R 50 MHz, Q_R 10, I2 20 uA, L 0.5 um and gm/ID 10 refused with the solver's own
+       text; f_R 5 MHz, Q_R 1.5, I2 2 uA, M1 L 1 um gm/ID 5, M2 gm/ID 14 refused with "M1: W = 0.264 um is under
+       the kit's 0.42 um", naming neither case, corner nor way out.
+     - medium
+     - Every refusal of the CG-CS sizing names the case, the corner, the limit, the best figure reachable and the
+       input that lifts it (wicket_sizer/sizing/gyrator.py).
+     - tests/test_gyrator.py, the two review cases.
+     -

@@ -11,7 +11,7 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
     make          # Python packages into .venv, the device tables, the follower's design point (`make size`),
                   # its netlist, benches and layout, and its calculated-against-simulated table
                   # (build/reports/follower_table.md)
-    make test     # everything CI runs: the table, the CG-CS inductor's prediction check (`make gyrator`),
+    make test     # everything CI runs: the table, both inductors' prediction check (`make gyrator`),
                   # pytest (which sizes the follower again and fails on a stale design point), then
                   # `signoff run signoff/follower.toml`
 
@@ -44,6 +44,8 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 | wicket_sizer/crossings/follower.py | the follower at the specification's crossings (`make crossings`) |
 | wicket_sizer/equations/gyrator.py, sizing/gyrator.py, table/gyrator.py | the CG-CS active inductor: its equations (Section 2.4.3 of the dissertation, Eqs. 2.20 to 2.22 in the general form, and Eq. 2.8), its sizing (`wicket-sizer gyrator`) and its prediction check (`make gyrator`) |
 | tests/cases/gyrator_cgcs.toml | the CG-CS cases the prediction check sizes and simulates, self-made (the file says how they were chosen) |
+| wicket_sizer/equations/nmos2_inductor.py, model/nmos2_inductor.py, sizing/nmos2_inductor.py, table/nmos2_inductor.py | the all-NMOS-II active inductor: its equations (Sections 2.8.5 and 2.8.6 of the dissertation, Z_in of Fig. 2-47 in the general form, Eqs. 2.103 to 2.110, Eq. 2.37), the whole cell's port model and pole pair, its sizing (`wicket-sizer gyrator` on a case file of that cell) and its part of the prediction check (`make gyrator`) |
+| tests/cases/gyrator_nmos2.toml | the all-NMOS-II cases, self-made (the file says how they were chosen); tests/fixtures/table_2_4.txt is Table 2-4, cut from the dissertation's text by tests/fixtures/cut_table_2_4.sh |
 | build/ | everything generated (device tables, netlist, benches, Tcl, GDS, signoff's runs); never committed |
 | signoff/follower.toml | the sign-off configuration: the cell, the benches and the faults; it includes the locked limits |
 | signoff/crossings.toml, docs/crossings.md, docs/crossing_attempts.md | the dc, ac, loop and tran benches at the crossings the specification's corners do not hold (`make crossings`, outside CI) and its report; the engine's attempts at holding them (`make crossing-attempts`, outside CI) |
@@ -202,6 +204,31 @@ one process pool), fits the equivalent circuit of Fig. 2-11(c) to Z(jw) around f
 it) and exits 1 unless gm (gm1 and gm2), L_eq and f_R are each within 15 % on at least 80 % of the cases and Q_R
 within 25 % on at least 80 % of the cases with gm1/gm2 at least 2.5 or at most 0.4. A case the sizing refuses
 counts as a miss of every figure. The fault `qr_swap` (below) must fail it.
+
+## The all-NMOS-II active inductor
+
+The case file's `cell = "nmos2_inductor"` has `wicket-sizer gyrator` size the all-NMOS-II circuit as an active
+inductor (Sections 2.8.5 and 2.8.6 of the dissertation, Figs. 2-46 and 2-49): the follower's core drawn by the
+follower's own rules (mirrors in whole fingers, M1 and M2 from I1 = I2, M4 and M3 by Eq. 2.76, RS1 and RS2 by
+Eq. 2.77 where a drop is given), M2's gate at the bench's V_CM, the port where OUT and SNS are joined, no CC and no
+RZ, C1 a MIM at the port and C3 a MIM at V3. A case gives f_R and Q_R with a current (I1) or an L_eq, or a drawn
+C_1 and C_3 with a current, and the device choices (wicket_sizer/sizing/nmos2_inductor.py). The operating point is
+the follower's table solve at Vin = V_CM. The port impedance is the follower's nodal model of the whole cell with
+IN at AC ground (wicket_sizer/model/nmos2_inductor.py), so the local loop's lag (Eq. 2.91, present from DC
+upward), M3's Cgd and the IBIAS node move Q_R as they do in the cell (Eq. 2.37; design review R3-1). f_R and Q_R
+are predicted from its pole pair, and L_eq, r_s, R_p and C_p from its port impedance, reduced by the same fit
+(`inductor_fit`, R_p of either sign) as ngspice's. Eqs. 2.104 to 2.110 as printed stand beside, and a test
+reproduces Table 2-4's calculated column from its own component values. The capacitances come from Eqs. 2.107 and
+2.109, then from the pole pair solved for f_R and Q_R. A target whose phase term b (Eq. 2.37) exceeds half its
+loss term a is refused, as is one whose MIMs as drawn miss it by more than 2 %. A refusal names the case, the
+corner, the range of Q_R the devices reach at that f_R and current, and the inputs that move it.
+
+`make gyrator` covers both cells: tests/cases/gyrator_nmos2.toml is sized and simulated
+(build/reports/gyrator_nmos2.md, with Fig. 2-49's redraw beside Table 2-4). A run whose simulated port impedance
+has Re Z of zero or less at its |Z| peak is recorded as unstable, a miss of every figure. gm (gm2 and gm3), L_eq
+and f_R must each be within 15 % on at least 80 % of the runs, with at least ten runs. This holds for each cell on
+its own and over both together (design review R3-3). Q_R, R_p, C_p and r_s of this cell are printed; Q_R is
+judged on the CG-CS unequal-gm cases.
 
 ## The follower's benches and faults
 
