@@ -422,3 +422,63 @@ def test_netlist_wires_the_inductor():
     assert "XCC" not in lines and "XRZ" not in lines
     assert lines["XC1"][1:3] == ["P", "VSS"] and lines["XC3"][1:3] == ["v3", "VSS"]
     assert ".subckt nmos2_inductor P VCM IBIAS VDD VSS" in text
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# 6. The picks and the edges of each rule
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["near pair first", "near pair last"])
+def test_nearest_pair_in_both_orders(order):
+    # Case: two complex pairs, at 1e7 rad/s (Q_R 5) and at 1e9 rad/s (Q_R 0.5), and a real pole, in both orders;
+    # the guess 2e7 rad/s. Hand figure: the pair at 1e7 rad/s, Q_R = |p|/(-2 Re p) = 5 (to 1e-12).
+    w1, q1, w2, q2 = 1e7, 5.0, 1e9, 0.5
+    p1 = complex(-w1 / (2 * q1), w1 * math.sqrt(1 - 1 / (4 * q1 * q1)))
+    p2 = complex(-w2 / (2 * q2), w2 * math.sqrt(1 - 1 / (4 * q2 * q2)))
+    poles = [p1, p1.conjugate(), -3e8 + 0j, p2, p2.conjugate()][::order]
+    w, q = model.nearest_pair(np.array(poles), 2e7)
+    assert w == pytest.approx(w1, rel=1e-12) and q == pytest.approx(q1, rel=1e-12)
+    with pytest.raises(model.ModelError):
+        model.nearest_pair(np.array([-1e6 + 0j, -1e8 + 0j]), 2e7)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_reach_picks_least_and_largest_within_the_rule(order):
+    # Case: four scan points, Q_R 3 (b/a 0.2), 12 (b/a 0.5, at the rule's edge), 30 (b/a 0.5001, just past) and
+    # -4 (unstable), in both orders. Hand figure: least 3, largest 12; none within the rule raises.
+    pts = [{"q_r": 3.0, "b_per_a": 0.2}, {"q_r": 12.0, "b_per_a": 0.5}, {"q_r": 30.0, "b_per_a": 0.5001},
+           {"q_r": -4.0, "b_per_a": 2.0}][::order]
+    least, best = sz.reach(pts)
+    assert least["q_r"] == 3.0 and best["q_r"] == 12.0
+    with pytest.raises(ValueError):
+        sz.reach([{"q_r": 30.0, "b_per_a": 0.5001}, {"q_r": -4.0, "b_per_a": 2.0}])
+
+
+@pytest.mark.parametrize("calc, within", [(115.0, True), (115.01, False), (85.0, True), (84.99, False)],
+                         ids=["+15 %", "just past +15 %", "-15 %", "just past -15 %"])
+def test_fifteen_percent_edge(calc, within):
+    assert chk.within(calc, 100.0, chk.FR_TOL) is within
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["peak first", "peak last"])
+def test_peak_state_picks_the_largest_magnitude(order):
+    # Case: three points, |Z| 5, 2 and 1, in both orders. Hand figure: the point of |Z| 5.
+    f = np.array([1e6, 2e6, 3e6])[::order]
+    z = np.array([3 + 4j, 2 + 0j, 0 + 1j])[::order]
+    f_pk, z_pk = chk.peak_state(f, z)
+    assert f_pk == 1e6 and z_pk == 3 + 4j
+
+
+@pytest.mark.parametrize("body, says", [(None, "no Table 2-4 fixture"),
+                                        ("Table 2-4\nParameter\tUnit\n", "has no row"),
+                                        ("g\tuS\t1\t\tf_R\tMHz\tx.y\t2.65\t(2.107)\n", "unparsed Table 2-4 row")],
+                         ids=["missing fixture", "no rows", "garbled figure"])
+def test_table_2_4_reader_fails_on_a_bad_fixture(tmp_path, body, says):
+    path = tmp_path / "table_2_4.txt"
+    if body is not None:
+        path.write_text(body)
+    with pytest.raises(chk.CheckError, match=says):
+        chk.table_2_4(path)
+    printed = printed_calculated(FIXTURE.read_text())     # the committed fixture, read by this file's own parser
+    for name in CALCULATED:
+        assert chk.table_2_4()[name][1] == float(printed[name][0]), name

@@ -81,7 +81,13 @@ def resonance(dev: dict, c1_mim_f: float, c3_mim_f: float, omega_guess: float, r
               ) -> tuple[float, float]:
     """(omega_R in rad/s, Q_R) of the complex pole pair nearest in log frequency to omega_guess; Q_R is negative
     where the pair lies in the right half-plane. ModelError where the port has no complex pair."""
-    p = poles(dev, c1_mim_f, c3_mim_f, rs_ohm, wiring_f)
+    return nearest_pair(poles(dev, c1_mim_f, c3_mim_f, rs_ohm, wiring_f), omega_guess)
+
+
+def nearest_pair(p: np.ndarray, omega_guess: float) -> tuple[float, float]:
+    """(omega_R, Q_R) of the complex pole of p (upper half-plane) nearest omega_guess in log frequency; the first
+    of two equally near. ModelError where p holds no complex pole."""
+    p = np.asarray(p, dtype=complex)
     pairs = p[(p.imag > 1e-6 * np.abs(p))]
     if pairs.size == 0:
         raise ModelError("the port's model has no complex pole pair: no resonance")

@@ -313,14 +313,26 @@ def scan(p: Point, f_r_hz: float) -> list[dict]:
     return out
 
 
+def within_rule(points: list[dict]) -> list[dict]:
+    """The split scan's points that hold the phase rule: Q_R positive and b/a at most PHASE_SHARE_MAX."""
+    return [g for g in points if g["q_r"] > 0 and g["b_per_a"] <= PHASE_SHARE_MAX]
+
+
+def reach(points: list[dict]) -> tuple[dict, dict]:
+    """(least, largest) Q_R of the scan's points within the phase rule; ValueError where none holds it."""
+    got = within_rule(points)
+    if not got:
+        raise ValueError("no point of the scan holds the phase rule")
+    return min(got, key=lambda g: g["q_r"]), max(got, key=lambda g: g["q_r"])
+
+
 def _reach_text(p: Point, case: Case, f_r_hz: float) -> str:
     """The best Q_R reachable at f_R with these devices and current, within the phase rule, and the way out."""
-    got = [g for g in scan(p, f_r_hz) if g["q_r"] > 0 and g["b_per_a"] <= PHASE_SHARE_MAX]
-    if not got:
+    try:
+        least, best = reach(scan(p, f_r_hz))
+    except ValueError:
         return (f"no C_1/C_3 split reaches f_R {f_r_hz / 1e6:.4g} MHz within the phase rule: f_R is above the devices' "
                 "own (more current, shorter devices)")
-    best = max(got, key=lambda g: g["q_r"])
-    least = min(got, key=lambda g: g["q_r"])
     return (f"at f_R {f_r_hz / 1e6:.4g} MHz and I1 {p.i1_ua:.4g} uA these devices reach Q_R {least['q_r']:.3g} to "
             f"{best['q_r']:.3g} within the phase rule (the largest at C_1/C_3 = {best['ratio']:.3g}, C_1 "
             f"{best['c1_f'] * 1e12:.3g} pF, C_3 {best['c3_f'] * 1e12:.3g} pF); a higher Q_R needs less loss at the same "
@@ -345,7 +357,7 @@ def needed_caps(p: Point, case: Case, f_r_hz: float, q_r: float, guess: tuple[fl
     except ValueError:
         # Past the largest Q_R of the losses alone (Eq. 2.109), the loop's lag may still reach it (Eq. 2.37): the
         # split scan's point of the nearest Q_R within the phase rule starts the solve.
-        got = [g for g in scan(p, f_r_hz) if g["q_r"] > 0 and g["b_per_a"] <= PHASE_SHARE_MAX]
+        got = within_rule(scan(p, f_r_hz))
         if not got:
             raise Nmos2Error(f"{case.label}: Q_R {q_r:g} is out of reach: {_reach_text(p, case, f_r_hz)}") from None
         near = min(got, key=lambda g: abs(math.log(g["q_r"] / q_r)))
@@ -468,7 +480,7 @@ def target_caps(p: Point, case: Case, rate: dict) -> tuple[float, float]:
         except Nmos2Error as err:
             errors.append(err)
     if not case.split:
-        got = [g for g in scan(p, case.f_r_hz) if g["q_r"] > 0 and g["b_per_a"] <= PHASE_SHARE_MAX]
+        got = within_rule(scan(p, case.f_r_hz))
         if got:
             near = min(got, key=lambda g: abs(math.log(g["q_r"] / case.q_r)))
             try:

@@ -70,10 +70,6 @@ class Result:
     simulated: dict[str, float] = field(default_factory=dict)
     sim_note: str = ""            # "unstable: ..." or "no fit: ..." where the simulated figures are missing
 
-    @property
-    def cell(self) -> str:
-        return sz.CELL
-
 
 def peak_state(f_hz: np.ndarray, z_ohm: np.ndarray) -> tuple[float, complex]:
     """(frequency, Z) at the sweep's largest |Z|: the resonance's peak."""
