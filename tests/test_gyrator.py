@@ -5,6 +5,7 @@ check's count rule. Lab notes: the case, the hand figure, the simulated figure, 
 from __future__ import annotations
 
 import math
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -158,20 +159,94 @@ def test_sized_point_meets_its_targets_within_the_capacitors_grid():
 
 def test_sizing_refuses_a_q_r_beyond_the_ft_ratio():
     # Case: M1 at gm/ID 5 and M2 at 15 (gm1/gm2 = 0.33) and Q_R 1.0 at 700 MHz: node X's devices alone exceed the
-    # C_x it needs. Figure: refused, the message naming C_x, the f_T ratio and R2-5.
-    with pytest.raises(sz.GyratorError, match=r"C_x = .* Q_R above what M1's and M2's f_T ratio allows.*R2-5"):
+    # C_x it needs. Figure: refused, the message naming C_x, node X's own capacitance, the Q_R range it allows
+    # (0.139 to 0.87 at the tables of this writing) and R2-5.
+    with pytest.raises(sz.GyratorError, match=r"C_x = .* Q_R above what node X's own capacitance allows: .* Q_R "
+                                              r"reaches [0-9.]+ to [0-9.]+ .*R2-5"):
         sz.size(case(f_r_hz=700e6, q_r=1.0, i2_ua=60.0, i1_per_i2=1.0, l1_um=0.5, gm_id1=5.0, l2_um=0.5, gm_id2=15.0))
 
 
 def test_sizing_refuses_a_q_r_under_the_ft_ratio_and_one_past_the_losses():
     # Case: M1 at gm/ID 15 and M2 at 5 (gm1/gm2 = 3), L 0.5 um, I2 = 60 uA. Q_R 0.3 at 900 MHz: the port's devices
-    # alone exceed the C_p it needs (Q_R below the f_T ratio's reach). Q_R 3 at 600 MHz: no C_x and C_p give it
-    # with these losses (r_s/L_eq = g_x/C_x grows as C_x falls). Figure: each refused by its own reason.
+    # alone exceed the C_p it needs (Q_R below what the port's own capacitance allows). Q_R 3 at 600 MHz: no C_x and
+    # C_p give it with these losses (r_s/L_eq = g_x/C_x grows as C_x falls). Figure: each refused by its own reason.
     hi = dict(i2_ua=60.0, i1_per_i2=1.0, l1_um=0.5, gm_id1=15.0, l2_um=0.5, gm_id2=5.0)
-    with pytest.raises(sz.GyratorError, match=r"C_p = .* Q_R below what M1's and M2's f_T ratio allows"):
+    with pytest.raises(sz.GyratorError, match=r"C_p = .* Q_R below what the port's own capacitance allows"):
         sz.size(case(f_r_hz=900e6, q_r=0.3, **hi))
-    with pytest.raises(sz.GyratorError, match="no C_x and C_p give f_R 600 MHz and Q_R 3 with these devices' losses"):
+    with pytest.raises(sz.GyratorError, match=r"Q_R 3 is out of reach at f_R 600 MHz with these devices' losses: "
+                                              r"the largest Q_R is [0-9.]+"):
         sz.size(case(f_r_hz=600e6, q_r=3.0, **hi))
+
+
+# The two targets found at review whose refusals did not say what to change, as cases at tt_27_3v3.
+PAST_LOSSES = dict(name="review_50m_q10", f_r_hz=50e6, q_r=10.0, i2_ua=20.0, i1_per_i2=1.0, l1_um=0.5, gm_id1=10.0,
+                   l2_um=0.5, gm_id2=10.0)
+NARROW_M1 = dict(name="review_5m_narrow_m1", f_r_hz=5e6, q_r=1.5, i2_ua=2.0, i1_per_i2=1.0, l1_um=1.0, gm_id1=5.0,
+                 l2_um=1.0, gm_id2=14.0)
+
+
+def _refusal(**kw) -> str:
+    with pytest.raises(sz.GyratorError) as got:
+        sz.size(case(**kw))
+    return str(got.value)
+
+
+def _largest_q_r(text: str) -> float:
+    found = re.search(r"the largest Q_R is (\d+(?:\.\d+)?)", text)
+    assert found, text
+    return float(found.group(1))
+
+
+def test_refusal_past_the_losses_names_the_largest_q_r_and_its_levers():
+    # Case (review): f_R 50 MHz, Q_R 10, I2 = I1 = 20 uA, M1 and M2 at L 0.5 um and gm/ID 10, tt_27_3v3. Hand
+    # figure: the largest Q_R of Eq. 2.8 over the split of C_x and C_p at this f_R is 1/2 sqrt(1 + gm1' gm2' /
+    # (g_p g_x)) from the drawn devices' conductances, about 2.0. Message: the case at its corner, "largest Q_R"
+    # with that figure (to its 3 printed digits, 0.5 %), the inputs that lift it (a longer M2, more I1 against I2),
+    # and none of the solver's own text.
+    text = _refusal(**PAST_LOSSES)
+    assert "review_50m_q10 at tt_27_3v3" in text
+    assert "Q_R 10 is out of reach at f_R 50 MHz" in text
+    c = sz.load_corners()[TT]
+    tables = sz.load_tables(c)
+    k = case(**PAST_LOSSES)
+    fets, _, vb2 = sz.draw_devices(k, k.i2_ua, c, tables)
+    ss = sz.small_signal(sz.solve_op(fets, k.iref_ua, vb2, c, tables), 1e-15, 1e-15)
+    hand = 0.5 * math.sqrt(1 + ss.gm1_eff_s * ss.gm2_eff_s / ((ss.gm2_eff_s + ss.g_out_s) * ss.g_x_s))
+    assert _largest_q_r(text) == pytest.approx(hand, rel=0.005)
+    assert "a longer M2 (l2_um" in text and "more I1 against I2 (i1_per_i2" in text
+    assert "or ask for a Q_R of" in text
+    for solver in ("iteration", "not making good progress", "fsolve"):
+        assert solver not in text
+
+
+def test_reported_largest_q_r_is_the_edge_of_what_sizes():
+    # Case: the devices of review_50m_q10 at the figure its refusal reports. Figure: 0.97 times it sizes, the drawn
+    # point's predicted Q_R within 1 % of the target; 1.03 times it is refused with the same largest Q_R.
+    largest = _largest_q_r(_refusal(**PAST_LOSSES))
+    inside = sz.size(case(**{**PAST_LOSSES, "q_r": 0.97 * largest}))
+    assert inside.predicted["q_r"] == pytest.approx(0.97 * largest, rel=0.01)
+    assert inside.predicted["f_r_hz"] == pytest.approx(50e6, rel=0.01)
+    assert _largest_q_r(_refusal(**{**PAST_LOSSES, "q_r": 1.03 * largest})) == largest
+
+
+def test_refusal_of_a_narrow_m1_names_the_width_and_the_three_ways_out():
+    # Case (review): f_R 5 MHz, Q_R 1.5, I2 = I1 = 2 uA, M1 at L 1 um and gm/ID 5, M2 at L 1 um and gm/ID 14,
+    # tt_27_3v3. Hand figure: M1's W = 2 uA / (7.58 uA/um at gm/ID 5, L 1 um) = 0.264 um, under the kit's 0.42 um;
+    # the least current at that density 0.42 um x 7.58 uA/um = 3.19 uA (rounded up). Message: the case at its
+    # corner, M1, the width, the 0.42 um, and the ways out: a longer L of M1, a higher gm/ID of M1 (the density falls
+    # as gm/ID rises), more current with that least current. Figure: M1 is drawn at 3.19 uA, refused at 3.17 uA.
+    text = _refusal(**NARROW_M1)
+    assert "review_5m_narrow_m1 at tt_27_3v3" in text
+    assert "M1's W would be 0.264 um" in text and "0.42 um" in text
+    assert "a longer L of M1 (l1_um" in text
+    assert "a higher gm/ID of M1 (gm_id1" in text
+    assert "more current" in text and "an I2 of 3.19 uA or more" in text
+    c = sz.load_corners()[TT]
+    tables = sz.load_tables(c)
+    fets, _, _ = sz.draw_devices(case(**{**NARROW_M1, "i2_ua": 3.19}), 3.19, c, tables)
+    assert fets["M1"].w_um >= 0.42
+    with pytest.raises(sz.GyratorError, match="M1's W would be 0.418 um"):
+        sz.draw_devices(case(**{**NARROW_M1, "i2_ua": 3.17}), 3.17, c, tables)
 
 
 def test_sizing_refuses_a_gm_id_the_device_does_not_reach():
@@ -200,11 +275,15 @@ def test_sizing_to_an_l_eq_finds_the_bias_current():
     ("[[case]\n", "not TOML"),
     ('[[case]]\nname = "a"\ncorners = ["tt_27_3v3"]\nf_r_mhz = 1.0\nq_r = 1.0\ni2_ua = 1.0\nl1_um = 1.0\n'
      'gm_id1 = 15.0\nl2_um = 1.0\ngm_id2 = 5.0\ngm1_per_gm2 = 3.04\n', "gm1_per_gm2 = 3.04"),
+    ('[[case]]\nname = "a"\n', "cell must be 'cgcs_inductor'"),
+    ('seed = 1\n[[case]]\nname = "a"\n', "unknown entry seed"),
 ], ids=["no case", "unknown corner", "no bias nor L_eq", "I1 under I2", "a word for a number", "misspelt key",
-        "not TOML", "hand ratio 1.3 % off its inputs"])
+        "not TOML", "hand ratio 1.3 % off its inputs", "another cell", "an unknown top-level entry"])
 def test_case_file_refuses_garbled_input(tmp_path, text, match):
     path = tmp_path / "cases.toml"
-    path.write_text(text)
+    # Every text but the one of another cell names the CG-CS cell first, as the committed file does.
+    head = 'cell = "nmos2_inductor"\n' if "cgcs_inductor" in match else 'cell = "cgcs_inductor"\n'
+    path.write_text(head + text if text != "[[case]\n" else text)
     with pytest.raises(sz.GyratorError, match=match):
         sz.load_cases(path)
 
@@ -212,8 +291,8 @@ def test_case_file_refuses_garbled_input(tmp_path, text, match):
 def test_case_file_takes_a_hand_ratio_just_inside_one_percent(tmp_path):
     # Case: gm/ID 15 against 5 at I1 = I2 (3.0) with the hand figure written 3.02 (0.67 % off). Figure: read.
     path = tmp_path / "cases.toml"
-    path.write_text('[[case]]\nname = "a"\ncorners = ["tt_27_3v3"]\nf_r_mhz = 1.0\nq_r = 1.0\ni2_ua = 1.0\n'
-                    'l1_um = 1.0\ngm_id1 = 15.0\nl2_um = 1.0\ngm_id2 = 5.0\ngm1_per_gm2 = 3.02\n')
+    path.write_text('cell = "cgcs_inductor"\n[[case]]\nname = "a"\ncorners = ["tt_27_3v3"]\nf_r_mhz = 1.0\nq_r = 1.0\n'
+                    'i2_ua = 1.0\nl1_um = 1.0\ngm_id1 = 15.0\nl2_um = 1.0\ngm_id2 = 5.0\ngm1_per_gm2 = 3.02\n')
     assert [c.name for c in sz.load_cases(path)] == ["a"]
 
 
@@ -269,13 +348,14 @@ def test_acceptance_count_just_past_the_share(missed, met):
 def test_q_r_is_judged_on_the_unequal_gm_cases_only(order):
     # Case: gm1/gm2 of 2.5 and 0.4 (unequal, at the bounds) with Q_R 30 % off, and 2.49 and 0.41 (equal enough) with
     # Q_R 30 % off too, in both orders of the list. Figure: Q_R judged on 2 cases, 0 within: not met; a refused
-    # case at a ratio of 3 counts as judged and missed.
+    # case at a ratio of 3 counts as judged and missed. gm: 4 of 5 within, but 5 runs are fewer than the
+    # MIN_RUNS (10) a cell's acceptance needs (design review R3-3): not met.
     rs = [result(2.5, {"q_r": 1.3}, {}), result(0.4, {"q_r": 1.3}, {}), result(2.49, {"q_r": 1.3}, {}),
           result(0.41, {"q_r": 1.3}, {})][::order]
     assert chk.acceptance(rs)["q_r"] == (0, 2, False)
     rs.append(result(3.0, {}, {}, refused=True))
     assert chk.acceptance(rs)["q_r"] == (0, 3, False)
-    assert chk.acceptance(rs)["gm"] == (4, 5, True)
+    assert chk.MIN_RUNS == 10 and chk.acceptance(rs)["gm"] == (4, 5, False)
 
 
 def test_acceptance_with_no_unequal_case_is_not_met():

@@ -410,7 +410,7 @@ class Sized:
     c3_mim_f: float
     predicted: dict[str, float]
     printed: dict[str, float]
-    rule: dict[str, float]          # omega_r, q_r, a, b, b_per_a
+    rule: dict[str, float]          # omega_r, q_r, a, b, b_per_a; v2_lag_deg, eq_2_39_lag_max_deg
     local_loop: tuple[float, float]
     notes: list[str] = field(default_factory=list)
 
@@ -514,6 +514,10 @@ def size_at(case: Case, i1_ua: float, c: Corner, tables: dict, rate: dict) -> Si
     centre = case.f_r_hz if case.f_r_hz else eq.eq_2_107_f_r_hz(e)
     predicted, notes = predict(p, c1_mim, c3_mim, centre)
     rule = loss_and_phase(p, c1_mim, c3_mim)
+    # The non-inverting G_M's lag at f_R, V2/V1 of the model, beside the lag Eq. 2.39 allows (Fig. 2-47's elements).
+    h21 = model.port_response(p.dev, c1_mim, c3_mim, [rule["omega_r"] / (2 * math.pi)], p.rs_ohm)["h21"][0]
+    rule["v2_lag_deg"] = -math.degrees(float(np.angle(h21)))
+    rule["eq_2_39_lag_max_deg"] = math.degrees(eq.eq_2_39_phi_max_rad(rule["omega_r"], e))
     if rule["b_per_a"] > PHASE_SHARE_MAX:
         text = phase_text(rule)
         if not case.drawn:

@@ -261,24 +261,26 @@ def report(results: list[Result], title: str) -> tuple[str, dict]:
              "Calculated (the sizing's prediction: gm from the operating point; f_R and Q_R from the whole cell's "
              "pole pair; L_eq, r_s, R_p and C_p from the model's port impedance, fitted as the simulated one) against "
              "simulated (ngspice: the operating point's gm; the port impedance fitted to Fig. 2-27(b)). Beside: "
-             "f_R and Q_R by Eqs. 2.107 and 2.109 as printed, Eq. 2.37's phase term over the loss term (b/a), and "
-             "the local loop's pole pair f_p1 (Eq. 2.92) over f_R.", "",
+             "f_R and Q_R by Eqs. 2.107 and 2.109 as printed, Eq. 2.37's phase term over the loss term (b/a), the "
+             "model's V2/V1 lag at f_R beside the loop lag Eq. 2.39 allows, and the local loop's pole pair f_p1 "
+             "(Eq. 2.92) over f_R.", "",
              "| case | corner | RS2 | " + " | ".join(
                  f"{UNITS[k][0]}{f' ({UNITS[k][1]})' if UNITS[k][1] else ''} calc / sim" for k in FIGURES)
-             + " | f_R printed (MHz) | Q_R printed | b/a | f_p1/f_R |",
-             "|---|---|---|" + "---|" * len(FIGURES) + "---|---|---|---|"]
+             + " | f_R printed (MHz) | Q_R printed | b/a | V2/V1 lag / Eq. 2.39 (deg) | f_p1/f_R |",
+             "|---|---|---|" + "---|" * len(FIGURES) + "---|---|---|---|---|"]
     misses = []
     for r in results:
         rs2 = "yes" if r.case.rs2_drop_v > 0 else "no"
         if r.sized is None:
-            lines.append(f"| {r.case.name} | {r.case.corner} | {rs2} | refused |" + " |" * (len(FIGURES) + 3))
+            lines.append(f"| {r.case.name} | {r.case.corner} | {rs2} | refused |" + " |" * (len(FIGURES) + 4))
             misses.append(f"- {r.case.label}: refused by the sizing, a miss of every figure: {r.refusal}")
             continue
         p, s = r.sized.predicted, r.simulated
         lines.append(f"| {r.case.name} | {r.case.corner} | {rs2} | " + " | ".join(
             f"{_fmt(p[k], UNITS[k][2])} / {_fmt(_get(s, k), UNITS[k][2])}" for k in FIGURES)
             + f" | {r.sized.printed['f_r_hz'] / 1e6:.4g} | {r.sized.printed['q_r']:.3g} | "
-              f"{r.sized.rule['b_per_a']:.3g} | {r.sized.local_loop[0] / p['f_r_hz']:.3g} |")
+              f"{r.sized.rule['b_per_a']:.3g} | {r.sized.rule['v2_lag_deg']:.3g} / "
+              f"{r.sized.rule['eq_2_39_lag_max_deg']:.3g} | {r.sized.local_loop[0] / p['f_r_hz']:.3g} |")
         if r.sim_note:
             misses.append(f"- {r.case.label}: {r.sim_note}; a miss of every figure")
             continue
