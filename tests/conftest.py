@@ -62,3 +62,36 @@ E3 OUT n4 {control} VSS {coupling:.9g}
 VB VDD IBIAS 1
 .ends
 """
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Reading the dissertation's tables as cut into tests/fixtures (Tables 2-3 and 2-4)
+
+# Unit words of the paragraphs before Tables 2-3 and 2-4, to SI.
+PARAGRAPH_UNITS = {r"\mu\text{S}": 1e-6, r"\text{ nS}": 1e-9, r"\text{ pF}": 1e-12, r"\text{ fF}": 1e-15,
+                   r"\text{ k}\Omega": 1e3}
+
+
+def paragraph_values(text: str, opening: str, cut_at: str, names: tuple[str, ...]) -> dict[str, float]:
+    """The values "$name = number unit$" of the fixture's line that starts with opening, up to cut_at, in SI
+    units; a missing line or value raises ValueError."""
+    import re
+    para = next((line for line in text.splitlines() if line.startswith(opening)), None)
+    if para is None:
+        raise ValueError("the paragraph of component values is missing")
+    para = para.split(cut_at)[0]
+    units = "|".join(re.escape(u) for u in PARAGRAPH_UNITS)
+    values = {}
+    for name in names:
+        m = re.search(r"\$" + re.escape(name) + r" = ([0-9]+(?:\.[0-9]+)?) ?(" + units + r")\$", para)
+        if m is None:
+            raise ValueError(f"{name} with a number and a unit is not in the paragraph")
+        values[name] = float(m[1]) * PARAGRAPH_UNITS[m[2]]
+    return values
+
+
+def as_printed(value_si: float, printed: tuple[str, str], units: dict[str, float]) -> float:
+    """value_si in the printed unit, rounded to as many decimals as the printed figure has."""
+    digits, unit = printed
+    decimals = len(digits.split(".")[1]) if "." in digits else 0
+    return round(value_si / units[unit], decimals)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from conftest import figures, run_ngspice
+from conftest import as_printed as conftest_as_printed, figures, paragraph_values, run_ngspice
 from wicket_sizer.equations import follower as fo
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "table_2_3.txt"
@@ -21,9 +21,6 @@ FIXTURE = Path(__file__).resolve().parent / "fixtures" / "table_2_3.txt"
 # ---------------------------------------------------------------------------------------------------------------
 # Reading the fixture
 
-# Unit words of the paragraph before Table 2-3, and of the table's unit column, to SI.
-PARAGRAPH_UNITS = {r"\mu\text{S}": 1e-6, r"\text{ nS}": 1e-9, r"\text{ pF}": 1e-12, r"\text{ fF}": 1e-15,
-                   r"\text{ k}\Omega": 1e3}
 TABLE_UNITS = {"uS": 1e-6, "nS": 1e-9, "MHz": 1e6, "": 1.0}
 OPERATING_POINT = ("g_{m2}", "g_{m3}", "C_1", "C_3", "g_{ds2}", "g_{ds,MB2}", "g_{ds,MB3}", "g_{ds3}", "R_{S2}")
 CALCULATED = ("g_1", "g_3", "g_{m3}'", "f_p", "Q_p", "H_0")
@@ -33,18 +30,7 @@ NUMBER = re.compile(r"[0-9]+(\.[0-9]+)?")
 
 def operating_point(text: str) -> dict[str, float]:
     """The component values of the paragraph before Table 2-3, in SI units; a missing one raises ValueError."""
-    para = next((line for line in text.splitlines() if line.startswith("obtained from the operating points:")), None)
-    if para is None:
-        raise ValueError("the paragraph of component values is missing")
-    para = para.split("Using these")[0]
-    units = "|".join(re.escape(u) for u in PARAGRAPH_UNITS)
-    values = {}
-    for name in OPERATING_POINT:
-        m = re.search(r"\$" + re.escape(name) + r" = ([0-9]+(?:\.[0-9]+)?) ?(" + units + r")\$", para)
-        if m is None:
-            raise ValueError(f"{name} with a number and a unit is not in the paragraph")
-        values[name] = float(m[1]) * PARAGRAPH_UNITS[m[2]]
-    return values
+    return paragraph_values(text, "obtained from the operating points:", "Using these", OPERATING_POINT)
 
 
 def printed_calculated(text: str) -> dict[str, tuple[str, str]]:
@@ -67,10 +53,7 @@ def printed_calculated(text: str) -> dict[str, tuple[str, str]]:
 
 
 def as_printed(value_si: float, printed: tuple[str, str]) -> float:
-    """value_si in the printed unit, rounded to as many decimals as the printed figure has."""
-    digits, unit = printed
-    decimals = len(digits.split(".")[1]) if "." in digits else 0
-    return round(value_si / TABLE_UNITS[unit], decimals)
+    return conftest_as_printed(value_si, printed, TABLE_UNITS)
 
 
 def parse_fixture(text: str) -> tuple[dict[str, float], dict[str, tuple[str, str]]]:

@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from conftest import as_printed as conftest_as_printed, paragraph_values
 from wicket_sizer import measure
 from wicket_sizer.corners import load_corners
 from wicket_sizer.design import load_design
@@ -32,7 +33,6 @@ TT = "tt_27_3v3"
 # ---------------------------------------------------------------------------------------------------------------
 # Reading the fixture
 
-PARAGRAPH_UNITS = {r"\mu\text{S}": 1e-6, r"\text{ nS}": 1e-9, r"\text{ pF}": 1e-12, r"\text{ k}\Omega": 1e3}
 OPERATING_POINT = ("g_{m2}", "g_{m3}", "C_1", "C_3", "g_{ds2}", "g_3", "g_1", "R_{S2}")
 TABLE_HEAD = "Parameter\tUnit\tValue\tEquation\tParameter\tUnit\tSims\tCalc'ed\tEquation"
 TABLE_UNITS = {"uS": 1e-6, "MHz": 1e6, "mH": 1e-3, "kOhm": 1e3, "MOhm": 1e6, "": 1.0}
@@ -42,19 +42,7 @@ NUMBER = re.compile(r"[0-9]+(\.[0-9]+)?")
 
 def operating_point(text: str) -> dict[str, float]:
     """The component values of the paragraph before Table 2-4, in SI units; a missing one raises ValueError."""
-    para = next((line for line in text.splitlines() if line.startswith("The component values of the equivalent")),
-                None)
-    if para is None:
-        raise ValueError("the paragraph of component values is missing")
-    para = para.split("Using the above")[0]
-    units = "|".join(re.escape(u) for u in PARAGRAPH_UNITS)
-    values = {}
-    for name in OPERATING_POINT:
-        m = re.search(r"\$" + re.escape(name) + r" = ([0-9]+(?:\.[0-9]+)?) ?(" + units + r")\$", para)
-        if m is None:
-            raise ValueError(f"{name} with a number and a unit is not in the paragraph")
-        values[name] = float(m[1]) * PARAGRAPH_UNITS[m[2]]
-    return values
+    return paragraph_values(text, "The component values of the equivalent", "Using the above", OPERATING_POINT)
 
 
 def printed_calculated(text: str) -> dict[str, tuple[str, str]]:
@@ -77,9 +65,7 @@ def printed_calculated(text: str) -> dict[str, tuple[str, str]]:
 
 
 def as_printed(value_si: float, printed: tuple[str, str]) -> float:
-    digits, unit = printed
-    decimals = len(digits.split(".")[1]) if "." in digits else 0
-    return round(value_si / TABLE_UNITS[unit], decimals)
+    return conftest_as_printed(value_si, printed, TABLE_UNITS)
 
 
 def table_2_4_elements() -> eq.Elements:

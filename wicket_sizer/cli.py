@@ -132,23 +132,29 @@ def case_file_cell(path: Path) -> str:
 
 
 def gyrator_command(args) -> int:
+    """Size each case of the case file by its cell's sizing (the prediction check's own size_all: one set of tables
+    and kit values a corner), and write each design point and netlist; exit 2 where a case is refused."""
+    from .sizing.gyrator import GyratorError
+    from .table.gyrator import CheckError
     try:
         cell = case_file_cell(args.cases)
     except ValueError as err:
         print(f"wicket-sizer gyrator: {err}", file=sys.stderr)
         return 2
     if cell == "nmos2_inductor":
-        return nmos2_command(args)
-    from .sizing import gyrator
-    from .table.gyrator import CheckError, size_all
+        from .sizing import nmos2_inductor as sizing
+        from .table.nmos2_inductor import size_all
+    else:
+        from .sizing import gyrator as sizing
+        from .table.gyrator import size_all
     try:
-        cases = gyrator.load_cases(args.cases)
+        cases = sizing.load_cases(args.cases)
         if args.case is not None:
             cases = [c for c in cases if c.name == args.case]
             if not cases:
-                raise gyrator.GyratorError(f"{args.cases}: no case {args.case}")
-        results = size_all(cases)   # the prediction check's own sizing: one set of tables and kit values a corner
-    except (gyrator.GyratorError, CheckError) as err:
+                raise GyratorError(f"{args.cases}: no case {args.case}")
+        results = size_all(cases)
+    except (GyratorError, CheckError) as err:
         print(f"wicket-sizer gyrator: {err}", file=sys.stderr)
         return 2
     for r in results:
@@ -156,39 +162,18 @@ def gyrator_command(args) -> int:
             print(f"wicket-sizer gyrator: refused: {r.refusal}", file=sys.stderr)
             continue
         s, p = r.sized, r.sized.predicted
-        path = gyrator.write_point(s, args.out)
-        path.with_name(path.name.replace(".design.json", ".spice")).write_text(gyrator.render_cell(s, _shown(path)))
-        print(f"{r.case.label}: I1 {r.case.i1_per_i2 * s.i2_ua:.4g} uA, I2 {s.i2_ua:.4g} uA, CX {s.cell.cx_side_um:g} "
-              f"um, CP {s.cell.cp_side_um:g} um; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, "
-              f"L_eq {p['l_eq_h'] * 1e6:.4g} uH; wrote {_shown(path)}")
-    return 2 if any(r.sized is None for r in results) else 0
-
-
-def nmos2_command(args) -> int:
-    from .sizing import nmos2_inductor as nm
-    from .table.nmos2_inductor import CheckError, size_all
-    try:
-        cases = nm.load_cases(args.cases)
-        if args.case is not None:
-            cases = [c for c in cases if c.name == args.case]
-            if not cases:
-                raise nm.Nmos2Error(f"{args.cases}: no case {args.case}")
-        results = size_all(cases)   # the prediction check's own sizing: one set of tables and kit values a corner
-    except (nm.Nmos2Error, CheckError) as err:
-        print(f"wicket-sizer gyrator: {err}", file=sys.stderr)
-        return 2
-    for r in results:
-        if r.sized is None:
-            print(f"wicket-sizer gyrator: refused: {r.refusal}", file=sys.stderr)
-            continue
-        s, p = r.sized, r.sized.predicted
-        path = nm.write_point(s, args.out)
-        path.with_name(path.name.replace(".design.json", ".spice")).write_text(nm.render_cell(s, _shown(path)))
-        i = s.design.currents_ua
-        print(f"{r.case.label}: I1 = I2 {i['I1']:.4g} uA, I3 {i['I3']:.4g} uA, C1 {s.c1_side_um:g} um, C3 "
-              f"{s.c3_side_um:g} um; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, L_eq "
-              f"{p['l_eq_h'] * 1e6:.4g} uH, b/a {s.rule['b_per_a']:.3g}; wrote {_shown(path)}")
-        for note in s.notes:
+        path = sizing.write_point(s, args.out)
+        path.with_name(path.name.replace(".design.json", ".spice")).write_text(sizing.render_cell(s, _shown(path)))
+        if cell == "nmos2_inductor":
+            i = s.design.currents_ua
+            drawn = (f"I1 = I2 {i['I1']:.4g} uA, I3 {i['I3']:.4g} uA, C1 {s.c1_side_um:g} um, C3 {s.c3_side_um:g} um; "
+                     f"b/a {s.rule['b_per_a']:.3g}")
+        else:
+            drawn = (f"I1 {r.case.i1_per_i2 * s.i2_ua:.4g} uA, I2 {s.i2_ua:.4g} uA, CX {s.cell.cx_side_um:g} um, CP "
+                     f"{s.cell.cp_side_um:g} um")
+        print(f"{r.case.label}: {drawn}; predicted f_R {p['f_r_hz'] / 1e6:.4g} MHz, Q_R {p['q_r']:.3g}, L_eq "
+              f"{p['l_eq_h'] * 1e6:.4g} uH; wrote {_shown(path)}")
+        for note in getattr(s, "notes", []):
             print(f"  note: {note}")
     return 2 if any(r.sized is None for r in results) else 0
 

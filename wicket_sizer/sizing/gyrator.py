@@ -107,14 +107,17 @@ class Case:
         return f"{self.name} at {self.corner}"
 
 
-def _number(entry: dict, key: str, where: str, default=None, positive: bool = True) -> float | None:
+def _number(entry: dict, key: str, where: str, default=None, positive: bool = True, error=None) -> float | None:
+    """A case entry's number (default where it is absent); a word, a bool, a non-finite number or (positive) one
+    not over 0 raises error (GyratorError unless given) naming the case and the key."""
+    error = error or GyratorError
     value = entry.get(key, default)
     if value is None:
         return None
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise GyratorError(f"{where}: {key} must be a number, not {value!r}")
+        raise error(f"{where}: {key} must be a number, not {value!r}")
     if positive and value <= 0:
-        raise GyratorError(f"{where}: {key} must be greater than 0, not {value!r}")
+        raise error(f"{where}: {key} must be greater than 0, not {value!r}")
     return float(value)
 
 

@@ -51,7 +51,7 @@ from ..model import nmos2_inductor as model
 from ..model.follower import Follower, ModelError, load_tables
 from ..netlist import NETS as FOLLOWER_NETS
 from . import follower as fs
-from .gyrator import MIM_MAX_SIDE_UM, MIM_MIN_SIDE_UM, mim_side_um
+from .gyrator import MIM_MAX_SIDE_UM, MIM_MIN_SIDE_UM, GyratorError, _number as cgcs_number, mim_side_um
 
 CELL = "nmos2_inductor"
 CASES = ROOT / "tests" / "cases" / "gyrator_nmos2.toml"
@@ -85,7 +85,7 @@ EQUATIONS = {
 }
 
 
-class Nmos2Error(ValueError):
+class Nmos2Error(GyratorError):
     """A case that can't be read or sized; the message names the case, the corner, the limit and the way out."""
 
 
@@ -125,14 +125,7 @@ KEYS = {"name", "corners", "f_r_mhz", "q_r", "i1_ua", "l_eq_uh", "c1_pf", "c3_pf
 
 
 def _number(entry: dict, key: str, where: str, default=None, positive: bool = True) -> float | None:
-    value = entry.get(key, default)
-    if value is None:
-        return None
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise Nmos2Error(f"{where}: {key} must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise Nmos2Error(f"{where}: {key} must be greater than 0, not {value!r}")
-    return float(value)
+    return cgcs_number(entry, key, where, default, positive, error=Nmos2Error)
 
 
 def load_cases(path: Path = CASES, known: dict[str, Corner] | None = None) -> list[Case]:

@@ -16,19 +16,16 @@ from __future__ import annotations
 
 import math
 import shutil
-import tempfile
-from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .. import kit_values, measure, ngspice
-from ..corners import header, load_corners
-from ..design import KIT_MODEL, ROOT
-from ..grid import TableError
-from ..model.follower import load_tables
+from .. import measure, ngspice
+from ..corners import header
+from ..design import ROOT
 from ..sizing import nmos2_inductor as sz
+from .gyrator import CheckError, device_ref, read_prints, run_benches, size_each   # shared with the CG-CS cell
 
 REPORT = ROOT / "build" / "reports" / "gyrator_nmos2.md"
 RUNS = ROOT / "build" / "gyrator"
@@ -44,12 +41,6 @@ UNITS = {"gm2_s": ("gm2", "uS", 1e6), "gm3_s": ("gm3", "uS", 1e6), "l_eq_h": ("L
 JUDGED = {"gm": (("gm2_s", "gm3_s"), GM_TOL), "l_eq": (("l_eq_h",), LEQ_TOL), "f_r": (("f_r_hz",), FR_TOL)}
 
 
-class CheckError(RuntimeError):
-    """The check can't run: the message names the case and what failed."""
-
-
-def device_ref(name: str, kind: str, quantity: str = "gm") -> str:
-    return f"@m.xdut.x{name.lower()}.m{KIT_MODEL[kind]}[{quantity}]"
 
 
 def bench(s: sz.Sized, netlist: Path, corner) -> str:
@@ -124,56 +115,17 @@ def acceptance(results: list[Result]) -> dict[str, tuple[int, int, bool]]:
 
 
 def size_all(cases: list[sz.Case]) -> list[Result]:
-    known = load_corners()
-    by_corner = {}
-    out = []
-    for case in cases:
-        c = known[case.corner]
-        if c.name not in by_corner:
-            try:
-                by_corner[c.name] = (load_tables(c), kit_values.rates(c))
-            except (TableError, ngspice.NgspiceError) as err:
-                raise CheckError(f"{case.label}: {err}") from None
-        tables, rate = by_corner[c.name]
-        try:
-            out.append(Result(case, sz.size(case, c, tables, rate)))
-        except sz.Nmos2Error as err:
-            out.append(Result(case, None, refusal=str(err)))
-    return out
-
-
-def _simulate(args) -> dict:
-    deck, folder = args
-    log = ngspice.run(deck, folder, outputs=("zin.txt",))
-    return {"log": log, "zin": str(Path(folder) / "zin.txt")}
+    return size_each(cases, sz.size, Result)
 
 
 def simulate_all(results: list[Result], workers: int = ngspice.WORKERS, keep: bool = False) -> None:
-    from .gyrator import CheckError as CgcsCheckError, read_prints
-    known = load_corners()
-    RUNS.mkdir(parents=True, exist_ok=True)
-    top = Path(tempfile.mkdtemp(prefix="check_nmos2.", dir=RUNS))
-    runs, todo = [], []
-    for r in results:
-        if r.sized is None:
-            continue
-        folder = top / f"{r.case.name}_{r.case.corner}"
-        folder.mkdir(parents=True)
-        netlist = folder / f"{sz.CELL}.spice"
-        netlist.write_text(sz.render_cell(r.sized, f"{r.case.name} at {r.case.corner}"))
-        runs.append((bench(r.sized, netlist, known[r.case.corner]), folder))
-        todo.append(r)
-    try:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
-            got = list(pool.map(_simulate, runs))
-    except ngspice.NgspiceError as err:
-        raise CheckError(str(err)) from None
+    top, todo, got = run_benches(results, sz.CELL, sz.render_cell, bench, "check_nmos2.", workers)
     for r, run in zip(todo, got):
         names = [device_ref("M2", "nfet"), device_ref("M3", "nfet")]
         try:
             prints = read_prints(run["log"], names)
             f, z = measure.read_impedance(run["zin"])
-        except (CgcsCheckError, measure.MeasureError) as err:
+        except (CheckError, measure.MeasureError) as err:
             raise CheckError(f"{r.case.label}: {err}") from None
         figs, note = simulated_figures(f, z)
         r.simulated = {"gm2_s": prints[names[0]], "gm3_s": prints[names[1]], **figs}
