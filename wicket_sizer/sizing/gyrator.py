@@ -125,39 +125,50 @@ KEYS = {"name", "corners", "f_r_mhz", "q_r", "i2_ua", "l_eq_uh", "i1_per_i2", "l
         "l_pfet_um", "gm_id_pfet", "iref_ua", "note", "gm1_per_gm2"}
 
 
-def load_cases(path: Path = CASES, known: dict[str, Corner] | None = None) -> list[Case]:
-    """Every [[case]] of the file at each corner it names, in the file's order."""
+def case_entries(path: Path, cell: str, keys: set, known: dict[str, Corner] | None = None, error=None
+                 ) -> list[tuple[str, str, list[str], dict]]:
+    """(name, where, corners, entry) of each [[case]] of a case file of cell, in the file's order: the file must
+    name the cell and hold nothing else at its top; each case a name, only keys of keys, and corners of the locked
+    limits. A missing or garbled file or entry raises error (GyratorError unless given) naming it."""
+    error = error or GyratorError
     try:
         data = tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise GyratorError(f"{path}: no case file") from None
-    except tomllib.TOMLDecodeError as err:
-        raise GyratorError(f"{path}: not TOML ({err})") from None
-    if data.get("cell") != CELL:
-        raise GyratorError(f"{path}: cell must be {CELL!r}, the cell this file's cases size, not {data.get('cell')!r}")
+        raise error(f"{path}: no case file") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise error(f"{path}: not TOML ({err})") from None
+    if data.get("cell") != cell:
+        raise error(f"{path}: cell must be {cell!r}, the cell this file's cases size, not {data.get('cell')!r}")
     unknown = sorted(set(data) - {"cell", "case"})
     if unknown:
-        raise GyratorError(f"{path}: unknown entry {', '.join(unknown)}")
+        raise error(f"{path}: unknown entry {', '.join(unknown)}")
     entries = data.get("case")
     if not isinstance(entries, list) or not entries:
-        raise GyratorError(f"{path}: no [[case]]")
+        raise error(f"{path}: no [[case]]")
     known = load_corners() if known is None else known
-    out, seen = [], set()
+    out = []
     for k, entry in enumerate(entries):
-        where = f"{Path(path).name} case {k + 1}"
         name = entry.get("name")
         if not isinstance(name, str) or not name:
-            raise GyratorError(f"{where}: a case needs a name")
+            raise error(f"{Path(path).name} case {k + 1}: a case needs a name")
         where = f"{Path(path).name} case {name}"
-        unknown = sorted(set(entry) - KEYS)
+        unknown = sorted(set(entry) - keys)
         if unknown:
-            raise GyratorError(f"{where}: unknown key {', '.join(unknown)}")
+            raise error(f"{where}: unknown key {', '.join(unknown)}")
         corners = entry.get("corners")
         if not isinstance(corners, list) or not corners or not all(isinstance(c, str) for c in corners):
-            raise GyratorError(f"{where}: corners must list corner names")
+            raise error(f"{where}: corners must list corner names")
         for c in corners:
             if c not in known:
-                raise GyratorError(f"{where}: no corner {c} in the locked limits")
+                raise error(f"{where}: no corner {c} in the locked limits")
+        out.append((name, where, corners, entry))
+    return out
+
+
+def load_cases(path: Path = CASES, known: dict[str, Corner] | None = None) -> list[Case]:
+    """Every [[case]] of the file at each corner it names, in the file's order."""
+    out, seen = [], set()
+    for name, where, corners, entry in case_entries(path, CELL, KEYS, known):
         i2, l_eq = _number(entry, "i2_ua", where), _number(entry, "l_eq_uh", where)
         if (i2 is None) == (l_eq is None):
             raise GyratorError(f"{where}: give either i2_ua or l_eq_uh")

@@ -35,7 +35,6 @@ from __future__ import annotations
 
 import json
 import math
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -51,7 +50,8 @@ from ..model import nmos2_inductor as model
 from ..model.follower import Follower, ModelError, load_tables
 from ..netlist import NETS as FOLLOWER_NETS
 from . import follower as fs
-from .gyrator import MIM_MAX_SIDE_UM, MIM_MIN_SIDE_UM, GyratorError, _number as cgcs_number, mim_side_um
+from .gyrator import (MIM_MAX_SIDE_UM, MIM_MIN_SIDE_UM, GyratorError, _number as cgcs_number, case_entries,
+                      mim_side_um)
 
 CELL = "nmos2_inductor"
 CASES = ROOT / "tests" / "cases" / "gyrator_nmos2.toml"
@@ -130,33 +130,8 @@ def _number(entry: dict, key: str, where: str, default=None, positive: bool = Tr
 
 def load_cases(path: Path = CASES, known: dict[str, Corner] | None = None) -> list[Case]:
     """Every [[case]] of a case file whose cell is nmos2_inductor, at each corner it names, in the file's order."""
-    try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise Nmos2Error(f"{path}: no case file") from None
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise Nmos2Error(f"{path}: not TOML ({err})") from None
-    if data.get("cell") != CELL:
-        raise Nmos2Error(f"{path}: cell must be {CELL!r}, not {data.get('cell')!r}")
-    entries = data.get("case")
-    if not isinstance(entries, list) or not entries:
-        raise Nmos2Error(f"{path}: no [[case]]")
-    known = load_corners() if known is None else known
     out, seen = [], set()
-    for k, entry in enumerate(entries):
-        name = entry.get("name")
-        if not isinstance(name, str) or not name:
-            raise Nmos2Error(f"{Path(path).name} case {k + 1}: a case needs a name")
-        where = f"{Path(path).name} case {name}"
-        unknown = sorted(set(entry) - KEYS)
-        if unknown:
-            raise Nmos2Error(f"{where}: unknown key {', '.join(unknown)}")
-        corners = entry.get("corners")
-        if not isinstance(corners, list) or not corners or not all(isinstance(c, str) for c in corners):
-            raise Nmos2Error(f"{where}: corners must list corner names")
-        for c in corners:
-            if c not in known:
-                raise Nmos2Error(f"{where}: no corner {c} in the locked limits")
+    for name, where, corners, entry in case_entries(path, CELL, KEYS, known, error=Nmos2Error):
         f_r, q_r = _number(entry, "f_r_mhz", where), _number(entry, "q_r", where)
         c1, c3 = _number(entry, "c1_pf", where), _number(entry, "c3_pf", where)
         i1, l_eq = _number(entry, "i1_ua", where), _number(entry, "l_eq_uh", where)

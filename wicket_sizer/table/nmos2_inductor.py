@@ -25,7 +25,8 @@ from .. import measure, ngspice
 from ..corners import header
 from ..design import ROOT
 from ..sizing import nmos2_inductor as sz
-from .gyrator import CheckError, device_ref, read_prints, run_benches, size_each   # shared with the CG-CS cell
+from .gyrator import (CheckError, device_ref, error, read_prints, run_benches, size_each,  # shared with the CG-CS cell
+                      within)
 
 REPORT = ROOT / "build" / "reports" / "gyrator_nmos2.md"
 RUNS = ROOT / "build" / "gyrator"
@@ -80,17 +81,6 @@ def simulated_figures(f_hz: np.ndarray, z_ohm: np.ndarray) -> tuple[dict[str, fl
     except measure.MeasureError as err:
         return {}, f"no fit: {err}"
     return {"l_eq_h": fit["l_h"], **{k: v for k, v in fit.items() if k != "l_h"}}, ""
-
-
-def error(calc: float, sim: float) -> float:
-    """(calculated - simulated) / |simulated|; infinite where either is not a number or the simulated one is 0."""
-    if not (math.isfinite(calc) and math.isfinite(sim)) or sim == 0:
-        return math.inf
-    return (calc - sim) / abs(sim)
-
-
-def within(calc: float, sim: float, tol: float) -> bool:
-    return abs(error(calc, sim)) <= tol
 
 
 def verdicts(r: Result) -> dict[str, bool]:
