@@ -752,6 +752,16 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        the kit's 0.42 um", naming neither case, corner nor way out.
      - medium
      - Every refusal of the CG-CS sizing names the case, the corner, the limit, the best figure reachable and the
-       input that lifts it (wicket_sizer/sizing/gyrator.py).
-     - tests/test_gyrator.py, the two review cases.
+       input that lifts it (wicket_sizer/sizing/gyrator.py). The largest Q_R past the losses is 1/2 sqrt(1 + gm1'
+       gm2'/(g_p g_x)), whatever f_R, and more I2 at one I1/I2 leaves it (2.016 to 2.018 from 5 to 40 uA); the
+       levers are a longer M2, more I1 against I2 and a higher gm/ID of M1. A too-narrow device widens with a
+       longer L, a higher gm/ID (the current density falls as gm/ID rises: 6.2 uA/um at gm/ID 5, 0.75 uA/um at 14,
+       nfet L 1 um; the review's "a lower gm/ID" would narrow it) or more current. The old advice of a C_x floor
+       ("a lower gm/ID of M1 or a longer M2") and of a MIM over 200 um ("raise the bias current") pointed the
+       wrong way and was replaced. An L off the tables' grid was an uncaught TableError; it is now a refusal.
+       The committed cases size to the same devices and capacitors as before (all 25 design points equal).
+     - tests/test_gyrator.py ``test_refusal_past_the_losses_names_the_largest_q_r_and_its_levers``,
+       ``test_reported_largest_q_r_is_the_edge_of_what_sizes`` (0.97 of it sizes, 1.03 is refused),
+       ``test_refusal_of_a_narrow_m1_names_the_width_and_the_three_ways_out`` (drawn at 3.19 uA, refused at
+       3.17 uA).
      -
