@@ -294,10 +294,11 @@ def reach(points: list[dict]) -> tuple[dict, dict]:
     return min(got, key=lambda g: g["q_r"]), max(got, key=lambda g: g["q_r"])
 
 
-def _reach_text(p: Point, case: Case, f_r_hz: float) -> str:
-    """The best Q_R reachable at f_R with these devices and current, within the phase rule, and the way out."""
+def _reach_text(p: Point, f_r_hz: float, points: list[dict] | None = None) -> str:
+    """The Q_R range reachable at f_R with these devices and current within the phase rule (from the split scan,
+    points where it was run already), and the way out."""
     try:
-        least, best = reach(scan(p, f_r_hz))
+        least, best = reach(scan(p, f_r_hz) if points is None else points)
     except ValueError:
         return (f"no C_1/C_3 split reaches f_R {f_r_hz / 1e6:.4g} MHz within the phase rule: f_R is above the devices' "
                 "own (more current, shorter devices)")
@@ -309,27 +310,25 @@ def _reach_text(p: Point, case: Case, f_r_hz: float) -> str:
             "the devices' own more current")
 
 
+class _Miss(ValueError):
+    """One start of the capacitor solve that does not give the target; its text is the reason, without the case."""
+
+
 def needed_caps(p: Point, case: Case, f_r_hz: float, q_r: float, guess: tuple[float, float] | None = None
                 ) -> tuple[float, float]:
-    """Step 3: the MIM capacitances (C1 at the port, C3 at V3) that give the model f_R and Q_R, from Eqs. 2.107 and
-    2.109's split (or the node capacitances of guess); a target the devices can't reach is a refusal naming the
-    reachable range."""
+    """Step 3: the MIM capacitances (C1 at the port, C3 at V3) that give the model f_R and Q_R, solved from Eqs.
+    2.107 and 2.109's split on the case's side (or from the node capacitances of guess); _Miss where that start
+    gives none."""
     w_t = 2 * math.pi * f_r_hz
     e = p.own
     gm_product = (e.gm2_s + e.gds2_s) * e.gm3_eff_s
-    try:
-        if guess is not None:
-            c1, c3 = guess
-        else:
+    if guess is not None:
+        c1, c3 = guess
+    else:
+        try:
             c1, c3 = eq.split_for(w_t, q_r, gm_product, e.g1_s, e.g_l_s, port_side=case.split != "v3")
-    except ValueError:
-        # Past the largest Q_R of the losses alone (Eq. 2.109), the loop's lag may still reach it (Eq. 2.37): the
-        # split scan's point of the nearest Q_R within the phase rule starts the solve.
-        got = within_rule(scan(p, f_r_hz))
-        if not got:
-            raise Nmos2Error(f"{case.label}: Q_R {q_r:g} is out of reach: {_reach_text(p, case, f_r_hz)}") from None
-        near = min(got, key=lambda g: abs(math.log(g["q_r"] / q_r)))
-        c1, c3 = near["c1_f"], near["c3_f"]
+        except ValueError as err:
+            raise _Miss(f"by the losses alone (Eqs. 2.107 and 2.109), {err}") from None
 
     def resid(x):
         x = np.clip(x, -80.0, -10.0)       # 1.8e-35 to 4.5e-5 F: keeps the solver's trial steps finite
@@ -343,13 +342,12 @@ def needed_caps(p: Point, case: Case, f_r_hz: float, q_r: float, guess: tuple[fl
     except (ModelError, ValueError, ZeroDivisionError):
         good = False
     if not good:
-        raise Nmos2Error(f"{case.label}: Q_R {q_r:g} at f_R {f_r_hz / 1e6:.4g} MHz is out of reach: "
-                         f"{_reach_text(p, case, f_r_hz)}")
+        raise _Miss(f"the pole pair reaches no f_R {f_r_hz / 1e6:.4g} MHz and Q_R {q_r:g} from the split of "
+                    f"C_1 {c1 * 1e12:.3g} pF and C_3 {c3 * 1e12:.3g} pF")
     m1, m3 = _mims(p, math.exp(sol[0]), math.exp(sol[1]))
     for node, m, own in (("C_1 (the port)", m1, e.c1_f), ("C_3 (V3)", m3, e.c3_f)):
         if m < -CAP_SHARE * own:
-            raise Nmos2Error(f"{case.label}: f_R {f_r_hz / 1e6:.4g} MHz with Q_R {q_r:g} needs {node} under what the "
-                             f"devices alone give ({own * 1e15:.4g} fF): {_reach_text(p, case, f_r_hz)}")
+            raise _Miss(f"it needs {node} under what the devices alone give ({own * 1e15:.4g} fF)")
     return max(m1, 0.0), max(m3, 0.0)
 
 
@@ -424,38 +422,41 @@ def predict(p: Point, c1_mim_f: float, c3_mim_f: float, centre_hz: float) -> tup
 
 def target_caps(p: Point, case: Case, rate: dict) -> tuple[float, float]:
     """The MIM sides of a target: at the split the case names, else the larger C_1 and, where that can't be drawn
-    (a MIM over the cell's largest) or breaks the phase rule, the smaller; where neither root of Eqs. 2.107 and
-    2.109 holds, the solve starts from the split scan's point of the nearest Q_R within the rule. A target none of
-    them draws is refused with the first reason."""
+    (a MIM over the cell's largest), breaks the phase rule or misses the target as drawn, the smaller; where neither
+    root of Eqs. 2.107 and 2.109 serves, the solve starts from the split scan's point of the nearest Q_R within the
+    rule. A target none of them draws is refused with the first reason and the range the scan reaches."""
     def drawn(m1: float, m3: float) -> tuple[float, float]:
-        s1, s3 = mim_side(rate, m1, "C_1", case.label), mim_side(rate, m3, "C_3", case.label)
+        try:
+            s1, s3 = mim_side(rate, m1, "C_1", "the split"), mim_side(rate, m3, "C_3", "the split")
+        except Nmos2Error as err:
+            raise _Miss(str(err)) from None
         c1 = kit_values.capacitance_f(rate, s1, s1) if s1 else 0.0
         c3 = kit_values.capacitance_f(rate, s3, s3) if s3 else 0.0
         rule = loss_and_phase(p, c1, c3)
         if rule["b_per_a"] > PHASE_SHARE_MAX:
-            raise Nmos2Error(f"{case.label}: {phase_text(rule)}: {_reach_text(p, case, case.f_r_hz)}")
+            raise _Miss(phase_text(rule))
         f_got = rule["omega_r"] / (2 * math.pi)
         if abs(f_got / case.f_r_hz - 1) > DRAWN_TOL or abs(rule["q_r"] / case.q_r - 1) > DRAWN_TOL:
-            raise Nmos2Error(f"{case.label}: the MIMs as drawn (sides {s1:g} and {s3:g} um, {MIM_MIN_SIDE_UM:g} um "
-                             f"at least) give f_R {f_got / 1e6:.4g} MHz and Q_R {rule['q_r']:.3g}, over "
-                             f"{100 * DRAWN_TOL:g} % from the target: {_reach_text(p, case, case.f_r_hz)}")
+            raise _Miss(f"the MIMs as drawn (sides {s1:g} and {s3:g} um, {MIM_MIN_SIDE_UM:g} um at least) give f_R "
+                        f"{f_got / 1e6:.4g} MHz and Q_R {rule['q_r']:.3g}, over {100 * DRAWN_TOL:g} % from the target")
         return s1, s3
 
-    errors = []
+    reasons = []
     for split in [case.split] if case.split else ["port", "v3"]:
         try:
             return drawn(*needed_caps(p, replace(case, split=split), case.f_r_hz, case.q_r))
-        except Nmos2Error as err:
-            errors.append(err)
-    if not case.split:
-        got = within_rule(scan(p, case.f_r_hz))
-        if got:
-            near = min(got, key=lambda g: abs(math.log(g["q_r"] / case.q_r)))
-            try:
-                return drawn(*needed_caps(p, case, case.f_r_hz, case.q_r, (near["c1_f"], near["c3_f"])))
-            except Nmos2Error as err:
-                errors.append(err)
-    raise errors[0]
+        except _Miss as err:
+            reasons.append(str(err))
+    points = scan(p, case.f_r_hz)
+    got = within_rule(points)
+    if got and not case.split:
+        near = min(got, key=lambda g: abs(math.log(g["q_r"] / case.q_r)))
+        try:
+            return drawn(*needed_caps(p, case, case.f_r_hz, case.q_r, (near["c1_f"], near["c3_f"])))
+        except _Miss as err:
+            reasons.append(str(err))
+    raise Nmos2Error(f"{case.label}: Q_R {case.q_r:g} at f_R {case.f_r_hz / 1e6:.4g} MHz is out of reach "
+                     f"({reasons[0]}): {_reach_text(p, case.f_r_hz, points)}")
 
 
 def phase_text(rule: dict) -> str:
@@ -489,7 +490,7 @@ def size_at(case: Case, i1_ua: float, c: Corner, tables: dict, rate: dict) -> Si
     if rule["b_per_a"] > PHASE_SHARE_MAX:
         text = phase_text(rule)
         if not case.drawn:
-            raise Nmos2Error(f"{case.label}: {text}: {_reach_text(p, case, case.f_r_hz)}")
+            raise Nmos2Error(f"{case.label}: {text}: {_reach_text(p, case.f_r_hz)}")
         notes.append(f"as a target it would be refused: {text}")
     return Sized(case, p, s1, s3, c1_mim, c3_mim, predicted, eq.printed(e), rule,
                  model.local_loop(p.dev, p.own.rs2_ohm), notes)

@@ -296,7 +296,6 @@ def pooled_text(cgcs: dict, nmos2: dict) -> tuple[str, bool]:
 def main(argv: list[str] | None = None) -> int:
     from ..sizing import nmos2_inductor as nsz
     from . import nmos2_inductor as nm
-    from ..cli import case_file_cell
     parser = argparse.ArgumentParser(prog="python -m wicket_sizer.table.gyrator", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--cases", type=Path, default=sz.CASES, help="the CG-CS cases (default: %(default)s)")
@@ -307,13 +306,6 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--keep", action="store_true", help="keep the ngspice run folders under build/gyrator")
     args = parser.parse_args(argv)
     try:
-        for path, cell in ((args.cases, sz.CELL), (args.nmos2_cases, nsz.CELL)):
-            try:
-                got = case_file_cell(path)
-            except ValueError as err:
-                raise CheckError(str(err)) from None
-            if got != cell:
-                raise CheckError(f"{path}: a case file of {got}, where the check reads {cell}'s")
         cases = sz.load_cases(args.cases)
         ncases = nsz.load_cases(args.nmos2_cases)
         results = size_all(cases)
@@ -329,8 +321,6 @@ def main(argv: list[str] | None = None) -> int:
         print(f"gyrator: {err}", file=sys.stderr)
         return 2
     nok = all(met for _, _, met in nacc.values())
-    ntext += "\nAcceptance " + ("met." if nok else "not met: " + ", ".join(
-        nm.NAMES[k][0] for k, (_, _, met) in nacc.items() if not met) + ".") + "\n"
     for out, body in ((args.out, text), (args.nmos2_out, ntext)):
         out.parent.mkdir(parents=True, exist_ok=True)
         out.write_text(body)

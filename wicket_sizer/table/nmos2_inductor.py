@@ -240,6 +240,8 @@ def report(results: list[Result], title: str) -> tuple[str, dict]:
               "Acceptance (this cell on its own):", "",
               "| figure | bound | runs within | runs judged | share | at least | met |", "|---|---|---|---|---|---|---|"]
     lines += acceptance_rows(acc)
+    lines += ["", "Acceptance " + ("met." if all(met for _, _, met in acc.values()) else "not met: " + ", ".join(
+        NAMES[k][0] for k, (_, _, met) in acc.items() if not met) + ".")]
     return "\n".join(lines) + "\n", acc
 
 
