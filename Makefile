@@ -1,6 +1,7 @@
 # wicket-sizer build. `make` builds the device tables, sizes the follower (the committed design point, written again
-# by `wicket-sizer size`), writes its views and its calculated-against-simulated table; `make test` runs everything CI runs: the table, the
-# gyrator's prediction check, pytest, then `signoff run signoff/follower.toml`.
+# by `wicket-sizer size`), writes its views and its calculated-against-simulated table; `make test` runs everything CI
+# runs: the layout's structure check, the table, the gyrator's prediction check, pytest, then `signoff run
+# signoff/follower.toml`.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -22,7 +23,7 @@ BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp build
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 
-.PHONY: all venv tables size netlist layout table gyrator signoff window crossings crossing-attempts wiring test clean
+.PHONY: all venv tables size netlist layout structure table gyrator signoff window crossings crossing-attempts wiring test clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -58,6 +59,12 @@ $(GDS): $(TCL)
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(TCL) </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log" >&2; exit 1; }
+
+# The structure check (wicket_sizer/layout/check.py, klayout.db): the guard rings, and each matched pair's island,
+# dummies and common centroid, read from the GDS and the design point alone; each rule printed with PASS or FAIL, and
+# the layout's picture with what it found marked, build/reports/wicket_follower_layout.png. Exits non-zero on a FAIL.
+structure: layout
+	@t=$$SECONDS; $(PY) -m wicket_sizer.layout.check; echo "time: structure $$((SECONDS - t)) s"
 
 # The input window seen at the two limiting corners on the extracted netlist (design review DR-1).
 window: netlist layout
@@ -108,7 +115,7 @@ gyrator: | $(TABLES) $(VENV)/.installed
 PYTEST_GROUPS := tests/test_reproducible.py tests/test_sizing.py tests/test_offset.py \
                  tests,--ignore=tests/test_reproducible.py,--ignore=tests/test_sizing.py,--ignore=tests/test_offset.py
 
-test: tables netlist layout table gyrator
+test: tables netlist layout structure table gyrator
 	@t=$$SECONDS; rm -rf build/pytest; mkdir -p build/pytest; pids=(); n=0; \
 	for g in $(PYTEST_GROUPS); do \
 	  n=$$((n + 1)); \

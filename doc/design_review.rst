@@ -236,10 +236,10 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        another: the table's first Monte Carlo, 40 copies at seed 1, read 1.50 mV at mid-window at tt_27_3v3, 13 %
        under the prediction (1.72 mV), where signoff's 40 runs read 1.80 to 1.84 mV over the 13 corners.
      - low
-     - The engine predicts |systematic| + 3 sigma from the kit's own coefficients (read from the kit, never
+     - The engine predicts \|systematic\| + 3 sigma from the kit's own coefficients (read from the kit, never
        retyped) and holds it to 10 mV, half the 20 mV limit; the table's Monte Carlo holds 200 copies (sigma to
        about 5 %: 1.815 mV at seed 1, 1.88 and 1.69 mV at seeds 2 and 3 of the same deck). The design's worst
-       |mean| + 3 sigma after extraction is 5.87 mV (offset_low_end, ss_125_3v0), 14 mV inside the limit; no
+       \|mean\| + 3 sigma after extraction is 5.87 mV (offset_low_end, ss_125_3v0), 14 mV inside the limit; no
        current-factor mismatch was simulated.
      - The offset rows of ``make table`` (prediction against the 200-copy Monte Carlo at three corners);
        tests/test_offset.py (prediction against the Monte Carlo within 15 %); the offset rows of ``signoff run``.
@@ -689,7 +689,7 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        follower's nodal model with IN at AC ground, SNS on OUT, no CC or RZ; det(G + sC) = 0), so the loop's lag,
        M3's Cgd and the IBIAS node move Q_R as in the cell; Eq. 2.37's phase term b = a - omega_R/Q_R against Fig.
        2-47's loss term a is printed, and a target with b above a/2 is refused with the reachable Q_R range of the
-       split scan and the way out. A run whose simulated Re Z at the |Z| peak is zero or less is recorded unstable,
+       split scan and the way out. A run whose simulated Re Z at the \|Z\| peak is zero or less is recorded unstable,
        a miss of every figure, and never stops ``make gyrator``.
      - tests/test_gyrator_nmos2.py ``test_r3_1_lag_and_instability_of_the_follower_devices`` (lag 3.7 deg within
        0.5; pole pair within 10 % of the review's 39.8 MHz, Q_R negative), ``test_unstable_sweep_is_recorded_not_
@@ -765,3 +765,98 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        ``test_refusal_of_a_narrow_m1_names_the_width_and_the_three_ways_out`` (drawn at 3.19 uA, refused at
        3.17 uA).
      -
+   * - DR-59. Even finger counts stop ngspice on the all-NMOS-II inductor's narrow pairs.
+     - The follower's draw with even counts for the matched pairs, run for the inductor's cases: lo_1m_q10's M1/M2
+       (6 um) became 2 fingers of 3 um, and at ss_125_3v0 ngspice stopped: "Fatal: Pclm = -1.17396 is not
+       positive" in BSIM4 bin nhv_model.26 (L 1 um, W 3 um).
+     - medium
+     - The inductor is not laid out, so its pairs keep the finger counts their widths give: its sizing calls the
+       follower's draw with even_pairs off (wicket_sizer/sizing/nmos2_inductor.py). The follower's own points are
+       drawn with even counts (R3-5); a narrow finger is proven by ngspice before it is written.
+     - ``make gyrator`` (acceptance unchanged: both cells' figures as before); tests/test_sizing.py
+       ``test_even_fingers_for_a_matched_pair_and_the_inductor_keeps_its_own``.
+     - A model-bin check of drawn fingers (the kit's bins whose parameters go out of range) before ngspice runs.
+   * - DR-60. Stage 2 scaled every I1 from one reference, which even counts made wrong.
+     - With even finger counts the reference of each density sat at I1 = 10 uA (the middle pair of the grid once
+       I1 = 30 uA drew none), where M1/M2 are 4 fingers of 6.1 um; scaled to 20 uA (6 fingers of 8.2 um) the
+       committed point's densities read 55.6 MHz and 52.9 deg at stage 2 against 59.9 MHz and 53.6 deg exactly,
+       and the screen dropped the point.
+     - medium
+     - Stage 2 scales each (I1, I3) from a reference drawn at its own I1 (the middle I3 of that I1's pairs), solved
+       at the window's three points at every corner (wicket_sizer/sizing/follower.py, size).
+     - tests/test_sizing.py ``test_stage2_scaled_figures_against_the_exact_worst`` (the reference at the design
+       point's I1).
+     -
+   * - DR-61. Where a pair's dummies sit moves the bandwidth and the margin.
+     - The committed point of commit abf97a8 drawn with even counts, proven on its schematic (the engine's proof,
+       the wiring allowance of that commit) at ss_125_3v0 and ss_m40_5v5: no dummies 60.2 MHz and 51.9 deg; both
+       pairs' dummies on v4 (M1's and MB1's drains, M4's gate in the local loop) 56.5 MHz at ss_125_3v0 (-6 %);
+       both on v3 60.6 MHz and 50.8 deg; the nfet's on v3 and the pfet's on v4 58.2 MHz and 52.7 deg.
+     - medium
+     - The pairs are drawn M2 M1 M1 M2 ... and MB2 MB1 MB1 MB2 ..., so the dummies share v3, where CC's Miller
+       capacitance dwarfs them (wicket_sizer/layout/placement.py; netlist.PAIR_DUMMIES). The engine's model holds
+       the dummies (off, on their drain, no drain junction of their own: wicket_sizer/model/follower.py), so the
+       engine ranks points with them.
+     - tests/test_operating_point.py ``test_pair_dummies_in_the_operating_point``; the engine's proof in ``make
+       size`` and the bandwidth and phase_margin rows of ``signoff run``.
+     -
+   * - DR-62. The dummy rule did not fit the rows drawn (design review R3-2).
+     - The structure check on the layout of commit abf97a8: "FAIL M1/M2 dummies: the gate past the left end, at
+       (1.390, 14.970) um, is on another diffusion island; the gate past the right end, at (16.840, 14.970) um, is
+       on another diffusion island" and the same for MB1/MB2 (MB0's and MB3's fingers beside an island with no
+       dummy of its own).
+     - high
+     - Each matched pair is drawn on a diffusion island of its own with a tied-off dummy at each end, sharing the
+       end finger's drain (wicket_sizer/layout/placement.py, matched; rows.py draws a dummy inside a row with its
+       own li bar and its tie-side stripe on the tie net's track); the schematic holds the dummies
+       (wicket_sizer/netlist.py, PAIR_DUMMIES), so LVS compares them. The check requires the next gate past each
+       end on the same island, with the same L and W, its poly on VSS or VDD by KLayout's net extraction.
+     - ``make structure``; tests/test_structure.py ``test_dummy_removed_fails`` (both ends, both rows),
+       ``test_dummy_length_against_the_grid``, ``test_dummy_off_its_tie_fails``; the fault ``no_dummies`` in
+       ``signoff run``.
+     -
+   * - DR-63. M1/M2 were not common-centroid (design review R3-5).
+     - The structure check on the layout of commit abf97a8: "FAIL M1/M2 common centroid: the gate centroids are
+       apart by (-0.258, 0.000) um" (nf = 5 each, drawn ABBAABBAAB: 0.2 of a 1.29 um pitch).
+     - high
+     - The engine draws each device of a matched pair with an even finger count (M1/M2: the next even count of
+       fingers no wider than the tables' finger; MB1/MB2: the nearest even count of unit fingers), and the layout
+       draws them finger by finger, ABBA repeated; the check's rule is exact to the 5 nm grid and also asks the
+       design point's count of each.
+     - tests/test_structure.py ``test_abab_fails_by_one_pitch`` (1.290 um, one pitch),
+       ``test_one_finger_taken_off_fails``, ``test_centroid_against_the_grid`` (5 nm passes, 6 nm fails, both
+       ways); tests/test_sizing.py ``test_draw_keeps_eq_2_76_with_whole_fingers``.
+     -
+   * - DR-64. The structure check's first net extraction joined nothing.
+     - The first run of wicket_sizer/layout/check.py on the layout of commit abf97a8 read every gate's poly and
+       source/drain as on no net ("no nfet gate on SNS"): KLayout's LayoutToNetlist forms nets only on layers
+       declared conductive with connect(layer), and the derived layers (poly less the resistor body, diffusion less
+       poly) were only joined to others.
+     - high (every pair rule could not be judged)
+     - Every conductor is declared with connect(layer) before the layers between are joined.
+     - tests/test_structure.py ``test_clean_layout_passes_every_rule``, ``test_pair_not_found_fails``.
+     -
+   * - DR-65. A floating dummy counted as a mirror finger.
+     - A cut copy with MB1/MB2's right dummy's poly cut off below the diffusion: the dummy's poly was on an unnamed
+       net, not VDD, so the finder that took MB2 as "a pfet not on VDD on M2's drain" took it as MB2's, and the
+       dummies rule named MB3's finger on another island instead of the floating dummy.
+     - low
+     - MB1 and MB2 are the pfets whose gate is IBIAS on M1's and M2's drains.
+     - tests/test_structure.py ``test_dummy_off_its_tie_fails``.
+     -
+   * - DR-66. After the layout fix no point of the choices met the margin target at IBIAS 20 uA.
+     - With even counts and the dummies on v3, the committed choice (I3 360 uA, CC 20 um, RZ 3.5 um) was proven at
+       50.8 deg at ss_m40_5v5 against the 52 deg target, and at 49.1 deg once the wiring allowance was fitted to the
+       new layout. ``make size`` found no point in four recorded attempts at IBIAS 20 uA with pfets L 3 um: the
+       choices' grid refined (CC 18.5 and 21.5 um, RZ 3.25, 3.75 and 4.25 um; stage 3 tries 40 candidates where it
+       tried 12), I1 up to 40 uA, and the sinks at L 1 um; each refusal named the closest candidate. With pfets at
+       L 4 um it met the targets (proof 59.9 MHz, 54.5 deg) with MB3 in 72 fingers, whose extraction took the dc
+       bench at ss_125_3v0 4 min 21 s where the 36-finger block took 2 min 2 s (DR-29).
+     - high
+     - IBIAS 30 uA (MB0 three unit fingers): the engine chose I1 20 uA, I3 360 uA, CC 20 um, RZ 3.25 um, pfets L 3
+       um, and proved 59.4 MHz at ss_125_3v0 and 52.4 deg at ff_125_3v0; the supply current predicted 450.6 uA
+       (target 475 uA). The wiring allowance is fitted to the layout of the old choice drawn with even counts
+       (designs/wicket_follower.wiring.toml names it). l_pfet_um keeps 3 um alone.
+     - ``make size``; tests/test_reproducible.py (the point sized again); every row of ``signoff run``.
+     - The engine's margin at ss_m40_5v5 reads about 5 deg above the proof (56.9 against 52.0 at the old point);
+       N-tap rows by the latch-up distance, so a wide pfet block stays light (DR-29).

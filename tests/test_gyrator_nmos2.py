@@ -160,7 +160,7 @@ def test_split_for_gives_f_r_and_q_r_back_in_both_roots():
 @pytest.fixture(scope="module")
 def r3_1_devices():
     c = load_corners()[TT]
-    return Follower(load_design(), c, load_tables(c)).solve(1.9).devices
+    return Follower(load_design(), c, load_tables(c), dummies=False).solve(1.9).devices
 
 
 def test_r3_1_lag_and_instability_of_the_follower_devices(r3_1_devices):

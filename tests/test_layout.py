@@ -99,9 +99,9 @@ def test_input_pair_about_one_centre():
 
 def test_variant_with_source_resistors(tmp_path):
     """Case: RS1 (4 um) and RS2 (6.5 um) added, M1 and M2 at 4 fingers, MB1 and MB2 at 4, MB3 at 7, CC 8 x 12 um.
-    Hand figure: row A is M1 M2 M2 M1 M1 M2 M2 M1 between dummies; MB1/MB2 are MB1 MB1 MB2 MB2 MB2 MB2 MB1 MB1 (pairs,
-    so that the mirror's ends are VDD sources); RS1 and RS2 drawn by the kit's generator. Found: the plan's orders,
-    the Tcl's generator calls. Tolerance: exact."""
+    Hand figure: row A is M2 M1 M1 M2 M2 M1 M1 M2 between dummies; MB1/MB2 are MB2 MB1 MB1 MB2 MB2 MB1 MB1 MB2 between
+    their own two dummies, on an island of their own (a break in the diffusion on each side); RS1 and RS2 drawn by the
+    kit's generator. Found: the plan's orders and islands, the Tcl's generator calls. Tolerance: exact."""
     pfet = lambda w, nf: {"kind": "pfet", "w_um": w, "l_um": 2.0, "nf": nf}  # noqa: E731
     nfet = lambda w, nf: {"kind": "nfet", "w_um": w, "l_um": 1.0, "nf": nf}  # noqa: E731
     path = variant(tmp_path, MB0=pfet(6.0, 1), MB1=pfet(24.0, 4), MB2=pfet(24.0, 4), MB3=pfet(42.0, 7),
@@ -109,9 +109,16 @@ def test_variant_with_source_resistors(tmp_path):
                    CC={"kind": "mim", "w_um": 8.0, "l_um": 12.0},
                    RS1={"kind": "res", "l_um": 4.0}, RS2={"kind": "res", "l_um": 6.5})
     _, plan = draw(load_design(path))
-    assert order(plan, "A") == ["dummy", "M1", "M2", "M2", "M1", "M1", "M2", "M2", "M1", "dummy"]
-    mirror = [f for f in order(plan, "P1") if f in ("MB1", "MB2")]
-    assert mirror == ["MB1", "MB1", "MB2", "MB2", "MB2", "MB2", "MB1", "MB1"]
+    assert order(plan, "A") == ["dummy", "M2", "M1", "M1", "M2", "M2", "M1", "M1", "M2", "dummy"]
+    row = order(plan, "P1")
+    first = row.index("MB2")
+    assert row[first - 1:first + 9] == ["dummy", *["MB2", "MB1", "MB1", "MB2"] * 2, "dummy"]
+    p1 = plan.rows["P1"].row
+    starts = [x0 for x0, _, _ in p1.islands]
+    island = [sum(g.x >= x0 for x0 in starts) for g in p1.gates]
+    assert len(set(island[first - 1:first + 9])) == 1
+    assert island[first - 2] != island[first - 1]          # MB0 before it on its own island
+    assert all(i != island[first] for i in island[first + 9:])
     assert sum(order(plan, key).count("MB3") for key in plan.rows if key.startswith("P")) == 7
     text = write_tcl(path, tmp_path / "out")[0].read_text()
     assert "magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 RS1 l 4 " in text

@@ -146,7 +146,7 @@ def _spec_text(old, new):
 @pytest.mark.parametrize("old, new, says", [
     ("[load]", "[supply]\nvdd_min_v = 3.0\n\n[load]",
      r"no part of the project reads supply; the supplies and temperatures are the locked limits' corners"),
-    ("ibias_ua = 20.0", "ibias_uA = 20.0", r"no part of the project reads sizing.ibias_uA\b"),
+    ("ibias_ua = 30.0", "ibias_uA = 30.0", r"no part of the project reads sizing.ibias_uA\b"),
     ("idd_max_ua = 475.0", "idd_max_ua = 475.0\nidd_typ_ua = 400.0", r"reads targets.idd_typ_ua"),
     ("cl_f = 1e-12", "cl_f = 1e-12\ncl_max_f = 2e-12", r"reads load.cl_max_f"),
     ('cell = "wicket_follower"', 'cell = "nokit_follower"', r"cell must be 'wicket_follower'"),

@@ -316,3 +316,26 @@ def test_dc_gain_of_a_garbled_operating_point_fails():
     dev["M2"]["gm"] = float("nan")
     with pytest.raises(ModelError, match="M2's gm is not finite"):
         dc_gain(dev, 1e-12, 4e-13, 5e3)
+
+
+def test_pair_dummies_in_the_operating_point():
+    # Case: the committed point at tt_27_3v3, Vin 1.9 V. The matched pairs' dummies (wicket_sizer.netlist.PAIR_DUMMIES:
+    # MD12, two nfet fingers of M2's on v3 with gate, source and body on VSS; MDB12, two pfet fingers of MB2's on v3
+    # with the rest on VDD) are off: VGS 0, VDS v3 (nfet) and VDD - v3 (pfet), no drain junction of their own (the
+    # shared diffusion is M2's and MB2's). Hand figure: each one's Cdd is the table finger's at that bias times
+    # 2 W_finger / 10 um. With dummies=False (the all-NMOS-II inductor, which draws none) they are absent.
+    # Tolerance 1e-9 relative (the same lookup).
+    d, c = load_design(ROOT / "designs" / "wicket_follower.design.json"), corner("tt_27_3v3")
+    tables = load_tables(c)
+    op = Follower(d, c, tables).solve(1.9)
+    v3 = op.nodes_v["v3"]
+    for name, end, kind, vds in (("MD12", "M2", "nfet", v3), ("MDB12", "MB2", "pfet", c.vdd_v - v3)):
+        q = op.devices[name]
+        assert (q["vgs"], q["vsb"]) == (0.0, 0.0) and q["vds"] == pytest.approx(vds, abs=1e-12)
+        assert q["cjd"] == 0.0 and q["cjs"] == 0.0
+        unit = Device(Fet("unit", kind, tables[kind].finger_w_um, d.fets[end].l_um, 1), tables[kind])
+        want = unit.small_signal(0.0, vds, 0.0)["cdd"] * 2 * d.fets[end].finger_w_um / tables[kind].finger_w_um
+        assert q["cdd"] == pytest.approx(want, rel=1e-9)
+    bare = Follower(d, c, tables, dummies=False).solve(1.9).devices
+    assert "MD12" not in bare and "MDB12" not in bare
+    assert bare["M1"]["gm"] == pytest.approx(op.devices["M1"]["gm"], rel=1e-12)

@@ -8,6 +8,7 @@ point. The cases past the equations read build/tables, which `make tables` build
 """
 
 import copy
+import dataclasses
 import json
 import math
 import re
@@ -257,18 +258,19 @@ def choices():
 
 
 def test_draw_keeps_eq_2_76_with_whole_fingers(choices):
-    # Case: the density below and every (I1, I3) pair of the sizing choices that the engine offers
-    # (currents_grid). Hand figures: a 10 um pfet finger carries 0.65504 uA/um x 10 um = 6.5504 uA, so I1 = 20 uA
-    # takes round(20 / 6.5504) = 3 fingers, one mirror finger carries 6.667 uA and MB0 is 20 / 6.667 = 3 fingers;
-    # I1 = 10 uA takes round(1.53) = 2 fingers of 5 uA (MB0 4 fingers); I1 = 30 uA takes round(4.58) = 5 fingers of
-    # 6 uA, and 20 uA is no whole number of 6 uA fingers, so I1 = 30 uA draws no pair. MB1..MB3 are whole 10 um
-    # fingers; W4/W3 = (I1 + I2)/I3 (Section 2.8.1, Eq. 2.76) within 1 %, with M3's fingers as wide as M4's. At
-    # I1 = 20 uA, I3 = 200 uA: M4 one finger of 40 uA / 16.784 uA/um = 2.38 um, M3 five of them, 11.9 um.
+    # Case: the density below, IBIAS 20 uA, and every (I1, I3) pair of the sizing choices that the engine offers
+    # (currents_grid). Hand figures: a 10 um pfet finger carries 0.65504 uA/um x 10 um = 6.5504 uA; MB1 and MB2
+    # are a matched pair, so I1 takes the nearest even count (design review R3-5): I1 = 20 uA takes 20 / 6.5504 =
+    # 3.05, so 4 fingers, one mirror finger carries 5 uA and MB0 is 20 / 5 = 4 fingers; I1 = 10 uA takes 1.53, so 2
+    # fingers of 5 uA (MB0 4 fingers); I1 = 30 uA takes 4.58, so 4 fingers of 7.5 uA, and 20 uA is no whole number
+    # of 7.5 uA fingers, so I1 = 30 uA draws no pair. MB1..MB3 are whole 10 um fingers, M1 and M2 an even count;
+    # W4/W3 = (I1 + I2)/I3 (Section 2.8.1, Eq. 2.76) within 1 %, with M3's fingers as wide as M4's. At I1 = 20 uA,
+    # I3 = 200 uA: M4 one finger of 40 uA / 16.784 uA/um = 2.38 um, M3 five of them, 11.9 um.
+    choices = dataclasses.replace(choices, ibias_ua=20.0)   # the case's IBIAS, 20 uA
     assert choices.i1_ua == (10.0, 20.0, 30.0)
-    n0, unit_ua = sz.mirror_unit(DENSITY, choices, 20.0)
-    assert n0 == 3 and unit_ua == pytest.approx(20.0 / 3)
+    assert sz.mirror_unit(DENSITY, choices, 20.0) == (4, 5.0)
     assert sz.mirror_unit(DENSITY, choices, 10.0) == (4, 5.0)
-    with pytest.raises(sz.SizingError, match=r"IBIAS = 20 uA is no whole number of the mirror's unit finger \(6 uA"):
+    with pytest.raises(sz.SizingError, match=r"IBIAS = 20 uA is no whole number of the mirror's unit finger \(7.5 uA"):
         sz.mirror_unit(DENSITY, choices, 30.0)
     pairs = sz.currents_grid(DENSITY, choices)
     assert (20.0, 200.0) in [(round(a, 6), round(b, 6)) for a, b in pairs]
@@ -282,6 +284,7 @@ def test_draw_keeps_eq_2_76_with_whole_fingers(choices):
         cur = d.currents_ua
         assert cur["I1"] / unit_ua == pytest.approx(round(cur["I1"] / unit_ua), abs=1e-9)
         assert cur["I3"] / unit_ua == pytest.approx(round(cur["I3"] / unit_ua), abs=1e-9)
+        assert d.fets["MB1"].nf % 2 == 0 and d.fets["M1"].nf % 2 == 0 and d.fets["M1"].nf == d.fets["M2"].nf
         drawn, asked = d.eq_2_76()
         assert drawn == pytest.approx(asked, rel=0.01), (i1_ua, i3_ua)
         assert d.fets["M3"].finger_w_um == pytest.approx(d.fets["M4"].finger_w_um, abs=1e-9)
@@ -289,8 +292,28 @@ def test_draw_keeps_eq_2_76_with_whole_fingers(choices):
     assert (d.fets["M4"].w_um, d.fets["M4"].nf, d.fets["M3"].w_um, d.fets["M3"].nf) == (2.38, 1, 11.9, 5)
 
 
+def test_even_fingers_for_a_matched_pair_and_the_inductor_keeps_its_own(choices):
+    # Case: 49 um of M1 in fingers of at most 10 um, and 6 um. Hand figures: ceil(4.9) = 5 fingers, so 6 of
+    # 8.17 um for a matched pair (8.17 x 6 = 49.02 um on the 0.01 um grid), 5 of 9.8 um otherwise; 6 um is one
+    # finger, so 2 of 3 um as a pair. _even: 1.527 -> 2, 3.05 -> 4, 0.4 -> 2 (at least two), 4.58 -> 4, 5.0 -> 6
+    # (halves up). The all-NMOS-II inductor's draw (even_pairs False, design review DR-59) keeps the counts the
+    # widths give: at I1 = 20 uA and IBIAS 20 uA the density below gives MB1 3 fingers of 6.667 uA and MB0 3, where
+    # the follower's draw gives 4 of 5 uA and MB0 4. Figure: the Fets drawn. Tolerance: exact.
+    pair, alone = sz._fet("M1", "nfet", 49.0, 1.0, 10.0, even=True), sz._fet("M1", "nfet", 49.0, 1.0, 10.0)
+    assert (pair.nf, pair.w_um, alone.nf, alone.w_um) == (6, 49.02, 5, 49.0)
+    assert sz._fet("M1", "nfet", 6.0, 1.0, 10.0, even=True).nf == 2
+    assert [sz._even(x) for x in (1.527, 3.05, 0.4, 4.58, 5.0)] == [2, 4, 2, 4, 6]
+    choices = dataclasses.replace(choices, ibias_ua=20.0)   # the case's IBIAS, 20 uA
+    own = sz.draw(DENSITY, choices, 20.0, 200.0, 20.0, 6.0, even_pairs=False)
+    follower = sz.draw(DENSITY, choices, 20.0, 200.0, 20.0, 6.0)
+    assert (own.fets["MB1"].nf, own.fets["MB0"].nf, follower.fets["MB1"].nf, follower.fets["MB0"].nf) == (3, 3, 4, 4)
+    w12 = own.fets["M1"].w_um
+    assert own.fets["M1"].nf == math.ceil(w12 / choices.finger_w_um - 1e-9)
+    assert follower.fets["M1"].nf % 2 == 0
+
+
 def test_draw_refuses_a_pair_eq_2_76_cannot_draw(choices):
-    # Case: I1 = 20 uA, I3 = 220 uA (33 unit fingers of 6.667 uA): M4 is one finger, so M3 would be
+    # Case: I1 = 20 uA, I3 = 220 uA (44 unit fingers of 5 uA): M4 is one finger, so M3 would be
     # 220/40 = 5.5 of M4's fingers. Figure: SizingError naming I3 and Eq. 2.76.
     with pytest.raises(sz.SizingError, match=r"I3 = 220 uA is no whole multiple .*Eq\. 2\.76"):
         sz.draw(DENSITY, choices, 20.0, 220.0, 20.0, 6.0)
@@ -332,8 +355,8 @@ def test_kit_rates_against_a_direct_run(tmp_path):
 
 def test_stage2_scaled_figures_against_the_exact_worst():
     # Case: the committed design point's density and choice (its currents, CC and RZ, read from the file).
-    # Stage 1 solves the engine's reference for that density (the middle pair of the sizing choices' currents) at
-    # all 13 corners; stage 2 scales it to the chosen currents and reads bandwidth and phase margin off its grid,
+    # The engine's stage-2 reference for that density and I1 (the middle I3 of that I1's pairs) is solved at all 13
+    # corners; stage 2 scales it to the chosen currents and reads bandwidth and phase margin off its grid,
     # with the wiring allowance of designs/follower.toml. Second figure: the exact worst figures the design point
     # stores (predictions.worst). Tolerance 10 % and 3 deg; the worst corners must agree.
     dp = json.loads(DESIGN_POINT.read_text())
@@ -347,11 +370,12 @@ def test_stage2_scaled_figures_against_the_exact_worst():
     targets, ch = sz.read_inputs(spec, NAMES)
     (d,) = sz.densities(ch, load_tables(corner(ch.sizing_corner)))
     grid = sz.currents_grid(d, ch)
-    ref = sz.draw(d, ch, *grid[len(grid) // 2], ch.cc_side_um[0], ch.rz_l_um[0])
+    pairs = [p for p in grid if abs(p[0] - dp["sizing"]["currents_ua"]["I1"]) < 1e-6]
+    ref = sz.draw(d, ch, *pairs[len(pairs) // 2], ch.cc_side_um[0], ch.rz_l_um[0])
     sz.prefetch_rates(corners)
     dc = sz.solve_all([ref], corners, sz.window_points(spec["_window"], targets.window_margin_v))[0]
     assert not [c.failed for c in dc.values() if c.failed]
-    cands = sz.stage2(d, ref, dc, corners, ch, float(dict(corners[0].params)["cl"]))
+    cands = sz.stage2(d, {ref.currents_ua["I1"]: (ref, dc)}, corners, ch, float(dict(corners[0].params)["cl"]))
     cur, dev = dp["sizing"]["currents_ua"], dp["devices"]
     (chosen,) = [c for c in cands if abs(c.i1_ua - cur["I1"]) < 1e-6 and abs(c.i3_ua - cur["I3"]) < 1e-6
                  and c.cc_side_um == dev["CC"]["w_um"] and c.rz_l_um == dev["RZ"]["l_um"]]
@@ -382,7 +406,7 @@ def test_grid_figures_against_exact_at_one_operating_point(tmp_path):
 # 5. The command line on bad input
 
 NARROW = {"l_pfet_um": "[3.0]", "l_sink_um": "[2.0]", "gm_id_pair": "[16.5]", "gm_id_sink": "[2.5]",
-          "i1_ua": "[20.0]", "i3_ua": "[360.0]", "cc_side_um": "[20.0]", "rz_l_um": "[3.5]"}
+          "i1_ua": "[20.0]", "i3_ua": "[360.0]", "cc_side_um": "[20.0]", "rz_l_um": "[3.25]"}
 
 
 def spec_file(folder: Path, **lines) -> Path:
@@ -431,7 +455,7 @@ def test_cli_target_no_size_meets(tmp_path, capsys, fresh_engine):
     # Case: bw_min_mhz = 2000 (the chosen point gives under 100 MHz at its worst corner). Figure: exit 2 naming the
     # candidate, the bandwidth, by how much, a corner of the locked limits and the target.
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, bw_min_mhz="2000.0"))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.5 um \([^)]*\), misses "
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.25 um \([^)]*\), misses "
                     r"bandwidth by ([0-9.]+) MHz at ((tt|ss|ff)_\w+) \(([0-9.]+) MHz, target at least 2000 MHz\)", err)
     assert got, err
     assert float(got.group(1)) == pytest.approx(2000 - float(got.group(4)), rel=2e-3)
@@ -442,7 +466,7 @@ def test_cli_refusal_names_the_one_target_missed(tmp_path, capsys, fresh_engine)
     # (about 440 uA); its bandwidth and margin meet their targets. Figure: exit 2; the message names the candidate,
     # the supply current as its only miss, by the figure less 250 uA at a corner, and the others as met.
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, idd_max_ua="250.0"))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.5 um \([^)]*\), misses "
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.25 um \([^)]*\), misses "
                     r"supply current by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
                     r"\(bandwidth [0-9.]+ MHz at \w+, phase margin [0-9.]+ deg at \w+\)", err)
     assert got, err
@@ -604,7 +628,7 @@ def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fres
 
 def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_engine):
     # Case: designs/follower.toml with the sizing lists narrowed to the committed choice (its density, I1 = 20 uA,
-    # I3 = 360 uA, CC 20 um, RZ 3.5 um). Hand figure: the same devices as the committed design point.
+    # I3 = 360 uA, CC 20 um, RZ 3.25 um). Hand figure: the same devices as the committed design point.
     # The engine's predictions alone (--no-proof): the proof of the same point runs in test_reproducible.py and in
     # test_two_size_runs_at_once_agree_and_write_only_their_paths.
     out = tmp_path / "dp.json"
@@ -613,12 +637,12 @@ def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_e
     assert json.loads(out.read_text())["devices"] == json.loads(DESIGN_POINT.read_text())["devices"]
 
 
-def test_a_doubled_reference_current_doubles_mb0_alone(tmp_path, capsys, fresh_engine):
-    # Case: the narrowed input with ibias_ua = 40 (design review DR-46): before, MB0 was rounded from the density
-    # (40 uA / 8.714 uA a 10 um finger at pfets L 3 um gm/ID 5 = 4.59, so 5 fingers of 8 uA), the mirror's unit
-    # fell from 10 to 8 uA and I1 = 20 uA could not be drawn. Now I1 sets the unit (20 uA in 2 fingers of 10 uA)
-    # and MB0 is 40 / 10 = 4 fingers. Hand figure: every device as committed but MB0, 40 um in 4 fingers; the
-    # predicted supply current 20 uA more. The engine's predictions alone (--no-proof); the proof of this case was
+def test_a_larger_reference_current_widens_mb0_alone(tmp_path, capsys, fresh_engine):
+    # Case: the narrowed input with ibias_ua = 40 against the committed 30 (design review DR-46): before, MB0 was
+    # rounded from the density (40 uA / 8.714 uA a 10 um finger at pfets L 3 um gm/ID 5 = 4.59, so 5 fingers of
+    # 8 uA), the mirror's unit fell from 10 to 8 uA and I1 = 20 uA could not be drawn. Now I1 sets the unit (20 uA
+    # in 2 fingers of 10 uA) and MB0 is 40 / 10 = 4 fingers. Hand figure: every device as committed but MB0, 40 um
+    # in 4 fingers; the predicted supply current 10 uA more. The engine's predictions alone (--no-proof); the proof of this case was
     # run once (DR-46).
     out = tmp_path / "dp.json"
     assert main(["size", "--spec", str(spec_file(tmp_path, ibias_ua="40.0")), "--out", str(out), "--plot", "",
@@ -629,7 +653,7 @@ def test_a_doubled_reference_current_doubles_mb0_alone(tmp_path, capsys, fresh_e
     assert {k: v for k, v in got["devices"].items() if k != "MB0"} == \
         {k: v for k, v in committed["devices"].items() if k != "MB0"}
     idd = (got["predictions"]["worst"]["idd_ua"]["value"], committed["predictions"]["worst"]["idd_ua"]["value"])
-    assert idd[0] - idd[1] == pytest.approx(20.0, abs=0.5)
+    assert idd[0] - idd[1] == pytest.approx(10.0, abs=0.5)
 
 
 def test_a_reference_current_off_the_mirrors_unit_is_refused_by_name(tmp_path, capsys, fresh_engine):

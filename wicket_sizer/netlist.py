@@ -11,7 +11,7 @@ from pathlib import Path
 
 import jinja2
 
-from .design import KIT_MODEL, ROOT, Design, DesignError, load_design, load_spec
+from .design import KIT_MODEL, ROOT, SD_LENGTH_UM, Design, DesignError, load_design, load_spec
 
 LIMITS = ROOT / "signoff" / "follower.limits.toml"
 
@@ -27,6 +27,13 @@ NETS = {
     "M4": "v2 v4 {s4} VSS",
     "M3": "OUT v3 {s3} VSS",
 }
+# The tied-off dummy fingers of each matched pair (design review R3-2): one at each end of the pair's diffusion island,
+# with the pair's finger W and L: name -> (the device at the ends, the other, the tie). Each pair is drawn M2 M1 M1 M2
+# ... (MB2 MB1 MB1 MB2 ...) about one centre (wicket_sizer/layout/rows.py, pair_order), so both ends are fingers of M2
+# (MB2) and each dummy shares that finger's drain, v3; its gate and its outer side are on the tie (VSS for the nfets,
+# VDD for the pfets). On v4, M4's gate in the local loop, they cost 6 % of the bandwidth at ss_125_3v0 (design review
+# DR-61). Two dummies on one drain are in parallel: one instance of two fingers.
+PAIR_DUMMIES = {"MD12": ("M2", "M1", "VSS"), "MDB12": ("MB2", "MB1", "VDD")}
 DC_STEP_V = 0.005      # the dc bench's sweep step and the half-width of each central difference
 AC_REF_HZ = 1e3
 AC_STOP_HZ = 1e10
@@ -68,12 +75,32 @@ def fet_entries(design: Design) -> list[dict]:
     return fets
 
 
+def dummy_entries(design: Design) -> list[dict]:
+    """The matched pairs' dummies (PAIR_DUMMIES) as the schematic writes them, on the drains of the pair's two end
+    fingers as the layout draws them (pair_order; both on the end device's where the counts are equal, one on each
+    device's where a size fault made them unequal). The shared drain's junction is the end finger's, so a dummy has
+    only its outer side's."""
+    from .layout.rows import pair_order
+    out = []
+    for name, (end, other, tie) in PAIR_DUMMIES.items():
+        f = design.fets[end]
+        order = pair_order(end, other, f.nf, design.fets[other].nf)
+        drains = [NETS[order[0]].split()[0], NETS[order[-1]].split()[0]]
+        wf, sd = f.finger_w_um, SD_LENGTH_UM
+        for k, net in enumerate(sorted(set(drains))):
+            n = drains.count(net)
+            out.append({"name": name + ("" if n == 2 else "AB"[k]), "model": KIT_MODEL[f.kind],
+                        "nets": f"{net} {tie} {tie} {tie}", "w": _num(n * wf), "l": _num(f.l_um), "nf": n,
+                        "ad": "0", "as_": _num(n * wf * sd), "pd": "0", "ps": _num(2 * n * (wf + sd))})
+    return out
+
+
 def render_cell(design: Design) -> str:
     has_rs = design.rs1_l_um is not None
     fets = fet_entries(design)
     return template_env().get_template("wicket_follower.spice.j2").render(
         design_file=_rel(design.source), cell=design.cell, ibias_ua=design.ibias_ua, currents=design.currents_ua,
-        fets=fets, models={"mim": KIT_MODEL["mim"], "res": KIT_MODEL["res"]},
+        fets=fets, dummies=dummy_entries(design), models={"mim": KIT_MODEL["mim"], "res": KIT_MODEL["res"]},
         cc_w=_num(design.cc_w_um), cc_l=_num(design.cc_l_um), rz_l=_num(design.rz_l_um),
         rs1_l=_num(design.rs1_l_um) if has_rs else None, rs2_l=_num(design.rs2_l_um) if has_rs else None,
         rs=[(name, net, _num(l), k) for name, net, l, n in (("RS1", "s4", design.rs1_l_um, design.rs1_segments),

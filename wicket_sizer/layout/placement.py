@@ -1,10 +1,12 @@
 """Placement of the follower's transistors in rows, from the design point.
 
-- nfet row A: M1 and M2 (the input pair, Section 2.8.1 of the dissertation) interleaved about one centre; never folded.
+- nfet row A: M1 and M2 (the input pair, Section 2.8.1 of the dissertation) interleaved M2 M1 M1 M2 ... about one
+  centre on one diffusion island, with a tied-off dummy finger at each end of the island; never folded.
 - nfet rows B: M4 and M3, folded onto more rows when they would be wider than the cell.
-- pfet rows P, in one n-well: MB0 and MB1/MB2 interleaved about one centre in the first, then MB3 beside them
-  while it fits and on further rows after that.
-Each row ends in one dummy finger on each side. Nets are those of wicket_sizer/netlist.py (drain gate source).
+- pfet rows P, in one n-well: MB0, then MB2 MB1 MB1 MB2 ... on an island of their own between two dummies, in the
+  first, then MB3 beside them while it fits and on further rows after that.
+Each row ends in one dummy finger on each side. Nets are those of wicket_sizer/netlist.py (drain gate source). M2
+and MB2 end their islands, so each pair's dummies share v3 (netlist.PAIR_DUMMIES, design review R3-2 and DR-61).
 """
 
 from __future__ import annotations
@@ -13,7 +15,7 @@ import math
 
 from ..design import Design
 from .geometry import SD_NM, nm
-from .rows import Finger, Row, breaks, interleaved
+from .rows import Finger, Row, pair_order
 
 NETS = {  # drain, gate, source; {s4}/{s3} are VSS unless RS1 and RS2 are drawn
     "MB0": ("IBIAS", "IBIAS", "VDD"),
@@ -34,10 +36,10 @@ def nets_of(design: Design, name: str) -> tuple[str, str, str]:
     return tuple(n.format(s4="s4" if has_rs else "VSS", s3="s3" if has_rs else "VSS") for n in NETS[name])
 
 
-def finger(design: Design, name: str) -> Finger:
+def finger(design: Design, name: str, group: str = "") -> Finger:
     f = design.fets[name]
     d, g, s = nets_of(design, name)
-    return Finger(name, d, g, s, nm(f.finger_w_um), nm(f.l_um))
+    return Finger(name, d, g, s, nm(f.finger_w_um), nm(f.l_um), group)
 
 
 def fingers(design: Design, name: str) -> list[Finger]:
@@ -45,28 +47,30 @@ def fingers(design: Design, name: str) -> list[Finger]:
 
 
 def dummy(next_to: Finger, tie: str) -> Finger:
-    return Finger(None, tie, tie, tie, next_to.w_nm, next_to.l_nm)
+    """A row's end: every terminal on the tie net."""
+    return Finger(None, tie, tie, tie, next_to.w_nm, next_to.l_nm, next_to.group)
+
+
+def pair_dummy(next_to: Finger, tie: str) -> Finger:
+    """A matched pair's end: its drain shares the end finger's drain, its gate and outer side are on the tie."""
+    return Finger(None, next_to.drain, tie, tie, next_to.w_nm, next_to.l_nm, next_to.group)
 
 
 def with_dummies(fingers: list[Finger], tie: str) -> list[Finger]:
-    return [dummy(fingers[0], tie), *fingers, dummy(fingers[-1], tie)]
+    """A row's fingers with a dummy at each end, where the end is not a dummy already."""
+    left = [] if fingers[0].device is None else [dummy(fingers[0], tie)]
+    right = [] if fingers[-1].device is None else [dummy(fingers[-1], tie)]
+    return [*left, *fingers, *right]
 
 
-def matched(design: Design, a: str, b: str) -> list[list[Finger]]:
-    """Orders that put A and B about one centre. With as many fingers each: ABBA... finger by finger, and pair by
-    pair (AABBBBAA) where the count is a multiple of four. Otherwise B in the middle with A split round it."""
-    na, nb = design.fets[a].nf, design.fets[b].nf
-    if na != nb:
-        orders = [[a] * (na // 2) + [b] * nb + [a] * (na - na // 2)]
-    else:
-        orders = [interleaved(a, b, na, pairs=False)] + ([interleaved(a, b, na, pairs=True)] if na % 4 == 0 else [])
-    return [[finger(design, n) for n in order] for order in orders]
-
-
-def best(candidates: list[list[Finger]], before: list[Finger], after: list[Finger], tie: str,
-         keep: frozenset[str]) -> list[Finger]:
-    """The candidate whose row, with its neighbours and dummies, has the fewest diffusion breaks (the first on a tie)."""
-    return min(candidates, key=lambda mid: breaks(with_dummies([*before, *mid, *after], tie), keep))
+def matched(design: Design, a: str, b: str, tie: str) -> list[Finger]:
+    """A and B about one centre on an island of their own between two tied-off dummies: with as many fingers each,
+    ABBA... finger by finger (exact with an even count: design review R3-5), so that A's fingers end the island;
+    otherwise B in the middle with A split round it."""
+    order = pair_order(a, b, design.fets[a].nf, design.fets[b].nf)
+    group = f"{a}/{b}"
+    fingers = [finger(design, n, group) for n in order]
+    return [pair_dummy(fingers[0], tie), *fingers, pair_dummy(fingers[-1], tie)]
 
 
 def width(fingers: list[Finger], tie: str, kind: str, keep: frozenset[str] = frozenset()) -> int:
@@ -113,10 +117,10 @@ def rows(design: Design) -> tuple[list[Row], Row, list[Row]]:
     """The follower's rows: the nfet rows B (M4, M3) from the bottom up, row A (M1, M2), the pfet rows from the
     bottom up."""
     pair_keep, mirror_keep = frozenset({"M1", "M2"}), frozenset({"MB1", "MB2"})
-    pair = best(matched(design, "M1", "M2"), [], [], "VSS", pair_keep)
+    pair = matched(design, "M2", "M1", "VSS")
     mb0, mb3 = fingers(design, "MB0"), fingers(design, "MB3")
-    mirror = best(matched(design, "MB1", "MB2"), mb0, mb3[:2], "VDD", mirror_keep)
-    row_a = Row(with_dummies(pair, "VSS"), "n", "VSS", pair_keep)
+    mirror = matched(design, "MB2", "MB1", "VDD")
+    row_a = Row(pair, "n", "VSS", pair_keep)
     limit = max(row_a.width_nm, width([*mb0, *mirror], "VDD", "p", mirror_keep),
                 int(ASPECT * math.sqrt(area_nm2(design))))
     rows_b = fold([(fingers(design, "M4"), False), (fingers(design, "M3"), False)], "VSS", "n", limit)

@@ -4,8 +4,9 @@ that neighbours share a source or drain, and the drawing of one row in 5 V diffu
 A row lies along x with its gates upright. Below the diffusion each gate net has its own level, where a poly
 contact on every finger of that net meets a horizontal met1 bus; above the diffusion each source/drain net has its
 own horizontal met2 track, reached by a met1 stripe from every source/drain stripe of that net. A dummy finger
-(gate, source and drain on the tie net) ends the row on each side; its stripes and gate meet a li bar that runs out
-to the guard ring.
+(gate and outer side on the tie net) ends the row on each side, and each matched pair on its own diffusion island;
+a dummy's gate and tie-side stripe meet a li bar that runs out to the guard ring at the row's ends, or, inside the
+row, a short li bar whose stripe goes up to the tie net's track like a device's.
 """
 
 from __future__ import annotations
@@ -21,27 +22,32 @@ TRACK_GAP_NM = 300  # diffusion top (plus the poly past it) to the first met2 tr
 
 @dataclass(frozen=True)
 class Finger:
-    """One gate of a row: a finger of a device, or a dummy (device None, every terminal on the tie net)."""
+    """One gate of a row: a finger of a device, or a dummy (device None, gate and source on the tie net). Neighbours
+    share a diffusion stripe only within one group (a matched pair and its dummies are one island)."""
     device: str | None
     drain: str
     gate: str
     source: str
     w_nm: int
     l_nm: int
+    group: str = ""
 
 
-def interleaved(a: str, b: str, nf: int, pairs: bool) -> list[str]:
+def interleaved(a: str, b: str, nf: int) -> list[str]:
     """The finger order of two matched devices of nf fingers each about one centre: ABBA repeated (ABBAABBA for
-    four fingers each), finger by finger, or two fingers at a time (AABBBBAA) where pairs is set. An odd count
-    ends with AB; then the centroids are off by part of a pitch."""
-    unit, count = (2, nf // 2) if pairs else (1, nf)
-    pattern = "ABBA" * (count // 2) + "AB" * (count % 2)
-    out = []
-    for ch in pattern:
-        out += [a if ch == "A" else b] * unit
-    if pairs and nf % 2:
-        out += [a, b]
-    return out
+    four fingers each), finger by finger. An odd count ends with AB; then the centroids are off by part of a pitch
+    (the engine draws a matched pair's devices with even counts, design review R3-5)."""
+    pattern = "ABBA" * (nf // 2) + "AB" * (nf % 2)
+    return [a if ch == "A" else b for ch in pattern]
+
+
+def pair_order(a: str, b: str, na: int, nb: int) -> list[str]:
+    """The finger order of a matched pair, a's fingers at the ends: with as many fingers each, ABBA... finger by
+    finger (exact with an even count: design review R3-5); otherwise B in the middle with A split round it. The
+    schematic's dummies (wicket_sizer/netlist.py, dummy_entries) sit on the drains of its two ends."""
+    if na != nb:
+        return [a] * (na // 2) + [b] * nb + [a] * (na - na // 2)
+    return interleaved(a, b, na)
 
 
 def centroid(order: list[str], name: str) -> float:
@@ -58,7 +64,7 @@ def faces(fingers: list[Finger], keep: frozenset[str] = frozenset()) -> list[tup
 
     def cost(i: int, left: tuple[str, str], right: tuple[str, str]) -> int:
         a, b = fingers[i - 1], fingers[i]
-        if left[1] == right[0] and a.w_nm == b.w_nm:
+        if left[1] == right[0] and a.w_nm == b.w_nm and a.group == b.group:
             return 0
         return 3 if a.device in keep and b.device in keep else 2
 
@@ -70,22 +76,28 @@ def faces(fingers: list[Finger], keep: frozenset[str] = frozenset()) -> list[tup
 
 def breaks(fingers: list[Finger], keep: frozenset[str] = frozenset()) -> int:
     f = faces(fingers, keep)
-    return sum(f[i][1] != f[i + 1][0] or fingers[i].w_nm != fingers[i + 1].w_nm for i in range(len(f) - 1))
+    return sum(f[i][1] != f[i + 1][0] or fingers[i].w_nm != fingers[i + 1].w_nm
+               or fingers[i].group != fingers[i + 1].group for i in range(len(f) - 1))
 
 
 @dataclass
 class Stripe:
-    """A source/drain stripe: its net, x of its left edge, its diffusion height, and whether a real finger uses it."""
+    """A source/drain stripe: its net, x of its left edge, its diffusion height, whether it goes up to its net's
+    track (a real finger uses it, or it is the tie side of a dummy inside the row), and whether its li runs down to
+    a dummy's tie bar."""
     net: str
     x: int
     w_nm: int
     real: bool
+    tie: bool = False
 
 
 @dataclass
 class Gate:
     finger: Finger
     x: int
+    left: int = 0     # the indices of its stripes in Row.stripes
+    right: int = 0
 
 
 @dataclass
@@ -104,7 +116,8 @@ class Row:
         x, prev = 0, None
         island_start = 0
         for f, (left, right) in zip(self.fingers, sides):
-            shared = prev is not None and self.stripes[-1].net == left and prev.w_nm == f.w_nm
+            shared = (prev is not None and self.stripes[-1].net == left and prev.w_nm == f.w_nm
+                      and prev.group == f.group)
             if not shared:
                 if prev is not None:
                     x += SD_NM
@@ -114,13 +127,20 @@ class Row:
                 self.stripes.append(Stripe(left, x, f.w_nm, f.device is not None))
             else:
                 self.stripes[-1].real |= f.device is not None
-            self.gates.append(Gate(f, x + SD_NM))
+            self.gates.append(Gate(f, x + SD_NM, len(self.stripes) - 1, len(self.stripes)))
             x += SD_NM + f.l_nm
             self.stripes.append(Stripe(right, x, f.w_nm, f.device is not None))
             prev = f
         x += SD_NM
         self.islands.append((island_start, x, prev.w_nm))
         self.width_nm = x
+        # A dummy inside the row (beside a matched pair, away from the row's ends) can't reach the ring on li: its
+        # tie-side stripe goes up to the tie net's track, and its li runs down to the dummy's own tie bar.
+        for i, g in enumerate(self.gates):
+            if g.finger.device is None and 0 < i < len(self.gates) - 1:
+                for k in (g.left, g.right):
+                    self.stripes[k].tie = self.stripes[k].net == self.tie
+                    self.stripes[k].real = True
 
     @property
     def gate_nets(self) -> list[str]:
@@ -201,10 +221,11 @@ def draw_row(d: Drawing, row: Row, x0: int, bottom: int, span: tuple[int, int], 
 
     tie_lo, tie_hi = level_box(y0, 0)
     tie_lo, tie_hi = tie_lo - LI_PAST_CONT_NM, tie_hi + LI_PAST_CONT_NM
-    tie_spans = []  # x ranges of li that join a dummy to its bar
+    conts = []
     for s in row.stripes:
         cx0 = x0 + s.x + CONT_TO_GATE_NM
         c = Rect(cx0, y0 + CONT_TO_GATE_NM, cx0 + CONT_NM, y0 + s.w_nm - CONT_TO_GATE_NM)
+        conts.append(c)
         d.add(cont, c)
         if s.real:
             d.add("locali", c.grow(0, LI_PAST_CONT_NM))
@@ -212,11 +233,11 @@ def draw_row(d: Drawing, row: Row, x0: int, bottom: int, span: tuple[int, int], 
             track = tracks[s.net]
             m1 = d.add("metal1", Rect(x0 + s.x, y0, x0 + s.x + M1_SD_NM, track.y1))
             d.add("via1", square(m1.cx, track.cy, VIA1_NM))
-        else:
+        if s.tie or not s.real:
             d.add("locali", Rect(c.x0, tie_lo, c.x1, c.y1 + LI_PAST_CONT_NM))
-            tie_spans.append((c.x0, c.x1))
 
-    for g in row.gates:
+    last = len(row.gates) - 1
+    for i, g in enumerate(row.gates):
         f = g.finger
         gx = x0 + g.x
         k = levels.get(f.gate, 0) if f.device is not None else 0
@@ -227,17 +248,16 @@ def draw_row(d: Drawing, row: Row, x0: int, bottom: int, span: tuple[int, int], 
         d.add("locali", pc.grow(0, LI_PAST_CONT_NM))
         if f.device is not None:
             d.add("mcon", pc)
-        else:
-            tie_spans.append((pc.x0, pc.x1))
-
-    # The dummies' li bars: from the dummy's own stripes and gate out to the guard ring on its side.
-    middle = x0 + row.width_nm // 2
-    left = [sp for sp in tie_spans if sp[0] < middle]
-    right = [sp for sp in tie_spans if sp[0] >= middle]
-    if left:
-        d.add("locali", Rect(tie_x[0], tie_lo, max(sp[1] for sp in left), tie_hi))
-    if right:
-        d.add("locali", Rect(min(sp[0] for sp in right), tie_lo, tie_x[1], tie_hi))
+            continue
+        # A dummy's li bar: its gate and its tie-side stripes, out to the guard ring at the row's ends.
+        spans = [(pc.x0, pc.x1)] + [(conts[j].x0, conts[j].x1) for j in (g.left, g.right)
+                                    if row.stripes[j].tie or not row.stripes[j].real]
+        lo_x, hi_x = min(a for a, _ in spans), max(b for _, b in spans)
+        if i == 0:
+            lo_x = tie_x[0]
+        if i == last:
+            hi_x = tie_x[1]
+        d.add("locali", Rect(lo_x, tie_lo, hi_x, tie_hi))
 
     top = max(r.y1 for r in tracks.values())
     bbox = Rect(x0, bottom, x0 + row.width_nm, top)

@@ -74,7 +74,8 @@ from ..corners import Corner
 from ..design import Design, Fet, DesignError
 from ..equations import follower as eq
 from ..grid import TableError, table_name
-from ..netlist import NETS, WINDOW_SWEEP_V as SWEEP_V  # the window bench's sweep grid: the edge walk keeps to its points
+from ..netlist import NETS, PAIR_DUMMIES
+from ..netlist import WINDOW_SWEEP_V as SWEEP_V  # the window bench's sweep grid: the edge walk keeps to its points
 from ..tables import OUT as TABLES, DeviceTable
 
 
@@ -199,14 +200,36 @@ class OperatingPoint:
         return sum(self.currents_a[k] for k in ("IBIAS", "I1", "I2", "I3"))
 
 
+# The matched pairs' tied-off dummies (wicket_sizer.netlist.PAIR_DUMMIES): drain gate source body of each.
+# Both on the end device's drain, as every design point the engine draws has them (equal finger counts).
+DUMMY_NETS = {name: f"{NETS[end].split()[0]} {tie} {tie} {tie}" for name, (end, _, tie) in PAIR_DUMMIES.items()}
+
+
+def dummy_fets(design: Design) -> dict[str, Fet]:
+    """The matched pairs' dummies as the schematic draws them: two fingers of the end device's finger."""
+    out = {}
+    for name, (end, _other, _tie) in PAIR_DUMMIES.items():
+        f = design.fets[end]
+        out[name] = Fet(name, f.kind, round(2 * f.finger_w_um, 6), f.l_um, 2)
+    return out
+
+
 class Follower:
-    """The design point at one corner: the DC solve and the small-signal figures at an input voltage."""
+    """The design point at one corner: the DC solve and the small-signal figures at an input voltage. With dummies
+    (the follower's cell), the matched pairs' dummies are solved too: off (VGS = 0), their drain on the end finger's
+    drain, with no drain junction of their own (that diffusion is the end finger's)."""
 
     def __init__(self, design: Design, c: Corner, tables: dict[str, DeviceTable] | None = None,
-                 rs_ohm: tuple[float, float] | None = None):
+                 rs_ohm: tuple[float, float] | None = None, dummies: bool = True):
         self.design, self.corner = design, c
         tables = tables or load_tables(c)
         self.dev = {name: Device(f, tables[f.kind]) for name, f in design.fets.items()}
+        self.dummies = {}
+        if dummies:
+            for name, f in dummy_fets(design).items():
+                self.dummies[name] = Device(f, tables[f.kind])
+                self.dummies[name].junction_scale = 0.0
+                self.dummies[name].source_junction_scale = 0.0
         if (design.rs1_l_um is None) != (rs_ohm is None):
             raise DesignError("RS1 and RS2 need their resistances (rs_ohm) when the design point has them, and only then")
         self.rs1_ohm, self.rs2_ohm = rs_ohm if rs_ohm else (0.0, 0.0)
@@ -280,6 +303,9 @@ class Follower:
                 "M1": (vout - v2, v4 - v2, v2), "M2": (vin_v - v2, v3 - v2, v2),
                 "M4": (v4 - vs4, v2 - vs4, vs4), "M3": (v3 - vs3, vout - vs3, vs3)}
         devices = {name: self.dev[name].small_signal(*b) for name, b in bias.items()}
+        for name, dev in self.dummies.items():
+            v_d = nodes[DUMMY_NETS[name].split()[0]]
+            devices[name] = dev.small_signal(0.0, v_d if dev.fet.kind == "nfet" else self.vdd - v_d, 0.0)
         return OperatingPoint(self.corner.name, self.vdd, vin_v, nodes,
                               {"IBIAS": self.ibias_a, "I1": i1, "I2": i2, "I3": i3, "I4": i4}, devices)
 
@@ -304,7 +330,7 @@ NEEDED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", 
 def _check(dev: dict, has_rs: bool) -> None:
     """Every device the model stamps has every quantity it reads, each finite: else ModelError names it."""
     for name, terms in _nets(has_rs).items():
-        if all(t in GROUND for t in terms):
+        if all(t in GROUND for t in terms) or (name in DUMMY_NETS and name not in dev):
             continue
         q = dev.get(name)
         if not isinstance(q, dict):
@@ -317,8 +343,10 @@ def _check(dev: dict, has_rs: bool) -> None:
 
 
 def _nets(has_rs: bool) -> dict[str, tuple[str, ...]]:
+    """Each device's drain, gate, source and body: the cell's transistors, then the pairs' dummies (stamped where
+    the figures hold them)."""
     return {n: tuple(v.format(s4="s4" if has_rs else "VSS", s3="s3" if has_rs else "VSS").split())
-            for n, v in NETS.items()}
+            for n, v in {**NETS, **DUMMY_NETS}.items()}
 
 
 def _matrix(dev: dict, cl_f, cc_f, rz_ohm, s: np.ndarray, nodes: list[str], merge: dict[str, str],
@@ -359,7 +387,7 @@ def _matrix(dev: dict, cl_f, cc_f, rz_ohm, s: np.ndarray, nodes: list[str], merg
 
     _check(dev, rs_ohm is not None)
     for name, (d, g, src, b) in _nets(rs_ohm is not None).items():
-        if all(t in GROUND for t in (d, g, src, b)):
+        if all(t in GROUND for t in (d, g, src, b)) or (name in DUMMY_NETS and name not in dev):
             continue
         q = dev[name]
         # Drain current gm Vgs + gds Vds + gmbs Vbs, leaving the drain and entering the source.

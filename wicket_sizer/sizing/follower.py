@@ -45,7 +45,7 @@ import numpy as np
 from .. import kit_values, measure, mismatch, ngspice, wiring
 from ..corners import Corner, load_corners
 from ..design import ROOT, Design, DesignError, Fet, Window, MIN_FINGER_W_UM, MIN_L_UM, _number
-from ..netlist import DC_STEP_V
+from ..netlist import DC_STEP_V, PAIR_DUMMIES
 from ..layout.magic import drawn_nets_um2
 from ..layout.passives import RES_L_MIN_UM
 from ..model import follower as model
@@ -55,7 +55,7 @@ from ..model.follower import Follower, OperatingPoint, TableError, load_tables, 
 # incremental gain (the window bench's sweep step), then the low end, middle and high end.
 GAIN_STEP_V = 0.01
 # Candidates checked in stage 3 before the engine gives up.
-VERIFY_AT_MOST = 12
+VERIFY_AT_MOST = 40
 # The frequency grid of stage 2: 10 Hz to 10 GHz, 25 points a decade (the crossings sit at 40 to 400 MHz).
 GRID_HZ = np.logspace(1.0, 10.0, 226)
 WORKERS = ngspice.WORKERS
@@ -63,7 +63,7 @@ WORKERS = ngspice.WORKERS
 # figures on the grid were 0.02 to 0.1 % under the exact ones (tests/test_sizing.py); stage 3 judges exactly.
 SCREEN_BW_REL = 0.01
 SCREEN_PM_DEG = 0.5
-GROUP_A = ("M1", "M2", "M4", "MB1", "MB2")   # scale with I1
+GROUP_A = ("M1", "M2", "M4", "MB1", "MB2", *PAIR_DUMMIES)   # scale with I1 (the pairs' dummies with the pairs)
 GROUP_B = ("M3", "MB3")                      # scale with I3
 SCALED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "cjd", "cdg", "cdd", "cds", "csg", "csd", "css", "cjs", "id")
 AC_POINTS = ("lo", "mid", "hi")
@@ -277,20 +277,26 @@ def densities(choices: Choices, tables: dict) -> list[Density]:
     return out
 
 
-def _fet(name: str, kind: str, w_um: float, l_um: float, finger_w_um: float) -> Fet:
-    """W drawn as whole fingers no wider than finger_w_um, each on a 0.01 um grid."""
+def _fet(name: str, kind: str, w_um: float, l_um: float, finger_w_um: float, even: bool = False) -> Fet:
+    """W drawn as whole fingers no wider than finger_w_um, each on a 0.01 um grid; an even count where even is set
+    (a device of a matched pair, drawn ABBA about one centre: design review R3-5)."""
     nf = max(1, math.ceil(w_um / finger_w_um - 1e-9))
+    if even:
+        nf += nf % 2
     wf = max(round(w_um / nf, 2), MIN_FINGER_W_UM)
     return Fet(name, kind, round(wf * nf, 2), l_um, nf)
 
 
-def mirror_unit(d: Density, choices: Choices, i1_ua: float) -> tuple[int, float]:
+def mirror_unit(d: Density, choices: Choices, i1_ua: float, even: bool = True) -> tuple[int, float]:
     """(MB0's finger count, the current of one mirror finger in uA) of a branch current I1: I1 in whole fingers of
-    the tables' finger width at the pfets' density (the nearest whole count, at least one), so I1 is drawn as asked
+    the tables' finger width at the pfets' density (the nearest even count, at least two: MB1 and MB2 are a matched
+    pair drawn ABBA, design review R3-5; the nearest whole count, at least one, where even is not set), so I1 is
+    drawn as asked
     and the unit is I1 over that count. MB0 is IBIAS over the unit: the reference current draws MB0 and nothing
     else. Where IBIAS is no whole number of units, MB0 can't be drawn of the mirror's own fingers: SizingError names
     the unit and IBIAS."""
-    k1 = max(1, _whole(i1_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)))
+    fingers = i1_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)
+    k1 = _even(fingers) if even else max(1, _whole(fingers))
     unit = i1_ua / k1
     n0 = choices.ibias_ua / unit
     if abs(n0 - round(n0)) > 1e-6 or round(n0) < 1:
@@ -301,12 +307,13 @@ def mirror_unit(d: Density, choices: Choices, i1_ua: float) -> tuple[int, float]
 
 
 def draw(d: Density, choices: Choices, i1_ua: float, i3_ua: float, cc_side_um: float, rz_l_um: float,
-         cell: str = "wicket_follower") -> Design:
+         cell: str = "wicket_follower", even_pairs: bool = True) -> Design:
     """The design point of a density and branch currents: mirrors in whole unit fingers (the unit set by I1,
     mirror_unit; I3 rounded to it), M1/M2 from I1, M3 from I3 at the sinks' density, W4 = W3 (I1 + I2)/I3
-    (Eq. 2.76)."""
+    (Eq. 2.76). Each device of the matched pairs M1/M2 and MB1/MB2 has an even finger count where even_pairs is
+    set, as the layout draws them ABBA about one centre (design review R3-5)."""
     wf = choices.finger_w_um
-    n0, unit = mirror_unit(d, choices, i1_ua)
+    n0, unit = mirror_unit(d, choices, i1_ua, even_pairs)
     k1, k3 = max(1, _whole(i1_ua / unit)), max(1, _whole(i3_ua / unit))
     i1, i3 = k1 * unit, k3 * unit
     fets = {
@@ -316,8 +323,8 @@ def draw(d: Density, choices: Choices, i1_ua: float, i3_ua: float, cc_side_um: f
         "MB3": Fet("MB3", "pfet", k3 * wf, d.l_pfet_um, k3),
     }
     w12 = i1 * 1e-6 / d.a_per_um_pair
-    fets["M1"] = _fet("M1", "nfet", w12, d.l_pair_um, wf)
-    fets["M2"] = _fet("M2", "nfet", w12, d.l_pair_um, wf)
+    fets["M1"] = _fet("M1", "nfet", w12, d.l_pair_um, wf, even=even_pairs)
+    fets["M2"] = _fet("M2", "nfet", w12, d.l_pair_um, wf, even=even_pairs)
     # Design of Radio-Frequency Filters and Oscillators in Deep-Submicron CMOS Technology, Section 2.8.1,
     # Eq. 2.76: W4/W3 = (I1 + I2)/I3 with L4 = L3. M4 carries I1 + I2 at the sinks' density; M3 is drawn of
     # M4's own fingers, (I3/(I1 + I2)) times as many, so that both sit at one density whatever the narrow-width
@@ -456,6 +463,12 @@ def _whole(x: float) -> int:
     return int(math.floor(x + 0.5))
 
 
+def _even(x: float) -> int:
+    """x to the nearest even whole number, at least 2, halves up: the finger count of each device of a matched pair
+    (design review R3-5)."""
+    return max(2, 2 * _whole(x / 2))
+
+
 def dc_misses(dc: CornerDC, targets: Targets, gain_lo: float, gain_hi: float) -> list[tuple[str, str, float]]:
     """(target, corner, figure) of each DC target a corner's solves miss: the window (the incremental gain at each
     end pushed out by the margin inside the bars) and the Eqs. 2.84 to 2.88 gain at the ends and the middle."""
@@ -566,17 +579,23 @@ def currents_grid(d: Density, choices: Choices, refused: list | None = None) -> 
     return seen
 
 
-def stage2(d: Density, ref: Design, dc: dict[str, CornerDC], corners: list[Corner], choices: Choices,
-           cl_f: float) -> list[Candidate]:
+def stage2(d: Density, refs: dict[float, tuple[Design, dict[str, CornerDC]]], corners: list[Corner],
+           choices: Choices, cl_f: float) -> list[Candidate]:
+    """The candidates of a density: each (I1, I3) of the grid scaled from the reference drawn at its I1 (refs: I1 ->
+    the reference and its solves at the window's points), with every CC and RZ of the choices. An I1 without a
+    reference draws no candidate."""
     rates = {c.name: _rate(c) for c in corners}
     names = [c.name for c in corners for _ in AC_POINTS]
     cc_f = np.array([[kit_values.capacitance_f(rates[c.name], s, s) for s in choices.cc_side_um]
                      for c in corners for _ in AC_POINTS])
     rz = np.array([[kit_values.resistance_ohm(rates[c.name], l) for l in choices.rz_l_um]
                    for c in corners for _ in AC_POINTS])
-    i1_ref, i3_ref = ref.currents_ua["I1"], ref.currents_ua["I3"]
     out = []
     for i1, i3 in currents_grid(d, choices):
+        if i1 not in refs:
+            continue
+        ref, dc = refs[i1]
+        i1_ref, i3_ref = ref.currents_ua["I1"], ref.currents_ua["I3"]
         a, b = i1 / i1_ref, i3 / i3_ref
         devs, idd = [], []
         for c in corners:
@@ -804,8 +823,24 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
                                    f"{targets.window_margin_v:g} V, at every corner"))
         err.log = log
         raise err
+    # Stage 2 scales each (I1, I3) from a reference drawn at its own I1 (the middle I3 of that I1's pairs): a matched
+    # pair's devices have even finger counts (design review R3-5), so the finger width of M1/M2 moves with I1 and a
+    # reference at another I1 would scale their per-finger parts wrongly (design review DR-60).
+    per_i1, todo = [], []
+    for d, ref, dc in survivors:
+        grid = currents_grid(d, choices)
+        per_i1.append({ref.currents_ua["I1"]: (ref, dc)} if any(abs(p[0] - ref.currents_ua["I1"]) < 1e-9
+                                                                 for p in grid) else {})
+        for i1 in sorted({p[0] for p in grid}):
+            if i1 not in per_i1[-1]:
+                pairs = [p for p in grid if p[0] == i1]
+                todo.append((len(per_i1) - 1, i1, draw(d, choices, i1, pairs[len(pairs) // 2][1],
+                                                       choices.cc_side_um[0], choices.rz_l_um[0], cell)))
+    for (k, i1, ref), got in zip(todo, solve_all([t[2] for t in todo], corners, inner, workers)):
+        if not any(v.failed for v in got.values()):
+            per_i1[k][i1] = (ref, got)
     cands = []
-    tasks = [(d, ref, dc, corners, choices, cl_f) for d, ref, dc in survivors]
+    tasks = [(d, refs, corners, choices, cl_f) for (d, _, _), refs in zip(survivors, per_i1)]
     with ProcessPoolExecutor(max_workers=workers) as pool:   # the kit's rates are fetched: no ngspice run here
         for got in pool.map(_stage2_task, tasks):
             cands.extend(got)

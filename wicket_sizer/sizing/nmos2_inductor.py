@@ -201,12 +201,15 @@ def draw_point(case: Case, i1_ua: float, c: Corner, tables: dict, rate: dict) ->
     choices = _choices(case, i1_ua, tables["nfet"].finger_w_um)
     try:
         (d,) = fs.densities(choices, tables)
-        design = fs.draw(d, choices, i1_ua, case.i3_per_i1 * i1_ua, 0.0, 0.0, cell=CELL)
+        # The active inductor is not laid out: its pairs keep the finger counts their widths give (the follower's
+        # even counts put the 6 um M1/M2 of lo_1m_q10 on 3 um fingers, whose BSIM bin at ss_125_3v0 has a negative
+        # Pclm and stops ngspice; design review DR-59).
+        design = fs.draw(d, choices, i1_ua, case.i3_per_i1 * i1_ua, 0.0, 0.0, cell=CELL, even_pairs=False)
     except fs.SizingError as err:
         raise Nmos2Error(f"{case.label}: {err} (choose another gm/ID or L of that group)") from None
     rs = fs.rs_ohm(design, rate)
     try:
-        op = Follower(design, c, tables, rs).solve(case.vcm_v)
+        op = Follower(design, c, tables, rs, dummies=False).solve(case.vcm_v)   # its cell draws no dummies
     except (TableError, DesignError, ValueError) as err:
         raise Nmos2Error(f"{case.label}: no operating point at V_CM {case.vcm_v:g} V ({err}); move V_CM (vcm_v) "
                          "towards the middle of the supply or lower the pair's gm/ID") from None
