@@ -860,3 +860,15 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - ``make size``; tests/test_reproducible.py (the point sized again); every row of ``signoff run``.
      - The engine's margin at ss_m40_5v5 reads about 5 deg above the proof (56.9 against 52.0 at the old point);
        N-tap rows by the latch-up distance, so a wide pfet block stays light (DR-29).
+   * - DR-67. The pairs' dummies on v3 slow the dc bench's convergence three times over.
+     - ``signoff run`` of commit 7ac8025's point took 56 min 30 s (spec 882 s, faults 2508 s, where commit abf97a8's
+       CI took 523 s and 561 s). ``signoff sim signoff/follower.toml dc --corner ff_m40_5v5`` took 7 min 19 s on
+       this layout and 2 min 15 s on commit abf97a8's. On this extraction alone, in ngspice with ngbehavior hsa as
+       signoff runs it, the dc bench took more than 5 min; with the four dummy devices taken out of the extracted
+       netlist, 1 min 56 s. Off devices on v3, the high-impedance node, take the hsa solve to gmin stepping at
+       more sweep points.
+     - high (the CI bound of 45 minutes is missed)
+     - None yet. To try: each dummy's outer side on v3 as well (no DC path through it), or the dummies' drains
+       on a low-impedance node; either moves the margin again and needs the engine's proof.
+     - ``signoff run`` (spec and faults times); ``.ci/run``'s step times.
+     - The fix above, and ``.ci/run`` under 45 minutes.

@@ -29,15 +29,37 @@ def test_ports_in_order():
 
 
 def test_device_count_and_kinds():
-    # Case: eight transistors (MB0..MB3, M1..M4), CC and RZ; RS1 and RS2 only when the design point has them.
+    # Case: eight transistors (MB0..MB3, M1..M4), the matched pairs' two dummies (MD12: two nfet fingers of M2's,
+    # MDB12: two pfet fingers of MB2's, each on v3 with the rest on its tie), CC and RZ; RS1 and RS2 only when the
+    # design point has them.
     lines = subckt_lines(render_cell(load_design(DESIGN)))
     devices = [line.split()[0] for line in lines if line.startswith("X")]
     data = json.loads(DESIGN.read_text())["devices"]
-    expected = 10 + (2 if "RS1" in data else 0)
+    expected = 12 + (2 if "RS1" in data else 0)
     assert len(devices) == expected
     models = {line.split()[0]: line.split()[5] if line.startswith("XM") else None for line in lines if line.startswith("XM")}
-    assert {name for name, model in models.items() if model.endswith("pfet_g5v0d10v5")} == {"XMB0", "XMB1", "XMB2", "XMB3"}
-    assert {name for name, model in models.items() if model.endswith("nfet_g5v0d10v5")} == {"XM1", "XM2", "XM3", "XM4"}
+    assert {name for name, model in models.items() if model.endswith("pfet_g5v0d10v5")} == \
+        {"XMB0", "XMB1", "XMB2", "XMB3", "XMDB12"}
+    assert {name for name, model in models.items() if model.endswith("nfet_g5v0d10v5")} == \
+        {"XM1", "XM2", "XM3", "XM4", "XMD12"}
+    dummies = {line.split()[0]: line.split() for line in lines if line.startswith("XMD")}
+    assert dummies["XMD12"][1:5] == ["v3", "VSS", "VSS", "VSS"] and dummies["XMDB12"][1:5] == ["v3", "VDD", "VDD", "VDD"]
+    for name, end in (("XMD12", "M2"), ("XMDB12", "MB2")):
+        f = data[end]
+        assert f"w={2 * f['w_um'] / f['nf']:.6g}" in dummies[name] and f"l={f['l_um']:g}" in dummies[name]
+        assert "nf=2" in dummies[name] and "ad=0" in dummies[name]
+
+
+def test_dummies_follow_the_ends_of_an_unequal_pair():
+    # Case: MB2 drawn with one finger where MB1 has two (the fault mb2_weak). Hand figure: the pair is drawn
+    # MB1 MB1 MB2 (B in the middle, A split round it: A's one finger at the right end), so one pfet dummy sits on MB1's
+    # drain v4 and one on MB2's v3, one finger each. Found: the schematic's dummy lines. Tolerance: exact.
+    import dataclasses
+    d = load_design(DESIGN)
+    weak = dataclasses.replace(d, fets={**d.fets, "MB2": dataclasses.replace(d.fets["MB2"], w_um=10.0, nf=1)})
+    lines = subckt_lines(render_cell(weak))
+    dummies = sorted(line.split()[:5] + [line.split()[8]] for line in lines if line.startswith("XMDB"))
+    assert dummies == [["XMDB12A", "v3", "VDD", "VDD", "VDD", "nf=1"], ["XMDB12B", "v4", "VDD", "VDD", "VDD", "nf=1"]]
 
 
 def test_sns_reaches_only_m1_gate_and_mim_top_plate_first():
