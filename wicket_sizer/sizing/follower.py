@@ -291,8 +291,7 @@ def mirror_unit(d: Density, choices: Choices, i1_ua: float, even: bool = True) -
     """(MB0's finger count, the current of one mirror finger in uA) of a branch current I1: I1 in whole fingers of
     the tables' finger width at the pfets' density (the nearest even count, at least two: MB1 and MB2 are a matched
     pair drawn ABBA, design review R3-5; the nearest whole count, at least one, where even is not set), so I1 is
-    drawn as asked
-    and the unit is I1 over that count. MB0 is IBIAS over the unit: the reference current draws MB0 and nothing
+    drawn as asked and the unit is I1 over that count. MB0 is IBIAS over the unit: the reference current draws MB0 and nothing
     else. Where IBIAS is no whole number of units, MB0 can't be drawn of the mirror's own fingers: SizingError names
     the unit and IBIAS."""
     fingers = i1_ua * 1e-6 / (d.a_per_um_pfet * choices.finger_w_um)
