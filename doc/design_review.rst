@@ -868,7 +868,10 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        netlist, 1 min 56 s. Off devices on v3, the high-impedance node, take the hsa solve to gmin stepping at
        more sweep points.
      - high (the CI bound of 45 minutes is missed)
-     - None yet. To try: each dummy's outer side on v3 as well (no DC path through it), or the dummies' drains
-       on a low-impedance node; either moves the margin again and needs the engine's proof.
+     - None yet. The same extraction with each dummy's outer side joined to v3 (no DC path through it; the
+       netlist edited by hand for the trial) took 3 min 0 s and 63 gmin steppings, where as drawn it took 7 min 37 s
+       and 180, and without the dummies 1 min 56 s and 53 (ngspice with ngbehavior hsa, one run each; the 3 min
+       run shared the cores with CI's device tables). Tying the outer side to v3 adds its overlap to v3 and moves
+       the margin again, so it needs the engine's proof.
      - ``signoff run`` (spec and faults times); ``.ci/run``'s step times.
      - The fix above, and ``.ci/run`` under 45 minutes.
