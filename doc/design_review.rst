@@ -875,3 +875,14 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        the margin again, so it needs the engine's proof.
      - ``signoff run`` (spec and faults times); ``.ci/run``'s step times.
      - The fix above, and ``.ci/run`` under 45 minutes.
+   * - DR-68. Two tests' premises moved with the new point.
+     - CI of commit 0177f5c: tests/test_loop.py's probe against the closed loop's peaking at ss_m40_5v5 read
+       45.03 deg from the peaking where the probe read 51.29 deg (6.26 deg apart, tolerance 6 deg); tests/
+       test_sizing.py's one-miss refusal case found the committed choice's stage-2 bandwidth 58.92 MHz, under the
+       59 MHz target, so the message named two misses. The dc bench's supply-current stand-in assumed the 20 uA
+       IBIAS of the old point.
+     - low
+     - Both cases stay in as listed misses (xfail, strict); a second refusal case at bw_min_mhz 58 keeps the
+       one-miss message covered; the stand-in's current follows the design point's IBIAS.
+     - tests/test_loop.py, tests/test_sizing.py, tests/test_benches.py.
+     - A second figure for the margin that holds where the loop is not second order.

@@ -31,7 +31,7 @@ def window():
 
 def dc_standin(a: float, b: float, c: float, i0_ua: float, di_ua_per_v: float) -> str:
     """Vout = a Vin + b (Vin - c)^2, so the gain is a + 2 b (Vin - c); the cell draws i0 + di (Vin - lo) from VDD
-    besides the 20 uA bias sink, which it feeds from VDD through a 1 V source."""
+    besides the bias sink (the design point's IBIAS), which it feeds from VDD through a 1 V source."""
     lo, _ = window()
     return f"""
 .subckt wicket_follower IN SNS OUT IBIAS VDD VSS
@@ -65,11 +65,13 @@ def test_dc_gain_min_and_max_at_either_end(tmp_path, b):
     assert got["gain_max"] == [pytest.approx(ends[1], abs=2e-4)]
 
 
-@pytest.mark.parametrize("di", [81.0, -81.0], ids=["most current at the high end", "most current at the low end"])
-def test_dc_supply_current_is_the_largest_draw_printed_positive(tmp_path, di):
-    # Case (DR-11): the cell draws 500 uA -> 581 uA across the window plus the 20 uA bias sink fed from VDD,
-    # so 601 uA at one end, just past the 600 uA row. Hand figure: 601 uA whichever end; ngspice's i(VDD) is
-    # negative, and a bench that took the raw value's largest would print -520 or -601.
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["most current at the high end", "most current at the low end"])
+def test_dc_supply_current_is_the_largest_draw_printed_positive(tmp_path, sign):
+    # Case (DR-11): the cell draws 500 uA -> (571 uA at the design point's IBIAS of 30 uA) across the window plus
+    # the bias sink fed from VDD, so 601 uA at one end, just past the 600 uA row. Hand figure: 601 uA whichever end;
+    # ngspice's i(VDD) is negative, and a bench that took the raw value's largest would print -530 or -601.
+    from wicket_sizer.design import load_design
+    di = sign * (601.0 - 500.0 - load_design().ibias_ua)
     lo, hi = window()
     i0 = 500.0 if di > 0 else 500.0 - di * (hi - lo)
     got = run_dc(tmp_path, dc_standin(1.0, 0.0, 0.0, i0, di))

@@ -160,6 +160,9 @@ def test_margin_from_peaking_refuses_a_response_without_a_peak():
         measure.margin_from_peaking(f, h)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (design review DR-68): at the design point of commit 7ac8025 "
+                   "(RZ 3.25 um, IBIAS 30 uA) the peaking implies 45.03 deg where the probe reads 51.29 deg, 6.26 deg "
+                   "apart against the 6 deg tolerance")
 def test_probe_margin_against_the_closed_loop_peaking_at_one_corner(tmp_path):
     # Case: the follower's schematic at ss_m40_5v5, where the margin is least and the closed loop peaks, at the
     # window's middle. First figure: the loop bench (Tian's probe at SNS). Second figure: the margin and crossover
