@@ -461,38 +461,34 @@ def test_cli_target_no_size_meets(tmp_path, capsys, fresh_engine):
     assert float(got.group(1)) == pytest.approx(2000 - float(got.group(4)), rel=2e-3)
 
 
+def one_miss_refusal(tmp_path, capsys, **lines) -> None:
+    """`size` on the committed choice with idd_max_ua = 250 (under its predicted supply current, about 450 uA) and
+    the given input lines: exit 2; the message names the candidate, the supply current as its only miss, by the
+    figure less 250 uA at a corner, and the others as met."""
+    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, idd_max_ua="250.0", **lines))
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.25 um \([^)]*\), misses "
+                    r"supply current by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
+                    r"\(bandwidth [0-9.]+ MHz at \w+, phase margin [0-9.]+ deg at \w+\)", err)
+    assert got, err
+    assert float(got.group(1)) == pytest.approx(float(got.group(3)) - 250, rel=2e-3)
+    assert got.group(2) in NAMES
+    assert "misses bandwidth" not in err and "misses phase margin" not in err
+    assert re.search(r"Of the [0-9]+ candidates, .*[0-9]+ miss supply current", err), err
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss (design review DR-68): at the committed choice of commit 7ac8025 "
                    "stage 2 reads 58.92 MHz at ss_125_3v0, under the 59 MHz target, so the refusal names two misses; "
                    "test_cli_refusal_names_the_one_target_missed_at_58_mhz keeps the message covered")
 def test_cli_refusal_names_the_one_target_missed(tmp_path, capsys, fresh_engine):
-    # Case: the committed choice (one candidate) with idd_max_ua = 250, under its predicted supply current
-    # (about 440 uA); its bandwidth and margin meet their targets. Figure: exit 2; the message names the candidate,
-    # the supply current as its only miss, by the figure less 250 uA at a corner, and the others as met.
-    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, idd_max_ua="250.0"))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.25 um \([^)]*\), misses "
-                    r"supply current by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
-                    r"\(bandwidth [0-9.]+ MHz at \w+, phase margin [0-9.]+ deg at \w+\)", err)
-    assert got, err
-    assert float(got.group(1)) == pytest.approx(float(got.group(3)) - 250, rel=2e-3)
-    assert got.group(2) in NAMES
-    assert "misses bandwidth" not in err and "misses phase margin" not in err
-    assert re.search(r"Of the [0-9]+ candidates, .*[0-9]+ miss supply current", err), err
+    # Case: the committed choice (one candidate) with idd_max_ua = 250 and the input's bandwidth target, which its
+    # stage-2 figures were meant to meet. Figure: one_miss_refusal's.
+    one_miss_refusal(tmp_path, capsys)
 
 
 def test_cli_refusal_names_the_one_target_missed_at_58_mhz(tmp_path, capsys, fresh_engine):
-    # Case: the committed choice (one candidate) with idd_max_ua = 250 and bw_min_mhz = 58 (its stage-2 bandwidth,
-    # 58.92 MHz, meets that; the same case at 59 MHz above is a listed miss), under its predicted supply current
-    # (about 440 uA); its bandwidth and margin meet their targets. Figure: exit 2; the message names the candidate,
-    # the supply current as its only miss, by the figure less 250 uA at a corner, and the others as met.
-    err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, idd_max_ua="250.0", bw_min_mhz="58.0"))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.25 um \([^)]*\), misses "
-                    r"supply current by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
-                    r"\(bandwidth [0-9.]+ MHz at \w+, phase margin [0-9.]+ deg at \w+\)", err)
-    assert got, err
-    assert float(got.group(1)) == pytest.approx(float(got.group(3)) - 250, rel=2e-3)
-    assert got.group(2) in NAMES
-    assert "misses bandwidth" not in err and "misses phase margin" not in err
-    assert re.search(r"Of the [0-9]+ candidates, .*[0-9]+ miss supply current", err), err
+    # Case: the committed choice with idd_max_ua = 250 and bw_min_mhz = 58 (its stage-2 bandwidth, 58.92 MHz, meets
+    # that; the case at 59 MHz above is a listed miss). Figure: one_miss_refusal's.
+    one_miss_refusal(tmp_path, capsys, bw_min_mhz="58.0")
 
 
 def stand_in(i3_ua, bw_mhz, pm_deg, idd_ua):
