@@ -869,7 +869,7 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        more sweep points.
      - high (the CI bound of 45 minutes is missed)
      - None yet. The same extraction with each dummy's outer side joined to v3 (no DC path through it; the
-       netlist edited by hand for the trial) took 3 min 0 s and 63 gmin steppings, where as drawn it took 7 min 37 s
+       netlist edited with sed for the trial) took 3 min 0 s and 63 gmin steppings, where as drawn it took 7 min 37 s
        and 180, and without the dummies 1 min 56 s and 53 (ngspice with ngbehavior hsa, one run each; the 3 min
        run shared the cores with CI's device tables). Tying the outer side to v3 adds its overlap to v3 and moves
        the margin again, so it needs the engine's proof.

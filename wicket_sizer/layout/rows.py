@@ -74,12 +74,6 @@ def faces(fingers: list[Finger], keep: frozenset[str] = frozenset()) -> list[tup
     return min(best, key=lambda cp: cp[0])[1]
 
 
-def breaks(fingers: list[Finger], keep: frozenset[str] = frozenset()) -> int:
-    f = faces(fingers, keep)
-    return sum(f[i][1] != f[i + 1][0] or fingers[i].w_nm != fingers[i + 1].w_nm
-               or fingers[i].group != fingers[i + 1].group for i in range(len(f) - 1))
-
-
 @dataclass
 class Stripe:
     """A source/drain stripe: its net, x of its left edge, its diffusion height, whether it goes up to its net's
