@@ -868,13 +868,36 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        netlist, 1 min 56 s. Off devices on v3, the high-impedance node, take the hsa solve to gmin stepping at
        more sweep points.
      - high (the CI bound of 45 minutes is missed)
-     - None yet. The same extraction with each dummy's outer side joined to v3 (no DC path through it; the
-       netlist edited with sed for the trial) took 3 min 0 s and 63 gmin steppings, where as drawn it took 7 min 37 s
-       and 180, and without the dummies 1 min 56 s and 53 (ngspice with ngbehavior hsa, one run each; the 3 min
-       run shared the cores with CI's device tables). Tying the outer side to v3 adds its overlap to v3 and moves
-       the margin again, so it needs the engine's proof.
-     - ``signoff run`` (spec and faults times); ``.ci/run``'s step times.
-     - The fix above, and ``.ci/run`` under 45 minutes.
+     - Two fixes (2026-12-24). The nfet pair's dummies have their outer side on v3, the shared drain, so that no
+       off channel runs from v3 to VSS (netlist.PAIR_DUMMIES, the layout's pair_dummy, the model's dummies with
+       VDS 0 and their outer side's junction on v3); the pfet pair's stay on VDD. And the dc, offset, tran and
+       window benches set ngspice's KLU solver (``.options klu``). Trials on this extraction at ff_m40_5v5, one
+       ngspice run each on a loaded machine (Sparse is ngspice's default solver): as drawn, Sparse more than
+       7 min and 177 gmin steppings, KLU 121 s and 177; the two nfet dummies taken out, KLU 24.5 s and 37; their
+       outer side on v3, Sparse 148 s and 37, KLU 28.7 s and 36; all four dummies' outer sides on v3, KLU 52 s
+       and 63 (the pfets' with the outer side on v3 cost steppings again); the pfet dummies taken out, KLU 99 s
+       and 175. Options that did not help (KLU): itl2 200 (177 steppings), gmin 1e-15 (179), abstol 1e-10 (177),
+       reltol 1e-4 (177), the extraction's resistors above 1 Gohm taken out (182), the dummies' gate, source and
+       body on the VSS label's own node (178). Both solvers gave the same
+       figures on the same netlist (gain_min 0.9991549, gain_max 1.001767, idd_ua 458.4462 in ``signoff sim``,
+       11 min 7 s against 2 min 21 s). KLU runs no .noise, so the noise bench keeps the default (a trial with
+       KLU in every simulation left the output_noise row unmeasured); the ac and loop benches keep it, as the
+       engine's proof runs them. The outer side on v3 moved the proven margin: the committed choices' point
+       (CC 20 um, RZ 3.25 um) read 51.98 deg at ff_125_3v0 against the 52 deg target; RZ 3.375 um read 50.3 deg
+       at ss_m40_5v5; IBIAS 40 uA did not help (51.69 deg at ff_125_3v0). RZ 3.27 um is added to the choices.
+     - ``signoff run`` (spec and faults times); ``.ci/run``'s step times; tests/test_netlist.py and
+       tests/test_operating_point.py (the dummies' nets and bias).
+     - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
+       its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-69. A recorded proof refusal stood for a netlist it was not proven on.
+     - ``make size`` after the nfet dummies' outer side moved to v3 took the committed point's recorded refusal
+       of CC 20 um, RZ 3.5 um ("refused as recorded (3 misses)") from the old drawing: a record matched on the
+       candidate and the wiring's total alone, so a change of the cell's netlist kept old verdicts.
+     - medium
+     - Each recorded refusal carries ``netlist_sha256`` (the first 16 hex digits of the SHA-256 of the proof's
+       netlist, ``proof_digest``) and stands only where the candidate's proof netlist has the same digest.
+     - tests/test_sizing.py (the same point, another wiring, the old dummy nets).
+     - Nothing.
    * - DR-68. Two tests' premises moved with the new point.
      - CI of commit 0177f5c: tests/test_loop.py's probe against the closed loop's peaking at ss_m40_5v5 read
        45.03 deg from the peaking where the probe read 51.29 deg (6.26 deg apart, tolerance 6 deg); tests/

@@ -30,8 +30,8 @@ def test_ports_in_order():
 
 def test_device_count_and_kinds():
     # Case: eight transistors (MB0..MB3, M1..M4), the matched pairs' two dummies (MD12: two nfet fingers of M2's,
-    # MDB12: two pfet fingers of MB2's, each on v3 with the rest on its tie), CC and RZ; RS1 and RS2 only when the
-    # design point has them.
+    # drain and outer side on v3, gate and body on VSS; MDB12: two pfet fingers of MB2's, drain on v3 and the rest on
+    # VDD), CC and RZ; RS1 and RS2 only when the design point has them.
     lines = subckt_lines(render_cell(load_design(DESIGN)))
     devices = [line.split()[0] for line in lines if line.startswith("X")]
     data = json.loads(DESIGN.read_text())["devices"]
@@ -43,7 +43,7 @@ def test_device_count_and_kinds():
     assert {name for name, model in models.items() if model.endswith("nfet_g5v0d10v5")} == \
         {"XM1", "XM2", "XM3", "XM4", "XMD12"}
     dummies = {line.split()[0]: line.split() for line in lines if line.startswith("XMD")}
-    assert dummies["XMD12"][1:5] == ["v3", "VSS", "VSS", "VSS"] and dummies["XMDB12"][1:5] == ["v3", "VDD", "VDD", "VDD"]
+    assert dummies["XMD12"][1:5] == ["v3", "VSS", "v3", "VSS"] and dummies["XMDB12"][1:5] == ["v3", "VDD", "VDD", "VDD"]
     for name, end in (("XMD12", "M2"), ("XMDB12", "MB2")):
         f = data[end]
         assert f"w={2 * f['w_um'] / f['nf']:.6g}" in dummies[name] and f"l={f['l_um']:g}" in dummies[name]

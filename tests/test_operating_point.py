@@ -320,22 +320,32 @@ def test_dc_gain_of_a_garbled_operating_point_fails():
 
 def test_pair_dummies_in_the_operating_point():
     # Case: the committed point at tt_27_3v3, Vin 1.9 V. The matched pairs' dummies (wicket_sizer.netlist.PAIR_DUMMIES:
-    # MD12, two nfet fingers of M2's on v3 with gate, source and body on VSS; MDB12, two pfet fingers of MB2's on v3
-    # with the rest on VDD) are off: VGS 0, VDS v3 (nfet) and VDD - v3 (pfet), no drain junction of their own (the
-    # shared diffusion is M2's and MB2's). Hand figure: each one's Cdd is the table finger's at that bias times
-    # 2 W_finger / 10 um. With dummies=False (the all-NMOS-II inductor, which draws none) they are absent.
-    # Tolerance 1e-9 relative (the same lookup).
+    # MD12, two nfet fingers of M2's with drain and outer side on v3, gate and body on VSS; MDB12, two pfet fingers of
+    # MB2's on v3 with the rest on VDD) are off, with no drain junction of their own (the shared diffusion is M2's and
+    # MB2's). MD12: VDS 0, VSB v3, read at VGS 0 (its -v3 is below the tables' grid), no current, and its outer
+    # side's junction (as of two fingers' outer sides) on v3. MDB12: VGS 0, VDS VDD - v3, no source junction that
+    # counts. Hand figure: each one's Cdd is the table finger's at that bias times 2 W_finger / 10 um, MD12's Cjs the
+    # finger's times the ratio of the two as. With dummies=False (the all-NMOS-II inductor, which draws none) they
+    # are absent. Tolerance 1e-9 relative (the same lookup).
     d, c = load_design(ROOT / "designs" / "wicket_follower.design.json"), corner("tt_27_3v3")
     tables = load_tables(c)
     op = Follower(d, c, tables).solve(1.9)
     v3 = op.nodes_v["v3"]
-    for name, end, kind, vds in (("MD12", "M2", "nfet", v3), ("MDB12", "MB2", "pfet", c.vdd_v - v3)):
+    for name, end, kind, bias in (("MD12", "M2", "nfet", (-v3, 0.0, v3)), ("MDB12", "MB2", "pfet", (0.0, c.vdd_v - v3, 0.0))):
         q = op.devices[name]
-        assert (q["vgs"], q["vsb"]) == (0.0, 0.0) and q["vds"] == pytest.approx(vds, abs=1e-12)
-        assert q["cjd"] == 0.0 and q["cjs"] == 0.0
-        unit = Device(Fet("unit", kind, tables[kind].finger_w_um, d.fets[end].l_um, 1), tables[kind])
-        want = unit.small_signal(0.0, vds, 0.0)["cdd"] * 2 * d.fets[end].finger_w_um / tables[kind].finger_w_um
+        assert (q["vgs"], q["vds"], q["vsb"]) == pytest.approx(bias, abs=1e-12)
+        assert q["cjd"] == 0.0
+        unit_fet = Fet("unit", kind, tables[kind].finger_w_um, d.fets[end].l_um, 1)
+        unit = Device(unit_fet, tables[kind])
+        got = unit.small_signal(*bias)
+        want = got["cdd"] * 2 * d.fets[end].finger_w_um / tables[kind].finger_w_um
         assert q["cdd"] == pytest.approx(want, rel=1e-9)
+        if name == "MD12":
+            two = Fet("two", kind, 2 * d.fets[end].finger_w_um, d.fets[end].l_um, 2).junctions()["as"]
+            assert q["cjs"] == pytest.approx(got["cjs"] * two / unit_fet.junctions()["as"], rel=1e-9) and q["cjs"] > 0
+            assert q["id"] == 0.0 and q["gm"] == 0.0 and q["gds"] == 0.0
+        else:
+            assert q["cjs"] == 0.0
     bare = Follower(d, c, tables, dummies=False).solve(1.9).devices
     assert "MD12" not in bare and "MDB12" not in bare
     assert bare["M1"]["gm"] == pytest.approx(op.devices["M1"]["gm"], rel=1e-12)

@@ -784,6 +784,19 @@ def test_recorded_refusal_stands_only_while_it_misses_the_present_targets():
     assert sz._recorded_misses(record, at(51.0)) == []
 
 
+def test_recorded_refusal_holds_only_for_the_netlist_it_was_proven_on(monkeypatch):
+    # Case: the committed point's proof netlist, then the same point with the nfet dummies' outer side on VSS (the
+    # drawing before design review DR-67). Hand figure: the same netlist gives the same digest; the moved dummy nets
+    # give another, so a refusal recorded on the old drawing is not taken for the new one. Tolerance: exact.
+    from wicket_sizer import netlist
+    d = load_design(DESIGN_POINT)
+    first = sz.proof_digest(d, None)
+    assert first == sz.proof_digest(d, None) and re.fullmatch(r"[0-9a-f]{16}", first)
+    assert sz.proof_digest(d, {("v3", "0"): 1e-15}) != first
+    monkeypatch.setitem(netlist.PAIR_DUMMIES, "MD12", ("M2", "M1", "VSS", "VSS"))
+    assert sz.proof_digest(d, None) != first
+
+
 def test_cli_refuses_a_garbled_proof_record(tmp_path, capsys, fresh_engine):
     # Case: --proven names a file that is not JSON, then one whose top level is a list. Figure: exit 2 naming the
     # file, nothing written.

@@ -28,12 +28,22 @@ NETS = {
     "M3": "OUT v3 {s3} VSS",
 }
 # The tied-off dummy fingers of each matched pair (design review R3-2): one at each end of the pair's diffusion island,
-# with the pair's finger W and L: name -> (the device at the ends, the other, the tie). Each pair is drawn M2 M1 M1 M2
-# ... (MB2 MB1 MB1 MB2 ...) about one centre (wicket_sizer/layout/rows.py, pair_order), so both ends are fingers of M2
-# (MB2) and each dummy shares that finger's drain, v3; its gate and its outer side are on the tie (VSS for the nfets,
-# VDD for the pfets). On v4, M4's gate in the local loop, they cost 6 % of the bandwidth at ss_125_3v0 (design review
-# DR-61). Two dummies on one drain are in parallel: one instance of two fingers.
-PAIR_DUMMIES = {"MD12": ("M2", "M1", "VSS"), "MDB12": ("MB2", "MB1", "VDD")}
+# with the pair's finger W and L: name -> (the device at the ends, the other, the tie, the outer side). Each pair is
+# drawn M2 M1 M1 M2 ... (MB2 MB1 MB1 MB2 ...) about one centre (wicket_sizer/layout/rows.py, pair_order), so both ends
+# are fingers of M2 (MB2) and each dummy shares that finger's drain, v3; its gate is on the tie (VSS for the nfets,
+# VDD for the pfets). The pfets' outer side is on the tie too; the nfets' outer side is on the shared drain ("drain"),
+# so that an nfet dummy holds no channel across it: with its outer side on VSS, an off channel from v3, the
+# high-impedance node, to VSS took ngspice's dc sweep on the extracted netlist to gmin stepping at most of its points
+# (design review DR-67). On v4, M4's gate in the local loop, the dummies cost 6 % of the bandwidth at ss_125_3v0
+# (design review DR-61). Two dummies on one drain are in parallel: one instance of two fingers.
+PAIR_DUMMIES = {"MD12": ("M2", "M1", "VSS", "drain"), "MDB12": ("MB2", "MB1", "VDD", "VDD")}
+
+
+def dummy_nets(drain: str, tie: str, outer: str) -> str:
+    """A pair dummy's drain gate source body: the outer side on the tie, or on the shared drain ("drain")."""
+    return f"{drain} {tie} {drain if outer == 'drain' else outer} {tie}"
+
+
 DC_STEP_V = 0.005      # the dc bench's sweep step and the half-width of each central difference
 AC_REF_HZ = 1e3
 AC_STOP_HZ = 1e10
@@ -82,7 +92,7 @@ def dummy_entries(design: Design) -> list[dict]:
     only its outer side's."""
     from .layout.rows import pair_order
     out = []
-    for name, (end, other, tie) in PAIR_DUMMIES.items():
+    for name, (end, other, tie, outer) in PAIR_DUMMIES.items():
         f = design.fets[end]
         order = pair_order(end, other, f.nf, design.fets[other].nf)
         drains = [NETS[order[0]].split()[0], NETS[order[-1]].split()[0]]
@@ -90,7 +100,7 @@ def dummy_entries(design: Design) -> list[dict]:
         for k, net in enumerate(sorted(set(drains))):
             n = drains.count(net)
             out.append({"name": name + ("" if n == 2 else "AB"[k]), "model": KIT_MODEL[f.kind],
-                        "nets": f"{net} {tie} {tie} {tie}", "w": _num(n * wf), "l": _num(f.l_um), "nf": n,
+                        "nets": dummy_nets(net, tie, outer), "w": _num(n * wf), "l": _num(f.l_um), "nf": n,
                         "ad": "0", "as_": _num(n * wf * sd), "pd": "0", "ps": _num(2 * n * (wf + sd))})
     return out
 

@@ -6,7 +6,8 @@
 - pfet rows P, in one n-well: MB0, then MB2 MB1 MB1 MB2 ... on an island of their own between two dummies, in the
   first, then MB3 beside them while it fits and on further rows after that.
 Each row ends in one dummy finger on each side. Nets are those of wicket_sizer/netlist.py (drain gate source). M2
-and MB2 end their islands, so each pair's dummies share v3 (netlist.PAIR_DUMMIES, design review R3-2 and DR-61).
+and MB2 end their islands, so each pair's dummies share v3 (netlist.PAIR_DUMMIES, design review R3-2 and DR-61); the
+nfet pair's dummies have their outer side on v3 too, the pfet pair's on VDD (design review DR-67).
 """
 
 from __future__ import annotations
@@ -15,6 +16,7 @@ import math
 
 from ..design import Design
 from .geometry import SD_NM, nm
+from ..netlist import PAIR_DUMMIES
 from .rows import Finger, Row, pair_order
 
 NETS = {  # drain, gate, source; {s4}/{s3} are VSS unless RS1 and RS2 are drawn
@@ -51,9 +53,11 @@ def dummy(next_to: Finger, tie: str) -> Finger:
     return Finger(None, tie, tie, tie, next_to.w_nm, next_to.l_nm, next_to.group)
 
 
-def pair_dummy(next_to: Finger, tie: str) -> Finger:
-    """A matched pair's end: its drain shares the end finger's drain, its gate and outer side are on the tie."""
-    return Finger(None, next_to.drain, tie, tie, next_to.w_nm, next_to.l_nm, next_to.group)
+def pair_dummy(next_to: Finger, tie: str, outer: str) -> Finger:
+    """A matched pair's end: its drain shares the end finger's drain, its gate is on the tie, and its outer side on
+    the net outer, or on that drain where outer is "drain" (wicket_sizer.netlist.PAIR_DUMMIES)."""
+    source = next_to.drain if outer == "drain" else outer
+    return Finger(None, next_to.drain, tie, source, next_to.w_nm, next_to.l_nm, next_to.group)
 
 
 def with_dummies(fingers: list[Finger], tie: str) -> list[Finger]:
@@ -70,7 +74,8 @@ def matched(design: Design, a: str, b: str, tie: str) -> list[Finger]:
     order = pair_order(a, b, design.fets[a].nf, design.fets[b].nf)
     group = f"{a}/{b}"
     fingers = [finger(design, n, group) for n in order]
-    return [pair_dummy(fingers[0], tie), *fingers, pair_dummy(fingers[-1], tie)]
+    outer = next(o for end, other, _tie, o in PAIR_DUMMIES.values() if {end, other} == {a, b})
+    return [pair_dummy(fingers[0], tie, outer), *fingers, pair_dummy(fingers[-1], tie, outer)]
 
 
 def width(fingers: list[Finger], tie: str, kind: str, keep: frozenset[str] = frozenset()) -> int:

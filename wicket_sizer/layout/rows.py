@@ -6,7 +6,8 @@ contact on every finger of that net meets a horizontal met1 bus; above the diffu
 own horizontal met2 track, reached by a met1 stripe from every source/drain stripe of that net. A dummy finger
 (gate and outer side on the tie net) ends the row on each side, and each matched pair on its own diffusion island;
 a dummy's gate and tie-side stripe meet a li bar that runs out to the guard ring at the row's ends, or, inside the
-row, a short li bar whose stripe goes up to the tie net's track like a device's.
+row, a short li bar whose stripe goes up to the tie net's track like a device's. A dummy's side on another net (the
+nfet pair's outer side, on v3) goes up to that net's track like a device's.
 """
 
 from __future__ import annotations
@@ -22,7 +23,7 @@ TRACK_GAP_NM = 300  # diffusion top (plus the poly past it) to the first met2 tr
 
 @dataclass(frozen=True)
 class Finger:
-    """One gate of a row: a finger of a device, or a dummy (device None, gate and source on the tie net). Neighbours
+    """One gate of a row: a finger of a device, or a dummy (device None, gate on the tie net). Neighbours
     share a diffusion stripe only within one group (a matched pair and its dummies are one island)."""
     device: str | None
     drain: str
@@ -129,12 +130,17 @@ class Row:
         self.islands.append((island_start, x, prev.w_nm))
         self.width_nm = x
         # A dummy inside the row (beside a matched pair, away from the row's ends) can't reach the ring on li: its
-        # tie-side stripe goes up to the tie net's track, and its li runs down to the dummy's own tie bar.
+        # tie-side stripe goes up to the tie net's track, and its li runs down to the dummy's own tie bar. A dummy's
+        # side on another net (a pair dummy's outer side on the shared drain) goes up to that net's track.
         for i, g in enumerate(self.gates):
-            if g.finger.device is None and 0 < i < len(self.gates) - 1:
+            if g.finger.device is None:
+                inner = 0 < i < len(self.gates) - 1
                 for k in (g.left, g.right):
-                    self.stripes[k].tie = self.stripes[k].net == self.tie
-                    self.stripes[k].real = True
+                    if self.stripes[k].net != self.tie:
+                        self.stripes[k].real = True
+                    elif inner:
+                        self.stripes[k].tie = True
+                        self.stripes[k].real = True
 
     @property
     def gate_nets(self) -> list[str]:

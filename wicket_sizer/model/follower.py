@@ -74,7 +74,7 @@ from ..corners import Corner
 from ..design import Design, Fet, DesignError
 from ..equations import follower as eq
 from ..grid import TableError, table_name
-from ..netlist import NETS, PAIR_DUMMIES
+from ..netlist import NETS, PAIR_DUMMIES, dummy_nets
 from ..netlist import WINDOW_SWEEP_V as SWEEP_V  # the window bench's sweep grid: the edge walk keeps to its points
 from ..tables import OUT as TABLES, DeviceTable
 
@@ -202,13 +202,17 @@ class OperatingPoint:
 
 # The matched pairs' tied-off dummies (wicket_sizer.netlist.PAIR_DUMMIES): drain gate source body of each.
 # Both on the end device's drain, as every design point the engine draws has them (equal finger counts).
-DUMMY_NETS = {name: f"{NETS[end].split()[0]} {tie} {tie} {tie}" for name, (end, _, tie) in PAIR_DUMMIES.items()}
+DUMMY_NETS = {name: dummy_nets(NETS[end].split()[0], tie, outer) for name, (end, _, tie, outer) in PAIR_DUMMIES.items()}
+
+
+def _outer_on_drain(name: str) -> bool:
+    return PAIR_DUMMIES[name][3] == "drain"
 
 
 def dummy_fets(design: Design) -> dict[str, Fet]:
     """The matched pairs' dummies as the schematic draws them: two fingers of the end device's finger."""
     out = {}
-    for name, (end, _other, _tie) in PAIR_DUMMIES.items():
+    for name, (end, _other, _tie, _outer) in PAIR_DUMMIES.items():
         f = design.fets[end]
         out[name] = Fet(name, f.kind, round(2 * f.finger_w_um, 6), f.l_um, 2)
     return out
@@ -216,8 +220,10 @@ def dummy_fets(design: Design) -> dict[str, Fet]:
 
 class Follower:
     """The design point at one corner: the DC solve and the small-signal figures at an input voltage. With dummies
-    (the follower's cell), the matched pairs' dummies are solved too: off (VGS = 0), their drain on the end finger's
-    drain, with no drain junction of their own (that diffusion is the end finger's)."""
+    (the follower's cell), the matched pairs' dummies are solved too: off, their drain on the end finger's drain, with
+    no drain junction of their own (that diffusion is the end finger's). A dummy whose outer side is on the tie has
+    VGS = 0 and no source junction that counts (source and body on one net); one whose outer side is on the shared
+    drain (the nfets', wicket_sizer.netlist.PAIR_DUMMIES) has VDS = 0 and its outer side's junction on that drain."""
 
     def __init__(self, design: Design, c: Corner, tables: dict[str, DeviceTable] | None = None,
                  rs_ohm: tuple[float, float] | None = None, dummies: bool = True):
@@ -229,7 +235,8 @@ class Follower:
             for name, f in dummy_fets(design).items():
                 self.dummies[name] = Device(f, tables[f.kind])
                 self.dummies[name].junction_scale = 0.0
-                self.dummies[name].source_junction_scale = 0.0
+                if not _outer_on_drain(name):
+                    self.dummies[name].source_junction_scale = 0.0
         if (design.rs1_l_um is None) != (rs_ohm is None):
             raise DesignError("RS1 and RS2 need their resistances (rs_ohm) when the design point has them, and only then")
         self.rs1_ohm, self.rs2_ohm = rs_ohm if rs_ohm else (0.0, 0.0)
@@ -305,7 +312,15 @@ class Follower:
         devices = {name: self.dev[name].small_signal(*b) for name, b in bias.items()}
         for name, dev in self.dummies.items():
             v_d = nodes[DUMMY_NETS[name].split()[0]]
-            devices[name] = dev.small_signal(0.0, v_d if dev.fet.kind == "nfet" else self.vdd - v_d, 0.0)
+            v_db = v_d if dev.fet.kind == "nfet" else self.vdd - v_d   # the drain against the body, a magnitude
+            if _outer_on_drain(name):
+                # Drain and source on one net, gate and body on the tie: no current, VDS = 0 and VSB = v_db. The
+                # gate sits at the body, VGS = -v_db, below the tables' first VGS, whose 0 V the lookup reads in
+                # its place (off either way); VSB is held to the tables' last (2 V) where v_db passes it.
+                vsb = min(v_db, float(dev.vsb_v[-1]))
+                devices[name] = dev.small_signal(-vsb, 0.0, vsb)
+            else:
+                devices[name] = dev.small_signal(0.0, v_db, 0.0)
         return OperatingPoint(self.corner.name, self.vdd, vin_v, nodes,
                               {"IBIAS": self.ibias_a, "I1": i1, "I2": i2, "I3": i3, "I4": i4}, devices)
 

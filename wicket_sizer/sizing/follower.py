@@ -32,6 +32,7 @@ it misses, by how much and at which corner, and writes nothing.
 
 from __future__ import annotations
 
+import hashlib
 import json
 import math
 import shutil
@@ -759,7 +760,7 @@ class Result:
     targets: Targets
     choices: Choices
     proof: dict = field(default_factory=dict)         # {corner: {"bw_mhz": {point: MHz}, "pm_deg": {...}}}
-    proof_refused: list = field(default_factory=list)  # [{"candidate", "wiring_total_ff", "misses"}]
+    proof_refused: list = field(default_factory=list)  # [{"candidate", "wiring_total_ff", "netlist_sha256", "misses"}]
     schematic: dict = field(default_factory=dict)      # exact figures without the wiring allowance, by corner
 
 
@@ -868,9 +869,9 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
                       "misses " + "; ".join(f"{t} at {c} ({v:.4g})" for t, c, v in misses[:3])))
         if not misses and proof:
             wired = wiring_at(design, choices)
-            key, total = describe(cand), _wiring_total_ff(wired)
+            key, total, sha = describe(cand), _wiring_total_ff(wired), proof_digest(design, wired)
             old = next((r for r in recorded or [] if r.get("candidate") == key
-                        and r.get("wiring_total_ff") == total), None)
+                        and r.get("wiring_total_ff") == total and r.get("netlist_sha256") == sha), None)
             if old is not None and _recorded_misses(old, targets):
                 misses = _recorded_misses(old, targets)
                 proof_refused.append(old)
@@ -883,7 +884,7 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
                            + ("meets the bandwidth and margin targets" if not misses else
                               "misses " + "; ".join(f"{t} at {c} ({v:.4g})" for t, c, v in misses[:3])))
                 if misses:
-                    proof_refused.append({"candidate": key, "wiring_total_ff": total,
+                    proof_refused.append({"candidate": key, "wiring_total_ff": total, "netlist_sha256": sha,
                                           "misses": [[t, c, _r(v)] for t, c, v in misses]})
                 else:
                     return Result(design, cand, dc, figs, edges, cands, refused, log, targets, choices, simulated,
@@ -926,6 +927,12 @@ def proof_netlist(design: Design, wiring_f: dict | None) -> str:
     caps = [f"CW{k} {a} {b} {c:.6g}" for k, ((a, b), c) in enumerate(sorted((wiring_f or {}).items()))]
     cut = body.rindex(".ends")
     return "\n".join(lines) + "\n" + body[:cut] + "".join(line + "\n" for line in caps) + body[cut:]
+
+
+def proof_digest(design: Design, wiring_f: dict | None) -> str:
+    """The first 16 hex digits of the SHA-256 of the proof's netlist: a recorded refusal stands only for the netlist it
+    was proven on, so that a change to the cell's drawing (a dummy's nets, say) proves the candidate again."""
+    return hashlib.sha256(proof_netlist(design, wiring_f).encode()).hexdigest()[:16]
 
 
 def proof_decks(design: Design, benches: dict[str, str], c: Corner, netlist: Path) -> dict[str, str]:

@@ -239,9 +239,11 @@ judged on the CG-CS unequal-gm cases.
 `make layout` (`wicket-sizer layout`, wicket_sizer/layout/) writes Magic Tcl from the design point, and Magic
 draws build/gds/wicket_follower.gds: the nfets in a p-tap ring (VSS), the pfets' n-well in an n-tap ring (VDD),
 one row a group. Each matched pair (M1/M2, MB1/MB2) lies on a diffusion island of its own, interleaved M2 M1 M1 M2
-... about one centre, with a dummy finger at each end of the island (the pair's L and finger W, gate and outer side
-on VSS or VDD, inner side on the end finger's drain, v3; the schematic holds the dummies too). The engine gives each
-device of a matched pair an even finger count, so that the two centroids coincide exactly.
+... about one centre, with a dummy finger at each end of the island (the pair's L and finger W, gate on VSS or VDD,
+inner side on the end finger's drain, v3; the schematic holds the dummies too). The pfet dummies' outer side is on
+VDD; the nfet dummies' outer side is on v3, so that no off channel runs from v3 to VSS (one that did took the dc
+bench's sweep on the extracted netlist to gmin stepping at most of its points: design review DR-67). The engine
+gives each device of a matched pair an even finger count, so that the two centroids coincide exactly.
 
 `make structure` (wicket_sizer/layout/check.py, klayout.db from the klayout package in .venv) judges the GDS and the
 design point alone, never the generator's own lists. It finds the transistors from gate poly over diffusion (an
@@ -272,7 +274,10 @@ crossover at the window's low end, middle and high end: the loop broken at SNS b
 OUT to SNS and a current source into OUT, two AC runs a point), `tran` (1 Vpp at f_thd about the window's middle;
 its post, `python -m wicket_sizer.thd`, prints `thd_db` from harmonics 2 to 10 of whole settled periods and refuses a
 record that has not settled), `noise` (.noise of Vout, 10 Hz to 100 MHz, in uV rms; a total or spectrum point that is
-not a positive number stops the run) and `window` (characterisation, no row). The faults that signoff plants, each a patch under
+not a positive number stops the run) and `window` (characterisation, no row). The dc, offset, tran and window benches
+set ngspice's KLU solver (`.options klu`): on the RC extraction's supply meshes the default solver's factorisations
+are several times slower (design review DR-67); the noise bench keeps the default, since ngspice runs no .noise with
+KLU, and the ac and loop benches keep it too, as the sizing engine's proof runs them on the schematic. The faults that signoff plants, each a patch under
 tests/faults whose first lines say it is a deliberate test bug: `fb_open` (the SNS wire left out of the layout;
 LVS), `mb2_weak` (MB2 drawn with two of its three fingers; the offset row) and `m4_half` (W4 halved, Eq. 2.76
 broken; the gain_max row). The last two patch the design point and rebuild with `make netlist layout`.
