@@ -908,4 +908,5 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - Both cases stay in as listed misses (xfail, strict); a second refusal case at bw_min_mhz 58 keeps the
        one-miss message covered; the stand-in's current follows the design point's IBIAS.
      - tests/test_loop.py, tests/test_sizing.py, tests/test_benches.py.
-     - A second figure for the margin that holds where the loop is not second order.
+     - A second figure for the margin that holds where the loop is not second order. (At the point of DR-67's fix,
+       RZ 3.27 um, the one-miss refusal case at 59 MHz passes again and is no listed miss.)

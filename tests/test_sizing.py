@@ -406,7 +406,7 @@ def test_grid_figures_against_exact_at_one_operating_point(tmp_path):
 # 5. The command line on bad input
 
 NARROW = {"l_pfet_um": "[3.0]", "l_sink_um": "[2.0]", "gm_id_pair": "[16.5]", "gm_id_sink": "[2.5]",
-          "i1_ua": "[20.0]", "i3_ua": "[360.0]", "cc_side_um": "[20.0]", "rz_l_um": "[3.25]"}
+          "i1_ua": "[20.0]", "i3_ua": "[360.0]", "cc_side_um": "[20.0]", "rz_l_um": "[3.27]"}
 
 
 def spec_file(folder: Path, **lines) -> Path:
@@ -455,7 +455,7 @@ def test_cli_target_no_size_meets(tmp_path, capsys, fresh_engine):
     # Case: bw_min_mhz = 2000 (the chosen point gives under 100 MHz at its worst corner). Figure: exit 2 naming the
     # candidate, the bandwidth, by how much, a corner of the locked limits and the target.
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, bw_min_mhz="2000.0"))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.25 um \([^)]*\), misses "
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.27 um \([^)]*\), misses "
                     r"bandwidth by ([0-9.]+) MHz at ((tt|ss|ff)_\w+) \(([0-9.]+) MHz, target at least 2000 MHz\)", err)
     assert got, err
     assert float(got.group(1)) == pytest.approx(2000 - float(got.group(4)), rel=2e-3)
@@ -466,7 +466,7 @@ def one_miss_refusal(tmp_path, capsys, **lines) -> None:
     the given input lines: exit 2; the message names the candidate, the supply current as its only miss, by the
     figure less 250 uA at a corner, and the others as met."""
     err = size_fails(tmp_path, capsys, spec=spec_file(tmp_path, idd_max_ua="250.0", **lines))
-    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.25 um \([^)]*\), misses "
+    got = re.search(r"the closest, I1 = I2 = 20 uA, I3 = 360 uA, CC 20 x 20 um, RZ 3.27 um \([^)]*\), misses "
                     r"supply current by ([0-9.]+) uA at (\w+) \(([0-9.]+) uA, target at most 250 uA\) and meets the rest "
                     r"\(bandwidth [0-9.]+ MHz at \w+, phase margin [0-9.]+ deg at \w+\)", err)
     assert got, err
@@ -476,18 +476,16 @@ def one_miss_refusal(tmp_path, capsys, **lines) -> None:
     assert re.search(r"Of the [0-9]+ candidates, .*[0-9]+ miss supply current", err), err
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss (design review DR-68): at the committed choice of commit 7ac8025 "
-                   "stage 2 reads 58.92 MHz at ss_125_3v0, under the 59 MHz target, so the refusal names two misses; "
-                   "test_cli_refusal_names_the_one_target_missed_at_58_mhz keeps the message covered")
 def test_cli_refusal_names_the_one_target_missed(tmp_path, capsys, fresh_engine):
     # Case: the committed choice (one candidate) with idd_max_ua = 250 and the input's bandwidth target, which its
-    # stage-2 figures were meant to meet. Figure: one_miss_refusal's.
+    # stage-2 figures meet (at commit 7ac8025's choice, RZ 3.25 um, they read 58.92 MHz and this case was a listed
+    # miss: design review DR-68). Figure: one_miss_refusal's.
     one_miss_refusal(tmp_path, capsys)
 
 
 def test_cli_refusal_names_the_one_target_missed_at_58_mhz(tmp_path, capsys, fresh_engine):
-    # Case: the committed choice with idd_max_ua = 250 and bw_min_mhz = 58 (its stage-2 bandwidth, 58.92 MHz, meets
-    # that; the case at 59 MHz above is a listed miss). Figure: one_miss_refusal's.
+    # Case: the committed choice with idd_max_ua = 250 and bw_min_mhz = 58, under its stage-2 bandwidth. Figure:
+    # one_miss_refusal's.
     one_miss_refusal(tmp_path, capsys, bw_min_mhz="58.0")
 
 
@@ -643,7 +641,7 @@ def test_cli_tables_option_is_not_served_from_kept_tables(tmp_path, capsys, fres
 
 def test_cli_narrowed_lists_choose_the_committed_point(tmp_path, capsys, fresh_engine):
     # Case: designs/follower.toml with the sizing lists narrowed to the committed choice (its density, I1 = 20 uA,
-    # I3 = 360 uA, CC 20 um, RZ 3.25 um). Hand figure: the same devices as the committed design point.
+    # I3 = 360 uA, CC 20 um, RZ 3.27 um). Hand figure: the same devices as the committed design point.
     # The engine's predictions alone (--no-proof): the proof of the same point runs in test_reproducible.py and in
     # test_two_size_runs_at_once_agree_and_write_only_their_paths.
     out = tmp_path / "dp.json"
