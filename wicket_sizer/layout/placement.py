@@ -15,8 +15,8 @@ from __future__ import annotations
 import math
 
 from ..design import Design
-from .geometry import SD_NM, nm
 from ..netlist import PAIR_DUMMIES
+from .geometry import SD_NM, nm
 from .rows import Finger, Row, pair_order
 
 NETS = {  # drain, gate, source; {s4}/{s3} are VSS unless RS1 and RS2 are drawn

@@ -774,8 +774,9 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
     """The design point of the inputs: stage 1 (densities), stage 2 (currents and compensation, scaled), stage 3
     (the drawn candidate, exact) and the proof by ngspice (`prove`) of the first that meets every target. A
     candidate the proof refuses is recorded, and the next is tried; `recorded` holds refusals recorded by an earlier
-    run (a design point's proof.refused), which are taken as they are where the candidate, its wiring and the
-    recorded figures' misses under the present targets agree, so that a second run proves only the chosen one."""
+    run (a design point's proof.refused), which are taken as they are where the candidate, its wiring, its proof
+    netlist (proof_digest) and the recorded figures' misses under the present targets agree, so that a second run
+    proves only the chosen one."""
     names = [c.name for c in corners]
     sizing_corner = next((c for c in corners if c.name == spec.get("sizing", {}).get("sizing_corner")), None)
     tables = _tables(sizing_corner) if sizing_corner else None

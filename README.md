@@ -107,7 +107,8 @@ never by editing the file. The method is gm/ID-based, in three stages:
    so the proof checks the extracted figure the targets name. A simulated bandwidth or margin under its target
    refuses the candidate and the next is tried. The design point records the prediction and the proof at every
    corner and the candidates the proof refused; a later `size` takes those refusals as recorded (`--proven`,
-   the committed design point by default) where the candidate, its wiring and the recorded misses still agree, so
+   the committed design point by default) where the candidate, its wiring, the digest of its proof netlist (so a
+   change to the cell's drawing proves it again: design review DR-69) and the recorded misses still agree, so
    it proves only the chosen point again. `make size` prints the predicted worst bandwidth after extraction
    beside the schematic one, and the proof's worst figures.
    The first candidate proven is written, with each prediction and its equation; where none is, the command exits 2
