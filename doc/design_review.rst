@@ -889,6 +889,14 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-70. CI built the device tables one at a time.
+     - .ci/run exports OMP_NUM_THREADS=1 and then ran ``make -j"$(nproc)" tables``; nproc answers
+       OMP_NUM_THREADS where it is set, so make ran with -j1: the clean-clone CI of commit 35832bf printed the 30
+       tables one after the other, 451 s, where ``make -j8 tables`` in the repository took 158 s.
+     - medium (about 5 minutes of the CI bound)
+     - nproc is asked without OMP_NUM_THREADS (``env -u OMP_NUM_THREADS nproc``).
+     - .ci/run's step time for the tables.
+     - Nothing.
    * - DR-69. A recorded proof refusal stood for a netlist it was not proven on.
      - ``make size`` after the nfet dummies' outer side moved to v3 took the committed point's recorded refusal
        of CC 20 um, RZ 3.5 um ("refused as recorded (3 misses)") from the old drawing: a record matched on the
