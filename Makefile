@@ -22,8 +22,9 @@ BENCHES := build/benches/dc.sp build/benches/ac.sp build/benches/window.sp build
            build/benches/loop.sp build/benches/tran.sp build/benches/noise.sp
 TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
+LEF := build/lef/$(CELL).lef
 
-.PHONY: all venv tables size netlist layout structure table gyrator signoff window crossings crossing-attempts wiring test clean
+.PHONY: all venv tables size netlist layout lef datasheet datasheet-check structure table gyrator signoff window crossings crossing-attempts wiring test clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -51,14 +52,22 @@ netlist: $(NETLIST) $(BENCHES)
 $(NETLIST) $(BENCHES) &: $(DESIGN) $(SPEC) $(wildcard wicket_sizer/*.py wicket_sizer/templates/*.j2) $(VENV)/.installed
 	$(PY) -m wicket_sizer.cli netlist
 
-layout: $(GDS)
+# Magic draws the cell and writes its GDS; then `wicket-sizer lef` reads the GDS's bounding box (klayout.db) and
+# writes the Tcl with which Magic reads the GDS back and writes the LEF abstract with that outline (each pin on its
+# labelled shape, all other metal an obstruction). lef/wicket_follower.lef is the committed copy, held to the built
+# one by signoff's rebuilt check; `make lef` refreshes the built one.
+layout: $(GDS) $(LEF)
+lef: $(LEF)
 $(TCL): $(DESIGN) $(wildcard wicket_sizer/layout/*.py) $(VENV)/.installed
 	$(PY) -m wicket_sizer.cli layout
-$(GDS): $(TCL)
+$(GDS) $(LEF) &: $(TCL)
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it names the folder that holds sky130A" >&2; exit 1; }
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) $(TCL) </dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@; see build/layout/magic.log" >&2; exit 1; }
+	@test -s $(GDS) || { echo "magic wrote no $(GDS); see build/layout/magic.log" >&2; exit 1; }
+	$(PY) -m wicket_sizer.cli lef --cell $(CELL)
+	magic -dnull -noconsole -rcfile $(MAGICRC) build/layout/$(CELL).lef.tcl </dev/null > build/layout/magic_lef.log 2>&1 || { tail -20 build/layout/magic_lef.log >&2; exit 1; }
+	@test -s $(LEF) || { echo "magic wrote no $(LEF); see build/layout/magic_lef.log" >&2; exit 1; }
 
 # The structure check (wicket_sizer/layout/check.py, klayout.db): the guard rings, and each matched pair's island,
 # dummies and common centroid, read from the GDS and the design point alone; each rule printed with PASS or FAIL, and
@@ -67,8 +76,10 @@ structure: layout
 	@t=$$SECONDS; $(PY) -m wicket_sizer.layout.check; echo "time: structure $$((SECONDS - t)) s"
 
 # The input window seen at the two limiting corners on the extracted netlist (design review DR-1).
+# One `signoff sim` for both corners: each call empties build/signoff/follower.sim.window first, and the datasheet
+# reads both corners' runs there.
 window: netlist layout
-	for corner in ss_m40_3v0 ff_125_3v0; do signoff sim signoff/follower.toml window --corner $$corner | grep '^window'; done
+	signoff sim signoff/follower.toml window --corner ss_m40_3v0,ff_125_3v0 | grep '^window'
 
 # The calculated-against-simulated table at tt_27_3v3, ss_125_3v0 and ff_125_3v0: the device tables and the
 # equations against ngspice on the schematic; build/reports/follower_table.md (its own schematic and window bench go
@@ -101,6 +112,16 @@ wiring: netlist layout
 signoff: netlist layout
 	signoff run signoff/follower.toml
 
+# The datasheet (wicket_sizer/handover/datasheet.py): docs/datasheet.md and its plots under docs/datasheet/, from the
+# last `make signoff` (build/signoff/follower: report.json, spec/values.csv, the benches' outputs) and `make window`
+# on the same extraction; both are committed. `make datasheet-check` writes it again under build/datasheet/ and
+# fails where a figure differs from the committed one beyond its printed rounding (CI runs it after signoff).
+datasheet:
+	@t=$$SECONDS; $(PY) -m wicket_sizer.cli datasheet --out docs; echo "time: datasheet $$((SECONDS - t)) s"
+datasheet-check:
+	@t=$$SECONDS; rm -rf build/datasheet; $(PY) -m wicket_sizer.cli datasheet --out build/datasheet --against docs; \
+	  echo "time: datasheet check $$((SECONDS - t)) s"
+
 # Both active inductors' prediction check (wicket_sizer/table/gyrator.py and table/nmos2_inductor.py): each case of
 # tests/cases/gyrator_cgcs.toml and tests/cases/gyrator_nmos2.toml sized at its corner, its port impedance swept in
 # ngspice (one thread a run) and fitted to the equivalent circuit, and the acceptance judged for each cell and over
@@ -126,6 +147,8 @@ test: tables netlist layout structure table gyrator
 	n=0; for g in $(PYTEST_GROUPS); do n=$$((n + 1)); echo "== pytest $$(tr , ' ' <<< $$g)"; cat build/pytest/group$$n.log; done; \
 	echo "time: pytest $$((SECONDS - t)) s ($(words $(PYTEST_GROUPS)) groups at once)"; exit $$fail
 	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
+	t=$$SECONDS; $(MAKE) --no-print-directory window; echo "time: window $$((SECONDS - t)) s"
+	$(MAKE) --no-print-directory datasheet-check
 
 clean:
 	rm -rf build

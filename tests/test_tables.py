@@ -262,3 +262,52 @@ def test_build_without_the_kit_fails(tmp_path):
     from wicket_sizer.tables import build
     with pytest.raises(TableError, match="not under PDK_ROOT"):
         build("nfet_tt_27", out=tmp_path, pdk_root=str(tmp_path))
+
+
+def test_plot_draws_built_tables_without_running_ngspice(tmp_path, monkeypatch):
+    # Case: a grid of two tables, one already built on it (a synthetic table whose axes are the grid's) and one
+    # built on another grid's axes. `tables --plot` must draw the first without a build and build only the second;
+    # the build is replaced by a stand-in that records its name and writes a table on the grid.
+    from wicket_sizer import cli, tables
+    text = (ROOT / "tables" / "grid.toml").read_text()
+    text = text.replace("lengths_um = [0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0]", "lengths_um = [0.5, 1.0, 2.0]")
+    text = text.replace("vgs_v = {start = 0.0, stop = 5.5, step = 0.02}", "vgs_v = {start = 0.0, stop = 2.0, step = 0.02}")
+    text = text.replace("vds_v = [0.02, 0.05, 0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.75, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5, 4.0, "
+                        "4.5, 5.0, 5.5]", "vds_v = [0.1, 0.5, 1.5]")
+    text = text.replace("vsb_v = [0.0, 0.5, 1.0, 1.5, 2.0]", "vsb_v = [0.0, 1.0]")
+    text = text.replace('corners = ["tt", "ss", "ff", "sf", "fs"]', 'corners = ["tt"]')
+    text = text.replace("temps_c = [-40, 27, 125]", "temps_c = [27]")
+    grid_path = tmp_path / "grid.toml"
+    grid_path.write_text(text)
+    grid = load_grid(grid_path)
+    assert grid.names() == ["nfet_tt_27", "pfet_tt_27"]
+    out = tmp_path / "tables"
+    out.mkdir()
+    synthetic(out / "nfet_tt_27.npz")                       # on the grid's axes
+    np.savez(out / "pfet_tt_27.npz", vgs_v=np.zeros(3, np.float32))   # another grid's (and no quantities)
+    assert tables.built_on_grid(out / "nfet_tt_27.npz", grid)
+    assert not tables.built_on_grid(out / "pfet_tt_27.npz", grid)
+    assert not tables.built_on_grid(out / "none.npz", grid)
+    built = []
+
+    def stand_in(name, grid_file, folder):
+        built.append(name)
+        synthetic(folder / f"{name}.npz")
+        return folder / f"{name}.npz"
+
+    monkeypatch.setattr(tables, "build", stand_in)
+    assert cli.main(["tables", "--plot", "--grid", str(grid_path), "--out", str(out)]) == 0
+    assert built == ["pfet_tt_27"]
+    assert sorted(p.name for p in (out / "plots").iterdir()) == ["nfet_tt_27.png", "pfet_tt_27.png"]
+
+
+def test_built_on_grid_refuses_a_finger_width_of_another_grid(tmp_path):
+    # Case: the axes match but the finger width (10 um in the synthetic table) differs from the grid's by 0.1 um.
+    from wicket_sizer import tables
+    path = tmp_path / "t.npz"
+    synthetic(path)
+    base = dict(models="m", lengths_um=(0.5, 1.0, 2.0), vgs_v=tuple(np.round(np.arange(0.0, 2.0001, 0.02), 6)),
+                vds_v=(0.1, 0.5, 1.5), vsb_v=(0.0, 1.0), corners=("tt",), temps_c=(27,), devices={"nfet": "x"})
+    from wicket_sizer.grid import Grid
+    assert tables.built_on_grid(path, Grid(finger_w_um=10.0, **base))
+    assert not tables.built_on_grid(path, Grid(finger_w_um=10.1, **base))

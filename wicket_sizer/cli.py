@@ -1,4 +1,4 @@
-"""wicket-sizer: tables | size | netlist | layout | table | wiring. Each subcommand says what it wrote; a bad input
+"""wicket-sizer: tables | size | netlist | layout | lef | table | wiring | datasheet. Each subcommand says what it wrote; a bad input
 exits 2 and writes nothing, but for `table`, which may leave its own schematic and window bench under build/reports/views."""
 
 from __future__ import annotations
@@ -20,7 +20,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--grid", type=Path, default=ROOT / "tables" / "grid.toml")
     p.add_argument("--out", type=Path, default=ROOT / "build" / "tables")
     p.add_argument("--plot", action="store_true",
-                   help="also write gm/ID, gm/gds and fT plots of the tables as PNG under OUT/plots/")
+                   help="write gm/ID, gm/gds and fT plots of the tables as PNG under OUT/plots/, from the tables "
+                        "already built on this grid (only a missing or other-grid table is built)")
     p.add_argument("--list", action="store_true", help="print the tables' names and build nothing")
     p = sub.add_parser("size", help="size the follower: designs/follower.toml and the device tables -> the design point",
                        description="Size the follower from the specification input's targets and sizing choices and "
@@ -45,6 +46,22 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("layout", help="write the Magic Tcl that draws the cell, under build/layout/")
     p.add_argument("--design", type=Path, default=DESIGN_POINT)
     p.add_argument("--out", type=Path, default=ROOT / "build")
+    p = sub.add_parser("lef", help="write the Magic Tcl that writes the LEF abstract from the built GDS, under "
+                                   "build/layout/",
+                       description="Read the cell's bounding box from build/gds/CELL.gds and write the Magic Tcl "
+                                   "that gives the cell that outline and its ports' directions and uses, and writes "
+                                   "build/lef/CELL.lef.")
+    p.add_argument("--cell", default="wicket_follower")
+    p.add_argument("--build", type=Path, default=ROOT / "build")
+    p = sub.add_parser("datasheet", help="the follower's datasheet from a sign-off run: OUT/datasheet.md and its plots",
+                       description="Write OUT/datasheet.md and its plots and their data under OUT/datasheet/ from "
+                                   "build/signoff/follower (report.json, spec/values.csv and the benches' outputs), "
+                                   "the window runs of `make window`, the LEF, the GDS and docs/crossings.md. With "
+                                   "--against, hold what was written to the datasheet under that folder: exit 1 "
+                                   "where a figure differs beyond its printed rounding.")
+    p.add_argument("--out", type=Path, default=ROOT / "docs")
+    p.add_argument("--against", type=Path, default=None,
+                   help="the folder of the committed datasheet to compare with (such as docs)")
     p = sub.add_parser("wiring", help="the drawn cell's capacitances from an RC extraction -> the wiring allowance",
                        description="Sum the capacitors of an extracted netlist of the cell between each two nets and "
                                    "write the sizing engine's wiring allowance.")
@@ -86,6 +103,8 @@ def main(argv: list[str] | None = None) -> int:
             return table_command(args)
         if args.command == "size":
             return size_command(args)
+        if args.command == "datasheet":
+            return datasheet_command(args)
         if args.command == "wiring":
             from . import wiring
             out = args.out or wiring.WIRING
@@ -102,6 +121,9 @@ def main(argv: list[str] | None = None) -> int:
             out.parent.mkdir(parents=True, exist_ok=True)
             out.write_text(body)
             written = [out]
+        elif args.command == "lef":
+            from .layout.lef import write_tcl as write_lef_tcl
+            written = write_lef_tcl(args.cell, args.build)
         elif args.command == "netlist":
             from .netlist import write_all
             written = write_all(args.design, args.spec, args.out)
@@ -113,6 +135,28 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     for path in written:
         print(f"wrote {path}")
+    return 0
+
+
+def datasheet_command(args) -> int:
+    from .handover import datasheet
+    try:
+        written = datasheet.write(args.out)
+    except datasheet.DatasheetError as err:
+        print(f"wicket-sizer datasheet: {err}", file=sys.stderr)
+        return 2
+    for path in written:
+        print(f"wrote {path}")
+    if args.against is None:
+        return 0
+    problems = datasheet.compare(args.against, args.out)
+    for line in problems:
+        print(f"datasheet: {line}", file=sys.stderr)
+    if problems:
+        print(f"datasheet: {len(problems)} differences from {args.against}/datasheet.md: a change that moves a "
+              f"figure needs `make datasheet` after its sign-off run", file=sys.stderr)
+        return 1
+    print(f"datasheet: every figure as in {args.against}/datasheet.md, within its printed rounding")
     return 0
 
 
@@ -366,9 +410,13 @@ def tables_command(args) -> int:
         from . import tables
         for k, name in enumerate(names, start=1):
             start = time.monotonic()
-            print(f"table {k}/{len(names)} {name}: running ngspice", flush=True)
-            path = tables.build(name, args.grid, args.out)
-            print(f"table {k}/{len(names)} {name}: wrote {path} in {time.monotonic() - start:.1f} s", flush=True)
+            path = Path(args.out) / f"{name}.npz"
+            if args.plot and tables.built_on_grid(path, grid):
+                print(f"table {k}/{len(names)} {name}: {path} is built on this grid; not run again", flush=True)
+            else:
+                print(f"table {k}/{len(names)} {name}: running ngspice", flush=True)
+                path = tables.build(name, args.grid, args.out)
+                print(f"table {k}/{len(names)} {name}: wrote {path} in {time.monotonic() - start:.1f} s", flush=True)
             if args.plot:
                 print(f"table {k}/{len(names)} {name}: wrote {tables.plot(path, args.out / 'plots')}", flush=True)
     except (TableError, NgspiceError) as err:

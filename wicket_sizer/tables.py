@@ -245,6 +245,19 @@ def extreme_corner(tables: dict[str, DeviceTable], quantity: str, pick: str, **p
     return best, values[best]
 
 
+def built_on_grid(path: Path, grid: Grid) -> bool:
+    """Whether the table file at path is already built on this grid: it loads as a table and its axes and finger
+    width are the grid's (float32, as saved). A missing, garbled or other-grid file is not; `tables --plot` draws a
+    table that is and builds one that is not."""
+    try:
+        table = DeviceTable(path)
+    except TableError:
+        return False
+    axes = ((table.vgs_v, grid.vgs_v), (table.l_um, grid.lengths_um), (table.vds_v, grid.vds_v),
+            (table.vsb_v, grid.vsb_v), (np.array([table.finger_w_um]), (grid.finger_w_um,)))
+    return all(a.shape == (len(b),) and np.array_equal(a, np.array(b, np.float32).astype(np.float64)) for a, b in axes)
+
+
 def plot(path: Path, out: Path, vds_v: float = 1.5, vsb_v: float = 0.0) -> Path:
     """One PNG of a table: gm/ID against VGS, gm/gds and fT = gm/(2 pi Cgg) against gm/ID, a curve a length, at the
     grid's VDS nearest vds_v and VSB nearest vsb_v."""

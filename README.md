@@ -14,7 +14,7 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
     make test     # everything CI runs: the layout's structure check (`make structure`), the table, both
                   # inductors' prediction check (`make gyrator`),
                   # pytest (which sizes the follower again and fails on a stale design point), then
-                  # `signoff run signoff/follower.toml`
+                  # `signoff run signoff/follower.toml`, `make window` and `make datasheet-check`
 
 `.ci/run` installs what both use and runs `make test`.
 
@@ -54,6 +54,8 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 | signoff/crossings.toml, docs/crossings.md, docs/crossing_attempts.md | the dc, ac, loop and tran benches at the crossings the specification's corners do not hold (`make crossings`, outside CI) and its report; the engine's attempts at holding them (`make crossing-attempts`, outside CI) |
 | signoff/pending | the open items: every row not met yet and every part not built yet; CI prints it |
 | tests/ | pytest tests; tests/faults holds the deliberate test bugs that signoff plants; tests/fixtures holds files cut from elsewhere (Table 2-3 of the dissertation, with the command that cut it) |
+| wicket_sizer/layout/lef.py, lef/wicket_follower.lef | the LEF abstract: `wicket-sizer lef` writes the Magic Tcl with which Magic reads the built GDS and writes build/lef/wicket_follower.lef (`make layout`, `make lef`); lef/wicket_follower.lef is its committed copy, written by that command and copied unchanged (a LEF keeps no comment line of Magic's) |
+| wicket_sizer/handover/datasheet.py, docs/datasheet.md, docs/datasheet/ | the datasheet (`make datasheet`), generated from the last sign-off run and `make window`, committed with its plots and their data |
 | doc/design_review.rst | the design review's findings: failing case, severity, fix, and the test or run that covers each |
 
 ## Device tables
@@ -62,8 +64,9 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 sf, fs) and temperature (-40, 27, 125 C): 30 files build/tables/{device}_{corner}_{temp}.npz, each holding
 ID, gm, gds, gmbs, Vth, VDSsat, Cgg, Cgs, Cgd, Cdb, Cjd (drain junction), the drain's and source's rows of the
 capacitance matrix (Cdg, Cdd, Cds, Csg, Csd, Css) and Cjs (source junction) of one 10 um finger at every length, VGS, VDS and VSB of
-tables/grid.toml, in float32. `wicket-sizer tables --plot` also draws gm/ID, gm/gds and fT curves under
-build/tables/plots/. The lookup (wicket_sizer/tables.py) answers any quantity, and VGS, at a gm/ID, L, VDS and
+tables/grid.toml, in float32. `wicket-sizer tables --plot` draws gm/ID, gm/gds and fT curves under
+build/tables/plots/ from the tables already built on this grid (their axes and finger width the grid's), and builds
+only a table that is missing or of another grid. The lookup (wicket_sizer/tables.py) answers any quantity, and VGS, at a gm/ID, L, VDS and
 VSB, and refuses a point outside the grid. Only the grid and the table code rebuild the tables; no design edit
 does.
 
@@ -263,6 +266,38 @@ FAIL and, on a failure, the place in the cell's um:
 A rule that can't be judged (no GDS, a garbled one, a top cell of another name, a layer missing, a pair not found)
 fails with its reason. It also writes build/reports/wicket_follower_layout.png, KLayout's rendering of the GDS with
 the kit's layer colours, the rings, dummies and pairs' gates it found outlined. `make test` runs it before pytest.
+
+## The LEF abstract
+
+`make layout` writes build/lef/wicket_follower.lef after the GDS: `wicket-sizer lef` (wicket_sizer/layout/lef.py)
+reads the GDS's bounding box with klayout.db and writes build/layout/wicket_follower.lef.tcl, with which Magic reads
+the GDS, sets that box as the cell's outline (FIXED_BBOX), gives each pin its direction and use (IN, SNS and IBIAS
+input, OUT output, all four analog; VDD power and VSS ground, inout) and writes the LEF with each pin on its
+labelled shape and every other shape of every layer an obstruction (`lef write -pinonly`). The outline is the GDS's
+box, not Magic's own: Magic grows the thick-oxide marker (HVI) only on GDS output, 0.215 um past the p-tap ring, and
+an abstract of its own outline was that much short at the bottom (design review DR-71). lef/wicket_follower.lef is
+the committed copy; signoff's rebuilt check holds it to the built one and its lef check judges it, and
+tests/test_lef.py holds its outline to the GDS's box. After a layout change, `make layout` and copy
+build/lef/wicket_follower.lef to lef/.
+
+## The datasheet
+
+`make datasheet` (wicket_sizer/handover/datasheet.py) writes docs/datasheet.md and its plots under docs/datasheet/
+from the last `make signoff` (build/signoff/follower: report.json, spec/values.csv and the benches' outputs: the ac
+bench's Vout/Vin, the loop bench's return ratio, the offset bench's Monte Carlo samples) and from `make window` on
+the same extraction: the description, the pins from the LEF, the operating range, every row's worst figure after
+extraction with its corner and margin and the typical corner's figures, the stretch rows' least and greatest, the
+crossings' worst figures from docs/crossings.md, and plots of Vout/Vin and the return ratio at tt_27_3v3,
+ss_125_3v0 and ff_m40_5v5, of the offset's Monte Carlo at the offset rows' least-margin corner, of the incremental
+gain over the window at ss_m40_3v0 and ff_125_3v0, and of the layout. Each plot is drawn from a CSV of its data,
+beside it, rounded as printed; each figure and table names its run on a line that starts with 'Run:'. Before it
+writes, the generator reads each plot's data a second time against the figure its bench printed: the Bode data's
+-3 dB frequency within 1 % of the ac bench's bandwidth at the window's middle, the return ratio's crossover within
+1 % and its margin within 0.5 deg of the loop bench's, the samples' mean and 3 sigma equal to the offset rows'
+figures at that corner, the window's edges equal to the window bench's. `make datasheet-check` (run by `make test`
+after signoff) writes it again under build/datasheet/ and fails where a line's text, or a number beyond one step of
+its last printed digit, differs from the committed datasheet or a CSV; 'Run:' lines are left out of the comparison.
+A missing or garbled report, a missing section, an unparsed figure or a missing bench output fails with its reason.
 
 ## The follower's benches and faults
 
