@@ -889,6 +889,71 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-76. The window bench's gain scatters between two extractions of one GDS.
+     - Two ``make window`` runs on the same GDS read the incremental gain at ff_125_3v0 up to 5.9e-4 apart at two
+       points (2.32 V: 0.99785 against 0.99844), where the dc sweep on the extracted netlist takes gmin stepping;
+       at ss_m40_3v0 they agreed within 1e-7. A datasheet whose window data were printed to 1e-5 failed its own
+       check against a second run of the same design. The spec table and the Bode, return-ratio and offset data
+       of two sign-off runs (one with --only spec, one whole, each with its own extraction) agreed within their
+       printed rounding.
+     - low
+     - The window's gain is printed to 1e-3 in the datasheet's data; the comparison allows one step of the last
+       printed digit. The scatter itself comes from the extracted dc sweep's convergence (DR-67), not from the
+       datasheet.
+     - ``make datasheet-check`` after a fresh ``make window``, and in every ``make test``.
+     - The dc sweep's gmin stepping on the extraction (DR-67).
+   * - DR-75. ``wicket-sizer tables --plot`` ran all 30 ngspice builds again to draw its curves.
+     - The tables command built every table it was given and plotted each after its build, so drawing the gm/ID,
+       gm/gds and fT curves of tables already built cost the whole table build again (30 runs).
+     - low
+     - With --plot, a table already built on the grid (it loads, and its VGS, L, VDS and VSB axes and finger width
+       are the grid's) is drawn as it is; only a missing table or one of another grid is built.
+     - tests/test_tables.py (a grid of two tables, one built on it and one of other axes, with the build replaced
+       by a stand-in that records what it builds; a finger width 0.1 um off).
+     - Nothing.
+   * - DR-74. signoff's figure for a stretch row is no worst.
+     - In the run of commit 148e897, signoff's figure for psrr is 76.73 dB at tt_m40_3v0 while the row's 13
+       values run from 65.623 to 77.129 dB, and output_noise's is 103.77 uV at tt_m40_3v0 within 98.143 to
+       182.68 uV. signoff calls it a measurement, not a worst, so nothing is wrong in the tool; a datasheet that
+       printed it as a row's worst figure would be.
+     - low (stretch rows gate nothing)
+     - The datasheet prints each stretch row's least and greatest value with their corners, from the run's
+       spec/values.csv, and the typical corner's value.
+     - tests/test_datasheet.py (the stretch table of the made-up run); docs/datasheet.md.
+     - Nothing.
+   * - DR-73. Two extractions of one GDS are not the same netlist text.
+     - The window runs of ``make window`` and the signoff run extract the same GDS, yet their cells.spice differ
+       from line 4 on (piece names such as OUT__label3xt5 against OUT__label3xt30, and resistor values exchanged
+       between pieces of one net), and Magic's flat.spice differs too; only the device and element counts agree
+       (7,899 lines of elements in both). A datasheet that held its window runs to the signoff run by comparing
+       the extracted netlists refused every pair.
+     - low
+     - The datasheet holds each run to the GDS instead: report.json's inputs record the GDS's SHA-256, which must
+       be the built GDS's, and each window run's log must be newer than that GDS.
+     - tests/test_datasheet.py (a report of another GDS, a report without inputs, a window log older than the GDS).
+     - Nothing.
+   * - DR-72. ``make window`` kept only its last corner's run.
+     - The target called ``signoff sim ... window --corner C`` once a corner; each call empties
+       build/signoff/follower.sim.window first, so ss_m40_3v0's run was gone when ff_125_3v0's ended. Its printed
+       edges were right; the datasheet, which reads both runs' gain curves, found only one.
+     - low
+     - One call with both corners (``--corner ss_m40_3v0,ff_125_3v0``), which also runs them at once (57 s for both).
+     - ``make window`` and ``make datasheet-check`` in ``make test``.
+     - Nothing.
+   * - DR-71. The LEF abstract was shorter than the GDS.
+     - ``lef write`` in the Magic session that draws the cell gave SIZE 63.99 BY 66.855 with its origin at
+       (-2.54, -0.41) um; the GDS's bounding box is (-2.54, -0.625) to (61.45, 66.445), 63.99 x 67.07 um: Magic
+       grows the thick-oxide marker (HVI, 75/20) only on GDS output, 0.215 um past the p-tap ring's diffusion.
+       signoff's lef check passed the short abstract ("size: 63.99 by 66.855 um"), since a block's abstract is
+       judged against Magic's view of the layout. A placer abutting the next block at the abstract's edge puts
+       the two blocks' markers and implants over each other.
+     - medium
+     - ``wicket-sizer lef`` reads the GDS's bounding box with klayout.db and writes the Tcl with which Magic reads
+       the GDS back, sets that box as the cell's FIXED_BBOX and writes the LEF (pins on their labelled shapes,
+       all else obstruction): SIZE 63.99 BY 67.07, origin (-2.54, -0.625).
+     - tests/test_lef.py (the built LEF's outline against the GDS's box; a box one grid step inside and outside
+       on each side, in both orders); signoff's lef and rebuilt checks.
+     - Nothing.
    * - DR-70. CI built the device tables one at a time.
      - .ci/run exports OMP_NUM_THREADS=1 and then ran ``make -j"$(nproc)" tables``; nproc answers
        OMP_NUM_THREADS where it is set, so make ran with -j1: the clean-clone CI of commit 35832bf printed the 30

@@ -5,10 +5,10 @@ a one-pole Vout/Vin (f0 known) and a two-pole return ratio (crossover and margin
 plot corners, 40 offset samples at the worst offset corner, and the window bench's gain at its two corners. The
 pins come from the committed LEF, the picture from build/gds (which `make layout` builds before `make test`) and
 the crossings table from docs/crossings.md. Cases: the whole datasheet written and held to itself; a figure two
-steps of its last printed digit off, in both senses (fails), and one step off (passes); a missing report, a garbled one, a report
-without its spec section, an unparsed figure and an item without its corner; plot data that disagree with the
-figure its bench printed (swapped corners' Bode data, an offset sample set of another corner or another draw);
-a report of another GDS and a window run older than the GDS.
+steps of its last printed digit off, in both senses (fails), and one step off (passes); a missing report, a
+garbled one, a report without its spec section, an unparsed figure and an item without its corner; plot data
+that disagree with the figure its bench printed (swapped corners' Bode data, an offset sample set of another
+corner or another draw); a report of another GDS and a window run older than the GDS.
 """
 
 import json

@@ -1,5 +1,7 @@
-"""wicket-sizer: tables | size | netlist | layout | lef | table | wiring | datasheet. Each subcommand says what it wrote; a bad input
-exits 2 and writes nothing, but for `table`, which may leave its own schematic and window bench under build/reports/views."""
+"""wicket-sizer: tables | size | netlist | layout | lef | table | wiring | datasheet. Each subcommand says what it
+wrote; a bad input exits 2 and writes nothing, but for `table`, which may leave its own schematic and window bench
+under build/reports/views, and `datasheet`, which may leave part of its plots. `datasheet --against` exits 1 where
+the datasheet differs from the committed one."""
 
 from __future__ import annotations
 

@@ -52,7 +52,8 @@ PIN_ABOUT = {
     "IN": "input; the follower drives OUT to it",
     "SNS": "sense input: M1's gate, the loop's return; joined to OUT at the load for a follower",
     "OUT": "output; drives the 1 pF load",
-    "IBIAS": "reference current, drawn out of the pin by an external sink (MB0's diode to VDD); see the operating range",
+    "IBIAS": "reference current, drawn out of the pin by an external sink (MB0's diode to VDD); see the operating "
+             "range",
     "VDD": "supply, on the n-tap ring",
     "VSS": "ground, on the p-tap ring",
 }
@@ -485,7 +486,8 @@ def window_csv(waves: dict[str, dict[str, list[float]]]) -> str:
     header, cols = ["vin_v"], [[f"{v:.3f}" for v in vins[0][1:-1]]]
     for corner, w in waves.items():
         header.append(f"{corner}_gain")
-        cols.append([f"{v:.5f}" for v in w["g"][1:-1]])
+        # To 1e-3: two extractions of one GDS read the gain up to 6e-4 apart at a point (design review DR-76).
+        cols.append([f"{v:.3f}" for v in w["g"][1:-1]])
     return _csv_text(header, cols)
 
 
@@ -704,8 +706,10 @@ def write(out: Path, inputs: Inputs = Inputs()) -> list[Path]:
         raise DatasheetError(f"the design point or the specification input can't be read ({err})") from None
     commit = commit_of()
     command = "`signoff run signoff/follower.toml`"
-    run_line = (f"{RUN_PREFIX} {command} (signoff {report.get('version', '?')}), verdict {report['verdict']}, "
-                f"report written {_stamp(inputs.run / 'report.json')}, commit {commit}; drawn by `make datasheet`.")
+    gds_id = str(report.get("inputs", {}).get(f"build/gds/{CELL}.gds", "?"))[:12]
+    drawn = f"drawn by `make datasheet` at commit {commit}"
+    run_line = (f"{RUN_PREFIX} {command} (signoff {report.get('version', '?')}) on the GDS of SHA-256 {gds_id}..., "
+                f"verdict {report['verdict']}, report written {_stamp(inputs.run / 'report.json')}; {drawn}.")
     plots = out / "datasheet"
     plots.mkdir(parents=True, exist_ok=True)
     written = []
@@ -720,8 +724,7 @@ def write(out: Path, inputs: Inputs = Inputs()) -> list[Path]:
     bode = {c: read_wave(inputs.run / "spec" / "ac" / c / "bode_mid.txt", ("frequency", "bode_db", "bode_deg"))
             for c in PLOT_CORNERS}
     path = put("bode.csv", bode_csv(bode, "bode_db", "bode_deg", "bode"))
-    plot_bode(path, plots / "bode.png", f"Vout/Vin, SNS at OUT, 1 pF load, Vin = {sum(window) / 2:g} V",
-              run_line.replace(" drawn by", " plot drawn by"))
+    plot_bode(path, plots / "bode.png", f"Vout/Vin, SNS at OUT, 1 pF load, Vin = {sum(window) / 2:g} V", run_line)
     loop = {c: read_wave(inputs.run / "spec" / "loop" / c / "loop_mid.txt", ("frequency", "t_db", "t_deg"))
             for c in PLOT_CORNERS}
     path = put("loop.csv", bode_csv(loop, "t_db", "t_deg", "loop"))
@@ -748,9 +751,8 @@ def write(out: Path, inputs: Inputs = Inputs()) -> list[Path]:
         waves[c] = read_wave(folder / "window.txt", ("v-sweep", "g"))
         edges[c] = _window_edges(folder, c)
     window_stamp = _stamp(inputs.window_run / "spec" / "window" / WINDOW_CORNERS[0] / "run.log")
-    window_line = (f"{RUN_PREFIX} `make window` (`signoff sim signoff/follower.toml window --corner C` for C in "
-                   f"{', '.join(WINDOW_CORNERS)}, from the GDS that the run judged), {window_stamp}, commit {commit}; drawn by "
-                   f"`make datasheet`.")
+    window_line = (f"{RUN_PREFIX} `make window` (`signoff sim signoff/follower.toml window --corner "
+                   f"{','.join(WINDOW_CORNERS)}`) on the GDS that the run judged, {window_stamp}; {drawn}.")
     gain_rows = {r["name"]: r for r in limits}
     bars = (gain_rows["gain_min"]["min"], gain_rows["gain_max"]["max"])
     path = put("window.csv", window_csv(waves))
@@ -762,7 +764,8 @@ def write(out: Path, inputs: Inputs = Inputs()) -> list[Path]:
     written.append(plots / "window.png")
 
     # The layout's picture.
-    layout_line = f"{RUN_PREFIX} `make layout` (build/gds/{CELL}.gds), commit {commit}; drawn by `make datasheet`."
+    layout_line = (f"{RUN_PREFIX} `make layout`, build/gds/{CELL}.gds of SHA-256 {gds_id}..., {_stamp(inputs.gds)}; "
+                   f"{drawn}.")
     bbox = plot_layout(inputs.gds, plots / "layout.png", pins, layout_line)
     written.append(plots / "layout.png")
 
@@ -848,7 +851,8 @@ def markdown(report, rows, corners, pins, size, bbox, design, window, edges, wor
             continue
         where = r.corner + (f" ({r.statistic})" if r.statistic else "")
         typ = " / ".join(fmt(v) for v in sorted(r.typical, key=lambda v: abs(v - r.worst)))
-        L.append(f"| {r.name}: {r.about.replace('|', chr(92) + '|')} | {r.limit} | {fmt(r.worst)} | {r.unit} | {where} | "
+        about = r.about.replace("|", "\\|")
+        L.append(f"| {r.name}: {about} | {r.limit} | {fmt(r.worst)} | {r.unit} | {where} | "
                  f"{fmt(r.margin, 4)} | {typ} | {r.status} |")
     L += [
         "",
@@ -884,8 +888,8 @@ def markdown(report, rows, corners, pins, size, bbox, design, window, edges, wor
         f"The Monte Carlo (40 fixed-seed samples of the kit's mismatch) at {worst_offset.corner}, the corner of the "
         f"offset rows' least margin ({worst_offset.name}, {fmt(worst_offset.worst)} mV). Mean and sigma of the "
         f"{len(vos)} samples there: "
-        + "; ".join(f"{where} {fmt(statistics.fmean(samples[figure]), 3)} mV and {fmt(statistics.stdev(samples[figure]), 3)} mV"
-                    for _, figure, where in OFFSET_FIGURES)
+        + "; ".join(f"{where} {fmt(statistics.fmean(samples[figure]), 3)} mV and "
+                    f"{fmt(statistics.stdev(samples[figure]), 3)} mV" for _, figure, where in OFFSET_FIGURES)
         + ". Data: datasheet/offset.csv.",
         "",
         "![Offset](datasheet/offset.png)",
@@ -895,7 +899,8 @@ def markdown(report, rows, corners, pins, size, bbox, design, window, edges, wor
         "## Input window",
         "",
         "The incremental gain dVout/dVin against Vin at the two corners that limit the window, from the window "
-        "bench on the extraction of the GDS that the run judged; the range where the gain stays within the gain rows' bars around the "
+        "bench on the extraction of the GDS that the run judged; the range where the gain stays within the gain rows' "
+        "bars around the "
         "window's middle:",
         "",
         "| corner | from (V) | to (V) | width (V) |",
