@@ -1,7 +1,7 @@
 # wicket-sizer build. `make` builds the device tables, sizes the follower (the committed design point, written again
 # by `wicket-sizer size`), writes its views and its calculated-against-simulated table; `make test` runs everything CI
-# runs: the layout's structure check, the table, the gyrator's prediction check, pytest, then `signoff run
-# signoff/follower.toml`.
+# runs: the layout's structure check, the table, the gyrator's prediction check, the Verilog-A model's check, pytest,
+# then `signoff run signoff/follower.toml`, the window runs and the datasheet's check.
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 PYTHON ?= python3
@@ -24,7 +24,7 @@ TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
-.PHONY: all venv tables size netlist layout lef datasheet datasheet-check structure table gyrator signoff window crossings crossing-attempts wiring test clean
+.PHONY: all venv tables size netlist layout lef datasheet datasheet-check model model-check structure table gyrator signoff window crossings crossing-attempts wiring test clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -112,6 +112,20 @@ wiring: netlist layout
 signoff: netlist layout
 	signoff run signoff/follower.toml
 
+# The Verilog-A model (handover/wicket_follower.va; wicket_sizer/handover/model.py). `make model`, outside CI (a refit
+# after a design change): signoff's extraction, the characterisation at the specification's 13 corners and the fit,
+# handover/wicket_follower_params.spice (committed). `make model-check`, in `make test`: OpenVAF compiles the model
+# into build/handover/wicket_follower.osdi, and the dc, ac, loop and offset benches run with the extracted netlist
+# and with the model at six points; build/reports/model_check.md. Exits non-zero on a figure out of its tolerance
+# that tests/cases/model_check_misses.txt does not list.
+EXTRACTED := build/extracted/$(CELL).spice
+$(EXTRACTED): $(NETLIST) $(GDS)
+	signoff extract signoff/follower.toml
+model: netlist layout $(EXTRACTED)
+	@t=$$SECONDS; $(PY) -m wicket_sizer.cli model; echo "time: model $$((SECONDS - t)) s"
+model-check: netlist layout $(EXTRACTED)
+	@t=$$SECONDS; $(PY) -m wicket_sizer.cli model-check; echo "time: model-check $$((SECONDS - t)) s"
+
 # The datasheet (wicket_sizer/handover/datasheet.py): docs/datasheet.md and its plots under docs/datasheet/, from the
 # last `make signoff` (build/signoff/follower: report.json, spec/values.csv, the benches' outputs) and `make window`
 # on the same extraction; both are committed. `make datasheet-check` writes it again under build/datasheet/ and
@@ -136,7 +150,7 @@ gyrator: | $(TABLES) $(VENV)/.installed
 PYTEST_GROUPS := tests/test_reproducible.py tests/test_sizing.py tests/test_offset.py \
                  tests,--ignore=tests/test_reproducible.py,--ignore=tests/test_sizing.py,--ignore=tests/test_offset.py
 
-test: tables netlist layout structure table gyrator
+test: tables netlist layout structure table gyrator model-check
 	@t=$$SECONDS; rm -rf build/pytest; mkdir -p build/pytest; pids=(); n=0; \
 	for g in $(PYTEST_GROUPS); do \
 	  n=$$((n + 1)); \

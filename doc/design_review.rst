@@ -889,6 +889,69 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-80. The supply current moves over the input window; the model's first fit took it at the middle.
+     - The dc bench's idd_ua is the largest current over the window's sweep; the first model drew a fixed multiple
+       of the reference current, fitted at Vin = 1.9 V, and read 448.82 uA at ff_m40_5v5 against the extracted
+       cell's 458.45 uA (2.1 %, past the check's 2 %).
+     - low
+     - kdd (the supply current over the reference's, less 1) is a quadratic in Vin, fitted to the characterisation's
+       DC sweep with its supply current: 456.09 against 456.20 uA at ss_m40_5v5 in the check of 2026-12-24.
+     - ``make model-check`` (idd_ua at six points).
+     - Nothing.
+   * - DR-79. tt's card missed its own typical corner.
+     - The tt process has five corners (the four extremes and tt_27_3v3); a card of four coefficients a figure,
+       fitted by least squares, left a residual at tt_27_3v3 in the offset's polynomial that put the model's
+       gain_max there at 1.0154 against the extracted cell's 1.0016, and its bandwidth at the window's high end
+       11 % low.
+     - medium (the model's typical corner)
+     - A t^2 term for a process with a corner at 27 C besides its extremes: tt's card passes through all five
+       corners; ss and ff keep F_tt = 0. tt at 85 C and 4.2 V, which no fit saw, reads within every tolerance.
+     - ``make model-check``; tests/test_model.py (a card from known coefficients, and a point between corners
+       against the same coefficients).
+     - Nothing.
+   * - DR-78. A pole-zero fit of the return ratio's curve missed the margin by 5 to 8 degrees.
+     - The first model, A0 (1 + s/wz)/((1 + s/wp1)(1 + s/wp2)(1 + s/wp3)) fitted by least squares to the
+       characterisation's return ratio, read 37 of the check's figures out of tolerance: at ss_m40_3v0 the
+       crossover 67 MHz against 107 MHz and the margin 65.5 against 55.3 deg. The extracted return ratio holds a
+       doublet below the crossover (its slope eases to -9 dB a decade from 3 to 30 MHz at ss_m40_3v0) and a
+       right-half-plane zero above it (the phase stays near -185 deg from 200 MHz to 1 GHz while the magnitude
+       falls). Richer pole-zero sets, fitted to the curve, still missed the margin by 5 deg at tt_27_3v3.
+     - medium
+     - The model's form is A0 (1 + s/wz1)(1 - s/wz2)/((1 + s/wp1)(1 + s/wp2)^2), and wz1, wp2 and wz2 are fitted at
+       each of the window's three points to the figures the benches read there (crossover, margin, closed-loop
+       bandwidth and peaking), then drawn as quadratics in Vin.
+     - ``make model-check``: every figure within its tolerance at the six points in the check of 2026-12-24; the
+       largest gaps at ss_m40_3v0, bandwidth 9.3 % and crossover 6.1 % at the window's middle.
+     - Nothing.
+   * - DR-77. The dc bench's gain reads up to 3e-3 off at ngspice's default tolerances.
+     - On the extracted cell, the dc bench's central differences over +-5 mV read gain_max 1.00278 at ff_m40_5v5
+       at the default reltol (1e-3) and 1.00178 at reltol 1e-4 or 1e-6. Under signoff's ngspice settings
+       (``ngbehavior=hsa`` in its .spiceinit) every point of the sweep on the extraction takes dynamic gmin
+       stepping (185 of 203 points at tt_27_3v3, 55 s against 3 s without it; the slow dc runs of DR-67), and
+       gain_min at tt_27_3v3 reads 0.99637 against 0.99918 with it off or at reltol 1e-6 (which takes 2 min 37 s
+       with it on). So the gain rows' figures in signoff's report carry an error of some 1e-3 to 3e-3 from the
+       solver, below the margins of the worst corners (gain_min 0.99442 against 0.98, gain_max 1.0045 against
+       1.01) but not below their last digit.
+     - medium (a binding row's figure, no false pass at the present margins)
+     - The model's characterisation and its check run at reltol 1e-6 and vntol 1e-9. signoff's dc bench is
+       unchanged for now: reltol 1e-6 with signoff's settings makes each dc run about three times slower, which the
+       CI bound does not hold without another change.
+     - ``make model-check`` (both sides at reltol 1e-6); the figures above are from ngspice runs of the dc bench's
+       deck on the extracted cell outside any check (2026-12-24), with and without signoff's settings.
+     - The dc bench at a tighter tolerance within the CI bound (or the gain rows read with a step that the
+       default tolerance resolves).
+   * - R3-4. The Verilog-A check held the model only where its parameters came from (design review R3-4).
+     - tt_27_3v3, ss_125_3v0 and ff_m40_5v5 are among the corners the parameters are fitted on, so a model that
+       returns each corner's figures passes there by construction; the window's low edge binds at ss_m40_3v0 and
+       the least margin is at ss_m40_5v5, neither checked.
+     - high
+     - The parameters are functions of temperature and supply within a process corner (F_0 + F_t t + F_v v +
+       F_tv t v, with F_tt t^2 for tt); the check adds ss_m40_3v0 and ss_m40_5v5, and tt at 85 C and 4.2 V, no
+       corner of the specification, which no fit saw.
+     - ``make model-check`` in ``make test``: every figure within its tolerance at tt_85_4v2 in the check of
+       2026-12-24 (the largest gaps: margin 2.56 deg and crossover 9.0 % at the window's low end, offset at the
+       low end 0.074 mV, gain_max 3.7e-4).
+     - Nothing.
    * - DR-76. The window bench's gain scatters between two extractions of one GDS.
      - Two ``make window`` runs on the same GDS read the incremental gain at ff_125_3v0 up to 5.9e-4 apart at two
        points (2.32 V: 0.99785 against 0.99844), where the dc sweep on the extracted netlist takes gmin stepping;

@@ -1,7 +1,8 @@
-"""wicket-sizer: tables | size | netlist | layout | lef | table | wiring | datasheet. Each subcommand says what it
-wrote; a bad input exits 2 and writes nothing, but for `table`, which may leave its own schematic and window bench
-under build/reports/views, and `datasheet`, which may leave part of its plots. `datasheet --against` exits 1 where
-the datasheet differs from the committed one."""
+"""wicket-sizer: tables | size | netlist | layout | lef | table | wiring | datasheet | model | model-check. Each
+subcommand says what it wrote; a bad input exits 2 and writes nothing, but for `table`, which may leave its own
+schematic and window bench under build/reports/views, `datasheet`, which may leave part of its plots, and the model's
+commands, which leave their runs under build/handover/runs. `datasheet --against` exits 1 where the datasheet differs
+from the committed one; `model-check` exits 1 where a figure is out of its tolerance and not a listed miss."""
 
 from __future__ import annotations
 
@@ -64,6 +65,15 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", type=Path, default=ROOT / "docs")
     p.add_argument("--against", type=Path, default=None,
                    help="the folder of the committed datasheet to compare with (such as docs)")
+    p = sub.add_parser("model", help="fit the Verilog-A model's parameters: handover/wicket_follower_params.spice",
+                       description="Characterise the extracted cell (build/extracted/wicket_follower.spice, from "
+                                   "`signoff extract signoff/follower.toml`) at the specification's corners and write "
+                                   "the model's parameter file, one .model card a process corner.")
+    p = sub.add_parser("model-check", help="the Verilog-A model against the extracted netlist at six points",
+                       description="Compile handover/wicket_follower.va with OpenVAF, run the dc, ac, loop and offset "
+                                   "benches with the extracted netlist and with the model at the six check points, "
+                                   "and write build/reports/model_check.md; exit 1 where a figure is out of its "
+                                   "tolerance and not a listed miss (tests/cases/model_check_misses.txt).")
     p = sub.add_parser("wiring", help="the drawn cell's capacitances from an RC extraction -> the wiring allowance",
                        description="Sum the capacitors of an extracted netlist of the cell between each two nets and "
                                    "write the sizing engine's wiring allowance.")
@@ -107,6 +117,8 @@ def main(argv: list[str] | None = None) -> int:
             return size_command(args)
         if args.command == "datasheet":
             return datasheet_command(args)
+        if args.command in ("model", "model-check"):
+            return model_command(args)
         if args.command == "wiring":
             from . import wiring
             out = args.out or wiring.WIRING
@@ -159,6 +171,31 @@ def datasheet_command(args) -> int:
               f"figure needs `make datasheet` after its sign-off run", file=sys.stderr)
         return 1
     print(f"datasheet: every figure as in {args.against}/datasheet.md, within its printed rounding")
+    return 0
+
+
+def model_command(args) -> int:
+    from .handover import model
+    try:
+        if args.command == "model":
+            print(f"wrote {model.make_params()}")
+            return 0
+        points = model.check_points()
+        lines, seconds = model.check(points=points)
+        listed = model.read_misses()
+        text = model.report(lines, seconds, points, listed)
+    except model.ModelError as err:
+        print(f"wicket-sizer {args.command}: {err}", file=sys.stderr)
+        return 2
+    model.REPORT.parent.mkdir(parents=True, exist_ok=True)
+    model.REPORT.write_text(text)
+    print(text)
+    print(f"wrote {model.REPORT}")
+    unlisted = [ln for ln in lines if not ln.ok and model.key(ln) not in listed]
+    if unlisted:
+        print(f"model-check: {len(unlisted)} figures out of tolerance and not listed: "
+              + ", ".join(model.key(ln) for ln in unlisted), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -20,6 +20,24 @@ ERROR_LINE = re.compile(r"^\s*(error|.*\berror:|.*could not find|.*unknown (subc
                         r"|.*singular matrix|.*timestep too small|.*simulation\(s\) aborted|.*fatal)", re.I)
 
 
+# A line that ngspice's print writes for a scalar: 'name = number'.
+PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def printed(text: str) -> dict[str, list[float]]:
+    """The 'name = number' lines of an ngspice log, each name's numbers in the order printed; a line whose value is
+    no number is left out (a figure that a reader needs and does not find there is the reader's error to raise)."""
+    found: dict[str, list[float]] = {}
+    for line in text.splitlines():
+        m = PRINTED.match(line)
+        if m:
+            try:
+                found.setdefault(m.group(1), []).append(float(m.group(2)))
+            except ValueError:
+                continue
+    return found
+
+
 class NgspiceError(RuntimeError):
     """An ngspice run that failed; the message names its log."""
 

@@ -166,23 +166,13 @@ def read_wave(path: Path, columns: tuple[str, ...]) -> dict[str, list[float]]:
     return out
 
 
-_PRINTED = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
 def printed(path: Path) -> dict[str, list[float]]:
     """The 'name = number' lines of a run's log, as ngspice's print writes them; a missing log raises."""
+    from ..ngspice import printed as printed_text
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{_rel(path)}: no run log")
-    found: dict[str, list[float]] = {}
-    for raw in path.read_text(errors="replace").splitlines():
-        m = _PRINTED.match(raw)
-        if m:
-            try:
-                found.setdefault(m.group(1), []).append(float(m.group(2)))
-            except ValueError:
-                continue
-    return found
+    return printed_text(path.read_text(errors="replace"))
 
 
 def offset_samples(run: Path, corner: str) -> dict[str, list[float]]:
