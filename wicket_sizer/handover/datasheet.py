@@ -846,6 +846,11 @@ def markdown(report, rows, corners, pins, size, bbox, design, window, edges, wor
                  f"{fmt(r.margin, 4)} | {typ} | {r.status} |")
     L += [
         "",
+        "The gain rows' figures are the dc bench's central differences over +-5 mV under signoff's ngspice settings, "
+        "where each point of the sweep on the extracted cell takes gmin stepping; at ngspice's default tolerance "
+        "they carry an error of up to some 3e-3 (at tt_27_3v3 gain_min reads 0.99918 at reltol 1e-6; design review "
+        "DR-77).",
+        "",
         "Stretch rows (measured, no limit): least and greatest over the corners.",
         "",
         "| row | least | corner | greatest | corner | typical | unit |",
