@@ -889,6 +889,27 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-82. signoff runs a fault's Monte Carlo one sample at a time; CI took 48.7 minutes.
+     - The clean-clone CI of commit 3063511 took 48 min 43 s, over the 45-minute line: signoff's faults 1,340 s,
+       of which mb2_weak's offset row ran its 520 samples one after another from 17:24 to 17:46 (about 2.5 s a
+       run, the kit's models and the 7,900-line extraction read each time, three operating points each with gmin
+       stepping); the spec check runs the same 520 runs in parallel in 354 s. ngspice options on the offset bench
+       (noopiter, gminsteps=0, reltol=1e-4) moved a run between 2.3 and 3.5 s, not enough to matter.
+     - medium (the CI line)
+     - None yet: the serial fault run is signoff's; the project's share is pytest's long pole (the second sizing,
+       731 s) and the steps added by this issue (make model-check, make window), which the fourth review's
+       repairs (issue 31) take up.
+     - .ci/run's step times.
+     - CI under 45 minutes with the model check: pytest's second sizing and the offset tests shortened (issue 31).
+   * - DR-81. The datasheet's response data above 500 MHz differ between clones.
+     - The clean-clone CI of commit 3063511 regenerated the Bode and return-ratio data with differences past
+       their printed step from about 500 MHz up (2e-3 dB there, 0.26 dB and 0.6 deg at 10 GHz), while two runs in
+       the repository agreed; every line of datasheet.md agreed. ``make datasheet-check`` failed the run.
+     - low (the data far above the crossover; a CI failure, not a wrong figure)
+     - The plotted responses stop at 1 GHz and are printed to 0.01 dB and 0.1 deg; the CI clone's run then agreed
+       with the committed datasheet within its printed rounding.
+     - ``make datasheet-check`` in ``make test``.
+     - Nothing.
    * - DR-80. The supply current moves over the input window; the model's first fit took it at the middle.
      - The dc bench's idd_ua is the largest current over the window's sweep; the first model drew a fixed multiple
        of the reference current, fitted at Vin = 1.9 V, and read 448.82 uA at ff_m40_5v5 against the extracted

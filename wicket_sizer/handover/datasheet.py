@@ -412,12 +412,18 @@ def same_frequencies(waves: dict[str, dict[str, list[float]]], what: str) -> lis
     return freqs[0]
 
 
+# The plotted responses stop at 1 GHz and are printed to 0.01 dB and 0.1 deg: above some 500 MHz the extraction of a
+# clean clone read up to 0.26 dB and 0.6 deg off the repository's at 10 GHz (design review DR-81).
+PLOT_STOP_HZ = 1e9
+
+
 def bode_csv(waves: dict[str, dict[str, list[float]]], db: str, deg: str, what: str) -> str:
     freqs = same_frequencies(waves, what)
-    header, cols = ["frequency_hz"], [[fmt(f, 6) for f in freqs]]
+    keep = [k for k, f in enumerate(freqs) if f <= PLOT_STOP_HZ * (1 + 1e-9)]
+    header, cols = ["frequency_hz"], [[fmt(freqs[k], 6) for k in keep]]
     for corner, w in waves.items():
         header += [f"{corner}_db", f"{corner}_deg"]
-        cols += [[f"{v:.3f}" for v in w[db]], [f"{v:.2f}" for v in w[deg]]]
+        cols += [[f"{w[db][k]:.2f}" for k in keep], [f"{w[deg][k]:.1f}" for k in keep]]
     return _csv_text(header, cols)
 
 
