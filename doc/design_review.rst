@@ -889,7 +889,7 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
-   * - DR-82. signoff runs a fault's Monte Carlo one sample at a time; CI took 48.7 minutes.
+   * - DR-82. signoff runs a fault's Monte Carlo one sample at a time; one CI took 48.7 minutes.
      - The clean-clone CI of commit 3063511 took 48 min 43 s, over the 45-minute line: signoff's faults 1,340 s,
        of which mb2_weak's offset row ran its 520 samples one after another from 17:24 to 17:46 (about 2.5 s a
        run, the kit's models and the 7,900-line extraction read each time, three operating points each with gmin
@@ -899,8 +899,10 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - None yet: the serial fault run is signoff's; the project's share is pytest's long pole (the second sizing,
        731 s) and the steps added by this issue (make model-check, make window), which the fourth review's
        repairs (issue 31) take up.
-     - .ci/run's step times.
-     - CI under 45 minutes with the model check: pytest's second sizing and the offset tests shortened (issue 31).
+     - .ci/run's step times. The clean-clone CI of commit be9b5d1, with make model-check (80 s) and make window
+       (48 s) added, took 43 min 43 s (faults 992 s, pytest 773 s): the serial fault run varies by some 6 minutes
+       from run to run.
+     - A margin under the 45-minute line: pytest's second sizing and the offset tests shortened (issue 31).
    * - DR-81. The datasheet's response data above 500 MHz differ between clones.
      - The clean-clone CI of commit 3063511 regenerated the Bode and return-ratio data with differences past
        their printed step from about 500 MHz up (2e-3 dB there, 0.26 dB and 0.6 deg at 10 GHz), while two runs in
