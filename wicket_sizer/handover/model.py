@@ -275,20 +275,14 @@ def fit_dc(vin: np.ndarray, vout: np.ndarray, a0db: float, vmid: float, idd: np.
     that the model's closed loop gives Vout back), and the clamp's knees from the edges of the range where the
     incremental gain stays within the gain rows' bars around vmid: a knee lies HCLAMP_V ln(A0/49 - 1) inside its
     edge, where the clamp's slope leaves A0 times it at 49, the closed loop's gain at 0.98."""
+    from ..measure import MeasureError, gain_edges
     a0 = 10 ** (a0db / 20)
-    gain = np.gradient(vout, vin)
-    k = int(np.argmin(np.abs(vin - vmid)))
-    inside = (gain >= GAIN_BARS[0]) & (gain <= GAIN_BARS[1])
-    if not inside[k]:
-        raise ModelError(f"the gain at the window's middle ({gain[k]:.4f}) is outside its bars")
-    lo = k
-    while lo > 0 and inside[lo - 1]:
-        lo -= 1
-    hi = k
-    while hi < vin.size - 1 and inside[hi + 1]:
-        hi += 1
+    try:
+        edge_lo, edge_hi = gain_edges(vin, vout, GAIN_BARS[0], GAIN_BARS[1], vmid)
+    except MeasureError as err:
+        raise ModelError(f"the window's edges: {err}") from None
     sel = np.abs(vin - vmid) <= VFIT_V + 1e-9
-    if not (inside[sel].all()):
+    if edge_lo > vmid - VFIT_V + 1e-9 or edge_hi < vmid + VFIT_V - 1e-9:
         raise ModelError(f"the gain leaves its bars within {VFIT_V:g} V of the window's middle")
     x = vin[sel] - vmid
     vos = vout[sel] * (1 + 1 / a0) - vin[sel]
@@ -298,8 +292,8 @@ def fit_dc(vin: np.ndarray, vout: np.ndarray, a0db: float, vmid: float, idd: np.
     if idd is not None:   # the supply current over the reference's, less 1, quadratic in x over the window
         k2, k1, k0 = np.polyfit(x, idd[sel] / ibias_a - 1.0, 2)
         supply = {"kdd": float(k0), "kddx": float(k1), "kddxx": float(k2)}
-    return {**{f"vos{k}": float(c) for k, c in enumerate(coef)}, **supply, "vlo": float(vin[lo]) + knee,
-            "vhi": float(vin[hi]) - knee, "edge_lo": float(vin[lo]), "edge_hi": float(vin[hi])}
+    return {**{f"vos{k}": float(c) for k, c in enumerate(coef)}, **supply, "vlo": edge_lo + knee,
+            "vhi": edge_hi - knee, "edge_lo": edge_lo, "edge_hi": edge_hi}
 
 
 def corner_figures(name: str, folder: Path, log: str, vmid: float, half: float) -> dict[str, float]:
