@@ -900,8 +900,9 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        731 s) and the steps added by this issue (make model-check, make window), which the fourth review's
        repairs (issue 31) take up.
      - .ci/run's step times. The clean-clone CI of commit be9b5d1, with make model-check (80 s) and make window
-       (48 s) added, took 43 min 43 s (faults 992 s, pytest 773 s): the serial fault run varies by some 6 minutes
-       from run to run.
+       (48 s) added, took 43 min 43 s (faults 992 s, pytest 773 s); that of commit de5c59b took 50 min 33 s
+       (faults 1,275 s, pytest 824 s): the serial fault run varies by some 5 minutes from run to run, and the CI
+       stays over its 45-minute line in about half of the runs.
      - A margin under the 45-minute line: pytest's second sizing and the offset tests shortened (issue 31).
    * - DR-81. The datasheet's response data above 500 MHz differ between clones.
      - The clean-clone CI of commit 3063511 regenerated the Bode and return-ratio data with differences past
