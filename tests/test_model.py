@@ -4,14 +4,13 @@ The parameter file's reader is held to a missing file, a garbled value, an unkno
 of another module; the check to a missing .osdi, a missing extracted netlist and a point whose process has no card,
 each failing with its reason before any run. The fit is held to hand figures: a process's card reproduces figures
 made from known coefficients at its corners and predicts a point between them; the return ratio's crossover and
-margin against a two-pole loop solved by hand. The tolerance rule is held just past each kind of bar in both
+margin against a two-pole loop solved in closed form. The tolerance rule is held just past each kind of bar in both
 senses. One case runs ngspice: the committed parameters with the double pole's frequency doubled must move some
 figure of the check at tt_27_3v3 out of its tolerance (build/extracted and build/benches, which `make test` builds
-before pytest, and openvaf on PATH).
+before pytest, and openvaf on PATH; without it the case fails).
 """
 
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -89,7 +88,7 @@ def test_fit_process_reproduces_known_coefficients_and_predicts_between():
     card, worst = md.fit_process(figures, "tt")
     assert [card[f"a0db_{t}"] for t in md.TERMS] == pytest.approx([2, 0.3, -0.1, 0.05, 0.2])
     assert max(worst.values()) < 1e-12
-    # tt at 85 C and 4.2 V, by hand: t = 0.58, v = 0.9
+    # tt at 85 C and 4.2 V, from the same coefficients: t = 0.58, v = 0.9
     assert md.evaluate(card, "lp2", 85, 4.2) == pytest.approx(2 + 0.3 * 0.58 - 0.09 + 0.05 * 0.522 + 0.2 * 0.3364)
     card_ss, _ = md.fit_process(figures, "ss")
     assert card_ss["a0db_tt"] == 0.0
@@ -152,7 +151,6 @@ def test_misses_list_reads_and_refuses_garbled_lines(tmp_path):
     assert md.read_misses(tmp_path / "none.txt") == {}
 
 
-@pytest.mark.skipif(shutil.which("openvaf") is None, reason="never skipped in CI: .ci/run requires openvaf")
 def test_a_doubled_pole_fails_the_check(tmp_path):
     # Case: the committed parameters with tt's double pole at twice its frequency (lp2_0 + log10 2). At tt_27_3v3 the
     # committed card holds every AC figure; the patched one must put some AC figure out of its tolerance.

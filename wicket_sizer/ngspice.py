@@ -42,7 +42,7 @@ class NgspiceError(RuntimeError):
     """An ngspice run that failed; the message names its log."""
 
 
-def run(deck: str, folder: Path, outputs: tuple[str, ...] = (), timeout_s: float = 600) -> str:
+def run(deck: str, folder: Path, outputs: tuple[str, ...] = (), timeout_s: float | None = 600) -> str:
     """Write deck.sp in folder, run `ngspice -b` there with OMP_NUM_THREADS=1 and a fixed seed, and return the log.
 
     The seed line goes right after the title. outputs are files the deck must write into folder."""

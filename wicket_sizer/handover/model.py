@@ -185,7 +185,7 @@ def _run_char(args) -> tuple[str, dict]:
     corner, netlist = args
     folder = RUNS / "char" / corner.name
     log = ngspice.run(char_deck(corner, netlist), folder, ("dc.txt", "loop_0.txt", "loop_1.txt", "loop_2.txt"),
-                      timeout_s=1800)
+                      timeout_s=None)   # no wall-clock limit: a run is bounded by its sweep's points
     return corner.name, {"log": log, "folder": str(folder)}
 
 
@@ -435,7 +435,7 @@ def _run_bench(args) -> tuple[tuple[str, str, str], dict[str, list[float]], floa
     kind, corner, bench, cell_lines, runs = args
     folder = Path(runs) / "check" / kind / corner.name / bench
     start = time.monotonic()
-    log = ngspice.run(bench_deck(bench, corner, cell_lines), folder, BENCH_OUTPUTS[bench], timeout_s=1800)
+    log = ngspice.run(bench_deck(bench, corner, cell_lines), folder, BENCH_OUTPUTS[bench], timeout_s=None)
     seconds = time.monotonic() - start
     found = printed(log)
     if bench == "ac":
