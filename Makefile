@@ -24,7 +24,7 @@ TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
-.PHONY: all venv tables size netlist layout lef datasheet datasheet-check model model-check structure table gyrator signoff window crossings crossing-attempts wiring test clean
+.PHONY: all venv tables size netlist layout lef datasheet datasheet-check model model-check structure table gyrator signoff window crossings crossing-attempts wiring test pytest clean
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -151,6 +151,14 @@ PYTEST_GROUPS := tests/test_reproducible.py tests/test_sizing.py tests/test_offs
                  tests,--ignore=tests/test_reproducible.py,--ignore=tests/test_sizing.py,--ignore=tests/test_offset.py
 
 test: tables netlist layout structure table gyrator model-check
+	@$(MAKE) --no-print-directory pytest
+	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
+	t=$$SECONDS; $(MAKE) --no-print-directory window; echo "time: window $$((SECONDS - t)) s"
+	$(MAKE) --no-print-directory datasheet-check
+
+# pytest alone, as `make test` runs it (after the steps whose outputs some tests read: the table's runs, the
+# extraction of model-check).
+pytest:
 	@t=$$SECONDS; rm -rf build/pytest; mkdir -p build/pytest; pids=(); n=0; \
 	for g in $(PYTEST_GROUPS); do \
 	  n=$$((n + 1)); \
@@ -159,10 +167,9 @@ test: tables netlist layout structure table gyrator model-check
 	done; \
 	fail=0; for p in $${pids[@]}; do wait $$p || fail=1; done; \
 	n=0; for g in $(PYTEST_GROUPS); do n=$$((n + 1)); echo "== pytest $$(tr , ' ' <<< $$g)"; cat build/pytest/group$$n.log; done; \
+	echo "== the ten slowest test stages of all groups (s)"; \
+	grep -hE '^[0-9.]+s (setup|call|teardown) ' build/pytest/group*.log | sort -rn | head -10; \
 	echo "time: pytest $$((SECONDS - t)) s ($(words $(PYTEST_GROUPS)) groups at once)"; exit $$fail
-	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
-	t=$$SECONDS; $(MAKE) --no-print-directory window; echo "time: window $$((SECONDS - t)) s"
-	$(MAKE) --no-print-directory datasheet-check
 
 clean:
 	rm -rf build

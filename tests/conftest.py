@@ -16,8 +16,9 @@ def run_ngspice_raw(deck: str, folder: Path) -> tuple[int, str]:
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env,
-                          timeout=300)
+    # No wall-clock limit: a run is bounded by its deck's counts, a hang by CI's limit (a verdict that hung on the
+    # machine's speed would be a limit by seconds).
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
     return done.returncode, done.stdout + done.stderr
 
 

@@ -86,6 +86,17 @@ def test_dc_bench_fails_without_its_cell(tmp_path):
     assert "unknown subckt" in out.lower() or "error" in out.lower()
 
 
+def test_the_tests_runner_fails_a_run_with_its_log_and_sets_no_wall_clock_limit(tmp_path):
+    # Case: conftest's run_ngspice, which carries no time-out (design review DR-83), on a deck with no cell: the test
+    # fails (pytest.fail), and its message holds ngspice's own error line.
+    import inspect
+    import conftest
+    assert "timeout" not in inspect.getsource(conftest.run_ngspice_raw)
+    deck = "* dc bench without a cell\n" + HEADER + bench("dc").split("\n", 1)[1]
+    with pytest.raises(pytest.fail.Exception, match=r"(?is)ngspice failed.*unknown subckt"):
+        run_ngspice(deck, tmp_path)
+
+
 def ac_standin(f0_hz: float, q: float) -> str:
     """conftest's lowpass stand-in with a -60 dB supply coupling in series with the buffer, since the bench's psrr
     line has no dB figure for none."""

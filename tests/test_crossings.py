@@ -112,6 +112,25 @@ def test_a_failing_signoff_fails(monkeypatch):
         cr.run_sim()
 
 
+@pytest.mark.parametrize("printed, says", [
+    ("", "no dc line for 17 of 17 corners"),
+    ("GARBLED", "unread figure 'gain_min=none'"),
+], ids=["no output", "garbled output"])
+def test_a_run_that_exits_0_with_no_or_garbled_output_fails(monkeypatch, printed, says):
+    # Case: the runner has no time-out (design review DR-83); signoff sim exits 0 but prints nothing, or a garbled
+    # line: the run's figures can't be read, and the reading raises rather than giving a figure. subprocess.run
+    # is replaced; signoff itself is not run.
+    import inspect
+    assert "timeout" not in inspect.getsource(cr.run_sim)
+    if printed == "GARBLED":
+        printed = _without(CAPTURED, "sf_m40_3v0") + "\ndc sf_m40_3v0: gain_min=none, gain_max=1.0008, idd_ua=259.95\n"
+    def fake_run(command, **kwargs):
+        return subprocess.CompletedProcess(command, 0, stdout=printed, stderr="")
+    monkeypatch.setattr(cr.subprocess, "run", fake_run)
+    with pytest.raises(CrossingsError, match=says):
+        cr.parse(cr.run_sim(), CORNERS)
+
+
 # ---------------------------------------------------------------------------------------------------------------
 # 3. the judgement and the worst pick
 

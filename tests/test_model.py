@@ -63,6 +63,12 @@ def test_check_refuses_before_running(tmp_path):
     osdi.write_bytes(b"")
     with pytest.raises(md.ModelError, match="no extracted netlist"):
         md.check(params=params, osdi=osdi, netlist=tmp_path / "none.spice", points=tt_point, compile_first=False)
+    # An earlier check's extracted figures that lack a bench at the point: refused before any run.
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text("* stand-in\n")
+    partial = {("extracted", "tt_27_3v3", "dc"): {"gain_min": [1.0]}}
+    with pytest.raises(md.ModelError, match="no (ac|loop|offset) bench at tt_27_3v3"):
+        md.check(params=params, osdi=osdi, netlist=netlist, points=tt_point, compile_first=False, extracted=partial)
 
 
 def test_check_points_hold_one_point_between_corners():
@@ -153,7 +159,9 @@ def test_misses_list_reads_and_refuses_garbled_lines(tmp_path):
 
 def test_a_doubled_pole_fails_the_check(tmp_path):
     # Case: the committed parameters with tt's double pole at twice its frequency (lp2_0 + log10 2). At tt_27_3v3 the
-    # committed card holds every AC figure; the patched one must put some AC figure out of its tolerance.
+    # committed card holds every AC figure; the patched one must put some AC figure out of its tolerance. The
+    # extracted netlist's benches run once, for the clean check; the patched check compares its model runs with
+    # those figures.
     assert md.EXTRACTED.is_file(), "`make test` extracts the cell before pytest (make model-check)"
     text = md.PARAMS.read_text()
     card = md.read_params(md.PARAMS)["tt"]
@@ -163,8 +171,12 @@ def test_a_doubled_pole_fails_the_check(tmp_path):
     patched.write_text(text.replace(old, f"lp2_0={card['lp2_0'] + math.log10(2):.8g}"))
     point = [cn.load_corners()["tt_27_3v3"]]
     osdi = tmp_path / "model.osdi"
-    clean, _ = md.check(points=point, osdi=osdi, runs=tmp_path / "clean")
-    doubled, _ = md.check(params=patched, points=point, osdi=osdi, compile_first=False, runs=tmp_path / "doubled")
+    raw = {}
+    clean, _ = md.check(points=point, osdi=osdi, runs=tmp_path / "clean", keep=raw)
+    # The extracted side is the same netlist at the same point: its figures of the clean check are compared again.
+    doubled, seconds = md.check(params=patched, points=point, osdi=osdi, compile_first=False,
+                                runs=tmp_path / "doubled", extracted=raw)
+    assert seconds["extracted"] == 0.0 and not (tmp_path / "doubled" / "check" / "extracted").exists()
     ac = ("bw_mhz", "peaking_db", "fu_mhz", "pm_deg")
     assert all(ln.ok for ln in clean if ln.figure in ac)
     assert any(not ln.ok for ln in doubled if ln.figure in ac)

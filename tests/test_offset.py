@@ -228,17 +228,31 @@ def test_read_offsets_refuses_a_missing_sample():
 
 def test_predicted_sigma_against_a_monte_carlo_in_ngspice(tmp_path):
     # Case: the committed design point at tt_27_3v3 on its schematic: the table's Monte Carlo deck, 200 copies with
-    # their own mismatch, fixed seed. Figures, when this test was written: predicted 1.72 mV at mid-window, the
-    # copies' sigma 1.815 mV (seeds 2 and 3 of the same deck read 1.88 and 1.69 mV). Tolerance 15 %: a 200-sample
-    # sigma scatters by about 5 % (one sigma), and the errors this guards against (a pair's sqrt(2), or the area
-    # of one finger in place of the device's) are 41 % and more.
+    # their own mismatch, fixed seed. The deck is the one `make table` runs (make test runs it before pytest), so it
+    # is read from that run, not run a second time: its deck must be the one offset_deck writes for the committed
+    # point on the table's own netlist, and that netlist the one the committed point renders, else the case fails.
+    # Figures, when this test was written: predicted 1.72 mV at mid-window, the copies' sigma 1.815 mV (seeds 2
+    # and 3 of the same deck read 1.88 and 1.69 mV). Tolerance 15 %: a 200-sample sigma scatters by about 5 % (one
+    # sigma), and the errors this guards against (a pair's sqrt(2), or the area of one finger in place of the
+    # device's) are 41 % and more.
+    from wicket_sizer import ngspice
     from wicket_sizer.netlist import write_all
+    from wicket_sizer.table.follower import RUNS
     d = load_design()
     c = corner("tt_27_3v3")
-    written = write_all(ROOT / "designs" / "wicket_follower.design.json", SPEC, tmp_path / "views")
-    netlist = next(p for p in written if p.suffix == ".spice")
     spec = load_spec(SPEC)
-    sim = read_offsets(run_ngspice(offset_deck(d, c, spec["_window"], netlist), tmp_path / "mc"))
+    views = RUNS.parent / "views"
+    table_netlist = (views / f"{d.cell}.spice").resolve()
+    run = RUNS / c.name / "offset"
+    assert (run / "deck.sp").is_file() and (run / "ngspice.log").is_file(), \
+        f"no Monte Carlo run of `make table` in {run}: make table runs it"
+    written = write_all(ROOT / "designs" / "wicket_follower.design.json", SPEC, tmp_path / "views")
+    fresh = next(p for p in written if p.suffix == ".spice")
+    assert table_netlist.read_text() == fresh.read_text(), "the table ran on another design point: run make table"
+    title, _, body = offset_deck(d, c, spec["_window"], table_netlist).partition("\n")
+    assert (run / "deck.sp").read_text() == f"{title}\n.option seed={ngspice.SEED}\n{body}", \
+        "the table's Monte Carlo deck is not the one this case reads: run make table"
+    sim = read_offsets((run / "ngspice.log").read_text())
     f = Follower(d, c)
     for point in ("lo", "mid", "hi"):
         op = f.solve(spec["_window"].at(point))

@@ -164,7 +164,8 @@ def both_columns(tmp_path_factory):
     netlist = next(p for p in written if p.suffix == ".spice").resolve()
     bench = next(p for p in written if p.name == "window.sp")
     loop_bench = next(p for p in written if p.name == "loop.sp")
-    sim = simulate(design, [c], spec["_window"], netlist, bench, loop_bench, out=out / "runs")[c.name]
+    # No test of this file reads the offset: the 200-copy Monte Carlo is left out (test_offset.py holds it).
+    sim = simulate(design, [c], spec["_window"], netlist, bench, loop_bench, out=out / "runs", offset=False)[c.name]
     return calc, sim, spec["_window"]
 
 

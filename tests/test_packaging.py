@@ -59,14 +59,14 @@ def installed(tmp_path_factory):
         shutil.copy2(ROOT / name, src / name)
     shutil.copytree(ROOT / "wicket_sizer", src / "wicket_sizer", ignore=shutil.ignore_patterns("__pycache__"))
     venv = tmp / "venv"
-    subprocess.run([sys.executable, "-m", "venv", str(venv)], check=True, capture_output=True, timeout=300)
+    subprocess.run([sys.executable, "-m", "venv", str(venv)], check=True, capture_output=True)
     python = venv / "bin" / "python"
     site = subprocess.run([str(python), "-c", "import sysconfig; print(sysconfig.get_paths()['purelib'])"],
                           check=True, capture_output=True, text=True).stdout.strip()
     (tmp / "empty_home").mkdir()
     env = dict(os.environ, PIP_DISABLE_PIP_VERSION_CHECK="1", HOME=str(tmp / "empty_home"))
     done = subprocess.run([str(python), "-m", "pip", "install", "-v", "--no-deps", str(src)], capture_output=True,
-                          text=True, env=env, cwd=tmp, timeout=600)
+                          text=True, env=env, cwd=tmp)
     assert done.returncode == 0, done.stdout[-3000:] + done.stderr[-3000:]
     # The project's own dependencies, from this interpreter's site-packages (its .pth files are not run).
     (Path(site) / "project_deps.pth").write_text(sysconfig.get_paths()["purelib"] + "\n")
@@ -88,7 +88,7 @@ def test_non_editable_install_renders_a_netlist(installed):
     code = ("import sys, wicket_sizer; from wicket_sizer.design import load_design; "
             "from wicket_sizer.netlist import render_cell; print(wicket_sizer.__file__, file=sys.stderr); "
             f"sys.stdout.write(render_cell(load_design({str(ROOT / 'designs' / 'wicket_follower.design.json')!r})))")
-    done = subprocess.run([str(python), "-c", code], capture_output=True, text=True, cwd=tmp, timeout=120)
+    done = subprocess.run([str(python), "-c", code], capture_output=True, text=True, cwd=tmp)
     assert done.returncode == 0, done.stderr[-3000:]
     assert done.stderr.strip().startswith(str(tmp / "venv")), done.stderr
     assert done.stdout.splitlines()[1:] == render_cell(load_design()).splitlines()[1:]

@@ -216,6 +216,35 @@ def test_dc_misses_counts_a_failed_corner():
     assert [m[:2] for m in got] == [("window", "ss_125_3v0")]
 
 
+@pytest.mark.parametrize("fails_at", [None, "p1", "p4"], ids=["no failure", "fails in the first part",
+                                                          "fails in the second part"])
+def test_solve_all_in_parts_joins_as_one_corner_solve(monkeypatch, fails_at):
+    # Case: solve_all with a corner's 6 points in 2 tasks (SOLVE_PARTS), the solve replaced by a stand-in that
+    # records each point's input and fails at fails_at, as solve_corner does (the ops before it kept, the rest not
+    # solved). Hand figure: the joined result is solve_corner's over all 6 points in one task: the ops in the
+    # points' order up to the failure, and the failure's message; the second corner is not mixed in.
+    points = {f"p{k}": 1.0 + 0.1 * k for k in range(6)}
+
+    def stand_in(args):
+        _design, c, part = args
+        ops = {}
+        for name, vin in part.items():
+            if name == fails_at:
+                return sz.CornerDC(c.name, ops, f"no operating point at Vin = {vin:.3f} V")
+            ops[name] = (c.name, vin)
+        return sz.CornerDC(c.name, ops)
+    monkeypatch.setattr(sz, "_solve_task", stand_in)
+    corners = [corner("tt_27_3v3"), corner("ss_125_3v0")]
+    whole = {c.name: stand_in((None, c, points)) for c in corners}
+    monkeypatch.setattr(sz, "SOLVE_PARTS", 2)
+    (got,) = sz.solve_all([None], corners, points, workers=1)
+    assert list(got) == [c.name for c in corners]
+    for name in got:
+        assert list(got[name].ops.items()) == list(whole[name].ops.items())
+        assert got[name].failed == whole[name].failed
+    assert bool(got["tt_27_3v3"].failed) == (fails_at is not None)
+
+
 def spec_with(changes):
     """designs/follower.toml as load_spec reads it, with (table, key) -> value changed; value None drops the key,
     a key None drops the table."""
@@ -564,7 +593,7 @@ def test_two_size_runs_at_once_agree_and_write_only_their_paths(tmp_path):
     before = tree_state(ROOT)
     runs = [run_cli(["size", "--spec", str(spec), "--out", str(given / f"dp{k}.json"), "--plot",
                      str(given / f"plot{k}.png")], tmp_path / "cwd") for k in (1, 2)]
-    done = [r.communicate(timeout=1200) for r in runs]
+    done = [r.communicate() for r in runs]
     for r, (out, err) in zip(runs, done):
         assert r.returncode == 0, err[-3000:]
     assert (given / "dp1.json").read_bytes() == (given / "dp2.json").read_bytes()
@@ -584,7 +613,7 @@ def test_table_writes_where_its_options_say(tmp_path):
     given = tmp_path / "given"
     r = run_cli(["table", "--corners", "tt_27_3v3", "--build", str(given), "--out", str(given / "table.md")],
                 tmp_path / "cwd")
-    out, err = r.communicate(timeout=1200)
+    out, err = r.communicate()
     assert r.returncode == 0, err[-3000:]
     assert (given / "table.md").read_text().startswith("# wicket_follower")
     assert sorted(p.name for p in given.iterdir()) == ["reports", "table.md"]

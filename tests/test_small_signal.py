@@ -82,6 +82,29 @@ def test_grid_figures_against_exact(second_simulation):
     assert float(fu) == pytest.approx(model["f_u_hz"], rel=0.01)
 
 
+def test_many_rz_by_rank_one_updates_against_a_solve_each(second_simulation):
+    # Case: on_grid_rz (every RZ from one solve at the first by Sherman-Morrison, stage 2's reading) against on_grid
+    # with each RZ solved on its own, at RZ from half to four times the point's, the point's first and last, and
+    # at 1 ohm and 1 Mohm. Tolerance 1e-9 relative on the bandwidth and the crossover, 1e-7 deg on the margin: a
+    # wrong sign or a factor in the update moves them by per cent. The first RZ's figures equal on_grid's exactly.
+    g = second_simulation
+    rz = np.array([g["rz"], 0.5 * g["rz"], 2.0 * g["rz"], 4.0 * g["rz"], 1.0, 1e6])
+    bw, pm, fu = ss.on_grid_rz(g["dev"], 1e-12, g["cc"], rz)
+    for k, r in enumerate(rz):
+        one = ss.on_grid(g["dev"], 1e-12, g["cc"], float(r))
+        assert bw[k] == pytest.approx(float(one[0]), rel=1e-9), r
+        assert pm[k] == pytest.approx(float(one[1]), abs=1e-7), r
+        assert fu[k] == pytest.approx(float(one[2]), rel=1e-9), r
+    assert abs(pm[2] - pm[0]) > 1.0   # the RZ axis moves the margin: the update is not a no-op
+
+
+@pytest.mark.parametrize("bad", [0.0, -5e3, math.nan, math.inf])
+def test_rank_one_reading_refuses_a_garbled_rz(second_simulation, bad):
+    g = second_simulation
+    with pytest.raises(ss.ModelError, match="rz_ohm"):
+        ss.on_grid_rz(g["dev"], 1e-12, g["cc"], np.array([g["rz"], bad]))
+
+
 def test_reversed_transconductance_is_no_negative_feedback_loop(second_simulation):
     # Case: M2's gm reversed in sign, so the main loop's return ratio is negative at 10 Hz. exact must refuse the
     # margin, and on_grid must give -inf, never a number.

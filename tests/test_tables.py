@@ -149,6 +149,31 @@ def test_ngspice_missing_output_raises(tmp_path):
         ngspice.run("* quiet deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n", tmp_path, ("out.txt",))
 
 
+def test_a_failed_run_names_its_reason_with_no_wall_clock_limit(tmp_path):
+    # Case: the runner has no time-out since design review DR-83; a run that fails still fails, and says why. An
+    # unknown subcircuit: the error line is quoted. A deck that ngspice can't read to its end (an unclosed .control):
+    # no output file is written, and the message names the one expected. Hand figure: both raise NgspiceError.
+    import inspect
+    assert "timeout" not in inspect.signature(ngspice.run).parameters
+    with pytest.raises(ngspice.NgspiceError, match=r"(?i)nosuchcell.*ngspice.log"):
+        ngspice.run("* bad deck\nX1 a 0 nosuchcell\n.end\n", tmp_path / "a")
+    with pytest.raises(ngspice.NgspiceError, match=r"wrote no out\.txt|ngspice failed"):
+        ngspice.run("* cut deck\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n", tmp_path / "b", ("out.txt",))
+
+
+def test_a_garbled_output_of_a_run_raises(tmp_path):
+    # Case: a run that ends cleanly but whose output file (written by the deck itself with wrdata) is then cut to a
+    # header and a row that is not numbers: the reader raises naming the file's line.
+    ngspice.run("* wrdata deck\nR1 a 0 1k\nV1 a 0 1\n.control\nset wr_singlescale\nset wr_vecnames\n"
+                "dc V1 0 1 0.5\nwrdata out.txt v(a)\n.endc\n.end\n", tmp_path, ("out.txt",))
+    path = tmp_path / "out.txt"
+    assert ngspice.read_columns(path, ["v(a)"])["v(a)"] == pytest.approx([0.0, 0.5, 1.0])
+    head = path.read_text().splitlines()[0]
+    path.write_text(head + "\n0 garbled\n")
+    with pytest.raises(ngspice.NgspiceError, match="out.txt:2"):
+        ngspice.read_columns(path, ["v(a)"])
+
+
 def test_unparsed_output_line_raises(tmp_path):
     # Case: a wrdata file with one line that is not numbers, and one with a short row.
     path = tmp_path / "w.txt"

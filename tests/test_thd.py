@@ -167,7 +167,7 @@ def post(folder, via_env=True):
     env = dict(os.environ, SIGNOFF_DIR=str(folder)) if via_env else {k: v for k, v in os.environ.items()
                                                                      if k != "SIGNOFF_DIR"}
     return subprocess.run([sys.executable, "-m", "wicket_sizer.thd"], cwd=ROOT, env=env, capture_output=True,
-                          text=True, timeout=60)
+                          text=True)
 
 
 def test_post_prints_the_figure_from_the_runs_folder(tmp_path):

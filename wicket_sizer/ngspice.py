@@ -42,10 +42,12 @@ class NgspiceError(RuntimeError):
     """An ngspice run that failed; the message names its log."""
 
 
-def run(deck: str, folder: Path, outputs: tuple[str, ...] = (), timeout_s: float | None = 600) -> str:
+def run(deck: str, folder: Path, outputs: tuple[str, ...] = ()) -> str:
     """Write deck.sp in folder, run `ngspice -b` there with OMP_NUM_THREADS=1 and a fixed seed, and return the log.
 
-    The seed line goes right after the title. outputs are files the deck must write into folder."""
+    The seed line goes right after the title. outputs are files the deck must write into folder. No wall-clock limit
+    is set: a run is bounded by its own counts (ngspice's iteration limits, the deck's points and samples), and a
+    hang by the limit of the job that runs it (CI's), so that no verdict depends on the machine's speed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     title, _, body = deck.partition("\n")
@@ -55,12 +57,9 @@ def run(deck: str, folder: Path, outputs: tuple[str, ...] = (), timeout_s: float
     log = folder / "ngspice.log"
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env,
-                              timeout=timeout_s)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
     except FileNotFoundError:
         raise NgspiceError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise NgspiceError(f"ngspice ran past {timeout_s:.0f} s in {folder}") from None
     text = done.stdout + done.stderr
     log.write_text(text)
     bad = [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]

@@ -66,7 +66,6 @@ BENCHES = ("dc", "ac", "loop", "tran")
 # signoff refuses a configuration without a typical corner, so the specification's own tt_27_3v3 runs beside the
 # crossings as a reference: shown, judged and listed like them, but no crossing and no part of the worst figures.
 REFERENCE = "tt_27_3v3"
-SIM_TIMEOUT_S = 3600
 # figure a bench prints, its unit, the locked row that judges it, the row's bound, and the bench.
 FIGURES = (("gain_min", "V/V", "gain_min", "min", "dc"),
            ("gain_max", "V/V", "gain_max", "max", "dc"),
@@ -190,15 +189,14 @@ def git_state(root: Path = ROOT, report: Path = REPORT) -> tuple[str, bool]:
 
 
 def run_sim(config: Path = CONFIG, bench: str = "dc") -> str:
-    """signoff sim's output of one bench, one call for every corner of the configuration; a non-zero exit raises."""
+    """signoff sim's output of one bench, one call for every corner of the configuration; a non-zero exit raises.
+    No wall-clock limit is set here: signoff's own limit on a run and the calling job's bound a hang."""
     command = sim_command(config, bench)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env, timeout=SIM_TIMEOUT_S)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, env=env)
     except FileNotFoundError:
         raise CrossingsError("no signoff command on this machine") from None
-    except subprocess.TimeoutExpired:
-        raise CrossingsError(f"`{' '.join(command)}` took more than {SIM_TIMEOUT_S} s") from None
     text = done.stdout + done.stderr
     print(text, end="" if text.endswith("\n") else "\n")
     if done.returncode != 0:

@@ -184,8 +184,7 @@ def char_deck(corner: cn.Corner, netlist: Path) -> str:
 def _run_char(args) -> tuple[str, dict]:
     corner, netlist = args
     folder = RUNS / "char" / corner.name
-    log = ngspice.run(char_deck(corner, netlist), folder, ("dc.txt", "loop_0.txt", "loop_1.txt", "loop_2.txt"),
-                      timeout_s=None)   # no wall-clock limit: a run is bounded by its sweep's points
+    log = ngspice.run(char_deck(corner, netlist), folder, ("dc.txt", "loop_0.txt", "loop_1.txt", "loop_2.txt"))
     return corner.name, {"log": log, "folder": str(folder)}
 
 
@@ -435,7 +434,7 @@ def _run_bench(args) -> tuple[tuple[str, str, str], dict[str, list[float]], floa
     kind, corner, bench, cell_lines, runs = args
     folder = Path(runs) / "check" / kind / corner.name / bench
     start = time.monotonic()
-    log = ngspice.run(bench_deck(bench, corner, cell_lines), folder, BENCH_OUTPUTS[bench], timeout_s=None)
+    log = ngspice.run(bench_deck(bench, corner, cell_lines), folder, BENCH_OUTPUTS[bench])
     seconds = time.monotonic() - start
     found = printed(log)
     if bench == "ac":
@@ -480,8 +479,12 @@ def compare(results: dict, points: list[cn.Corner]) -> list[Line]:
 
 
 def check(params: Path = PARAMS, netlist: Path = EXTRACTED, osdi: Path = OSDI, compile_first: bool = True,
-          points: list[cn.Corner] | None = None, runs: Path = RUNS) -> tuple[list[Line], dict[str, float]]:
-    """Run the benches with both at every point; returns the comparison and the run times (extracted, model, s)."""
+          points: list[cn.Corner] | None = None, runs: Path = RUNS, keep: dict | None = None,
+          extracted: dict | None = None) -> tuple[list[Line], dict[str, float]]:
+    """Run the benches with both at every point; returns the comparison and the run times (extracted, model, s).
+    keep, where given, receives every bench's printed figures by (side, point, bench); extracted, where given, holds
+    the extracted side's figures of an earlier check at the same points (its keep), which are compared again in place
+    of running that side a second time (a check of another parameter file against the same extraction)."""
     points = points or check_points()
     cards = read_params(params)
     missing = sorted({c.process for c in points} - set(cards))
@@ -493,17 +496,25 @@ def check(params: Path = PARAMS, netlist: Path = EXTRACTED, osdi: Path = OSDI, c
         raise ModelError(f"{osdi}: no compiled model (OpenVAF writes it)")
     if not Path(netlist).is_file():
         raise ModelError(f"{netlist}: no extracted netlist (`signoff extract signoff/follower.toml` writes it)")
-    tasks = []
+    tasks, results = [], {}
     for c in points:
         cells = {"extracted": f".include {Path(netlist).resolve()}\n", "model": model_cell(c.process, params, osdi)}
         for kind, lines in cells.items():
             for bench in BENCH_OUTPUTS:
+                if kind == "extracted" and extracted is not None:
+                    if ("extracted", c.name, bench) not in extracted:
+                        raise ModelError(f"the earlier check holds no {bench} bench at {c.name} on the extracted "
+                                         "netlist")
+                    results[("extracted", c.name, bench)] = extracted[("extracted", c.name, bench)]
+                    continue
                 tasks.append((kind, c, bench, lines, runs))
-    results, seconds = {}, {"extracted": 0.0, "model": 0.0}
+    seconds = {"extracted": 0.0, "model": 0.0}
     with ProcessPoolExecutor(max_workers=ngspice.WORKERS) as pool:
         for key, found, s in pool.map(_run_bench, tasks):
             results[key] = found
             seconds[key[0]] += s
+    if keep is not None:
+        keep.update(results)
     return compare(results, points), seconds
 
 

@@ -91,10 +91,20 @@ BY_WIDTH = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg"
 
 
 def _bracket(axis: tuple[float, ...], x: float) -> tuple[int, float]:
-    """The grid interval of x on a rising axis and the weight of its upper end (clipped to the axis)."""
-    k = min(max(bisect.bisect_right(axis, x) - 1, 0), len(axis) - 2)
-    t = (x - axis[k]) / (axis[k + 1] - axis[k])
-    return k, min(max(t, 0.0), 1.0)
+    """The grid interval of x on a rising axis and the weight of its upper end (clipped to the axis). The solver's
+    hot path: written out so that it does the arithmetic of min(max(...)) without the calls."""
+    k = bisect.bisect_right(axis, x) - 1
+    if k < 0:
+        k = 0
+    elif k > len(axis) - 2:
+        k = len(axis) - 2
+    lo = axis[k]
+    t = (x - lo) / (axis[k + 1] - lo)
+    if t < 0.0:
+        t = 0.0
+    elif t > 1.0:
+        t = 1.0
+    return k, t
 
 
 class Device:
@@ -133,22 +143,69 @@ class Device:
         return _bracket(self._vsb, vsb), _bracket(self._vds, max(vds, self._vds[0])), _bracket(self._vgs, max(vgs, 0.0))
 
     def _value(self, arr: np.ndarray, w, log: bool = False) -> float:
+        """Trilinear interpolation of arr (VSB, VDS, VGS) at the weights w: the four (VSB, VDS) corners in the order
+        (a, b), (a, b + 1), (a + 1, b), (a + 1, b + 1), each linear in VGS, a corner of weight 0 left out."""
         (a, ta), (b, tb), (k, tk) = w
+        ua, ub, uk = 1 - ta, 1 - tb, 1 - tk
         total = 0.0
-        for ai, wa in ((a, 1 - ta), (a + 1, ta)):
-            for bi, wb in ((b, 1 - tb), (b + 1, tb)):
-                if wa * wb == 0:
-                    continue
-                row = arr[ai][bi]
-                total += wa * wb * ((1 - tk) * row[k] + tk * row[k + 1])
+        lo, hi = arr[a], arr[a + 1]
+        wt = ua * ub
+        if wt != 0:
+            row = lo[b]
+            total += wt * (uk * row[k] + tk * row[k + 1])
+        wt = ua * tb
+        if wt != 0:
+            row = lo[b + 1]
+            total += wt * (uk * row[k] + tk * row[k + 1])
+        wt = ta * ub
+        if wt != 0:
+            row = hi[b]
+            total += wt * (uk * row[k] + tk * row[k + 1])
+        wt = ta * tb
+        if wt != 0:
+            row = hi[b + 1]
+            total += wt * (uk * row[k] + tk * row[k + 1])
         return total
 
     def current_a(self, vgs: float, vds: float, vsb: float) -> float:
-        """Drain current magnitude of the whole device."""
+        """Drain current magnitude of the whole device. The solver's hot path: _weights and _value written out, the
+        same checks in the same order and the same arithmetic."""
         if vds <= 0:
             return 0.0
-        w = self._weights(vgs, vds, vsb)
-        i = math.exp(self._value(self._log_id, w))
+        if not (math.isfinite(vgs) and math.isfinite(vds) and math.isfinite(vsb)):
+            raise TableError(f"{self.fet.name}: VGS {vgs}, VDS {vds}, VSB {vsb} are not all finite")
+        ax_b, ax_d, ax_g = self._vsb, self._vds, self._vgs
+        if vsb < ax_b[0] - 1e-9 or vsb > ax_b[-1] + 1e-9:
+            raise TableError(f"{self.fet.name}: VSB = {vsb:.4g} V is outside the table's "
+                             f"{ax_b[0]:g} to {ax_b[-1]:g} V")
+        if vds > ax_d[-1] + 1e-9:
+            raise TableError(f"{self.fet.name}: VDS = {vds:.4g} V is above the table's {ax_d[-1]:g} V")
+        if vgs > ax_g[-1] + 1e-9:
+            raise TableError(f"{self.fet.name}: VGS = {vgs:.4g} V is above the table's {ax_g[-1]:g} V")
+        a, ta = _bracket(ax_b, vsb)
+        b, tb = _bracket(ax_d, vds if vds >= ax_d[0] else ax_d[0])
+        k, tk = _bracket(ax_g, vgs if vgs >= 0.0 else 0.0)
+        ua, ub, uk = 1 - ta, 1 - tb, 1 - tk
+        arr = self._log_id
+        lo, hi = arr[a], arr[a + 1]
+        total = 0.0
+        wt = ua * ub
+        if wt != 0:
+            row = lo[b]
+            total += wt * (uk * row[k] + tk * row[k + 1])
+        wt = ua * tb
+        if wt != 0:
+            row = lo[b + 1]
+            total += wt * (uk * row[k] + tk * row[k + 1])
+        wt = ta * ub
+        if wt != 0:
+            row = hi[b]
+            total += wt * (uk * row[k] + tk * row[k + 1])
+        wt = ta * tb
+        if wt != 0:
+            row = hi[b + 1]
+            total += wt * (uk * row[k] + tk * row[k + 1])
+        i = math.exp(total)
         if vgs < 0:  # below the grid's first VGS: decay at 40 mV a neper (only bracketing searches come here)
             i *= math.exp(vgs / 0.04)
         if vds < self._vds[0]:
@@ -246,6 +303,8 @@ class Follower:
         if mb0.current_a(self.vdd, self.vdd, 0.0) < self.ibias_a:
             raise DesignError(f"{c.name}: MB0 can't carry IBIAS = {design.ibias_ua:g} uA even with its gate at 0 V")
         self.vsg_b = brentq(lambda x: mb0.current_a(x, x, 0.0) - self.ibias_a, 1e-3, self.vdd, xtol=XTOL_V)
+        self._kept_inner: dict = {}
+        self._kept_v2: dict = {}
 
     def _mirror(self, name: str, v_drain: float) -> float:
         return self.dev[name].current_a(self.vsg_b, self.vdd - v_drain, 0.0)
@@ -259,13 +318,26 @@ class Follower:
         return vs / rs_ohm, vs
 
     def _inner(self, vin: float, v2: float, vout: float) -> tuple[float, float, float, float]:
-        """v4 and v3 at given v2 and OUT, with I1 and I2."""
+        """v4 and v3 at given v2 and OUT, with I1 and I2. Kept by its arguments for the Follower's life: the nested
+        searches come back to the same points (a search's ends, the root read again), and a value kept is the
+        value computed, bit for bit."""
+        key = (vin, v2, vout)
+        got = self._kept_inner.get(key)
+        if got is not None:
+            return got
         m1, m2 = self.dev["M1"], self.dev["M2"]
         v4 = brentq(lambda v: m1.current_a(vout - v2, v - v2, v2) - self._mirror("MB1", v), v2, self.vdd, xtol=XTOL_V)
         v3 = brentq(lambda v: m2.current_a(vin - v2, v - v2, v2) - self._mirror("MB2", v), v2, self.vdd, xtol=XTOL_V)
-        return v4, v3, self._mirror("MB1", v4), self._mirror("MB2", v3)
+        got = (v4, v3, self._mirror("MB1", v4), self._mirror("MB2", v3))
+        self._kept_inner[key] = got
+        return got
 
     def _v2(self, vin: float, vout: float) -> float:
+        """v2 at given Vin and OUT (kept as _inner's values are; a search that fails is not kept)."""
+        key = (vin, vout)
+        got = self._kept_v2.get(key)
+        if got is not None:
+            return got
         top = min(max(vin, vout), self.dev["M1"].vsb_v[-1])
 
         def residual(v2):
@@ -274,7 +346,9 @@ class Follower:
         if residual(top) < 0:
             raise TableError(f"{self.corner.name}: no v2 at or below {top:.3g} V balances M4 against I1 + I2 "
                              f"(Vin {vin:g} V); v2 is past the table's VSB")
-        return brentq(residual, 1e-6, top, xtol=XTOL_V)
+        got = brentq(residual, 1e-6, top, xtol=XTOL_V)
+        self._kept_v2[key] = got
+        return got
 
     def solve(self, vin_v: float) -> OperatingPoint:
         """The DC operating point at an input voltage, SNS tied to OUT."""
@@ -379,7 +453,11 @@ def _matrix(dev: dict, cl_f, cc_f, rz_ohm, s: np.ndarray, nodes: list[str], merg
     given = [x for x in (cl_f, cc_f, rz_ohm) if x is not None]
     shape = np.broadcast_shapes(*(np.shape(v) for d in dev.values() for v in d.values()),
                                 *(np.shape(x) for x in given), *(np.shape(r) for r in (rs_ohm or ())))
-    y = np.zeros(shape + (s.size, len(nodes), len(nodes)), dtype=complex)
+    # The devices and the load are stamped on their own batch shape (the stage-2 grid's CC and RZ axes are 1 there),
+    # and the matrix is widened to the whole batch before CC and RZ: each entry is the same sum in the same order.
+    own = np.broadcast_shapes(*(np.shape(v) for d in dev.values() for v in d.values()),
+                              *(np.shape(x) for x in (cl_f,) if x is not None))
+    y = np.zeros(own + (s.size, len(nodes), len(nodes)), dtype=complex)
 
     def val(x):
         return np.asarray(x, dtype=float)[..., None]   # a batch value against the frequency axis
@@ -430,6 +508,8 @@ def _matrix(dev: dict, cl_f, cc_f, rz_ohm, s: np.ndarray, nodes: list[str], merg
             raise ModelError(f"{name} must be finite and greater than 0")
     if cl_f is not None:
         admit("OUT", "0", s * val(cl_f))
+    if own != shape:
+        y = np.array(np.broadcast_to(y, shape + y.shape[len(own):]))
     if cc_f is not None:
         admit("ncc", "OUT", s * val(cc_f))      # CC: top plate at ncc, bottom plate at OUT
         admit("ncc", "v3", 1.0 / val(rz_ohm))   # RZ
@@ -498,8 +578,73 @@ def on_grid(dev: dict, cl_f, cc_f, rz_ohm, f_hz: np.ndarray = GRID_HZ, rs_ohm=No
     1. A bandwidth or crossover beyond the grid is inf; a loop whose |T| starts at or under 1, or whose T is not
     positive at the grid's first point, has margin -inf and crossover nan."""
     f = np.asarray(f_hz, dtype=float)
-    logf = np.log10(f)
     h = closed_loop(dev, cl_f, cc_f, rz_ohm, f, rs_ohm, wiring_f)
+    loop = return_ratio(dev, cl_f, cc_f, rz_ohm, f, rs_ohm, wiring_f)
+    return _read_grid(h, loop, f)
+
+
+def _rank_one(x: np.ndarray, z: np.ndarray, dg: np.ndarray, ka: int, kb: int) -> np.ndarray:
+    """Sherman-Morrison: the solution of (Y + dg u u^T) x' = b from x = Y^-1 b and z = Y^-1 u, u = e_ka - e_kb (a
+    conductance dg added between nodes ka and kb): x' = x - dg (u.x) / (1 + dg (u.z)) z. x and z carry the unknowns
+    on their last axis; dg broadcasts against the others."""
+    ux = x[..., ka] - x[..., kb]
+    uz = z[..., ka] - z[..., kb]
+    return x - (dg * ux / (1.0 + dg * uz))[..., None] * z
+
+
+def on_grid_rz(dev: dict, cl_f, cc_f, rz_ohm: np.ndarray, f_hz: np.ndarray = GRID_HZ, rs_ohm=None, wiring_f=None
+               ) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """on_grid for many RZ at once: rz_ohm's last axis holds the values (the devices', CC's and RS's batch axes have
+    length 1 there), and the result carries that axis. RZ is one conductance between ncc and v3, so each RZ is a
+    rank-one change of the matrix at the first RZ: both systems are solved once, at the first RZ, with the change's
+    own vector as a second right-hand side, and each other RZ follows by the Sherman-Morrison formula (_rank_one),
+    in place of a solve of its own; the figures are read on the grid as on_grid reads them."""
+    f = np.asarray(f_hz, dtype=float)
+    rz = np.asarray(rz_ohm, dtype=float)
+    if not (np.all(np.isfinite(rz)) and np.all(rz > 0)):
+        raise ModelError("rz_ohm must be finite and greater than 0")
+    rz0 = rz[..., :1]
+    dg = (1.0 / rz - 1.0 / rz0)[..., None]     # against the frequency axis
+    s = 2j * np.pi * f
+    # The closed loop, as closed_loop: SNS on OUT, IN driven by 1 V.
+    nodes = _inner(rs_ohm) + ["OUT", "IN"]
+    y = _matrix(dev, cl_f, cc_f, rz0, s, nodes, {"SNS": "OUT"}, rs_ohm, wiring_f)
+    k_in, k_out, k_ncc, k_v3 = (nodes.index(n) for n in ("IN", "OUT", "ncc", "v3"))
+    y[..., k_in, :] = 0.0
+    y[..., k_in, k_in] = 1.0
+    rhs = np.zeros(y.shape[:-1] + (2,), dtype=complex)
+    rhs[..., k_in, 0] = 1.0
+    rhs[..., k_ncc, 1], rhs[..., k_v3, 1] = 1.0, -1.0
+    x = np.linalg.solve(y, rhs)
+    h = _rank_one(x[..., 0], x[..., 1], dg, k_ncc, k_v3)[..., k_out]
+    # The return ratio, as return_ratio: Tian's two solves, with u as a third right-hand side.
+    nodes = _inner(rs_ohm) + ["OUT", "SNS"]
+    y = _matrix(dev, cl_f, cc_f, rz0, s, nodes, {}, rs_ohm, wiring_f)
+    n = len(nodes)
+    k_out, k_sns, k_ncc, k_v3 = (nodes.index(m) for m in ("OUT", "SNS", "ncc", "v3"))
+    a = np.zeros(y.shape[:-2] + (n + 1, n + 1), dtype=complex)
+    a[..., :n, :n] = y
+    a[..., k_sns, n] = 1.0
+    a[..., k_out, n] = -1.0
+    a[..., n, k_sns] = 1.0
+    a[..., n, k_out] = -1.0
+    rhs = np.zeros(a.shape[:-1] + (3,), dtype=complex)
+    rhs[..., n, 0] = 1.0
+    rhs[..., k_out, 1] = 1.0
+    rhs[..., k_ncc, 2], rhs[..., k_v3, 2] = 1.0, -1.0
+    sol = np.linalg.solve(a, rhs)
+    z = sol[..., 2]
+    x1, x2 = _rank_one(sol[..., 0], z, dg, k_ncc, k_v3), _rank_one(sol[..., 1], z, dg, k_ncc, k_v3)
+    tv = -x1[..., k_out] / x1[..., k_sns]
+    j = x2[..., n]
+    ti = -(1.0 + j) / j
+    loop = (tv * ti - 1.0) / (tv + ti + 2.0)
+    return _read_grid(h, loop, f)
+
+
+def _read_grid(h: np.ndarray, loop: np.ndarray, f: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """on_grid's reading of the closed loop h and the return ratio loop on the grid f (last axis)."""
+    logf = np.log10(f)
     mag = np.abs(h) / np.abs(h[..., :1])
     k, any_ = _first_below(mag, MINUS_3DB)
     k = np.maximum(k, 1)
@@ -507,7 +652,6 @@ def on_grid(dev: dict, cl_f, cc_f, rz_ohm, f_hz: np.ndarray = GRID_HZ, rs_ohm=No
     y1 = np.take_along_axis(mag, k[..., None], -1)[..., 0]
     t = (np.log(y0) - math.log(MINUS_3DB)) / (np.log(y0) - np.log(y1))
     bw = np.where(any_, 10 ** (logf[k - 1] + t * (logf[k] - logf[k - 1])), np.inf)
-    loop = return_ratio(dev, cl_f, cc_f, rz_ohm, f, rs_ohm, wiring_f)
     lm = np.abs(loop)
     k, any_ = _first_below(lm, 1.0)
     k = np.maximum(k, 1)

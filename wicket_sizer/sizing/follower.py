@@ -57,6 +57,7 @@ from ..model.follower import Follower, OperatingPoint, TableError, load_tables, 
 GAIN_STEP_V = 0.01
 # Candidates checked in stage 3 before the engine gives up.
 VERIFY_AT_MOST = 40
+SOLVE_PARTS = 2   # tasks a corner's table solves are split into (solve_all)
 # The frequency grid of stage 2: 10 Hz to 10 GHz, 25 points a decade (the crossings sit at 40 to 400 MHz).
 GRID_HZ = np.logspace(1.0, 10.0, 226)
 WORKERS = ngspice.WORKERS
@@ -503,7 +504,8 @@ def scaled(dev: dict[str, dict[str, float]], a: float, b: float) -> dict[str, di
 
 def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarray, wiring_f=None, rs_ohm=None
                ) -> tuple[np.ndarray, np.ndarray]:
-    """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f (wicket_sizer.model.follower.on_grid), for
+    """(bandwidth Hz, phase margin deg) on GRID_HZ, interpolated in log f (wicket_sizer.model.follower.on_grid_rz,
+    which takes every RZ from one solve at the first by a rank-one update), for
     each corner-point (first axis) and each CC (second axis) and RZ (third axis); cc_f and rz_ohm are (points, n_cc)
     and (points, n_rz). wiring_f is one allowance for every CC, or a list of one for each; rs_ohm, where RS1 and
     RS2 are drawn, their values (points, 1, 1). A bandwidth or unity-gain
@@ -516,8 +518,8 @@ def ac_on_grid(devs: list[dict], cl_f: float, cc_f: np.ndarray, rz_ohm: np.ndarr
     pm = np.empty((len(devs), n_cc, n_rz))
     per_cc = wiring_f if isinstance(wiring_f, list) else [wiring_f] * n_cc
     for j in range(n_cc):   # one CC at a time: the batch of matrices stays tens of MB
-        b, p, _ = model.on_grid(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ, rs_ohm=rs_ohm,
-                                wiring_f=per_cc[j])
+        b, p, _ = model.on_grid_rz(stacked, cl_f, cc_f[:, j, None, None], rz_ohm[:, None, :], GRID_HZ,
+                                   rs_ohm=rs_ohm, wiring_f=per_cc[j])
         bw[:, j, :], pm[:, j, :] = b[:, 0, :], p[:, 0, :]
     return bw, pm
 
@@ -734,16 +736,32 @@ def solve_all(designs: list[Design], corners: list[Corner], points: dict[str, fl
     """Table solves of each design at each corner, in a pool of `workers` processes."""
     if not designs:
         return []
-    tasks = [(d, c, points) for d in designs for c in corners]
+    # A corner's points go in SOLVE_PARTS tasks of consecutive points, so that 13 corners keep 8 workers busy; the
+    # parts are joined as one corner's solve in the points' order would have left them (solve_corner stops at the
+    # first point that fails: the parts after it are dropped).
+    names = list(points)
+    size = max(1, -(-len(names) // SOLVE_PARTS)) if len(names) >= 2 * SOLVE_PARTS else len(names)
+    parts = [{n: points[n] for n in names[i:i + size]} for i in range(0, len(names), size)] or [{}]
+    tasks = [(d, c, part) for d in designs for c in corners for part in parts]
     if workers > 1 and len(tasks) > 1:
         with ProcessPoolExecutor(max_workers=workers) as pool:
             got = list(pool.map(_solve_task, tasks, chunksize=1))
     else:
         got = [_solve_task(t) for t in tasks]
-    out = []
-    for k in range(len(designs)):
-        part = got[k * len(corners):(k + 1) * len(corners)]
-        out.append({g.corner: g for g in part})
+    out, k = [], 0
+    for _ in designs:
+        by_corner = {}
+        for c in corners:
+            joined = CornerDC(c.name, {})
+            for _part in parts:
+                g = got[k]
+                k += 1
+                if joined.failed:
+                    continue
+                joined.ops.update(g.ops)
+                joined.failed = g.failed
+            by_corner[c.name] = joined
+        out.append(by_corner)
     return out
 
 
@@ -854,9 +872,16 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
         raise err
     tried, proof_refused = [], []
     every = window_points(window, targets.window_margin_v, every_point=True)
+    # Candidates that differ only in CC and RZ draw the same transistors and RS, so their DC solves are one
+    # computation: each is kept by the drawn devices (dc_key) and taken again, the same values. (The window edges
+    # read the gain through the whole-cell model with CC and RZ in it, so they are computed for each candidate.)
+    kept_dc = {}
     for cand in passing[:VERIFY_AT_MOST]:
         design = draw(cand.density, choices, cand.i1_ua, cand.i3_ua, cand.cc_side_um, cand.rz_l_um, cell)
-        dc = solve_all([design], corners, every, workers)[0]
+        key_dc = dc_key(design)
+        if key_dc not in kept_dc:
+            kept_dc[key_dc] = solve_all([design], corners, every, workers)[0]
+        dc = kept_dc[key_dc]
         misses = eq_2_77_misses(design, _rate_named(choices.sizing_corner))
         misses += [m for c in names for m in dc_misses(dc[c], targets, gain_lo, gain_hi)]
         figs = {} if misses else exact_figures(design, dc, corners, cl_f, wiring_at(design, choices))
@@ -897,6 +922,13 @@ def size(spec: dict, window: Window, corners: list[Corner], gain_lo: float, gain
     err = SizingError(_stage3_refusal(tried, targets))
     err.log = log
     raise err
+
+
+def dc_key(design: Design) -> tuple:
+    """What a design's DC solve and window edges depend on: its transistors, IBIAS and RS1/RS2 as drawn (not CC or
+    RZ, which carry no DC current)."""
+    return (design.cell, design.ibias_ua, tuple(sorted(design.fets.items())), design.rs1_l_um, design.rs1_segments,
+            design.rs2_l_um, design.rs2_segments)
 
 
 def _recorded_misses(record: dict, targets: Targets) -> list[tuple[str, str, float]]:

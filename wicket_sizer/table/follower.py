@@ -299,8 +299,8 @@ def read_loop(text: str) -> dict[str, float]:
     return {"pm_deg": got["pm_deg"], "f_u_hz": got["fu_mhz"] * 1e6}
 
 
-def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: str, offset_text: str) -> dict:
-    """Every simulated figure of one corner from its three runs' outputs."""
+def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: str, offset_text: str | None) -> dict:
+    """Every simulated figure of one corner from its three runs' outputs (no "offset" where offset_text is None)."""
     devices, nodes = read_op(op_text)
     sw = ngspice.read_columns(folder / "op" / "sweep.txt", ["vin", "vout", "v2", "v3", "v4", "idd", "sat1", "sat2", "sat4"])
     sw = {k: np.array(v) for k, v in sw.items()}
@@ -330,7 +330,7 @@ def figures_from_runs(folder: Path, window: Window, op_text: str, window_text: s
         "f_p1_hz": f_p1, "q_p1": q_p1,
         "sat_lo_v": lo_edge, "sat_hi_v": hi_edge,
         "window_lo_v": win["window_lo_v"], "window_hi_v": win["window_hi_v"],
-        "offset": read_offsets(offset_text),
+        **({"offset": read_offsets(offset_text)} if offset_text is not None else {}),
     }
 
 
@@ -339,18 +339,27 @@ def _run(args) -> str:
     return ngspice.run(text, folder, outputs)
 
 
+def _map_some(pool, tasks: list) -> list:
+    """_run over the tasks that are not None, in a pool; None in the others' places."""
+    done = iter(pool.map(_run, [t for t in tasks if t is not None]))
+    return [None if t is None else next(done) for t in tasks]
+
+
 def simulate(design: Design, corners: list[Corner], window: Window, netlist: Path, window_bench: Path,
-             loop_bench: Path, out: Path = RUNS, workers: int = ngspice.WORKERS) -> dict[str, dict]:
-    """The simulated figures at each corner: 6 ngspice runs a corner, shared over a pool of workers."""
+             loop_bench: Path, out: Path = RUNS, workers: int = ngspice.WORKERS, offset: bool = True
+             ) -> dict[str, dict]:
+    """The simulated figures at each corner: 6 ngspice runs a corner, shared over a pool of workers. offset False
+    leaves out the Monte Carlo run (5 a corner) for a caller that reads no offset: the figures then hold no
+    "offset"."""
     first = []
     for c in corners:
         base = Path(out) / c.name
         first += [(op_deck(design, c, window, netlist), base / "op", ("sweep.txt", "ac.txt")),
                   (window_deck(design, c, window_bench, netlist), base / "window", ()),
-                  (offset_deck(design, c, window, netlist), base / "offset", ()),
+                  (offset_deck(design, c, window, netlist), base / "offset", ()) if offset else None,
                   (window_deck(design, c, loop_bench, netlist, "loop bench"), base / "loop", ())]
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        logs = list(pool.map(_run, first))
+        logs = _map_some(pool, first)
         ops = {c.name: read_op(logs[4 * i])[1] for i, c in enumerate(corners)}
         second = []
         for c in corners:
