@@ -242,7 +242,7 @@ def test_predicted_sigma_against_a_monte_carlo_in_ngspice(tmp_path):
     c = corner("tt_27_3v3")
     spec = load_spec(SPEC)
     views = RUNS.parent / "views"
-    table_netlist = (views / f"{d.cell}.spice").resolve()
+    table_netlist = (views / "netlist" / f"{d.cell}.spice").resolve()
     run = RUNS / c.name / "offset"
     assert (run / "deck.sp").is_file() and (run / "ngspice.log").is_file(), \
         f"no Monte Carlo run of `make table` in {run}: make table runs it"
