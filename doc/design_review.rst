@@ -889,6 +889,70 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-86. signoff's ngspice mode takes even the schematic's dc sweep to gmin stepping.
+     - The fourth review's clean clone of commit aa5ceda ended SIGNOFF FAIL: the fault m4_half's dc bench had not
+       finished after signoff's 60 minutes (3 to 8 minutes a corner on the extraction). Issue 24's fixes (DR-67)
+       had already cut it: the clean-clone CI of commit de5c59b signed off with m4_half in about 600 s and the
+       faults stage in 1,275 s. What stays: with ``ngbehavior=hsa`` (signoff's .spiceinit) the dc bench's sweep
+       on the schematic, with no extraction and no dummies, takes gmin stepping at 182 of its 203 points against
+       1 without it, and reads gain_min 0.99852 against 0.99964, so the cause is the mode, not the layout. An
+       offset run on the extraction costs 3.2 s: 1.8 s to read the kit and the 7,884-resistor netlist, 1.4 s for
+       its three operating points.
+     - medium (the CI line; the gain rows' last digits, as DR-77 records)
+     - None in the benches: the mode is signoff's setting, and overriding ngspice's init in a bench would judge the
+       block under another simulator than the sign-off's. Trials on the offset bench that did not help: a
+       .nodeset of the operating point (162 s against 100 s for the same runs), KLU (96 s against 100 s), one dc
+       sweep in place of the three operating points. mb2_weak's 520 offset runs stay serial in signoff (DR-82).
+     - ``signoff run``'s spec and faults times and each fault's time in the clean-clone CIs of issue 31 (this
+       row's last column); the figures above are from ngspice runs of the dc and offset benches' decks outside
+       any check (2026-12-24).
+     - The dc bench's sweep under hsa without gmin stepping (the cause inside the mode is not found).
+   * - DR-85. Two tests ran again the Monte Carlo and extracted runs that ``make table`` and ``make model-check``
+       had just run.
+     - In the clean-clone CI of commit de5c59b, tests/test_offset.py's predicted-sigma case ran the table's
+       200-copy Monte Carlo deck again (222 s), tests/test_model.py's doubled-pole case ran the model check's
+       extracted benches again (211 s), and tests/test_operating_point.py's fixture ran the table's Monte Carlo it
+       never read (114 s); each at four pytest groups at once, the first of them past conftest's 300 s limit
+       once (DR-83).
+     - medium (pytest's 6-minute line)
+     - The predicted-sigma case reads ``make table``'s run (build/reports/runs/tt_27_3v3/offset) and fails unless
+       its netlist is the one the committed point renders and its deck the one ``offset_deck`` writes with the
+       fixed seed, so it can't read a stale or another point's run; ``handover.model.check`` takes the raw results
+       of a run it was given (``keep=``, ``extracted=``) and the doubled-pole case reads the extracted side once;
+       ``table.follower.simulate(..., offset=False)`` leaves the Monte Carlo out where the caller reads none.
+     - tests/test_offset.py (the case fails and names ``make table`` when the run is missing); tests/test_model.py;
+       ``make pytest``'s ten slowest stages in the clean-clone CIs of issue 31.
+     - Nothing.
+   * - DR-84. The second sizing inside pytest took 13 to 15 minutes.
+     - tests/test_reproducible.py's sizing took 903 s in the fourth review's run of commit aa5ceda and 823 s in
+       the clean-clone CI of commit de5c59b; ``make size`` alone took 12 min 37 s (75 min of processor time).
+       Its stages read the tables' interpolation through general helpers, solved the whole nodal matrix once for
+       every RZ of the compensation grid, and solved again the same DC points in the third stage.
+     - high (pytest's 6-minute line and the 45-minute CI line)
+     - The engine made faster, with no choice, corner or sample dropped: the tables' trilinear lookup written out
+       on the solver's path, the nested DC searches keep their values by their arguments, the RZ grid solved by
+       a rank-one (Sherman-Morrison) update of one factorisation per frequency, the third stage keeps its DC
+       solves by point, and the corner solves are split over the pool in two parts. ``make size`` then took
+       2 min 50 s (16 min of processor time) and wrote the committed design point byte for byte. .ci/run runs
+       ``make size`` as its own step and fails where it changes the committed point.
+     - tests/test_reproducible.py (the second sizing: 182 s in ``make pytest`` on the working checkout of commit
+       8bf3284, 2026-12-24); tests/test_small_signal.py (many RZ by rank-one updates against a solve each, within
+       1e-9; a garbled RZ refused); tests/test_sizing.py (the corner solve in parts equals one solve); .ci/run's
+       sizing step in the clean-clone CIs of issue 31.
+     - Nothing.
+   * - DR-83. A wall-clock limit decided a test's result.
+     - The fourth review's first clean-clone run of commit aa5ceda went red where
+       tests/test_offset.py's 200-copy Monte Carlo stopped at tests/conftest.py's 300 s limit with the machine
+       carrying other runs; the second run, on a quiet machine, passed the same case. wicket_sizer/ngspice.py
+       (600 s) and the crossings' runner (SIM_TIMEOUT_S) held limits of the same kind.
+     - high (a verdict set by the machine's speed)
+     - No runner or test in wicket_sizer/ or tests/ sets a timeout: every ngspice run is bounded by its own counts
+       (its iteration limits, the deck's points and samples), and CI's limit bounds a hang. A run that fails still
+       fails with its reason.
+     - tests/test_tables.py (a failed run names its reason, with no wall-clock limit set; a garbled output
+       raises); tests/test_crossings.py (a run that exits 0 with no or garbled output fails);
+       tests/test_benches.py (the tests' runner fails a run with its log and sets no limit).
+     - Nothing.
    * - DR-82. signoff runs a fault's Monte Carlo one sample at a time; one CI took 48.7 minutes.
      - The clean-clone CI of commit 3063511 took 48 min 43 s, over the 45-minute line: signoff's faults 1,340 s,
        of which mb2_weak's offset row ran its 520 samples one after another from 17:24 to 17:46 (about 2.5 s a
