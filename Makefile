@@ -136,13 +136,14 @@ datasheet-check:
 	@t=$$SECONDS; rm -rf build/datasheet; $(PY) -m wicket_sizer.cli datasheet --out build/datasheet --against docs; \
 	  echo "time: datasheet check $$((SECONDS - t)) s"
 
-# Both active inductors' prediction check (wicket_sizer/table/gyrator.py and table/nmos2_inductor.py): each case of
+# Both active inductors' prediction check (wicket_sizer/table/inductors.py, with each cell's part in table/gyrator.py
+# and table/nmos2_inductor.py): each case of
 # tests/cases/gyrator_cgcs.toml and tests/cases/gyrator_nmos2.toml sized at its corner, its port impedance swept in
 # ngspice (one thread a run) and fitted to the equivalent circuit, and the acceptance judged for each cell and over
 # both; build/reports/gyrator_cgcs.md and gyrator_nmos2.md. Exits non-zero when an acceptance fails. The tables are
 # order-only: a fault copy (qr_swap) uses the built ones as they are.
 gyrator: | $(TABLES) $(VENV)/.installed
-	@t=$$SECONDS; $(PY) -m wicket_sizer.table.gyrator; echo "time: gyrator $$((SECONDS - t)) s"
+	@t=$$SECONDS; $(PY) -m wicket_sizer.table.inductors; echo "time: gyrator $$((SECONDS - t)) s"
 
 # pytest in four groups run at once (the engine's second sizing, the sizing tests, the Monte Carlo tests, the rest),
 # each printing its ten slowest tests: one process would leave the cores idle during the single-thread ngspice runs

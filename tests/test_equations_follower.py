@@ -131,6 +131,30 @@ def test_measures_of_eq_2_99_give_eq_2_100():
     assert fo.dc_gain(num, den) == pytest.approx(h0, rel=1e-12)
 
 
+def test_general_form_with_a_loss_at_v3_against_the_hand_forms():
+    # Case: Eq. 2.99 in its general form, a conductance gq_s from v3 to ground (the lowpass's MQ at k = 1.1 of g_m3,
+    # Section 3.1.2 of the dissertation), at the test-4 figures with C3 = 10 pF (Q_p near 0.7). Hand figures: H_0 =
+    # gm2 g'm3 / ((gm2 + gds2) g'm3 + g1 (g3 + gds2 + gq)) (KCL at v3 and OUT of Fig. 2-39 with the loss); Q_p
+    # by Eq. 2.100 with g3 + gq in place of g3; and, with the loss far above g1 C3/C1, the first-order form
+    # Q_p = sqrt(gm2 C3/(g'm3 C1))/k within 10 %. A swapped sign of the loss (or none) is far from it: without the
+    # loss Q_p is above 10.
+    fig = dict(TEST4, c3_f=10e-12)
+    gq = 1.1 * fig["gm3p_s"]
+    f_p_hz, q_p, h0 = fo.eq_2_100(**fig, gq_s=gq)
+    g = fig
+    assert h0 == pytest.approx(g["gm2_s"] * g["gm3p_s"] / ((g["gm2_s"] + g["gds2_s"]) * g["gm3p_s"]
+                                                           + g["g1_s"] * (g["g3_s"] + g["gds2_s"] + gq)), rel=1e-12)
+    w_p = math.sqrt(((g["gm2_s"] + g["gds2_s"]) * g["gm3p_s"] + g["g1_s"] * (g["g3_s"] + gq + g["gds2_s"]))
+                    / (g["c1_f"] * g["c3_f"]))
+    assert f_p_hz == pytest.approx(w_p / (2 * math.pi), rel=1e-12)
+    assert q_p == pytest.approx(w_p / (g["g1_s"] / g["c1_f"] + (g["g3_s"] + gq + g["gds2_s"]) / g["c3_f"]), rel=1e-12)
+    assert q_p == pytest.approx(math.sqrt(g["gm2_s"] * g["c3_f"] / (g["gm3p_s"] * g["c1_f"])) / 1.1, rel=0.10)
+    num, den = fo.eq_2_99_polys(**fig, gq_s=gq)
+    assert fo.dominant_pair(den) == pytest.approx((f_p_hz, q_p), rel=1e-6)
+    assert fo.eq_2_100(**fig)[1] > 10.0
+    assert fo.eq_2_99_polys(**fig, gq_s=0.0)[1].tolist() == fo.eq_2_99_polys(**fig)[1].tolist()
+
+
 def test_bw_3db_of_a_known_second_order_lowpass():
     # Case: w0^2/(s^2 + s w0/Q + w0^2), f0 = 10 MHz, Q = 1/sqrt(2) (Butterworth). Hand figure: f_3dB = f0
     # exactly. Tolerance rel 1e-9.
@@ -328,6 +352,8 @@ BOUNDS = [
      dict(gds_mb3_s="nonneg", rs2_ohm="nonneg", gm3_s="nonneg", gds3_s="nonneg")),
     (fo.eq_2_99_polys, TEST4, {name: "nonneg" for name in TEST4}),
     (fo.eq_2_100, TEST4, dict({name: "nonneg" for name in TEST4}, c1_f="positive", c3_f="positive")),
+    (fo.eq_2_99_polys, dict(TEST4, gq_s=1e-3), dict(gq_s="nonneg")),
+    (fo.eq_2_100, dict(TEST4, gq_s=1e-3), dict(gq_s="nonneg")),
     (fo.cc_rz_polys, dict(TEST4, **TEST4_MILLER),
      dict({name: "nonneg" for name in TEST4}, cc_f="nonneg", rz_ohm="nonneg", cbridge_f="nonneg")),
 ]

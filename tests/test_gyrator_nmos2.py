@@ -22,9 +22,9 @@ from wicket_sizer.corners import load_corners
 from wicket_sizer.design import load_design
 from wicket_sizer.equations import nmos2_inductor as eq
 from wicket_sizer.model import nmos2_inductor as model
-from wicket_sizer.model.follower import Follower, load_tables
+from wicket_sizer.model.nmos2_core import Core, load_tables
 from wicket_sizer.sizing import nmos2_inductor as sz
-from wicket_sizer.table import gyrator as cgcs_check
+from wicket_sizer.table import gyrator as cgcs_check, inductors
 from wicket_sizer.table import nmos2_inductor as chk
 
 FIXTURE = Path(__file__).resolve().parent / "fixtures" / "table_2_4.txt"
@@ -160,7 +160,7 @@ def test_split_for_gives_f_r_and_q_r_back_in_both_roots():
 @pytest.fixture(scope="module")
 def r3_1_devices():
     c = load_corners()[TT]
-    return Follower(load_design(), c, load_tables(c), dummies=False).solve(1.9).devices
+    return Core(load_design(), c, load_tables(c), dummies=False).solve(1.9).devices
 
 
 def test_r3_1_lag_and_instability_of_the_follower_devices(r3_1_devices):
@@ -323,7 +323,7 @@ def test_pool_cannot_hide_a_failing_cell():
         nm = chk.acceptance(_nmos2_runs(n_ok, n))
         pool = cgcs_check.pooled(cg, nm)
         assert pool["f_r"][2] is True
-        text, ok = cgcs_check.pooled_text(cg, nm)
+        text, ok = inductors.pooled_text(cg, nm)
         assert not ok and "not met" in text
 
 
@@ -468,3 +468,26 @@ def test_table_2_4_reader_fails_on_a_bad_fixture(tmp_path, body, says):
     printed = printed_calculated(FIXTURE.read_text())     # the committed fixture, read by this file's own parser
     for name in CALCULATED:
         assert chk.table_2_4()[name][1] == float(printed[name][0]), name
+
+
+def test_both_inductors_sized_as_the_record_written_before_the_core_moved():
+    # Case: every case of both active inductors' prediction check, sized at its corner (the sizing alone), against
+    # tests/cases/gyrator_predictions.json, written by tests/cases/write_gyrator_predictions.py before the
+    # all-NMOS-II core's model moved into wicket_sizer.model.nmos2_core (and again by it whenever a change of the
+    # model moves a prediction, committed with that change). Figure: every run's predicted and printed figures,
+    # drawn capacitors or refusal equal to the record's, number for number (64 runs).
+    import importlib.util
+    import json
+    path = Path(__file__).parent / "cases" / "write_gyrator_predictions.py"
+    spec = importlib.util.spec_from_file_location("write_gyrator_predictions", path)
+    writer = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(writer)
+    record = json.loads(writer.OUT.read_text())
+    record.pop("generated")
+    got = json.loads(json.dumps(writer.predictions()))
+    assert sorted(got) == sorted(record)
+    for cell in record:
+        assert sorted(got[cell]) == sorted(record[cell]), cell
+        for run in record[cell]:
+            assert got[cell][run] == record[cell][run], f"{cell} {run}"
+    assert sum(len(v) for v in record.values()) == 64

@@ -6,7 +6,7 @@ import pytest
 
 from wicket_sizer.cli import main
 from wicket_sizer.design import DESIGN_POINT
-from wicket_sizer.model import follower as model
+from wicket_sizer.model import nmos2_core as model
 from wicket_sizer.sizing import follower as sz
 
 

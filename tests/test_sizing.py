@@ -19,7 +19,7 @@ import pytest
 
 from conftest import ROOT
 from wicket_sizer import kit_values
-from wicket_sizer.model import follower as model
+from wicket_sizer.model import follower as model, nmos2_core as core_model
 from wicket_sizer.model.follower import shifts
 from wicket_sizer.cli import main
 from wicket_sizer.corners import corner, load_corners
@@ -452,10 +452,10 @@ def spec_file(folder: Path, **lines) -> Path:
 
 @pytest.fixture
 def fresh_engine(monkeypatch):
-    # `size --tables` moves model.TABLES_FOLDER for its own call, and the engine keeps the tables it
+    # `size --tables` moves the core model's TABLES_FOLDER for its own call, and the engine keeps the tables it
     # read for the process: each command-line case starts from build/tables with no table kept, and leaves the
     # process so.
-    monkeypatch.setattr(model, "TABLES_FOLDER", model.TABLES)
+    monkeypatch.setattr(core_model, "TABLES_FOLDER", core_model.TABLES)
     monkeypatch.setattr(sz, "_TABLES", {})
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import ROOT
-from wicket_sizer.model import follower as ss
+from wicket_sizer.model import follower as ss, nmos2_core as core_model
 from wicket_sizer import wiring
 
 CASE = ROOT / "tests" / "cases" / "extracted_wiring.spice"
@@ -119,7 +119,7 @@ def test_wiring_to_ground_at_out_is_more_load():
     # transcapacitances 0) and 200 fF from OUT to ground in the allowance, against the same with cl 1.2 pF in
     # place of 1 pF. Hand figure: the same Vout/Vin at every frequency (rel 1e-12): OUT's capacitance to ground is
     # the load's, wherever it is drawn.
-    dev = {n: {k: (1e-5 if k in ("gm", "gds", "gmbs") else 0.0) for k in ss.NEEDED}
+    dev = {n: {k: (1e-5 if k in ("gm", "gds", "gmbs") else 0.0) for k in core_model.NEEDED}
            for n in ("MB0", "MB1", "MB2", "MB3", "M1", "M2", "M3", "M4")}
     for q in dev.values():
         q.update(cgg=3e-15, cgs=2e-15, cgd=1e-15, cjd=1e-15, cjs=1e-15)

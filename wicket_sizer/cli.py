@@ -366,7 +366,7 @@ def size_command(args) -> int:
     from .netlist import limit
     from .ngspice import NgspiceError
     from .sizing import follower as sizing
-    from .model import follower as model
+    from .model import nmos2_core as model   # the core's device lookup, which every cell's model reads
     kept = model.TABLES_FOLDER
     try:
         if args.tables is not None:

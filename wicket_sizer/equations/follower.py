@@ -161,10 +161,13 @@ def _fig_2_39(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f) -> tuple[float, ...
 
 
 def eq_2_99_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g3_s: float, c1_f: float,
-                  c3_f: float) -> tuple[np.ndarray, np.ndarray]:
+                  c3_f: float, gq_s: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
     """Section 2.8.3, Eq. 2.99: Vout/Vin = num(s)/den(s), numerator and denominator multiplied by C1 C3:
-    num = gm2 g'm3, den = C1 C3 s^2 + (g1 C3 + (g3 + gds2) C1) s + (gm2 + gds2) g'm3 + g1 (g3 + gds2)."""
+    num = gm2 g'm3, den = C1 C3 s^2 + (g1 C3 + (g3 + gds2) C1) s + (gm2 + gds2) g'm3 + g1 (g3 + gds2).
+    In the general form a conductance gq_s from v3 to AC ground (the lowpass's Q-setting loss, Section 3.1.2 of the
+    dissertation) adds to g3 wherever g3 stands (KCL at v3 of Fig. 2-39); gq_s = 0 is Eq. 2.99 as printed."""
     gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f = _fig_2_39(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f)
+    g3_s = g3_s + _nonneg("gq_s", gq_s)
     num = np.array([gm2_s * gm3p_s])
     den = np.array([c1_f * c3_f,
                     g1_s * c3_f + (g3_s + gds2_s) * c1_f,
@@ -173,12 +176,13 @@ def eq_2_99_polys(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g3_s:
 
 
 def eq_2_100(gm2_s: float, gds2_s: float, gm3p_s: float, g1_s: float, g3_s: float, c1_f: float,
-             c3_f: float) -> tuple[float, float, float]:
-    """Section 2.8.3, Eq. 2.100, the full forms: (f_p_hz, q_p, h0) of Eq. 2.99.
+             c3_f: float, gq_s: float = 0.0) -> tuple[float, float, float]:
+    """Section 2.8.3, Eq. 2.100, the full forms: (f_p_hz, q_p, h0) of Eq. 2.99; gq_s as in eq_2_99_polys.
 
     Reading note: the prose of Section 2.8.4 cites Eq. 2.95 and Table 2-3 cites Eq. 2.98 for f_p, Q_p and H_0;
     the formulas used here are those printed as Eq. 2.100."""
     gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f = _fig_2_39(gm2_s, gds2_s, gm3p_s, g1_s, g3_s, c1_f, c3_f)
+    g3_s = g3_s + _nonneg("gq_s", gq_s)
     c1_f = _positive("c1_f", c1_f)
     c3_f = _positive("c3_f", c3_f)
     dc_s2 = (gm2_s + gds2_s) * gm3p_s + g1_s * (g3_s + gds2_s)

@@ -47,7 +47,7 @@ from ..corners import Corner, load_corners
 from ..design import KIT_MODEL, MIN_FINGER_W_UM, MIN_L_UM, ROOT, Fet
 from ..equations import gyrator as eq
 from ..grid import TableError
-from ..model.follower import Device, load_tables
+from ..model.nmos2_core import Device, load_tables
 
 CELL = "cgcs_inductor"
 CASES = ROOT / "tests" / "cases" / "gyrator_cgcs.toml"
@@ -216,7 +216,7 @@ class OperatingPoint:
     vx_v: float
     vsg_v: float                  # the pfets' source-gate voltage (MPB's diode)
     currents_ua: dict[str, float]
-    devices: dict[str, dict[str, float]]   # each transistor's small-signal figures (wicket_sizer.model.follower)
+    devices: dict[str, dict[str, float]]   # each transistor's small-signal figures (wicket_sizer.model.nmos2_core)
 
 
 def _fet(name: str, kind: str, w_um: float, l_um: float, finger_w_um: float, narrow=None) -> Fet:
@@ -324,7 +324,7 @@ def draw_devices(case: Case, i2_ua: float, c: Corner, tables: dict) -> tuple[dic
         if l_um < MIN_L_UM:
             raise GyratorError(f"{case.label}: L of {dev} = {l_um:g} um is under the 5 V devices' {MIN_L_UM} um: "
                                f"draw it {MIN_L_UM} um or longer ({key})")
-        # The operating point is solved on the tables at the device's own length (wicket_sizer.model.follower).
+        # The operating point is solved on the tables at the device's own length (wicket_sizer.model.nmos2_core).
         grid = [float(v) for v in table.l_um]
         if not any(abs(l_um - v) < 1e-6 for v in grid):
             raise GyratorError(f"{case.label}: L of {dev} = {l_um:g} um is not a length of the tables "

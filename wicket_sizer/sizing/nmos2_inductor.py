@@ -6,7 +6,7 @@ Source: "Design of Radio-Frequency Filters and Oscillators in Deep-Submicron CMO
 2.8.6 (Figs. 2-46 and 2-49, Eqs. 2.103 to 2.110), Section 2.8.1 (the core's rules, Eqs. 2.76 and 2.77) and Section
 2.5.3 (Eq. 2.37), in the forms of wicket_sizer.equations.nmos2_inductor and wicket_sizer.model.nmos2_inductor.
 
-The cell: the follower's core drawn by the follower's own rules (wicket_sizer.sizing.follower.draw: the mirrors in
+The cell: the all-NMOS-II core drawn by the core's rules (wicket_sizer.sizing.nmos2_core.draw: the mirrors in
 whole fingers of the tables' finger, M1 and M2 from I1 = I2 at the pair's density, M4 from I1 + I2 at the sinks'
 density and M3 of M4's fingers by Eq. 2.76, RS1 and RS2 by Eq. 2.77 in whole segments of res_high_po_0p35 where a
 drop is given), with IN at V_CM, OUT and SNS joined at the port, no CC and no RZ; C1 a square MIM at the port and
@@ -14,7 +14,7 @@ C3 a square MIM at V3. IBIAS is I1 by default (MB0 drawn as MB1).
 
 The gm/ID method at the case's corner:
 1. The devices from their densities at the case's gm/ID and L (VDS 1 V, VSB 0 at the corner), and the currents.
-2. The drawn cell's operating point from the tables (the follower's at Vin = V_CM, SNS tied to OUT).
+2. The drawn cell's operating point from the tables (the core's at Vin = V_CM, SNS tied to OUT).
 3. Targets: the node capacitances that give f_R and Q_R. The first guess is Eqs. 2.107 and 2.109 (the loss alone,
    the larger C_1 of the two splits, the smaller where the larger can't be drawn or the case asks for it with
    `split = "v3"`); then the whole
@@ -47,9 +47,9 @@ from ..design import KIT_MODEL, MIN_L_UM, ROOT, Design, DesignError
 from ..equations import nmos2_inductor as eq
 from ..grid import TableError
 from ..model import nmos2_inductor as model
-from ..model.follower import Follower, ModelError, load_tables
+from ..model.nmos2_core import Core, ModelError, load_tables
 from ..netlist import NETS as FOLLOWER_NETS
-from . import follower as fs
+from . import nmos2_core as core
 from .gyrator import (MIM_MAX_SIDE_UM, MIM_MIN_SIDE_UM, GyratorError, _number as cgcs_number, case_entries,
                       mim_side_um)
 
@@ -185,11 +185,10 @@ class Point:
     rate: dict = field(default_factory=dict)   # the kit's MIM and resistor rates at the corner
 
 
-def _choices(case: Case, i1_ua: float, finger_w_um: float) -> fs.Choices:
-    return fs.Choices(ibias_ua=i1_ua, finger_w_um=finger_w_um, sizing_corner=case.corner,
+def _choices(case: Case, i1_ua: float, finger_w_um: float) -> core.DrawRules:
+    return core.DrawRules(ibias_ua=i1_ua, finger_w_um=finger_w_um, sizing_corner=case.corner,
                       l_pfet_um=(case.l_pfet_um,), l_pair_um=(case.l_pair_um,), l_sink_um=(case.l_sink_um,),
                       gm_id_pfet=(case.gm_id_pfet,), gm_id_pair=(case.gm_id_pair,), gm_id_sink=(case.gm_id_sink,),
-                      i1_ua=(i1_ua,), i3_ua=(case.i3_per_i1 * i1_ua,), cc_side_um=(0.0,), rz_l_um=(0.0,),
                       density_vds_v=DENSITY_VDS_V, rs2_drop_v=(case.rs2_drop_v,))
 
 
@@ -200,16 +199,16 @@ def draw_point(case: Case, i1_ua: float, c: Corner, tables: dict, rate: dict) ->
             raise Nmos2Error(f"{case.label}: L = {l_um:g} um of {what} is under the 5 V devices' {MIN_L_UM} um")
     choices = _choices(case, i1_ua, tables["nfet"].finger_w_um)
     try:
-        (d,) = fs.densities(choices, tables)
+        (d,) = core.densities(choices, tables)
         # The active inductor is not laid out: its pairs keep the finger counts their widths give (the follower's
         # even counts put the 6 um M1/M2 of lo_1m_q10 on 3 um fingers, whose BSIM bin at ss_125_3v0 has a negative
         # Pclm and stops ngspice; design review DR-59).
-        design = fs.draw(d, choices, i1_ua, case.i3_per_i1 * i1_ua, 0.0, 0.0, cell=CELL, even_pairs=False)
-    except fs.SizingError as err:
+        design = core.draw(d, choices, i1_ua, case.i3_per_i1 * i1_ua, 0.0, 0.0, cell=CELL, even_pairs=False)
+    except core.SizingError as err:
         raise Nmos2Error(f"{case.label}: {err} (choose another gm/ID or L of that group)") from None
-    rs = fs.rs_ohm(design, rate)
+    rs = core.rs_ohm(design, rate)
     try:
-        op = Follower(design, c, tables, rs, dummies=False).solve(case.vcm_v)   # its cell draws no dummies
+        op = Core(design, c, tables, rs, dummies=False).solve(case.vcm_v)   # its cell draws no dummies
     except (TableError, DesignError, ValueError) as err:
         raise Nmos2Error(f"{case.label}: no operating point at V_CM {case.vcm_v:g} V ({err}); move V_CM (vcm_v) "
                          "towards the middle of the supply or lower the pair's gm/ID") from None

@@ -6,7 +6,7 @@ the tables (wicket_sizer.model.follower) at the window's middle; the components 
 and Eq. 2.91's local loop in place of Eq. 2.93); the local loop from Eq. 2.92; the Vgs shifts of Eq. 2.84 and 2.85;
 the gain deviation of Eqs. 2.84 to 2.88; the supply current; the offset at the window's middle and ends (Pelgrom and
 Eq. 2.88's form); and the window's edges found by walking the table solve. The components are composed the same way
-for both columns (wicket_sizer.model.follower.components), from ngspice's figures for the simulated column, so a
+for both columns (wicket_sizer.model.nmos2_core.components), from ngspice's figures for the simulated column, so a
 row such as C3 compares the tables against ngspice at the same definitions; the CC-RZ branch's resistance and
 capacitance are the kit's devices' values at the corner (wicket_sizer.kit_values).
 
@@ -40,7 +40,8 @@ from ..design import KIT_MODEL, PFETS, ROOT, TRANSISTORS, Design, Window
 from ..equations import follower as eq
 from ..kit_values import parse, values as kit_values
 from ..model import follower as model
-from ..model.follower import Follower, components, shifts, walk_edges
+from ..model.follower import Follower, shifts, walk_edges
+from ..model.nmos2_core import components
 from ..netlist import WINDOW_SWEEP_V, fet_entries, template_env
 from ..tables import SAVED, compose
 from . import compare

@@ -39,13 +39,14 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 | designs/wicket_follower_v0.design.json | the v0 design point, written directly from schematic probes; kept as the reference that `make size` prints and plots beside its own |
 | wicket_sizer/ | the Python package. Shared by every cell at its top: the command line (cli.py), design point reading (design.py) and netlist and bench rendering (netlist.py, templates/), which hold the follower's (its Design, nets and templates) and the template environment and templates that the CG-CS cell's views use (cgcs_inductor.spice.j2, bench_zin.sp.j2), the device tables and their lookup (grid.py, tables.py), corners (corners.py), ngspice runs (ngspice.py), measurements (measure.py), the kit's passive values (kit_values.py), Pelgrom mismatch (mismatch.py), the wiring allowance (wiring.py), the tran bench's THD post (thd.py). Each cell's own code is one module a cell in each of the packages below |
 | wicket_sizer/equations/follower.py | the follower's equations (Section 2.8 of the dissertation, Eqs. 2.76 to 2.100) and the project's extension of Eq. 2.99 with the CC-RZ branch and the local loop |
-| wicket_sizer/model/follower.py | the follower's model from the device tables, without ngspice, which the engine and the table both read: the DC operating point, the small-signal model of the whole cell (Vout/Vin and the main loop's return ratio at SNS by Tian's method, on batches of operating points), Fig. 2-39's components, the Vgs shifts, the offset prediction and the window's edges |
+| wicket_sizer/model/nmos2_core.py, sizing/nmos2_core.py | the all-NMOS-II core that every cell on it reads (the follower, the all-NMOS-II inductor): the device lookup in the tables, the DC operating point, the nodal small-signal stamps of every transistor and RS1, RS2, Fig. 2-39's components; the current densities, the draw rules (whole fingers, Eq. 2.76) and RS1, RS2 in whole segments (Eq. 2.77) |
+| wicket_sizer/model/follower.py | the follower's model on the core's: its CC, RZ and load, the small-signal model of the whole cell (Vout/Vin and the main loop's return ratio at SNS by Tian's method, on batches of operating points), the Vgs shifts, the offset prediction and the window's edges |
 | wicket_sizer/sizing/follower.py | the sizing engine (`wicket-sizer size`) |
 | wicket_sizer/table/follower.py, table/compare.py | the follower's calculated and simulated columns and its rows; the table drawn from them (`wicket-sizer table`) |
 | wicket_sizer/crossings/follower.py | the follower at the specification's crossings (`make crossings`) |
 | wicket_sizer/layout/magic.py, placement.py, rows.py, rings.py, routing.py, passives.py, geometry.py | the follower's layout generator (`wicket-sizer layout`): Magic Tcl from the design point |
 | wicket_sizer/layout/check.py | the structure check (`make structure`): guard rings, and the matched pairs' islands, dummies and common centroid, read from the GDS and the design point with klayout.db; the layout's picture |
-| wicket_sizer/equations/gyrator.py, sizing/gyrator.py, table/gyrator.py | the CG-CS active inductor: its equations (Section 2.4.3 of the dissertation, Eqs. 2.20 to 2.22 in the general form, and Eq. 2.8), its sizing (`wicket-sizer gyrator`) and its prediction check (`make gyrator`) |
+| wicket_sizer/equations/gyrator.py, sizing/gyrator.py, table/gyrator.py | the CG-CS active inductor: its equations (Section 2.4.3 of the dissertation, Eqs. 2.20 to 2.22 in the general form, and Eq. 2.8), its sizing (`wicket-sizer gyrator`) and its part of the prediction check, with the code both cells' checks share; table/inductors.py runs both cells' checks and their pooled acceptance (`make gyrator`) |
 | tests/cases/gyrator_cgcs.toml | the CG-CS cases the prediction check sizes and simulates, self-made (the file says how they were chosen) |
 | wicket_sizer/equations/nmos2_inductor.py, model/nmos2_inductor.py, sizing/nmos2_inductor.py, table/nmos2_inductor.py | the all-NMOS-II active inductor: its equations (Sections 2.8.5 and 2.8.6 of the dissertation, Z_in of Fig. 2-47 in the general form, Eqs. 2.103 to 2.110, Eq. 2.37), the whole cell's port model and pole pair, its sizing (`wicket-sizer gyrator` on a case file of that cell) and its part of the prediction check (`make gyrator`) |
 | tests/cases/gyrator_nmos2.toml | the all-NMOS-II cases, self-made (the file says how they were chosen); tests/fixtures/table_2_4.txt is Table 2-4, cut from the dissertation's text by tests/fixtures/cut_table_2_4.sh |
@@ -206,7 +207,8 @@ CX and CP. It writes each design point (build/gyrator/points/) with every predic
 R_p, Q_R, f_R) and its equation, the printed Eqs. 2.21 and 2.22 beside, and the netlist; a target out of reach
 is refused with its reason (the devices' own f_R, or the f_T ratio of M1 and M2, design review R2-5).
 
-`make gyrator` (part of `make test`) is the prediction check (wicket_sizer/table/gyrator.py): it sizes every case
+`make gyrator` (part of `make test`) is the prediction check (wicket_sizer/table/inductors.py, with the CG-CS
+cell's part in wicket_sizer/table/gyrator.py): it sizes every case
 of tests/cases/gyrator_cgcs.toml, sweeps each port's impedance in ngspice under an ac current (one thread a run,
 one process pool), fits the equivalent circuit of Fig. 2-11(c) to Z(jw) around f_R (wicket_sizer/measure.py,
 `inductor_fit`), writes build/reports/gyrator_cgcs.md (calculated against simulated for every case, misses under
