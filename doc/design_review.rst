@@ -889,6 +889,17 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-87. The datasheet's offset samples differ between two extractions of one GDS.
+     - The clean-clone CI of commit 8bf3284 signed off (SIGNOFF PASS: spec 275 s, faults 826 s, ``signoff run``
+       1,101 s; pytest 270 s) and then went red at ``make datasheet-check``: docs/datasheet/offset.csv's sample 13
+       read -3.3114 mV at the window's high end against the committed -3.3125 mV, where the samples were printed to
+       0.1 uV. The Monte Carlo runs on the clone's own extraction, whose text differs from another's (DR-73).
+     - low (a CI failure, not a wrong figure: the offset rows' margins are 13 to 14 mV)
+     - The samples are printed to 10 uV (``OFFSET_DECIMALS``); the comparison keeps its one step of the last
+       printed digit. The datasheet was drawn again from that CI's sign-off run (its 'Run:' lines name it).
+     - tests/test_datasheet.py (the two readings agree as printed; a sample two steps off fails in both senses);
+       ``make datasheet-check`` in the clean-clone CIs of issue 31.
+     - Nothing.
    * - DR-86. signoff's ngspice mode takes even the schematic's dc sweep to gmin stepping.
      - The fourth review's clean clone of commit aa5ceda ended SIGNOFF FAIL: the fault m4_half's dc bench had not
        finished after signoff's 60 minutes (3 to 8 minutes a corner on the extraction). Issue 24's fixes (DR-67)

@@ -316,3 +316,15 @@ def test_worst_corner_of_real_item_texts():
         == ("ss_125_3v0", "")
     assert ds.worst_corner({"text": "-5.681185 mV (at least -20, at most 20) at ff_125_5v5, 3sigma of 40 samples; "
                                     "26 values from -5.6812 to 4.8226"}) == ("ff_125_5v5", "3sigma of 40 samples")
+
+
+def test_offset_samples_of_two_extractions_agree_within_their_printing():
+    # Case: the clean-clone CI of commit 656d2e4 read sample 13's vos_hi_mv as -3.3114 mV where the committed run
+    # read -3.3125 mV (the Monte Carlo on another extraction of the same GDS; design review DR-87). Figure: the two
+    # printed samples agree within one step of their last digit; a sample 0.02 mV off (two steps) still fails, in
+    # both senses.
+    def csv_of(v):
+        return ds.offset_csv({"vos_mv": [0.5], "vos_lo_mv": [-0.2], "vos_hi_mv": [v]})
+    assert ds.compare_text(csv_of(-3.3125), csv_of(-3.3114), "offset.csv") == []
+    for off in (0.02, -0.02):
+        assert ds.compare_text(csv_of(-3.3125), csv_of(-3.3125 + off), "offset.csv")

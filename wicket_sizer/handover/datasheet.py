@@ -449,10 +449,14 @@ def plot_bode(csv_path: Path, png: Path, title: str, run_line: str, unity: bool 
     _save(fig, png, run_line)
 
 
+OFFSET_DECIMALS = 2   # the samples in mV to 10 uV: two extractions of one GDS read a sample up to 1.1 uV apart (DR-87)
+
+
 def offset_csv(samples: dict[str, list[float]]) -> str:
     n = len(samples["vos_mv"])
     header = ["sample"] + [figure for _, figure, _ in OFFSET_FIGURES]
-    cols = [[str(k + 1) for k in range(n)]] + [[f"{v:.4f}" for v in samples[figure]] for _, figure, _ in OFFSET_FIGURES]
+    cols = [[str(k + 1) for k in range(n)]] + [[f"{v:.{OFFSET_DECIMALS}f}" for v in samples[figure]]
+                                               for _, figure, _ in OFFSET_FIGURES]
     return _csv_text(header, cols)
 
 
