@@ -258,27 +258,31 @@ def test_zero_re_z_at_the_peak_is_unstable():
 
 
 def _nmos2_runs(n_ok: int, n: int) -> list[chk.Result]:
-    """n runs of the all-NMOS-II cell, n_ok of them within every bound (calc = sim), the rest 20 % off in f_R only."""
+    """n runs of the all-NMOS-II cell, n_ok of them within every bound (calc = sim), the rest 20 % off in f_R and
+    30 % off in Q_R."""
     case = sz.Case("x", TT, 1e7, 5.0, 10.0, None, None, None, 2.0, 1.0, 13.0, 2.0, 5.0)
     out = []
     for k in range(n):
-        pred = {"gm2_s": 1e-4, "gm3_s": 1e-4, "l_eq_h": 1e-5, "f_r_hz": 1e7}
+        pred = {"gm2_s": 1e-4, "gm3_s": 1e-4, "l_eq_h": 1e-5, "f_r_hz": 1e7, "q_r": 5.0}
         sim = dict(pred)
         if k >= n_ok:
             sim["f_r_hz"] = 1.2e7 * (1 + 1e-3)
+            sim["q_r"] = 5.0 / 1.3
         sized = type("S", (), {"predicted": pred})()
         out.append(chk.Result(case, sized, simulated=sim))
     return out
 
 
 @pytest.mark.parametrize("n_ok, n, met", [(8, 10, True), (7, 10, False), (9, 9, False), (24, 30, True),
-                                          (23, 30, False)],
-                         ids=["8 of 10", "7 of 10, just past", "9 of 9, under ten runs", "24 of 30", "23 of 30"])
+                                          (23, 30, False), (44, 55, True), (43, 55, False)],
+                         ids=["8 of 10", "7 of 10, just past", "9 of 9, under ten runs", "24 of 30", "23 of 30",
+                              "44 of 55", "43 of 55, just past"])
 def test_nmos2_count_rule(n_ok, n, met):
     # Case: n runs of the all-NMOS-II cell, n_ok within 15 % in f_R. Hand figure: met where n is 10 or more and
     # n_ok is at least 80 % of n.
     acc = chk.acceptance(_nmos2_runs(n_ok, n))
     assert acc["f_r"] == (n_ok, n, met)
+    assert acc["q_r"] == (n_ok, n, met)
     assert acc["gm"][2] == (n >= 10)
 
 
@@ -287,8 +291,8 @@ def test_unstable_and_refused_runs_miss_every_figure():
     runs = _nmos2_runs(10, 10)
     runs[0].sim_note = "unstable: Re Z = -1 kohm at the peak"
     runs[1] = chk.Result(runs[1].case, None, refusal="out of reach")
-    assert chk.verdicts(runs[0]) == {"gm": False, "l_eq": False, "f_r": False}
-    assert chk.verdicts(runs[1]) == {"gm": False, "l_eq": False, "f_r": False}
+    assert chk.verdicts(runs[0]) == {"gm": False, "l_eq": False, "f_r": False, "q_r": False}
+    assert chk.verdicts(runs[1]) == {"gm": False, "l_eq": False, "f_r": False, "q_r": False}
     assert chk.acceptance(runs)["l_eq"] == (8, 10, True)
 
 
@@ -470,12 +474,14 @@ def test_table_2_4_reader_fails_on_a_bad_fixture(tmp_path, body, says):
         assert chk.table_2_4()[name][1] == float(printed[name][0]), name
 
 
-def test_both_inductors_sized_as_the_record_written_before_the_core_moved():
+def test_both_inductors_sized_as_their_record():
     # Case: every case of both active inductors' prediction check, sized at its corner (the sizing alone), against
-    # tests/cases/gyrator_predictions.json, written by tests/cases/write_gyrator_predictions.py before the
-    # all-NMOS-II core's model moved into wicket_sizer.model.nmos2_core (and again by it whenever a change of the
-    # model moves a prediction, committed with that change). Figure: every run's predicted and printed figures,
-    # drawn capacitors or refusal equal to the record's, number for number (64 runs).
+    # tests/cases/gyrator_predictions.json, written by tests/cases/write_gyrator_predictions.py. Its first writing, at
+    # commit 656d2e4 before the all-NMOS-II core's model moved into wicket_sizer.model.nmos2_core, held every run
+    # of the moved code number for number (the move changed no prediction); a change of the model that moves a
+    # prediction writes it again, committed with that change, so that the moved figures show in its diff. Figure:
+    # every run's predicted and printed figures, drawn capacitors or refusal equal to the record's, number for
+    # number (82 runs: 27 of the CG-CS cell, 55 of the all-NMOS-II cell).
     import importlib.util
     import json
     path = Path(__file__).parent / "cases" / "write_gyrator_predictions.py"
@@ -490,4 +496,14 @@ def test_both_inductors_sized_as_the_record_written_before_the_core_moved():
         assert sorted(got[cell]) == sorted(record[cell]), cell
         for run in record[cell]:
             assert got[cell][run] == record[cell][run], f"{cell} {run}"
-    assert sum(len(v) for v in record.values()) == 64
+    assert sum(len(v) for v in record.values()) == 82
+
+
+@pytest.mark.parametrize("sim_q, within", [(4.0, True), (3.99, False), (6.0 / 0.9, True), (6.0 / 0.9 + 0.01, False)],
+                         ids=["+25 %", "just past +25 %", "-25 %", "just past -25 %"])
+def test_q_r_bound_in_both_senses(sim_q, within):
+    # Case: one run predicted Q_R 5 against a simulated Q_R; the bound is 25 % of the simulated figure (chk.within),
+    # so 5 against 4 is +25 % (within) and against 3.99 just past it; 5 against 6.667 is -25 % (within).
+    r = _nmos2_runs(1, 1)[0]
+    r.simulated["q_r"] = sim_q
+    assert chk.verdicts(r)["q_r"] is within

@@ -10,7 +10,10 @@ Cgg = cgg + cgso + cgdo + cgbo, Cgs = -cgs + cgso, Cgd = -cgd + cgdo, Cdb = -cdb
 For the small-signal model of the whole cell (wicket_sizer.model.follower) the table also keeps the drain's and the
 source's rows of the capacitance matrix, C_xy = dQx/dVy with sign, overlaps in and junctions out:
 cdg = cdg - cgdo, cdd = cdd + cgdo, cds = cds, csg = csg - cgso, csd = csd, css = css + cgso, and the source
-junction Cjs = capbs. BSIM4's transcapacitances are not reciprocal (cdg is not cgd): with ngspice's device figures
+junction Cjs = capbs; and the magnitude of BSIM4's impact-ionization current isub, which flows from the drain to the
+body beside the channel's ID (the drain's own current is ID + isub: at 5.5 V and -40 C a pfet mirror at |VDS| 4.3 V
+carries isub of some 4 % of ID, and its slope in VDS is 2 to 3.5 times the channel's gds; design review DR-89).
+BSIM4's transcapacitances are not reciprocal (cdg is not cgd): with ngspice's device figures
 of the design point of commit 78a01be at ss_m40_5v5, a nodal model of two-terminal capacitors read 7.9 degrees
 more phase margin than ngspice's loop probe, the full matrix 1.6 less (IBIAS at AC ground in both).
 
@@ -36,10 +39,10 @@ from .grid import GRID, Grid, TableError, load_grid, table_name
 
 OUT = ROOT / "build" / "tables"
 QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cjd", "cdg", "cdd", "cds", "csg",
-              "csd", "css", "cjs")
+              "csd", "css", "cjs", "isub")
 # What ngspice is asked for at each point: the quantities' parts (intrinsic capacitances, overlaps, junction).
 SAVED = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cdb", "cgso", "cgdo", "cgbo", "capbd", "cdg", "cdd",
-         "cds", "csg", "csd", "css", "capbs")
+         "cds", "csg", "csd", "css", "capbs", "isub")
 
 
 def compose(parts: dict[str, np.ndarray], device: str) -> dict[str, np.ndarray]:
@@ -52,7 +55,7 @@ def compose(parts: dict[str, np.ndarray], device: str) -> dict[str, np.ndarray]:
             "cdb": -parts["cdb"] + parts["capbd"], "cjd": parts["capbd"],
             "cdg": parts["cdg"] - parts["cgdo"], "cdd": parts["cdd"] + parts["cgdo"], "cds": parts["cds"],
             "csg": parts["csg"] - parts["cgso"], "csd": parts["csd"], "css": parts["css"] + parts["cgso"],
-            "cjs": parts["capbs"]}
+            "cjs": parts["capbs"], "isub": np.abs(parts["isub"])}
 
 
 # --- the table build ---------------------------------------------------------------------------------------

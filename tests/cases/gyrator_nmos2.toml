@@ -14,6 +14,11 @@
 # find it unstable (design review R3-1), which stays its result. Each case runs at tt_27_3v3; six of the eighteen
 # also at ss_125_3v0 and ff_m40_5v5. V_CM is 1.9 V. The cases were settled once the sizing drew them; the figures
 # they give were not tuned on.
+# The six flt_ cases (added by issue 32, at the end of the file) sit where the filters' cores will: f_R 3 to 20 MHz
+# and I1 2 to 20 uA rising together, Q_R 0.7 to 3, each at tt_27_3v3, ss_125_3v0 and ff_m40_5v5. Their targets were
+# placed inside the range the sizing's split scan reports at all three corners (the long devices reach Q_R down to
+# about 1.7 at these currents, so Q_R 0.7 is taken with the short set); they were written before any of them was
+# simulated.
 cell = "nmos2_inductor"
 
 [[case]]
@@ -289,3 +294,70 @@ l_pair_um = 1.0
 gm_id_pair = 13.0
 l_sink_um = 1.0
 gm_id_sink = 10.0
+
+[[case]]
+name = "flt_3m_q2"
+corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_5v5"]
+f_r_mhz = 3.0
+q_r = 2.0
+i1_ua = 2.0
+l_pair_um = 1.0
+gm_id_pair = 13.0
+l_sink_um = 2.0
+gm_id_sink = 5.0
+
+[[case]]
+name = "flt_5m_q1p5"
+corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_5v5"]
+f_r_mhz = 5.0
+q_r = 1.5
+i1_ua = 4.0
+l_pair_um = 1.0
+gm_id_pair = 13.0
+l_sink_um = 2.0
+gm_id_sink = 5.0
+
+[[case]]
+name = "flt_8m_q3"
+corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_5v5"]
+f_r_mhz = 8.0
+q_r = 3.0
+i1_ua = 8.0
+l_pair_um = 1.0
+gm_id_pair = 13.0
+l_sink_um = 2.0
+gm_id_sink = 5.0
+
+[[case]]
+name = "flt_14m_q2"
+corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_5v5"]
+f_r_mhz = 14.0
+q_r = 2.0
+i1_ua = 14.0
+l_pair_um = 1.0
+gm_id_pair = 13.0
+l_sink_um = 1.0
+gm_id_sink = 10.0
+
+[[case]]
+name = "flt_20m_q3"
+corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_5v5"]
+f_r_mhz = 20.0
+q_r = 3.0
+i1_ua = 20.0
+l_pair_um = 1.0
+gm_id_pair = 13.0
+l_sink_um = 1.0
+gm_id_sink = 10.0
+
+[[case]]
+name = "flt_20m_q0p7"
+corners = ["tt_27_3v3", "ss_125_3v0", "ff_m40_5v5"]
+f_r_mhz = 20.0
+q_r = 0.7
+i1_ua = 20.0
+l_pair_um = 0.5
+gm_id_pair = 10.0
+l_sink_um = 1.0
+gm_id_sink = 8.0
+l_pfet_um = 2.0

@@ -1,7 +1,8 @@
 """Writes tests/cases/gyrator_predictions.json: every case of both active inductors' prediction check sized at its
 corner (the sizing alone, no bench), each run's predicted and printed figures and its drawn capacitors, or its
-refusal. tests/test_imports.py holds the sizing to this record, which was written before the all-NMOS-II core's
-model moved into wicket_sizer.model.nmos2_core, so that the move is shown to change no prediction.
+refusal. tests/test_gyrator_nmos2.py holds the sizing to this record. Its first writing (commit 656d2e4) came before
+the all-NMOS-II core's model moved into wicket_sizer.model.nmos2_core, so that the move was shown to change no
+prediction; a change of the model that moves a prediction writes it again, committed with that change.
 
 Run from the project's root: python tests/cases/write_gyrator_predictions.py [OUT]
 """
@@ -45,7 +46,10 @@ def main(argv: list[str]) -> int:
     out = Path(argv[0]) if argv else OUT
     commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"], capture_output=True,
                             text=True).stdout.strip()
-    body = {"generated": f"by tests/cases/write_gyrator_predictions.py at commit {commit}", **predictions()}
+    dirty = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    where = f"commit {commit}" + (" (working tree dirty)" if dirty else "")
+    body = {"generated": f"by tests/cases/write_gyrator_predictions.py at {where}", **predictions()}
     out.write_text(json.dumps(body, indent=1, sort_keys=True) + "\n")
     print(f"wrote {out}")
     return 0

@@ -67,7 +67,7 @@ XTOL_V = 1e-10
 SMALL = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "cjd", "vth", "vdsat", "cdg", "cdd", "cds", "csg", "csd", "css",
          "cjs")
 # The capacitances that scale with W (the intrinsic ones with their overlaps); the junctions scale with their diffusion.
-BY_WIDTH = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css")
+BY_WIDTH = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdg", "cdd", "cds", "csg", "csd", "css", "isub", "gii_d", "gii_g")
 
 
 def _bracket(axis: tuple[float, ...], x: float) -> tuple[int, float]:
@@ -98,7 +98,11 @@ class Device:
                              f"({', '.join(f'{v:g}' for v in table.l_um)} um); the engine keeps to grid lengths")
         i = int(hits[0])
         self.q = {key: table.q[key][i] for key in table.q}  # each (VSB, VDS, VGS)
-        self.log_id = np.log(np.maximum(self.q["id"], 1e-30))
+        # The drain's current is the channel's ID and the impact-ionization current isub, which leaves through the
+        # body: the DC solve reads their sum (interpolated in its logarithm, as ID alone was), the small-signal
+        # figures the channel's share and isub's own slopes.
+        self.log_id = np.log(np.maximum(self.q["id"] + self.q["isub"], 1e-30))
+        self.log_isub = np.log(np.maximum(self.q["isub"], 1e-30))
         self._log_id = self.log_id.astype(float).tolist()  # nested lists of Python floats: the solver's hot path
         # gm, gds and gmbs follow the current nearly in proportion: interpolated as ratios to ID, then times ID.
         self.per_id = {key: self.q[key] / np.maximum(self.q["id"], 1e-30) for key in ("gm", "gds", "gmbs")}
@@ -192,14 +196,38 @@ class Device:
             i *= vds / self._vds[0]
         return i * self.scale
 
+    def _isub_unit(self, w, vgs: float, vds: float) -> tuple[float, float, float]:
+        """(isub in A, d isub/dVDS and d isub/dVGS in S) of the unit finger: isub interpolated in its logarithm as
+        the current is, its slopes from the logarithm's slope across the grid interval the point is in (VDS held
+        at the grid's first point below it, VGS at 0 below the grid, as the current)."""
+        (a, ta), (b, tb), (k, tk) = w
+        arr = self.log_isub
+        log_i = self._value(arr, w)
+        at_b = self._value(arr, ((a, ta), (b, 0.0), (k, tk)))
+        at_b1 = self._value(arr, ((a, ta), (b, 1.0), (k, tk)))
+        at_k = self._value(arr, ((a, ta), (b, tb), (k, 0.0)))
+        at_k1 = self._value(arr, ((a, ta), (b, tb), (k, 1.0)))
+        i = math.exp(log_i)
+        if vgs < 0:
+            i *= math.exp(vgs / 0.04)
+        if vds < self._vds[0]:
+            i *= vds / self._vds[0]
+        d_vds = i * (at_b1 - at_b) / (self._vds[b + 1] - self._vds[b])
+        d_vgs = i * (at_k1 - at_k) / (self._vgs[k + 1] - self._vgs[k])
+        return i, d_vds, d_vgs
+
     def small_signal(self, vgs: float, vds: float, vsb: float) -> dict[str, float]:
         """gm, gds, gmbs (S), Cgg, Cgs, Cgd, Cdb, Cjd, the drain's and source's rows of the capacitance matrix and
-        Cjs (F), Vth, VDSsat (V) and ID (A) of the whole device."""
+        Cjs (F), Vth, VDSsat (V) and ID (A) of the whole device (the drain's current: the channel's and isub);
+        isub (A), the impact-ionization current from the drain to the body, and its slopes gii_d (in VDS) and
+        gii_g (in VGS), S."""
         w = self._weights(vgs, vds, vsb)
         got = {key: self._value(self.q[key], w) for key in SMALL}
-        id_unit = self.current_a(vgs, vds, vsb) / self.scale
+        isub_unit, gii_d, gii_g = self._isub_unit(w, vgs, vds) if vds > 0 else (0.0, 0.0, 0.0)
+        id_unit = self.current_a(vgs, vds, vsb) / self.scale - isub_unit   # the channel's share
         for key, ratio in self.per_id.items():
             got[key] = self._value(ratio, w) * id_unit
+        got.update(isub=isub_unit, gii_d=gii_d, gii_g=gii_g)
         for key in BY_WIDTH:
             got[key] *= self.scale
         got["cjs"] *= self.source_junction_scale
@@ -498,6 +526,12 @@ def stamp_fet(nodal: Nodal, q: dict, nets: tuple[str, str, str, str], s: np.ndar
             nodal.entry(ti, tj, s * rows[i][j])
     nodal.admit(d, b, s * val(q["cjd"]))
     nodal.admit(src, b, s * val(q["cjs"]))
+    if "gii_d" in q:
+        # The impact-ionization current from the drain to the body, gii_g Vgs + gii_d Vds (the tables' slopes of
+        # isub; ngspice's own figures carry none, and without them the stamp is the channel's alone).
+        for node, sign in ((d, 1.0), (b, -1.0)):
+            for ctl, coef in ((g, val(q["gii_g"])), (d, val(q["gii_d"])), (src, -val(q["gii_g"]) - val(q["gii_d"]))):
+                nodal.entry(node, ctl, sign * coef)
 
 
 def stamp_devices(nodal: Nodal, dev: dict, s: np.ndarray, has_rs: bool) -> None:

@@ -70,7 +70,8 @@ SCREEN_BW_REL = 0.01
 SCREEN_PM_DEG = 0.5
 GROUP_A = ("M1", "M2", "M4", "MB1", "MB2", *PAIR_DUMMIES)   # scale with I1 (the pairs' dummies with the pairs)
 GROUP_B = ("M3", "MB3")                      # scale with I3
-SCALED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "cjd", "cdg", "cdd", "cds", "csg", "csd", "css", "cjs", "id")
+SCALED = ("gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cdb", "cjd", "cdg", "cdd", "cds", "csg", "csd", "css", "cjs", "id",
+          "isub", "gii_d", "gii_g")
 AC_POINTS = ("lo", "mid", "hi")
 
 

@@ -411,11 +411,19 @@ def _device(name: str, key: str):
     return lambda fig: fig["devices"][name][key]
 
 
+# The gds rows that miss at the committed design point (M1, M2 and M4), with their cause (design review DR-88,
+# tests/test_kit_bins.py): the kit's 5 V nfet is binned by width, the tables hold one 10 um finger scaled
+# by W, and ngspice's default mode (the simulated column's) bins a device by its whole W. M4 sits between the grid's
+# VDS points 0.75 and 1 V besides, where its gds falls some threefold.
+GDS_SOURCE = {n: "device table at the operating point; the kit's W bins: the tables' finger scaled against the drawn W"
+              for n in ("M1", "M2", "M4")}
+
+
 def rows() -> list[Row]:
     table = []
     for n in ("M1", "M2", "M3", "M4"):
         table += [Row(f"gm {n}", "uS", 1e6, "device table at the operating point", _device(n, "gm")),
-                  Row(f"gds {n}", "uS", 1e6, "device table at the operating point", _device(n, "gds")),
+                  Row(f"gds {n}", "uS", 1e6, GDS_SOURCE.get(n, "device table at the operating point"), _device(n, "gds")),
                   Row(f"Cgs {n}", "fF", 1e15, "device table at the operating point", _device(n, "cgs"))]
     table += [
         Row("g'm3", "uS", 1e6, "Eq. 2.94", lambda f: f["gm3p_s"]),

@@ -5,7 +5,8 @@ of Fig. 2-27(b) of "Design of Radio-Frequency Filters and Oscillators in Deep-Su
 (wicket_sizer.measure.inductor_fit, R_p of either sign) and held against the prediction.
 
 Judged (the specification's third requirement, for this cell on its own): gm (gm2 and gm3 both), L_eq and f_R each
-within 15 % on at least 80 % of the runs, with at least ten runs. Q_R, R_p, C_p and r_s are compared and printed,
+within 15 % on at least 80 % of the runs, with at least ten runs, and Q_R within 25 % by the same count (since the
+model holds the mirrors' impact-ionization current, design review DR-89). R_p, C_p and r_s are compared and printed,
 not judged. A run the sizing refuses is a miss of every figure; so is a run whose simulated port impedance has
 Re Z of zero or less at its peak (recorded as unstable: the cell oscillates) or does not fit the equivalent
 circuit (recorded with the fit's reason). The report, build/reports/gyrator_nmos2.md, holds one row a run, the
@@ -33,13 +34,15 @@ RUNS = ROOT / "build" / "gyrator"
 TABLE_2_4 = ROOT / "tests" / "fixtures" / "table_2_4.txt"
 REDRAW = "fig_2_49"          # the case that redraws Fig. 2-49's example
 GM_TOL = LEQ_TOL = FR_TOL = 0.15
+QR_TOL = 0.25
 SHARE = 0.80
 MIN_RUNS = 10
 FIGURES = ("gm2_s", "gm3_s", "l_eq_h", "f_r_hz", "q_r", "rs_ohm", "rp_ohm", "cp_f")
 UNITS = {"gm2_s": ("gm2", "uS", 1e6), "gm3_s": ("gm3", "uS", 1e6), "l_eq_h": ("L_eq", "uH", 1e6),
          "f_r_hz": ("f_R", "MHz", 1e-6), "q_r": ("Q_R", "", 1.0), "rs_ohm": ("r_s", "ohm", 1.0),
          "rp_ohm": ("R_p", "kohm", 1e-3), "cp_f": ("C_p", "fF", 1e15)}
-JUDGED = {"gm": (("gm2_s", "gm3_s"), GM_TOL), "l_eq": (("l_eq_h",), LEQ_TOL), "f_r": (("f_r_hz",), FR_TOL)}
+JUDGED = {"gm": (("gm2_s", "gm3_s"), GM_TOL), "l_eq": (("l_eq_h",), LEQ_TOL), "f_r": (("f_r_hz",), FR_TOL),
+          "q_r": (("q_r",), QR_TOL)}
 
 
 
@@ -84,8 +87,8 @@ def simulated_figures(f_hz: np.ndarray, z_ohm: np.ndarray) -> tuple[dict[str, fl
 
 
 def verdicts(r: Result) -> dict[str, bool]:
-    """Each judged figure of one run: gm (gm2 and gm3 both), L_eq and f_R; all False for a refused, unstable or
-    unfitted run."""
+    """Each judged figure of one run: gm (gm2 and gm3 both), L_eq, f_R and Q_R; all False for a refused, unstable
+    or unfitted run."""
     if r.sized is None or r.sim_note or not r.simulated:
         return {key: False for key in JUDGED}
     p, s = r.sized.predicted, r.simulated
@@ -93,8 +96,8 @@ def verdicts(r: Result) -> dict[str, bool]:
 
 
 def acceptance(results: list[Result]) -> dict[str, tuple[int, int, bool]]:
-    """(runs within, runs judged, met) for gm, L_eq and f_R: met where at least SHARE of at least MIN_RUNS runs
-    are within."""
+    """(runs within, runs judged, met) for gm, L_eq, f_R and Q_R: met where at least SHARE of at least MIN_RUNS
+    runs are within."""
     all_v = [verdicts(r) for r in results]
     out = {}
     for key in JUDGED:
@@ -245,7 +248,7 @@ def report(results: list[Result], title: str) -> tuple[str, dict]:
     return "\n".join(lines) + "\n", acc
 
 
-NAMES = {"gm": ("gm (gm2 and gm3)", GM_TOL), "l_eq": ("L_eq", LEQ_TOL), "f_r": ("f_R", FR_TOL)}
+NAMES = {"gm": ("gm (gm2 and gm3)", GM_TOL), "l_eq": ("L_eq", LEQ_TOL), "f_r": ("f_R", FR_TOL), "q_r": ("Q_R", QR_TOL)}
 
 
 def acceptance_rows(acc: dict) -> list[str]:
