@@ -889,6 +889,80 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-91. The lowpass's transfer had no model on the core.
+     - The lowpass (step 8a) is the core with M1's gate on OUT, C1 and C3, and a Q-setting loss at v3 (MQ, an nfet
+       diode of M3's L, fed by its own pfet mirror MBQ); its Q_p, H_0 and stopband rest on Eq. 2.99 with that loss,
+       which the project did not hold against a simulation.
+     - medium (the next block's sizing)
+     - wicket_sizer/model/lowpass.py: the core's stamps, MQ and MBQ by the core's own device stamp, C1 and C3, and
+       its transfer and pole pair (the complex pair nearest Eq. 2.100's w_p: the IBIAS node adds a real pole and a
+       zero below it at a large MBQ); Eq. 2.99 and Eq. 2.100 in the general form with a loss g_Q at v3
+       (wicket_sizer.equations.follower, g_Q = 0 as printed, Table 2-3 still reproduced).
+     - tests/test_lowpass_model.py: the committed core with MQ (k = 1.11) and MBQ at tt_27_3v3, C1 3 pF and C3
+       4.6 pF, ngspice's device figures in the model against ngspice's AC run within 2 % and 2 deg from f_p/10 to
+       10 f_p; the pole pair against Eq. 2.100 of the elements (f_p 24.4 against 24.9 MHz, Q_p within 10 %); H_0
+       0.9682 by Eq. 2.99 against 0.9714; the loss left out or of the wrong sign fails. tests/test_equations_follower.py
+       (the general form against the hand forms, the loss's bounds).
+     - The lowpass's cell, sizing and benches (issue 33): H_0 of this probe is 0.971, under the row's 0.98, through
+       g_1 (g_3 + g_Q).
+   * - DR-90. The core's model lived in the follower's modules, and two check modules imported each other.
+     - sizing/nmos2_inductor.py took the device lookup, the DC solve and the nodal stamps from model/follower.py and
+       the densities and draw rules from sizing/follower.py; table/gyrator.py and table/nmos2_inductor.py imported
+       each other (the first inside its main).
+     - low
+     - wicket_sizer/model/nmos2_core.py (the device lookup, the DC solve as Core, the nodal stamps, Fig. 2-39's
+       components) and wicket_sizer/sizing/nmos2_core.py (densities, the draw rules, RS1 and RS2); each cell's model
+       adds its own elements (the follower's CC, RZ and load; the inductor's C1, C3 and port; the lowpass's MQ,
+       MBQ, C1 and C3). `make gyrator` runs wicket_sizer.table.inductors, which reads both cells' checks.
+     - tests/test_imports.py (no two modules import each other; a planted pair found at the top or inside a
+       function); tests/test_gyrator_nmos2.py (both cells' 64 runs sized as tests/cases/gyrator_predictions.json,
+       written at commit 656d2e4 before the move, number for number); tests/test_reproducible.py (the design point
+       byte for byte) at commit 0a20200.
+     - Nothing.
+   * - DR-89. The all-NMOS-II inductor's Q_R missed at ff_m40_5v5 and at some low currents.
+     - The check's report at commit aa5ceda and again at 656d2e4: lo_1m_q10 at ff_m40_5v5 10 predicted against 5.42
+       simulated, lo_2m_q2_rs there 2.0 against 1.04 (+92 %, the worst), mid_10m_q5 there 5.0 against 3.80,
+       rs_5m_q15 at tt_27_3v3 15 against 25.2, lo_2m_q25 25 against 35.0, mid_1m_q10 10 against 13.0. Two causes,
+       found by runs outside the project's code (2026-12-24): ngspice's own device figures put into the model
+       (Q_R then within 0.1 % of the simulated on nine runs, so the model's circuit is whole) and one quantity
+       swapped at a time: (1) at 5.5 V and -40 C the pfet mirrors at |VDS| 4.3 V carry
+       BSIM4's impact-ionization current isub, some 4 % of ID, whose slope in VDS is 2 to 3.5 times MB2's gds,
+       a loss at v3 the tables and the model left out; (2) M2's gds, whose lookup is 0.68 to 1.61 times ngspice's
+       from the kit's W bins (DR-88) and the grid's VSB and VDS steps.
+     - high (the filters' Q_p and Q_0 rest on this model)
+     - The tables save isub; the DC solve reads the drain's current (the channel's and isub, as ngspice's i(VD)
+       is); the lookup gives isub's slopes in VDS and VGS from its logarithm across the grid interval, and the
+       core's stamp puts them from drain to body. Q_R is judged: within 25 % on 80 % of the runs. Six cases in the
+       filters' range (f_R 3 to 20 MHz, Q_R 0.7 to 3, I1 2 to 20 uA) at three corners were added before they were
+       simulated. At commit 5d05633: Q_R within 25 % on 45 of 55 runs (81.8 %, met); lo_1m_q10 at ff_m40_5v5 10
+       against 8.08, mid_10m_q5 there 5.0 against 5.58; gm, L_eq and f_R on 50 of 55 (the two L_eq misses at
+       ff_m40_5v5 are gone).
+     - tests/test_isub.py: isub and its slope against ngspice at ff_m40 (within 5 % and 10 %), the drain's current
+       as i(VD), the stamp by hand, a table without isub refused, and the run that isolates the cause
+       (lo_1m_q10 at ff_m40_5v5: Q_R 10.0 with isub, 14.8 without, simulated 8.08); tests/test_gyrator_nmos2.py
+       (the count rule 44 of 55 met, 43 of 55 not; the 25 % bound in both senses); ``make gyrator``.
+     - Q_R misses left (printed): lo_2m_q25 at tt_27_3v3 25 against 35.0, rs_5m_q15 15 against 25.2,
+       lo_2m_q2_rs at ff_m40_5v5 2.0 against 1.53, flt_20m_q3 at tt_27_3v3 3.0 against 4.52 (M2's W bin,
+       DR-88), and the refused, unstable and unfitted runs.
+   * - DR-88. The tables read gds of M1 and M2 27 to 35 % above ngspice, and M4's 29 % under.
+     - ``make table`` at aa5ceda and at 656d2e4: gds M1 1.585 against 1.243 uS at tt_27_3v3 (+27.5 %), +34.2 % at
+       ss_125_3v0, +27.3 % at ff_125_3v0; M2 the same; M4 -29.2 % at tt_27_3v3. The kit's 5 V nfet is binned by
+       width (nhv_model: 0.42, 0.75, 1, 3, 5, 7, 15, 20 and 1010 um at L = 1 um) and its gds per um moves by tens of
+       per cent across and between bins; the tables hold one 10 um finger scaled by W. ngspice's default mode (the
+       project's runs) bins a device by its whole W: M1 (48.96 um in 6 fingers) reads as one finger of 48.96 um,
+       1.396 uS at the table solve's bias where the 10 um finger scaled reads 1.715; signoff's mode (hsa) bins by
+       W/nf: the drawn M1 reads as its own 8.16 um finger, 1.934 uS. The lookup follows its finger (1.585 against
+       1.715, the grid's VSB and VDS steps); M4 (one 3.19 um finger) sits between the grid's VDS 0.75 and 1 V, where
+       its gds falls some threefold, which offset the bin's error at ss and ff.
+     - medium (the lowpass's H_0 and the inductor's Q_R rest on gds)
+     - The cause is the kit's binned model against one finger: the gds rows of M1, M2 and M4 name it. Not closed:
+       a width axis in the tables (two fingers a bin, read linearly in 1/W) closed it in a trial outside the
+       project's code (M1 and M2 within 0.1 %, M4 within 1.3 %), at a table file a width node, which the tables'
+       5-minute line does not hold as built now; and the project's runs and signoff's bin a multi-finger device
+       differently (DR-27), so the axis must follow one mode.
+     - tests/test_kit_bins.py (the bins read from the kit's models; the drawn M1 in both modes against one finger
+       of its whole width and of its own finger; the lookup against its finger); ``make table``'s gds rows.
+     - The width axis in the tables and one ngspice mode for every project run.
    * - DR-87. The datasheet's offset samples differ between two extractions of one GDS.
      - The clean-clone CI of commit 8bf3284 signed off (SIGNOFF PASS: spec 275 s, faults 826 s, ``signoff run``
        1,101 s; pytest 270 s) and then went red at ``make datasheet-check``: docs/datasheet/offset.csv's sample 13

@@ -238,8 +238,9 @@ corner, the range of Q_R the devices reach at that f_R and current, and the inpu
 (build/reports/gyrator_nmos2.md, with Fig. 2-49's redraw beside Table 2-4). A run whose simulated port impedance
 has Re Z of zero or less at its |Z| peak is recorded as unstable, a miss of every figure. gm (gm2 and gm3), L_eq
 and f_R must each be within 15 % on at least 80 % of the runs, with at least ten runs. This holds for each cell on
-its own and over both together (design review R3-3). Q_R, R_p, C_p and r_s of this cell are printed; Q_R is
-judged on the CG-CS unequal-gm cases.
+its own and over both together (design review R3-3). This cell's Q_R must be within 25 % on at least 80 % of its
+runs (the model holds the pfet mirrors' impact-ionization current, design review DR-89); R_p, C_p and r_s are
+printed. The CG-CS cell's Q_R is judged on its unequal-gm cases.
 
 ## The layout and its structure check
 
