@@ -889,6 +889,21 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-92. The lowpass's tuning law from the tables puts IBIAS 10.7 % above ngspice's.
+     - The lowpass's model (wicket_sizer.model.lowpass: the core's DC solve with MQ and MBQ at v3, the tuning law by
+       a bracketed root of log f_-3dB against log IBIAS) on the committed core with MQ and MBQ at tt_27_3v3, C1 3 pF,
+       C3 4.6 pF: the model's IBIAS for f_-3dB = 15 MHz is 14.83 uA, where ngspice reads 16.13 MHz; ngspice puts
+       15 MHz at 13.39 uA (two AC runs, f_c going as IBIAS to the power 0.71). The tables read M2's gm 6.8 % low
+       there (M2 48.96 um in 6 fingers: the kit's W bins and the grid's VSB steps, DR-88); M3's, MQ's and the
+       mirrors' gm within 0.5 %. The engine's tuning law is to hold 10 % of the benches' tuned IBIAS (issue 33).
+     - medium (the lowpass's tuning law and its prediction of every tuned row)
+     - None yet: the DC solve with the loss holds v3 and OUT within 10 mV and MQ's current within 5 % of ngspice;
+       the tuning law's miss is M2's gm. To be closed with the lowpass's sizing: its pair drawn in whole fingers of
+       the tables' width (signoff's mode bins by the finger, DR-88), or the tables' width axis.
+     - tests/test_lowpass_model.py: the DC solve against ngspice's operating point; the tuning law against
+       ngspice's tuned IBIAS, a listed miss (strict xfail) at 10.7 % against the 10 % bound; a cutoff out of the
+       reference range refused.
+     - The lowpass's sizing and benches (issue 33).
    * - DR-91. The lowpass's transfer had no model on the core.
      - The lowpass (step 8a) is the core with M1's gate on OUT, C1 and C3, and a Q-setting loss at v3 (MQ, an nfet
        diode of M3's L, fed by its own pfet mirror MBQ); its Q_p, H_0 and stopband rest on Eq. 2.99 with that loss,

@@ -10,6 +10,7 @@ its AC run. Eq. 2.99 in its general form (the loss at v3 added to g_3) stands be
 """
 
 import copy
+import dataclasses
 import math
 
 import numpy as np
@@ -43,13 +44,23 @@ def _ref(name: str, kind: str, part: str) -> str:
     return f"@m.x{name.lower()}.m{KIT_MODEL[kind]}[{part}]"
 
 
-def lowpass_deck(c, design, vin_v: float) -> tuple[str, dict[str, str]]:
+def loss_fets(design) -> dict[str, Fet]:
     m3, mb3 = design.fets["M3"], design.fets["MB3"]
-    loss = {"MQ": Fet("MQ", "nfet", round(m3.finger_w_um * Q_FINGERS, 6), m3.l_um, Q_FINGERS),
+    return {"MQ": Fet("MQ", "nfet", round(m3.finger_w_um * Q_FINGERS, 6), m3.l_um, Q_FINGERS),
             "MBQ": Fet("MBQ", "pfet", round(mb3.finger_w_um * QB_FINGERS, 6), mb3.l_um, QB_FINGERS)}
+
+
+def with_loss(design):
+    """The committed design point with MQ and MBQ among its devices, as the lowpass's model reads them."""
+    return dataclasses.replace(design, fets={**design.fets, **loss_fets(design)})
+
+
+def lowpass_deck(c, design, vin_v: float, ibias_ua: float | None = None) -> tuple[str, dict[str, str]]:
+    loss = loss_fets(design)
     kinds = {}
+    ibias_a = (design.ibias_ua if ibias_ua is None else ibias_ua) * 1e-6
     lines = [f"* the lowpass on the committed core at {c.name} (tests/test_lowpass_model.py)", header(c).rstrip(),
-             f".param ibias={design.ibias_ua * 1e-6:.6g}"]
+             f".param ibias={ibias_a:.6g}"]
     for e in fet_entries(design):
         nets = " ".join("0" if n == "VSS" else "OUT" if n == "SNS" else n for n in e["nets"].split())
         lines.append(_instance(e["name"], design.fets[e["name"]], nets))
@@ -166,3 +177,69 @@ def test_the_core_nets_hold_the_loss_apart():
     # on v3 as a diode with its source at VSS.
     assert not set(lp.LOSS_NETS) & set(NETS)
     assert lp.LOSS_NETS["MQ"] == ("v3", "v3", "VSS", "VSS")
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The DC solve with the loss at v3, and the tuning law (the model's IBIAS for a cutoff) against ngspice
+
+
+def _f3db(f: np.ndarray, h: np.ndarray) -> float:
+    """f_-3dB of an AC run: |H| = |H(first point)|/sqrt 2, interpolated in log f between the two points about it."""
+    mag = np.abs(h)
+    k = int(np.flatnonzero(mag <= mag[0] / math.sqrt(2))[0])
+    t = (mag[k - 1] - mag[0] / math.sqrt(2)) / (mag[k - 1] - mag[k])
+    return float(10 ** (math.log10(f[k - 1]) + t * (math.log10(f[k]) - math.log10(f[k - 1]))))
+
+
+def test_dc_solve_with_the_loss_against_the_operating_point(second_simulation):
+    # Case: the circuit above, solved from the tables (LowpassCore: v3 from I(MB2) + I(MBQ) = I(M2) + I(MQ)).
+    # Figures: v3 and OUT within 10 mV of ngspice's operating point, MQ's current within 5 % of ngspice's; M2's
+    # current the mirrors' less MQ's (KCL at v3) to 1e-9.
+    g = second_simulation
+    c = corner(CORNER)
+    op = lp.LowpassCore(with_loss(load_design()), c).solve(g["vin"])
+    assert op.nodes_v["v3"] == pytest.approx(g["nodes"]["v3"], abs=0.01)
+    assert op.nodes_v["OUT"] == pytest.approx(g["nodes"]["OUT"], abs=0.01)
+    assert op.currents_a["I_MQ"] == pytest.approx(g["dev"]["MQ"]["id"], rel=0.05)
+    assert op.currents_a["I_M2"] == pytest.approx(op.currents_a["I2"] + op.currents_a["IQ"] - op.currents_a["I_MQ"],
+                                                  rel=1e-9)
+    assert op.idd_a > op.currents_a["IBIAS"] + op.currents_a["I1"] + op.currents_a["I2"] + op.currents_a["I3"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (design review DR-92): the model's IBIAS for 15 MHz, 14.83 uA, is "
+                   "10.7 % above ngspice's 13.39 uA: the tables read gm of M2 6.8 % low there (the kit's W "
+                   "bins and the grid's VSB steps, DR-88), and f_c goes as IBIAS to the power 0.71 here")
+def test_tuning_law_against_ngspice_tuned_ibias(tmp_path):
+    # Case: the tuning law puts the model's f_-3dB on 15 MHz at tt_27_3v3 inside 1 to 100 uA; ngspice's AC runs of
+    # the same circuit at that IBIAS and at 0.9 of it give f_-3dB against IBIAS, and the IBIAS that ngspice puts on
+    # 15 MHz follows by interpolation in log f against log IBIAS. Figure: the model's IBIAS within 10 % of ngspice's
+    # (the engine's tuning law is held to 10 % of the benches'); the model's own f_-3dB on 15 MHz to 1e-4 and its
+    # Q_p between 0.5 and 1. When this test was written: the model's IBIAS 14.83 uA, where ngspice read 16.13 MHz.
+    c = corner(CORNER)
+    design = load_design()
+    vin_v = load_spec(SPEC)["_window"].at("mid")
+    tuned = lp.tune(with_loss(design), c, 15e6, vin_v, C1_F, C3_F, 1.0, 100.0)
+    assert tuned.f_3db_hz == pytest.approx(15e6, rel=1e-4)
+    assert 0.5 < tuned.q_p < 1.0 and 1.0 < tuned.ibias_ua < 100.0
+    f3 = {}
+    for k, i_ua in enumerate((tuned.ibias_ua, 0.9 * tuned.ibias_ua)):
+        deck, _ = lowpass_deck(c, design, vin_v, i_ua)
+        run_ngspice(deck, tmp_path / f"run{k}")
+        cols = read_columns(tmp_path / f"run{k}" / "ac.txt", ["frequency", "hr", "hi"])
+        f3[i_ua] = _f3db(np.array(cols["frequency"]), np.array(cols["hr"]) + 1j * np.array(cols["hi"]))
+    (i1, f1), (i2, f2) = f3.items()
+    slope = math.log(f1 / f2) / math.log(i1 / i2)
+    i_ngspice = i1 * (15e6 / f1) ** (1 / slope)
+    assert tuned.ibias_ua == pytest.approx(i_ngspice, rel=0.10), (tuned.ibias_ua, i_ngspice, f3)
+
+
+def test_a_cutoff_out_of_the_reference_range_is_refused():
+    # Case: 200 MHz asked of the same circuit within 1 to 100 uA. Figure: ModelError naming the range's f_-3dB.
+    c = corner(CORNER)
+    with pytest.raises(ModelError, match="out of reach"):
+        lp.tune(with_loss(load_design()), c, 200e6, load_spec(SPEC)["_window"].at("mid"), C1_F, C3_F, 1.0, 100.0)
+
+
+def test_the_lowpass_solve_refuses_a_design_point_without_its_loss():
+    with pytest.raises(ModelError, match="MQ"):
+        lp.LowpassCore(load_design(), corner(CORNER))

@@ -40,6 +40,7 @@ chips that run from 3.0 V to 5.5 V and -40 C to 125 C.
 | wicket_sizer/ | the Python package. Shared by every cell at its top: the command line (cli.py), design point reading (design.py) and netlist and bench rendering (netlist.py, templates/), which hold the follower's (its Design, nets and templates) and the template environment and templates that the CG-CS cell's views use (cgcs_inductor.spice.j2, bench_zin.sp.j2), the device tables and their lookup (grid.py, tables.py), corners (corners.py), ngspice runs (ngspice.py), measurements (measure.py), the kit's passive values (kit_values.py), Pelgrom mismatch (mismatch.py), the wiring allowance (wiring.py), the tran bench's THD post (thd.py). Each cell's own code is one module a cell in each of the packages below |
 | wicket_sizer/equations/follower.py | the follower's equations (Section 2.8 of the dissertation, Eqs. 2.76 to 2.100) and the project's extension of Eq. 2.99 with the CC-RZ branch and the local loop |
 | wicket_sizer/model/nmos2_core.py, sizing/nmos2_core.py | the all-NMOS-II core that every cell on it reads (the follower, the all-NMOS-II inductor): the device lookup in the tables, the DC operating point, the nodal small-signal stamps of every transistor and RS1, RS2, Fig. 2-39's components; the current densities, the draw rules (whole fingers, Eq. 2.76) and RS1, RS2 in whole segments (Eq. 2.77) |
+| wicket_sizer/model/lowpass.py | the lowpass's model on the core's (issue 33 builds its cell): MQ and MBQ at v3, C1 and C3, its transfer and pole pair, the DC solve with the loss, the tuning law (the IBIAS that puts f_-3dB on a cutoff) |
 | wicket_sizer/model/follower.py | the follower's model on the core's: its CC, RZ and load, the small-signal model of the whole cell (Vout/Vin and the main loop's return ratio at SNS by Tian's method, on batches of operating points), the Vgs shifts, the offset prediction and the window's edges |
 | wicket_sizer/sizing/follower.py | the sizing engine (`wicket-sizer size`) |
 | wicket_sizer/table/follower.py, table/compare.py | the follower's calculated and simulated columns and its rows; the table drawn from them (`wicket-sizer table`) |
