@@ -175,6 +175,21 @@ def render_benches(design: Design, spec: dict, spec_path: Path) -> dict[str, str
     }
 
 
+# The lowpass's tuning routine (templates/lowpass_tune.sp.j2): secant steps after the reference range's ends, and the
+# sweep each step reads f_-3dB on (H_0 at TUNE_F_H0_HZ; 40 points a decade up to TUNE_F_TOP_HZ).
+TUNE_STEPS = 8
+TUNE_F_H0_HZ = 1e3
+TUNE_F_TOP_HZ = 1e10
+TUNE_PER_DECADE = 40
+
+
+def render_tune(cell: str, vin_mid_v: float) -> str:
+    """The lowpass's tune bench (templates/bench_tune.sp.j2) for a cell with the pins IN OUT IBIAS VDD VSS."""
+    return template_env().get_template("bench_tune.sp.j2").render(
+        cell=cell, vin_mid=_num(vin_mid_v), steps=TUNE_STEPS, f_h0=_num(TUNE_F_H0_HZ), f_top=_num(TUNE_F_TOP_HZ),
+        step_per_decade=TUNE_PER_DECADE)
+
+
 def write_all(design_path: Path, spec_path: Path, out: Path) -> list[Path]:
     """Render the cell netlist and every bench, then write them under out (build/); returns the files written."""
     design = load_design(design_path)
