@@ -987,7 +987,8 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - The samples are printed to 10 uV (``OFFSET_DECIMALS``); the comparison keeps its one step of the last
        printed digit. The datasheet was drawn again from that CI's sign-off run (its 'Run:' lines name it).
      - tests/test_datasheet.py (the two readings agree as printed; a sample two steps off fails in both senses);
-       ``make datasheet-check`` in the clean-clone CIs of issue 31.
+       ``make datasheet-check`` in the clean-clone CIs of commits 724fbde and 15dd9c2 (agreed within the printed
+       rounding).
      - Nothing.
    * - DR-86. signoff's ngspice mode takes even the schematic's dc sweep to gmin stepping.
      - The fourth review's clean clone of commit aa5ceda ended SIGNOFF FAIL: the fault m4_half's dc bench had not
@@ -1003,9 +1004,11 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        block under another simulator than the sign-off's. Trials on the offset bench that did not help: a
        .nodeset of the operating point (162 s against 100 s for the same runs), KLU (96 s against 100 s), one dc
        sweep in place of the three operating points. mb2_weak's 520 offset runs stay serial in signoff (DR-82).
-     - ``signoff run``'s spec and faults times and each fault's time in the clean-clone CIs of issue 31 (this
-       row's last column); the figures above are from ngspice runs of the dc and offset benches' decks outside
-       any check (2026-12-24).
+     - ``signoff run`` in the clean-clone CIs of commits 8bf3284, 724fbde and 15dd9c2: SIGNOFF PASS each, spec
+       275, 366 and 288 s, faults 826, 940 and 792 s (m4_half 369, 386 and 393 s; mb2_weak 821, 936 and 788 s;
+       qr_swap 53, 52 and 59 s; fb_open, no_dummies and no_guard_ring under 10 s), against signoff's 60 minutes a
+       fault; the figures above are from ngspice runs of the dc and offset benches' decks outside any check
+       (2026-12-24).
      - The dc bench's sweep under hsa without gmin stepping (the cause inside the mode is not found).
    * - DR-85. Two tests ran again the Monte Carlo and extracted runs that ``make table`` and ``make model-check``
        had just run.
@@ -1021,7 +1024,9 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        of a run it was given (``keep=``, ``extracted=``) and the doubled-pole case reads the extracted side once;
        ``table.follower.simulate(..., offset=False)`` leaves the Monte Carlo out where the caller reads none.
      - tests/test_offset.py (the case fails and names ``make table`` when the run is missing); tests/test_model.py;
-       ``make pytest``'s ten slowest stages in the clean-clone CIs of issue 31.
+       ``make pytest``'s ten slowest stages in the clean-clone CIs of commits 724fbde and 15dd9c2: the
+       predicted-sigma case and test_operating_point's fixture no longer among them, the doubled-pole case 92 s
+       and 35 s (211 s before).
      - Nothing.
    * - DR-84. The second sizing inside pytest took 13 to 15 minutes.
      - tests/test_reproducible.py's sizing took 903 s in the fourth review's run of commit aa5ceda and 823 s in
@@ -1038,7 +1043,8 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - tests/test_reproducible.py (the second sizing: 182 s in ``make pytest`` on the working checkout of commit
        8bf3284, 2026-12-24); tests/test_small_signal.py (many RZ by rank-one updates against a solve each, within
        1e-9; a garbled RZ refused); tests/test_sizing.py (the corner solve in parts equals one solve); .ci/run's
-       sizing step in the clean-clone CIs of issue 31.
+       sizing step in the clean-clone CIs of commits 8bf3284, 724fbde and 15dd9c2 (117, 135 and 97 s, under its
+       3-minute line), and their second sizing inside pytest (182, 228 and 142 s).
      - Nothing.
    * - DR-83. A wall-clock limit decided a test's result.
      - The fourth review's first clean-clone run of commit aa5ceda went red where
@@ -1051,7 +1057,8 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        fails with its reason.
      - tests/test_tables.py (a failed run names its reason, with no wall-clock limit set; a garbled output
        raises); tests/test_crossings.py (a run that exits 0 with no or garbled output fails);
-       tests/test_benches.py (the tests' runner fails a run with its log and sets no limit).
+       tests/test_benches.py (the tests' runner fails a run with its log and sets no limit); the clean-clone CIs
+       of commits 724fbde and 15dd9c2, green, pytest 319 s and 299 s against its 6-minute line.
      - Nothing.
    * - DR-82. signoff runs a fault's Monte Carlo one sample at a time; one CI took 48.7 minutes.
      - The clean-clone CI of commit 3063511 took 48 min 43 s, over the 45-minute line: signoff's faults 1,340 s,
@@ -1066,8 +1073,10 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - .ci/run's step times. The clean-clone CI of commit be9b5d1, with make model-check (80 s) and make window
        (48 s) added, took 43 min 43 s (faults 992 s, pytest 773 s); that of commit de5c59b took 50 min 33 s
        (faults 1,275 s, pytest 824 s): the serial fault run varies by some 5 minutes from run to run, and the CI
-       stays over its 45-minute line in about half of the runs.
-     - A margin under the 45-minute line: pytest's second sizing and the offset tests shortened (issue 31).
+       stays over its 45-minute line in about half of the runs. After issue 31 (DR-83 to DR-85): the clean-clone
+       CIs of commits 724fbde and 15dd9c2 took 36 min 57 s and 32 min 30 s, green (faults 940 s and 792 s, of them
+       mb2_weak 936 s and 788 s; pytest 319 s and 299 s).
+     - mb2_weak's serial Monte Carlo is still the faults stage's long pole (signoff's own).
    * - DR-81. The datasheet's response data above 500 MHz differ between clones.
      - The clean-clone CI of commit 3063511 regenerated the Bode and return-ratio data with differences past
        their printed step from about 500 MHz up (2e-3 dB there, 0.26 dB and 0.6 deg at 10 GHz), while two runs in
