@@ -24,7 +24,7 @@ TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
-.PHONY: all venv tables size netlist layout lef datasheet datasheet-check model model-check structure table gyrator signoff window crossings crossing-attempts wiring test pytest clean
+.PHONY: all venv tables size netlist layout lef datasheet datasheet-check model model-check structure table gyrator signoff window crossings crossing-attempts wiring test pytest clean lowpass-size lowpass-netlist lowpass-schematic lowpass-table
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -80,6 +80,44 @@ structure: layout
 # reads both corners' runs there.
 window: netlist layout
 	signoff sim signoff/follower.toml window --corner ss_m40_3v0,ff_125_3v0 | grep '^window'
+
+# The lowpass (wicket_lowpass, Section 3.1.2 of the dissertation): sized by the engine from designs/lowpass.toml into
+# the committed design point (a phony target, as `make size`), its schematic and benches under build/, every bench on
+# the schematic at the 13 corners with the generated report docs/lowpass_schematic.md, and its
+# calculated-against-simulated table. The layout and the extracted sign-off are not built yet (signoff/pending).
+LP_INPUT := designs/lowpass.toml
+LP_DESIGN := designs/wicket_lowpass.design.json
+LP_NETLIST := build/netlist/wicket_lowpass.spice
+LP_BENCHES := $(addprefix build/benches/lowpass/,tune.sp dc.sp offset.sp tran.sp noise.sp)
+LP_RUNINFO := build/signoff/lowpass_runinfo.txt
+LP_REPORT ?= docs/lowpass_schematic.md
+LP_TABLE ?= docs/lowpass_table.md
+
+lowpass-size: tables
+	@t=$$SECONDS; $(PY) -m wicket_sizer.cli size --spec $(LP_INPUT); echo "time: lowpass size $$((SECONDS - t)) s"
+
+lowpass-netlist: $(LP_NETLIST) $(LP_BENCHES)
+$(LP_NETLIST) $(LP_BENCHES) &: $(LP_DESIGN) $(LP_INPUT) $(wildcard wicket_sizer/*.py wicket_sizer/templates/*.j2) $(VENV)/.installed
+	$(PY) -m wicket_sizer.cli netlist --spec $(LP_INPUT)
+
+# signoff sim exits 1 where a row is missed on the schematic and 2 where it can't run; a run that printed no figure
+# fails the report (wicket_sizer.lowpass_report), which reads every corner's figures.
+lowpass-schematic: lowpass-netlist
+	@t=$$SECONDS; for b in tune dc tran noise offset; do \
+	  rc=0; signoff sim signoff/lowpass.toml $$b --schematic > build/lowpass_sim_$$b.log 2>&1 || rc=$$?; \
+	  grep -v "^$$b " build/lowpass_sim_$$b.log || true; \
+	  [ $$rc -le 1 ] || { echo "signoff sim signoff/lowpass.toml $$b could not run (exit $$rc)" >&2; exit 1; }; \
+	done; \
+	{ echo "date: $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	  echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' (working tree dirty)')"; \
+	  echo "design point: $(LP_DESIGN)"; \
+	  echo "commands: make lowpass-schematic, that is signoff sim signoff/lowpass.toml BENCH --schematic for BENCH in tune dc tran noise offset, then python -m wicket_sizer.lowpass_report"; \
+	} > $(LP_RUNINFO); \
+	$(PY) -m wicket_sizer.lowpass_report --out $(LP_REPORT); echo "time: lowpass schematic $$((SECONDS - t)) s"
+
+# The calculated-against-simulated table (wicket_sizer/table/lowpass.py) from the runs `make lowpass-schematic` left.
+lowpass-table:
+	@t=$$SECONDS; $(PY) -m wicket_sizer.table.lowpass --out $(LP_TABLE); echo "time: lowpass table $$((SECONDS - t)) s"
 
 # The calculated-against-simulated table at tt_27_3v3, ss_125_3v0 and ff_125_3v0: the device tables and the
 # equations against ngspice on the schematic; build/reports/follower_table.md (its own schematic and window bench go
@@ -156,6 +194,9 @@ test: tables netlist layout structure table gyrator model-check
 	t=$$SECONDS; signoff run signoff/follower.toml; echo "time: signoff run $$((SECONDS - t)) s"
 	t=$$SECONDS; $(MAKE) --no-print-directory window; echo "time: window $$((SECONDS - t)) s"
 	$(MAKE) --no-print-directory datasheet-check
+	$(MAKE) --no-print-directory lowpass-schematic LP_REPORT=build/reports/lowpass_schematic.md
+	cat build/reports/lowpass_schematic.md
+	$(MAKE) --no-print-directory lowpass-table LP_TABLE=build/reports/lowpass_table.md
 
 # pytest alone, as `make test` runs it (after the steps whose outputs some tests read: the table's runs, the
 # extraction of model-check).

@@ -138,6 +138,15 @@ def main(argv: list[str] | None = None) -> int:
         elif args.command == "lef":
             from .layout.lef import write_tcl as write_lef_tcl
             written = write_lef_tcl(args.cell, args.build)
+        elif args.command == "netlist" and _input_cell(args.spec) == "wicket_lowpass":
+            from .design import LOWPASS_POINT
+            from .lowpass_benches import write_lowpass
+            from .sizing.lowpass import LowpassError
+            try:
+                written = write_lowpass(LOWPASS_POINT if args.design == DESIGN_POINT else args.design, args.spec,
+                                        args.out)
+            except LowpassError as err:
+                raise DesignError(str(err)) from None
         elif args.command == "netlist":
             from .netlist import write_all
             written = write_all(args.design, args.spec, args.out)
@@ -358,8 +367,54 @@ def _shown(path: Path) -> str:
         return str(path)
 
 
+def _input_cell(path: Path) -> str | None:
+    """The cell a specification input names (its top-level cell entry), or None where it can't be read."""
+    import tomllib
+    try:
+        return tomllib.loads(Path(path).read_text()).get("cell")
+    except (OSError, tomllib.TOMLDecodeError):
+        return None
+
+
+def size_lowpass_command(args) -> int:
+    """`wicket-sizer size --spec designs/lowpass.toml`: the lowpass's engine (wicket_sizer.sizing.lowpass)."""
+    import os
+    from .corners import load_corners
+    from .design import LOWPASS_POINT
+    from .grid import TableError
+    from .ngspice import NgspiceError
+    from .pole_fit import PoleFitError
+    from .sizing import lowpass as sizing
+    from .sizing.nmos2_core import SizingError
+    out = LOWPASS_POINT if args.out == DESIGN_POINT else args.out
+    try:
+        inputs = sizing.read_inputs(args.spec)
+        corners = list(load_corners(sizing.LIMITS).values())
+        result = sizing.size(inputs, corners, proof=not args.no_proof)
+        spec_name = _shown(args.spec)
+        text = sizing.design_point(result, inputs, f"by `wicket-sizer size --spec {spec_name}` from {spec_name}, the "
+                                   "corners of the locked limits and the device tables; do not edit: change "
+                                   f"{spec_name} or the engine")
+    except (DesignError, TableError, NgspiceError, PoleFitError, SizingError, sizing.LowpassError, ValueError) as err:
+        print(f"wicket-sizer size: {err}; nothing written", file=sys.stderr)
+        return 2
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(text)
+    os.replace(tmp, out)
+    print("\n".join(result.log))
+    for t, w, b in result.misses:
+        print(f"predicted miss: {t} by {b:.4g} at {w}")
+    for t, w, b in result.proof_misses:
+        print(f"proof by ngspice, miss: {t} by {b:.4g} at {w}")
+    print(f"wrote {out}")
+    return 0
+
+
 def size_command(args) -> int:
     import os
+    if _input_cell(args.spec) == "wicket_lowpass":
+        return size_lowpass_command(args)
     from .corners import load_corners
     from .design import load_design, load_spec
     from .grid import TableError

@@ -236,3 +236,74 @@ def load_spec(path: Path | str = SPEC_INPUT) -> dict:
         raise DesignError(f"{path}: window.points must be a whole number of 3 or more")
     data["_window"] = Window(lo, hi, points)
     return data
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The lowpass's design point (wicket_lowpass): the core's eight devices, the Q-setting loss MQ and its mirror MBQ,
+# and the two MIMs C1 (at OUT) and C3 (at v3); no CC and no RZ. Written by `wicket-sizer size designs/lowpass.toml`.
+
+LOWPASS_POINT = ROOT / "designs" / "wicket_lowpass.design.json"
+LOWPASS_TRANSISTORS = TRANSISTORS + ("MQ", "MBQ")
+LOWPASS_PFETS = PFETS + ("MBQ",)
+
+
+@dataclass(frozen=True)
+class LowpassDesign:
+    """The lowpass's devices as a Design (the core's fields; cc_w_um, cc_l_um and rz_l_um are 0: the cell has
+    neither), with the sides of the two MIMs."""
+    design: Design
+    c1_w_um: float
+    c1_l_um: float
+    c3_w_um: float
+    c3_l_um: float
+
+
+def load_lowpass_design(path: Path | str = LOWPASS_POINT) -> LowpassDesign:
+    """Read and check the lowpass's design point; any missing or garbled field raises DesignError naming it."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: design point not found") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise DesignError(f"{path}: not readable as JSON ({err})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
+        raise DesignError(f"{path}: the design point is a JSON object with a devices object")
+    where = str(path)
+    for key in ("cell", "ibias_ua"):
+        if key not in data:
+            raise DesignError(f"{where}: missing field {key!r}")
+    devices = data["devices"]
+    fets = {}
+    for name in LOWPASS_TRANSISTORS:
+        entry = devices.get(name)
+        if not isinstance(entry, dict):
+            raise DesignError(f"{where}: devices.{name} is missing")
+        kind = "pfet" if name in LOWPASS_PFETS else "nfet"
+        if entry.get("kind") != kind:
+            raise DesignError(f"{where}: devices.{name}.kind must be {kind!r}, not {entry.get('kind')!r}")
+        w = _number(entry.get("w_um"), f"{where}: devices.{name}.w_um")
+        l = _number(entry.get("l_um"), f"{where}: devices.{name}.l_um")
+        nf = entry.get("nf")
+        if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+            raise DesignError(f"{where}: devices.{name}.nf must be a whole number of fingers, 1 or more, not {nf!r}")
+        if l < MIN_L_UM:
+            raise DesignError(f"{where}: devices.{name}.l_um = {l} is under the 5 V devices' {MIN_L_UM} um")
+        if w / nf < MIN_FINGER_W_UM:
+            raise DesignError(f"{where}: devices.{name} fingers are {w / nf:.3f} um wide, under {MIN_FINGER_W_UM} um")
+        fets[name] = Fet(name, kind, w, l, nf)
+    if len({fets[n].l_um for n in LOWPASS_PFETS}) != 1:
+        raise DesignError(f"{where}: MB0..MB3 and MBQ must share one length, so that their width ratios set the "
+                          "currents")
+    if fets["MQ"].l_um != fets["M3"].l_um:
+        raise DesignError(f"{where}: MQ must have M3's length, so that its conductance tracks g_m3")
+    sides = {}
+    for name in ("C1", "C3"):
+        entry = devices.get(name)
+        if not isinstance(entry, dict) or entry.get("kind") != "mim":
+            raise DesignError(f"{where}: devices.{name} must be an object of kind 'mim'")
+        sides[name] = (_number(entry.get("w_um"), f"{where}: devices.{name}.w_um"),
+                       _number(entry.get("l_um"), f"{where}: devices.{name}.l_um"))
+    design = Design(cell=str(data["cell"]), ibias_ua=_number(data["ibias_ua"], f"{where}: ibias_ua"), fets=fets,
+                    cc_w_um=0.0, cc_l_um=0.0, rz_l_um=0.0, rs1_l_um=None, rs2_l_um=None, source=path)
+    return LowpassDesign(design, *sides["C1"], *sides["C3"])

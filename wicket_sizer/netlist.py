@@ -175,9 +175,10 @@ def render_benches(design: Design, spec: dict, spec_path: Path) -> dict[str, str
     }
 
 
-# The lowpass's tuning routine (templates/lowpass_tune.sp.j2): secant steps after the reference range's ends, and the
+# The lowpass's tuning routine (templates/lowpass_tune.sp.j2): a scan up the reference range, then secant steps, and the
 # sweep each step reads f_-3dB on (H_0 at TUNE_F_H0_HZ; 40 points a decade up to TUNE_F_TOP_HZ).
 TUNE_STEPS = 8
+TUNE_SCAN = 6       # the scan's points from the range's bottom to its top, evenly spaced in ln IBIAS
 TUNE_F_H0_HZ = 1e3
 TUNE_F_TOP_HZ = 1e10
 TUNE_PER_DECADE = 40
@@ -186,8 +187,8 @@ TUNE_PER_DECADE = 40
 def render_tune(cell: str, vin_mid_v: float) -> str:
     """The lowpass's tune bench (templates/bench_tune.sp.j2) for a cell with the pins IN OUT IBIAS VDD VSS."""
     return template_env().get_template("bench_tune.sp.j2").render(
-        cell=cell, vin_mid=_num(vin_mid_v), steps=TUNE_STEPS, f_h0=_num(TUNE_F_H0_HZ), f_top=_num(TUNE_F_TOP_HZ),
-        step_per_decade=TUNE_PER_DECADE)
+        cell=cell, vin_mid=_num(vin_mid_v), steps=TUNE_STEPS, scan=TUNE_SCAN, f_h0=_num(TUNE_F_H0_HZ),
+        f_top=_num(TUNE_F_TOP_HZ), step_per_decade=TUNE_PER_DECADE)
 
 
 def write_all(design_path: Path, spec_path: Path, out: Path) -> list[Path]:
@@ -201,3 +202,29 @@ def write_all(design_path: Path, spec_path: Path, out: Path) -> list[Path]:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
     return list(files)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# The lowpass (wicket_lowpass): its schematic netlist from its design point, and its benches
+
+# Nets of each transistor of the lowpass, drain gate source body: the core's with M1's gate on OUT (Section 3.1.2 of
+# the dissertation, Fig. 3-3), and the Q-setting loss MQ (a diode at v3) with its mirror MBQ.
+LOWPASS_NETS = {**{k: v.format(s4="VSS", s3="VSS") for k, v in NETS.items()}, "M1": "v4 OUT v2 VSS",
+                "MBQ": "v3 IBIAS VDD VDD", "MQ": "v3 v3 VSS VSS"}
+
+
+def render_lowpass_cell(point) -> str:
+    """The lowpass's schematic (templates/wicket_lowpass.spice.j2) from its design point (design.LowpassDesign)."""
+    design = point.design
+    fets = []
+    for name, nets in LOWPASS_NETS.items():
+        f = design.fets[name]
+        j = f.junctions()
+        fets.append({"name": name, "model": KIT_MODEL[f.kind], "nets": nets, "w": _num(f.w_um), "l": _num(f.l_um),
+                     "nf": f.nf, "ad": _num(j["ad"]), "as_": _num(j["as"]), "pd": _num(j["pd"]),
+                     "ps": _num(j["ps"])})
+    currents = dict(design.currents_ua, IQ=design.ibias_ua * design.fets["MBQ"].w_um / design.fets["MB0"].w_um)
+    return template_env().get_template("wicket_lowpass.spice.j2").render(
+        design_file=_rel(design.source), cell=design.cell, ibias_ua=design.ibias_ua, currents=currents, fets=fets,
+        dummies=dummy_entries(design), models={"mim": KIT_MODEL["mim"]}, c1_w=_num(point.c1_w_um),
+        c1_l=_num(point.c1_l_um), c3_w=_num(point.c3_w_um), c3_l=_num(point.c3_l_um))

@@ -3,7 +3,7 @@
 signoff runs it in the project's root after each run of the lowpass's tune bench, with SIGNOFF_DIR the run's folder,
 where the deck wrote two files after tuning IBIAS to each programmed cutoff: tune_lo.txt (fc_lo) and tune_hi.txt
 (fc_hi), each wrdata's columns `frequency hr hi` (with wr_singlescale and wr_vecnames; hr and hi the real and
-imaginary parts of v(out) under an ac 1 input, so Vout/Vin itself) of `ac dec 40 fc/100 fc*100`. It prints
+imaginary parts of v(out) under an ac 1 input, so Vout/Vin itself) of the tuning steps' own sweep (`ac dec 40 1e3 1e10`). It prints
 `q_p = X` (6 significant digits) once a file, tune_lo.txt first: the spec row q_p of signoff/lowpass.limits.toml,
 "quality factor of the pole pair fitted to Vout/Vin from f_c / 3 to 3 f_c, at each tuned cutoff (Butterworth 0.707
 within 10 %)", min 0.64, max 0.78 (figure tune.q_p). For each file: H_0 = |H| at the sweep's first point, f_c the

@@ -15,8 +15,9 @@ its own pfet mirror MBQ (drain at v3, gate at IBIAS), so that MB1/MB2 stay a mat
    I(MB2) + I(MBQ) = I(M2) + I(MQ); M2 carries what MBQ gives and MQ does not take (Section 2c of the plan: each 1 %
    of I_Q lands in M2), and M4 sinks I1 and M2's current.
 4. The tuning law (`tune`): IBIAS scales every current of the cell through the mirrors; at a corner the IBIAS that
-   puts the model's -3 dB frequency (|H| = H_0 / sqrt 2, H_0 the gain at DC) on a cutoff, found by a bracketed root
-   of log f_-3dB against log IBIAS inside the reference range, with the pole pair and H_0 there.
+   puts the model's -3 dB frequency (|H| = H_0 / sqrt 2, H_0 the gain at DC) on a cutoff, found as the tune bench
+   finds it (a scan up the reference range, then a bracketed root of log f_-3dB against log IBIAS), with the pole
+   pair and H_0 there.
 5. Eq. 2.99's elements of an operating point (`elements`): Fig. 2-39's components of the core (the core's
    `components`, C1 with the MIM and the load), and the loss at v3, g_Q = gm + gds of MQ plus gds of MBQ, with MQ's
    and MBQ's capacitance at v3 added to C3 (wicket_sizer.equations.follower.eq_2_99_polys in its general form).
@@ -206,11 +207,17 @@ def at_ibias(design: Design, c, tables, vin_v: float, c1_f: float, c3_f: float, 
     return op, f3, h0
 
 
+TUNE_SCAN = 6   # the tune bench's scan (wicket_sizer.netlist.TUNE_SCAN): points up the reference range, even in ln
+
+
 def tune(design: Design, c, fc_hz: float, vin_v: float, c1_f: float, c3_f: float, ibias_min_ua: float,
          ibias_max_ua: float, tables=None, rs_ohm=None) -> Tuned:
     """The IBIAS inside [ibias_min_ua, ibias_max_ua] that puts the model's f_-3dB on fc_hz (to 1e-6 in log f), and
-    the pole pair and H_0 there. ModelError where the range does not reach fc_hz at either end, naming the f_-3dB
-    there."""
+    the pole pair and H_0 there. As the tune bench (templates/lowpass_tune.sp.j2): a scan of TUNE_SCAN points from
+    the range's bottom up, evenly spaced in ln IBIAS, stops at the first point at or above the cutoff, and the root is
+    taken in the bracket it found, so a cell out of its headroom at the top of the range (its H_0 collapsed and its
+    f_-3dB read low) is still tuned where it works. ModelError where no point reaches fc_hz or the first is above
+    it, naming the f_-3dB of the points scanned, or where a scanned point can't be solved."""
     tables = tables or load_tables(c)
     memo: dict[float, tuple] = {}
 
@@ -219,15 +226,22 @@ def tune(design: Design, c, fc_hz: float, vin_v: float, c1_f: float, c3_f: float
             memo[log_i] = at_ibias(design, c, tables, vin_v, c1_f, c3_f, math.exp(log_i), rs_ohm)
         return math.log(memo[log_i][1] / fc_hz)
     lo, hi = math.log(ibias_min_ua), math.log(ibias_max_ua)
-    try:
-        e_lo, e_hi = err(lo), err(hi)
-    except (TableError, ModelError, ValueError) as e:
-        raise ModelError(f"{c.name}: the reference range's ends can't be solved ({e})") from None
-    if e_lo > 0 or e_hi < 0:
-        raise ModelError(f"{c.name}: IBIAS {ibias_min_ua:g} to {ibias_max_ua:g} uA gives f_-3dB "
-                         f"{memo[lo][1] / 1e6:.4g} to {memo[hi][1] / 1e6:.4g} MHz: the cutoff {fc_hz / 1e6:g} MHz is "
-                         "out of reach")
-    log_i = brentq(err, lo, hi, xtol=1e-6)
+    xs = [lo + (hi - lo) * k / (TUNE_SCAN - 1) for k in range(TUNE_SCAN)]
+    seen = []
+    bracket = None
+    for k, x in enumerate(xs):
+        try:
+            y = err(x)
+        except (TableError, ModelError, ValueError) as e:
+            raise ModelError(f"{c.name}: IBIAS {math.exp(x):.4g} uA of the scan can't be solved ({e})") from None
+        seen.append(f"{math.exp(x):.3g} uA: {memo[x][1] / 1e6:.4g} MHz")
+        if y >= 0:
+            bracket = (xs[k - 1], x) if k > 0 else None
+            break
+    if bracket is None:
+        raise ModelError(f"{c.name}: the cutoff {fc_hz / 1e6:g} MHz is out of reach of IBIAS {ibias_min_ua:g} to "
+                         f"{ibias_max_ua:g} uA (f_-3dB scanned: {'; '.join(seen)})")
+    log_i = brentq(err, *bracket, xtol=1e-6)
     op, f3, h0 = memo[log_i] if log_i in memo else at_ibias(design, c, tables, vin_v, c1_f, c3_f, math.exp(log_i),
                                                             rs_ohm)
     f_p, q_p = pole_pair(op.devices, c1_f, c3_f, rs_ohm)
