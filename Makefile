@@ -24,7 +24,7 @@ TCL := build/layout/$(CELL).tcl
 GDS := build/gds/$(CELL).gds
 LEF := build/lef/$(CELL).lef
 
-.PHONY: all venv tables size netlist layout lef datasheet datasheet-check model model-check structure table gyrator signoff window crossings crossing-attempts wiring test pytest clean lowpass-size lowpass-netlist lowpass-schematic lowpass-table
+.PHONY: all venv tables size netlist layout lef datasheet datasheet-check model model-check structure table gyrator signoff window crossings crossing-attempts wiring test pytest clean lowpass-size lowpass-netlist lowpass-schematic lowpass-table lowpass-attempts
 all: tables size netlist layout table
 
 tables: $(VENV)/.installed
@@ -114,6 +114,11 @@ lowpass-schematic: lowpass-netlist
 	  echo "commands: make lowpass-schematic, that is signoff sim signoff/lowpass.toml BENCH --schematic for BENCH in tune dc tran noise offset, then python -m wicket_sizer.lowpass_report"; \
 	} > $(LP_RUNINFO); \
 	$(PY) -m wicket_sizer.lowpass_report --out $(LP_REPORT); echo "time: lowpass schematic $$((SECONDS - t)) s"
+
+# The recorded attempts at the rows the lowpass misses on the schematic (wicket_sizer/lowpass_attempts.py, outside
+# CI): docs/lowpass_attempts.md.
+lowpass-attempts: lowpass-netlist
+	@t=$$SECONDS; $(PY) -m wicket_sizer.lowpass_attempts; echo "time: lowpass attempts $$((SECONDS - t)) s"
 
 # The calculated-against-simulated table (wicket_sizer/table/lowpass.py) from the runs `make lowpass-schematic` left.
 lowpass-table:

@@ -889,6 +889,98 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-101. R4-5: the specification's wording, as the benches read it.
+     - The draft's -3 dB point, Q_p at -90 deg, the input's DC level, the offset rows and a copy's f_c under
+       mismatch (design review round 4, R4-5).
+     - low
+     - The tuning routine measures f_-3dB at H_0 - 3.01 dB with H_0 at 1 kHz; q_p is the post's fit of H(jf) from
+       f_c/3 to 3 f_c (wicket_sizer.pole_fit); every bench's input sits at the window's middle, 1.9 V; the offset
+       is one row, vos_mv, tuned to fc_hi.
+     - tests/test_tune_bench.py, tests/test_pole_fit.py, tests/test_lowpass_benches.py.
+     - A copy's f_c under mismatch at its master's IBIAS (issue 34, item 5): not run.
+   * - DR-100. R4-3: the lowpass's runs within CI's budget.
+     - A tuned Monte Carlo by bisection was estimated at 55 to 70 minutes (design review round 4, R4-3).
+     - medium
+     - The tune routine is a scan of 6 points and 8 secant steps a cutoff; the offset runs at fc_hi alone. `make
+       lowpass-schematic` (all five benches at the 13 corners, the offset's 40 samples each) took 100 s on 8
+       cores in the run of 2026-12-25 02:33 UTC (docs/lowpass_schematic.md's run, working tree of f4213ae).
+     - .ci/run's step times (``make test`` runs ``make lowpass-schematic``; ``make lowpass-size`` is a step).
+     - The extracted runs (issue 34).
+   * - DR-99. The lowpass's gain at 5.5 V fell under 0.98 with mirrors of L 3 um.
+     - With the mirrors at L 3 um and gm/ID 6.75 the gain over the window held at 1 of 26 tuned points
+       (docs/lowpass_attempts.md, pfets_short) against the committed point's 7: at 5.5 V MB3 sits at VSD 3.6 V,
+       and its output conductance, times k, against M2's gm sets H_0 (the plan's section 2c).
+     - medium
+     - The mirrors at L 4 um (the grid's longest) and gm/ID 9, wider for their headroom at 3.0 V.
+     - docs/lowpass_attempts.md (pfets_short: the gain held at 1 of 26 points against the committed point's 7).
+     - Nothing.
+   * - DR-98. The engine's Q_p was the model's pole pair, which the bench does not read.
+     - At the committed point at tt_27_3v3, 5 MHz: the model's pole pair 0.590, the post's fit of the model's own
+       H(jf) from f_c/3 to 3 f_c 0.650, the bench's fit of ngspice's 0.663: the other poles and zeros move the
+       fitted pair by 10 %, and the first C3 chosen on the pole pair put q_p at 0.70 to 0.84 on the schematic.
+     - high (a q_p row miss chosen by the engine)
+     - predict() fits the model's response as the post fits the bench's (q_p; the pole pair stays as q_p_pair);
+       the candidates are proven in the order of their predicted worst miss until the tune bench's rows hold.
+     - docs/lowpass_table.md (Q_p within 10 % at the three corners and both cutoffs); tests/test_lowpass_sizing.py.
+     - Nothing.
+   * - DR-97. The kit refuses some drawn nfet geometries at every corner.
+     - A sink drawn at gm/ID 3 or 2.75, L 3 um (M3 6.38 um or 5.44 um in two fingers): ngspice stops with "Pclm =
+       -0.0734 is not positive" in BSIM4's parameter check of the bin; a scan of nf = 2 at tt_m40_3v0,
+       tt_125_3v0 and ss_m40_3v0 (one device a deck, a script not committed) found 5.5 to 7 um refused at L 3 and
+       4 um, none at L 2 um.
+     - medium (a candidate's predictions stood for a netlist no simulator can run)
+     - The engine's kit_check puts every geometry of a candidate alone into a deck at each corner's process and
+       temperature and refuses the candidate, naming the device and corner.
+     - tests/test_lowpass_sizing.py (6 um in two fingers at L 3 um refused at tt_m40_3v0, 8.52 um taken).
+     - Nothing.
+   * - DR-96. R4-2, the window: the lowpass's gain over the 1.4 to 2.4 V window fails at the least tuned currents.
+     - docs/lowpass_schematic.md: gain_min held at 7 of 26 tuned points, worst 0.285 at ff_m40_5v5, 5 MHz; every
+       5 MHz point misses (0.28 to 0.86), and at 10 MHz the cold ff and the 125 C, 3.0 V points (0.929 to 0.969).
+       Dc sweeps from 0.8 to 3.0 V in a study script (not committed) put the failing edge at the window's top at
+       5 MHz (IBIAS 2.4 to 7 uA: V_GS3 and V_GS4 hold v3 and v4 too low for M2 and M1 there) and at its bottom at
+       10 MHz, 125 C and 3.0 V (M4 out of saturation at the largest currents). The tuned currents span 9 to 1 over
+       the corners and the octave (2.49 to 22.7 uA), and no one density of M3/M4 (Eq. 2.76) holds both ends.
+     - high (a binding row missed)
+     - None found: five attempts (docs/lowpass_attempts.md: the pair stronger and weaker, the sinks denser, the
+       capacitors larger, the mirrors shorter) held the window at 1 to 8 of 26 points. The window was not moved:
+       it is the project's 1.4 to 2.4 V (the plan's section 2c).
+     - signoff/pending lowpass:spec:gain_min/schematic; the dc bench in ``make lowpass-schematic``.
+     - A cell that holds the window over a 9:1 current range (switched capacitors, or a level shift at v3 and v4
+       that does not scale with the current).
+   * - DR-95. R4-1, THD: -50 dB at f_c/10 is out of reach of this core with a 1 V window.
+     - docs/lowpass_schematic.md: thd missed at all 26 tuned points, best -38.7 dB (ss_125_5v5, 10 MHz); at 5 MHz
+       the window's top clips the 1 Vpp sine (-15.6 dB at ff_m40_5v5). Analysis: M2's Vgs carries |1 - H| = 0.142 of
+       the input at f_c/10 (71 mV peak of 0.5 V), and its second harmonic, referred to the input, is
+       (a2/gm) v^2/2: a square-law M2 gives v^2/(4 V_ov) against the input's peak, -50 dB at V_ov near 0.8 V; the
+       window's bottom (1.4 V less V_GS2 must hold M4 in saturation) leaves M2 near weak inversion.
+     - high (a binding row missed)
+     - The engine predicts THD from the error voltage and M2's Vgs-I curve (tests/test_lowpass_sizing.py against
+       the square law by hand; docs/lowpass_table.md, within 3 dB at 10 MHz, 7 to 17 dB low at 5 MHz where the
+       window clips, which the model does not hold). Attempts: M2 at gm/ID 6 reached -44.1 dB at one point and lost
+       the window (gain held at 2 of 26), at gm/ID 15 -31.0 dB at best (docs/lowpass_attempts.md).
+     - signoff/pending lowpass:spec:thd/schematic; the tran bench in ``make lowpass-schematic``.
+     - A degenerated input or a loss M2 does not feed, with a window that can pay for it.
+   * - DR-94. The tuning routine moved off a converged root.
+     - The engine's proof (tune bench, tt_27_3v3) of a first sized point (its run not committed): the secant steps
+       reached 10.00001 MHz, then two equal
+       residuals made the step's denominator 0, the routine took the bracket's middle, and the reported point read
+       8.99 MHz: fc_err_pct 10.09 %.
+     - high (the cutoff row failed on a tuned cell)
+     - A step whose last two residuals are equal stays where it is; the bisection is kept for a step that leaves
+       the bracket.
+     - ``signoff sim signoff/lowpass.toml tune --schematic``: cutoff 0.171 % at worst over the 26 points
+       (docs/lowpass_schematic.md); tests/test_tune_bench.py.
+     - Nothing.
+   * - DR-93. Judging the reference range by its two ends called reachable cutoffs out of reach.
+     - A first hand-sized cell (a study, not committed) read H_0 -29.9 dB at IBIAS 100 uA (the cell out of its
+       headroom), so its f_-3dB at the range's top (5.8 MHz) was under 10 MHz, and the routine ended at 100 uA with
+       fc_err_pct 41.8 %, though 10 MHz lay near 9.8 uA.
+     - high
+     - The routine scans 6 points up the range and takes the first crossing from the bottom; the model's tuning
+       law scans the same way.
+     - tests/test_tune_bench.py (a stand-in whose gm collapses above 50 uA: IBIAS as by hand); a listed miss
+       (strict xfail): a collapse inside the scan's interval that holds the crossing (30 uA) hides it.
+     - A scan that finds a crossing between two points both below the cutoff.
    * - DR-92. The lowpass's tuning law from the tables puts IBIAS 10.7 % above ngspice's.
      - The lowpass's model (wicket_sizer.model.lowpass: the core's DC solve with MQ and MBQ at v3, the tuning law by
        a bracketed root of log f_-3dB against log IBIAS) on the committed core with MQ and MBQ at tt_27_3v3, C1 3 pF,
@@ -903,7 +995,11 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - tests/test_lowpass_model.py: the DC solve against ngspice's operating point; the tuning law against
        ngspice's tuned IBIAS, a listed miss (strict xfail) at 10.7 % against the 10 % bound; a cutoff out of the
        reference range refused.
-     - The lowpass's sizing and benches (issue 33).
+     - The lowpass's sizing and benches (issue 33) drew M1/M2 of 20.8 um in 4 fingers at L 2 um: the committed
+       design point's predictions against its proof put the tuning law within 10 % of the tune bench's IBIAS at 20
+       of the 26 tuned points and 16 to 19 % high at the six -40 C points at 5 MHz (IBIAS 2.4 to 3.4 uA, M2 in weak
+       inversion); the pair drawn in whole 10 um fingers (a trial, not committed) left those six unchanged (17 to
+       19 %), so the finger is not their cause. Their cause is not found.
    * - DR-91. The lowpass's transfer had no model on the core.
      - The lowpass (step 8a) is the core with M1's gate on OUT, C1 and C3, and a Q-setting loss at v3 (MQ, an nfet
        diode of M3's L, fed by its own pfet mirror MBQ); its Q_p, H_0 and stopband rest on Eq. 2.99 with that loss,

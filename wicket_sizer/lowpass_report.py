@@ -116,11 +116,16 @@ def read_figures(folder: Path, names: tuple[str, ...]) -> dict[str, list[float]]
     return found
 
 
-def collect(runs: Path, corners: list[str], samples: int) -> dict[str, dict[str, dict[str, list[float]]]]:
-    """Each corner's figures by bench and name: [lo, hi] for a cutoff's figure, every sample's for the offset."""
+def collect(runs: Path, corners: list[str], samples: int, config: str = CONFIG,
+            benches: tuple[str, ...] = tuple(BENCHES)) -> dict[str, dict[str, dict[str, list[float]]]]:
+    """Each corner's figures by bench and name: [lo, hi] for a cutoff's figure, every sample's for the offset; of the
+    runs of the configuration named config (signoff's folders build/signoff/CONFIG.sim.BENCH), for the benches
+    named."""
     data: dict[str, dict[str, dict[str, list[float]]]] = {c: {} for c in corners}
     for bench, names in BENCHES.items():
-        base = Path(runs) / f"{CONFIG}.sim.{bench}" / "spec" / bench
+        if bench not in benches:
+            continue
+        base = Path(runs) / f"{config}.sim.{bench}" / "spec" / bench
         for c in corners:
             if bench == "offset":
                 folders = sorted(base.glob(f"{c}_sample_*"))
