@@ -901,9 +901,9 @@ bound could be missed, medium where a figure or a budget could be wrong without 
    * - DR-100. R4-3: the lowpass's runs within CI's budget.
      - A tuned Monte Carlo by bisection was estimated at 55 to 70 minutes (design review round 4, R4-3).
      - medium
-     - The tune routine is a scan of 6 points and 8 secant steps a cutoff; the offset runs at fc_hi alone. `make
-       lowpass-schematic` (all five benches at the 13 corners, the offset's 40 samples each) took 100 s on 8
-       cores in the run of 2026-12-25 02:33 UTC (docs/lowpass_schematic.md's run, working tree of f4213ae).
+     - The tune routine is a scan of 6 points and 8 secant steps a cutoff; the offset runs at fc_hi alone.
+       ``make lowpass-schematic`` (all five benches at the 13 corners, the offset's 40 samples each) took 67 s on
+       8 cores in the run of 2026-12-25 03:07 UTC at commit aac9bb7 (docs/lowpass_schematic.md's run).
      - .ci/run's step times (``make test`` runs ``make lowpass-schematic``; ``make lowpass-size`` is a step).
      - The extracted runs (issue 34).
    * - DR-99. The lowpass's gain at 5.5 V fell under 0.98 with mirrors of L 3 um.
