@@ -95,6 +95,25 @@ def _number(value, where: str, positive: bool = True) -> float:
     return float(value)
 
 
+def _fet_entry(devices: dict, name: str, kind: str, where: str) -> Fet:
+    """devices[name] of a design point, read and checked as a transistor of the given kind."""
+    entry = devices.get(name)
+    if not isinstance(entry, dict):
+        raise DesignError(f"{where}: devices.{name} is missing")
+    if entry.get("kind") != kind:
+        raise DesignError(f"{where}: devices.{name}.kind must be {kind!r}, not {entry.get('kind')!r}")
+    w = _number(entry.get("w_um"), f"{where}: devices.{name}.w_um")
+    l = _number(entry.get("l_um"), f"{where}: devices.{name}.l_um")
+    nf = entry.get("nf")
+    if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
+        raise DesignError(f"{where}: devices.{name}.nf must be a whole number of fingers, 1 or more, not {nf!r}")
+    if l < MIN_L_UM:
+        raise DesignError(f"{where}: devices.{name}.l_um = {l} is under the 5 V devices' {MIN_L_UM} um")
+    if w / nf < MIN_FINGER_W_UM:
+        raise DesignError(f"{where}: devices.{name} fingers are {w / nf:.3f} um wide, under {MIN_FINGER_W_UM} um")
+    return Fet(name, kind, w, l, nf)
+
+
 def load_design(path: Path | str = DESIGN_POINT) -> Design:
     """Read and check a design point; any missing or garbled field raises DesignError naming it."""
     path = Path(path)
@@ -113,24 +132,7 @@ def load_design(path: Path | str = DESIGN_POINT) -> Design:
     devices = data["devices"]
     if not isinstance(devices, dict):
         raise DesignError(f"{where}: devices must be an object")
-    fets = {}
-    for name in TRANSISTORS:
-        entry = devices.get(name)
-        if not isinstance(entry, dict):
-            raise DesignError(f"{where}: devices.{name} is missing")
-        kind = "pfet" if name in PFETS else "nfet"
-        if entry.get("kind") != kind:
-            raise DesignError(f"{where}: devices.{name}.kind must be {kind!r}, not {entry.get('kind')!r}")
-        w = _number(entry.get("w_um"), f"{where}: devices.{name}.w_um")
-        l = _number(entry.get("l_um"), f"{where}: devices.{name}.l_um")
-        nf = entry.get("nf")
-        if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
-            raise DesignError(f"{where}: devices.{name}.nf must be a whole number of fingers, 1 or more, not {nf!r}")
-        if l < MIN_L_UM:
-            raise DesignError(f"{where}: devices.{name}.l_um = {l} is under the 5 V devices' {MIN_L_UM} um")
-        if w / nf < MIN_FINGER_W_UM:
-            raise DesignError(f"{where}: devices.{name} fingers are {w / nf:.3f} um wide, under {MIN_FINGER_W_UM} um")
-        fets[name] = Fet(name, kind, w, l, nf)
+    fets = {name: _fet_entry(devices, name, "pfet" if name in PFETS else "nfet", where) for name in TRANSISTORS}
     lengths = {fets[n].l_um for n in PFETS}
     if len(lengths) != 1:
         raise DesignError(f"{where}: MB0..MB3 must share one length, so that their width ratios set the currents")
@@ -274,24 +276,8 @@ def load_lowpass_design(path: Path | str = LOWPASS_POINT) -> LowpassDesign:
         if key not in data:
             raise DesignError(f"{where}: missing field {key!r}")
     devices = data["devices"]
-    fets = {}
-    for name in LOWPASS_TRANSISTORS:
-        entry = devices.get(name)
-        if not isinstance(entry, dict):
-            raise DesignError(f"{where}: devices.{name} is missing")
-        kind = "pfet" if name in LOWPASS_PFETS else "nfet"
-        if entry.get("kind") != kind:
-            raise DesignError(f"{where}: devices.{name}.kind must be {kind!r}, not {entry.get('kind')!r}")
-        w = _number(entry.get("w_um"), f"{where}: devices.{name}.w_um")
-        l = _number(entry.get("l_um"), f"{where}: devices.{name}.l_um")
-        nf = entry.get("nf")
-        if isinstance(nf, bool) or not isinstance(nf, int) or nf < 1:
-            raise DesignError(f"{where}: devices.{name}.nf must be a whole number of fingers, 1 or more, not {nf!r}")
-        if l < MIN_L_UM:
-            raise DesignError(f"{where}: devices.{name}.l_um = {l} is under the 5 V devices' {MIN_L_UM} um")
-        if w / nf < MIN_FINGER_W_UM:
-            raise DesignError(f"{where}: devices.{name} fingers are {w / nf:.3f} um wide, under {MIN_FINGER_W_UM} um")
-        fets[name] = Fet(name, kind, w, l, nf)
+    fets = {name: _fet_entry(devices, name, "pfet" if name in LOWPASS_PFETS else "nfet", where)
+            for name in LOWPASS_TRANSISTORS}
     if len({fets[n].l_um for n in LOWPASS_PFETS}) != 1:
         raise DesignError(f"{where}: MB0..MB3 and MBQ must share one length, so that their width ratios set the "
                           "currents")
