@@ -141,3 +141,24 @@ def test_a_garbled_design_point_is_refused(tmp_path):
             load_lowpass_design(path)
     with pytest.raises(DesignError, match="not found"):
         load_lowpass_design(tmp_path / "none.json")
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (design review DR-92): the tuning law is 16 to 19 % above the "
+                                       "tune bench's IBIAS at the six -40 C points at 5 MHz of the committed point")
+def test_the_tuning_law_within_ten_percent_of_the_proof_at_every_point():
+    # Case: the committed design point's predictions against its proof (the tune bench on its schematic at the 13
+    # corners, both cutoffs). Bound: the engine's tuning law within 10 % of the bench's tuned IBIAS (issue 33).
+    data = json.loads(LOWPASS_POINT.read_text())
+    off = {(c, t): data["predictions"][c][t]["ibias_ua"] / f["ibias_ua"] - 1
+           for c, by in data["proof"].items() for t, f in by.items()}
+    assert len(off) == 26
+    assert max(abs(v) for v in off.values()) <= 0.10, sorted(off.items(), key=lambda kv: -abs(kv[1]))[:6]
+
+
+def test_the_tuning_law_holds_ten_percent_where_it_is_not_a_listed_miss():
+    # The other 20 points of the committed point: within 10 % (the listed miss above names the six it misses).
+    data = json.loads(LOWPASS_POINT.read_text())
+    off = {(c, t): data["predictions"][c][t]["ibias_ua"] / f["ibias_ua"] - 1
+           for c, by in data["proof"].items() for t, f in by.items()}
+    rest = {k: v for k, v in off.items() if not (k[0].split("_")[1] == "m40" and k[1] == "lo")}
+    assert len(rest) == 20 and max(abs(v) for v in rest.values()) <= 0.10
