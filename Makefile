@@ -188,10 +188,13 @@ datasheet-check:
 gyrator: | $(TABLES) $(VENV)/.installed
 	@t=$$SECONDS; $(PY) -m wicket_sizer.table.inductors; echo "time: gyrator $$((SECONDS - t)) s"
 
-# pytest in four groups run at once (the engine's second sizing, the sizing tests, the Monte Carlo tests, the rest),
-# each printing its ten slowest tests: one process would leave the cores idle during the single-thread ngspice runs
-# (design review DR-51). A group is a comma-separated list of pytest arguments.
-PYTEST_GROUPS := tests/test_reproducible.py tests/test_sizing.py tests/test_offset.py \
+# pytest in four groups run at once (the engine's second sizing with the two concurrent size runs, the other sizing
+# tests, the Monte Carlo tests, the rest), each printing its ten slowest tests: one process would leave the cores
+# idle during the single-thread ngspice runs (design review DR-51). A group is a comma-separated list of pytest
+# arguments. The two concurrent size runs (95 s in the CI of 2622220) sit with the second sizing (224 s) so that
+# the sizing tests' group (383 s there, the longest) is shorter.
+TWO_RUNS := tests/test_sizing.py::test_two_size_runs_at_once_agree_and_write_only_their_paths
+PYTEST_GROUPS := tests/test_reproducible.py,$(TWO_RUNS) tests/test_sizing.py,--deselect=$(TWO_RUNS) tests/test_offset.py \
                  tests,--ignore=tests/test_reproducible.py,--ignore=tests/test_sizing.py,--ignore=tests/test_offset.py
 
 test: tables netlist layout structure table gyrator model-check
