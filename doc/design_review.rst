@@ -955,7 +955,7 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        window's bottom (1.4 V less V_GS2 must hold M4 in saturation) leaves M2 near weak inversion.
      - high (a binding row missed)
      - The engine predicts THD from the error voltage and M2's Vgs-I curve (tests/test_lowpass_sizing.py against
-       the square law by hand; docs/lowpass_table.md, within 3 dB at 10 MHz, 7 to 17 dB low at 5 MHz where the
+       the square law's closed form; docs/lowpass_table.md, within 3 dB at 10 MHz, 7 to 17 dB low at 5 MHz where the
        window clips, which the model does not hold). Attempts: M2 at gm/ID 6 reached -44.1 dB at one point and lost
        the window (gain held at 2 of 26), at gm/ID 15 -31.0 dB at best (docs/lowpass_attempts.md).
      - signoff/pending lowpass:spec:thd/schematic; the tran bench in ``make lowpass-schematic``.
@@ -978,7 +978,7 @@ bound could be missed, medium where a figure or a budget could be wrong without 
      - high
      - The routine scans 6 points up the range and takes the first crossing from the bottom; the model's tuning
        law scans the same way.
-     - tests/test_tune_bench.py (a stand-in whose gm collapses above 50 uA: IBIAS as by hand); a listed miss
+     - tests/test_tune_bench.py (a stand-in whose gm collapses above 50 uA: IBIAS as its closed form gives); a listed miss
        (strict xfail): a collapse inside the scan's interval that holds the crossing (30 uA) hides it.
      - A scan that finds a crossing between two points both below the cutoff.
    * - DR-92. The lowpass's tuning law from the tables puts IBIAS 10.7 % above ngspice's.

@@ -16,7 +16,7 @@ from wicket_sizer.sizing import lowpass as lp
 from wicket_sizer.sizing.nmos2_core import Density, SizingError
 
 INPUTS = lp.read_inputs(ROOT / "designs" / "lowpass.toml")
-# One density of the committed choices, its ID/W written by hand (uA/um at the sizing corner's tables): pfets
+# One density of the committed choices, its ID/W set here (uA/um, near the sizing corner's tables): pfets
 # 0.25, pair 0.48, sinks 4.7, so that I1 = 10 uA is 4 pfet fingers of 10 um (unit 2.5 uA), M1/M2 20.8 um, M4 4.26 um.
 DENSITY = Density(4.0, 2.0, 3.0, 9.0, 12.25, 3.5, 0.25e-6, 10e-6 / 20.8, 20e-6 / 4.26)
 

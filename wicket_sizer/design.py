@@ -73,7 +73,8 @@ class Design:
     rs2_segments: int = 1
 
     def current_ua(self, name: str) -> float:
-        """Drain current of a mirror output MB1..MB3: IBIAS times its width ratio to MB0 (one length for all)."""
+        """Drain current of a mirror output (MB1..MB3, the lowpass's MBQ): IBIAS times its width ratio to MB0 (one
+        length for all)."""
         return self.ibias_ua * self.fets[name].w_um / self.fets["MB0"].w_um
 
     @property
@@ -93,6 +94,16 @@ def _number(value, where: str, positive: bool = True) -> float:
     if positive and value <= 0:
         raise DesignError(f"{where} must be greater than 0, not {value!r}")
     return float(value)
+
+
+def _read_point(path: Path):
+    """A design point's JSON; DesignError where it is missing or garbled."""
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{path}: design point not found") from None
+    except (json.JSONDecodeError, UnicodeDecodeError) as err:
+        raise DesignError(f"{path}: not readable as JSON ({err})") from None
 
 
 def _fet_entry(devices: dict, name: str, kind: str, where: str) -> Fet:
@@ -117,12 +128,7 @@ def _fet_entry(devices: dict, name: str, kind: str, where: str) -> Fet:
 def load_design(path: Path | str = DESIGN_POINT) -> Design:
     """Read and check a design point; any missing or garbled field raises DesignError naming it."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: design point not found") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise DesignError(f"{path}: not readable as JSON ({err})") from None
+    data = _read_point(path)
     if not isinstance(data, dict):
         raise DesignError(f"{path}: the design point is a JSON object")
     where = str(path)
@@ -263,12 +269,7 @@ class LowpassDesign:
 def load_lowpass_design(path: Path | str = LOWPASS_POINT) -> LowpassDesign:
     """Read and check the lowpass's design point; any missing or garbled field raises DesignError naming it."""
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: design point not found") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as err:
-        raise DesignError(f"{path}: not readable as JSON ({err})") from None
+    data = _read_point(path)
     if not isinstance(data, dict) or not isinstance(data.get("devices"), dict):
         raise DesignError(f"{path}: the design point is a JSON object with a devices object")
     where = str(path)

@@ -72,17 +72,15 @@ def _rel(path: Path) -> str:
 def fet_entries(design: Design) -> list[dict]:
     """Each transistor's instance fields (name, model, nets, sizes, junctions) as the schematic writes them."""
     has_rs = design.rs1_l_um is not None
-    fets = []
-    for name in NETS:
-        f = design.fets[name]
-        j = f.junctions()
-        fets.append({
-            "name": name, "model": KIT_MODEL[f.kind],
-            "nets": NETS[name].format(s4="s4" if has_rs else "VSS", s3="s3" if has_rs else "VSS"),
-            "w": _num(f.w_um), "l": _num(f.l_um), "nf": f.nf,
-            "ad": _num(j["ad"]), "as_": _num(j["as"]), "pd": _num(j["pd"]), "ps": _num(j["ps"]),
-        })
-    return fets
+    return [fet_entry(design.fets[name], NETS[name].format(s4="s4" if has_rs else "VSS", s3="s3" if has_rs else "VSS"))
+            for name in NETS]
+
+
+def fet_entry(f, nets: str) -> dict:
+    """One transistor's instance fields on its nets, as the schematics write them."""
+    j = f.junctions()
+    return {"name": f.name, "model": KIT_MODEL[f.kind], "nets": nets, "w": _num(f.w_um), "l": _num(f.l_um),
+            "nf": f.nf, "ad": _num(j["ad"]), "as_": _num(j["as"]), "pd": _num(j["pd"]), "ps": _num(j["ps"])}
 
 
 def dummy_entries(design: Design) -> list[dict]:
@@ -216,14 +214,8 @@ LOWPASS_NETS = {**{k: v.format(s4="VSS", s3="VSS") for k, v in NETS.items()}, "M
 def render_lowpass_cell(point) -> str:
     """The lowpass's schematic (templates/wicket_lowpass.spice.j2) from its design point (design.LowpassDesign)."""
     design = point.design
-    fets = []
-    for name, nets in LOWPASS_NETS.items():
-        f = design.fets[name]
-        j = f.junctions()
-        fets.append({"name": name, "model": KIT_MODEL[f.kind], "nets": nets, "w": _num(f.w_um), "l": _num(f.l_um),
-                     "nf": f.nf, "ad": _num(j["ad"]), "as_": _num(j["as"]), "pd": _num(j["pd"]),
-                     "ps": _num(j["ps"])})
-    currents = dict(design.currents_ua, IQ=design.ibias_ua * design.fets["MBQ"].w_um / design.fets["MB0"].w_um)
+    fets = [fet_entry(design.fets[name], nets) for name, nets in LOWPASS_NETS.items()]
+    currents = dict(design.currents_ua, IQ=design.current_ua("MBQ"))
     return template_env().get_template("wicket_lowpass.spice.j2").render(
         design_file=_rel(design.source), cell=design.cell, ibias_ua=design.ibias_ua, currents=currents, fets=fets,
         dummies=dummy_entries(design), models={"mim": KIT_MODEL["mim"]}, c1_w=_num(point.c1_w_um),

@@ -537,7 +537,7 @@ def design_point(result: Result, inputs: Inputs, generated: str) -> str:
         "devices": devices,
         "sizing": {"candidate": result.candidate.label, "currents_ua_at_reference": {
                        "I1": d.current_ua("MB1"), "I2": d.current_ua("MB2"), "I3": d.current_ua("MB3"),
-                       "IQ": d.ibias_ua * d.fets["MBQ"].w_um / d.fets["MB0"].w_um},
+                       "IQ": d.current_ua("MBQ")},
                    "k": result.candidate.k, "log": result.log},
         "predictions": {c: {t: {k: r(v) for k, v in f.items()} for t, f in by.items()}
                         for c, by in result.predictions.items()},
