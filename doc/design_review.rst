@@ -889,6 +889,12 @@ bound could be missed, medium where a figure or a budget could be wrong without 
        tests/test_operating_point.py (the dummies' nets and bias).
      - ``.ci/run`` under 45 minutes on a clean clone; the dc bench still takes gmin stepping at about a sixth of
        its points with the dummies on v3 (36 of 203 at ff_m40_5v5), whose cause is not found.
+   * - DR-102. The datasheet and the model's section omitted their conditions.
+     - A real IBIAS sink, pin capacitance, or a load other than 1 pF.
+     - low
+     - Both name them: ideal IN and IBIAS sources; the model's 1 pF.
+     - ``make datasheet-check``.
+     - None.
    * - DR-101. R4-5: the specification's wording, as the benches read it.
      - The draft's -3 dB point, Q_p at -90 deg, the input's DC level, the offset rows and a copy's f_c under
        mismatch (design review round 4, R4-5).

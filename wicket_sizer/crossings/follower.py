@@ -35,7 +35,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..corners import Corner, load_corners
-from ..design import ROOT, DesignError
+from ..design import ROOT, DesignError, load_design
 from ..netlist import LIMITS, limit
 
 CONFIG = ROOT / "signoff" / "crossings.toml"
@@ -224,7 +224,7 @@ def predicted_margins(corners: list[Corner], design_path: Path = DESIGN, spec_pa
     small-signal model at the table solve of the design point at each corner, with the wiring allowance of the
     input's [sizing] wiring scaled to the point (the figure the engine holds to its phase-margin target) and the
     load of the corners' cl. A corner whose solve fails raises CrossingsError."""
-    from ..design import load_design, load_spec
+    from ..design import load_spec
     from ..sizing import follower as sizing
     from ..cli import load_cl_f
     design, spec = load_design(design_path), load_spec(spec_path)
@@ -387,6 +387,7 @@ def main(argv: list[str] | None = None) -> int:
         if REFERENCE not in corners or len(corners) < 2:
             raise CrossingsError(f"{_rel(args.config)} holds no crossing beside the reference {REFERENCE}")
         extraction = parasitics(args.config)
+        ibias_ua = load_design(DESIGN).ibias_ua  # the benches' IBIAS source (build/benches, rendered from it)
         head, dirty = git_state(report=args.out)
         started = datetime.datetime.now(datetime.timezone.utc)
         commands = [" ".join(sim_command(args.config, bench)) for bench in BENCHES]
@@ -398,7 +399,8 @@ def main(argv: list[str] | None = None) -> int:
         run = (f"Run: {started:%Y-%m-%d %H:%M} UTC, commit {head} "
                f"({'working tree dirty' if dirty else 'clean working tree'}), "
                + " and ".join(f"`{c}`" for c in commands)
-               + f" on the extracted netlist (parasitics {extraction}), {len(corners)} corners.")
+               + f" on the extracted netlist (parasitics {extraction}), {len(corners)} corners, IBIAS an ideal "
+               f"{ibias_ua:g} uA source, IN an ideal source.")
         print("the engine's predicted phase margin at each corner", flush=True)
         predicted = predicted_margins(list(corners.values()))
         text = report(corners, figures, bars, run, predicted)

@@ -805,7 +805,8 @@ def markdown(report, rows, corners, pins, size, bbox, design, window, edges, wor
         "(Section 2.8.1), drawn on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) with a Miller "
         "capacitor and zero-setting resistor (CC, RZ) for the main loop. SNS is the loop's sense input: joined to "
         "OUT at the load, the cell follows IN. Every figure below is of the extracted layout (Magic, R and C) at "
-        "the specification's corners, with the Monte Carlo for the offset rows.",
+        f"the specification's corners, with IN and IBIAS driven by ideal sources ({fmt(design.ibias_ua)} uA), with "
+        "the Monte Carlo for the offset rows.",
         "",
         f"Sign-off verdict of the run: **{report['verdict']}**. Checks: "
         + ", ".join(f"{name} {check.get('status', '?')}" for name, check in report["checks"].items()) + ".",
@@ -833,7 +834,12 @@ def markdown(report, rows, corners, pins, size, bbox, design, window, edges, wor
         f"| process | {', '.join(processes)} | the specification's corners |",
         f"| input (IN) | {fmt(window[0])} to {fmt(window[1])} V | the input window, the same at every corner |",
         f"| load at OUT | {', '.join(fmt(c * 1e12) for c in cls)} pF | |",
-        f"| IBIAS | {fmt(design.ibias_ua)} uA | drawn out of the pin; every current of the cell scales with it |",
+        f"| IBIAS | {fmt(design.ibias_ua)} uA | drawn out of the pin and held at every supply by a sink of high output "
+        f"impedance, with nothing else on the pin; every current of the cell scales with it. Every figure is taken "
+        f"with an ideal {fmt(design.ibias_ua)} uA source. IBIAS a few percent high (a simple mirror at 5.5 V) or "
+        "capacitance on the pin (1 pF) takes the phase margin below its row at ff with res/cap high, -40 C and "
+        "5.5 V; IBIAS 10 % low takes the bandwidth below its row at sf, 125 C and 3.0 V; capacitance on the pin "
+        "lowers the PSRR. |",
         "",
         "## Specification",
         "",

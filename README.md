@@ -324,7 +324,9 @@ closed loop: the open-loop gain with its poles and zeros (A0 (1 + s/wz1)(1 - s/w
 the zeros and the double pole moving with the input), the input-referred offset as a polynomial in Vin, the output
 range as a soft clamp at the input window's edges, the input capacitances of IN and SNS, IBIAS's diode and the
 supply current as a multiple of the reference current. Within a process corner every figure is a function of
-temperature and supply, so that a point between corners is computed, not looked up. To use it in ngspice:
+temperature and supply, so that a point between corners is computed, not looked up. It drives OUT through a
+fixed output resistance, and its poles are fitted with 1 pF at OUT and do not follow the load, so it holds for
+1 pF alone: at a heavier load it reads the phase margin high, and at a lighter one low. To use it in ngspice:
 
     .control
     pre_osdi build/handover/wicket_follower.osdi      $ openvaf handover/wicket_follower.va -o that file

@@ -6,7 +6,7 @@ Run: `signoff run signoff/follower.toml` (signoff 1.6c) on the GDS of SHA-256 4a
 
 ## Description
 
-wicket_follower is a unity-gain voltage buffer for sensor front ends: the all-NMOS-II precision follower of the dissertation "Design of Radio-Frequency Filters and Oscillators in Deep-Submicron CMOS Technology" (Section 2.8.1), drawn on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) with a Miller capacitor and zero-setting resistor (CC, RZ) for the main loop. SNS is the loop's sense input: joined to OUT at the load, the cell follows IN. Every figure below is of the extracted layout (Magic, R and C) at the specification's corners, with the Monte Carlo for the offset rows.
+wicket_follower is a unity-gain voltage buffer for sensor front ends: the all-NMOS-II precision follower of the dissertation "Design of Radio-Frequency Filters and Oscillators in Deep-Submicron CMOS Technology" (Section 2.8.1), drawn on the kit's 5 V devices (nfet_g5v0d10v5, pfet_g5v0d10v5) with a Miller capacitor and zero-setting resistor (CC, RZ) for the main loop. SNS is the loop's sense input: joined to OUT at the load, the cell follows IN. Every figure below is of the extracted layout (Magic, R and C) at the specification's corners, with IN and IBIAS driven by ideal sources (30 uA), with the Monte Carlo for the offset rows.
 
 Sign-off verdict of the run: **PASS**. Checks: lock pass, drc pass, lvs pass, pex pass, lef pass, spec pass, rebuilt pass, goals n/a, faults pass.
 
@@ -32,7 +32,7 @@ From lef/wicket_follower.lef (the cell's abstract, 63.99 x 67.07 um, the GDS's b
 | process | tt, ss (res/cap high), ff (res/cap low) | the specification's corners |
 | input (IN) | 1.4 to 2.4 V | the input window, the same at every corner |
 | load at OUT | 1 pF | |
-| IBIAS | 30 uA | drawn out of the pin; every current of the cell scales with it |
+| IBIAS | 30 uA | drawn out of the pin and held at every supply by a sink of high output impedance, with nothing else on the pin; every current of the cell scales with it. Every figure is taken with an ideal 30 uA source. IBIAS a few percent high (a simple mirror at 5.5 V) or capacitance on the pin (1 pF) takes the phase margin below its row at ff with res/cap high, -40 C and 5.5 V; IBIAS 10 % low takes the bandwidth below its row at sf, 125 C and 3.0 V; capacitance on the pin lowers the PSRR. |
 
 ## Specification
 
@@ -108,7 +108,7 @@ The specification's corners hold tt, ss and ff with their own res/cap; `make cro
 
 Misses (0).
 
-Run: 2026-12-24 15:57 UTC, commit 148e897 (working tree dirty), `signoff sim signoff/crossings.toml dc` and `signoff sim signoff/crossings.toml ac` and `signoff sim signoff/crossings.toml loop` and `signoff sim signoff/crossings.toml tran` on the extracted netlist (parasitics rc), 17 corners.
+Run: 2026-12-24 15:57 UTC, commit 148e897 (working tree dirty), `signoff sim signoff/crossings.toml dc` and `signoff sim signoff/crossings.toml ac` and `signoff sim signoff/crossings.toml loop` and `signoff sim signoff/crossings.toml tran` on the extracted netlist (parasitics rc), 17 corners, IBIAS an ideal 30 uA source, IN an ideal source.
 
 ## Layout
 
