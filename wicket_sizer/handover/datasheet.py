@@ -835,11 +835,11 @@ def markdown(report, rows, corners, pins, size, bbox, design, window, edges, wor
         f"| input (IN) | {fmt(window[0])} to {fmt(window[1])} V | the input window, the same at every corner |",
         f"| load at OUT | {', '.join(fmt(c * 1e12) for c in cls)} pF | |",
         f"| IBIAS | {fmt(design.ibias_ua)} uA | drawn out of the pin and held at every supply by a sink of high output "
-        f"impedance, with nothing else on the pin; every current of the cell scales with it. Every figure is taken "
-        f"with an ideal {fmt(design.ibias_ua)} uA source. IBIAS a few percent high (a simple mirror at 5.5 V) or "
-        "capacitance on the pin (1 pF) takes the phase margin below its row at ff with res/cap high, -40 C and "
-        "5.5 V; IBIAS 10 % low takes the bandwidth below its row at sf, 125 C and 3.0 V; capacitance on the pin "
-        "lowers the PSRR. |",
+        "impedance, with nothing else on the pin; every current of the cell scales with it. Every figure is taken "
+        f"with an ideal {fmt(design.ibias_ua)} uA source. IBIAS a few percent high (a simple mirror at 5.5 V), or "
+        "capacitance on the pin (1 pF) with IBIAS 1 % high, takes the phase margin below its row at ff with res/cap "
+        "high, -40 C and 5.5 V; IBIAS 10 % low takes the bandwidth below its row at sf, 125 C and 3.0 V; capacitance "
+        "on the pin lowers the PSRR. |",
         "",
         "## Specification",
         "",

@@ -32,7 +32,7 @@ From lef/wicket_follower.lef (the cell's abstract, 63.99 x 67.07 um, the GDS's b
 | process | tt, ss (res/cap high), ff (res/cap low) | the specification's corners |
 | input (IN) | 1.4 to 2.4 V | the input window, the same at every corner |
 | load at OUT | 1 pF | |
-| IBIAS | 30 uA | drawn out of the pin and held at every supply by a sink of high output impedance, with nothing else on the pin; every current of the cell scales with it. Every figure is taken with an ideal 30 uA source. IBIAS a few percent high (a simple mirror at 5.5 V) or capacitance on the pin (1 pF) takes the phase margin below its row at ff with res/cap high, -40 C and 5.5 V; IBIAS 10 % low takes the bandwidth below its row at sf, 125 C and 3.0 V; capacitance on the pin lowers the PSRR. |
+| IBIAS | 30 uA | drawn out of the pin and held at every supply by a sink of high output impedance, with nothing else on the pin; every current of the cell scales with it. Every figure is taken with an ideal 30 uA source. IBIAS a few percent high (a simple mirror at 5.5 V), or capacitance on the pin (1 pF) with IBIAS 1 % high, takes the phase margin below its row at ff with res/cap high, -40 C and 5.5 V; IBIAS 10 % low takes the bandwidth below its row at sf, 125 C and 3.0 V; capacitance on the pin lowers the PSRR. |
 
 ## Specification
 
